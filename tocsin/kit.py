@@ -1,0 +1,381 @@
+import hashlib
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+CELLS = [
+    "DFFHQNx1_ASAP7_75t_R",
+    "DFFHQNx3_ASAP7_75t_R",
+    "DFFLQx4_ASAP7_75t_R",
+    "DHLx2_ASAP7_75t_R",
+    "SDFHx2_ASAP7_75t_R",
+    "ICGx1_ASAP7_75t_R",
+]
+
+HEADER_ATTRIBUTES = [
+    "nom_voltage",
+    "nom_temperature",
+    "nom_process",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "capacitive_load_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+]
+
+TEMPLATES = ["delay_template_7x7", "constraint_template_7x7"]
+
+RAILS = {"VDD", "VSS"}
+
+
+class KitError(RuntimeError):
+    """A kit file is missing or does not hold the item looked for."""
+
+    def __init__(self, path, item):
+        super().__init__(f"{path}: {item}")
+        self.path = Path(path)
+        self.item = item
+
+    def __reduce__(self):
+        return (KitError, (str(self.path), self.item))
+
+
+@dataclass
+class Header:
+    path: Path
+    attributes: dict
+    indices: dict            # template name -> (index_1, index_2)
+    library_name: str
+
+    @property
+    def nom_voltage(self):
+        return float(self.attributes["nom_voltage"])
+
+    @property
+    def nom_temperature(self):
+        return float(self.attributes["nom_temperature"])
+
+    def threshold(self, name):
+        return float(self.attributes[name]) / 100.0
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    models: Path
+
+    @property
+    def label(self):
+        return f"{self.name} ({self.vdd:.2f} V, {self.temp:g} C)"
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    nfin: int
+
+
+@dataclass
+class OutputStage:
+    cell: str
+    output: str
+    driver: str
+    nfin_n: int
+    nfin_p: int
+    devices: list = field(default_factory=list)
+
+    @property
+    def k(self):
+        return self.nfin_n / 3.0
+
+
+def sha256_file(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+class Kit:
+    def __init__(self, pdk_root=None, flow_home=None, name="asap7", flavour="R"):
+        pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+        flow_home = flow_home or os.environ.get("FLOW_HOME")
+        if not pdk_root:
+            raise KitError("$PDK_ROOT", "environment variable PDK_ROOT")
+        if not flow_home:
+            raise KitError("$FLOW_HOME", "environment variable FLOW_HOME")
+        self.name = name
+        self.flavour = flavour
+        self.pdk_root = Path(pdk_root) / name
+        self.platform = Path(flow_home) / "platforms" / name
+        if not self.pdk_root.is_dir():
+            raise KitError(self.pdk_root, f"kit folder of '{name}'")
+        if not self.platform.is_dir():
+            raise KitError(self.platform, f"platform folder of '{name}'")
+
+    # KIT PATHS
+    @property
+    def osdi(self):
+        return self._need(self.pdk_root / "models" / "osdi" / "bsimcmg.osdi", "BSIM-CMG OSDI model")
+
+    def model_file(self, process):
+        return self._need(self.pdk_root / "models" / "ngspice" / f"7nm_{process.upper()}.pm",
+                          f"device models of process {process}")
+
+    @property
+    def spice_netlist(self):
+        return self._need(self.pdk_root / "netlist" / f"asap7sc7p5t_28_{self.flavour}.sp",
+                          "extracted cell netlist")
+
+    @property
+    def cdl_netlist(self):
+        return self._need(self.pdk_root / "netlist" / f"asap7sc7p5t_28_{self.flavour}.cdl",
+                          "cell schematics")
+
+    @property
+    def header_file(self):
+        return self._need(self.platform / "lib" / "NLDM" / "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
+                          "shipped RVT TT sequential library")
+
+    @property
+    def lef_file(self):
+        return self._need(self.platform / "lef" / f"asap7sc7p5t_28_{self.flavour}_1x_220121a.lef",
+                          "cell LEF")
+
+    @property
+    def setrc_file(self):
+        return self._need(self.platform / "setRC.tcl", "route RC presets")
+
+    def combinational_libs(self, process="TT"):
+        folder = self.platform / "lib" / "NLDM"
+        found = sorted(folder.glob(f"asap7sc7p5t_*_RVT_{process}_nldm_*.lib*"))
+        found = [path for path in found if "_SEQ_" not in path.name and "FAKE" not in path.name]
+        if not found:
+            raise KitError(folder, f"combinational RVT {process} libraries")
+        return found
+
+    @staticmethod
+    def _need(path, item):
+        if not path.is_file():
+            raise KitError(path, item)
+        return path
+
+    # CORNERS
+    def corners(self):
+        header = read_header(self.header_file)
+        nominal = header.nom_voltage
+        reduced = 0.50
+        if not reduced < nominal:
+            raise KitError(self.header_file, f"nom_voltage above the reduced supply {reduced} V")
+        models = self.model_file("tt")
+        return {
+            "tt": Corner("tt", "tt", nominal, header.nom_temperature, models),
+            "tt_0p50": Corner("tt_0p50", "tt", reduced, header.nom_temperature, models),
+        }
+
+
+# SHIPPED HEADER
+def read_header(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(path, "shipped Liberty header")
+    text = path.read_text(errors="replace")
+    start = text.find("library")
+    first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
+    if start < 0:
+        raise KitError(path, "library group")
+    end = first_cell.start() if first_cell else len(text.rstrip().rstrip("}"))
+    try:
+        library = parse_liberty(text[start:end] + "\n}\n")
+    except Exception as error:
+        raise KitError(path, f"library header that parses ({error})") from error
+
+    attributes = {}
+    for name in HEADER_ATTRIBUTES:
+        try:
+            value = library[name]
+        except (KeyError, IndexError):
+            value = None
+        if value is None:
+            raise KitError(path, f"attribute {name}")
+        attributes[name] = value
+    for name in HEADER_ATTRIBUTES:
+        if name.endswith("_unit") or name == "capacitive_load_unit":
+            continue
+        try:
+            float(attributes[name])
+        except (TypeError, ValueError):
+            raise KitError(path, f"numeric value of {name}, found {attributes[name]!r}")
+
+    indices = {}
+    for template in TEMPLATES:
+        group = None
+        for candidate in library.get_groups("lu_table_template"):
+            if candidate.args and str(candidate.args[0]) == template:
+                group = candidate
+        if group is None:
+            raise KitError(path, f"lu_table_template ({template})")
+        axes = []
+        for index in ("index_1", "index_2"):
+            try:
+                values = [float(v) for v in group.get_array(index).flatten()]
+            except Exception:
+                raise KitError(path, f"{index} of {template}")
+            if len(values) != 7 or any(b <= a for a, b in zip(values, values[1:])):
+                raise KitError(path, f"seven rising values in {index} of {template}")
+            axes.append(values)
+        indices[template] = tuple(axes)
+    return Header(path, attributes, indices, str(library.args[0]))
+
+
+# NETLIST REWRITE
+def cell_netlist_lines(path, cell):
+    """The cell's subcircuit and its parasitic subcircuits, as the kit writes them."""
+    lines = []
+    keep = False
+    found = False
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            lowered = line.lower()
+            if lowered.startswith(".subckt"):
+                name = line.split()[1]
+                keep = name == cell or name.startswith(f"PM_{cell}%")
+                found = found or name == cell
+            if keep:
+                lines.append(line.rstrip("\n"))
+            if lowered.startswith(".ends"):
+                keep = False
+    if not found:
+        raise KitError(path, f"subcircuit {cell}")
+    return lines
+
+
+def rewrite_for_osdi(lines):
+    """Rename M devices to N and drop W=, which the OSDI model rejects."""
+    out = []
+    for line in lines:
+        if line.startswith(("M", "m")):
+            line = "N" + line[1:]
+            line = re.sub(r"\s[Ww]=\S+", "", line)
+        out.append(line)
+    return out
+
+
+def write_cell_netlist(kit, cell, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = rewrite_for_osdi(cell_netlist_lines(kit.spice_netlist, cell))
+    target = folder / f"{cell}.sp"
+    text = f"* {cell} from {kit.spice_netlist.name}, rewritten for the OSDI BSIM-CMG model\n"
+    text += "\n".join(lines) + "\n"
+    if not target.exists() or target.read_text() != text:
+        scratch = target.with_suffix(".sp.tmp")
+        scratch.write_text(text)
+        scratch.replace(target)
+    return target
+
+
+def subckt_ports(netlist, cell):
+    with open(netlist, errors="replace") as handle:
+        for line in handle:
+            if line.lower().startswith(".subckt") and line.split()[1] == cell:
+                return line.split()[2:]
+    raise KitError(netlist, f"subcircuit {cell}")
+
+
+# OUTPUT STAGE
+def read_cdl_devices(path, cell):
+    devices = []
+    ports = None
+    inside = False
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+                inside = True
+                ports = words[2:]
+                continue
+            if inside and words[0].upper() == ".ENDS":
+                break
+            if inside and words[0].startswith(("M", "m")):
+                if len(words) < 6:
+                    raise KitError(path, f"device line in {cell}: {line.strip()}")
+                match = re.search(r"nfin=(\d+)", line)
+                if not match:
+                    raise KitError(path, f"nfin of {words[0]} in {cell}")
+                devices.append(Device(words[0], words[1], words[2], words[3], words[4],
+                                      words[5], int(match.group(1))))
+    if ports is None:
+        raise KitError(path, f"subcircuit {cell}")
+    if not devices:
+        raise KitError(path, f"devices of {cell}")
+    return ports, devices
+
+
+def trace_output_stage(path, cell):
+    ports, devices = read_cdl_devices(path, cell)
+    gates = {device.gate for device in devices}
+    outputs = [port for port in ports if port not in RAILS and port not in gates]
+    if len(outputs) != 1:
+        raise KitError(path, f"one output pin of {cell}, found {outputs}")
+    output = outputs[0]
+
+    stage = []
+    for device in devices:
+        ends = {device.drain, device.source}
+        if output in ends and (ends - {output}) & RAILS:
+            stage.append(device)
+    pulldown = [device for device in stage if device.model.startswith("nmos") and "VSS" in
+                {device.drain, device.source}]
+    pullup = [device for device in stage if device.model.startswith("pmos") and "VDD" in
+              {device.drain, device.source}]
+    drivers = {device.gate for device in pulldown + pullup}
+    if not pulldown or not pullup or len(drivers) != 1:
+        raise KitError(path, f"an inverting output stage on {output} of {cell}")
+    return OutputStage(cell, output, drivers.pop(), sum(d.nfin for d in pulldown),
+                       sum(d.nfin for d in pullup), pulldown + pullup)
+
+
+# LEF
+def cell_area(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(path, "cell LEF")
+    inside = False
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:1] == ["SIZE"]:
+                try:
+                    width, height = float(words[1]), float(words[3])
+                except (IndexError, ValueError):
+                    raise KitError(path, f"SIZE of {cell}: {line.strip()}")
+                return round(width * height, 6)
+            elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
+                break
+    raise KitError(path, f"SIZE of MACRO {cell}")

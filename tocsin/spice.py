@@ -1,0 +1,283 @@
+import concurrent.futures
+import hashlib
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tqdm import tqdm
+
+from tocsin.kit import sha256_file
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+CEILING_S = 900.0
+
+ERROR_PATTERNS = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"\bfailed!", re.IGNORECASE),
+    re.compile(r"^\s*no such vector", re.IGNORECASE),
+]
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+PLACEHOLDER = re.compile(r"@([a-z_][a-z0-9_]*)@")
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that did not give every value it was asked for."""
+
+    def __init__(self, deck_path, reason):
+        super().__init__(f"{deck_path}: {reason}")
+        self.deck_path = Path(deck_path)
+        self.reason = reason
+
+    def __reduce__(self):
+        return (SpiceError, (str(self.deck_path), self.reason))
+
+
+@dataclass
+class Deck:
+    name: str                                   # relative path of the rendered deck, no suffix
+    text: str
+    includes: tuple = ()
+    measures: tuple = ()
+    vectors: tuple = ()                         # files written by wrdata, without suffix
+    transients: int = 0
+    path: Path = field(default=None, repr=False)
+
+    def as_job(self):
+        return {"name": self.name, "text": self.text, "includes": [str(p) for p in self.includes],
+                "measures": list(self.measures), "vectors": list(self.vectors),
+                "path": str(self.path)}
+
+
+# TEMPLATES
+def render(template, **values):
+    """Fill @name@ placeholders of a template in decks/; every one must be given and used."""
+    path = Path(template)
+    if not path.is_absolute():
+        path = DECKS / template
+    text = path.read_text()
+    wanted = set(PLACEHOLDER.findall(text))
+    missing = wanted - set(values)
+    unused = set(values) - wanted
+    if missing or unused:
+        raise ValueError(f"{path}: placeholders missing {sorted(missing)}, unused {sorted(unused)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
+
+
+def spice_number(value):
+    return f"{value:.6g}"
+
+
+def max_step(slew_s):
+    """Largest time step: 1 ps or a fifth of the input slew, whichever is smaller.
+
+    The step is set 0.1% under that bound. With KLU and a step of exactly 1 ps, the DFFHQNx1 row
+    at 10 ps slew stopped with "timestep too small" at a clock corner on every load, and the
+    sparse solver or a step of 0.999 ps ran it through.
+    """
+    return 0.999 * min(1e-12, slew_s / 5.0)
+
+
+# KEYS
+_version_cache = {}
+
+
+def ngspice_version():
+    if "version" not in _version_cache:
+        if shutil.which("ngspice") is None:
+            raise SpiceError("ngspice", "ngspice is not on PATH")
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+        match = re.search(r"ngspice-(\S+)", result.stdout)
+        if not match:
+            raise SpiceError("ngspice", f"no version in 'ngspice -v': {result.stdout[:200]!r}")
+        _version_cache["version"] = match.group(1)
+    return _version_cache["version"]
+
+
+def digests(includes, osdi):
+    found = {}
+    for path in list(includes) + [osdi]:
+        if not Path(path).is_file():
+            raise SpiceError(path, "included file is missing")
+        found[str(path)] = sha256_file(path)
+    return found
+
+
+def deck_key(text, file_digests, version):
+    digest = hashlib.sha256()
+    digest.update(text.encode())
+    for path in sorted(file_digests):
+        digest.update(f"\n{path}={file_digests[path]}".encode())
+    digest.update(f"\nngspice={version}".encode())
+    return digest.hexdigest()
+
+
+# WORKER
+def run_job(job, run_root, osdi, ceiling_s=CEILING_S):
+    """Run one deck in this worker's own folder with one thread; return its values."""
+    deck_path = job["path"]
+    version = ngspice_version()
+    file_digests = digests(job["includes"], osdi)
+    folder = Path(run_root) / f"worker-{os.getpid()}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(job["text"])
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                 text=True, timeout=ceiling_s, env=environment)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(deck_path, f"still running after the {ceiling_s:g} s ceiling")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = process.stdout + "\n" + process.stderr
+    (folder / "deck.log").write_text(output)
+
+    if process.returncode != 0:
+        raise SpiceError(deck_path, f"ngspice exited with {process.returncode}: {_tail(output)}")
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            raise SpiceError(deck_path, f"error line: {line.strip()}")
+
+    values = {}
+    for line in output.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in job["measures"]:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(deck_path, f"value of {match.group(1)} is not a number: {line}")
+    for name in job["measures"]:
+        if name not in values:
+            raise SpiceError(deck_path, f"measurement {name} is missing")
+        if not math.isfinite(values[name]):
+            raise SpiceError(deck_path, f"measurement {name} is {values[name]}")
+
+    vectors = {}
+    for name in job["vectors"]:
+        data = folder / f"{name}.dat"
+        if not data.is_file():
+            raise SpiceError(deck_path, f"vector file {name}.dat is missing")
+        rows = []
+        for line in data.read_text().splitlines():
+            if not line.strip():
+                continue
+            try:
+                row = [float(word) for word in line.split()]
+            except ValueError:
+                raise SpiceError(deck_path, f"unparsed line in {name}.dat: {line[:80]}")
+            if not all(math.isfinite(value) for value in row):
+                raise SpiceError(deck_path, f"non-finite value in {name}.dat: {line[:80]}")
+            rows.append(row)
+        if not rows:
+            raise SpiceError(deck_path, f"vector file {name}.dat is empty")
+        vectors[name] = rows
+    return {"measures": values, "vectors": vectors, "digests": file_digests, "version": version,
+            "seconds": cpu_s}
+
+
+def _tail(text, lines=5):
+    return " | ".join(text.strip().splitlines()[-lines:])
+
+
+# CLIENT
+class Runner:
+    """Runs decks through a process pool and caches their values by deck key."""
+
+    def __init__(self, build, osdi, jobs=None, ceiling_s=CEILING_S, progress=True):
+        self.build = Path(build)
+        self.cache = self.build / "cache"
+        self.run_root = self.build / "runs"
+        self.deck_root = self.build / "decks"
+        self.osdi = Path(osdi)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.ceiling_s = ceiling_s
+        self.progress = progress
+        self.ran = 0
+        self.hits = 0
+        self.transients = 0
+        self.seconds = 0.0
+
+    def key(self, deck):
+        return deck_key(deck.text, digests(deck.includes, self.osdi), ngspice_version())
+
+    def _cached(self, key):
+        path = self.cache / f"{key}.json"
+        if not path.is_file():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            if entry["key"] != key or not isinstance(entry["measures"], dict):
+                raise ValueError("key mismatch")
+            entry["vectors"]
+        except (ValueError, KeyError, TypeError):
+            path.unlink()
+            return None
+        return entry
+
+    def _store(self, key, entry):
+        self.cache.mkdir(parents=True, exist_ok=True)
+        target = self.cache / f"{key}.json"
+        scratch = self.cache / f".{key}.{os.getpid()}.tmp"
+        scratch.write_text(json.dumps(entry))
+        scratch.replace(target)
+
+    def run(self, decks, label="decks"):
+        results = [None] * len(decks)
+        pending = []
+        for index, deck in enumerate(decks):
+            deck.path = self.deck_root / f"{deck.name}.sp"
+            deck.path.parent.mkdir(parents=True, exist_ok=True)
+            deck.path.write_text(deck.text)
+            key = self.key(deck)
+            entry = self._cached(key)
+            if entry is None:
+                pending.append((index, deck, key))
+            else:
+                self.hits += 1
+                results[index] = entry
+        if pending:
+            self._run_pending(pending, results, label)
+        return results
+
+    def _run_pending(self, pending, results, label):
+        failures = []
+        bar = tqdm(total=len(pending), desc=label, unit="deck", disable=not self.progress)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=min(self.jobs, len(pending))) as pool:
+            futures = {pool.submit(run_job, deck.as_job(), str(self.run_root), str(self.osdi),
+                                   self.ceiling_s): (index, deck, key)
+                       for index, deck, key in pending}
+            for future in concurrent.futures.as_completed(futures):
+                index, deck, key = futures[future]
+                bar.update(1)
+                try:
+                    result = future.result()
+                except SpiceError as error:
+                    failures.append(error)
+                    continue
+                worker_key = deck_key(deck.text, result["digests"], result["version"])
+                if worker_key != key:
+                    failures.append(SpiceError(deck.path, "the worker's digests or ngspice "
+                                               "version differ from the client's"))
+                    continue
+                entry = {"key": key, "deck": deck.name, **result}
+                self._store(key, entry)
+                self.ran += 1
+                self.transients += deck.transients
+                self.seconds += result["seconds"]
+                results[index] = entry
+        bar.close()
+        if failures:
+            raise failures[0]

@@ -1,0 +1,178 @@
+import math
+from dataclasses import dataclass, field
+
+from tocsin.kit import subckt_ports
+from tocsin.spice import Deck, max_step, render, spice_number
+
+RAMP_PER_SLEW = 1.0 / 0.8          # a straight ramp's 0-100% time over its 10-90% time
+DATA_SLEW_S = 20e-12
+LEVEL_TOLERANCE = 0.1              # a settled output lies within 10% of VDD of its rail
+PIN_CAP_SLEW_S = 20e-12
+
+
+
+class CharacterisationError(RuntimeError):
+    """A simulation ran but the cell did not do what the measurement needs."""
+
+
+@dataclass
+class Flop:
+    clock: str
+    data: str
+    output: str
+    clock_edge: str                # "rise" or "fall": the capturing edge
+    inverting: bool                # the output is the complement of D
+
+    def output_level(self, data):
+        return 1 - data if self.inverting else data
+
+
+FLOPS = {
+    "DFFHQNx1_ASAP7_75t_R": Flop("CLK", "D", "QN", "rise", True),
+    "DFFHQNx3_ASAP7_75t_R": Flop("CLK", "D", "QN", "rise", True),
+}
+
+
+@dataclass
+class Window:
+    """Clock phase length for a corner, sized from its slowest grid point."""
+    margin_s: float
+
+    def half_period(self, slew_s):
+        return _round_up(slew_s * RAMP_PER_SLEW + self.margin_s, 10e-12)
+
+
+@dataclass
+class ArcTables:
+    cell: str
+    slews_ps: list
+    loads_ff: list
+    cell_rise: list = field(default_factory=list)       # rows by slew, ps
+    cell_fall: list = field(default_factory=list)
+    rise_transition: list = field(default_factory=list)
+    fall_transition: list = field(default_factory=list)
+
+
+def _round_up(value, quantum):
+    return math.ceil(value / quantum - 1e-9) * quantum
+
+
+def _pwl(points):
+    return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
+
+
+# STIMULUS
+def flop_waves(flop, vdd, slew_s, half_period):
+    """Clock and data for one initialising edge and two measured edges.
+
+    The data starts at the level whose capture drives the output low for a non-inverting flop
+    (high for QN), then toggles in the middle of each non-capturing phase, so the first measured
+    edge makes the output rise and the second makes it fall.
+    """
+    ramp = slew_s * RAMP_PER_SLEW
+    start = half_period / 2
+    idle, active = (0.0, vdd) if flop.clock_edge == "rise" else (vdd, 0.0)
+    clock = [(0.0, idle)]
+    edges = []
+    for count in range(3):
+        edge = start + 2 * count * half_period
+        clock += [(edge, idle), (edge + ramp, active),
+                  (edge + half_period, active), (edge + half_period + ramp, idle)]
+        edges.append(edge + ramp / 2)
+
+    first = 0 if not flop.inverting else 1
+    data_ramp = DATA_SLEW_S * RAMP_PER_SLEW
+    data = [(0.0, first * vdd)]
+    level = first
+    for count in (1, 2):
+        change = start + (2 * count - 1) * half_period + half_period / 2
+        data += [(change, level * vdd), (change + data_ramp, (1 - level) * vdd)]
+        level = 1 - level
+    stop = start + 5 * half_period + ramp
+    return _pwl(clock), _pwl(data), edges, stop
+
+
+def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window):
+    """One deck for a grid row: every load at one clock slew, both output edges."""
+    flop = FLOPS[cell]
+    vdd = corner.vdd
+    half = window.half_period(slew_s)
+    clock_wave, data_wave, edges, stop = flop_waves(flop, vdd, slew_s, half)
+    ports = " ".join(port.lower() for port in subckt_ports(netlist, cell))
+    out = flop.output.lower()
+    clk = flop.clock.lower()
+    clock_sense = "rise" if flop.clock_edge == "rise" else "fall"
+    step = max_step(slew_s)
+
+    lines = []
+    measures = []
+    for index, load in enumerate(loads_f):
+        lines += [f"alterparam cl={spice_number(load)}", "reset",
+                  f"tran {spice_number(step)} {spice_number(stop)} 0 {spice_number(step)} uic"]
+        for which, edge, sense in ((1, edges[1], "rise"), (2, edges[2], "fall")):
+            after = spice_number(edge - half / 2)
+            lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+            first, second = (lo, hi) if sense == "rise" else (hi, lo)
+            lines += [
+                f"meas tran cq_{sense}_{index} trig v({clk}) val={spice_number(mid)} td={after} "
+                f"{clock_sense}=1 targ v({out}) val={spice_number(mid)} td={after} {sense}=1",
+                f"meas tran tr_{sense}_{index} trig v({out}) val={spice_number(first)} td={after} "
+                f"{sense}=1 targ v({out}) val={spice_number(second)} td={after} {sense}=1",
+                f"meas tran end_{sense}_{index} find v({out}) at={spice_number(edge + half * 0.9)}",
+            ]
+            measures += [f"cq_{sense}_{index}", f"tr_{sense}_{index}", f"end_{sense}_{index}"]
+
+    text = render("clock_to_q.sp", cell=cell, corner=corner.name, slew_ps=f"{slew_s * 1e12:g}",
+                  models=corner.models, netlist=netlist, temp=f"{corner.temp:g}",
+                  vdd=spice_number(vdd), first_load=spice_number(loads_f[0]),
+                  clock_wave=clock_wave, data_wave=data_wave, ports=ports, output=out,
+                  control="\n".join(lines))
+    name = f"{corner.name}/clock_to_q/{cell}/slew_{slew_s * 1e12:g}ps"
+    return Deck(name, text, includes=(corner.models, netlist), measures=tuple(measures),
+                transients=len(loads_f))
+
+
+def read_row(result, vdd, count, deck_path):
+    """Delays and slews of one row in ps; a wrong stored level is a CharacterisationError."""
+    values = result["measures"]
+    row = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
+    for index in range(count):
+        high = values[f"end_rise_{index}"]
+        low = values[f"end_fall_{index}"]
+        if abs(high - vdd) > LEVEL_TOLERANCE * vdd or abs(low) > LEVEL_TOLERANCE * vdd:
+            raise CharacterisationError(f"{deck_path}: point {index} stored {high:.3f} V and "
+                                        f"{low:.3f} V, not the rails")
+        for name in ("cq_rise", "cq_fall", "tr_rise", "tr_fall"):
+            if values[f"{name}_{index}"] <= 0:
+                raise CharacterisationError(f"{deck_path}: {name}_{index} is not positive")
+        row["cell_rise"].append(values[f"cq_rise_{index}"] * 1e12)
+        row["cell_fall"].append(values[f"cq_fall_{index}"] * 1e12)
+        row["rise_transition"].append(values[f"tr_rise_{index}"] * 1e12)
+        row["fall_transition"].append(values[f"tr_fall_{index}"] * 1e12)
+    return row
+
+
+def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f):
+    """Run the slowest grid point with a long window and size the corner's phases from it."""
+    probe = Window(margin_s=_round_up(1e-9 / corner.vdd ** 2, 100e-12))
+    deck = clock_to_q_row(kit, corner, cell, netlist, max(slews_s), [max(loads_f)], probe)
+    deck.name = f"{corner.name}/window/{cell}"
+    result = runner.run([deck], label="window")[0]
+    row = read_row(result, corner.vdd, 1, deck.path)
+    slowest = max(row["cell_rise"][0] + row["rise_transition"][0],
+                  row["cell_fall"][0] + row["fall_transition"][0]) * 1e-12
+    return Window(margin_s=_round_up(2 * slowest, 10e-12))
+
+
+def characterise_clock_to_q(runner, kit, corner, cell, netlist, header, window):
+    slews_ps, loads_ff = header.indices["delay_template_7x7"]
+    loads_f = [load * 1e-15 for load in loads_ff]
+    decks = [clock_to_q_row(kit, corner, cell, netlist, slew * 1e-12, loads_f, window)
+             for slew in slews_ps]
+    results = runner.run(decks, label=f"{cell} clock to output")
+    tables = ArcTables(cell, list(slews_ps), list(loads_ff))
+    for deck, result in zip(decks, results):
+        row = read_row(result, corner.vdd, len(loads_f), deck.path)
+        for name, values in row.items():
+            getattr(tables, name).append(values)
+    return tables
