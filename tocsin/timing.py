@@ -164,15 +164,86 @@ def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f):
     return Window(margin_s=_round_up(2 * slowest, 10e-12))
 
 
-def characterise_clock_to_q(runner, kit, corner, cell, netlist, header, window):
+def clock_to_q_decks(kit, corner, cell, netlist, header, window):
     slews_ps, loads_ff = header.indices["delay_template_7x7"]
     loads_f = [load * 1e-15 for load in loads_ff]
-    decks = [clock_to_q_row(kit, corner, cell, netlist, slew * 1e-12, loads_f, window)
-             for slew in slews_ps]
-    results = runner.run(decks, label=f"{cell} clock to output")
+    return [clock_to_q_row(kit, corner, cell, netlist, slew * 1e-12, loads_f, window)
+            for slew in slews_ps]
+
+
+def arc_tables(cell, header, decks, results, vdd):
+    slews_ps, loads_ff = header.indices["delay_template_7x7"]
     tables = ArcTables(cell, list(slews_ps), list(loads_ff))
     for deck, result in zip(decks, results):
-        row = read_row(result, corner.vdd, len(loads_f), deck.path)
+        row = read_row(result, vdd, len(loads_ff), deck.path)
         for name, values in row.items():
             getattr(tables, name).append(values)
     return tables
+
+
+# PIN CAPACITANCE
+def pin_cap_deck(kit, corner, cell, netlist, load_f, settle_s):
+    """Charge drawn from each input's source over its swing, both edges, with the output quiet.
+
+    D is ramped while the clock holds the master latch open; the clock is ramped with D at the
+    level already stored, so the output never switches.
+    """
+    flop = FLOPS[cell]
+    vdd = corner.vdd
+    ramp = PIN_CAP_SLEW_S * RAMP_PER_SLEW
+    idle, active = (0.0, vdd) if flop.clock_edge == "rise" else (vdd, 0.0)
+    phase = ramp + settle_s
+    init = phase
+    events = {
+        "data_rise": init + 2 * phase,
+        "data_fall": init + 3 * phase,
+        "clock_active": init + 4 * phase,
+        "clock_idle": init + 5 * phase,
+    }
+    clock = [(0.0, idle), (init, idle), (init + ramp, active), (init + phase, active),
+             (init + phase + ramp, idle), (events["clock_active"], idle),
+             (events["clock_active"] + ramp, active), (events["clock_idle"], active),
+             (events["clock_idle"] + ramp, idle)]
+    data = [(0.0, 0.0), (events["data_rise"], 0.0), (events["data_rise"] + ramp, vdd),
+            (events["data_fall"], vdd), (events["data_fall"] + ramp, 0.0)]
+    stop = events["clock_idle"] + phase
+
+    clock_rise = "clock_active" if flop.clock_edge == "rise" else "clock_idle"
+    clock_fall = "clock_idle" if flop.clock_edge == "rise" else "clock_active"
+    windows = {
+        f"q_{flop.data.lower()}_rise": ("vd", events["data_rise"]),
+        f"q_{flop.data.lower()}_fall": ("vd", events["data_fall"]),
+        f"q_{flop.clock.lower()}_rise": ("vclk", events[clock_rise]),
+        f"q_{flop.clock.lower()}_fall": ("vclk", events[clock_fall]),
+    }
+    lines = [f"meas tran {name} integ i({source}) from={spice_number(start)} "
+             f"to={spice_number(start + phase)}" for name, (source, start) in windows.items()]
+    lines.append(f"meas tran q_end find v({flop.output.lower()}) at={spice_number(stop - ramp)}")
+    step = max_step(PIN_CAP_SLEW_S)
+    text = render("pin_cap.sp", cell=cell, corner=corner.name,
+                  slew_ps=f"{PIN_CAP_SLEW_S * 1e12:g}", models=corner.models, netlist=netlist,
+                  temp=f"{corner.temp:g}", vdd=spice_number(vdd), clock_wave=_pwl(clock),
+                  data_wave=_pwl(data), ports=" ".join(p.lower() for p in subckt_ports(netlist, cell)),
+                  output=flop.output.lower(), load=spice_number(load_f), step=spice_number(step),
+                  stop=spice_number(stop), measures="\n".join(lines))
+    return Deck(f"{corner.name}/pin_cap/{cell}", text, includes=(corner.models, netlist),
+                measures=tuple(windows) + ("q_end",), transients=1)
+
+
+def read_pin_caps(result, cell, vdd, deck_path):
+    """Rise and fall capacitance in fF of each input; the output must have stayed put."""
+    flop = FLOPS[cell]
+    values = result["measures"]
+    held = vdd * flop.output_level(0)
+    if abs(values["q_end"] - held) > LEVEL_TOLERANCE * vdd:
+        raise CharacterisationError(f"{deck_path}: output ended at {values['q_end']:.3f} V, "
+                                    f"not the stored level {held:.2f} V")
+    caps = {}
+    for pin in (flop.clock, flop.data):
+        rise = -values[f"q_{pin.lower()}_rise"] / vdd * 1e15
+        fall = values[f"q_{pin.lower()}_fall"] / vdd * 1e15
+        if rise <= 0 or fall <= 0:
+            raise CharacterisationError(f"{deck_path}: {pin} drew {rise:.4f} fF rising and "
+                                        f"{fall:.4f} fF falling")
+        caps[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
+    return caps

@@ -1,0 +1,165 @@
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from tocsin.timing import FLOPS
+
+UNIT_ATTRIBUTES = ["time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+                   "leakage_power_unit"]
+THRESHOLD_ATTRIBUTES = [
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+]
+TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+def _quoted(text):
+    return EscapedString(text)
+
+
+def _number(value, digits=4):
+    return float(f"{value:.{digits}f}")
+
+
+def _table(name, template, slews, loads, rows):
+    group = Group(name, [template])
+    group.attributes.append(Attribute("index_1", [_quoted(", ".join(f"{v:g}" for v in slews))]))
+    group.attributes.append(Attribute("index_2", [_quoted(", ".join(f"{v:g}" for v in loads))]))
+    values = np.array(rows, dtype=float)
+    if values.shape != (len(slews), len(loads)) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: table of shape {values.shape} or with non-finite entries")
+    group.attributes.append(Attribute("values", [_quoted(", ".join(f"{v:.3f}" for v in row))
+                                                 for row in values]))
+    return group
+
+
+def _template(name, header):
+    variables = {
+        "delay_template_7x7": ("input_net_transition", "total_output_net_capacitance"),
+        "constraint_template_7x7": ("constrained_pin_transition", "related_pin_transition"),
+    }[name]
+    index_1, index_2 = header.indices[name]
+    group = Group("lu_table_template", [name])
+    group.attributes += [Attribute("variable_1", variables[0]), Attribute("variable_2", variables[1])]
+    group.attributes.append(Attribute("index_1", [_quoted(", ".join(f"{v:g}" for v in index_1))]))
+    group.attributes.append(Attribute("index_2", [_quoted(", ".join(f"{v:g}" for v in index_2))]))
+    return group
+
+
+def operating_name(corner):
+    volts = f"{corner.vdd:.2f}".replace(".", "P")
+    return f"PVT_{volts}V_{corner.temp:g}C"
+
+
+def library_group(cell, corner, header):
+    library = Group("library", [f"tocsin_{cell}_{corner.name}"])
+    attributes = library.attributes
+    attributes.append(Attribute("delay_model", "table_lookup"))
+    for name in UNIT_ATTRIBUTES:
+        attributes.append(Attribute(name, header.attributes[name]))
+    attributes.append(Attribute("capacitive_load_unit", list(header.attributes["capacitive_load_unit"])))
+    for name in THRESHOLD_ATTRIBUTES:
+        attributes.append(Attribute(name, header.attributes[name]))
+    attributes += [
+        Attribute("nom_process", 1),
+        Attribute("nom_temperature", corner.temp),
+        Attribute("nom_voltage", corner.vdd),
+        Attribute("voltage_map", ["VDD", corner.vdd]),
+        Attribute("voltage_map", ["VSS", 0]),
+        Attribute("default_operating_conditions", operating_name(corner)),
+    ]
+    conditions = Group("operating_conditions", [operating_name(corner)])
+    conditions.attributes += [Attribute("process", 1), Attribute("temperature", corner.temp),
+                              Attribute("voltage", corner.vdd)]
+    library.groups.append(conditions)
+    for name in ("delay_template_7x7", "constraint_template_7x7"):
+        library.groups.append(_template(name, header))
+    return library
+
+
+def _power_pins(cell_group):
+    for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        pin = Group("pg_pin", [name])
+        pin.attributes += [Attribute("voltage_name", name), Attribute("pg_type", kind)]
+        cell_group.groups.append(pin)
+
+
+def _input_pin(name, caps, clock=False):
+    pin = Group("pin", [name])
+    pin.attributes.append(Attribute("direction", "input"))
+    if clock:
+        pin.attributes.append(Attribute("clock", "true"))
+    rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
+    pin.attributes += [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS"),
+                       Attribute("capacitance", _number(max(rise, fall))),
+                       Attribute("rise_capacitance", _number(rise)),
+                       Attribute("fall_capacitance", _number(fall))]
+    return pin
+
+
+def flop_cell_group(cell, area, caps, arcs):
+    flop = FLOPS[cell]
+    group = Group("cell", [cell])
+    group.attributes.append(Attribute("area", _number(area, 5)))
+    _power_pins(group)
+
+    state = Group("ff", ["IQ", "IQN"])
+    clocked_on = flop.clock if flop.clock_edge == "rise" else f"!{flop.clock}"
+    state.attributes += [Attribute("clocked_on", _quoted(clocked_on)),
+                         Attribute("next_state", _quoted(flop.data))]
+    group.groups.append(state)
+
+    group.groups.append(_input_pin(flop.clock, caps[flop.clock], clock=True))
+    group.groups.append(_input_pin(flop.data, caps[flop.data]))
+
+    output = Group("pin", [flop.output])
+    output.attributes += [Attribute("direction", "output"),
+                          Attribute("function", _quoted("IQN" if flop.inverting else "IQ")),
+                          Attribute("related_power_pin", "VDD"),
+                          Attribute("related_ground_pin", "VSS")]
+    timing = Group("timing", [])
+    timing.attributes += [Attribute("related_pin", _quoted(flop.clock)),
+                          Attribute("timing_sense", "non_unate"),
+                          Attribute("timing_type",
+                                    "rising_edge" if flop.clock_edge == "rise" else "falling_edge")]
+    for name in TABLES:
+        timing.groups.append(_table(name, "delay_template_7x7", arcs.slews_ps, arcs.loads_ff,
+                                    getattr(arcs, name)))
+    output.groups.append(timing)
+    group.groups.append(output)
+    return group
+
+
+def write_library(path, library, banner):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = "/* " + "\n   ".join(banner) + " */\n" + str(library) + "\n"
+    scratch = path.with_suffix(".lib.tmp")
+    scratch.write_text(text)
+    scratch.replace(path)
+    return path
+
+
+def read_library(path):
+    return parse_liberty(Path(path).read_text())
+
+
+def table_entry(library, cell, pin, table, slew, load):
+    """A table value at one of its grid points; a point off the grid is an error."""
+    cell_group = library.get_group("cell", cell)
+    pin_group = cell_group.get_group("pin", pin)
+    timing = pin_group.get_groups("timing")[0]
+    group = timing.get_group(table)
+    index_1 = list(group.get_array("index_1").flatten())
+    index_2 = list(group.get_array("index_2").flatten())
+    values = group.get_array("values")
+    try:
+        row = next(i for i, v in enumerate(index_1) if abs(v - slew) < 1e-9)
+        column = next(i for i, v in enumerate(index_2) if abs(v - load) < 1e-9)
+    except StopIteration:
+        raise ValueError(f"{cell} {pin} {table}: ({slew}, {load}) is not a grid point")
+    return float(values[row][column])
