@@ -37,6 +37,9 @@ HEADER_ATTRIBUTES = [
 
 TEMPLATES = ["delay_template_7x7", "constraint_template_7x7"]
 
+# The template axes are read as ps and fF and nom_voltage as V, so any other unit stops the read.
+UNITS = {"time_unit": "1ps", "voltage_unit": "1V", "capacitive_load_unit": "1ff"}
+
 RAILS = {"VDD", "VSS"}
 
 
@@ -201,10 +204,11 @@ def read_header(path):
     if not path.is_file():
         raise KitError(path, "shipped Liberty header")
     text = path.read_text(errors="replace")
-    start = text.find("library")
+    library_start = re.search(r"^\s*library\s*\(", text, re.MULTILINE)
     first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
-    if start < 0:
+    if library_start is None:
         raise KitError(path, "library group")
+    start = library_start.start()
     end = first_cell.start() if first_cell else len(text.rstrip().rstrip("}"))
     try:
         library = parse_liberty(text[start:end] + "\n}\n")
@@ -227,6 +231,11 @@ def read_header(path):
             float(attributes[name])
         except (TypeError, ValueError):
             raise KitError(path, f"numeric value of {name}, found {attributes[name]!r}")
+    for name, unit in UNITS.items():
+        value = attributes[name]
+        found = "".join(str(part) for part in value) if isinstance(value, list) else str(value)
+        if found.strip('"').lower() != unit.lower():
+            raise KitError(path, f"{name} of {unit}, found {value!r}")
 
     indices = {}
     for template in TEMPLATES:
@@ -283,7 +292,8 @@ def rewrite_for_osdi(lines):
 
 
 def write_cell_netlist(kit, cell, folder):
-    folder = Path(folder)
+    # Decks run in a worker folder, so the include path they get must be absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     lines = rewrite_for_osdi(cell_netlist_lines(kit.spice_netlist, cell))
     target = folder / f"{cell}.sp"

@@ -24,7 +24,13 @@ ERROR_PATTERNS = [
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"\bfailed!", re.IGNORECASE),
     re.compile(r"^\s*no such vector", re.IGNORECASE),
+    re.compile(r"no such command", re.IGNORECASE),
+    re.compile(r"\bis not available or has zero length", re.IGNORECASE),
 ]
+REQUIRED_LINES = {
+    ".option klu": re.compile(r"^[ \t]*\.options?\b.*\bklu\b", re.IGNORECASE | re.MULTILINE),
+    ".temp": re.compile(r"^[ \t]*\.temp[ \t]+\S", re.IGNORECASE | re.MULTILINE),
+}
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 PLACEHOLDER = re.compile(r"@([a-z_][a-z0-9_]*)@")
 
@@ -197,12 +203,12 @@ class Runner:
     """Runs decks through a process pool and caches their values by deck key."""
 
     def __init__(self, build, osdi, jobs=None, ceiling_s=CEILING_S, progress=True):
-        self.build = Path(build)
+        self.build = Path(build).resolve()
         self.cache = self.build / "cache"
         self.run_root = self.build / "runs"
         self.deck_root = self.build / "decks"
         self.osdi = Path(osdi)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0))
         self.ceiling_s = ceiling_s
         self.progress = progress
         self.ran = 0
@@ -213,17 +219,24 @@ class Runner:
     def key(self, deck):
         return deck_key(deck.text, digests(deck.includes, self.osdi), ngspice_version())
 
-    def _cached(self, key):
+    def _cached(self, key, deck):
         path = self.cache / f"{key}.json"
         if not path.is_file():
             return None
         try:
             entry = json.loads(path.read_text())
-            if entry["key"] != key or not isinstance(entry["measures"], dict):
+            if entry["key"] != key:
                 raise ValueError("key mismatch")
-            entry["vectors"]
-        except (ValueError, KeyError, TypeError):
-            path.unlink()
+            if not isinstance(entry["measures"], dict) or not isinstance(entry["vectors"], dict):
+                raise ValueError("measures or vectors are not tables")
+            for name in deck.measures:
+                if not math.isfinite(entry["measures"][name]):
+                    raise ValueError(f"measurement {name} is not finite")
+            for name in deck.vectors:
+                if not entry["vectors"][name]:
+                    raise ValueError(f"vector {name} is empty")
+        except (ValueError, KeyError, TypeError, AttributeError):
+            path.unlink(missing_ok=True)
             return None
         return entry
 
@@ -241,8 +254,11 @@ class Runner:
             deck.path = self.deck_root / f"{deck.name}.sp"
             deck.path.parent.mkdir(parents=True, exist_ok=True)
             deck.path.write_text(deck.text)
+            for line, pattern in REQUIRED_LINES.items():
+                if not pattern.search(deck.text):
+                    raise SpiceError(deck.path, f"the deck has no {line} line")
             key = self.key(deck)
-            entry = self._cached(key)
+            entry = self._cached(key, deck)
             if entry is None:
                 pending.append((index, deck, key))
             else:

@@ -1,0 +1,195 @@
+Design review findings
+======================
+
+The plan was read twice for faults. The first reading gave findings O1 to O5 (ordinary
+operation), L1 to L8 (limits and errors) and B1 to B5 (budgets), each with a short ngspice run on
+the kit. The second reading, from the plan and the specification only, gave cases R1 to R4. This
+table holds each of them with the part of tocsin that carries the fix and the test or run that
+covers it. A row whose part is not built yet names that part, and ``release:design_review`` stays
+in ``signoff/pending`` until every row has its test.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - O1
+     - Rout averaged from the start of the ramp reads the Cgd displacement current. A 3-fin
+       inverter at 0.70 V, 20 ps and 2.88 fF gave 843 kohm where its 15.8 ps delay implies
+       8 kohm.
+     - high
+     - Average from t = tr·Vth/VDD + ε, the window of (4) and (5).
+     - Not built yet (output-stage buffer). It will get a pytest of 0.69·Rout·(CL + Cout)
+       against the simulated delay at one load.
+   * - O2
+     - Cgd from a DC clamp counts conduction current, +0.77 fF at 0 V and −0.64 fF at 0.70 V,
+       where the zero-ramp intercept is 0.115 fF.
+     - high
+     - Zero-ramp intercept of ΔQ/VDD at two ramp lengths.
+     - Not built yet (overshoot waveform). It will get a pytest against Im(I)/ω from an ``.ac``
+       run.
+   * - O3
+     - A linear RON reads a 3-fin NMOS at 0.50 V as 3.07 kohm where Vds/Id is 3.88 kohm at 20 %
+       of VDD, so a 20 % glitch comes out about 4 % of VDD low.
+     - high
+     - The crosstalk predictor holds the victim with the device's Id(Vds) table. RON is reported
+       beside (15) and (16).
+     - Not built yet (holding resistance and crosstalk). It will get a held-out glitch above
+       20 % of VDD at each corner in bench ``xtalk``.
+   * - O4
+     - Single-device inverters cannot depart from (10), because the kit's current per fin is
+       the same at every fin count.
+     - medium
+     - Fit (12) to (14) on the kit's INV cells from the ``.sp``.
+     - Not built yet (sizing laws). It will get the sizing table of
+       ``reports/paper-tables.tt.md``.
+   * - O5
+     - OpenSTA sees the capture flop's D slew from pin capacitance only, about 18 ps where a
+       200 um M2 route gives about 1 ns.
+     - high
+     - Write a SPEF of the routes and read it before the SDF.
+     - Not built yet (flop-to-flop design). It will get spec row ``sta_path``.
+   * - L1
+     - The setup and hold search stopped at the first failed capture, because a failed
+       ``.meas`` was taken as an error.
+     - high
+     - The constraint deck prints the stored level at a fixed time, so a failed capture is a
+       value.
+     - Not built yet (setup and hold). The clock-to-output deck already reads the stored level
+       at a fixed time (``end_rise``, ``end_fall`` in ``decks/clock_to_q.sp``) and
+       ``tests/test_timing.py`` fails a row whose stored level is wrong. The search gets a pytest
+       across a failing offset.
+   * - L2
+     - The constraint test assumed a flip-flop. DHLx2 has no clock-to-Q edge to compare, and
+       ICGx1 fails as a cut or missing GCLK pulse.
+     - high
+     - Own pass tests for the latch and the clock gate, and the latch's D to Q arc.
+     - Not built yet (DHLx2 and ICGx1). They will get signoff arcs on both cells.
+   * - L3
+     - A ``specify`` delay written at 0.70 V lies outside the 0.50 V tables (66.9 ps against a
+       smallest 0.50 V entry of 106 ps).
+     - high
+     - One signoff configuration, Verilog and SDF per corner.
+     - ``signoff/tocsin.toml`` judges ``verilog/tt/`` against ``lib/tt/`` only, and signoff
+       liberty passes there. The 0.50 V configuration comes with its corner.
+   * - L4
+     - A stalled or failing run had no limit. Without ``.ic`` the DFFHQNx1 operating point
+       failed at 0.70 V, and at 0.50 V ngspice sat in a metastable state.
+     - high
+     - A stated start state in every deck, KLU, and a ceiling that only fails a run.
+     - ``tests/test_spice.py``: a deck that cannot finish raises ``SpiceError`` naming the deck.
+       ``tests/test_decks.py`` holds every template to ``.option klu``, ``.temp`` and a stated
+       start state.
+   * - L5
+     - A Dask worker with several threads shares one run folder, and the digests were taken on
+       the client.
+     - high
+     - Workers with one thread; digests and version returned by the worker and compared.
+     - Digests and the ngspice version are taken in the worker and compared with the client's
+       key (``tocsin/spice.py``). The Dask executor is not built yet (``release:distributed``),
+       and its pytest on a LocalCluster comes with it.
+   * - L6
+     - The kit's ``.sp`` cannot be included as it is: ``M`` devices and their ``W=`` are
+       refused by the OSDI model.
+     - medium
+     - A rewritten copy under ``build/netlist/`` whose digest enters the key.
+     - ``tests/test_kit.py``: the rewrite of DFFHQNx1 has no ``M`` device and no ``W=``, and
+       ngspice runs it.
+   * - L7
+     - Decks ran at 27 C without ``.temp``.
+     - medium
+     - ``.temp`` from the corner in every deck.
+     - ``tests/test_spice.py``: the rendered clock-to-output deck holds ``.temp 25`` at tt.
+   * - L8
+     - Analytic Rout has no real value at 0.30 V, where the device is at or below threshold.
+     - medium
+     - The analytic curve stops above Vth + Vdsat and the report says where.
+     - Not built yet (``reports/low-voltage.md``).
+   * - B1
+     - With the default solver, SDFHx2 at 0.50 V took 385 s for one transient, and DFFHQNx1 at
+       0.70 V took 9.5 s against 1.2 s with KLU.
+     - high
+     - ``.option klu`` in every template.
+     - ``tests/test_decks.py`` holds every template to ``.option klu``. The benchmark in the
+       README gives the CPU time of the DFFHQNx1 grid with KLU.
+   * - B2
+     - The release budget undercounted transients, and the crosstalk lists had no count.
+     - high
+     - Budget per constrained pin, crosstalk lists fixed by count.
+     - ``tocsin run`` prints its decks and transients. The benches state their counts when they
+       are built.
+   * - B3
+     - CI was budgeted against the wrong limit.
+     - high
+     - 60 minutes on 2 cores, with the sample stated.
+     - Run: ``.ci/run`` timed under ``taskset -c 0,1``, figure in the README.
+   * - B4
+     - A fixed 700 ps window cannot hold the 0.50 V edges (535 ps delay and 583 ps slew at
+       320 ps and 46.08 fF).
+     - high
+     - The window is sized for each corner from its slowest grid point.
+     - ``tocsin.timing.size_window`` runs the slowest point of each cell with a long window and
+       sizes the phases from it, and ``tests/test_timing.py`` holds the phase to that rule.
+       Signoff arcs at ``tt_0p50`` come with that corner.
+   * - B5
+     - A 5 ps step moved the DFFHQNx1 output slew by 1.1 ps at 5 ps and 0.72 fF.
+     - medium
+     - Maximum step of 1 ps or a fifth of the input slew.
+     - ``tests/test_spice.py`` holds the step rule one step past each limit. Signoff arcs at
+       tt pass at the smallest grid point.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Scan-enable setup and hold are searched in one side state. With D = 0, SI = 1 the flop
+       must capture 1, and with D = 1, SI = 0 it must capture 0, through different paths.
+       Writing the easier state lets OpenSTA pass an SE change that stores the wrong bit.
+     - high
+     - For each SE edge, search with D = 0, SI = 1 and with D = 1, SI = 0, and write the larger
+       setup and the larger hold at each grid point. The budget counts both.
+     - Not built yet (SDFHx2). The rule stands in the reason of its ``present`` rows in
+       ``signoff/pending``.
+   * - R2
+     - The ICGx1 pass test samples GCLK once while CLK is high. A late ENA rise gives a late,
+       shortened pulse that is still above 90 % at the sample, and a late ENA fall gives a runt
+       pulse that is below 10 % at the sample.
+     - high
+     - When enabled, CLK to GCLK must also lie within 10 % of its relaxed value. When disabled,
+       the largest GCLK over the whole CLK-high phase must stay below 10 % of VDD.
+     - Not built yet (ICGx1). The rule stands in the reason of its ``present`` rows.
+   * - R3
+     - A constant Rout recovers a disturbed victim at the rate of an RC, where the saturated
+       device pulls a near-constant current. DFFHQNx1 at 0.70 V with a 20 % lift at the 50 %
+       crossing gives 27 ps against 22 ps, over the 2 ps bound of ``xtalk_delta``.
+     - high
+     - While the stage switches, drive the victim from Id(Vgs, Vds) tables of both devices, as
+       the holding case does at fixed Vgs. Rout stays for the paper's tables and the sizing
+       laws.
+     - Not built yet (crosstalk). The rule stands in the reason of ``release:gate_xtalk_delta``.
+   * - R4
+     - With speed-up in the SDF ``INTERCONNECT`` minimum, a short coupled route gives about
+       −9 ps, which an event simulator takes as 0, so minimum-delay simulation runs 9 ps slow and
+       can hide a hold violation.
+     - high
+     - Carry the crosstalk change in the launching cell's ``IOPATH`` triple and keep only the
+       non-negative quiet wire delay in ``INTERCONNECT``. Check the minimum and maximum far-end
+       arrival in Icarus with the SDF applied.
+     - Not built yet (flop-to-flop design). The rule stands in the reason of
+       ``release:sdf_f2f``.

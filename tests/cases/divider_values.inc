@@ -1,0 +1,2 @@
+* lower resistor of the divider
+.param r2val=3k

@@ -1,0 +1,189 @@
+import json
+
+import numpy as np
+import pytest
+
+from tocsin.device import (KEYS, MIN_LINEAR_POINTS, MIN_SATURATION_POINTS, MIN_STEPS, STEP_V,
+                           DeviceFitError, _errors, alpha_current, fit_corner, fit_device,
+                           fit_points, iv_decks, read_sweeps, sweep_plan, write_alpha)
+from tocsin.spice import Runner
+
+VDD = 0.7
+
+NMOS_LIKE = {KEYS["vth"]: 0.33, KEYS["alpha"]: 1.19, KEYS["ks"]: 9.5e-5, KEYS["kl"]: 3.0e-4,
+             KEYS["lambda"]: 0.40}
+PMOS_LIKE = {KEYS["vth"]: 0.31, KEYS["alpha"]: 1.42, KEYS["ks"]: 7.9e-5, KEYS["kl"]: 2.26e-4,
+             KEYS["lambda"]: 0.78}
+
+
+def synthetic_sweeps(params, vdd):
+    plan = sweep_plan(vdd)
+    sweep = np.linspace(0.0, vdd, plan["points_per_sweep"])
+    output = [[v, gate, v, alpha_current(params, gate, v)]
+              for gate in plan["output_vgs_V"] for v in sweep]
+    transfer = [[v, v, drain, alpha_current(params, v, drain)]
+                for drain in plan["transfer_vds_V"] for v in sweep]
+    return {"output": output, "transfer": transfer}
+
+
+def limit_points(saturation, linear, params=NMOS_LIKE):
+    vgs = np.concatenate([np.linspace(0.5, 0.7, saturation), np.linspace(0.5, 0.7, linear)])
+    vds = np.concatenate([np.where(np.arange(saturation) % 2, 0.7, 0.6),
+                          0.01 + 0.01 * (np.arange(linear) % 4)])
+    return vgs, vds, alpha_current(params, vgs, vds)
+
+
+# SYNTHETIC FITS
+@pytest.mark.parametrize("params, polarity", [(NMOS_LIKE, "n"), (PMOS_LIKE, "p")])
+def test_recovers_known_parameters(params, polarity):
+    fitted = fit_device(synthetic_sweeps(params, VDD), VDD, polarity)
+
+    for key, value in params.items():
+        assert fitted[key] == pytest.approx(value, rel=0.01), key
+    assert fitted["polarity"] == polarity
+    assert fitted["residuals"]["saturation"]["max_relative"] < 1e-3
+    assert fitted["residuals"]["linear"]["max_relative"] < 1e-3
+
+
+def test_saturation_point_limit():
+    with pytest.raises(DeviceFitError, match="saturation points"):
+        fit_points(*limit_points(MIN_SATURATION_POINTS - 1, 40), VDD, "n")
+    fitted = fit_points(*limit_points(MIN_SATURATION_POINTS, 40), VDD, "n")
+    assert fitted["points"]["saturation"] == MIN_SATURATION_POINTS
+
+
+def test_linear_point_limit():
+    with pytest.raises(DeviceFitError, match="linear points"):
+        fit_points(*limit_points(40, MIN_LINEAR_POINTS - 1), VDD, "n")
+    fitted = fit_points(*limit_points(40, MIN_LINEAR_POINTS), VDD, "n")
+    assert fitted["points"]["linear"] == MIN_LINEAR_POINTS
+
+
+def test_unknown_polarity():
+    with pytest.raises(DeviceFitError, match="polarity"):
+        fit_points(*limit_points(40, 40), VDD, "x")
+
+
+# SWEEP CHECKS
+def _drop_family(sweeps):
+    del sweeps["transfer"]
+
+
+def _empty(sweeps):
+    sweeps["output"] = []
+
+
+def _nan(sweeps):
+    sweeps["output"][100][3] = float("nan")
+
+
+def _three_columns(sweeps):
+    sweeps["transfer"] = [row[:3] for row in sweeps["transfer"]]
+
+
+def _ragged(sweeps):
+    sweeps["output"][5] = sweeps["output"][5][:2]
+
+
+def _short(sweeps):
+    sweeps["output"] = sweeps["output"][:-1]
+
+
+def _reversed_current(sweeps):
+    for row in sweeps["output"]:
+        row[3] = -row[3]
+
+
+def _overrange(sweeps):
+    sweeps["transfer"][0][1] = 2 * VDD
+
+
+@pytest.mark.parametrize("garble, message", [
+    (_drop_family, "missing"), (_empty, "empty"), (_nan, "not finite"), (_three_columns, "columns"),
+    (_ragged, "table of numbers"), (_short, "rows"), (_reversed_current, "direction"),
+    (_overrange, "outside"),
+])
+def test_garbled_sweep_fails(garble, message):
+    sweeps = synthetic_sweeps(NMOS_LIKE, VDD)
+    garble(sweeps)
+    with pytest.raises(DeviceFitError, match=message):
+        fit_device(sweeps, VDD, "n")
+
+
+def test_vdd_step_grid():
+    with pytest.raises(DeviceFitError, match="whole number"):
+        sweep_plan(0.705)
+    with pytest.raises(DeviceFitError, match="fewer than"):
+        sweep_plan((MIN_STEPS - 1) * STEP_V)
+    assert sweep_plan(MIN_STEPS * STEP_V)["points_per_sweep"] == MIN_STEPS + 1
+    assert sweep_plan(0.5)["transfer_vds_V"][0] == 0.025
+
+
+# EQUATION (1)
+def test_alpha_current_regions():
+    params = NMOS_LIKE
+    vth = params[KEYS["vth"]]
+    assert alpha_current(params, vth, VDD) == 0.0
+    assert alpha_current(params, vth - 0.1, VDD) == 0.0
+
+    overdrive = VDD - vth
+    vdsat = params[KEYS["ks"]] / params[KEYS["kl"]] * overdrive ** (params[KEYS["alpha"]] / 2)
+    linear = alpha_current(params, VDD, vdsat / 2)
+    assert linear == pytest.approx(params[KEYS["kl"]] * overdrive ** (params[KEYS["alpha"]] / 2)
+                                   * vdsat / 2)
+    saturation = alpha_current(params, VDD, VDD)
+    assert saturation == pytest.approx(params[KEYS["ks"]] * overdrive ** params[KEYS["alpha"]]
+                                       * (1 + params[KEYS["lambda"]] * VDD))
+
+    grid = alpha_current(params, np.array([[0.2], [0.7]]), np.array([0.05, 0.7]))
+    assert grid.shape == (2, 2)
+    assert grid[0].tolist() == [0.0, 0.0]
+    assert grid[1, 1] == pytest.approx(saturation)
+
+
+def test_largest_error_either_order():
+    params = {**NMOS_LIKE, KEYS["lambda"]: 0.0}
+    vgs = np.array([0.7, 0.7])
+    vds = np.array([0.7, 0.7])
+    exact = alpha_current(params, vgs, vds)
+    for errors in ([0.05, -0.10], [-0.10, 0.05]):
+        current = exact / (1 + np.array(errors))
+        assert _errors(params, vgs, vds, current)["max_relative"] == pytest.approx(0.10)
+
+
+# OUTPUT
+def test_write_alpha(tmp_path):
+    path = tmp_path / "tt" / "alpha.json"
+    write_alpha({"b": 1.23456789e-5, "a": [0.1234567, 3], "c": {"z": 2.0}}, path)
+
+    text = path.read_text()
+    assert json.loads(text) == {"a": [0.123457, 3], "b": 1.23457e-5, "c": {"z": 2.0}}
+    assert text.index('"a"') < text.index('"b"') < text.index('"c"')
+    assert list(tmp_path.joinpath("tt").iterdir()) == [path]
+    with pytest.raises(DeviceFitError):
+        write_alpha({"a": float("nan")}, tmp_path / "bad.json")
+
+
+# SIMULATED DEVICES
+@pytest.mark.spice
+def test_fit_against_simulation(kit, tt_corner, tmp_path):
+    runner = Runner(build=tmp_path, osdi=kit.osdi, jobs=3, progress=False)
+    decks = iv_decks(kit, tt_corner)
+    results = runner.run(decks)
+    assert runner.ran == len(decks)
+    model = fit_corner(runner, kit, tt_corner, run_id="pytest")
+
+    assert model["run_id"] == "pytest"
+    assert model["decks"] == [deck.name for deck in decks]
+    assert model["corner"] == {"name": "tt", "vdd_V": 0.7, "temp_C": 25.0,
+                               "models": tt_corner.models.name}
+    assert runner.hits == len(decks)
+
+    vdd = tt_corner.vdd
+    for (device, params), result in zip(model["devices"].items(), results):
+        vgs, vds, current = read_sweeps(result["vectors"], vdd)
+        for drain in (vdd, 0.05):
+            index = np.flatnonzero(np.isclose(vgs, vdd) & np.isclose(vds, drain))[0]
+            fitted = alpha_current(params, vdd, drain)
+            assert fitted == pytest.approx(current[index], rel=0.15), (device, drain)
+        assert params["points"]["saturation"] >= MIN_SATURATION_POINTS

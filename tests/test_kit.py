@@ -1,0 +1,231 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from tocsin.kit import (HEADER_ATTRIBUTES, Kit, KitError, cell_area, cell_netlist_lines,
+                        read_cdl_devices, read_header, subckt_ports, trace_output_stage,
+                        write_cell_netlist)
+from tocsin.spice import Deck, Runner, render
+
+CASES = Path(__file__).resolve().parent / "cases"
+DFF = "DFFHQNx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+# SHIPPED HEADER
+def test_shipped_header(kit):
+    header = read_header(kit.header_file)
+
+    assert header.library_name == "asap7sc7p5t_SEQ_RVT_TT_nldm_220123"
+    assert header.nom_voltage == 0.7
+    assert header.nom_temperature == 25.0
+    assert header.attributes["time_unit"] == "1ps"
+    assert header.attributes["voltage_unit"] == "1V"
+    assert header.attributes["current_unit"] == "1mA"
+    assert header.attributes["capacitive_load_unit"] == [1, "ff"]
+
+    for edge in ("rise", "fall"):
+        assert header.threshold(f"input_threshold_pct_{edge}") == 0.5
+        assert header.threshold(f"output_threshold_pct_{edge}") == 0.5
+        assert header.threshold(f"slew_lower_threshold_pct_{edge}") == 0.1
+        assert header.threshold(f"slew_upper_threshold_pct_{edge}") == 0.9
+
+    slews = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    assert header.indices["delay_template_7x7"] == (slews, loads)
+    assert header.indices["constraint_template_7x7"] == (slews, slews)
+
+
+def test_header_stops_before_cells():
+    header = read_header(CASES / "header_good.lib")
+
+    assert sorted(header.attributes) == sorted(HEADER_ATTRIBUTES)
+    assert header.library_name == "header_good"
+    assert header.threshold("slew_lower_threshold_pct_rise") == 0.2
+    assert header.threshold("slew_lower_threshold_pct_fall") == 0.1
+    assert header.threshold("slew_upper_threshold_pct_rise") == 0.8
+    assert header.threshold("slew_upper_threshold_pct_fall") == 0.9
+
+
+@pytest.mark.parametrize("case, item", [
+    ("header_bad_voltage", "nom_voltage"),
+    ("header_index_falling", "index_1 of delay_template_7x7"),
+    ("header_index_repeat", "index_1 of delay_template_7x7"),
+    ("header_index_short", "index_2 of delay_template_7x7"),
+    ("header_no_temperature", "nom_temperature"),
+    ("header_time_ns", "time_unit"),
+    ("header_no_delay_template", "delay_template_7x7"),
+    ("header_truncated", "attribute nom_voltage"),
+])
+def test_garbled_header(case, item):
+    path = CASES / f"{case}.lib"
+    with pytest.raises(KitError) as caught:
+        read_header(path)
+
+    assert caught.value.path == path
+    assert item in caught.value.item
+    assert str(path) in str(caught.value)
+
+
+def test_missing_header(tmp_path):
+    path = tmp_path / "absent.lib"
+    with pytest.raises(KitError) as caught:
+        read_header(path)
+    assert caught.value.path == path
+
+
+# KIT PATHS
+def test_nokit():
+    with pytest.raises(KitError) as caught:
+        Kit(name="nokit")
+
+    folder = Path(os.environ["PDK_ROOT"]) / "nokit"
+    assert caught.value.path == folder
+    assert str(folder) in str(caught.value)
+
+
+def test_no_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit()
+
+
+def test_kit_with_missing_files(tmp_path):
+    (tmp_path / "pdk" / "asap7").mkdir(parents=True)
+    (tmp_path / "flow" / "platforms" / "asap7").mkdir(parents=True)
+    empty = Kit(pdk_root=tmp_path / "pdk", flow_home=tmp_path / "flow")
+
+    for item in ("header_file", "lef_file", "cdl_netlist", "spice_netlist", "osdi"):
+        with pytest.raises(KitError) as caught:
+            getattr(empty, item)
+        assert str(caught.value.path).startswith(str(tmp_path))
+        assert not caught.value.path.exists()
+
+    with pytest.raises(KitError, match="SEQ_RVT_TT"):
+        empty.corners()
+    with pytest.raises(KitError, match="7nm_TT.pm"):
+        empty.model_file("tt")
+
+
+def test_corners(kit):
+    corners = kit.corners()
+
+    assert (corners["tt"].vdd, corners["tt"].temp) == (0.7, 25.0)
+    assert (corners["tt_0p50"].vdd, corners["tt_0p50"].temp) == (0.5, 25.0)
+    assert corners["tt"].models.name == "7nm_TT.pm"
+
+
+# OUTPUT STAGE
+@pytest.mark.parametrize("cell, output, driver, nfin_n, nfin_p, k", [
+    ("DFFHQNx1_ASAP7_75t_R", "QN", "SH", 3, 3, 1),
+    ("DFFHQNx3_ASAP7_75t_R", "QN", "SH", 9, 9, 3),
+    ("DFFLQx4_ASAP7_75t_R", "Q", "QN", 12, 12, 4),
+    ("DHLx2_ASAP7_75t_R", "Q", "MH", 6, 6, 2),
+    ("SDFHx2_ASAP7_75t_R", "QN", "SH", 6, 6, 2),
+    ("ICGx1_ASAP7_75t_R", "GCLK", "gclkn", 3, 3, 1),
+])
+def test_output_stage(kit, cell, output, driver, nfin_n, nfin_p, k):
+    stage = trace_output_stage(kit.cdl_netlist, cell)
+
+    assert (stage.output, stage.driver) == (output, driver)
+    assert (stage.nfin_n, stage.nfin_p) == (nfin_n, nfin_p)
+    assert stage.k == k
+
+
+@pytest.mark.parametrize("cell, nfin_n, nfin_p", [
+    ("INVx1_CASE", 3, 2),
+    ("INVP_CASE", 2, 3),
+    ("FINGERS_CASE", 3, 3),
+])
+def test_output_stage_fins(cell, nfin_n, nfin_p):
+    stage = trace_output_stage(CASES / "cells_garbled.cdl", cell)
+    assert (stage.output, stage.driver) == ("Y", "A")
+    assert (stage.nfin_n, stage.nfin_p) == (nfin_n, nfin_p)
+
+
+@pytest.mark.parametrize("cell, item", [
+    ("NONFIN_CASE", "nfin of MM0"),
+    ("SHORTLINE_CASE", "device line"),
+    ("NAND_CASE", "inverting output stage"),
+    ("PASS_CASE", "inverting output stage"),
+    ("TWOOUT_CASE", "one output pin"),
+    ("EMPTY_CASE", "devices of"),
+    ("nocell", "subcircuit nocell"),
+])
+def test_garbled_schematic(cell, item):
+    path = CASES / "cells_garbled.cdl"
+    with pytest.raises(KitError) as caught:
+        trace_output_stage(path, cell)
+    assert caught.value.path == path
+    assert item in caught.value.item
+
+
+def test_cell_not_in_kit(kit, tmp_path):
+    with pytest.raises(KitError, match="nocell"):
+        trace_output_stage(kit.cdl_netlist, "nocell")
+    with pytest.raises(KitError, match="nocell"):
+        write_cell_netlist(kit, "nocell", tmp_path)
+    with pytest.raises(KitError, match="nocell"):
+        cell_area(kit.lef_file, "nocell")
+    assert not any(tmp_path.iterdir())
+
+
+# LEF
+def test_area(kit):
+    assert math.isclose(cell_area(kit.lef_file, DFF), 1.08 * 0.27, rel_tol=1e-9)
+    assert math.isclose(cell_area(CASES / "cells_garbled.lef", "GOOD_CASE"), 0.54 * 0.27,
+                        rel_tol=1e-9)
+
+
+@pytest.mark.parametrize("cell", ["NOBY_CASE", "WORD_CASE", "NOSIZE_CASE"])
+def test_garbled_lef(cell):
+    path = CASES / "cells_garbled.lef"
+    with pytest.raises(KitError) as caught:
+        cell_area(path, cell)
+    assert caught.value.path == path
+    assert cell in caught.value.item
+
+
+# NETLIST REWRITE
+def test_netlist_rewrite(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    netlist = write_cell_netlist(kit, DFF, Path("build") / "netlist")
+
+    assert netlist == tmp_path.resolve() / "build" / "netlist" / f"{DFF}.sp"
+    lines = netlist.read_text().splitlines()
+    devices = [line for line in lines if re.match(r"[MmNn]", line)]
+    schematic = read_cdl_devices(kit.cdl_netlist, DFF)[1]
+    original = [line for line in cell_netlist_lines(kit.spice_netlist, DFF)
+                if re.match(r"[Mm]", line)]
+
+    assert len(devices) == len(original) == len(schematic) == 24
+    assert all(line.startswith("N") for line in devices)
+    assert not any(re.search(r"(^|\s)[Ww]=", line) for line in lines)
+    assert all(re.search(r"\snfin=\d+", line) for line in devices)
+    assert subckt_ports(netlist, DFF) == ["VSS", "VDD", "CLK", "D", "QN"]
+
+
+@pytest.mark.spice
+def test_netlist_operating_point(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    corner = kit.corners()["tt"]
+    netlist = write_cell_netlist(kit, DFF, Path("build") / "netlist")
+    ports = " ".join(port.lower() for port in subckt_ports(netlist, DFF))
+    text = render(CASES / "dffhqnx1_op.sp", models=corner.models, netlist=netlist,
+                  temp=f"{corner.temp:g}", vdd=corner.vdd, ports=ports)
+    runner = Runner("build", kit.osdi, jobs=1)
+
+    result = runner.run([Deck("dffhqnx1_op", text, includes=(corner.models, netlist),
+                              measures=("qn_level", "supply"))])[0]
+
+    level = result["measures"]["qn_level"]
+    assert min(abs(level), abs(level - corner.vdd)) < 0.05 * corner.vdd
+    assert 0 < result["measures"]["supply"] < 1e-6
+    assert runner.ran == 1

@@ -1,0 +1,259 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tocsin.kit import Kit, write_cell_netlist
+from tocsin.spice import Deck, Runner, SpiceError, deck_key, max_step, render
+from tocsin.timing import Window, clock_to_q_row
+
+CASES = Path(__file__).resolve().parent / "cases"
+VALUES = CASES / "divider_values.inc"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def divider(extra="", values=VALUES, measures=("vout",), name="divider"):
+    text = render(CASES / "divider.sp", values=values, extra=extra)
+    return Deck(name, text, includes=(values,), measures=measures)
+
+
+def runner_in(tmp_path, kit, **options):
+    return Runner(tmp_path / "build", kit.osdi, jobs=3, **options)
+
+
+def cache_files(runner):
+    return sorted(runner.cache.glob("*.json")) if runner.cache.is_dir() else []
+
+
+# STEP RULE
+@pytest.mark.parametrize("slew_s, step_s", [
+    (320e-12, 0.999e-12),
+    (5.01e-12, 0.999e-12),
+    (5e-12, 0.999e-12),
+    (4.99e-12, 0.999 * 0.998e-12),
+    (1e-12, 0.999 * 0.2e-12),
+])
+def test_max_step(slew_s, step_s):
+    assert max_step(slew_s) == pytest.approx(step_s, rel=1e-12)
+
+
+def test_max_step_just_under_the_limit():
+    assert max_step(4.99e-12) < max_step(5e-12) == max_step(5.01e-12)
+
+
+# TEMPLATES
+def test_render_fills_every_placeholder():
+    text = render(CASES / "divider.sp", values=VALUES, extra="* nothing more")
+    assert "@" not in text
+    assert f'.include "{VALUES}"' in text
+
+
+def test_render_missing_placeholder():
+    with pytest.raises(ValueError, match="missing \\['extra'\\]"):
+        render(CASES / "divider.sp", values=VALUES)
+
+
+def test_render_unused_placeholder():
+    with pytest.raises(ValueError, match="unused \\['load'\\]"):
+        render(CASES / "divider.sp", values=VALUES, extra="", load="1f")
+
+
+def test_clock_to_q_deck_for_tt(kit, tmp_path):
+    corner = kit.corners()["tt"]
+    cell = "DFFHQNx1_ASAP7_75t_R"
+    netlist = write_cell_netlist(kit, cell, tmp_path / "netlist")
+    deck = clock_to_q_row(kit, corner, cell, netlist, 5e-12, [0.72e-15, 1.44e-15],
+                          Window(margin_s=100e-12))
+    lines = deck.text.splitlines()
+
+    assert ".temp 25" in lines
+    assert ".option klu" in lines
+    assert f'.include "{corner.models}"' in lines
+    assert f'.include "{netlist}"' in lines
+    assert set(deck.includes) == {corner.models, netlist}
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert len(trans) == 2
+    assert all(line.endswith(" uic") for line in trans)
+    assert all(float(line.split()[4]) == pytest.approx(max_step(5e-12), rel=1e-5)
+               for line in trans)
+
+
+# RUNNER
+def test_default_pool_is_nproc(tmp_path):
+    nproc = int(subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout)
+    assert Runner(tmp_path / "build", tmp_path / "model.osdi").jobs == nproc
+
+
+@pytest.mark.spice
+def test_run_then_all_cache_hits(kit, tmp_path):
+    decks = [divider(), divider(extra="let vdrop = 1 - vout\nprint vdrop", name="drop",
+                                measures=("vout", "vdrop"))]
+    first = runner_in(tmp_path, kit)
+    results = first.run(decks)
+
+    assert results[0]["measures"]["vout"] == pytest.approx(0.75, rel=1e-6)
+    assert results[1]["measures"]["vdrop"] == pytest.approx(0.25, rel=1e-6)
+    assert (first.ran, first.hits) == (2, 0)
+    assert len(cache_files(first)) == 2
+    spiceinit = next(first.run_root.glob("worker-*/.spiceinit")).read_text().splitlines()
+    assert f"osdi {kit.osdi}" in spiceinit
+    assert "set num_threads=1" in spiceinit
+
+    second = runner_in(tmp_path, kit)
+    again = second.run(decks)
+    assert [result["measures"] for result in again] == [result["measures"] for result in results]
+    assert (second.ran, second.hits) == (0, 2)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("garbage", [b"{not json", b"\x00\xff\x10", b"[]", b'{"key": "other"}'])
+def test_corrupted_cache_entry_runs_again(kit, tmp_path, garbage):
+    first = runner_in(tmp_path, kit)
+    first.run([divider()])
+    entry = cache_files(first)[0]
+    entry.write_bytes(garbage)
+
+    second = runner_in(tmp_path, kit)
+    value = second.run([divider()])[0]["measures"]["vout"]
+
+    assert value == pytest.approx(0.75, rel=1e-6)
+    assert (second.ran, second.hits) == (1, 0)
+    assert json.loads(entry.read_text())["measures"]["vout"] == value
+
+
+@pytest.mark.spice
+def test_cache_entry_with_a_bad_value_runs_again(kit, tmp_path):
+    first = runner_in(tmp_path, kit)
+    first.run([divider()])
+    entry = cache_files(first)[0]
+    stored = json.loads(entry.read_text())
+    stored["measures"]["vout"] = float("nan")
+    entry.write_text(json.dumps(stored))
+
+    second = runner_in(tmp_path, kit)
+    value = second.run([divider()])[0]["measures"]["vout"]
+    assert value == pytest.approx(0.75, rel=1e-6)
+    assert second.ran == 1
+
+
+@pytest.mark.spice
+def test_key_follows_every_input(kit, tmp_path):
+    values = tmp_path / "values.inc"
+    shutil.copy(VALUES, values)
+    osdi = tmp_path / "model.osdi"
+    shutil.copy(kit.osdi, osdi)
+    runner = runner_in(tmp_path, kit)
+    deck = divider(values=values)
+
+    before = runner.key(deck)
+    assert runner.key(divider(values=values)) == before
+    assert runner.key(divider(values=values, extra="* one more line")) != before
+
+    first = runner.run([deck])[0]["measures"]["vout"]
+    values.write_text(values.read_text().replace("r2val=3k", "r2val=1k"))
+    assert runner.key(deck) != before
+    second = runner.run([divider(values=values)])[0]["measures"]["vout"]
+
+    assert first == pytest.approx(0.75, rel=1e-6)
+    assert second == pytest.approx(0.5, rel=1e-6)
+    assert (runner.ran, runner.hits) == (2, 0)
+
+    copied = Runner(tmp_path / "build", osdi)
+    model_before = copied.key(deck)
+    with open(osdi, "r+b") as handle:
+        handle.seek(-1, 2)
+        last = handle.read(1)[0]
+        handle.seek(-1, 2)
+        handle.write(bytes([last ^ 0xFF]))
+    assert copied.key(deck) != model_before
+
+    file_digests = {str(values): "0" * 64}
+    assert deck_key(deck.text, file_digests, "45") != deck_key(deck.text, file_digests, "44")
+
+
+# FAILED RUNS
+def check_failed(runner, deck, reason):
+    with pytest.raises(SpiceError) as caught:
+        runner.run([deck])
+    assert caught.value.deck_path == deck.path
+    assert deck.path.is_file()
+    assert str(deck.path) in str(caught.value)
+    assert re.search(reason, caught.value.reason), caught.value.reason
+    assert runner.ran == 0
+    assert cache_files(runner) == []
+
+
+@pytest.mark.spice
+def test_nonzero_exit(kit, tmp_path):
+    check_failed(runner_in(tmp_path, kit), divider(extra="quit 3"), "exited with 3")
+
+
+@pytest.mark.spice
+def test_missing_include_in_the_deck(kit, tmp_path):
+    text = divider().text.replace(f'.include "{VALUES}"', f'.include "{tmp_path / "absent.inc"}"')
+    check_failed(runner_in(tmp_path, kit), Deck("absent", text, measures=("vout",)),
+                 "exited with 1")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("extra", [
+    "let bad = ln(vout - 2)\nprint bad",
+    "let bad = vout / 0\nprint bad",
+    "frobnicate vout",
+    "let bad = v(nosuchnode)",
+    "meas op bad find v(out)",
+])
+def test_error_line(kit, tmp_path, extra):
+    measures = ("vout", "bad") if "bad" in extra else ("vout",)
+    check_failed(runner_in(tmp_path, kit), divider(extra=extra, measures=measures), "error line")
+
+
+@pytest.mark.spice
+def test_missing_measurement(kit, tmp_path):
+    check_failed(runner_in(tmp_path, kit), divider(measures=("vout", "vmissing")),
+                 "measurement vmissing is missing")
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("extra, reason", [
+    ("let bad = vout * 1e300 * 1e300\nprint bad", "measurement bad is inf"),
+    ("let huge = vout * 1e300 * 1e300\nlet bad = huge - huge\nprint bad",
+     "measurement bad is nan"),
+])
+def test_non_finite_value(kit, tmp_path, extra, reason):
+    check_failed(runner_in(tmp_path, kit), divider(extra=extra, measures=("vout", "bad")), reason)
+
+
+@pytest.mark.spice
+def test_ceiling(kit, tmp_path):
+    deck = Deck("rc_long", (CASES / "rc_long.sp").read_text(), measures=("vend",))
+    check_failed(runner_in(tmp_path, kit, ceiling_s=2), deck, "2 s ceiling")
+
+
+@pytest.mark.spice
+def test_missing_included_file(kit, tmp_path):
+    absent = tmp_path / "absent.inc"
+    runner = runner_in(tmp_path, kit)
+    with pytest.raises(SpiceError) as caught:
+        runner.run([divider(values=absent)])
+    assert caught.value.deck_path == absent
+    assert runner.ran == 0
+
+
+@pytest.mark.parametrize("line, reason", [(".option klu", "no .option klu line"),
+                                          (".temp 25", "no .temp line")])
+def test_deck_without_required_line(kit, tmp_path, line, reason):
+    deck = divider()
+    deck.text = deck.text.replace(f"{line}\n", "")
+    runner = runner_in(tmp_path, kit)
+    with pytest.raises(SpiceError, match=re.escape(reason)) as caught:
+        runner.run([deck])
+    assert caught.value.deck_path == deck.path
+    assert runner.ran == 0
