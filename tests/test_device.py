@@ -6,6 +6,7 @@ import pytest
 from tocsin.device import (KEYS, MIN_LINEAR_POINTS, MIN_SATURATION_POINTS, MIN_STEPS, STEP_V,
                            DeviceFitError, _errors, alpha_current, fit_corner, fit_device,
                            fit_points, iv_decks, read_sweeps, sweep_plan, write_alpha)
+from tocsin import device
 from tocsin.spice import Runner
 
 VDD = 0.7
@@ -187,3 +188,39 @@ def test_fit_against_simulation(kit, tt_corner, tmp_path):
             fitted = alpha_current(params, vdd, drain)
             assert fitted == pytest.approx(current[index], rel=0.15), (device, drain)
         assert params["points"]["saturation"] >= MIN_SATURATION_POINTS
+
+
+# REBUILT SAMPLE
+def _model_file(path, scale=1.0, drop=None):
+    devices = {}
+    for model in ("nmos_rvt", "pmos_rvt"):
+        values = {"vth_V": 0.33, "alpha": 1.2, "ks_A_per_V_alpha": 9.5e-5,
+                  "kl_A_per_V_1_plus_half_alpha": 3.0e-4, "lambda_per_V": 0.4}
+        devices[model] = values
+    devices["pmos_rvt"]["alpha"] *= scale
+    if drop:
+        del devices["nmos_rvt"][drop]
+    path.write_text(json.dumps({"devices": devices}))
+    return path
+
+
+@pytest.mark.parametrize("scale, misses", [(1.0, 0), (1.009, 0), (1.011, 1), (0.989, 1)])
+def test_compare_alpha_limit(tmp_path, scale, misses):
+    committed = _model_file(tmp_path / "committed.json")
+    built = _model_file(tmp_path / "built.json", scale=scale)
+    assert len(device.compare_alpha(committed, built)) == misses
+
+
+def test_compare_alpha_missing_parameter(tmp_path):
+    committed = _model_file(tmp_path / "committed.json")
+    built = _model_file(tmp_path / "built.json", drop="lambda_per_V")
+    with pytest.raises(device.DeviceFitError):
+        device.compare_alpha(committed, built)
+
+
+def test_compare_alpha_garbled_file(tmp_path):
+    committed = _model_file(tmp_path / "committed.json")
+    built = tmp_path / "built.json"
+    built.write_text("{not json")
+    with pytest.raises(device.DeviceFitError):
+        device.compare_alpha(committed, built)

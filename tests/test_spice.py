@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from tocsin import spice
 from tocsin.kit import Kit, write_cell_netlist
 from tocsin.spice import Deck, Runner, SpiceError, deck_key, max_step, render
 from tocsin.timing import Window, clock_to_q_row
@@ -257,3 +258,22 @@ def test_deck_without_required_line(kit, tmp_path, line, reason):
         runner.run([deck])
     assert caught.value.deck_path == deck.path
     assert runner.ran == 0
+
+
+@pytest.mark.spice
+def test_warm_run_starts_no_ngspice(kit, tmp_path, monkeypatch):
+    runner_in(tmp_path, kit).run([divider()])
+
+    started = []
+    real_run = spice.subprocess.run
+
+    def counting_run(command, *args, **kwargs):
+        started.append(command)
+        return real_run(command, *args, **kwargs)
+
+    monkeypatch.setattr(spice, "_version_cache", {})
+    monkeypatch.setattr(spice.subprocess, "run", counting_run)
+    warm = runner_in(tmp_path, kit)
+    warm.run([divider()])
+    assert (warm.ran, warm.hits) == (0, 1)
+    assert started == []

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from tocsin import device, liberty, verilog, views
 from tocsin.kit import CELLS, Kit, KitError, cell_area, read_header, sha256_file, write_cell_netlist
-from tocsin.spice import DECKS, Runner, SpiceError, ngspice_version
+from tocsin.spice import DECKS, Runner, SpiceError, ngspice_version, version_probes
 from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, clock_to_q_decks,
                            pin_cap_deck, read_pin_caps, size_window)
 
@@ -16,7 +16,7 @@ PIN_CAP_SETTLE_S = 100e-12
 PACKAGE = Path(__file__).resolve().parent
 
 
-def run_id(kit):
+def run_id(kit, cache):
     """UTC time and a short hash of the kit files, the decks and the package source."""
     digest = hashlib.sha256()
     files = [kit.header_file, kit.spice_netlist, kit.cdl_netlist, kit.lef_file, kit.osdi,
@@ -24,14 +24,15 @@ def run_id(kit):
     files += sorted(DECKS.glob("*.sp")) + sorted(PACKAGE.glob("*.py"))
     for path in files:
         digest.update(f"{path.name}={sha256_file(path)}\n".encode())
-    digest.update(ngspice_version().encode())
+    digest.update(ngspice_version(cache).encode())
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
     return f"{stamp}-{digest.hexdigest()[:8]}"
 
 
-def banner(kind, cell, corner, run):
+def banner(kind, cell, corner, run, cache):
     return [f"{kind} of {cell} at {corner.label}, written by tocsin run (tocsin/cli.py)",
-            f"run {run}: every figure is from ngspice {ngspice_version()} on the kit's .sp netlist"]
+            f"run {run}: every figure is from ngspice {ngspice_version(cache)} on the kit's "
+            ".sp netlist"]
 
 
 def characterise(args):
@@ -41,7 +42,7 @@ def characterise(args):
     out = Path(args.out)
     build = Path(args.build)
     runner = Runner(build, kit.osdi, jobs=args.jobs, progress=not args.quiet)
-    run = run_id(kit)
+    run = run_id(kit, runner.cache)
     print(f"tocsin run {run}")
 
     for name in args.corner:
@@ -76,14 +77,14 @@ def characterise(args):
             library.groups.append(liberty.flop_cell_group(cell, cell_area(kit.lef_file, cell),
                                                           pins, arcs))
             lib_path = liberty.write_library(out / "lib" / name / f"{cell}.lib", library,
-                                             banner("Liberty", cell, corner, run))
+                                             banner("Liberty", cell, corner, run, runner.cache))
             text, _ = verilog.flop_model(liberty.read_library(lib_path), cell,
-                                         banner("Verilog model", cell, corner, run))
+                                         banner("Verilog model", cell, corner, run, runner.cache))
             verilog.write_model(out / "verilog" / name / f"{cell}.v", text)
             print(f"{cell} at {name}: {lib_path}")
 
     print(f"decks run {runner.ran}, cache hits {runner.hits}, transients {runner.transients}, "
-          f"ngspice CPU {runner.seconds:.1f} s")
+          f"ngspice CPU {runner.seconds:.1f} s, ngspice started {runner.ran + version_probes()} times")
 
 
 def check_views(args):

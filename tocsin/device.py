@@ -309,3 +309,43 @@ def write_alpha(model, path):
     scratch.write_text(text)
     scratch.replace(path)
     return path
+
+
+# REBUILT SAMPLE
+REBUILT_FRACTION = 0.01
+
+
+def compare_alpha(committed, built, fraction=REBUILT_FRACTION):
+    """Parameters of a rebuilt alpha.json that lie more than a fraction from the committed ones."""
+    models = []
+    for path in (committed, built):
+        path = Path(path)
+        try:
+            models.append(json.loads(path.read_text()))
+        except (OSError, ValueError) as error:
+            raise DeviceFitError(f"{path}: cannot read the model ({error})") from error
+    misses = []
+    for model in DEVICES:
+        for key in KEYS.values():
+            try:
+                old = float(models[0]["devices"][model][key])
+                new = float(models[1]["devices"][model][key])
+            except (KeyError, TypeError, ValueError):
+                raise DeviceFitError(f"{model} {key} is missing from {committed} or {built}")
+            if abs(new - old) > fraction * abs(old):
+                misses.append(f"{model} {key}: committed {old:g}, rebuilt {new:g}")
+    return misses
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 4 or sys.argv[1] != "compare":
+        sys.exit("usage: python -m tocsin.device compare COMMITTED BUILT")
+    try:
+        found = compare_alpha(sys.argv[2], sys.argv[3])
+    except DeviceFitError as error:
+        sys.exit(f"tocsin.device: {error}")
+    if found:
+        sys.exit("rebuilt device fit differs by more than 1%:\n  " + "\n  ".join(found))
+    print(f"{sys.argv[3]} holds every parameter within 1% of {sys.argv[2]}")

@@ -96,16 +96,39 @@ def max_step(slew_s):
 _version_cache = {}
 
 
-def ngspice_version():
-    if "version" not in _version_cache:
-        if shutil.which("ngspice") is None:
-            raise SpiceError("ngspice", "ngspice is not on PATH")
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+def ngspice_version(cache=None):
+    """The ngspice release and a digest of its binary.
+
+    With a cache folder the release is looked up by the binary's digest, so a run whose decks
+    are all cached starts no ngspice process.
+    """
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise SpiceError("ngspice", "ngspice is not on PATH")
+    binary_digest = sha256_file(Path(binary).resolve())[:16]
+    stored = Path(cache) / f"ngspice-{binary_digest}.version" if cache else None
+    release = _version_cache.get(binary_digest)
+    if release is None and stored is not None and stored.is_file():
+        release = stored.read_text().strip()
+    if release is None:
+        result = subprocess.run([binary, "-v"], capture_output=True, text=True, timeout=60)
         match = re.search(r"ngspice-(\S+)", result.stdout)
         if not match:
             raise SpiceError("ngspice", f"no version in 'ngspice -v': {result.stdout[:200]!r}")
-        _version_cache["version"] = match.group(1)
-    return _version_cache["version"]
+        release = match.group(1)
+        _version_cache["probes"] = _version_cache.get("probes", 0) + 1
+    _version_cache[binary_digest] = release
+    if stored is not None and not stored.is_file():
+        stored.parent.mkdir(parents=True, exist_ok=True)
+        scratch = stored.with_suffix(f".{os.getpid()}.tmp")
+        scratch.write_text(release + "\n")
+        scratch.replace(stored)
+    return f"{release} binary {binary_digest}"
+
+
+def version_probes():
+    """How many times this process started ngspice to read its version."""
+    return _version_cache.get("probes", 0)
 
 
 def digests(includes, osdi):
@@ -217,7 +240,7 @@ class Runner:
         self.seconds = 0.0
 
     def key(self, deck):
-        return deck_key(deck.text, digests(deck.includes, self.osdi), ngspice_version())
+        return deck_key(deck.text, digests(deck.includes, self.osdi), ngspice_version(self.cache))
 
     def _cached(self, key, deck):
         path = self.cache / f"{key}.json"
