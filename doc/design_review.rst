@@ -41,8 +41,8 @@ First reading
      - high
      - The crosstalk predictor holds the victim with the device's Id(Vds) table. RON is reported
        beside (15) and (16).
-     - Not built yet (holding resistance and crosstalk). It will get a held-out glitch above
-       20 % of VDD at each corner in bench ``xtalk``.
+     - Not built yet (holding resistance and crosstalk). Bench ``xtalk`` will judge a glitch
+       above 20 % of VDD at each corner, at a coupling that no calibration uses.
    * - O4
      - Single-device inverters cannot depart from (10), because the kit's current per fin is
        the same at every fin count.

@@ -71,6 +71,7 @@ def library_group(cell, corner, header):
         Attribute("voltage_map", ["VDD", corner.vdd]),
         Attribute("voltage_map", ["VSS", 0]),
         Attribute("default_operating_conditions", operating_name(corner)),
+        Attribute("default_max_transition", max(header.indices["delay_template_7x7"][0])),
     ]
     conditions = Group("operating_conditions", [operating_name(corner)])
     conditions.attributes += [Attribute("process", 1), Attribute("temperature", corner.temp),
@@ -117,7 +118,9 @@ def flop_cell_group(cell, area, caps, arcs):
     group.groups.append(_input_pin(flop.data, caps[flop.data]))
 
     output = Group("pin", [flop.output])
+    # the largest load characterised, so STA flags a load past the table in place of extrapolating
     output.attributes += [Attribute("direction", "output"),
+                          Attribute("max_capacitance", max(arcs.loads_ff)),
                           Attribute("function", _quoted("IQN" if flop.inverting else "IQ")),
                           Attribute("related_power_pin", "VDD"),
                           Attribute("related_ground_pin", "VSS")]

@@ -57,6 +57,14 @@ def _round_up(value, quantum):
     return math.ceil(value / quantum - 1e-9) * quantum
 
 
+def _finite_measures(result, names, deck_path):
+    values = result["measures"]
+    bad = [name for name in names if not math.isfinite(values.get(name, math.nan))]
+    if bad:
+        raise CharacterisationError(f"{deck_path}: no finite value of {', '.join(bad)}")
+    return values
+
+
 def _pwl(points):
     return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
 
@@ -134,7 +142,9 @@ def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window):
 
 def read_row(result, vdd, count, deck_path):
     """Delays and slews of one row in ps; a wrong stored level is a CharacterisationError."""
-    values = result["measures"]
+    names = ("end_rise", "end_fall", "cq_rise", "cq_fall", "tr_rise", "tr_fall")
+    values = _finite_measures(result, [f"{name}_{index}" for index in range(count)
+                                       for name in names], deck_path)
     row = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
     for index in range(count):
         high = values[f"end_rise_{index}"]
@@ -233,7 +243,8 @@ def pin_cap_deck(kit, corner, cell, netlist, load_f, settle_s):
 def read_pin_caps(result, cell, vdd, deck_path):
     """Rise and fall capacitance in fF of each input; the output must have stayed put."""
     flop = FLOPS[cell]
-    values = result["measures"]
+    values = _finite_measures(result, [f"q_{pin.lower()}_{sense}" for pin in (flop.clock, flop.data)
+                                       for sense in ("rise", "fall")] + ["q_end"], deck_path)
     held = vdd * flop.output_level(0)
     if abs(values["q_end"] - held) > LEVEL_TOLERANCE * vdd:
         raise CharacterisationError(f"{deck_path}: output ended at {values['q_end']:.3f} V, "

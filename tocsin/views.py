@@ -34,23 +34,25 @@ def _run(command, environment=None, cwd=None):
 
 # OPENSTA
 def sta_reads(paths):
-    """OpenSTA reads each view with no warning or error; returns the log."""
+    """OpenSTA reads each view, in a session of its own, with no warning or error."""
     paths = [Path(path) for path in paths]
     if not paths:
         raise ViewError("no view to read")
     for path in paths:
         if not path.is_file():
             raise ViewError(f"{path}: file is missing")
-    environment = dict(os.environ, TOCSIN_VIEWS="\n".join(str(p.resolve()) for p in paths))
-    code, log = _run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(READ_VIEWS)],
-                     environment)
-    problems = [line for line in log.splitlines()
-                if re.search(r"\b(warning|error)\b", line, re.IGNORECASE)]
-    if code != 0 or problems or "tocsin: all views read" not in log:
-        detail = problems[:5] or log.strip().splitlines()[-5:]
-        raise ViewError(f"OpenSTA on {', '.join(p.name for p in paths)}: exit {code}: "
-                        + " | ".join(detail))
-    return log
+    logs = []
+    for path in paths:
+        environment = dict(os.environ, TOCSIN_VIEWS=str(path.resolve()))
+        code, log = _run([_tool("sta"), "-no_init", "-no_splash", "-exit", str(READ_VIEWS)],
+                         environment)
+        problems = [line for line in log.splitlines()
+                    if re.search(r"\b(warning|error)\b", line, re.IGNORECASE)]
+        if code != 0 or problems or "tocsin: all views read" not in log:
+            detail = problems[:5] or log.strip().splitlines()[-5:]
+            raise ViewError(f"OpenSTA on {path}: exit {code}: " + " | ".join(detail))
+        logs.append(log)
+    return "\n".join(logs)
 
 
 # YOSYS

@@ -1,5 +1,5 @@
 /* Liberty of DFFHQNx1_ASAP7_75t_R at tt (0.70 V, 25 C), written by tocsin run (tocsin/cli.py)
-   run 20261219T214528Z-b6787b0e: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist */
+   run 20261219T215321Z-a365bcb9: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist */
 library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -22,6 +22,7 @@ library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
   voltage_map (VDD, 0.7);
   voltage_map (VSS, 0);
   default_operating_conditions : PVT_0P70V_25C;
+  default_max_transition : 320.0;
   operating_conditions (PVT_0P70V_25C) {
     process : 1;
     temperature : 25.0;
@@ -80,6 +81,7 @@ library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
     }
     pin (QN) {
       direction : output;
+      max_capacitance : 46.08;
       function : "IQN";
       related_power_pin : VDD;
       related_ground_pin : VSS;

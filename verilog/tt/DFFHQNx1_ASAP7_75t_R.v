@@ -1,5 +1,5 @@
 // Verilog model of DFFHQNx1_ASAP7_75t_R at tt (0.70 V, 25 C), written by tocsin run (tocsin/cli.py)
-// run 20261219T214528Z-b6787b0e: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist
+// run 20261219T215321Z-a365bcb9: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist
 `timescale 1ps/1fs
 
 module DFFHQNx1_ASAP7_75t_R (CLK, D, QN);

@@ -76,16 +76,32 @@ hash of the kit files, the deck templates, the package source and the ngspice bi
 
 ## Results at tt
 
-Figures from run `20261219T214217Z-fd550004` (`tocsin run`) and the `signoff run
-signoff/tocsin.toml` on its libraries.
+Figures from the libraries of run `20261219T215321Z-a365bcb9` (`tocsin run`), judged by `signoff
+run signoff/tocsin.toml`.
 
 | figure | value |
 |---|---|
-| signoff arcs, DFFHQNx1 and DFFHQNx3 (5% or 2 ps against ngspice) | 20 of 20 items pass |
+| signoff arcs, DFFHQNx1 and DFFHQNx3 (5% or 2 ps against ngspice) | 20 of 20 items pass, the largest error 1.6 ps (0.4%) and the largest share 1.8% |
 | signoff reference, median error against the kit's tables (plain netlists, at most 25%) | 4.0% over 364 entries |
 | signoff logic | 4 of 4 items pass |
+| pin capacitance, charge over the swing, against the same charge drawn through 20 kohm from a step | within 5% on both pins and edges (`tests/test_timing.py`) |
 
 Setup and hold are not characterised yet, and signoff notes them as left out.
+
+### Listed misses
+
+Two other estimates of pin capacitance are run in `tests/test_timing.py` and miss the charge figure
+by more than 25%. They stay in as listed misses, and their tests hold each miss to its first
+measured size.
+
+| estimate | case | error against the charge figure |
+|---|---|---|
+| 50% delay of an RC drive, C = t50 / (0.69 R) | CLK rise, CLK fall | −30%, −29% |
+| constant-current drive, C = I t / VDD up to the far rail | D rise, CLK rise, CLK fall | −27%, −41%, −44% |
+
+The clock input is about 0.33 fF below 0.4 V and about 1 fF between 0.5 V and 0.6 V, where the
+internal clock inverter switches. The 50% delay sees only the lower half of the swing, and the
+constant current stops counting before the internal nodes have drawn their coupling charge.
 
 ## Benchmark
 
