@@ -229,3 +229,11 @@ def test_netlist_operating_point(kit, tmp_path, monkeypatch):
     assert min(abs(level), abs(level - corner.vdd)) < 0.05 * corner.vdd
     assert 0 < result["measures"]["supply"] < 1e-6
     assert runner.ran == 1
+
+
+def test_relative_kit_paths_become_absolute(monkeypatch, tmp_path):
+    root = Path(os.environ["PDK_ROOT"])
+    monkeypatch.chdir(root.parent)
+    kit = Kit(pdk_root=root.name)
+    assert kit.model_file("tt").is_absolute()
+    assert kit.corners()["tt"].models.is_absolute()

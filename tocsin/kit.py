@@ -130,8 +130,8 @@ class Kit:
             raise KitError("$FLOW_HOME", "environment variable FLOW_HOME")
         self.name = name
         self.flavour = flavour
-        self.pdk_root = Path(pdk_root) / name
-        self.platform = Path(flow_home) / "platforms" / name
+        self.pdk_root = Path(pdk_root).resolve() / name
+        self.platform = Path(flow_home).resolve() / "platforms" / name
         if not self.pdk_root.is_dir():
             raise KitError(self.pdk_root, f"kit folder of '{name}'")
         if not self.platform.is_dir():

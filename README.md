@@ -125,6 +125,10 @@ within 1%, and runs `signoff run` on every configuration in `signoff/`. The `[[r
 the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
+On a clean clone of commit 672b3cf with an empty HOME, `taskset -c 0,1 bash .ci/run` took 2 min
+38 s, of which the sample (run `20261219T215445Z-a365bcb9`) took 170 s of ngspice CPU on the two
+cores. The budget is 60 minutes.
+
 The 0.50 V configuration is not written yet. With no Liberty at that corner, signoff stops its
 logic, arcs and reference checks with "no [[corner]] has a lib", and those accuracy checks may not
 stand on the pending list. Its rows stay in `signoff/pending` until the corner is built.
