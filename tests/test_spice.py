@@ -277,3 +277,16 @@ def test_warm_run_starts_no_ngspice(kit, tmp_path, monkeypatch):
     warm.run([divider()])
     assert (warm.ran, warm.hits) == (0, 1)
     assert started == []
+
+
+@pytest.mark.spice
+def test_every_failed_deck_is_named(kit, tmp_path):
+    runner = runner_in(tmp_path, kit)
+    good = divider()
+    bad = [divider(extra="quit 3", name="first"), divider(extra="quit 4", name="second")]
+    with pytest.raises(SpiceError) as caught:
+        runner.run([bad[0], good, bad[1]])
+    assert "1 more decks failed" in caught.value.reason
+    assert caught.value.deck_path in (bad[0].path, bad[1].path)
+    assert str(bad[0].path) in str(caught.value) and str(bad[1].path) in str(caught.value)
+    assert runner.ran == 1

@@ -318,5 +318,9 @@ class Runner:
                 self.seconds += result["seconds"]
                 results[index] = entry
         bar.close()
+        if len(failures) > 1:
+            others = ", ".join(str(error.deck_path) for error in failures[1:])
+            raise SpiceError(failures[0].deck_path, f"{failures[0].reason} (and {len(failures) - 1} "
+                             f"more decks failed: {others})")
         if failures:
             raise failures[0]
