@@ -3,12 +3,25 @@ from pathlib import Path
 
 import pytest
 
-from tocsin.kit import subckt_ports, write_cell_netlist
+from tocsin.kit import KitError, read_header, subckt_ports, write_cell_netlist
 from tocsin.spice import Deck, Runner, max_step, render, spice_number
 from tocsin.timing import (DATA_SLEW_S, FLOPS, RAMP_PER_SLEW, CharacterisationError, Flop,
-                           Window, flop_waves, pin_cap_deck, read_pin_caps, read_row, size_window)
+                           Window, check_thresholds, flop_waves, pin_cap_deck, read_pin_caps,
+                           read_row, size_window)
 
 CASES = Path(__file__).resolve().parent / "cases"
+
+
+# THRESHOLDS
+def test_shipped_thresholds_are_the_measured_ones(kit):
+    check_thresholds(read_header(kit.header_file))
+
+
+def test_other_slew_thresholds_stop_the_run():
+    header = read_header(CASES / "header_good.lib")
+    assert header.attributes["slew_lower_threshold_pct_rise"] == 20
+    with pytest.raises(KitError, match="slew_lower_threshold_pct_rise"):
+        check_thresholds(header)
 DFF = "DFFHQNx1_ASAP7_75t_R"
 VDD = 0.7
 SLEWS_PS = [5, 10, 20, 40, 80, 160, 320]

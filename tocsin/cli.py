@@ -7,8 +7,8 @@ from pathlib import Path
 from tocsin import device, liberty, verilog, views
 from tocsin.kit import CELLS, Kit, KitError, cell_area, read_header, sha256_file, write_cell_netlist
 from tocsin.spice import DECKS, Runner, SpiceError, ngspice_version, version_probes
-from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, clock_to_q_decks,
-                           pin_cap_deck, read_pin_caps, size_window)
+from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
+                           clock_to_q_decks, pin_cap_deck, read_pin_caps, size_window)
 
 BUILT = {"tt": [cell for cell in CELLS if cell in FLOPS]}
 PIN_CAP_LOAD_F = 2.88e-15
@@ -38,6 +38,7 @@ def banner(kind, cell, corner, run, cache):
 def characterise(args):
     kit = Kit()
     header = read_header(kit.header_file)
+    check_thresholds(header)
     corners = kit.corners()
     out = Path(args.out)
     build = Path(args.build)

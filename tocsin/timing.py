@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from tocsin.kit import subckt_ports
+from tocsin.kit import KitError, subckt_ports
 from tocsin.spice import Deck, max_step, render, spice_number
 
 RAMP_PER_SLEW = 1.0 / 0.8          # a straight ramp's 0-100% time over its 10-90% time
@@ -9,6 +9,22 @@ DATA_SLEW_S = 20e-12
 LEVEL_TOLERANCE = 0.1              # a settled output lies within 10% of VDD of its rail
 PIN_CAP_SLEW_S = 20e-12
 
+
+
+MEASURED_THRESHOLDS = {
+    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+    "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
+    "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90,
+}
+
+
+def check_thresholds(header):
+    """The decks measure delay at 50% and slew from 10% to 90%; the header must say the same."""
+    for name, value in MEASURED_THRESHOLDS.items():
+        if float(header.attributes[name]) != value:
+            raise KitError(header.path, f"{name} of {value}, which the decks measure, found "
+                                        f"{header.attributes[name]}")
 
 
 class CharacterisationError(RuntimeError):
