@@ -25,10 +25,14 @@ def _number(value, digits=4):
     return float(f"{value:.{digits}f}")
 
 
+def _indices(group, index_1, index_2):
+    for name, values in (("index_1", index_1), ("index_2", index_2)):
+        group.attributes.append(Attribute(name, [_quoted(", ".join(f"{v:g}" for v in values))]))
+
+
 def _table(name, template, slews, loads, rows):
     group = Group(name, [template])
-    group.attributes.append(Attribute("index_1", [_quoted(", ".join(f"{v:g}" for v in slews))]))
-    group.attributes.append(Attribute("index_2", [_quoted(", ".join(f"{v:g}" for v in loads))]))
+    _indices(group, slews, loads)
     values = np.array(rows, dtype=float)
     if values.shape != (len(slews), len(loads)) or not np.all(np.isfinite(values)):
         raise ValueError(f"{name}: table of shape {values.shape} or with non-finite entries")
@@ -45,8 +49,7 @@ def _template(name, header):
     index_1, index_2 = header.indices[name]
     group = Group("lu_table_template", [name])
     group.attributes += [Attribute("variable_1", variables[0]), Attribute("variable_2", variables[1])]
-    group.attributes.append(Attribute("index_1", [_quoted(", ".join(f"{v:g}" for v in index_1))]))
-    group.attributes.append(Attribute("index_2", [_quoted(", ".join(f"{v:g}" for v in index_2))]))
+    _indices(group, index_1, index_2)
     return group
 
 

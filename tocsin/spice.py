@@ -96,6 +96,15 @@ def max_step(slew_s):
 _version_cache = {}
 
 
+def _binary_digest(path):
+    """Digest of the ngspice binary, taken once per file state rather than once per deck."""
+    state = path.stat()
+    token = (str(path), state.st_size, state.st_mtime_ns)
+    if token not in _version_cache:
+        _version_cache[token] = sha256_file(path)[:16]
+    return _version_cache[token]
+
+
 def ngspice_version(cache=None):
     """The ngspice release and a digest of its binary.
 
@@ -105,7 +114,7 @@ def ngspice_version(cache=None):
     binary = shutil.which("ngspice")
     if binary is None:
         raise SpiceError("ngspice", "ngspice is not on PATH")
-    binary_digest = sha256_file(Path(binary).resolve())[:16]
+    binary_digest = _binary_digest(Path(binary).resolve())
     stored = Path(cache) / f"ngspice-{binary_digest}.version" if cache else None
     release = _version_cache.get(binary_digest)
     if release is None and stored is not None and stored.is_file():

@@ -1,3 +1,4 @@
+import gzip
 import os
 import re
 import shutil
@@ -62,8 +63,6 @@ def merge_gate_libs(lib_folder, target, process="TT"):
     ABC refuses the kit's INVBUF library alone (two cell classes) and crashes when it is given
     beside SIMPLE as a second file, so the cells are merged into one library as the flow does.
     """
-    import gzip
-
     texts = []
     for kind in KIT_GATE_LIBS:
         found = sorted(Path(lib_folder).glob(f"asap7sc7p5t_{kind}_RVT_{process}_nldm_*.lib*"))
