@@ -1,11 +1,11 @@
 import re
-from pathlib import Path
 
 import pytest
 
 from tocsin.kit import write_cell_netlist
 from tocsin.spice import DECKS
-from tocsin.timing import DATA_SLEW_S, PIN_CAP_SLEW_S, Window, clock_to_q_row, pin_cap_deck
+from tocsin.pin_cap import PIN_CAP_SLEW_S, pin_cap_deck
+from tocsin.timing import DATA_SLEW_S, Window, clock_to_q_row
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 TEMPLATES = sorted(DECKS.glob("*.sp"))

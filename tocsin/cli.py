@@ -7,12 +7,11 @@ from pathlib import Path
 from tocsin import device, liberty, verilog, views
 from tocsin.kit import CELLS, Kit, KitError, cell_area, read_header, sha256_file, write_cell_netlist
 from tocsin.spice import DECKS, Runner, SpiceError, ngspice_version, version_probes
+from tocsin.pin_cap import pin_cap_deck, read_pin_caps
 from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
-                           clock_to_q_decks, pin_cap_deck, read_pin_caps, size_window)
+                           clock_to_q_decks, size_window)
 
 BUILT = {"tt": [cell for cell in CELLS if cell in FLOPS]}
-PIN_CAP_LOAD_F = 2.88e-15
-PIN_CAP_SETTLE_S = 100e-12
 PACKAGE = Path(__file__).resolve().parent
 
 
@@ -65,8 +64,7 @@ def characterise(args):
                    for cell in cells}
         grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header, windows[cell])
                  for cell in cells}
-        caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell], PIN_CAP_LOAD_F,
-                                   PIN_CAP_SETTLE_S) for cell in cells}
+        caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in cells}
         batch = [deck for cell in cells for deck in grids[cell]] + [caps[cell] for cell in cells]
         results = dict(zip((deck.name for deck in batch), runner.run(batch, label=f"{name} cells")))
 
