@@ -4,7 +4,6 @@ from pathlib import Path
 import pytest
 
 from tocsin.kit import KitError, read_header, write_cell_netlist
-from tocsin.spice import spice_number
 from tocsin.timing import (FLOPS, RAMP_PER_SLEW, CharacterisationError, Flop,
                            Window, check_thresholds, flop_waves, read_row, size_window)
 
@@ -43,10 +42,6 @@ def level_at(wave, time):
         if t0 <= time <= t1:
             return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
     raise AssertionError(f"{time} is before the wave")
-
-
-def pwl(pairs):
-    return " ".join(f"{spice_number(time)} {spice_number(level)}" for time, level in pairs)
 
 
 def crossings(wave, level):
