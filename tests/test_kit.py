@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from tocsin.kit import (HEADER_ATTRIBUTES, Kit, KitError, cell_area, cell_netlist_lines,
-                        read_cdl_devices, read_header, subckt_ports, trace_output_stage,
-                        write_cell_netlist)
+from tocsin.kit import (CORNER_NAMES, HEADER_ATTRIBUTES, Kit, KitError, cell_area,
+                        cell_netlist_lines, read_cdl_devices, read_header, subckt_ports,
+                        trace_output_stage, write_cell_netlist)
 from tocsin.spice import Deck, Runner, render
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -62,7 +62,7 @@ def test_header_stops_before_cells():
     ("header_no_temperature", "nom_temperature"),
     ("header_time_ns", "time_unit"),
     ("header_no_delay_template", "delay_template_7x7"),
-    ("header_truncated", "attribute nom_voltage"),
+    ("header_truncated", "attribute nom_voltage not found"),
 ])
 def test_garbled_header(case, item):
     path = CASES / f"{case}.lib"
@@ -79,6 +79,7 @@ def test_missing_header(tmp_path):
     with pytest.raises(KitError) as caught:
         read_header(path)
     assert caught.value.path == path
+    assert str(caught.value) == f"{path}: shipped Liberty header not found"
 
 
 # KIT PATHS
@@ -86,15 +87,34 @@ def test_nokit():
     with pytest.raises(KitError) as caught:
         Kit(name="nokit")
 
-    folder = Path(os.environ["PDK_ROOT"]) / "nokit"
+    folder = Path(os.environ["PDK_ROOT"]).resolve() / "nokit"
     assert caught.value.path == folder
-    assert str(folder) in str(caught.value)
+    assert str(caught.value) == f"{folder}: kit folder of 'nokit' not found"
 
 
-def test_no_pdk_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT"):
+def test_nokit_platform(tmp_path):
+    (tmp_path / "nokit").mkdir()
+    with pytest.raises(KitError) as caught:
+        Kit(pdk_root=tmp_path, name="nokit")
+
+    folder = Path(os.environ["FLOW_HOME"]).resolve() / "platforms" / "nokit"
+    assert str(caught.value) == f"{folder}: platform folder of 'nokit' not found"
+
+
+@pytest.mark.parametrize("variable, message", [
+    ("PDK_ROOT", "PDK_ROOT is not set (the folder that holds asap7/)"),
+    ("FLOW_HOME", "FLOW_HOME is not set (the folder that holds platforms/asap7/)"),
+])
+@pytest.mark.parametrize("value", [None, ""])
+def test_variable_not_set(monkeypatch, variable, message, value):
+    if value is None:
+        monkeypatch.delenv(variable, raising=False)
+    else:
+        monkeypatch.setenv(variable, value)
+    with pytest.raises(KitError) as caught:
         Kit()
+    assert str(caught.value) == message
+    assert caught.value.path is None
 
 
 def test_kit_with_missing_files(tmp_path):
@@ -107,11 +127,14 @@ def test_kit_with_missing_files(tmp_path):
             getattr(empty, item)
         assert str(caught.value.path).startswith(str(tmp_path))
         assert not caught.value.path.exists()
+        assert str(caught.value).endswith(" not found")
 
     with pytest.raises(KitError, match="SEQ_RVT_TT"):
         empty.corners()
-    with pytest.raises(KitError, match="7nm_TT.pm"):
+    with pytest.raises(KitError) as caught:
         empty.model_file("tt")
+    model = tmp_path / "pdk" / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
+    assert str(caught.value) == f"{model}: device models of process tt not found"
 
 
 def test_corners(kit):
@@ -120,6 +143,7 @@ def test_corners(kit):
     assert (corners["tt"].vdd, corners["tt"].temp) == (0.7, 25.0)
     assert (corners["tt_0p50"].vdd, corners["tt_0p50"].temp) == (0.5, 25.0)
     assert corners["tt"].models.name == "7nm_TT.pm"
+    assert tuple(corners) == CORNER_NAMES
 
 
 # OUTPUT STAGE
@@ -155,7 +179,7 @@ def test_output_stage_fins(cell, nfin_n, nfin_p):
     ("SHORTLINE_CASE", "device line"),
     ("NAND_CASE", "inverting output stage"),
     ("PASS_CASE", "inverting output stage"),
-    ("TWOOUT_CASE", "one output pin"),
+    ("TWOOUT_CASE", "output pins ['Y', 'Z'], not one"),
     ("EMPTY_CASE", "devices of"),
     ("nocell", "subcircuit nocell"),
 ])

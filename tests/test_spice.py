@@ -1,7 +1,12 @@
 import json
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -31,6 +36,34 @@ def runner_in(tmp_path, kit, **options):
 
 def cache_files(runner):
     return sorted(runner.cache.glob("*.json")) if runner.cache.is_dir() else []
+
+
+def running_ngspice(folder):
+    """Process ids of live ngspice processes whose working folder is under folder."""
+    folder = str(Path(folder).resolve())
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() != "ngspice":
+                continue
+            if (entry / "stat").read_text().rsplit(")", 1)[1].split()[0] == "Z":
+                continue
+            cwd = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if cwd == folder or cwd.startswith(folder + "/"):
+            found.append(int(entry.name))
+    return found
+
+
+def wait_for(condition, polls=600, pause_s=0.05):
+    for _ in range(polls):
+        if condition():
+            return True
+        time.sleep(pause_s)
+    return False
 
 
 # STEP RULE
@@ -103,9 +136,7 @@ def test_run_then_all_cache_hits(kit, tmp_path):
     assert results[1]["measures"]["vdrop"] == pytest.approx(0.25, rel=1e-6)
     assert (first.ran, first.hits) == (2, 0)
     assert len(cache_files(first)) == 2
-    spiceinit = next(first.run_root.glob("worker-*/.spiceinit")).read_text().splitlines()
-    assert f"osdi {kit.osdi}" in spiceinit
-    assert "set num_threads=1" in spiceinit
+    assert list(first.run_root.iterdir()) == []
 
     second = runner_in(tmp_path, kit)
     again = second.run(decks)
@@ -179,6 +210,59 @@ def test_key_follows_every_input(kit, tmp_path):
     assert deck_key(deck.text, file_digests, "45") != deck_key(deck.text, file_digests, "44")
 
 
+def test_key_holds_digests_by_position():
+    text = '.include "/a/first.inc"\n.include "/a/second.inc"\n'
+    in_order = {"/a/first.inc": "1" * 64, "/a/second.inc": "2" * 64}
+    swapped = {"/a/first.inc": "2" * 64, "/a/second.inc": "1" * 64}
+    moved = {"/b/first.inc": "1" * 64, "/b/second.inc": "2" * 64}
+
+    key = deck_key(text, in_order, "45")
+    assert deck_key(text.replace("/a/", "/b/"), moved, "45") == key
+    assert deck_key(text, swapped, "45") != key
+    assert deck_key(text.replace("/a/first", "/a/third"), in_order, "45") != key
+
+
+@pytest.mark.spice
+def test_second_build_folder_reuses_the_cache(kit, tmp_path):
+    decks = {}
+    for name in ("one", "two"):
+        (tmp_path / name).mkdir()
+        shutil.copy(VALUES, tmp_path / name / "values.inc")
+        decks[name] = divider(values=tmp_path / name / "values.inc")
+    first = Runner(tmp_path / "one" / "build", kit.osdi, jobs=1)
+    second = Runner(tmp_path / "two" / "build", kit.osdi, jobs=1)
+    assert decks["one"].text != decks["two"].text
+    assert first.key(decks["one"]) == second.key(decks["two"])
+
+    value = first.run([decks["one"]])[0]["measures"]["vout"]
+    shutil.copytree(first.cache, second.cache, dirs_exist_ok=True)
+    assert second.run([decks["two"]])[0]["measures"]["vout"] == value
+    assert (second.ran, second.hits) == (0, 1)
+
+    moved = tmp_path / "two" / "values.inc"
+    moved.write_text(moved.read_text().replace("r2val=3k", "r2val=1k"))
+    assert second.key(decks["two"]) != first.key(decks["one"])
+    assert second.run([decks["two"]])[0]["measures"]["vout"] == pytest.approx(0.5, rel=1e-6)
+    assert second.ran == 1
+
+
+def test_cell_deck_key_ignores_the_build_folder(kit, tmp_path):
+    corner = kit.corners()["tt"]
+    cell = "DFFHQNx1_ASAP7_75t_R"
+    decks = []
+    for build in ("one", "two"):
+        netlist = write_cell_netlist(kit, cell, tmp_path / build / "netlist")
+        decks.append(clock_to_q_row(kit, corner, cell, netlist, 5e-12, [0.72e-15],
+                                    Window(margin_s=100e-12)))
+    runner = Runner(tmp_path / "one", kit.osdi)
+
+    assert decks[0].text != decks[1].text
+    assert runner.key(decks[0]) == runner.key(decks[1])
+    netlist = tmp_path / "two" / "netlist" / f"{cell}.sp"
+    netlist.write_text(netlist.read_text() + "* one more line\n")
+    assert runner.key(decks[0]) != runner.key(decks[1])
+
+
 # FAILED RUNS
 def check_failed(runner, deck, reason):
     with pytest.raises(SpiceError) as caught:
@@ -189,6 +273,26 @@ def check_failed(runner, deck, reason):
     assert re.search(reason, caught.value.reason), caught.value.reason
     assert runner.ran == 0
     assert cache_files(runner) == []
+    return caught.value
+
+
+@pytest.mark.spice
+def test_failed_deck_keeps_its_run_folder(kit, tmp_path):
+    runner = runner_in(tmp_path, kit)
+    error = check_failed(runner, divider(extra="quit 3", name="tt/divider"), "exited with 3")
+    kept = runner.run_root / "failed" / "tt" / "divider"
+
+    assert f"(run folder {kept})" in error.reason
+    assert "quit 3" in (kept / "deck.sp").read_text()
+    assert (kept / "deck.log").is_file()
+    spiceinit = (kept / ".spiceinit").read_text().splitlines()
+    assert f"osdi {kit.osdi}" in spiceinit
+    assert "set num_threads=1" in spiceinit
+    assert not list(runner.run_root.glob("worker-*"))
+
+    runner.run([divider(name="tt/divider")])
+    assert list(runner.run_root.iterdir()) == [runner.run_root / "failed"]
+    assert not kept.exists()
 
 
 @pytest.mark.spice
@@ -290,3 +394,79 @@ def test_every_failed_deck_is_named(kit, tmp_path):
     assert caught.value.deck_path in (bad[0].path, bad[1].path)
     assert str(bad[0].path) in str(caught.value) and str(bad[1].path) in str(caught.value)
     assert runner.ran == 1
+
+
+# INTERRUPTS
+INTERRUPTED_RUN = """
+import sys
+from pathlib import Path
+from tocsin.kit import Kit
+from tocsin.spice import Deck, Interrupted, Runner, render
+
+cases, build = Path(sys.argv[1]), Path(sys.argv[2])
+values = cases / "divider_values.inc"
+decks = [Deck(f"fast_{copy}", render(cases / "divider.sp", values=values, extra=f"* copy {copy}"),
+              includes=(values,), measures=("vout",)) for copy in range(2)]
+decks += [Deck(f"slow_{copy}", render(cases / "rc_slow.sp", copy=copy,
+                                      marker=build.parent / f"finished_{copy}"),
+               measures=("vend",)) for copy in range(4)]
+try:
+    Runner(build, Kit().osdi, jobs=2, progress=False).run(decks)
+except Interrupted as interrupt:
+    print(interrupt.cached, interrupt.not_run)
+    sys.exit(130)
+"""
+
+
+@pytest.mark.spice
+def test_interrupt_ends_every_ngspice(tmp_path):
+    build = tmp_path / "build"
+    cached = lambda: sorted((build / "cache").glob("*.json"))
+    process = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN, str(CASES), str(build)],
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        # both fast decks cached and both workers on a slow one
+        assert wait_for(lambda: len(cached()) == 2 and len(running_ngspice(build)) == 2)
+        process.send_signal(signal.SIGINT)
+        stdout, stderr = process.communicate(timeout=30)
+        ended = wait_for(lambda: running_ngspice(build) == [], polls=40)
+    finally:
+        if process.poll() is None:
+            process.kill()
+        for pid in running_ngspice(build):
+            os.kill(pid, signal.SIGKILL)
+
+    assert ended
+    assert process.returncode == 130, stderr
+    assert stdout.split() == ["2", "4"]
+    assert [json.loads(path.read_text())["deck"] for path in cached()] in (["fast_0", "fast_1"],
+                                                                           ["fast_1", "fast_0"])
+    assert list((build / "runs").iterdir()) == []
+    assert not list(tmp_path.glob("finished_*"))
+
+
+@pytest.mark.spice
+def test_worker_killed_from_outside(kit, tmp_path):
+    runner = runner_in(tmp_path, kit)
+    build = runner.build
+    slow = Deck("slow", render(CASES / "rc_slow.sp", copy=0, marker=tmp_path / "finished"),
+                measures=("vend",))
+
+    def kill_worker():
+        if wait_for(lambda: len(running_ngspice(build)) == 1):
+            ngspice = running_ngspice(build)[0]
+            worker = int(Path(f"/proc/{ngspice}/stat").read_text().rsplit(")", 1)[1].split()[1])
+            os.killpg(worker, signal.SIGKILL)
+
+    killer = threading.Thread(target=kill_worker)
+    killer.start()
+    try:
+        with pytest.raises(SpiceError) as caught:
+            runner.run([slow])
+    finally:
+        killer.join()
+
+    assert caught.value.deck_path == slow.path
+    assert "worker ended without a result" in str(caught.value)
+    assert runner.ran == 0
+    assert not (tmp_path / "finished").exists()

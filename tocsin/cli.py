@@ -1,12 +1,19 @@
 import argparse
 import datetime
+import errno
 import hashlib
+import json
+import os
+import re
+import shutil
 import sys
 from pathlib import Path
 
 from tocsin import device, liberty, verilog, views
-from tocsin.kit import CELLS, Kit, KitError, cell_area, read_header, sha256_file, write_cell_netlist
-from tocsin.spice import DECKS, Runner, SpiceError, ngspice_version, version_probes
+from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header, sha256_file,
+                        write_cell_netlist)
+from tocsin.spice import (DECKS, Interrupted, Runner, SpiceError, interrupts_ignored,
+                          ngspice_version, version_probes)
 from tocsin.pin_cap import pin_cap_deck, read_pin_caps
 from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
                            clock_to_q_decks, size_window)
@@ -14,7 +21,61 @@ from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, check_thres
 BUILT = {"tt": [cell for cell in CELLS if cell in FLOPS]}
 PACKAGE = Path(__file__).resolve().parent
 
+# the comment block that names the run, at the top of a Liberty or Verilog file
+RUN_BANNER = {
+    ".lib": re.compile(r"\A/\*.*?\*/\n", re.DOTALL),
+    ".v": re.compile(r"\A(?://[^\n]*\n)+"),
+}
 
+
+class UsageError(ValueError):
+    """A corner, cell or option that tocsin run cannot take."""
+
+
+# ARGUMENTS
+def run_plan(args):
+    """Corners and their cells, each once and in the order given, checked before the kit is read."""
+    if args.jobs is not None and args.jobs < 1:
+        raise UsageError(f"--jobs must be 1 or more, not {args.jobs}")
+    plan = {}
+    for corner in dict.fromkeys(args.corner or BUILT):
+        if corner not in CORNER_NAMES:
+            raise UsageError(f"no corner named {corner}; corners: {', '.join(CORNER_NAMES)}")
+        if corner not in BUILT:
+            raise UsageError(f"corner {corner} is not built yet; built: {', '.join(BUILT)}")
+        built = BUILT[corner]
+        for cell in args.cell or []:
+            if cell not in CELLS:
+                raise UsageError(f"no cell named {cell}; built at {corner}: {', '.join(built)}")
+            if cell not in built:
+                raise UsageError(f"cell {cell} is not built yet at {corner}; "
+                                 f"built: {', '.join(built)}")
+        plan[corner] = list(dict.fromkeys(args.cell or built))
+    return plan
+
+
+def check_writable(folder):
+    """Fail at the start, not after the decks, on a folder that cannot be made or written.
+
+    The probe file goes in the nearest folder that exists and is removed, so nothing is left.
+    """
+    folder = Path(folder).absolute()
+    existing = folder
+    while not existing.exists():
+        existing = existing.parent
+    if not existing.is_dir():
+        raise NotADirectoryError(errno.ENOTDIR, f"cannot be made, {existing} is not a folder",
+                                 str(folder))
+    probe = existing / f".tocsin-probe-{os.getpid()}"
+    try:
+        probe.touch(exist_ok=False)
+        probe.unlink()
+    except OSError as error:
+        where = "" if existing == folder else f"cannot be made in {existing}, "
+        raise OSError(error.errno, where + error.strerror, str(folder)) from None
+
+
+# RUN
 def run_id(kit, cache):
     """UTC time and a short hash of the kit files, the decks and the package source."""
     digest = hashlib.sha256()
@@ -34,54 +95,120 @@ def banner(kind, cell, corner, run, cache):
             ".sp netlist"]
 
 
-def characterise(args):
+def corner_outputs(runner, kit, header, corner, cells, out, build, stage, run):
+    """Texts of the corner's model, libraries and Verilog models, keyed by where they go.
+
+    The writers of device and liberty put their texts in the stage folder, from which they are
+    read back; nothing goes under out here.
+    """
+    name = corner.name
+    model = device.fit_corner(runner, kit, corner, run_id=run)
+    alpha = device.write_alpha(model, stage / "models" / name / "alpha.json")
+    outputs = {out / "models" / name / "alpha.json": alpha.read_text()}
+
+    netlists = {cell: write_cell_netlist(kit, cell, build / "netlist") for cell in cells}
+    slews_ps, loads_ff = header.indices["delay_template_7x7"]
+    levels = check_thresholds(header)
+    windows = {cell: size_window(runner, kit, corner, cell, netlists[cell],
+                                 [s * 1e-12 for s in slews_ps], [c * 1e-15 for c in loads_ff],
+                                 levels)
+               for cell in cells}
+    grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header, windows[cell])
+             for cell in cells}
+    caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in cells}
+    batch = [deck for cell in cells for deck in grids[cell]] + [caps[cell] for cell in cells]
+    results = dict(zip((deck.name for deck in batch), runner.run(batch, label=f"{name} cells")))
+
+    for cell in cells:
+        arcs = arc_tables(cell, header, grids[cell], [results[d.name] for d in grids[cell]],
+                          corner.vdd)
+        pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
+        library = liberty.library_group(cell, corner, header)
+        library.groups.append(liberty.flop_cell_group(cell, cell_area(kit.lef_file, cell),
+                                                      pins, arcs))
+        lib_path = liberty.write_library(stage / "lib" / name / f"{cell}.lib", library,
+                                         banner("Liberty", cell, corner, run, runner.cache))
+        text, _ = verilog.flop_model(liberty.read_library(lib_path), cell,
+                                     banner("Verilog model", cell, corner, run, runner.cache))
+        outputs[out / "lib" / name / f"{cell}.lib"] = lib_path.read_text()
+        outputs[out / "verilog" / name / f"{cell}.v"] = text
+    return outputs
+
+
+# OUTPUTS
+def values_text(path, text):
+    """An output's text without the run that wrote it."""
+    if path.suffix == ".json":
+        model = json.loads(text)
+        if not isinstance(model, dict):
+            raise ValueError("not a JSON object")
+        model.pop("run_id", None)
+        return json.dumps(model, sort_keys=True)
+    return RUN_BANNER[path.suffix].sub("", text, count=1)
+
+
+def same_values(path, text):
+    if not path.is_file():
+        return False
+    try:
+        return values_text(path, path.read_text()) == values_text(path, text)
+    except ValueError:
+        return False
+
+
+def place_outputs(outputs):
+    """Write every changed output, or none of them; return the paths written.
+
+    A file whose values are unchanged is left as it is, so its banner keeps the run that made
+    them. Every text is written next to its target first and renamed only when all are written.
+    """
+    changed = {path: text for path, text in outputs.items() if not same_values(path, text)}
+    staged = {}
+    try:
+        for path, text in changed.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            staged[path] = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            staged[path].write_text(text)
+        with interrupts_ignored():
+            for path, scratch in staged.items():
+                scratch.replace(path)
+    finally:
+        for scratch in staged.values():
+            scratch.unlink(missing_ok=True)
+    return list(changed)
+
+
+def characterise(args, plan):
+    out = Path(args.out)
+    build = Path(args.build)
+    for folder in [out / kind / corner for kind in ("models", "lib", "verilog") for corner in plan]:
+        check_writable(folder)
+    check_writable(build)
+
     kit = Kit()
     header = read_header(kit.header_file)
     check_thresholds(header)
     corners = kit.corners()
-    out = Path(args.out)
-    build = Path(args.build)
     runner = Runner(build, kit.osdi, jobs=args.jobs, progress=not args.quiet)
     run = run_id(kit, runner.cache)
     print(f"tocsin run {run}")
 
-    for name in args.corner:
-        if name not in BUILT:
-            raise SystemExit(f"corner {name} is not built yet (built: {', '.join(BUILT)})")
-        corner = corners[name]
-        cells = args.cell or BUILT[name]
-        unknown = [cell for cell in cells if cell not in BUILT[name]]
-        if unknown:
-            raise SystemExit(f"cells not built at {name}: {', '.join(unknown)}")
+    stage = runner.build / f"stage-{os.getpid()}"
+    try:
+        outputs = {}
+        for name, cells in plan.items():
+            outputs.update(corner_outputs(runner, kit, header, corners[name], cells, out, build,
+                                          stage, run))
+        written = place_outputs(outputs)
+    except Interrupted:
+        raise
+    except KeyboardInterrupt:
+        raise Interrupted(runner.ran, 0) from None
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
 
-        model = device.fit_corner(runner, kit, corner, run_id=run)
-        device.write_alpha(model, out / "models" / name / "alpha.json")
-
-        netlists = {cell: write_cell_netlist(kit, cell, build / "netlist") for cell in cells}
-        slews_ps, loads_ff = header.indices["delay_template_7x7"]
-        windows = {cell: size_window(runner, kit, corner, cell, netlists[cell],
-                                     [s * 1e-12 for s in slews_ps], [c * 1e-15 for c in loads_ff])
-                   for cell in cells}
-        grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header, windows[cell])
-                 for cell in cells}
-        caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in cells}
-        batch = [deck for cell in cells for deck in grids[cell]] + [caps[cell] for cell in cells]
-        results = dict(zip((deck.name for deck in batch), runner.run(batch, label=f"{name} cells")))
-
-        for cell in cells:
-            arcs = arc_tables(cell, header, grids[cell], [results[d.name] for d in grids[cell]],
-                              corner.vdd)
-            pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
-            library = liberty.library_group(cell, corner, header)
-            library.groups.append(liberty.flop_cell_group(cell, cell_area(kit.lef_file, cell),
-                                                          pins, arcs))
-            lib_path = liberty.write_library(out / "lib" / name / f"{cell}.lib", library,
-                                             banner("Liberty", cell, corner, run, runner.cache))
-            text, _ = verilog.flop_model(liberty.read_library(lib_path), cell,
-                                         banner("Verilog model", cell, corner, run, runner.cache))
-            verilog.write_model(out / "verilog" / name / f"{cell}.v", text)
-            print(f"{cell} at {name}: {lib_path}")
-
+    for path in outputs:
+        print(f"{path}: {'written' if path in written else 'same values, left as it was'}")
     print(f"decks run {runner.ran}, cache hits {runner.hits}, transients {runner.transients}, "
           f"ngspice CPU {runner.seconds:.1f} s, ngspice started {runner.ran + version_probes()} times")
 
@@ -101,12 +228,26 @@ def check_views(args):
         print(f"Icarus compiled {len(args.verilog)} models with -gspecify and no message")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tocsin")
-    commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("run", help="characterise cells and write their views")
-    run.add_argument("--corner", action="append", default=None, help="corner (default: all built)")
-    run.add_argument("--cell", action="append", default=None, help="cell (default: all built)")
+# COMMAND LINE
+def run_epilog():
+    corners = ", ".join(f"{name} ({'built' if name in BUILT else 'not built yet'})"
+                        for name in CORNER_NAMES)
+    cells = "\n".join(f"cells built at {corner}: {', '.join(cells)}"
+                      for corner, cells in BUILT.items())
+    return (f"corners: {corners}\n{cells}\n\n"
+            "The kit is found through two environment variables: PDK_ROOT, the folder that holds\n"
+            "asap7/, and FLOW_HOME, the folder that holds platforms/asap7/.")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="tocsin")
+    commands = top.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="characterise cells and write their views",
+                              epilog=run_epilog(),
+                              formatter_class=argparse.RawDescriptionHelpFormatter)
+    run.add_argument("--corner", action="append", default=None,
+                     help=f"corner, one of {', '.join(CORNER_NAMES)} (default: every built one)")
+    run.add_argument("--cell", action="append", default=None, help="cell (default: every built one)")
     run.add_argument("--out", default=".", help="folder for models/, lib/ and verilog/")
     run.add_argument("--build", default="build", help="folder for netlists, decks and the cache")
     run.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: nproc)")
@@ -115,17 +256,42 @@ def main(argv=None):
     check.add_argument("--lib", nargs="+", required=True, help="Liberty files")
     check.add_argument("--verilog", nargs="*", default=[], help="Verilog models")
     check.add_argument("--build", default="build", help="scratch folder")
-    args = parser.parse_args(argv)
+    return top
 
+
+def os_error_line(error):
+    if error.filename is None:
+        return str(error)
+    if error.filename2 is not None:
+        return f"{error.filename} -> {error.filename2}: {error.strerror}"
+    return f"{error.filename}: {error.strerror}"
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
     try:
         if args.command == "run":
-            args.corner = args.corner or list(BUILT)
-            characterise(args)
+            characterise(args, run_plan(args))
         else:
             check_views(args)
-    except (KitError, SpiceError, CharacterisationError, views.ViewError) as error:
+    except UsageError as error:
+        print(f"tocsin: {error}", file=sys.stderr)
+        return 2
+    except (KitError, SpiceError, CharacterisationError, device.DeviceFitError,
+            liberty.LibertyError, views.ViewError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"tocsin: {os_error_line(error)}", file=sys.stderr)
+        return 1
+    except Interrupted as interrupt:
+        print(f"tocsin: interrupted, {interrupt.cached} decks cached, {interrupt.not_run} not run",
+              file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        when = " before any deck ran" if args.command == "run" else ""
+        print(f"tocsin: interrupted{when}", file=sys.stderr)
+        return 130
     return 0
 
 

@@ -42,17 +42,22 @@ UNITS = {"time_unit": "1ps", "voltage_unit": "1V", "capacitive_load_unit": "1ff"
 
 RAILS = {"VDD", "VSS"}
 
+CORNER_NAMES = ("tt", "tt_0p50")          # the keys of Kit.corners(), known without the kit
+
 
 class KitError(RuntimeError):
-    """A kit file is missing or does not hold the item looked for."""
+    """A kit file or variable is missing, or a file does not hold what is looked for.
+
+    The item is the whole complaint ("cell LEF not found"); the path, if any, goes in front.
+    """
 
     def __init__(self, path, item):
-        super().__init__(f"{path}: {item}")
-        self.path = Path(path)
+        super().__init__(item if path is None else f"{path}: {item}")
+        self.path = None if path is None else Path(path)
         self.item = item
 
     def __reduce__(self):
-        return (KitError, (str(self.path), self.item))
+        return (KitError, (None if self.path is None else str(self.path), self.item))
 
 
 @dataclass
@@ -125,17 +130,17 @@ class Kit:
         pdk_root = pdk_root or os.environ.get("PDK_ROOT")
         flow_home = flow_home or os.environ.get("FLOW_HOME")
         if not pdk_root:
-            raise KitError("$PDK_ROOT", "environment variable PDK_ROOT")
+            raise KitError(None, f"PDK_ROOT is not set (the folder that holds {name}/)")
         if not flow_home:
-            raise KitError("$FLOW_HOME", "environment variable FLOW_HOME")
+            raise KitError(None, f"FLOW_HOME is not set (the folder that holds platforms/{name}/)")
         self.name = name
         self.flavour = flavour
         self.pdk_root = Path(pdk_root).resolve() / name
         self.platform = Path(flow_home).resolve() / "platforms" / name
         if not self.pdk_root.is_dir():
-            raise KitError(self.pdk_root, f"kit folder of '{name}'")
+            raise KitError(self.pdk_root, f"kit folder of '{name}' not found")
         if not self.platform.is_dir():
-            raise KitError(self.platform, f"platform folder of '{name}'")
+            raise KitError(self.platform, f"platform folder of '{name}' not found")
 
     # KIT PATHS
     @property
@@ -175,13 +180,13 @@ class Kit:
         found = sorted(folder.glob(f"asap7sc7p5t_*_RVT_{process}_nldm_*.lib*"))
         found = [path for path in found if "_SEQ_" not in path.name and "FAKE" not in path.name]
         if not found:
-            raise KitError(folder, f"combinational RVT {process} libraries")
+            raise KitError(folder, f"combinational RVT {process} libraries not found")
         return found
 
     @staticmethod
     def _need(path, item):
         if not path.is_file():
-            raise KitError(path, item)
+            raise KitError(path, f"{item} not found")
         return path
 
     # CORNERS
@@ -190,7 +195,8 @@ class Kit:
         nominal = header.nom_voltage
         reduced = 0.50
         if not reduced < nominal:
-            raise KitError(self.header_file, f"nom_voltage above the reduced supply {reduced} V")
+            raise KitError(self.header_file, f"nom_voltage {nominal} V is not above the reduced "
+                                             f"supply {reduced} V")
         models = self.model_file("tt")
         return {
             "tt": Corner("tt", "tt", nominal, header.nom_temperature, models),
@@ -202,18 +208,18 @@ class Kit:
 def read_header(path):
     path = Path(path)
     if not path.is_file():
-        raise KitError(path, "shipped Liberty header")
+        raise KitError(path, "shipped Liberty header not found")
     text = path.read_text(errors="replace")
     library_start = re.search(r"^\s*library\s*\(", text, re.MULTILINE)
     first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
     if library_start is None:
-        raise KitError(path, "library group")
+        raise KitError(path, "library group not found")
     start = library_start.start()
     end = first_cell.start() if first_cell else len(text.rstrip().rstrip("}"))
     try:
         library = parse_liberty(text[start:end] + "\n}\n")
     except Exception as error:
-        raise KitError(path, f"library header that parses ({error})") from error
+        raise KitError(path, f"library header does not parse ({error})") from error
 
     attributes = {}
     for name in HEADER_ATTRIBUTES:
@@ -222,7 +228,7 @@ def read_header(path):
         except (KeyError, IndexError):
             value = None
         if value is None:
-            raise KitError(path, f"attribute {name}")
+            raise KitError(path, f"attribute {name} not found")
         attributes[name] = value
     for name in HEADER_ATTRIBUTES:
         if name.endswith("_unit") or name == "capacitive_load_unit":
@@ -230,12 +236,12 @@ def read_header(path):
         try:
             float(attributes[name])
         except (TypeError, ValueError):
-            raise KitError(path, f"numeric value of {name}, found {attributes[name]!r}")
+            raise KitError(path, f"{name} is {attributes[name]!r}, not a number")
     for name, unit in UNITS.items():
         value = attributes[name]
         found = "".join(str(part) for part in value) if isinstance(value, list) else str(value)
         if found.strip('"').lower() != unit.lower():
-            raise KitError(path, f"{name} of {unit}, found {value!r}")
+            raise KitError(path, f"{name} is {value!r}, not {unit}")
 
     indices = {}
     for template in TEMPLATES:
@@ -244,15 +250,15 @@ def read_header(path):
             if candidate.args and str(candidate.args[0]) == template:
                 group = candidate
         if group is None:
-            raise KitError(path, f"lu_table_template ({template})")
+            raise KitError(path, f"lu_table_template ({template}) not found")
         axes = []
         for index in ("index_1", "index_2"):
             try:
                 values = [float(v) for v in group.get_array(index).flatten()]
             except Exception:
-                raise KitError(path, f"{index} of {template}")
+                raise KitError(path, f"{index} of {template} not found or not numbers")
             if len(values) != 7 or any(b <= a for a, b in zip(values, values[1:])):
-                raise KitError(path, f"seven rising values in {index} of {template}")
+                raise KitError(path, f"{index} of {template} is not seven rising values")
             axes.append(values)
         indices[template] = tuple(axes)
     return Header(path, attributes, indices, str(library.args[0]))
@@ -276,7 +282,7 @@ def cell_netlist_lines(path, cell):
             if lowered.startswith(".ends"):
                 keep = False
     if not found:
-        raise KitError(path, f"subcircuit {cell}")
+        raise KitError(path, f"subcircuit {cell} not found")
     return lines
 
 
@@ -311,7 +317,7 @@ def subckt_ports(netlist, cell):
         for line in handle:
             if line.lower().startswith(".subckt") and line.split()[1] == cell:
                 return line.split()[2:]
-    raise KitError(netlist, f"subcircuit {cell}")
+    raise KitError(netlist, f"subcircuit {cell} not found")
 
 
 # OUTPUT STAGE
@@ -332,16 +338,17 @@ def read_cdl_devices(path, cell):
                 break
             if inside and words[0].startswith(("M", "m")):
                 if len(words) < 6:
-                    raise KitError(path, f"device line in {cell}: {line.strip()}")
+                    raise KitError(path, f"device line in {cell} has fewer than six fields: "
+                                         f"{line.strip()}")
                 match = re.search(r"nfin=(\d+)", line)
                 if not match:
-                    raise KitError(path, f"nfin of {words[0]} in {cell}")
+                    raise KitError(path, f"nfin of {words[0]} in {cell} not found")
                 devices.append(Device(words[0], words[1], words[2], words[3], words[4],
                                       words[5], int(match.group(1))))
     if ports is None:
-        raise KitError(path, f"subcircuit {cell}")
+        raise KitError(path, f"subcircuit {cell} not found")
     if not devices:
-        raise KitError(path, f"devices of {cell}")
+        raise KitError(path, f"devices of {cell} not found")
     return ports, devices
 
 
@@ -350,7 +357,7 @@ def trace_output_stage(path, cell):
     gates = {device.gate for device in devices}
     outputs = [port for port in ports if port not in RAILS and port not in gates]
     if len(outputs) != 1:
-        raise KitError(path, f"one output pin of {cell}, found {outputs}")
+        raise KitError(path, f"{cell} has output pins {outputs}, not one")
     output = outputs[0]
 
     stage = []
@@ -364,7 +371,7 @@ def trace_output_stage(path, cell):
               {device.drain, device.source}]
     drivers = {device.gate for device in pulldown + pullup}
     if not pulldown or not pullup or len(drivers) != 1:
-        raise KitError(path, f"an inverting output stage on {output} of {cell}")
+        raise KitError(path, f"inverting output stage on {output} of {cell} not found")
     return OutputStage(cell, output, drivers.pop(), sum(d.nfin for d in pulldown),
                        sum(d.nfin for d in pullup), pulldown + pullup)
 
@@ -373,7 +380,7 @@ def trace_output_stage(path, cell):
 def cell_area(path, cell):
     path = Path(path)
     if not path.is_file():
-        raise KitError(path, "cell LEF")
+        raise KitError(path, "cell LEF not found")
     inside = False
     with open(path, errors="replace") as handle:
         for line in handle:
@@ -384,8 +391,8 @@ def cell_area(path, cell):
                 try:
                     width, height = float(words[1]), float(words[3])
                 except (IndexError, ValueError):
-                    raise KitError(path, f"SIZE of {cell}: {line.strip()}")
+                    raise KitError(path, f"SIZE of {cell} does not parse: {line.strip()}")
                 return round(width * height, 6)
             elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
                 break
-    raise KitError(path, f"SIZE of MACRO {cell}")
+    raise KitError(path, f"SIZE of MACRO {cell} not found")

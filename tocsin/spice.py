@@ -1,4 +1,5 @@
 import concurrent.futures
+import contextlib
 import hashlib
 import json
 import math
@@ -6,7 +7,9 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -45,6 +48,31 @@ class SpiceError(RuntimeError):
 
     def __reduce__(self):
         return (SpiceError, (str(self.deck_path), self.reason))
+
+
+class Interrupted(KeyboardInterrupt):
+    """SIGINT stopped a batch; the decks that finished before it are in the cache."""
+
+    def __init__(self, cached, not_run):
+        super().__init__(f"{cached} decks cached, {not_run} not run")
+        self.cached = cached
+        self.not_run = not_run
+
+
+@contextlib.contextmanager
+def interrupts_ignored():
+    """SIGINT is dropped inside the block, which must be short.
+
+    Off the main thread the block changes nothing, since only the main thread sets handlers.
+    """
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
 
 
 @dataclass
@@ -141,6 +169,7 @@ def version_probes():
 
 
 def digests(includes, osdi):
+    """Digests of the included files in deck order, then of the OSDI model."""
     found = {}
     for path in list(includes) + [osdi]:
         if not Path(path).is_file():
@@ -150,23 +179,78 @@ def digests(includes, osdi):
 
 
 def deck_key(text, file_digests, version):
+    """Key of a deck's values.
+
+    Each file path in the text is replaced by its position in file_digests, and the digests are
+    keyed by position, so a deck rendered for another build folder gets the same key. Longer
+    paths are replaced first so that no path is cut inside another.
+    """
+    paths = list(file_digests)
+    for position in sorted(range(len(paths)), key=lambda index: -len(paths[index])):
+        text = text.replace(paths[position], f"<file {position}>")
     digest = hashlib.sha256()
     digest.update(text.encode())
-    for path in sorted(file_digests):
-        digest.update(f"\n{path}={file_digests[path]}".encode())
+    for position, path in enumerate(paths):
+        digest.update(f"\nfile {position}={file_digests[path]}".encode())
     digest.update(f"\nngspice={version}".encode())
     return digest.hexdigest()
 
 
 # WORKER
+def start_worker():
+    """Pool initializer: the worker leads its own process group, which its ngspice joins.
+
+    The terminal's SIGINT then reaches only the client, and the client ends a worker and its
+    ngspice together with one killpg.
+    """
+    os.setpgrp()
+
+
 def run_job(job, run_root, osdi, ceiling_s=CEILING_S):
-    """Run one deck in this worker's own folder with one thread; return its values."""
+    """Run one deck in this worker's own folder with one thread; return its values.
+
+    The folder is removed after a good deck. After a failed one it is kept under failed/ with
+    the deck's name, since the worker's next deck would empty it.
+    """
+    deck_path = job["path"]
+    run_root = Path(run_root)
+    folder = run_root / f"worker-{os.getpid()}"
+    kept = run_root / "failed" / job["name"]
+    if folder.exists():
+        shutil.rmtree(folder)
+    try:
+        result = _run_in(folder, job, osdi, ceiling_s)
+    except (SpiceError, OSError) as error:
+        if isinstance(error, OSError):
+            reason = _os_reason(error)
+        elif str(error.deck_path) != str(deck_path):
+            reason = f"{error.deck_path}: {error.reason}"
+        else:
+            reason = error.reason
+        if folder.is_dir():
+            try:
+                if kept.exists():
+                    shutil.rmtree(kept)
+                kept.parent.mkdir(parents=True, exist_ok=True)
+                folder.rename(kept)
+                reason += f" (run folder {kept})"
+            except OSError as keeping:
+                reason += f" (run folder {folder}, not moved: {_os_reason(keeping)})"
+        raise SpiceError(deck_path, reason) from None
+    shutil.rmtree(folder)
+    if kept.exists():
+        shutil.rmtree(kept)
+    return result
+
+
+def _os_reason(error):
+    return f"{error.filename}: {error.strerror}" if error.filename else str(error)
+
+
+def _run_in(folder, job, osdi, ceiling_s):
     deck_path = job["path"]
     version = ngspice_version()
     file_digests = digests(job["includes"], osdi)
-    folder = Path(run_root) / f"worker-{os.getpid()}"
-    if folder.exists():
-        shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\n")
     (folder / "deck.sp").write_text(job["text"])
@@ -276,11 +360,28 @@ class Runner:
         self.cache.mkdir(parents=True, exist_ok=True)
         target = self.cache / f"{key}.json"
         scratch = self.cache / f".{key}.{os.getpid()}.tmp"
-        scratch.write_text(json.dumps(entry))
-        scratch.replace(target)
+        try:
+            scratch.write_text(json.dumps(entry))
+            scratch.replace(target)
+        finally:
+            scratch.unlink(missing_ok=True)
 
     def run(self, decks, label="decks"):
+        """Values of every deck, from the cache or from ngspice.
+
+        SIGINT ends the running ngspice processes and raises Interrupted; the decks finished by
+        then stay cached.
+        """
         results = [None] * len(decks)
+        try:
+            self._run(decks, results, label)
+        except Interrupted:
+            raise
+        except KeyboardInterrupt:
+            raise Interrupted(self.ran, sum(result is None for result in results)) from None
+        return results
+
+    def _run(self, decks, results, label):
         pending = []
         for index, deck in enumerate(decks):
             deck.path = self.deck_root / f"{deck.name}.sp"
@@ -298,12 +399,13 @@ class Runner:
                 results[index] = entry
         if pending:
             self._run_pending(pending, results, label)
-        return results
 
     def _run_pending(self, pending, results, label):
         failures = []
         bar = tqdm(total=len(pending), desc=label, unit="deck", disable=not self.progress)
-        with concurrent.futures.ProcessPoolExecutor(max_workers=min(self.jobs, len(pending))) as pool:
+        pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(self.jobs, len(pending)),
+                                                      initializer=start_worker)
+        try:
             futures = {pool.submit(run_job, deck.as_job(), str(self.run_root), str(self.osdi),
                                    self.ceiling_s): (index, deck, key)
                        for index, deck, key in pending}
@@ -314,6 +416,9 @@ class Runner:
                     result = future.result()
                 except SpiceError as error:
                     failures.append(error)
+                    continue
+                except concurrent.futures.BrokenExecutor:
+                    failures.append(SpiceError(deck.path, "its worker ended without a result"))
                     continue
                 worker_key = deck_key(deck.text, result["digests"], result["version"])
                 if worker_key != key:
@@ -326,10 +431,34 @@ class Runner:
                 self.transients += deck.transients
                 self.seconds += result["seconds"]
                 results[index] = entry
-        bar.close()
+        except BaseException:
+            # SIGINT or a failure here: the workers' decks would be lost anyway, and the pool
+            # would otherwise hold the exit until they end
+            with interrupts_ignored():
+                self._stop(pool)
+            raise
+        finally:
+            bar.close()
+        pool.shutdown()
         if len(failures) > 1:
             others = ", ".join(str(error.deck_path) for error in failures[1:])
             raise SpiceError(failures[0].deck_path, f"{failures[0].reason} (and {len(failures) - 1} "
                              f"more decks failed: {others})")
         if failures:
             raise failures[0]
+
+    def _stop(self, pool):
+        """End every worker and its ngspice at once, drop the queued decks and the workers'
+        folders."""
+        # ProcessPoolExecutor lists its workers only in this private table
+        workers = list((pool._processes or {}).values())
+        for worker in workers:
+            try:
+                os.killpg(worker.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                worker.kill()
+        pool.shutdown(wait=True, cancel_futures=True)
+        for worker in workers:
+            worker.join()
+        for worker in workers:
+            shutil.rmtree(self.run_root / f"worker-{worker.pid}", ignore_errors=True)

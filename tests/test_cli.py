@@ -1,0 +1,313 @@
+import errno
+import json
+import os
+import re
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from test_spice import running_ngspice, wait_for
+from tocsin import cli
+from tocsin.cli import BUILT, check_writable, main, place_outputs, run_plan, values_text
+from tocsin.kit import CORNER_NAMES
+from tocsin.spice import Interrupted
+from tocsin.timing import CharacterisationError
+
+ROOT = Path(__file__).resolve().parent.parent
+DFF1 = "DFFHQNx1_ASAP7_75t_R"
+DFF3 = "DFFHQNx3_ASAP7_75t_R"
+
+
+def error_line(capsys):
+    """The one line on stderr; more lines or a traceback fail."""
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1, lines
+    return lines[0]
+
+
+def files_under(folder):
+    return sorted(path for path in Path(folder).rglob("*") if path.is_file())
+
+
+# ARGUMENTS
+@pytest.mark.parametrize("argv, message", [
+    (["--corner", "ff"], "no corner named ff; corners: tt, tt_0p50"),
+    (["--corner", "tt_0p50"], "corner tt_0p50 is not built yet; built: tt"),
+    (["--corner", "tt", "--corner", "tt_0p50"], "corner tt_0p50 is not built yet; built: tt"),
+    (["--cell", "NOCELL"], f"no cell named NOCELL; built at tt: {DFF1}, {DFF3}"),
+    (["--cell", DFF1, "--cell", "ICGx1_ASAP7_75t_R"],
+     f"cell ICGx1_ASAP7_75t_R is not built yet at tt; built: {DFF1}, {DFF3}"),
+    (["--jobs", "0"], "--jobs must be 1 or more, not 0"),
+])
+def test_arguments_checked_before_the_kit(monkeypatch, capsys, tmp_path, argv, message):
+    # with no kit variables, Kit() would fail first if it ran first
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    code = main(["run", "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")] + argv)
+
+    assert code == 2
+    assert error_line(capsys) == f"tocsin: {message}"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_run_plan_keeps_order_without_repeats():
+    parse = cli.parser().parse_args
+    assert run_plan(parse(["run"])) == {"tt": [DFF1, DFF3]}
+    assert run_plan(parse(["run", "--jobs", "1", "--corner", "tt", "--corner", "tt",
+                           "--cell", DFF3, "--cell", DFF1, "--cell", DFF3])) == {"tt": [DFF3, DFF1]}
+
+
+def test_corner_names_from_the_kit_module():
+    assert set(BUILT) <= set(CORNER_NAMES)
+    assert CORNER_NAMES == ("tt", "tt_0p50")
+
+
+def test_run_help_names_corners_cells_and_variables(capsys):
+    with pytest.raises(SystemExit) as caught:
+        main(["run", "--help"])
+    assert caught.value.code == 0
+    text = capsys.readouterr().out
+    for word in ["tt_0p50 (not built yet)", "tt (built)", DFF1, DFF3, "PDK_ROOT", "FLOW_HOME"]:
+        assert word in text
+
+
+# FILE SYSTEM ERRORS
+@pytest.mark.parametrize("option", ["--out", "--build"])
+def test_folder_under_a_file(capsys, tmp_path, option):
+    blocker = tmp_path / "file"
+    blocker.write_text("a regular file\n")
+    folders = {"--out": tmp_path / "out", "--build": tmp_path / "build", option: blocker / "sub"}
+    code = main(["run", "--out", str(folders["--out"]), "--build", str(folders["--build"])])
+
+    target = blocker / "sub" / "models" / "tt" if option == "--out" else blocker / "sub"
+    assert code == 1
+    assert error_line(capsys) == f"tocsin: {target}: cannot be made, {blocker} is not a folder"
+    assert sorted(tmp_path.iterdir()) == [blocker]
+
+
+@pytest.mark.parametrize("exists", [True, False])
+def test_folder_that_refuses_writes(monkeypatch, tmp_path, exists):
+    folder = tmp_path / "out"
+    if exists:
+        folder.mkdir()
+
+    def refuse(path, *args, **kwargs):
+        raise PermissionError(errno.EACCES, "Permission denied", str(path))
+
+    # chmod does not stop root, and CI may run as root
+    monkeypatch.setattr(Path, "touch", refuse)
+    with pytest.raises(PermissionError) as caught:
+        check_writable(folder)
+
+    assert caught.value.filename == str(folder)
+    where = "" if exists else f"cannot be made in {tmp_path}, "
+    assert cli.os_error_line(caught.value) == f"{folder}: {where}Permission denied"
+    assert list(tmp_path.iterdir()) == ([folder] if exists else [])
+
+
+def test_writable_folder_left_as_found(tmp_path):
+    check_writable(tmp_path / "new" / "deeper")
+    check_writable(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+# OUTPUTS
+LIBERTY = ("/* Liberty of CELL at tt, written by tocsin run (tocsin/cli.py)\n"
+           "   run {run}: every figure is from ngspice */\n"
+           "library (CELL) {{\n  values : \"{value}\";\n}}\n")
+VERILOG = ("// Verilog model of CELL at tt, written by tocsin run (tocsin/cli.py)\n"
+           "// run {run}: every figure is from ngspice\n"
+           "`timescale 1ps/1fs\nmodule CELL;\n  // delay {value}\nendmodule\n")
+
+
+def outputs_of(folder, run, value=1.5, alpha=0.25):
+    folder = Path(folder)
+    return {
+        folder / "models" / "tt" / "alpha.json":
+            json.dumps({"alpha": alpha, "run_id": run}, indent=2) + "\n",
+        folder / "lib" / "tt" / "CELL.lib": LIBERTY.format(run=run, value=value),
+        folder / "verilog" / "tt" / "CELL.v": VERILOG.format(run=run, value=value),
+    }
+
+
+def stamps(paths):
+    return {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in paths}
+
+
+def test_same_values_leave_every_file_as_it_was(tmp_path):
+    first = outputs_of(tmp_path, "run-1")
+    assert sorted(place_outputs(first)) == sorted(first)
+    before = stamps(first)
+
+    assert place_outputs(outputs_of(tmp_path, "run-2")) == []
+    assert stamps(first) == before
+    assert "run-1" in (tmp_path / "lib" / "tt" / "CELL.lib").read_text()
+
+
+@pytest.mark.parametrize("change, rewritten", [
+    ({"value": 1.6}, ["lib/tt/CELL.lib", "verilog/tt/CELL.v"]),
+    ({"alpha": 0.26}, ["models/tt/alpha.json"]),
+])
+def test_changed_value_rewrites_its_file(tmp_path, change, rewritten):
+    first = outputs_of(tmp_path, "run-1")
+    place_outputs(first)
+    before = stamps(first)
+
+    second = outputs_of(tmp_path, "run-2", **change)
+    written = place_outputs(second)
+
+    assert sorted(written) == sorted(tmp_path / name for name in rewritten)
+    for path in first:
+        if path in written:
+            assert path.read_text() == second[path]
+            assert "run-2" in path.read_text()
+        else:
+            assert stamps([path]) == {path: before[path]}
+    assert files_under(tmp_path) == sorted(first)
+
+
+@pytest.mark.parametrize("garbage", ["{not json", "[1, 2]", ""])
+def test_garbled_output_is_rewritten(tmp_path, garbage):
+    outputs = outputs_of(tmp_path, "run-1")
+    alpha = tmp_path / "models" / "tt" / "alpha.json"
+    alpha.parent.mkdir(parents=True)
+    alpha.write_text(garbage)
+    assert alpha in place_outputs(outputs)
+    assert alpha.read_text() == outputs[alpha]
+
+
+@pytest.mark.parametrize("name", ["models/tt/alpha.json", f"lib/tt/{DFF1}.lib",
+                                  f"verilog/tt/{DFF1}.v"])
+def test_committed_outputs_compare_without_their_run(name):
+    path = ROOT / name
+    text = path.read_text()
+    run = re.search(r"\d{8}T\d{6}Z-[0-9a-f]{8}", text).group(0)
+    values = values_text(path, text)
+
+    assert run not in values
+    assert values_text(path, text.replace(run, "20990101T000000Z-00000000")) == values
+    last = max(text.rfind(digit) for digit in "123456789")
+    assert run not in text[last - 30:last + 30]
+    assert values_text(path, text[:last] + "0" + text[last + 1:]) != values
+
+
+@pytest.mark.parametrize("failure", [OSError(errno.ENOSPC, "No space left on device"),
+                                     KeyboardInterrupt()])
+def test_failure_while_placing_writes_nothing(monkeypatch, tmp_path, failure):
+    place_outputs(outputs_of(tmp_path, "run-1"))
+    before = stamps(outputs_of(tmp_path, "run-1"))
+    real_write = Path.write_text
+    calls = []
+
+    def failing_write(path, text, *args, **kwargs):
+        calls.append(path)
+        if len(calls) == 2:
+            if isinstance(failure, OSError):
+                raise OSError(failure.errno, failure.strerror, str(path))
+            raise failure
+        return real_write(path, text, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", failing_write)
+    with pytest.raises(type(failure)) as caught:
+        place_outputs(outputs_of(tmp_path, "run-2", value=2.5, alpha=0.5))
+
+    assert len(calls) == 2
+    assert stamps(outputs_of(tmp_path, "run-1")) == before
+    assert files_under(tmp_path) == sorted(before)
+    if isinstance(failure, OSError):
+        assert cli.os_error_line(caught.value) == f"{calls[1]}: No space left on device"
+
+
+def test_second_run_with_equal_values(monkeypatch, capsys, tmp_path):
+    values = {"value": 1.5}
+    runs = iter(range(1, 4))
+
+    def planted_outputs(runner, kit, header, corner, cells, out, build, stage, run):
+        return outputs_of(out, run, value=values["value"])
+
+    monkeypatch.setattr(cli, "corner_outputs", planted_outputs)
+    monkeypatch.setattr(cli, "run_id", lambda kit, cache: f"run-{next(runs)}")
+    argv = ["run", "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"), "--quiet"]
+    assert main(argv) == 0
+    paths = sorted(outputs_of(tmp_path / "out", "any"))
+    before = stamps(paths)
+
+    assert main(argv) == 0
+    assert stamps(paths) == before
+    assert capsys.readouterr().out.count("same values, left as it was") == 3
+
+    values["value"] = 1.6
+    assert main(argv) == 0
+    after = stamps(paths)
+    assert after[paths[0]] != before[paths[0]] and after[paths[1]] == before[paths[1]]
+    assert not list((tmp_path / "build").glob("stage-*"))
+
+
+# INTERRUPTS AND FAILURES
+def test_interrupt_message(monkeypatch, capsys):
+    def interrupted(args, plan):
+        raise Interrupted(3, 5)
+
+    monkeypatch.setattr(cli, "characterise", interrupted)
+    assert main(["run"]) == 130
+    assert error_line(capsys) == "tocsin: interrupted, 3 decks cached, 5 not run"
+
+
+def test_interrupt_before_any_deck(monkeypatch, capsys, tmp_path):
+    def interrupted():
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli, "Kit", interrupted)
+    assert main(["run", "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")]) == 130
+    assert error_line(capsys) == "tocsin: interrupted before any deck ran"
+
+
+@pytest.mark.spice
+def test_failure_before_the_end_writes_nothing(monkeypatch, capsys, tmp_path):
+    def failing_window(*args, **kwargs):
+        raise CharacterisationError("window deck: planted failure")
+
+    monkeypatch.setattr(cli, "size_window", failing_window)
+    out = tmp_path / "out"
+    code = main(["run", "--cell", DFF1, "--out", str(out), "--build", str(tmp_path / "build"),
+                 "--jobs", "2", "--quiet"])
+
+    assert code == 1
+    assert error_line(capsys) == "tocsin: window deck: planted failure"
+    assert len(list((tmp_path / "build" / "cache").glob("*.json"))) == 2
+    assert not out.exists()
+    assert not list((tmp_path / "build").glob("stage-*"))
+
+
+@pytest.mark.spice
+def test_interrupted_run_writes_nothing(tmp_path):
+    out = tmp_path / "out"
+    build = tmp_path / "build"
+    cached = lambda: list((build / "cache").glob("*.json"))
+    process = subprocess.Popen([sys.executable, "-m", "tocsin.cli", "run", "--cell", DFF1,
+                                "--out", str(out), "--build", str(build), "--jobs", "2",
+                                "--quiet"], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True)
+    try:
+        # the two device sweeps cached and the window deck running
+        assert wait_for(lambda: len(cached()) == 2 and len(running_ngspice(build)) == 1,
+                        polls=1200)
+        process.send_signal(signal.SIGINT)
+        stdout, stderr = process.communicate(timeout=30)
+        ended = wait_for(lambda: running_ngspice(build) == [], polls=40)
+    finally:
+        if process.poll() is None:
+            process.kill()
+        for pid in running_ngspice(build):
+            os.kill(pid, signal.SIGKILL)
+
+    assert ended
+    assert process.returncode == 130
+    assert stderr == "tocsin: interrupted, 2 decks cached, 1 not run\n"
+    assert stdout.startswith("tocsin run ")
+    assert not out.exists()
+    assert list((build / "runs").iterdir()) == []
+    assert not list(build.glob("stage-*"))
