@@ -142,8 +142,13 @@ First reading
      - A 5 ps step moved the DFFHQNx1 output slew by 1.1 ps at 5 ps and 0.72 fF.
      - medium
      - Maximum step of 1 ps or a fifth of the input slew.
-     - ``tests/test_spice.py`` holds the step rule one step past each limit. Signoff arcs at
-       tt pass at the smallest grid point.
+     - ``tests/test_spice.py`` holds the step rule one step past each limit.
+       ``test_step_rule_at_smallest_point`` in ``tests/test_grid_point.py`` runs that point
+       at tt, with a 200 ps window margin, at the rule's 0.999 ps step and at a 0.2 ps step,
+       and holds each output slew to 0.5 ps of the finer run. We measured rise_transition
+       18.476 ps against 18.435 ps and fall_transition 19.663 ps against 19.634 ps, and
+       cell_rise and cell_fall moved by 0.014 ps and 0.022 ps
+       (``build/venv/bin/python -m pytest -rP tests/test_grid_point.py::test_step_rule_at_smallest_point``).
 
 Second reading
 --------------

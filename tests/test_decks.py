@@ -1,17 +1,21 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from tocsin.kit import write_cell_netlist
+from tocsin.kit import read_header, write_cell_netlist
 from tocsin.spice import DECKS
 from tocsin.pin_cap import PIN_CAP_SLEW_S, pin_cap_deck
-from tocsin.timing import DATA_SLEW_S, Window, clock_to_q_row
+from tocsin.timing import DATA_SLEW_S, Window, check_thresholds, clock_to_q_row
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 TEMPLATES = sorted(DECKS.glob("*.sp"))
 SLEWS_PS = [5, 10, 20, 40, 80, 160, 320]
 LOADS_F = [load * 1e-15 for load in (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)]
 TRAN = re.compile(r"^\s*\.?tran\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+CASES = Path(__file__).resolve().parent / "cases"
+MEAS = re.compile(r"^meas tran (\w+)_0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1 "
+                  r"targ v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1$", re.MULTILINE)
 
 
 def test_templates_present():
@@ -67,3 +71,66 @@ def test_pin_cap_step(kit, tt_corner, netlist):
     steps = transients(deck.text)
     assert len(steps) == deck.transients == 1
     assert steps[0] <= min(1e-12, PIN_CAP_SLEW_S / 5)
+
+
+# MEASUREMENT LEVELS
+def levels_in(text):
+    return {match.group(1): match.group(2, 3, 4, 5, 6, 7) for match in MEAS.finditer(text)}
+
+
+def clock_points(text):
+    wave = re.search(r"^vclk clk 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    numbers = [float(word) for word in wave]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def edge_slews(points, low, high):
+    """Time between the crossings of two levels on every ramp of the wave, by sense."""
+    found = {"rise": [], "fall": []}
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 != v1:
+            at = [t0 + (level - v0) * (t1 - t0) / (v1 - v0) for level in (low, high)]
+            found["rise" if v1 > v0 else "fall"].append(abs(at[1] - at[0]))
+    return found
+
+
+# Levels at 0.7 V: 10% is 0.07 V, 15% 0.105 V, 20% 0.14 V, 40% 0.28 V, 45% 0.315 V,
+# 50% 0.35 V, 60% 0.42 V, 80% 0.56 V, 85% 0.595 V and 90% 0.63 V
+@pytest.mark.parametrize("case, expected", [
+    (None, {"cq_rise": ("clk", "0.35", "rise", "qn", "0.35", "rise"),
+            "cq_fall": ("clk", "0.35", "rise", "qn", "0.35", "fall"),
+            "tr_rise": ("qn", "0.07", "rise", "qn", "0.63", "rise"),
+            "tr_fall": ("qn", "0.63", "fall", "qn", "0.07", "fall")}),
+    ("header_good.lib", {"cq_rise": ("clk", "0.35", "rise", "qn", "0.35", "rise"),
+                         "cq_fall": ("clk", "0.35", "rise", "qn", "0.35", "fall"),
+                         "tr_rise": ("qn", "0.14", "rise", "qn", "0.56", "rise"),
+                         "tr_fall": ("qn", "0.63", "fall", "qn", "0.07", "fall")}),
+    ("header_levels_skewed.lib", {"cq_rise": ("clk", "0.315", "rise", "qn", "0.28", "rise"),
+                                  "cq_fall": ("clk", "0.315", "rise", "qn", "0.42", "fall"),
+                                  "tr_rise": ("qn", "0.14", "rise", "qn", "0.56", "rise"),
+                                  "tr_fall": ("qn", "0.595", "fall", "qn", "0.105", "fall")}),
+], ids=["shipped", "header_good", "skewed"])
+def test_clock_to_q_levels(kit, tt_corner, netlist, case, expected):
+    assert tt_corner.vdd == 0.7
+    levels = None if case is None else check_thresholds(read_header(CASES / case))
+    deck = clock_to_q_row(kit, tt_corner, DFF, netlist, 5e-12, LOADS_F[:1],
+                          Window(margin_s=400e-12), levels)
+    assert levels_in(deck.text) == expected
+
+
+# A slew index is the time between the header's slew levels, so the clock ramps at 5 ps and
+# 320 ps must read back as exactly those figures between the levels of their own sense
+@pytest.mark.parametrize("case", [None, "header_good.lib", "header_levels_skewed.lib"],
+                         ids=["shipped", "header_good", "skewed"])
+@pytest.mark.parametrize("slew_ps", [5, 320])
+def test_clock_ramp_from_slew_levels(kit, tt_corner, netlist, case, slew_ps):
+    header = read_header(kit.header_file if case is None else CASES / case)
+    vdd = tt_corner.vdd
+    deck = clock_to_q_row(kit, tt_corner, DFF, netlist, slew_ps * 1e-12, LOADS_F[:1],
+                          Window(margin_s=400e-12), check_thresholds(header))
+    points = clock_points(deck.text)
+    for sense in ("rise", "fall"):
+        slews = edge_slews(points, header.threshold(f"slew_lower_threshold_pct_{sense}") * vdd,
+                           header.threshold(f"slew_upper_threshold_pct_{sense}") * vdd)[sense]
+        assert len(slews) == 3
+        assert slews == pytest.approx([slew_ps * 1e-12] * 3, rel=1e-6)

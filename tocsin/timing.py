@@ -1,28 +1,64 @@
 import math
 from dataclasses import dataclass, field
 
-from tocsin.kit import KitError, subckt_ports
+from tocsin.kit import KitError, read_header, subckt_ports
 from tocsin.spice import Deck, max_step, render, spice_number
 
 RAMP_PER_SLEW = 1.0 / 0.8          # a straight ramp's 0-100% time over its 10-90% time
 DATA_SLEW_S = 20e-12
 LEVEL_TOLERANCE = 0.1              # a settled output lies within 10% of VDD of its rail
+SENSES = ("rise", "fall")
 
 
-MEASURED_THRESHOLDS = {
-    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-    "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
-    "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90,
-}
+@dataclass(frozen=True)
+class Levels:
+    """Delay and slew levels of the Liberty header, as fractions of VDD by edge sense."""
+    input: dict
+    output: dict
+    slew_lower: dict
+    slew_upper: dict
+
+    def ramp(self, slew_s, sense):
+        """Full length of a straight ramp whose slew between the header's levels is slew_s."""
+        return slew_s / (self.slew_upper[sense] - self.slew_lower[sense])
 
 
 def check_thresholds(header):
-    """The decks measure delay at 50% and slew from 10% to 90%; the header must say the same."""
-    for name, value in MEASURED_THRESHOLDS.items():
-        if float(header.attributes[name]) != value:
-            raise KitError(header.path, f"{name} of {value}, which the decks measure, found "
-                                        f"{header.attributes[name]}")
+    """The header's measurement levels; a level that no deck can measure stops the run.
+
+    A level must lie strictly between the rails, because a settling output never crosses
+    0% or 100%, and each lower slew level must lie under its upper one.
+    """
+    percent = {}
+    for kind in ("input_threshold", "output_threshold", "slew_lower_threshold",
+                 "slew_upper_threshold"):
+        for sense in SENSES:
+            name = f"{kind}_pct_{sense}"
+            if name not in header.attributes:
+                raise KitError(header.path, f"attribute {name}")
+            value = header.attributes[name]
+            try:
+                number = float(value)
+            except (TypeError, ValueError):
+                raise KitError(header.path, f"numeric value of {name}, found {value!r}")
+            if not 0 < number < 100:
+                raise KitError(header.path, f"{name} between 0 and 100, found {value}")
+            percent[name] = number
+    for sense in SENSES:
+        lower, upper = f"slew_lower_threshold_pct_{sense}", f"slew_upper_threshold_pct_{sense}"
+        if not percent[lower] < percent[upper]:
+            raise KitError(header.path, f"{lower} under {upper}, found {percent[lower]:g} and "
+                                        f"{percent[upper]:g}")
+
+    def fractions(kind):
+        return {sense: percent[f"{kind}_pct_{sense}"] / 100 for sense in SENSES}
+
+    return Levels(fractions("input_threshold"), fractions("output_threshold"),
+                  fractions("slew_lower_threshold"), fractions("slew_upper_threshold"))
+
+
+def kit_levels(kit):
+    return check_thresholds(read_header(kit.header_file))
 
 
 class CharacterisationError(RuntimeError):
@@ -52,8 +88,8 @@ class Window:
     """Clock phase length for a corner, sized from its slowest grid point."""
     margin_s: float
 
-    def half_period(self, slew_s):
-        return _round_up(slew_s * RAMP_PER_SLEW + self.margin_s, 10e-12)
+    def half_period(self, ramp_s):
+        return _round_up(ramp_s + self.margin_s, 10e-12)
 
 
 @dataclass
@@ -80,50 +116,65 @@ def finite_measures(result, names, deck_path):
 
 
 def pwl(points):
-    return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
+    # Times keep nine digits because a ramp set by header levels such as 20% and 80% is no
+    # round number, and six digits would move its corners by up to 10 fs at 6 ns
+    return " ".join(f"{t:.9g} {spice_number(v)}" for t, v in points)
 
 
 # STIMULUS
-def flop_waves(flop, vdd, slew_s, half_period):
+def flop_waves(flop, vdd, slew_s, half_period, levels):
     """Clock and data for one initialising edge and two measured edges.
 
     The data starts at the level whose capture drives the output low for a non-inverting flop
-    (high for QN), then toggles in the middle of each non-capturing phase, so the first measured
-    edge makes the output rise and the second makes it fall.
+    (high for QN), then toggles midway between the end of each non-capturing clock ramp and the
+    next capturing edge, so the first measured edge makes the output rise and the second makes
+    it fall. The edges returned are the capturing clock's crossings of its input threshold.
     """
-    ramp = slew_s * RAMP_PER_SLEW
+    if flop.clock_edge == "rise":
+        idle, active, to_idle = 0.0, vdd, "fall"
+    else:
+        idle, active, to_idle = vdd, 0.0, "rise"
+    active_ramp = levels.ramp(slew_s, flop.clock_edge)
+    idle_ramp = levels.ramp(slew_s, to_idle)
+    threshold = levels.input[flop.clock_edge]
+    capture = active_ramp * (threshold if flop.clock_edge == "rise" else 1 - threshold)
     start = half_period / 2
-    idle, active = (0.0, vdd) if flop.clock_edge == "rise" else (vdd, 0.0)
     clock = [(0.0, idle)]
     edges = []
     for count in range(3):
         edge = start + 2 * count * half_period
-        clock += [(edge, idle), (edge + ramp, active),
-                  (edge + half_period, active), (edge + half_period + ramp, idle)]
-        edges.append(edge + ramp / 2)
+        clock += [(edge, idle), (edge + active_ramp, active),
+                  (edge + half_period, active), (edge + half_period + idle_ramp, idle)]
+        edges.append(edge + capture)
 
     first = 0 if not flop.inverting else 1
-    data_ramp = DATA_SLEW_S * RAMP_PER_SLEW
     data = [(0.0, first * vdd)]
     level = first
     for count in (1, 2):
-        change = start + (2 * count - 1) * half_period + half_period / 2
+        change = start + (2 * count - 1) * half_period + (half_period + idle_ramp) / 2
+        data_ramp = levels.ramp(DATA_SLEW_S, "rise" if level == 0 else "fall")
         data += [(change, level * vdd), (change + data_ramp, (1 - level) * vdd)]
         level = 1 - level
-    stop = start + 5 * half_period + ramp
+    stop = start + 5 * half_period + idle_ramp
     return pwl(clock), pwl(data), edges, stop
 
 
-def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window):
-    """One deck for a grid row: every load at one clock slew, both output edges."""
+def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window, levels=None):
+    """One deck for a grid row: every load at one clock slew, both output edges.
+
+    The levels are those of the kit's own header unless given.
+    """
+    if levels is None:
+        levels = kit_levels(kit)
     flop = FLOPS[cell]
     vdd = corner.vdd
-    half = window.half_period(slew_s)
-    clock_wave, data_wave, edges, stop = flop_waves(flop, vdd, slew_s, half)
+    half = window.half_period(max(levels.ramp(slew_s, sense) for sense in SENSES))
+    clock_wave, data_wave, edges, stop = flop_waves(flop, vdd, slew_s, half, levels)
     ports = " ".join(port.lower() for port in subckt_ports(netlist, cell))
     out = flop.output.lower()
     clk = flop.clock.lower()
-    clock_sense = "rise" if flop.clock_edge == "rise" else "fall"
+    clock_sense = flop.clock_edge
+    trigger = spice_number(levels.input[clock_sense] * vdd)
     step = max_step(slew_s)
 
     lines = []
@@ -133,11 +184,12 @@ def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window):
                   f"tran {spice_number(step)} {spice_number(stop)} 0 {spice_number(step)} uic"]
         for which, edge, sense in ((1, edges[1], "rise"), (2, edges[2], "fall")):
             after = spice_number(edge - half / 2)
-            lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
-            first, second = (lo, hi) if sense == "rise" else (hi, lo)
+            target = spice_number(levels.output[sense] * vdd)
+            lower, upper = levels.slew_lower[sense] * vdd, levels.slew_upper[sense] * vdd
+            first, second = (lower, upper) if sense == "rise" else (upper, lower)
             lines += [
-                f"meas tran cq_{sense}_{index} trig v({clk}) val={spice_number(mid)} td={after} "
-                f"{clock_sense}=1 targ v({out}) val={spice_number(mid)} td={after} {sense}=1",
+                f"meas tran cq_{sense}_{index} trig v({clk}) val={trigger} td={after} "
+                f"{clock_sense}=1 targ v({out}) val={target} td={after} {sense}=1",
                 f"meas tran tr_{sense}_{index} trig v({out}) val={spice_number(first)} td={after} "
                 f"{sense}=1 targ v({out}) val={spice_number(second)} td={after} {sense}=1",
                 f"meas tran end_{sense}_{index} find v({out}) at={spice_number(edge + half * 0.9)}",
@@ -176,10 +228,11 @@ def read_row(result, vdd, count, deck_path):
     return row
 
 
-def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f):
+def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f, levels=None):
     """Run the slowest grid point with a long window and size the corner's phases from it."""
     probe = Window(margin_s=_round_up(1e-9 / corner.vdd ** 2, 100e-12))
-    deck = clock_to_q_row(kit, corner, cell, netlist, max(slews_s), [max(loads_f)], probe)
+    deck = clock_to_q_row(kit, corner, cell, netlist, max(slews_s), [max(loads_f)], probe,
+                          levels)
     deck.name = f"{corner.name}/window/{cell}"
     result = runner.run([deck], label="window")[0]
     row = read_row(result, corner.vdd, 1, deck.path)
@@ -189,9 +242,10 @@ def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f):
 
 
 def clock_to_q_decks(kit, corner, cell, netlist, header, window):
+    levels = check_thresholds(header)
     slews_ps, loads_ff = header.indices["delay_template_7x7"]
     loads_f = [load * 1e-15 for load in loads_ff]
-    return [clock_to_q_row(kit, corner, cell, netlist, slew * 1e-12, loads_f, window)
+    return [clock_to_q_row(kit, corner, cell, netlist, slew * 1e-12, loads_f, window, levels)
             for slew in slews_ps]
 
 
