@@ -1,11 +1,15 @@
 import json
+import math
+from types import SimpleNamespace
 
+import lmfit
 import numpy as np
 import pytest
 
-from tocsin.device import (KEYS, MIN_LINEAR_POINTS, MIN_SATURATION_POINTS, MIN_STEPS, STEP_V,
-                           DeviceFitError, _errors, alpha_current, fit_corner, fit_device,
-                           fit_points, iv_decks, read_sweeps, sweep_plan, write_alpha)
+from tocsin.device import (FAMILIES, KEYS, MIN_LINEAR_POINTS, MIN_SATURATION_POINTS, MIN_STEPS,
+                           STEP_V, DeviceFitError, _check_result, _errors, alpha_current,
+                           fit_corner, fit_device, fit_points, iv_decks, read_sweeps, sweep_plan,
+                           write_alpha)
 from tocsin import device
 from tocsin.spice import Runner
 
@@ -111,6 +115,51 @@ def test_garbled_sweep_fails(garble, message):
         fit_device(sweeps, VDD, "n")
 
 
+@pytest.mark.parametrize("fraction, fails", [(1.01e-3, True), (0.99e-3, False)])
+def test_reverse_current_limit(fraction, fails):
+    sweeps = synthetic_sweeps(NMOS_LIKE, VDD)
+    largest = max(row[3] for family in FAMILIES for row in sweeps[family])
+    assert sweeps["transfer"][0][1:] == [0.0, 0.035, 0.0]
+    sweeps["transfer"][0][3] = -fraction * largest
+    if fails:
+        with pytest.raises(DeviceFitError, match="not one direction"):
+            read_sweeps(sweeps, VDD)
+    else:
+        current = read_sweeps(sweeps, VDD)[2]
+        assert current.min() == -fraction * largest and current.max() == largest
+
+
+# The output family's first curve runs Vds from 0 to VDD at the lowest gate voltage, and
+# the transfer family's first curve runs Vgs from 0 to VDD at the lowest drain voltage.
+@pytest.mark.parametrize("offset_V, fails", [(1.01e-6, True), (0.99e-6, False)])
+@pytest.mark.parametrize("family, column, name, end", [
+    ("transfer", 1, "Vgs", 0), ("transfer", 1, "Vgs", VDD),
+    ("output", 2, "Vds", 0), ("output", 2, "Vds", VDD),
+])
+def test_voltage_range_limit(family, column, name, end, offset_V, fails):
+    sweeps = synthetic_sweeps(NMOS_LIKE, VDD)
+    row = 0 if end == 0 else sweep_plan(VDD)["points_per_sweep"] - 1
+    assert sweeps[family][row][column] == pytest.approx(end, abs=1e-12)
+    value = -offset_V if end == 0 else VDD + offset_V
+    sweeps[family][row][column] = value
+    if fails:
+        with pytest.raises(DeviceFitError, match=f"{name} runs from .* outside 0 to 0.7 V"):
+            read_sweeps(sweeps, VDD)
+    else:
+        index = {"Vgs": 0, "Vds": 1}[name]
+        assert value in read_sweeps(sweeps, VDD)[index]
+
+
+@pytest.mark.parametrize("offset_V, fails", [(1.01e-6, True), (-1.01e-6, True),
+                                              (0.99e-6, False), (-0.99e-6, False)])
+def test_vdd_step_tolerance(offset_V, fails):
+    if fails:
+        with pytest.raises(DeviceFitError, match="whole number of 0.01 V steps"):
+            sweep_plan(VDD + offset_V)
+    else:
+        assert sweep_plan(VDD + offset_V)["points_per_sweep"] == 71
+
+
 def test_vdd_step_grid():
     with pytest.raises(DeviceFitError, match="whole number"):
         sweep_plan(0.705)
@@ -150,6 +199,154 @@ def test_largest_error_either_order():
     for errors in ([0.05, -0.10], [-0.10, 0.05]):
         current = exact / (1 + np.array(errors))
         assert _errors(params, vgs, vds, current)["max_relative"] == pytest.approx(0.10)
+
+
+# Hand calculation with Vgs - Vth = 0.343 V = 0.7 ** 3 V and alpha = 4/3:
+#   (Vgs - Vth) ** alpha = 0.7 ** 4 = 0.2401, (Vgs - Vth) ** (alpha / 2) = 0.7 ** 2 = 0.49
+#   Vdsat = ks / kl * 0.49 = 0.5 * 0.49 = 0.245 V
+#   saturation, Vds 0.6 V: 1e-4 * 0.2401 * (1 + 0.5 * 0.6) = 3.1213e-5 A
+#   linear, Vds 0.1 V: 2e-4 * 0.49 * 0.1 = 9.8e-6 A
+#   Vds 0.244 V, linear: 2e-4 * 0.49 * 0.244 = 2.3912e-5 A (saturation would give 2.6939e-5)
+#   Vds 0.246 V, saturation: 1e-4 * 0.2401 * 1.123 = 2.696323e-5 A (linear would give 2.4108e-5)
+HAND = {KEYS["vth"]: 0.3, KEYS["alpha"]: 4 / 3, KEYS["ks"]: 1e-4, KEYS["kl"]: 2e-4,
+        KEYS["lambda"]: 0.5}
+
+
+@pytest.mark.parametrize("vds, expected", [(0.6, 3.1213e-5), (0.1, 9.8e-6), (0.244, 2.3912e-5),
+                                           (0.246, 2.696323e-5)],
+                         ids=["saturation", "linear", "below_vdsat", "above_vdsat"])
+def test_alpha_current_hand_calculation(vds, expected):
+    assert alpha_current(HAND, 0.643, vds) == pytest.approx(expected, rel=1e-9)
+
+
+# FIT RESULT CHECKS
+def _result(parameter, success=True, aborted=False, message="Fit succeeded."):
+    return SimpleNamespace(success=success, aborted=aborted, message=message,
+                           params={parameter.name: parameter})
+
+
+def _parameter(value, low, high):
+    parameter = lmfit.Parameter("alpha", value=value, min=low, max=high)
+    assert parameter.value == value
+    return parameter
+
+
+# alpha spans 2.5, so a value within 2.5e-6 of a bound is on it
+@pytest.mark.parametrize("value, bound", [(3.0 - 0.99e-6 * 2.5, "3"), (0.5 + 0.99e-6 * 2.5, "0.5")])
+def test_value_on_bound_fails(value, bound):
+    with pytest.raises(DeviceFitError, match=f"test fit stopped with alpha on its bound {bound}$"):
+        _check_result(_result(_parameter(value, 0.5, 3.0)), "test")
+
+
+@pytest.mark.parametrize("value", [3.0 - 1.01e-6 * 2.5, 0.5 + 1.01e-6 * 2.5])
+def test_value_inside_bounds_passes(value):
+    _check_result(_result(_parameter(value, 0.5, 3.0)), "test")
+
+
+def test_one_sided_bound():
+    with pytest.raises(DeviceFitError, match="on its bound 0$"):
+        _check_result(_result(_parameter(0.0, 0.0, math.inf)), "test")
+    _check_result(_result(_parameter(1e-4, 0.0, math.inf)), "test")
+
+
+def test_value_not_finite_fails():
+    parameter = SimpleNamespace(name="alpha", value=math.nan, min=0.5, max=3.0)
+    with pytest.raises(DeviceFitError, match="test fit gave alpha = nan"):
+        _check_result(_result(parameter), "test")
+
+
+def test_unsuccessful_fit_gives_message():
+    result = _result(_parameter(1.3, 0.5, 3.0), success=False, message="planted message")
+    with pytest.raises(DeviceFitError, match="test fit did not converge: planted message$"):
+        _check_result(result, "test")
+
+
+# FITS THAT FAIL
+@pytest.mark.parametrize("params, message", [
+    ({**NMOS_LIKE, KEYS["alpha"]: 3.2}, "saturation fit stopped with alpha on its bound 3$"),
+    ({**NMOS_LIKE, KEYS["lambda"]: 5.5}, "saturation fit stopped with lam on its bound 5$"),
+    ({**NMOS_LIKE, KEYS["lambda"]: -1.2}, "saturation fit stopped with lam on its bound -1$"),
+])
+def test_fit_stops_on_bound(params, message):
+    with pytest.raises(DeviceFitError, match=message):
+        fit_device(synthetic_sweeps(params, VDD), VDD, "n")
+
+
+@pytest.mark.parametrize("key, value", [("alpha", 2.9), ("lambda", 4.9)])
+def test_fit_inside_bound(key, value):
+    fitted = fit_device(synthetic_sweeps({**NMOS_LIKE, KEYS[key]: value}, VDD), VDD, "n")
+    assert fitted[KEYS[key]] == pytest.approx(value, rel=0.01)
+
+
+def _minimizer(parameter, limit=None, infinite_after=None, infinite_after_abort=False,
+               planted_message=None):
+    """lmfit's Minimizer, changed only for the fit that holds this parameter."""
+
+    class Minimizer(lmfit.Minimizer):
+        def __init__(self, residual, params, **options):
+            self.changed = parameter in params
+            calls = []
+
+            def counted(params):
+                calls.append(None)
+                values = residual(params)
+                if infinite_after is not None and len(calls) > infinite_after:
+                    return values * math.inf
+                if infinite_after_abort and self.result.aborted:
+                    return values * math.inf
+                return values
+
+            if self.changed and limit is not None:
+                options["max_nfev"] = limit
+            super().__init__(counted if self.changed else residual, params, **options)
+
+        def minimize(self, **options):
+            result = super().minimize(**options)
+            if self.changed and planted_message is not None:
+                result.success = False
+                result.message = planted_message
+            return result
+
+    return Minimizer
+
+
+# lmfit counts 26 evaluations for the saturation fit and 3 for the linear fit on these points,
+# so limits of 10 and 2 stop each before it converges.
+@pytest.mark.parametrize("what, parameter, limit", [("saturation", "vth", 10), ("linear", "kl", 2)])
+def test_fit_at_evaluation_limit(monkeypatch, what, parameter, limit):
+    monkeypatch.setattr(device.lmfit, "Minimizer", _minimizer(parameter, limit=limit))
+    with pytest.raises(DeviceFitError, match=f"^{what} fit did not converge: stopped at its "
+                                             "function evaluation limit$"):
+        fit_device(synthetic_sweeps(NMOS_LIKE, VDD), VDD, "n")
+
+
+# After a stop at max_nfev lmfit evaluates the residual once more, here made infinite, so
+# lmfit raises ValueError in place of returning its result.
+@pytest.mark.parametrize("what, parameter, limit", [("saturation", "vth", 10), ("linear", "kl", 2)])
+def test_fit_at_evaluation_limit_then_infinite(monkeypatch, what, parameter, limit):
+    monkeypatch.setattr(device.lmfit, "Minimizer",
+                        _minimizer(parameter, limit=limit, infinite_after_abort=True))
+    with pytest.raises(DeviceFitError, match=f"^{what} fit did not converge: stopped at its "
+                                             "function evaluation limit$") as error:
+        fit_device(synthetic_sweeps(NMOS_LIKE, VDD), VDD, "n")
+    assert isinstance(error.value.__cause__, ValueError)
+
+
+@pytest.mark.parametrize("what, parameter", [("saturation", "vth"), ("linear", "kl")])
+def test_fit_with_infinite_residual(monkeypatch, what, parameter):
+    monkeypatch.setattr(device.lmfit, "Minimizer", _minimizer(parameter, infinite_after=3))
+    with pytest.raises(DeviceFitError, match=f"^{what} fit gave a residual that is not finite$") \
+            as error:
+        fit_device(synthetic_sweeps(NMOS_LIKE, VDD), VDD, "n")
+    assert isinstance(error.value.__cause__, ValueError)
+
+
+@pytest.mark.parametrize("what, parameter", [("saturation", "vth"), ("linear", "kl")])
+def test_fit_reported_unsuccessful(monkeypatch, what, parameter):
+    monkeypatch.setattr(device.lmfit, "Minimizer",
+                        _minimizer(parameter, planted_message="planted message"))
+    with pytest.raises(DeviceFitError, match=f"^{what} fit did not converge: planted message$"):
+        fit_device(synthetic_sweeps(NMOS_LIKE, VDD), VDD, "n")
 
 
 # OUTPUT

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from tocsin.kit import Corner, read_header
-from tocsin.liberty import (TABLES, THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, flop_cell_group,
-                            library_group, read_library, table_entry, write_library)
+from tocsin.liberty import (TABLES, THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, LibertyError,
+                            flop_cell_group, library_group, read_library, table_entry, timing_group,
+                            write_library)
 from tocsin.timing import ArcTables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,8 +61,8 @@ def written(header, corner, tmp_path_factory):
     return path, read_library(path)
 
 
-def timing_group(library, cell=DFF, pin="QN"):
-    return library.get_group("cell", cell).get_group("pin", pin).get_groups("timing")[0]
+def clock_arc(library, cell=DFF):
+    return timing_group(library, cell, "QN", "CLK", "rising_edge")
 
 
 # ROUND TRIP
@@ -130,7 +131,7 @@ def test_cell_round_trip(written):
 
 @pytest.mark.parametrize("table", TABLES)
 def test_table_round_trip(written, table):
-    group = timing_group(written[1]).get_group(table)
+    group = clock_arc(written[1]).get_group(table)
     assert group.args == ["delay_template_7x7"]
     assert list(group.get_array("index_1").flatten()) == SLEWS_PS
     assert list(group.get_array("index_2").flatten()) == LOADS_FF
@@ -142,14 +143,66 @@ def test_table_round_trip(written, table):
                                                      (5.0, 46.08, 0, 6), (320.0, 0.72, 6, 0)])
 @pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
 def test_table_entry_on_grid(written, table, slew, load, row, column):
-    value = table_entry(written[1], DFF, "QN", table, slew, load)
+    value = table_entry(written[1], DFF, "QN", "CLK", "rising_edge", table, slew, load)
     assert value == written_precision(getattr(synthetic_arcs(), table))[row][column]
 
 
 @pytest.mark.parametrize("slew, load", [(21.0, 2.88), (20.0, 2.9), (2.88, 20.0), (0.0, 0.0)])
 def test_table_entry_off_grid(written, slew, load):
-    with pytest.raises(ValueError, match="not a grid point"):
-        table_entry(written[1], DFF, "QN", "cell_rise", slew, load)
+    with pytest.raises(LibertyError, match="not a grid point"):
+        table_entry(written[1], DFF, "QN", "CLK", "rising_edge", "cell_rise", slew, load)
+
+
+@pytest.mark.parametrize("cell, pin, table, message", [
+    ("DFFHQNx2_ASAP7_75t_R", "QN", "cell_rise", r"0 cell \(DFFHQNx2_ASAP7_75t_R\) groups"),
+    (DFF, "Q", "cell_rise", r"cell DFFHQNx1_ASAP7_75t_R: 0 pin \(Q\) groups"),
+    (DFF, "QN", "rise_constraint", r"rising_edge arc from CLK: 0 rise_constraint groups"),
+])
+def test_table_entry_missing_group(written, cell, pin, table, message):
+    with pytest.raises(LibertyError, match=message):
+        table_entry(written[1], cell, pin, "CLK", "rising_edge", table, 20.0, 2.88)
+
+
+# TIMING GROUP SELECTION
+ORDERS = ["arcs_clock_first.lib", "arcs_clock_last.lib"]
+
+
+@pytest.mark.parametrize("case", ORDERS)
+@pytest.mark.parametrize("related_pin, timing_type, rise, fall", [
+    ("CLK", "rising_edge", 56.8, 51.4),
+    ("CLK", "three_state_enable", 71.8, 73.4),
+    ("D", "rising_edge", 86.2, 88.7),
+])
+def test_arc_selected_by_pin_and_type(case, related_pin, timing_type, rise, fall):
+    library = read_library(CASES / case)
+    arc = (library, DFF, "QN", related_pin, timing_type)
+    assert table_entry(*arc, "cell_rise", 20.0, 2.88) == rise
+    assert table_entry(*arc, "cell_fall", 20.0, 2.88) == fall
+
+
+@pytest.mark.parametrize("case", ORDERS)
+@pytest.mark.parametrize("related_pin, timing_type", [
+    ("CLK", "falling_edge"), ("SE", "rising_edge"), ("D", "three_state_enable"),
+])
+def test_missing_arc_fails(case, related_pin, timing_type):
+    library = read_library(CASES / case)
+    message = (f"cell {DFF} pin QN: 0 timing groups with related_pin {related_pin} "
+               f"and timing_type {timing_type}, not one")
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        table_entry(library, DFF, "QN", related_pin, timing_type, "cell_rise", 20.0, 2.88)
+
+
+def test_repeated_arc_fails():
+    library = read_library(CASES / "arcs_repeated.lib")
+    with pytest.raises(LibertyError, match=f"cell {DFF} pin QN: 2 timing groups"):
+        table_entry(library, DFF, "QN", "CLK", "rising_edge", "cell_rise", 20.0, 2.88)
+
+
+def test_repeated_timing_type_fails():
+    library = read_library(CASES / "arcs_repeated.lib")
+    with pytest.raises(LibertyError, match="DFFHQNx3_ASAP7_75t_R pin QN: 0 timing groups"):
+        table_entry(library, "DFFHQNx3_ASAP7_75t_R", "QN", "CLK", "rising_edge", "cell_rise",
+                    20.0, 2.88)
 
 
 # BAD TABLES
@@ -193,7 +246,7 @@ def test_committed_library_tables(kit, path):
     assert list(template.get_array("index_1").flatten()) == slews
     assert list(template.get_array("index_2").flatten()) == loads
 
-    timing = timing_group(library, path.stem)
+    timing = clock_arc(library, path.stem)
     for table in TABLES:
         group = timing.get_group(table)
         assert list(group.get_array("index_1").flatten()) == slews

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from tocsin.kit import Corner, read_header
-from tocsin.liberty import flop_cell_group, library_group, read_library, table_entry, write_library
+from tocsin.liberty import (LibertyError, flop_cell_group, library_group, read_library, table_entry,
+                            timing_group, write_library)
 from tocsin.timing import FLOPS, ArcTables, Flop
 from tocsin.verilog import SPECIFY_LOAD_FF, SPECIFY_SLEW_PS, flop_model, write_model
 
@@ -33,7 +34,8 @@ def test_specify_equals_liberty(cell):
     path = specify_paths((ROOT / "verilog" / "tt" / f"{cell}.v").read_text())
 
     for sense in ("rise", "fall"):
-        entry = table_entry(library, cell, "QN", f"cell_{sense}", SPECIFY_SLEW_PS, SPECIFY_LOAD_FF)
+        entry = table_entry(library, cell, "QN", "CLK", "rising_edge", f"cell_{sense}",
+                            SPECIFY_SLEW_PS, SPECIFY_LOAD_FF)
         assert path[sense] == float(f"{entry:.3f}"), sense
     assert (path["edge"], path["clock"], path["output"], path["data"]) == \
         ("posedge", "CLK", "QN", "D")
@@ -63,13 +65,15 @@ def synthetic_library(folder):
     return read_library(write_library(folder / f"{DFF}.lib", library, ["synthetic tables"]))
 
 
-@pytest.mark.parametrize("flop, edge, polarity, value", [
-    (FLOPS[DFF], "posedge", "-", "~stored"),
-    (Flop("CLK", "D", "QN", "fall", False), "negedge", "+", "stored"),
+@pytest.mark.parametrize("flop, timing_type, edge, polarity, value", [
+    (FLOPS[DFF], "rising_edge", "posedge", "-", "~stored"),
+    (Flop("CLK", "D", "QN", "fall", False), "falling_edge", "negedge", "+", "stored"),
 ], ids=["rising_inverting", "falling_plain"])
-def test_flop_model(tmp_path, monkeypatch, flop, edge, polarity, value):
+def test_flop_model(tmp_path, monkeypatch, flop, timing_type, edge, polarity, value):
     monkeypatch.setitem(FLOPS, DFF, flop)
-    text, delays = flop_model(synthetic_library(tmp_path), DFF, ["first line", "second line"])
+    library = synthetic_library(tmp_path)
+    assert timing_group(library, DFF, "QN", "CLK", timing_type)["timing_type"] == timing_type
+    text, delays = flop_model(library, DFF, ["first line", "second line"])
     path = specify_paths(text)
 
     assert (path["rise"], path["fall"]) == (57.0, 74.5)
@@ -79,6 +83,21 @@ def test_flop_model(tmp_path, monkeypatch, flop, edge, polarity, value):
     assert f"always @({edge} CLK)" in text
     assert f"assign QN = {value};" in text
     assert text.startswith("// first line\n// second line\n`timescale 1ps/1fs\n")
+
+
+# The clock arc sits first in one case and last in the other, beside a three_state_enable arc
+# from CLK and a rising_edge arc from D.
+@pytest.mark.parametrize("case", ["arcs_clock_first.lib", "arcs_clock_last.lib"])
+def test_flop_model_reads_clock_arc(case):
+    text, delays = flop_model(read_library(CASES / case), DFF, ["case"])
+    assert delays == {"cell_rise": 56.8, "cell_fall": 51.4}
+    assert (specify_paths(text)["rise"], specify_paths(text)["fall"]) == (56.8, 51.4)
+
+
+def test_flop_model_without_clock_arc(monkeypatch):
+    monkeypatch.setitem(FLOPS, DFF, Flop("CLK", "D", "QN", "fall", True))
+    with pytest.raises(LibertyError, match="related_pin CLK and timing_type falling_edge"):
+        flop_model(read_library(CASES / "arcs_clock_first.lib"), DFF, ["case"])
 
 
 def test_write_model(tmp_path):

@@ -149,9 +149,15 @@ def alpha_current(params, vgs, vds):
     return current if current.ndim else float(current)
 
 
+ABORTED = "stopped at its function evaluation limit"
+
+
 def _check_result(result, what):
     if not result.success:
-        raise DeviceFitError(f"{what} fit did not converge: {result.message}")
+        # lmfit 1.3's leastsq reports a stop at max_nfev as "Tolerance seems to be too small",
+        # so the abort flag names the reason instead
+        reason = ABORTED if result.aborted else result.message
+        raise DeviceFitError(f"{what} fit did not converge: {reason}")
     for parameter in result.params.values():
         value = parameter.value
         if not math.isfinite(value):
@@ -164,6 +170,21 @@ def _check_result(result, what):
             if abs(value - bound) <= BOUND_FRACTION * scale:
                 raise DeviceFitError(f"{what} fit stopped with {parameter.name} on its bound "
                                      f"{bound:g}")
+
+
+def _minimize(residual, params, what):
+    fitter = lmfit.Minimizer(residual, params)
+    try:
+        result = fitter.minimize(method="leastsq")
+    except ValueError as error:
+        # lmfit raises ValueError on a residual that is not finite. After a stop at max_nfev
+        # it evaluates the residual once more at its last stored values, and those have given
+        # an infinite residual, so the abort flag is read here as well.
+        if getattr(getattr(fitter, "result", None), "aborted", False):
+            raise DeviceFitError(f"{what} fit did not converge: {ABORTED}") from error
+        raise DeviceFitError(f"{what} fit gave a residual that is not finite") from error
+    _check_result(result, what)
+    return result
 
 
 def _fit_saturation(vgs, vds, current, vdd):
@@ -181,9 +202,7 @@ def _fit_saturation(vgs, vds, current, vdd):
         model = values["ks"] * overdrive ** values["alpha"] * (1 + values["lam"] * vds)
         return model / current - 1
 
-    result = lmfit.minimize(residual, params, method="leastsq")
-    _check_result(result, "saturation")
-    return result.params.valuesdict()
+    return _minimize(residual, params, "saturation").params.valuesdict()
 
 
 def _fit_linear(vgs, vds, current, vth, alpha):
@@ -194,9 +213,7 @@ def _fit_linear(vgs, vds, current, vth, alpha):
     def residual(params):
         return params["kl"].value * slope / current - 1
 
-    result = lmfit.minimize(residual, params, method="leastsq")
-    _check_result(result, "linear")
-    return result.params["kl"].value
+    return _minimize(residual, params, "linear").params["kl"].value
 
 
 def _errors(params, vgs, vds, current):

@@ -17,6 +17,10 @@ THRESHOLD_ATTRIBUTES = [
 TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 
 
+class LibertyError(ValueError):
+    """A group that is missing or repeated, or a lookup off a table's grid."""
+
+
 def _quoted(text):
     return EscapedString(text)
 
@@ -105,6 +109,10 @@ def _input_pin(name, caps, clock=False):
     return pin
 
 
+def clock_timing_type(flop):
+    return "rising_edge" if flop.clock_edge == "rise" else "falling_edge"
+
+
 def flop_cell_group(cell, area, caps, arcs):
     flop = FLOPS[cell]
     group = Group("cell", [cell])
@@ -130,8 +138,7 @@ def flop_cell_group(cell, area, caps, arcs):
     timing = Group("timing", [])
     timing.attributes += [Attribute("related_pin", _quoted(flop.clock)),
                           Attribute("timing_sense", "non_unate"),
-                          Attribute("timing_type",
-                                    "rising_edge" if flop.clock_edge == "rise" else "falling_edge")]
+                          Attribute("timing_type", clock_timing_type(flop))]
     for name in TABLES:
         timing.groups.append(_table(name, "delay_template_7x7", arcs.slews_ps, arcs.loads_ff,
                                     getattr(arcs, name)))
@@ -154,12 +161,42 @@ def read_library(path):
     return parse_liberty(Path(path).read_text())
 
 
-def table_entry(library, cell, pin, table, slew, load):
+def _only(parent, kind, where, name=None):
+    groups = parent.get_groups(kind, name)
+    if len(groups) != 1:
+        label = kind if name is None else f"{kind} ({name})"
+        raise LibertyError(f"{where}: {len(groups)} {label} groups, not one")
+    return groups[0]
+
+
+def _text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _values(group, name):
+    return [_text(value) for value in group.get_attributes(name)]
+
+
+def timing_group(library, cell, pin, related_pin, timing_type):
+    """The one timing group of a pin with this related_pin and timing_type."""
+    where = f"library {_text(library.args[0])}" if library.args else "library"
+    pin_group = _only(_only(library, "cell", where, cell), "pin", f"cell {cell}", pin)
+
+    # A group that holds either attribute twice matches on neither copy, so it is reported
+    # as missing rather than read.
+    matches = [timing for timing in pin_group.get_groups("timing")
+               if _values(timing, "related_pin") == [related_pin]
+               and _values(timing, "timing_type") == [timing_type]]
+    if len(matches) != 1:
+        raise LibertyError(f"cell {cell} pin {pin}: {len(matches)} timing groups with related_pin "
+                           f"{related_pin} and timing_type {timing_type}, not one")
+    return matches[0]
+
+
+def table_entry(library, cell, pin, related_pin, timing_type, table, slew, load):
     """A table value at one of its grid points; a point off the grid is an error."""
-    cell_group = library.get_group("cell", cell)
-    pin_group = cell_group.get_group("pin", pin)
-    timing = pin_group.get_groups("timing")[0]
-    group = timing.get_group(table)
+    timing = timing_group(library, cell, pin, related_pin, timing_type)
+    group = _only(timing, table, f"cell {cell} pin {pin} {timing_type} arc from {related_pin}")
     index_1 = list(group.get_array("index_1").flatten())
     index_2 = list(group.get_array("index_2").flatten())
     values = group.get_array("values")
@@ -167,5 +204,5 @@ def table_entry(library, cell, pin, table, slew, load):
         row = next(i for i, v in enumerate(index_1) if abs(v - slew) < 1e-9)
         column = next(i for i, v in enumerate(index_2) if abs(v - load) < 1e-9)
     except StopIteration:
-        raise ValueError(f"{cell} {pin} {table}: ({slew}, {load}) is not a grid point")
+        raise LibertyError(f"{cell} {pin} {table}: ({slew}, {load}) is not a grid point")
     return float(values[row][column])

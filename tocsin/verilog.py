@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from tocsin.liberty import table_entry
+from tocsin.liberty import clock_timing_type, table_entry
 from tocsin.timing import FLOPS
 
 SPECIFY_SLEW_PS = 20.0
@@ -10,8 +10,9 @@ SPECIFY_LOAD_FF = 2.88
 def flop_model(library, cell, banner):
     """Behavioural model whose specify block holds the Liberty's delays at one table entry."""
     flop = FLOPS[cell]
-    rise = table_entry(library, cell, flop.output, "cell_rise", SPECIFY_SLEW_PS, SPECIFY_LOAD_FF)
-    fall = table_entry(library, cell, flop.output, "cell_fall", SPECIFY_SLEW_PS, SPECIFY_LOAD_FF)
+    arc = (library, cell, flop.output, flop.clock, clock_timing_type(flop))
+    rise = table_entry(*arc, "cell_rise", SPECIFY_SLEW_PS, SPECIFY_LOAD_FF)
+    fall = table_entry(*arc, "cell_fall", SPECIFY_SLEW_PS, SPECIFY_LOAD_FF)
     edge = "posedge" if flop.clock_edge == "rise" else "negedge"
     polarity = "-:" if flop.inverting else "+:"
     value = "~stored" if flop.inverting else "stored"
