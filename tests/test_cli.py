@@ -225,7 +225,7 @@ def test_second_run_with_equal_values(monkeypatch, capsys, tmp_path):
     values = {"value": 1.5}
     runs = iter(range(1, 4))
 
-    def planted_outputs(runner, kit, header, corner, cells, out, build, stage, run):
+    def planted_outputs(runner, kit, header, corner, cells, out, build, run):
         return outputs_of(out, run, value=values["value"])
 
     monkeypatch.setattr(cli, "corner_outputs", planted_outputs)
@@ -243,7 +243,6 @@ def test_second_run_with_equal_values(monkeypatch, capsys, tmp_path):
     assert main(argv) == 0
     after = stamps(paths)
     assert after[paths[0]] != before[paths[0]] and after[paths[1]] == before[paths[1]]
-    assert not list((tmp_path / "build").glob("stage-*"))
 
 
 # INTERRUPTS AND FAILURES
@@ -279,7 +278,6 @@ def test_failure_before_the_end_writes_nothing(monkeypatch, capsys, tmp_path):
     assert error_line(capsys) == "tocsin: window deck: planted failure"
     assert len(list((tmp_path / "build" / "cache").glob("*.json"))) == 2
     assert not out.exists()
-    assert not list((tmp_path / "build").glob("stage-*"))
 
 
 @pytest.mark.spice
@@ -310,4 +308,3 @@ def test_interrupted_run_writes_nothing(tmp_path):
     assert stdout.startswith("tocsin run ")
     assert not out.exists()
     assert list((build / "runs").iterdir()) == []
-    assert not list(build.glob("stage-*"))

@@ -5,7 +5,6 @@ import hashlib
 import json
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -95,16 +94,11 @@ def banner(kind, cell, corner, run, cache):
             ".sp netlist"]
 
 
-def corner_outputs(runner, kit, header, corner, cells, out, build, stage, run):
-    """Texts of the corner's model, libraries and Verilog models, keyed by where they go.
-
-    The writers of device and liberty put their texts in the stage folder, from which they are
-    read back; nothing goes under out here.
-    """
+def corner_outputs(runner, kit, header, corner, cells, out, build, run):
+    """Texts of the corner's model, libraries and Verilog models, keyed by where they go."""
     name = corner.name
     model = device.fit_corner(runner, kit, corner, run_id=run)
-    alpha = device.write_alpha(model, stage / "models" / name / "alpha.json")
-    outputs = {out / "models" / name / "alpha.json": alpha.read_text()}
+    outputs = {out / "models" / name / "alpha.json": device.alpha_text(model)}
 
     netlists = {cell: write_cell_netlist(kit, cell, build / "netlist") for cell in cells}
     slews_ps, loads_ff = header.indices["delay_template_7x7"]
@@ -126,11 +120,11 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, stage, run):
         library = liberty.library_group(cell, corner, header)
         library.groups.append(liberty.flop_cell_group(cell, cell_area(kit.lef_file, cell),
                                                       pins, arcs))
-        lib_path = liberty.write_library(stage / "lib" / name / f"{cell}.lib", library,
-                                         banner("Liberty", cell, corner, run, runner.cache))
-        text, _ = verilog.flop_model(liberty.read_library(lib_path), cell,
+        lib_text = liberty.library_text(library, banner("Liberty", cell, corner, run,
+                                                         runner.cache))
+        text, _ = verilog.flop_model(liberty.parse_library(lib_text), cell,
                                      banner("Verilog model", cell, corner, run, runner.cache))
-        outputs[out / "lib" / name / f"{cell}.lib"] = lib_path.read_text()
+        outputs[out / "lib" / name / f"{cell}.lib"] = lib_text
         outputs[out / "verilog" / name / f"{cell}.v"] = text
     return outputs
 
@@ -193,19 +187,16 @@ def characterise(args, plan):
     run = run_id(kit, runner.cache)
     print(f"tocsin run {run}")
 
-    stage = runner.build / f"stage-{os.getpid()}"
     try:
         outputs = {}
         for name, cells in plan.items():
             outputs.update(corner_outputs(runner, kit, header, corners[name], cells, out, build,
-                                          stage, run))
+                                          run))
         written = place_outputs(outputs)
     except Interrupted:
         raise
     except KeyboardInterrupt:
         raise Interrupted(runner.ran, 0) from None
-    finally:
-        shutil.rmtree(stage, ignore_errors=True)
 
     for path in outputs:
         print(f"{path}: {'written' if path in written else 'same values, left as it was'}")

@@ -318,10 +318,14 @@ def _rounded(value):
     return value
 
 
+def alpha_text(model):
+    return json.dumps(_rounded(model), sort_keys=True, indent=2) + "\n"
+
+
 def write_alpha(model, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps(_rounded(model), sort_keys=True, indent=2) + "\n"
+    text = alpha_text(model)
     scratch = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     scratch.write_text(text)
     scratch.replace(path)

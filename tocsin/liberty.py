@@ -147,18 +147,26 @@ def flop_cell_group(cell, area, caps, arcs):
     return group
 
 
+def library_text(library, banner):
+    return "/* " + "\n   ".join(banner) + " */\n" + str(library) + "\n"
+
+
 def write_library(path, library, banner):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = "/* " + "\n   ".join(banner) + " */\n" + str(library) + "\n"
+    text = library_text(library, banner)
     scratch = path.with_suffix(".lib.tmp")
     scratch.write_text(text)
     scratch.replace(path)
     return path
 
 
+def parse_library(text):
+    return parse_liberty(text)
+
+
 def read_library(path):
-    return parse_liberty(Path(path).read_text())
+    return parse_library(Path(path).read_text())
 
 
 def _only(parent, kind, where, name=None):
