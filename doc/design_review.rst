@@ -145,10 +145,10 @@ First reading
      - ``tests/test_spice.py`` holds the step rule one step past each limit.
        ``test_step_rule_at_smallest_point`` in ``tests/test_grid_point.py`` runs that point
        at tt, with a 200 ps window margin, at the rule's 0.999 ps step and at a 0.2 ps step,
-       and holds each output slew to 0.5 ps of the finer run. We measured rise_transition
-       18.476 ps against 18.435 ps and fall_transition 19.663 ps against 19.634 ps, and
-       cell_rise and cell_fall moved by 0.014 ps and 0.022 ps
-       (``build/venv/bin/python -m pytest -rP tests/test_grid_point.py::test_step_rule_at_smallest_point``).
+       and holds each output slew to 0.5 ps of the finer run. Its run
+       (``build/venv/bin/python -m pytest -rP tests/test_grid_point.py::test_step_rule_at_smallest_point``)
+       gave rise_transition 18.476 ps against 18.435 ps and fall_transition 19.663 ps against
+       19.634 ps, and cell_rise and cell_fall moved by 0.014 ps and 0.022 ps.
 
 Second reading
 --------------
