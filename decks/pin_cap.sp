@@ -1,4 +1,4 @@
-* @cell@ input pin capacitance, charge over the swing at @slew_ps@ ps slew, at @corner@
+* @cell@ input pin capacitance, charge over each input's own ramp at @slew_ps@ ps slew, at @corner@
 .include "@models@"
 .include "@netlist@"
 .option klu

@@ -6,13 +6,21 @@ from tocsin.timing import (FLOPS, LEVEL_TOLERANCE, RAMP_PER_SLEW, Characterisati
 PIN_CAP_SLEW_S = 20e-12
 PIN_CAP_LOAD_F = 2.88e-15
 PIN_CAP_SETTLE_S = 100e-12
+DATA_STATES = ("open", "closed")        # master latch during the D ramps
+SENSES = ("rise", "fall")
+
+
+def window_names(flop):
+    """Charge measurements of the deck, D once per master latch state, then the clock."""
+    data = [f"q_{flop.data.lower()}_{state}_{sense}" for state in DATA_STATES for sense in SENSES]
+    return data + [f"q_{flop.clock.lower()}_{sense}" for sense in SENSES]
 
 
 def pin_cap_deck(kit, corner, cell, netlist, load_f=PIN_CAP_LOAD_F, settle_s=PIN_CAP_SETTLE_S):
-    """Charge drawn from each input's source over its swing, both edges, with the output quiet.
+    """Charge drawn from each input's source over its own ramp, both edges, output quiet.
 
-    D is ramped while the clock holds the master latch open; the clock is ramped with D at the
-    level already stored, so the output never switches.
+    D is ramped with the master latch open (clock idle) and again with it closed (clock active).
+    The clock is ramped with D at the level already stored, so the output never switches.
     """
     flop = FLOPS[cell]
     vdd = corner.vdd
@@ -20,57 +28,86 @@ def pin_cap_deck(kit, corner, cell, netlist, load_f=PIN_CAP_LOAD_F, settle_s=PIN
     idle, active = (0.0, vdd) if flop.clock_edge == "rise" else (vdd, 0.0)
     phase = ramp + settle_s
     init = phase
-    events = {
-        "data_rise": init + 2 * phase,
-        "data_fall": init + 3 * phase,
-        "clock_active": init + 4 * phase,
-        "clock_idle": init + 5 * phase,
-    }
+    order = ["data_warm_rise", "data_warm_fall", "data_open_rise", "data_open_fall",
+             "clock_active", "data_closed_rise", "data_closed_fall", "clock_idle"]
+    events = {name: init + (index + 2) * phase for index, name in enumerate(order)}
+    stop = events["clock_idle"] + phase
+
+    # waves
     clock = [(0.0, idle), (init, idle), (init + ramp, active), (init + phase, active),
              (init + phase + ramp, idle), (events["clock_active"], idle),
              (events["clock_active"] + ramp, active), (events["clock_idle"], active),
              (events["clock_idle"] + ramp, idle)]
-    data = [(0.0, 0.0), (events["data_rise"], 0.0), (events["data_rise"] + ramp, vdd),
-            (events["data_fall"], vdd), (events["data_fall"] + ramp, 0.0)]
-    stop = events["clock_idle"] + phase
 
+    # D toggles once before its measured edges, because the first edge after uic reads 0.3% high
+    data = [(0.0, 0.0)]
+    for state in ("warm",) + DATA_STATES:
+        rise, fall = events[f"data_{state}_rise"], events[f"data_{state}_fall"]
+        data += [(rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)]
+
+    # charge windows
+    # The charge is taken over the source's ramp, the pin's own transition, and leaves out the
+    # Miller charge drawn once the pin sits at its rail. The window opens a step early, while the
+    # pin is static, because an integral from the ramp's breakpoint can drop the step after it.
+    step = max_step(PIN_CAP_SLEW_S)
     clock_rise = "clock_active" if flop.clock_edge == "rise" else "clock_idle"
     clock_fall = "clock_idle" if flop.clock_edge == "rise" else "clock_active"
-    windows = {
-        f"q_{flop.data.lower()}_rise": ("vd", events["data_rise"]),
-        f"q_{flop.data.lower()}_fall": ("vd", events["data_fall"]),
-        f"q_{flop.clock.lower()}_rise": ("vclk", events[clock_rise]),
-        f"q_{flop.clock.lower()}_fall": ("vclk", events[clock_fall]),
-    }
-    lines = [f"meas tran {name} integ i({source}) from={spice_number(start)} "
-             f"to={spice_number(start + phase)}" for name, (source, start) in windows.items()]
-    lines.append(f"meas tran q_end find v({flop.output.lower()}) at={spice_number(stop - ramp)}")
-    step = max_step(PIN_CAP_SLEW_S)
+    starts = [("vd", events[f"data_{state}_{sense}"]) for state in DATA_STATES for sense in SENSES]
+    starts += [("vclk", events[clock_rise]), ("vclk", events[clock_fall])]
+    names = window_names(flop)
+    lines = [f"meas tran {name} integ i({source}) from={spice_number(start - step)} "
+             f"to={spice_number(start + ramp)}" for name, (source, start) in zip(names, starts)]
+
+    # output excursion, from the settled stored level to the end
+    output = flop.output.lower()
+    for kind in ("max", "min"):
+        lines.append(f"meas tran out_{kind} {kind} v({output}) from={spice_number(init + phase)} "
+                     f"to={spice_number(stop)}")
+
     text = render("pin_cap.sp", cell=cell, corner=corner.name,
                   slew_ps=f"{PIN_CAP_SLEW_S * 1e12:g}", models=corner.models, netlist=netlist,
                   temp=f"{corner.temp:g}", vdd=spice_number(vdd), clock_wave=pwl(clock),
                   data_wave=pwl(data), ports=" ".join(p.lower() for p in subckt_ports(netlist, cell)),
-                  output=flop.output.lower(), load=spice_number(load_f), step=spice_number(step),
+                  output=output, load=spice_number(load_f), step=spice_number(step),
                   stop=spice_number(stop), measures="\n".join(lines))
     return Deck(f"{corner.name}/pin_cap/{cell}", text, includes=(corner.models, netlist),
-                measures=tuple(windows) + ("q_end",), transients=1)
+                measures=tuple(names) + ("out_max", "out_min"), transients=1)
+
+
+def pin_charges(result, cell, vdd, deck_path):
+    """Capacitance in fF of every charge window, by measurement name; the output must stay put."""
+    flop = FLOPS[cell]
+    names = window_names(flop)
+    values = finite_measures(result, names + ["out_max", "out_min"], deck_path)
+
+    held = vdd * flop.output_level(0)
+    for name in ("out_max", "out_min"):
+        if abs(values[name] - held) > LEVEL_TOLERANCE * vdd:
+            raise CharacterisationError(f"{deck_path}: output reached {values[name]:.3f} V "
+                                        f"({name}), away from the stored level {held:.2f} V")
+
+    caps = {}
+    for name in names:
+        sign = -1 if name.endswith("_rise") else 1
+        caps[name] = sign * values[name] / vdd * 1e15
+    drew = [name for name in names if caps[name] <= 0]
+    if drew:
+        raise CharacterisationError(f"{deck_path}: " + ", ".join(
+            f"{name} drew {caps[name]:.4f} fF" for name in drew))
+    return caps
 
 
 def read_pin_caps(result, cell, vdd, deck_path):
-    """Rise and fall capacitance in fF of each input; the output must have stayed put."""
+    """Rise and fall capacitance in fF of each input; D takes the larger of its two latch states."""
     flop = FLOPS[cell]
-    values = finite_measures(result, [f"q_{pin.lower()}_{sense}" for pin in (flop.clock, flop.data)
-                                       for sense in ("rise", "fall")] + ["q_end"], deck_path)
-    held = vdd * flop.output_level(0)
-    if abs(values["q_end"] - held) > LEVEL_TOLERANCE * vdd:
-        raise CharacterisationError(f"{deck_path}: output ended at {values['q_end']:.3f} V, "
-                                    f"not the stored level {held:.2f} V")
-    caps = {}
+    caps = pin_charges(result, cell, vdd, deck_path)
+    pins = {}
     for pin in (flop.clock, flop.data):
-        rise = -values[f"q_{pin.lower()}_rise"] / vdd * 1e15
-        fall = values[f"q_{pin.lower()}_fall"] / vdd * 1e15
-        if rise <= 0 or fall <= 0:
-            raise CharacterisationError(f"{deck_path}: {pin} drew {rise:.4f} fF rising and "
-                                        f"{fall:.4f} fF falling")
-        caps[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
-    return caps
+        pins[pin] = {}
+        for sense in SENSES:
+            if pin == flop.data:
+                value = max(caps[f"q_{pin.lower()}_{state}_{sense}"] for state in DATA_STATES)
+            else:
+                value = caps[f"q_{pin.lower()}_{sense}"]
+            pins[pin][f"{sense}_capacitance"] = value
+    return pins

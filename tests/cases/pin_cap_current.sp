@@ -5,6 +5,7 @@
 .temp @temp@
 .param vdd=@vdd@
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+.model catch d is=1e-15 n=0.1
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,6 +17,13 @@ sclk clk_source clk clk_hold 0 hold
 sd d_source d d_hold 0 hold
 iclk 0 clk pwl(@clock_current@)
 id 0 d pwl(@data_current@)
+
+* each pin is caught by a diode just past a rail, so the current left in the pulse does not
+* overdrive it. A pin driven past its rail changed the next edge's figure by 4%.
+dclk_high clk vdd catch
+dclk_low vss clk catch
+dd_high d vdd catch
+dd_low vss d catch
 xdut @ports@ @cell@
 cload @output@ 0 @load@
 
