@@ -1,5 +1,5 @@
 /* Liberty of DFFHQNx3_ASAP7_75t_R at tt (0.70 V, 25 C), written by tocsin run (tocsin/cli.py)
-   run 20261219T215321Z-a365bcb9: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist */
+   run 20261220T001324Z-8c13eb1e: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist */
 library (tocsin_DFFHQNx3_ASAP7_75t_R_tt) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -67,17 +67,17 @@ library (tocsin_DFFHQNx3_ASAP7_75t_R_tt) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.4698;
-      rise_capacitance : 0.4698;
-      fall_capacitance : 0.4688;
+      capacitance : 0.4001;
+      rise_capacitance : 0.4001;
+      fall_capacitance : 0.3891;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.5449;
-      rise_capacitance : 0.5449;
-      fall_capacitance : 0.5424;
+      capacitance : 0.512;
+      rise_capacitance : 0.512;
+      fall_capacitance : 0.5005;
     }
     pin (QN) {
       direction : output;
@@ -97,13 +97,13 @@ library (tocsin_DFFHQNx3_ASAP7_75t_R_tt) {
             "0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08" \
           );
           values ( \
-            "59.466, 62.539, 67.559, 75.359, 87.510, 106.703, 140.178", \
-            "60.951, 64.023, 69.043, 76.843, 88.994, 108.188, 141.661", \
-            "63.966, 67.038, 72.057, 79.857, 92.008, 111.203, 144.677", \
-            "69.641, 72.713, 77.733, 85.533, 97.685, 116.879, 150.353", \
-            "78.459, 81.531, 86.552, 94.354, 106.506, 125.700, 159.174", \
-            "90.957, 94.030, 99.051, 106.851, 119.001, 138.196, 171.670", \
-            "108.317, 111.391, 116.416, 124.219, 136.373, 155.570, 189.046" \
+            "59.466, 62.539, 67.559, 75.359, 87.510, 106.704, 140.178", \
+            "60.951, 64.023, 69.043, 76.844, 88.995, 108.188, 141.662", \
+            "63.966, 67.038, 72.058, 79.858, 92.009, 111.203, 144.677", \
+            "69.641, 72.714, 77.734, 85.534, 97.685, 116.880, 150.353", \
+            "78.460, 81.533, 86.554, 94.355, 106.507, 125.701, 159.175", \
+            "90.959, 94.032, 99.053, 106.853, 119.003, 138.198, 171.672", \
+            "108.320, 111.394, 116.419, 124.222, 136.377, 155.573, 189.048" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -117,10 +117,10 @@ library (tocsin_DFFHQNx3_ASAP7_75t_R_tt) {
             "20.825, 24.214, 30.015, 39.927, 57.023, 89.570, 155.184", \
             "20.850, 24.202, 30.014, 39.935, 57.029, 89.570, 155.182", \
             "20.840, 24.206, 30.005, 39.932, 57.026, 89.570, 155.184", \
-            "20.853, 24.205, 30.016, 39.937, 57.030, 89.571, 155.183", \
+            "20.853, 24.205, 30.017, 39.937, 57.030, 89.571, 155.184", \
             "20.849, 24.220, 30.019, 39.940, 57.032, 89.576, 155.188", \
             "20.860, 24.245, 30.048, 39.942, 57.037, 89.579, 155.189", \
-            "20.908, 24.260, 30.070, 39.976, 57.062, 89.599, 155.199" \
+            "20.905, 24.257, 30.056, 39.977, 57.063, 89.599, 155.200" \
           );
         }
         cell_fall (delay_template_7x7) {
@@ -131,13 +131,13 @@ library (tocsin_DFFHQNx3_ASAP7_75t_R_tt) {
             "0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08" \
           );
           values ( \
-            "66.806, 69.984, 75.257, 83.600, 96.026, 114.429, 144.768", \
-            "68.313, 71.491, 76.765, 85.106, 97.532, 115.936, 146.274", \
-            "71.371, 74.549, 79.822, 88.163, 100.590, 118.994, 149.333", \
-            "77.206, 80.384, 85.655, 93.996, 106.423, 124.827, 155.167", \
-            "86.193, 89.371, 94.641, 102.979, 115.405, 133.811, 164.152", \
-            "98.934, 102.114, 107.393, 115.730, 128.155, 146.561, 176.905", \
-            "116.534, 119.712, 124.986, 133.321, 145.749, 164.163, 194.514" \
+            "66.807, 69.984, 75.257, 83.600, 96.026, 114.430, 144.768", \
+            "68.314, 71.492, 76.765, 85.106, 97.533, 115.936, 146.275", \
+            "71.372, 74.550, 79.823, 88.164, 100.591, 118.995, 149.334", \
+            "77.208, 80.386, 85.657, 93.997, 106.425, 124.829, 155.169", \
+            "86.196, 89.373, 94.643, 102.981, 115.408, 133.813, 164.155", \
+            "98.936, 102.116, 107.395, 115.732, 128.157, 146.563, 176.907", \
+            "116.532, 119.714, 124.982, 133.319, 145.747, 164.162, 194.513" \
           );
         }
         fall_transition (delay_template_7x7) {
@@ -153,8 +153,8 @@ library (tocsin_DFFHQNx3_ASAP7_75t_R_tt) {
             "25.595, 28.448, 33.672, 42.106, 56.004, 81.627, 131.952", \
             "25.595, 28.459, 33.672, 42.115, 56.009, 81.629, 131.954", \
             "25.594, 28.457, 33.673, 42.116, 56.014, 81.631, 131.955", \
-            "25.656, 28.507, 33.733, 42.158, 56.055, 81.657, 131.967", \
-            "25.615, 28.479, 33.711, 42.163, 56.076, 81.691, 131.996" \
+            "25.657, 28.507, 33.734, 42.158, 56.055, 81.657, 131.967", \
+            "25.625, 28.485, 33.717, 42.168, 56.072, 81.691, 131.995" \
           );
         }
       }

@@ -1,5 +1,5 @@
 // Verilog model of DFFHQNx3_ASAP7_75t_R at tt (0.70 V, 25 C), written by tocsin run (tocsin/cli.py)
-// run 20261219T215321Z-a365bcb9: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist
+// run 20261220T001324Z-8c13eb1e: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist
 `timescale 1ps/1fs
 
 module DFFHQNx3_ASAP7_75t_R (CLK, D, QN);
@@ -14,6 +14,6 @@ module DFFHQNx3_ASAP7_75t_R (CLK, D, QN);
 
   // delays at clock slew 20 ps and load 2.88 fF
   specify
-    (posedge CLK => (QN -: D)) = (72.057, 79.822);
+    (posedge CLK => (QN -: D)) = (72.058, 79.823);
   endspecify
 endmodule
