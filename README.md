@@ -9,7 +9,8 @@ value of a shipped library is read.
 
 The design is described in `doc/` and in the project's architecture notes. This release builds the
 kit reader, the deck runner with its cache, the device fit of equation (1) and the clock-to-output
-timing of DFFHQNx1 and DFFHQNx3 at the nominal corner.
+timing of DFFHQNx1 and DFFHQNx3 at the nominal corner. Power (leakage and internal energy) is not
+characterised in this release, and the libraries carry no power groups.
 
 ## Set-up
 
@@ -17,8 +18,20 @@ Two commands cover normal use. Both create a virtual environment in `build/venv`
 
 | command | what it does |
 |---|---|
-| `make run` | installs tocsin and runs `tocsin run` on the kit under `$PDK_ROOT` and `$FLOW_HOME`, every cell and corner built so far, and rewrites `models/`, `lib/` and `verilog/` |
+| `make run` | installs tocsin and runs `tocsin run` on every cell and corner built so far, and rewrites the files in `models/`, `lib/` and `verilog/` whose values changed |
 | `make test` | installs tocsin with pytest and runs the test suite; `.ci/run` calls it |
+
+The kit is found through two environment variables, which must both be set.
+
+| variable | must hold |
+|---|---|
+| `PDK_ROOT` | `asap7/` with `models/ngspice/7nm_TT.pm`, `models/osdi/bsimcmg.osdi` and `netlist/asap7sc7p5t_28_R.sp` and `.cdl` |
+| `FLOW_HOME` | `platforms/asap7/` of OpenROAD-flow-scripts, with the NLDM libraries, the cell LEF and `setRC.tcl` |
+
+A full `tocsin run` on an empty build folder takes about 2.5 minutes on 8 cores (see Benchmark).
+`tocsin run --help` lists the corners, the cells built at each and the two variables. Arguments
+are checked before the kit is read, and a missing kit file, a folder that cannot be written or an
+interrupt ends the run with one line that names the item and its path.
 
 `bash .ci/run` is the whole CI: the tests, the CI sample built afresh, `signoff run` on every
 configuration in `signoff/`, the view checks and the pending list.
@@ -49,10 +62,17 @@ comment of each library (the generator and the run) is written by tocsin.
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
-| `build/` | rewritten netlists, rendered decks, the cache and scratch folders (not committed) |
+| `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
+| `build/` | rewritten netlists, rendered decks, the cache, and under `runs/failed/` the run folder of each deck that failed (not committed) |
 
 Every generated file names the command and run that wrote it. A run id is the UTC time and a short
 hash of the kit files, the deck templates, the package source and the ngspice binary.
+
+A run writes its outputs at its end, all or none. A file whose values are unchanged is left as it
+is, so its banner names the run that made its values. On an interrupt (Ctrl-C) the running ngspice
+processes are ended, every deck that finished stays in the cache, nothing is written, and the run
+exits with 130. The cache key holds the deck text with each included file replaced by its digest,
+so a second build folder reuses the cache of the first.
 
 ## Method
 
@@ -60,8 +80,10 @@ hash of the kit files, the deck templates, the package source and the ngspice bi
   `M` device and no `W=`.
 - Every deck carries `.option klu`, `.temp` of its corner and a stated start state. Cell decks run
   with `uic` and one initialising clock edge.
-- Delay runs from the input 50% to the output 50%, and slew from 10% to 90%. The input is a
-  straight ramp whose 10% to 90% time is the index value.
+- Delay and slew are measured at the levels of the shipped header (input and output thresholds,
+  lower and upper slew thresholds, each for its edge), which are 50%, 10% and 90% for this kit.
+  An input ramp is straight, and its time between the header's slew levels is the index value.
+  A level outside 0 to 100%, or a lower slew level not under its upper one, stops the run.
 - One deck serves one row of the 7×7 grid (one clock slew, seven loads) and gives both output
   edges.
 - The phase of each cell's stimulus is sized from a run of its slowest grid point. It is the input
@@ -69,39 +91,65 @@ hash of the kit files, the deck templates, the package source and the ngspice bi
 - The maximum time step is 0.999 times the smaller of 1 ps and a fifth of the input slew. With
   exactly 1 ps and KLU, the DFFHQNx1 row at 10 ps slew stopped with "timestep too small" at a
   clock corner on every load.
-- Pin capacitance is the charge drawn from the pin's source over the swing, divided by VDD, at
-  20 ps slew. D is ramped with the master latch open, and CLK with D at the stored level.
+- Pin capacitance is the charge drawn from the pin's source over its own 25 ps ramp (20 ps slew),
+  divided by VDD. Charge drawn after the pin has reached its rail cannot slow the driver's edge, so
+  it is left out. D is ramped with the master latch open and again with it closed, and the larger
+  figure is written. CLK is ramped with D at the stored level. The output must stay within 10% of
+  VDD of its stored level over the whole deck.
 - The kit's model cards carry `version`, `coremod`, `capmod` and `nseg`, which the OSDI model
   ignores with a warning in every log.
 
 ## Results at tt
 
-Figures from the libraries of run `20261219T215321Z-a365bcb9` (`tocsin run`), judged by `signoff
-run signoff/tocsin.toml`.
+Figures from the libraries of run `20261220T001324Z-8c13eb1e` (`tocsin run`), judged by `signoff
+run signoff/tocsin.toml` (signoff 1.6c).
 
 | figure | value |
 |---|---|
 | signoff arcs, DFFHQNx1 and DFFHQNx3 (5% or 2 ps against ngspice) | 20 of 20 items pass, the largest error 1.6 ps (0.4%) and the largest share 1.8% |
-| signoff reference, median error against the kit's tables (plain netlists, at most 25%) | 4.0% over 364 entries |
+| signoff reference, median error against the kit's tables (at most 10%) | 4.0% over 364 entries |
 | signoff logic | 4 of 4 items pass |
-| pin capacitance, charge over the swing, against the same charge drawn through 20 kohm from a step | within 5% on both pins and edges (`tests/test_timing.py`) |
+| signoff pin capacitance (within a factor of 1.35 of its own charge figure) | D 0.5119 fF against 0.469 to 0.513 fF, CLK 0.4003 fF against 0.469 fF (DFFHQNx1) |
+| pin capacitance against a constant-current drive of the same pin | within 2.0% on both pins and edges (`tests/test_pin_cap.py`) |
+| a grid point (5 ps, 0.72 fF) against its own waveform, read with numpy | within 0.1 ps on delay and slew (`tests/test_grid_point.py`) |
+
+The kit's `.sp` carries the extraction's R and C (the `PM_` subcircuits), so the locked limits
+hold the reference median to the extracted bound of 10%. signoff names the item `tt/plain`
+because we give it no other netlist.
+
+Our CLK figure lies 15% under signoff's. Integrated over the ramp and 100 ps after it, as the
+previous release did, the same deck gave 0.4698 fF, inside signoff's range, so the gap is the
+charge drawn after the pin has reached its rail. That charge is left out by design (see Method),
+and the gap lies within the factor that signoff allows.
 
 Setup and hold are not characterised yet, and signoff notes them as left out.
 
+### Kit comparison
+
+`reports/kit-compare.tt.md` is written by `python -m tocsin.kit_compare build/signoff/tocsin lib/tt
+reports/kit-compare.tt.md` after a signoff run. Every one of the 364 entries lies above the kit's,
+and the largest errors (+11.0% on DFFHQNx1 `cell_fall`) stand at 320 ps and the smallest load.
+
+The same report runs DFFHQNx1 at 0.72 fF with CLK driven by a kit inverter whose output slew at
+the pin equals each index slew. With the inverter, the delay error at 320 ps falls from +11.0% to
++4.9%, and from 5 ps to 320 ps the mean delay error moves by −2.0 points where the straight ramp
+moves it by +5.6 points. The slew term therefore comes largely from the shape of the input edge,
+and the kit's header names a pre-driver waveform. The Liberty keeps the straight ramp, because
+signoff simulates each arc with a straight ramp unless the library gives a driver waveform, and
+the median stays within its bound.
+
 ### Listed misses
 
-Two other estimates of pin capacitance are run in `tests/test_timing.py` and miss the charge figure
-by more than 25%. They stay in as listed misses, and their tests hold each miss to its first
-measured size.
+One estimate of pin capacitance run in `tests/test_pin_cap.py` misses the charge figure by more
+than 5%. It stays in as a listed miss, and its test holds the miss to its measured size.
 
 | estimate | case | error against the charge figure |
 |---|---|---|
-| 50% delay of an RC drive, C = t50 / (0.69 R) | CLK rise, CLK fall | −30%, −29% |
-| constant-current drive, C = I t / VDD up to the far rail | D rise, CLK rise, CLK fall | −27%, −41%, −44% |
+| charge through 20 kohm over the whole 300 ps phase | D rise, D fall (latch open), CLK rise, CLK fall | +6.9%, +9.3%, +17.3%, +20.6% |
 
-The clock input is about 0.33 fF below 0.4 V and about 1 fF between 0.5 V and 0.6 V, where the
-internal clock inverter switches. The 50% delay sees only the lower half of the swing, and the
-constant current stops counting before the internal nodes have drawn their coupling charge.
+The resistor's charge also counts the Miller charge drawn after the pin has reached its rail,
+while the clock inverter and the master's input stage are still switching. The charge deck's
+window ends with the ramp.
 
 ## Benchmark
 
