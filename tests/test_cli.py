@@ -1,15 +1,13 @@
 import errno
 import json
-import os
 import re
-import signal
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from test_spice import running_ngspice, wait_for
+from test_spice import interrupt_when, running_ngspice
 from tocsin import cli
 from tocsin.cli import BUILT, check_writable, main, place_outputs, run_plan, values_text
 from tocsin.kit import CORNER_NAMES
@@ -289,18 +287,10 @@ def test_interrupted_run_writes_nothing(tmp_path):
                                 "--out", str(out), "--build", str(build), "--jobs", "2",
                                 "--quiet"], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                text=True)
-    try:
-        # the two device sweeps cached and the window deck running
-        assert wait_for(lambda: len(cached()) == 2 and len(running_ngspice(build)) == 1,
-                        polls=1200)
-        process.send_signal(signal.SIGINT)
-        stdout, stderr = process.communicate(timeout=30)
-        ended = wait_for(lambda: running_ngspice(build) == [], polls=40)
-    finally:
-        if process.poll() is None:
-            process.kill()
-        for pid in running_ngspice(build):
-            os.kill(pid, signal.SIGKILL)
+    # the two device sweeps cached and the window deck running
+    stdout, stderr, ended = interrupt_when(
+        process, build, lambda: len(cached()) == 2 and len(running_ngspice(build)) == 1,
+        polls=1200)
 
     assert ended
     assert process.returncode == 130

@@ -66,6 +66,21 @@ def wait_for(condition, polls=600, pause_s=0.05):
     return False
 
 
+def interrupt_when(process, build, ready, polls=600):
+    """Send SIGINT once ready() holds; the output and whether every ngspice of the build ended."""
+    try:
+        assert wait_for(ready, polls=polls)
+        process.send_signal(signal.SIGINT)
+        stdout, stderr = process.communicate(timeout=30)
+        ended = wait_for(lambda: running_ngspice(build) == [], polls=40)
+    finally:
+        if process.poll() is None:
+            process.kill()
+        for pid in running_ngspice(build):
+            os.kill(pid, signal.SIGKILL)
+    return stdout, stderr, ended
+
+
 # STEP RULE
 @pytest.mark.parametrize("slew_s, step_s", [
     (320e-12, 0.999e-12),
@@ -424,17 +439,9 @@ def test_interrupt_ends_every_ngspice(tmp_path):
     cached = lambda: sorted((build / "cache").glob("*.json"))
     process = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN, str(CASES), str(build)],
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    try:
-        # both fast decks cached and both workers on a slow one
-        assert wait_for(lambda: len(cached()) == 2 and len(running_ngspice(build)) == 2)
-        process.send_signal(signal.SIGINT)
-        stdout, stderr = process.communicate(timeout=30)
-        ended = wait_for(lambda: running_ngspice(build) == [], polls=40)
-    finally:
-        if process.poll() is None:
-            process.kill()
-        for pid in running_ngspice(build):
-            os.kill(pid, signal.SIGKILL)
+    # both fast decks cached and both workers on a slow one
+    stdout, stderr, ended = interrupt_when(
+        process, build, lambda: len(cached()) == 2 and len(running_ngspice(build)) == 2)
 
     assert ended
     assert process.returncode == 130, stderr
