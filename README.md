@@ -153,17 +153,18 @@ window ends with the ramp.
 
 ## Benchmark
 
-`tocsin run --cell DFFHQNx1_ASAP7_75t_R` on an empty build folder, run `20261219T214631Z-5c7b6136`,
+`tocsin run` on every built cell (DFFHQNx1 and DFFHQNx3 at tt), run `20261220T001324Z-8c13eb1e`,
 8 workers:
 
 | run | decks | transients | ngspice CPU | wall | ngspice processes |
 |---|---|---|---|---|---|
-| cold cache | 11 | 51 | 176.6 s | 40 s | 12 |
-| warm cache | 0 | 0 | 0 s | 2 s | 0 |
+| cold cache | 20 | 102 | 674.3 s | 2 min 14 s | 21 |
+| warm cache | 0 | 0 | 0 s | 4 s | 0 |
 
-The 11 decks are the two device sweeps, the window run, seven grid rows and the pin capacitance
-deck. On a warm cache the ngspice release is read from the cache by the digest of the binary, so no
-ngspice process starts.
+The 20 decks are the two device sweeps and, for each cell, the window run, seven grid rows and the
+pin capacitance deck. On a warm cache the ngspice release is read from the cache by the digest of
+the binary, so no ngspice process starts. A run whose values are unchanged leaves every file as it
+was.
 
 ## CI
 
@@ -173,9 +174,11 @@ within 1%, and runs `signoff run` on every configuration in `signoff/`. The `[[r
 the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
-On a clean clone of commit 672b3cf with an empty HOME, `taskset -c 0,1 bash .ci/run` took 2 min
-38 s, of which the sample (run `20261219T215445Z-a365bcb9`) took 170 s of ngspice CPU on the two
-cores. The budget is 60 minutes.
+On a clean clone of commit 2efcb9a with an empty HOME, `taskset -c 0,1 bash .ci/run` took 5 min
+22 s. The 509 tests took 51 s, and the sample (run `20261220T002232Z-8c13eb1e`) took 336 s of
+ngspice CPU over 11 decks and 51 transients on the two cores. Commits after 2efcb9a change only
+the README. The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to
+compare and reports its lock check as not applicable.
 
 The 0.50 V configuration is not written yet. With no Liberty at that corner, signoff stops its
 logic, arcs and reference checks with "no [[corner]] has a lib", and those accuracy checks may not
