@@ -118,7 +118,8 @@ hold the reference median to the extracted bound of 10%. signoff names the item 
 because we give it no other netlist.
 
 Our CLK figure lies 15% under signoff's. Integrated over the ramp and 100 ps after it, as the
-previous release did, the same deck gave 0.4698 fF, inside signoff's range, so the gap is the
+libraries of run `20261219T215321Z-a365bcb9` were, the charge deck gave 0.4698 fF, inside
+signoff's range, so the gap is the
 charge drawn after the pin has reached its rail. That charge is left out by design (see Method),
 and the gap lies within the factor that signoff allows.
 
