@@ -8,8 +8,8 @@ import pytest
 
 from tocsin.device import (FAMILIES, KEYS, MIN_LINEAR_POINTS, MIN_SATURATION_POINTS, MIN_STEPS,
                            STEP_V, DeviceFitError, _check_result, _errors, alpha_current,
-                           fit_corner, fit_device, fit_points, iv_decks, read_sweeps, sweep_plan,
-                           write_alpha)
+                           alpha_text, fit_corner, fit_device, fit_points, iv_decks, read_sweeps,
+                           sweep_plan)
 from tocsin import device
 from tocsin.spice import Runner
 
@@ -350,16 +350,12 @@ def test_fit_reported_unsuccessful(monkeypatch, what, parameter):
 
 
 # OUTPUT
-def test_write_alpha(tmp_path):
-    path = tmp_path / "tt" / "alpha.json"
-    write_alpha({"b": 1.23456789e-5, "a": [0.1234567, 3], "c": {"z": 2.0}}, path)
-
-    text = path.read_text()
+def test_alpha_text():
+    text = alpha_text({"b": 1.23456789e-5, "a": [0.1234567, 3], "c": {"z": 2.0}})
     assert json.loads(text) == {"a": [0.123457, 3], "b": 1.23457e-5, "c": {"z": 2.0}}
     assert text.index('"a"') < text.index('"b"') < text.index('"c"')
-    assert list(tmp_path.joinpath("tt").iterdir()) == [path]
     with pytest.raises(DeviceFitError):
-        write_alpha({"a": float("nan")}, tmp_path / "bad.json")
+        alpha_text({"a": float("nan")})
 
 
 # SIMULATED DEVICES

@@ -7,8 +7,8 @@ import pytest
 
 from tocsin.kit import Corner, read_header
 from tocsin.liberty import (TABLES, THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, LibertyError,
-                            flop_cell_group, library_group, read_library, table_entry, timing_group,
-                            write_library)
+                            flop_cell_group, library_group, library_text, read_library,
+                            table_entry, timing_group)
 from tocsin.timing import ArcTables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,7 +57,8 @@ def corner():
 def written(header, corner, tmp_path_factory):
     library = library_group(DFF, corner, header)
     library.groups.append(flop_cell_group(DFF, AREA, CAPS, synthetic_arcs()))
-    path = write_library(tmp_path_factory.mktemp("lib") / f"{DFF}.lib", library, BANNER)
+    path = tmp_path_factory.mktemp("lib") / f"{DFF}.lib"
+    path.write_text(library_text(library, BANNER))
     return path, read_library(path)
 
 

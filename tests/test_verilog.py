@@ -6,10 +6,10 @@ from pathlib import Path
 import pytest
 
 from tocsin.kit import Corner, read_header
-from tocsin.liberty import (LibertyError, flop_cell_group, library_group, read_library, table_entry,
-                            timing_group, write_library)
+from tocsin.liberty import (LibertyError, flop_cell_group, library_group, library_text,
+                            parse_library, read_library, table_entry, timing_group)
 from tocsin.timing import FLOPS, ArcTables, Flop
-from tocsin.verilog import SPECIFY_LOAD_FF, SPECIFY_SLEW_PS, flop_model, write_model
+from tocsin.verilog import SPECIFY_LOAD_FF, SPECIFY_SLEW_PS, flop_model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -62,7 +62,7 @@ def synthetic_library(folder):
     library = library_group(DFF, Corner("tt", "tt", 0.7, 25.0, Path("unused.pm")),
                             read_header(CASES / "header_good.lib"))
     library.groups.append(flop_cell_group(DFF, 0.2916, caps, arcs))
-    return read_library(write_library(folder / f"{DFF}.lib", library, ["synthetic tables"]))
+    return parse_library(library_text(library, ["synthetic tables"]))
 
 
 @pytest.mark.parametrize("flop, timing_type, edge, polarity, value", [
@@ -98,12 +98,6 @@ def test_flop_model_without_clock_arc(monkeypatch):
     monkeypatch.setitem(FLOPS, DFF, Flop("CLK", "D", "QN", "fall", True))
     with pytest.raises(LibertyError, match="related_pin CLK and timing_type falling_edge"):
         flop_model(read_library(CASES / "arcs_clock_first.lib"), DFF, ["case"])
-
-
-def test_write_model(tmp_path):
-    path = write_model(tmp_path / "verilog" / "model.v", "module m;\nendmodule\n")
-    assert path.read_text() == "module m;\nendmodule\n"
-    assert sorted(p.name for p in path.parent.iterdir()) == ["model.v"]
 
 
 # ICARUS

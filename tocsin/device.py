@@ -1,6 +1,5 @@
 import json
 import math
-import os
 from pathlib import Path
 
 import lmfit
@@ -320,16 +319,6 @@ def _rounded(value):
 
 def alpha_text(model):
     return json.dumps(_rounded(model), sort_keys=True, indent=2) + "\n"
-
-
-def write_alpha(model, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = alpha_text(model)
-    scratch = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    scratch.write_text(text)
-    scratch.replace(path)
-    return path
 
 
 # REBUILT SAMPLE

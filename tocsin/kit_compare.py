@@ -304,7 +304,7 @@ def study_lines(rows, entries, run, transients):
         "inverter (ps) | kit (ps) | ramp error | inverter error |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    spreads = {"ramp": [], "driven": []}
+    errors = {"ramp": {}, "driven": {}}                 # by drive, then slew index
     for row_index, row in enumerate(rows):
         for table in ("cell_rise", "cell_fall"):
             if (table, row_index) not in kit:
@@ -312,19 +312,15 @@ def study_lines(rows, entries, run, transients):
                                    f"{row['slew_ps']:g} ps and the study load")
             reference = kit[(table, row_index)]
             ramp, driven = row["ramp"][table], row["driven"][table]
-            spreads["ramp"].append((table, row_index, ramp / reference - 1))
-            spreads["driven"].append((table, row_index, driven / reference - 1))
+            errors["ramp"].setdefault(row_index, []).append(ramp / reference - 1)
+            errors["driven"].setdefault(row_index, []).append(driven / reference - 1)
             lines.append(f"| {row['slew_ps']:g} | {row['inverter'].split('_')[0]} | "
                          f"{row['extra_fF']:.2f} | {row['clock_slew_ps']:.2f} | {table} | "
                          f"{ramp:.2f} | {driven:.2f} | {reference:.2f} | "
                          f"{_percent(ramp / reference - 1)} | {_percent(driven / reference - 1)} |")
 
     def spread(drive):
-        values = [error for _, row_index, error in spreads[drive]
-                  if row_index in (0, len(rows) - 1)]
-        first = [error for _, row_index, error in spreads[drive] if row_index == 0]
-        last = [error for _, row_index, error in spreads[drive] if row_index == len(rows) - 1]
-        return (sum(last) / len(last) - sum(first) / len(first)) if values else 0.0
+        return statistics.mean(errors[drive][len(rows) - 1]) - statistics.mean(errors[drive][0])
 
     lines += [
         "",

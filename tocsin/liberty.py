@@ -151,16 +151,6 @@ def library_text(library, banner):
     return "/* " + "\n   ".join(banner) + " */\n" + str(library) + "\n"
 
 
-def write_library(path, library, banner):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = library_text(library, banner)
-    scratch = path.with_suffix(".lib.tmp")
-    scratch.write_text(text)
-    scratch.replace(path)
-    return path
-
-
 def parse_library(text):
     return parse_liberty(text)
 

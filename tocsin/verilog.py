@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from tocsin.liberty import clock_timing_type, table_entry
 from tocsin.timing import FLOPS
 
@@ -36,12 +34,3 @@ def flop_model(library, cell, banner):
         "endmodule",
     ]
     return "\n".join(lines) + "\n", {"cell_rise": rise, "cell_fall": fall}
-
-
-def write_model(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    scratch = path.with_suffix(".v.tmp")
-    scratch.write_text(text)
-    scratch.replace(path)
-    return path
