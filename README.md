@@ -175,9 +175,9 @@ within 1%, and runs `signoff run` on every configuration in `signoff/`. The `[[r
 the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
-On a clean clone of commit 2efcb9a with an empty HOME, `taskset -c 0,1 bash .ci/run` took 5 min
-22 s. The 509 tests took 51 s, and the sample (run `20261220T002232Z-8c13eb1e`) took 336 s of
-ngspice CPU over 11 decks and 51 transients on the two cores. Commits after 2efcb9a change only
+On a clean clone of commit ffa9158 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
+12 s. The 508 tests took 66 s, and the sample (run `20261220T003116Z-e6d27d6a`) took 387 s of
+ngspice CPU over 11 decks and 51 transients on the two cores. Commits after ffa9158 change only
 the README. The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to
 compare and reports its lock check as not applicable.
 
