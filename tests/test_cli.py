@@ -10,13 +10,14 @@ import pytest
 from test_spice import interrupt_when, running_ngspice
 from tocsin import cli
 from tocsin.cli import BUILT, check_writable, main, place_outputs, run_plan, values_text
-from tocsin.kit import CORNER_NAMES
+from tocsin.kit import CELLS, CORNER_NAMES
 from tocsin.spice import Interrupted
 from tocsin.timing import CharacterisationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF1 = "DFFHQNx1_ASAP7_75t_R"
 DFF3 = "DFFHQNx3_ASAP7_75t_R"
+ICG = "ICGx1_ASAP7_75t_R"
 
 
 def error_line(capsys):
@@ -35,9 +36,7 @@ def files_under(folder):
     (["--corner", "ff"], "no corner named ff; corners: tt, tt_0p50"),
     (["--corner", "tt_0p50"], "corner tt_0p50 is not built yet; built: tt"),
     (["--corner", "tt", "--corner", "tt_0p50"], "corner tt_0p50 is not built yet; built: tt"),
-    (["--cell", "NOCELL"], f"no cell named NOCELL; built at tt: {DFF1}, {DFF3}"),
-    (["--cell", DFF1, "--cell", "ICGx1_ASAP7_75t_R"],
-     f"cell ICGx1_ASAP7_75t_R is not built yet at tt; built: {DFF1}, {DFF3}"),
+    (["--cell", "NOCELL"], f"no cell named NOCELL; built at tt: {', '.join(CELLS)}"),
     (["--jobs", "0"], "--jobs must be 1 or more, not 0"),
 ])
 def test_arguments_checked_before_the_kit(monkeypatch, capsys, tmp_path, argv, message):
@@ -51,9 +50,19 @@ def test_arguments_checked_before_the_kit(monkeypatch, capsys, tmp_path, argv, m
     assert list(tmp_path.iterdir()) == []
 
 
+def test_cell_not_built_at_a_corner(monkeypatch, capsys, tmp_path):
+    monkeypatch.setitem(BUILT, "tt", [DFF1, DFF3])
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code = main(["run", "--out", str(tmp_path / "out"), "--cell", DFF1, "--cell", ICG])
+
+    assert code == 2
+    assert error_line(capsys) == f"tocsin: cell {ICG} is not built yet at tt; built: {DFF1}, {DFF3}"
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_run_plan_keeps_order_without_repeats():
     parse = cli.parser().parse_args
-    assert run_plan(parse(["run"])) == {"tt": [DFF1, DFF3]}
+    assert run_plan(parse(["run"])) == {"tt": list(CELLS)}
     assert run_plan(parse(["run", "--jobs", "1", "--corner", "tt", "--corner", "tt",
                            "--cell", DFF3, "--cell", DFF1, "--cell", DFF3])) == {"tt": [DFF3, DFF1]}
 
@@ -68,7 +77,8 @@ def test_run_help_names_corners_cells_and_variables(capsys):
         main(["run", "--help"])
     assert caught.value.code == 0
     text = capsys.readouterr().out
-    for word in ["tt_0p50 (not built yet)", "tt (built)", DFF1, DFF3, "PDK_ROOT", "FLOW_HOME"]:
+    for word in ["tt_0p50 (not built yet)", "tt (built)", *CELLS, "PDK_ROOT", "FLOW_HOME",
+                 f"Liberty and Verilog are written for {DFF1}, {DFF3}."]:
         assert word in text
 
 

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import device, liberty, verilog, views
+from tocsin import buffer, device, liberty, verilog, views
 from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header, sha256_file,
                         write_cell_netlist)
 from tocsin.spice import (DECKS, Interrupted, Runner, SpiceError, interrupts_ignored,
@@ -17,7 +17,8 @@ from tocsin.pin_cap import pin_cap_deck, read_pin_caps
 from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
                            clock_to_q_decks, size_window)
 
-BUILT = {"tt": [cell for cell in CELLS if cell in FLOPS]}
+# every cell gets its output-stage buffer model; Liberty and Verilog are written for the flops
+BUILT = {"tt": list(CELLS)}
 PACKAGE = Path(__file__).resolve().parent
 
 # the comment block that names the run, at the top of a Liberty or Verilog file
@@ -100,20 +101,29 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     model = device.fit_corner(runner, kit, corner, run_id=run)
     outputs = {out / "models" / name / "alpha.json": device.alpha_text(model)}
 
-    netlists = {cell: write_cell_netlist(kit, cell, build / "netlist") for cell in cells}
+    flops = [cell for cell in cells if cell in FLOPS]
+    netlists = {cell: write_cell_netlist(kit, cell, build / "netlist") for cell in flops}
     slews_ps, loads_ff = header.indices["delay_template_7x7"]
     levels = check_thresholds(header)
     windows = {cell: size_window(runner, kit, corner, cell, netlists[cell],
                                  [s * 1e-12 for s in slews_ps], [c * 1e-15 for c in loads_ff],
                                  levels)
-               for cell in cells}
+               for cell in flops}
     grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header, windows[cell])
-             for cell in cells}
-    caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in cells}
-    batch = [deck for cell in cells for deck in grids[cell]] + [caps[cell] for cell in cells]
+             for cell in flops}
+    caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in flops}
+    buffers = {cell: buffer.buffer_decks(kit, corner, cell) for cell in cells}
+    batch = [deck for cell in flops for deck in grids[cell]] + [caps[cell] for cell in flops]
+    batch += [deck for cell in cells for deck in buffers[cell][1]]
     results = dict(zip((deck.name for deck in batch), runner.run(batch, label=f"{name} cells")))
 
     for cell in cells:
+        stage, decks = buffers[cell]
+        stage_model = buffer.buffer_model(stage, corner, model, decks,
+                                          [results[deck.name] for deck in decks], run)
+        outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_model)
+
+    for cell in flops:
         arcs = arc_tables(cell, header, grids[cell], [results[d.name] for d in grids[cell]],
                           corner.vdd)
         pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
@@ -225,7 +235,10 @@ def run_epilog():
                         for name in CORNER_NAMES)
     cells = "\n".join(f"cells built at {corner}: {', '.join(cells)}"
                       for corner, cells in BUILT.items())
-    return (f"corners: {corners}\n{cells}\n\n"
+    views = ", ".join(cell for cell in CELLS if cell in FLOPS)
+    return (f"corners: {corners}\n{cells}\n"
+            "Every cell gets its output-stage buffer model.\n"
+            f"Liberty and Verilog are written for {views}.\n\n"
             "The kit is found through two environment variables: PDK_ROOT, the folder that holds\n"
             "asap7/, and FLOW_HOME, the folder that holds platforms/asap7/.")
 
@@ -269,7 +282,7 @@ def main(argv=None):
         print(f"tocsin: {error}", file=sys.stderr)
         return 2
     except (KitError, SpiceError, CharacterisationError, device.DeviceFitError,
-            liberty.LibertyError, views.ViewError) as error:
+            buffer.BufferError, liberty.LibertyError, views.ViewError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1
     except OSError as error:
