@@ -25,9 +25,12 @@ First reading
        inverter at 0.70 V, 20 ps and 2.88 fF gave 843 kohm where its 15.8 ps delay implies
        8 kohm.
      - high
-     - Average from t = tr·Vth/VDD + ε, the window of (4) and (5).
-     - Not built yet (output-stage buffer). It will get a pytest of 0.69·Rout·(CL + Cout)
-       against the simulated delay at one load.
+     - Average from t = tr·Vth/VDD + ε, the window of (4) and (5). The ramp reader stops when
+       the drain current leaves the conducting sense inside the window.
+     - ``tests/test_buffer.py::test_delay_check`` holds ln 2·Rout·(CL + Cout) to the step delay
+       into 2.88 fF on all six cells, and ``test_window_fault_caught`` plants the window of this
+       finding. The fix is not enough. The same stage now averages 30.3 kohm, but every cell
+       still misses by +357% to +573%, a listed miss in ``release:rout``.
    * - O2
      - Cgd from a DC clamp counts conduction current, +0.77 fF at 0 V and −0.64 fF at 0.70 V,
        where the zero-ramp intercept is 0.115 fF.

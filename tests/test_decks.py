@@ -19,7 +19,9 @@ MEAS = re.compile(r"^meas tran (\w+)_0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fa
 
 
 def test_templates_present():
-    assert [path.name for path in TEMPLATES] == ["clock_to_q.sp", "device_iv.sp", "pin_cap.sp"]
+    assert [path.name for path in TEMPLATES] == ["buffer_chain.sp", "buffer_ramp.sp",
+                                                 "buffer_self.sp", "clock_to_q.sp",
+                                                 "device_iv.sp", "pin_cap.sp"]
 
 
 # TEMPLATES
@@ -36,7 +38,11 @@ def test_template_lines(template):
     uic = any(re.search(r"\buic\b", line) for line in comments)
     initial = re.search(r"^\.ic\b", text, re.MULTILINE | re.IGNORECASE)
     direct_current = any(re.search(r"\bDC\b.*\bno start state\b", line) for line in comments)
-    assert uic or initial or direct_current, "no stated start state"
+    operating_point = any(re.search(r"\bstarts? from the operating point\b", line)
+                          for line in comments)
+    assert uic or initial or direct_current or operating_point, "no stated start state"
+    if operating_point:
+        assert not re.search(r"\buic\b", text), "uic in a deck that starts from the operating point"
     if direct_current:
         assert not TRAN.search(text), "a DC deck with a transient"
 

@@ -8,8 +8,9 @@ Every number comes from our own ngspice runs on the kit's models and its `.sp` n
 value of a shipped library is read.
 
 The design is described in `doc/` and in the project's architecture notes. This release builds the
-kit reader, the deck runner with its cache, the device fit of equation (1) and the clock-to-output
-timing of DFFHQNx1 and DFFHQNx3 at the nominal corner. Power (leakage and internal energy) is not
+kit reader, the deck runner with its cache, the device fit of equation (1), the clock-to-output
+timing of DFFHQNx1 and DFFHQNx3 at the nominal corner, and Rout, Cout and Cin of the output stage
+of all six cells at that corner. Power (leakage and internal energy) is not
 characterised in this release, and the libraries carry no power groups.
 
 ## Set-up
@@ -60,8 +61,10 @@ comment of each library (the generator and the run) is written by tocsin.
 | path | contents |
 |---|---|
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
+| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, the ramps and loads used, and the run |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
+| `reports/paper-tables.tt.md` | the paper's Tables II to IV recomputed for the six output stages, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
 | `build/` | rewritten netlists, rendered decks, the cache, and under `runs/failed/` the run folder of each deck that failed (not committed) |
 
@@ -96,6 +99,23 @@ so a second build folder reuses the cache of the first.
   it is left out. D is ramped with the master latch open and again with it closed, and the larger
   figure is written. CLK is ramped with D at the stored level. The output must stay within 10% of
   VDD of its stored level over the whole deck.
+- The output stage of a cell is traced from the CDL (DFFHQNx1 and ICGx1 3/3 fins, DHLx2 and
+  SDFHx2 6/6, DFFHQNx3 9/9, DFFLQx4 12/12). Its buffer is an inverter of `nmos_rvt` and
+  `pmos_rvt` with those fins and L = 20 nm, without the cell's extracted parasitics.
+- Rout is simulated as the paper does it. `decks/buffer_ramp.sp` drives the buffer with ramps of
+  tr = 20, 40, 80 and 160 ps (the whole 0 to VDD time) into 0.72, 2.88 and 11.52 fF. The drain
+  current of the conducting device is read through a 0 V source, and |Vds/Id| is averaged from
+  tr·Vth/VDD + ε to tr, with ε = 1% of tr and Vth from `alpha.json`. The current must flow in the
+  conducting sense over the whole window. RNMOS comes from the rising input, RPMOS from the
+  falling one, each the mean over its 12 points. (6) and (7) then give one Rout for both edges,
+  because (4) and (5) take each device at the same resistance on both.
+- Cout is (8) with tpd-self of the unloaded buffer, and Cin is (9) with the delay of the buffer
+  into its copy (`decks/buffer_self.sp`, `decks/buffer_chain.sp`). The input is a 0.1 ps step,
+  so the falling output comes from the rising input. Each phase lasts 150 ps, and the output must
+  end it within 1% of VDD of its rail. Cin is checked against the charge that a copy's gate draws
+  over a 20 ps ramp, divided by VDD.
+- (4) and (5) use the fitted ks, kl, alpha and Vth, scaled by the fin count, and Vdsat at
+  Vgs = VDD. They have no lambda term.
 - The kit's model cards carry `version`, `coremod`, `capmod` and `nseg`, which the OSDI model
   ignores with a warning in every log.
 
@@ -125,6 +145,27 @@ and the gap lies within the factor that signoff allows.
 
 Setup and hold are not characterised yet, and signoff notes them as left out.
 
+### Output-stage buffer
+
+Figures of run `20261220T005826Z-264846e4` (`tocsin run`), from `reports/paper-tables.tt.md`.
+They are reported against the paper's method and are not judged by signoff.
+
+| figure | value |
+|---|---|
+| simulated Rbuffer, 3 fins to 12 fins | 36.03 kohm to 8.80 kohm |
+| (4) to (7) against simulation (Table IV) | RNMOS +17.1% to +20.8%, RPMOS −23.6% to −25.0%, Rbuffer −7.5% to −10.1% |
+| ln 2·Rout·(CL + Cout) against the step delay into 2.88 fF (bound 10%) | +357% to +573%, every cell and edge |
+| Cin by (9) against the gate charge (bound 30%) | −97.3% to −99.0%, every cell and edge |
+
+The window of (4) and (5) starts just above threshold, where |Vds/Id| is largest, and ends when
+the input does. With that window the 3-fin stage averages 30.3 kohm at 20 ps and 2.88 fF, against
+843 kohm when the average starts at ε (finding O1), but the step delays of the same stage imply
+5.0 kohm falling and 6.0 kohm rising. Rbuffer is therefore a ramp average 5.5 to 7.2 times the
+resistance the delays imply, and (8) gives a Cout that many times too small. (9) then subtracts
+2 Cout from a chain delay that is about twice tpd-self (1.70 ps against 0.81 ps for the falling
+output of DFFHQNx1), so Cin comes out near zero. Both misses stand in `signoff/pending` under
+`release:rout` and `release:cout_cin`.
+
 ### Kit comparison
 
 `reports/kit-compare.tt.md` is written by `python -m tocsin.kit_compare build/signoff/tocsin lib/tt
@@ -141,14 +182,16 @@ the median stays within its bound.
 
 ### Listed misses
 
-One estimate of pin capacitance run in `tests/test_pin_cap.py` misses the charge figure by more
-than 5%. It stays in as a listed miss, and its test holds the miss to its measured size.
+These checks miss their bound. Each stays in as a listed miss, and its test holds the miss to its
+measured size.
 
-| estimate | case | error against the charge figure |
-|---|---|---|
-| charge through 20 kohm over the whole 300 ps phase | D rise, D fall (latch open), CLK rise, CLK fall | +6.9%, +9.3%, +17.3%, +20.6% |
+| check | case | bound | error |
+|---|---|---|---|
+| pin capacitance, charge through 20 kohm over the whole 300 ps phase, against the charge figure (`tests/test_pin_cap.py`) | D rise, D fall (latch open), CLK rise, CLK fall | 5% | +6.9%, +9.3%, +17.3%, +20.6% |
+| ln 2·Rout·(CL + Cout) against the step delay into 2.88 fF (`tests/test_buffer.py`) | six cells, both edges | 10% | +357% to +573% |
+| Cin by (9) against the gate charge (`tests/test_buffer.py`) | six cells, both edges | 30% | −97.3% to −99.0% |
 
-The resistor's charge also counts the Miller charge drawn after the pin has reached its rail,
+For pin capacitance, the resistor's charge also counts the Miller charge drawn after the pin has reached its rail,
 while the clock inverter and the master's input stage are still switching. The charge deck's
 window ends with the ramp.
 
@@ -170,8 +213,8 @@ was.
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, builds the CI sample (DFFHQNx1 at tt, its
-`alpha.json` and Liberty) into `build/sample/`, compares the device fit with the committed one
-within 1%, and runs `signoff run` on every configuration in `signoff/`. The `[[rebuilt]]` entry holds
+`alpha.json`, buffer model and Liberty) into `build/sample/`, compares the device fit and the
+buffer model with the committed ones within 1%, and runs `signoff run` on every configuration in `signoff/`. The `[[rebuilt]]` entry holds
 the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
@@ -187,6 +230,7 @@ stand on the pending list. Its rows stay in `signoff/pending` until the corner i
 
 ## Not built yet
 
-Everything not yet built stands in `signoff/pending`, a row each: the other four cells, the
-0.50 V corner, setup and hold, the output-stage buffer, the crosstalk predictor, the flop-to-flop
-design, the reports and the datasheets.
+Everything not yet built stands in `signoff/pending`, a row each: the Liberty of the other four
+cells, the 0.50 V corner, setup and hold, the sizing laws, RON, Cgd and the overshoot waveform of
+the output-stage buffer, the crosstalk predictor, the flop-to-flop design, the reports and the
+datasheets.
