@@ -155,7 +155,7 @@ def short_row(rows, index):
 def wrong_sign_inside(rows, index):
     """The conducting current reversed at one sample inside the window."""
     edge, tr, _ = buffer.ramp_points()[index]
-    start, end = buffer.ramp_window(tr, VTH[buffer.CONDUCTING[edge][0]], VDD)
+    start, end = buffer.ramp_window(tr, VTH[buffer.CONDUCTING[edge]], VDD)
     row = next(number for number, values in enumerate(rows)
                if start + 0.3 * (end - start) < values[0])
     column = 3 if edge == "rise" else 4

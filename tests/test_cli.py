@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from test_spice import interrupt_when, running_ngspice
+from test_spice import default_interrupt, interrupt_when, running_ngspice
 from tocsin import cli
 from tocsin.cli import BUILT, check_writable, main, place_outputs, run_plan, values_text
 from tocsin.kit import CELLS, CORNER_NAMES
@@ -296,7 +296,7 @@ def test_interrupted_run_writes_nothing(tmp_path):
     process = subprocess.Popen([sys.executable, "-m", "tocsin.cli", "run", "--cell", DFF1,
                                 "--out", str(out), "--build", str(build), "--jobs", "2",
                                 "--quiet"], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               text=True)
+                               text=True, preexec_fn=default_interrupt)
     # the two device sweeps cached and the window deck running
     stdout, stderr, ended = interrupt_when(
         process, build, lambda: len(cached()) == 2 and len(running_ngspice(build)) == 1,

@@ -66,6 +66,15 @@ def wait_for(condition, polls=600, pause_s=0.05):
     return False
 
 
+def default_interrupt():
+    """Popen preexec_fn: SIGINT back to its default in the child.
+
+    A shell without job control starts a background job with SIGINT ignored, the child of such a
+    pytest would inherit that, and Python leaves an ignored SIGINT ignored.
+    """
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def interrupt_when(process, build, ready, polls=600):
     """Send SIGINT once ready() holds; the output and whether every ngspice of the build ended."""
     try:
@@ -438,7 +447,8 @@ def test_interrupt_ends_every_ngspice(tmp_path):
     build = tmp_path / "build"
     cached = lambda: sorted((build / "cache").glob("*.json"))
     process = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN, str(CASES), str(build)],
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=default_interrupt)
     # both fast decks cached and both workers on a slow one
     stdout, stderr, ended = interrupt_when(
         process, build, lambda: len(cached()) == 2 and len(running_ngspice(build)) == 2)

@@ -32,12 +32,12 @@ INPUT_FRACTION = 0.1                        # of VDD, the ramp's input from its 
 SETTLE_FRACTION = 0.01
 
 # CHECKS
-DELAY_TOLERANCE = 0.10                      # 0.69 Rout (CL + Cout) against the step delay
+DELAY_TOLERANCE = 0.10                      # ln 2 Rout (CL + Cout) against the step delay
 CHARGE_TOLERANCE = 0.30                     # Cin by (9) against the gate charge
 REBUILT_FRACTION = 0.01
 
 # The NMOS conducts while the input rises and the output falls
-CONDUCTING = {"rise": ("rnmos", "fall"), "fall": ("rpmos", "rise")}
+CONDUCTING = {"rise": "rnmos", "fall": "rpmos"}                # by input edge
 OUTPUT_EDGES = ("fall", "rise")
 
 
@@ -179,7 +179,7 @@ def read_ramp(result, deck_path, vdd, vth):
     tables = {}
     vectors = result.get("vectors", {})
     index = 0
-    for edge, (which, _) in CONDUCTING.items():
+    for edge, which in CONDUCTING.items():
         tables[which] = []
         for tr_ps in RAMP_TIMES_PS:
             row = []

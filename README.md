@@ -29,7 +29,7 @@ The kit is found through two environment variables, which must both be set.
 | `PDK_ROOT` | `asap7/` with `models/ngspice/7nm_TT.pm`, `models/osdi/bsimcmg.osdi` and `netlist/asap7sc7p5t_28_R.sp` and `.cdl` |
 | `FLOW_HOME` | `platforms/asap7/` of OpenROAD-flow-scripts, with the NLDM libraries, the cell LEF and `setRC.tcl` |
 
-A full `tocsin run` on an empty build folder takes about 2.5 minutes on 8 cores (see Benchmark).
+A full `tocsin run` on an empty build folder takes about 3 minutes on 6 cores (see Benchmark).
 `tocsin run --help` lists the corners, the cells built at each and the two variables. Arguments
 are checked before the kit is read, and a missing kit file, a folder that cannot be written or an
 interrupt ends the run with one line that names the item and its path.
@@ -197,18 +197,22 @@ window ends with the ramp.
 
 ## Benchmark
 
-`tocsin run` on every built cell (DFFHQNx1 and DFFHQNx3 at tt), run `20261220T001324Z-8c13eb1e`,
-8 workers:
+`tocsin run` on every built cell at tt (the Liberty of DFFHQNx1 and DFFHQNx3 and the buffer models
+of all six cells):
 
-| run | decks | transients | ngspice CPU | wall | ngspice processes |
-|---|---|---|---|---|---|
-| cold cache | 20 | 102 | 674.3 s | 2 min 14 s | 21 |
-| warm cache | 0 | 0 | 0 s | 4 s | 0 |
+| run | workers | decks | transients | ngspice CPU | wall | ngspice processes |
+|---|---|---|---|---|---|---|
+| `20261220T010916Z-c72fd7fd`, cold cache | 6 | 38 | 258 | 789.3 s | 3 min 9 s | 39 |
+| `20261220T011311Z-c72fd7fd`, warm cache | 6 | 0 | 0 | 0 s | 4 s | 0 |
 
-The 20 decks are the two device sweeps and, for each cell, the window run, seven grid rows and the
-pin capacitance deck. On a warm cache the ngspice release is read from the cache by the digest of
-the binary, so no ngspice process starts. A run whose values are unchanged leaves every file as it
-was.
+The 38 decks are the two device sweeps, for each flop the window run, seven grid rows and the pin
+capacitance deck, and for each of the six cells the three buffer decks. On a warm cache the
+ngspice release is read from the cache by the digest of the binary, so no ngspice process starts.
+A run whose values are unchanged leaves every file as it was.
+
+The buffer step alone, run `20261220T005826Z-264846e4` (`tocsin run` with every other deck in the
+cache, 3 workers), ran 18 decks and 156 transients in 26.7 s of ngspice CPU. Each cell has one ramp
+deck of 24 transients and one transient each for tpd-self and the chain.
 
 ## CI
 
