@@ -218,13 +218,13 @@ deck of 24 transients and one transient each for tpd-self and the chain.
 
 `.ci/run` installs what it uses, runs `make test`, builds the CI sample (DFFHQNx1 at tt, its
 `alpha.json`, buffer model and Liberty) into `build/sample/`, compares the device fit and the
-buffer model with the committed ones within 1%, and runs `signoff run` on every configuration in `signoff/`. The `[[rebuilt]]` entry holds
-the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
+buffer model with the committed ones within 1%, and runs `signoff run` on every configuration in
+`signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
-On a clean clone of commit ffa9158 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
-12 s. The 508 tests took 66 s, and the sample (run `20261220T003116Z-e6d27d6a`) took 387 s of
-ngspice CPU over 11 decks and 51 transients on the two cores. Commits after ffa9158 change only
+On a clean clone of commit ebbaacd with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
+40 s. The 626 tests took 88 s, and the sample (run `20261220T011734Z-c72fd7fd`) took 370.1 s of
+ngspice CPU over 14 decks and 77 transients on the two cores. Commits after ebbaacd change only
 the README. The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to
 compare and reports its lock check as not applicable.
 
