@@ -91,3 +91,8 @@ def test_command_line_error_is_one_line(tmp_path):
     assert run.returncode == 1
     assert run.stderr.count("\n") == 1
     assert run.stderr.startswith(f"tocsin.paper_tables: {tmp_path / 'none' / 'alpha.json'}: ")
+
+
+@pytest.mark.parametrize("table", [[[3e3, 1e3], [2e3, 4e3]], [[4e3, 2e3], [1e3, 3e3]]])
+def test_span_picks_least_and_greatest_in_either_order(table):
+    assert paper_tables._span(table) == "1.00 to 4.00"
