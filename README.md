@@ -222,9 +222,9 @@ buffer model with the committed ones within 1%, and runs `signoff run` on every 
 `signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
-On a clean clone of commit ebbaacd with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
-40 s. The 626 tests took 88 s, and the sample (run `20261220T011734Z-c72fd7fd`) took 370.1 s of
-ngspice CPU over 14 decks and 77 transients on the two cores. Commits after ebbaacd change only
+On a clean clone of commit 0bc0ad1 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
+48 s. The 628 tests took 89 s, and the sample (run `20261220T012447Z-c72fd7fd`) took 381.0 s of
+ngspice CPU over 14 decks and 77 transients on the two cores. Commits after 0bc0ad1 change only
 the README. The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to
 compare and reports its lock check as not applicable.
 
