@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tocsin import device
+from tocsin import device, triode
 from tocsin.kit import trace_output_stage
 from tocsin.spice import Deck, max_step, render, spice_number
 from tocsin.timing import pwl
@@ -18,7 +18,7 @@ LOADS_FF = (0.72, 2.88, 11.52)
 EPSILON_FRACTION = 0.01                     # of tr
 RAMP_DELAY_S = 10e-12
 RAMP_SAMPLES = 200                          # time steps per ramp, at least
-RAMP_COLUMNS = 5                            # time, v(in), v(out), i(vn), i(vp)
+RAMP_COLUMNS = 5                            # time, v(in), v(out), id_n, id_p
 END_TOLERANCE_S = 1e-15
 
 # STEP INPUT
@@ -74,12 +74,23 @@ def ramp_step(tr):
     return min(max_step(tr), tr / RAMP_SAMPLES)
 
 
-def ramp_deck(corner, stage, lines=None):
+def ramp_deck(corner, stage, lines=None, netlist=None):
     """Every ramp of the sweep into every load, rising and falling input, in one deck.
 
-    lines replaces the two device lines, which a test uses to put known resistors in.
+    lines replaces the two device lines, which a test uses to put known resistors in. netlist,
+    a ProbedNetlist, puts a kit cell with its own drain probes in place of the bare devices.
     """
     vdd = corner.vdd
+    if netlist is None:
+        stage_text = "vn out dn 0\nvp out dp 0\n" + (lines or stage_lines(stage, "dn", "dp"))
+        include = "* no cell netlist, the stage is the two devices below"
+        currents = ("i(vn)", "i(vp)")
+        includes = (corner.models,)
+    else:
+        stage_text = netlist.instance("x1", "in", "out")
+        include = f'.include "{netlist.path}"'
+        currents = netlist.currents("x1")
+        includes = (corner.models, netlist.path)
     control = []
     vectors = []
     for index, (edge, tr, load) in enumerate(ramp_points()):
@@ -89,14 +100,15 @@ def ramp_deck(corner, stage, lines=None):
         control += [f"alterparam tr={spice_number(tr)}", f"alterparam cl={spice_number(load)}",
                     f"alterparam v0={spice_number(start)}", f"alterparam v1={spice_number(end)}",
                     "reset", f"tran {step} {spice_number(RAMP_DELAY_S + tr)} 0 {step}",
-                    f"wrdata {name}.dat v(in) v(out) i(vn) i(vp)"]
+                    f"let id_n = {currents[0]}", f"let id_p = {currents[1]}",
+                    f"wrdata {name}.dat v(in) v(out) id_n id_p"]
         vectors.append(name)
     text = render("buffer_ramp.sp", **_header(stage, corner),
                   first_ramp=spice_number(RAMP_TIMES_PS[0] * 1e-12),
                   first_load=spice_number(LOADS_FF[0] * 1e-15),
-                  delay=spice_number(RAMP_DELAY_S),
-                  stage=lines or stage_lines(stage, "dn", "dp"), control="\n".join(control))
-    return Deck(f"{corner.name}/buffer_ramp/{stage.cell}", text, includes=(corner.models,),
+                  delay=spice_number(RAMP_DELAY_S), netlist=include, stage=stage_text,
+                  control="\n".join(control))
+    return Deck(f"{corner.name}/buffer_ramp/{stage.cell}", text, includes=includes,
                 vectors=tuple(vectors), transients=len(vectors))
 
 
@@ -360,14 +372,15 @@ def charge_check(cin, charge):
 # MODEL
 def buffer_decks(kit, corner, cell):
     stage = trace_output_stage(kit.cdl_netlist, cell)
-    return stage, [ramp_deck(corner, stage), self_deck(corner, stage), chain_deck(corner, stage)]
+    return stage, [ramp_deck(corner, stage), self_deck(corner, stage), chain_deck(corner, stage),
+                   triode.triode_deck(corner, stage)]
 
 
 def buffer_model(stage, corner, alpha_model, decks, results, run_id):
-    """Rout, Cout and Cin of one stage from its three decks."""
+    """Rout, Cout, Cin, RON and the holding tables of one stage from its four decks."""
     vdd = corner.vdd
-    ramp, self_, chain = decks
-    ramp_result, self_result, chain_result = results
+    ramp, self_, chain, held = decks
+    ramp_result, self_result, chain_result, held_result = results
     vth = {"rnmos": alpha_model["devices"]["nmos_rvt"]["vth_V"],
            "rpmos": alpha_model["devices"]["pmos_rvt"]["vth_V"]}
     points = read_ramp(ramp_result, ramp.path, vdd, vth)
@@ -382,6 +395,10 @@ def buffer_model(stage, corner, alpha_model, decks, results, run_id):
     cout = cout_from_self(tpd_self, rout)
     cin = cin_from_chain(tpd_chain, rout, cout)
     check = delay_check(tpd_load, rout, cout, CHECK_LOAD_FF * 1e-15)
+    try:
+        holding = triode.holding_model(held_result, held.path, stage, alpha_model, vdd)
+    except triode.TriodeError as error:
+        raise BufferError(str(error)) from None
 
     versions = {result["version"] for result in results}
     if len(versions) != 1:
@@ -419,6 +436,8 @@ def buffer_model(stage, corner, alpha_model, decks, results, run_id):
                 "gate_charge_rise_fF": charge["rise"] * femto,
                 "against_gate_charge": charge_check(cin, charge)},
         "delay_check": {"load_fF": CHECK_LOAD_FF, **check},
+        "ron": {"gate_V": vdd, "step_V": triode.sweep(vdd)["step"], **holding["ron"]},
+        "holding": holding["holding"],
         "decks": [deck.name for deck in decks],
         "ngspice": versions.pop(),
         "run_id": run_id,

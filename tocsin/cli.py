@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import buffer, device, liberty, verilog, views
+from tocsin import buffer, device, liberty, sizing, verilog, views
 from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header, sha256_file,
                         write_cell_netlist)
 from tocsin.spice import (DECKS, Interrupted, Runner, SpiceError, interrupts_ignored,
@@ -113,14 +113,20 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
              for cell in flops}
     caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in flops}
     buffers = {cell: buffer.buffer_decks(kit, corner, cell) for cell in cells}
+    inverters = sizing.sizing_decks(kit, corner, build / "netlist")
     batch = [deck for cell in flops for deck in grids[cell]] + [caps[cell] for cell in flops]
     batch += [deck for cell in cells for deck in buffers[cell][1]]
+    batch += [deck for _, deck in inverters]
     results = dict(zip((deck.name for deck in batch), runner.run(batch, label=f"{name} cells")))
 
+    laws = sizing.sizing_model(corner, model, inverters,
+                               [results[deck.name] for _, deck in inverters], run)
+    outputs[out / "models" / name / "sizing.json"] = buffer.model_text(laws)
     for cell in cells:
         stage, decks = buffers[cell]
         stage_model = buffer.buffer_model(stage, corner, model, decks,
                                           [results[deck.name] for deck in decks], run)
+        stage_model["sizing"] = sizing.stage_sizing(laws, stage_model)
         outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_model)
 
     for cell in flops:
@@ -237,7 +243,8 @@ def run_epilog():
                       for corner, cells in BUILT.items())
     views = ", ".join(cell for cell in CELLS if cell in FLOPS)
     return (f"corners: {corners}\n{cells}\n"
-            "Every cell gets its output-stage buffer model.\n"
+            "Every cell gets its output-stage buffer model, and the kit's inverters INVxp33 to\n"
+            "INVx13 give the sizing laws in models/<corner>/sizing.json.\n"
             f"Liberty and Verilog are written for {views}.\n\n"
             "The kit is found through two environment variables: PDK_ROOT, the folder that holds\n"
             "asap7/, and FLOW_HOME, the folder that holds platforms/asap7/.")
@@ -282,7 +289,8 @@ def main(argv=None):
         print(f"tocsin: {error}", file=sys.stderr)
         return 2
     except (KitError, SpiceError, CharacterisationError, device.DeviceFitError,
-            buffer.BufferError, liberty.LibertyError, views.ViewError) as error:
+            buffer.BufferError, sizing.SizingError, liberty.LibertyError,
+            views.ViewError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -312,6 +312,80 @@ def write_cell_netlist(kit, cell, folder):
     return target
 
 
+@dataclass(frozen=True)
+class ProbedNetlist:
+    """A kit inverter rewritten with a 0 V source in the drain of every device."""
+    path: Path
+    cell: str
+    ports: tuple
+    input: str
+    output: str
+    probes_n: tuple
+    probes_p: tuple
+
+    def instance(self, name, node_in, node_out):
+        nodes = {"VSS": "0", "VDD": "vdd", self.input: node_in, self.output: node_out}
+        return f"{name} {' '.join(nodes[port] for port in self.ports)} {self.cell}"
+
+    def currents(self, name):
+        """Drain current sums of the NMOS and the PMOS devices, into the drains."""
+        return tuple(" + ".join(f"i(v.{name}.{probe})" for probe in probes)
+                     for probes in (self.probes_n, self.probes_p))
+
+
+def write_probed_netlist(kit, cell, folder):
+    """The cell's .sp rewrite with each device's drain reached through a 0 V source.
+
+    Only an inverter is taken, every device of which is in its output stage, because the probes
+    then read the stage's drain current whatever parasitic net joins the drains to the pin.
+    """
+    stage = trace_output_stage(kit.cdl_netlist, cell)
+    _, devices = read_cdl_devices(kit.cdl_netlist, cell)
+    if len(devices) != len(stage.devices):
+        raise KitError(kit.cdl_netlist, f"{cell} is not an inverter: {len(devices)} devices, "
+                                        f"{len(stage.devices)} in its output stage")
+    ports = subckt_ports(kit.spice_netlist, cell)
+    inputs = [port for port in ports if port not in RAILS and port != stage.output]
+    if sorted(ports) != sorted(RAILS | {stage.output, *inputs}) or len(inputs) != 1:
+        raise KitError(kit.spice_netlist, f"{cell} ports {ports} are not VSS, VDD, one input "
+                                          f"and {stage.output}")
+
+    lines = []
+    probes = {"n": [], "p": []}
+    inside = False
+    for line in rewrite_for_osdi(cell_netlist_lines(kit.spice_netlist, cell)):
+        words = line.split()
+        if line.lower().startswith(".subckt"):
+            inside = words[1] == cell
+        if inside and line.startswith("N"):
+            polarity = words[5][0].lower()
+            rail = {"n": "VSS", "p": "VDD"}.get(polarity)
+            if rail is None or words[3] != rail:
+                raise KitError(kit.spice_netlist, f"{words[0]} of {cell} is not a {words[5]} "
+                                                  "with its source on the rail")
+            probe = f"vdrain_{words[0].lower()}"
+            drain = words[1]
+            words[1] = f"{drain}_probe"
+            lines += [" ".join(words), f"{probe} {drain} {drain}_probe 0"]
+            probes[polarity].append(probe)
+            continue
+        lines.append(line)
+    if not probes["n"] or not probes["p"]:
+        raise KitError(kit.spice_netlist, f"devices of {cell} not found")
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{cell}.probed.sp"
+    text = (f"* {cell} from {kit.spice_netlist.name}, rewritten for the OSDI BSIM-CMG model, "
+            "with a 0 V source in each drain\n" + "\n".join(lines) + "\n")
+    if not target.exists() or target.read_text() != text:
+        scratch = target.with_suffix(".sp.tmp")
+        scratch.write_text(text)
+        scratch.replace(target)
+    return ProbedNetlist(target, cell, tuple(ports), inputs[0], stage.output,
+                         tuple(probes["n"]), tuple(probes["p"]))
+
+
 def subckt_ports(netlist, cell):
     with open(netlist, errors="replace") as handle:
         for line in handle:

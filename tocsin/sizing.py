@@ -1,0 +1,167 @@
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from tocsin import buffer
+from tocsin.kit import trace_output_stage, write_probed_netlist
+
+# the kit's inverters, 1 to 39 fins; each is simulated with the .sp parasitics
+INVERTERS = tuple(f"INV{size}_ASAP7_75t_R" for size in
+                  ("xp33", "xp67", "x1", "x2", "x3", "x4", "x5", "x6", "x8", "x11", "x13"))
+
+LAWS = {
+    "10": "Rout0 / k",
+    "12": "Rout0 / (k + a sqrt(k))",
+    "13": "Rout0 / sqrt(k^2 + a k)",
+    "14": "Rout0 / k * exp(a k)",
+}
+FIT_TOLERANCE = 1e-12
+MIN_POINTS = 3
+
+
+class SizingError(RuntimeError):
+    """Inverter Rout that cannot be read, or a sizing law that cannot be fitted."""
+
+
+# LAWS
+def law_value(law, k, rout0, a=0.0):
+    """Rout of a buffer k times the minimum by (10), (12), (13) or (14)."""
+    k = np.asarray(k, dtype=float)
+    if law == "10":
+        return rout0 / k
+    if law == "12":
+        return rout0 / (k + a * np.sqrt(k))
+    if law == "13":
+        return rout0 / np.sqrt(k ** 2 + a * k)
+    if law == "14":
+        return rout0 / k * np.exp(a * k)
+    raise SizingError(f"no sizing law ({law}); laws: {', '.join(LAWS)}")
+
+
+def a_floor(law, ks):
+    """Least a that keeps the law's denominator positive at every k."""
+    smallest = min(ks)
+    return {"12": -math.sqrt(smallest), "13": -smallest}.get(law, -np.inf)
+
+
+def fit_law(law, ks, routs):
+    """Rout0 and a of one law, least squares on the relative error at each k."""
+    ks = np.asarray(ks, dtype=float)
+    routs = np.asarray(routs, dtype=float)
+    if ks.shape != routs.shape or ks.size < MIN_POINTS:
+        raise SizingError(f"law ({law}) needs {MIN_POINTS} or more k with one Rout each, "
+                          f"got {ks.size} k and {routs.size} Rout")
+    if not (np.all(np.isfinite(ks)) and np.all(np.isfinite(routs))
+            and np.all(ks > 0) and np.all(routs > 0)):
+        raise SizingError(f"law ({law}): every k and Rout must be a positive number")
+    start = float(np.median(routs * ks))
+    if law == "10":
+        # the least-squares Rout0 of a relative residual has a closed form
+        ratio = 1 / (ks * routs)
+        return {"rout0_ohm": float(np.sum(ratio) / np.sum(ratio ** 2)), "a": None}
+
+    def residual(parameters):
+        return law_value(law, ks, parameters[0] * start, parameters[1]) / routs - 1
+
+    floor = a_floor(law, ks)
+    lower = [1e-6, floor * (1 - 1e-9) if np.isfinite(floor) else -np.inf]
+    result = least_squares(residual, [1.0, 0.0], bounds=(lower, [np.inf, np.inf]),
+                           xtol=FIT_TOLERANCE, ftol=FIT_TOLERANCE, gtol=FIT_TOLERANCE)
+    if not result.success:
+        raise SizingError(f"law ({law}) fit did not converge: {result.message}")
+    return {"rout0_ohm": float(result.x[0] * start), "a": float(result.x[1])}
+
+
+def errors(law, fit, ks, routs):
+    """(law - simulated) / simulated at each k."""
+    predicted = law_value(law, ks, fit["rout0_ohm"], fit["a"] or 0.0)
+    return [float(value) for value in np.asarray(predicted) / np.asarray(routs, dtype=float) - 1]
+
+
+def error_summary(signed, ks):
+    """Least, greatest and mean magnitude of the errors, with the k of each extreme."""
+    if not signed or len(signed) != len(ks):
+        raise SizingError(f"{len(signed)} errors for {len(ks)} k")
+    sizes = [abs(value) for value in signed]
+    least = min(range(len(sizes)), key=sizes.__getitem__)
+    greatest = max(range(len(sizes)), key=sizes.__getitem__)
+    return {"min": sizes[least], "min_at_k": ks[least], "max": sizes[greatest],
+            "max_at_k": ks[greatest], "average": sum(sizes) / len(sizes)}
+
+
+def best_law(figures, key="average"):
+    """The law with the least figure; on equal figures the first in the paper's order."""
+    if not figures:
+        raise SizingError("no law to choose from")
+    for law, value in figures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"law ({law}) has no {key} error")
+    return min((law for law in LAWS if law in figures), key=lambda law: figures[law])
+
+
+# DECKS
+def sizing_decks(kit, corner, folder):
+    """One ramp deck per kit inverter, with its .sp parasitics and drain probes."""
+    decks = []
+    for cell in INVERTERS:
+        netlist = write_probed_netlist(kit, cell, folder)
+        stage = trace_output_stage(kit.cdl_netlist, cell)
+        decks.append((stage, buffer.ramp_deck(corner, stage, netlist=netlist)))
+    return decks
+
+
+# MODEL
+def inverter_rout(stage, corner, alpha_model, deck, result):
+    vth = {"rnmos": alpha_model["devices"]["nmos_rvt"]["vth_V"],
+           "rpmos": alpha_model["devices"]["pmos_rvt"]["vth_V"]}
+    points = buffer.read_ramp(result, deck.path, corner.vdd, vth)
+    rnmos, rpmos = (float(np.mean(points[which])) for which in ("rnmos", "rpmos"))
+    return {"cell": stage.cell, "nfin_n": stage.nfin_n, "nfin_p": stage.nfin_p, "k": stage.k,
+            "rnmos_ohm": rnmos, "rpmos_ohm": rpmos,
+            "rbuffer_ohm": buffer.buffer_rout(rnmos, rpmos)["fall"]}
+
+
+def sizing_model(corner, alpha_model, decks, results, run_id):
+    """Rout of every inverter and the four laws fitted to it."""
+    inverters = [inverter_rout(stage, corner, alpha_model, deck, result)
+                 for (stage, deck), result in zip(decks, results)]
+    ks = [row["k"] for row in inverters]
+    if len(set(ks)) != len(ks):
+        raise SizingError(f"inverters share a k: {ks}")
+    routs = [row["rbuffer_ohm"] for row in inverters]
+    laws = {}
+    for law, formula in LAWS.items():
+        fit = fit_law(law, ks, routs)
+        signed = errors(law, fit, ks, routs)
+        laws[law] = {"formula": formula, **fit, "error_by_k": signed,
+                     **error_summary(signed, ks)}
+    versions = {result["version"] for result in results}
+    if len(versions) != 1:
+        raise SizingError(f"inverter decks ran on ngspice versions {sorted(versions)}")
+    return {
+        "corner": {"name": corner.name, "vdd_V": corner.vdd, "temp_C": corner.temp,
+                   "models": corner.models.name},
+        "ramp": {"input_ramp_ps": list(buffer.RAMP_TIMES_PS), "loads_fF": list(buffer.LOADS_FF),
+                 "epsilon_fraction": buffer.EPSILON_FRACTION, "vth_n_V": alpha_model[
+                     "devices"]["nmos_rvt"]["vth_V"],
+                 "vth_p_V": alpha_model["devices"]["pmos_rvt"]["vth_V"]},
+        "inverters": inverters,
+        "laws": laws,
+        "best_law": best_law({law: laws[law]["average"] for law in laws}),
+        "decks": [deck.name for _, deck in decks],
+        "ngspice": versions.pop(),
+        "run_id": run_id,
+    }
+
+
+def stage_sizing(sizing, stage_model):
+    """Each law's Rout at the stage's k against the stage's simulated Rout."""
+    k = stage_model["stage"]["k"]
+    simulated = stage_model["rout"]["simulated"]["fall_ohm"]
+    found = {}
+    for law, fit in sizing["laws"].items():
+        value = float(law_value(law, k, fit["rout0_ohm"], fit["a"] or 0.0))
+        found[law] = {"rout_ohm": value, "error": value / simulated - 1}
+    return {"k": k, "simulated_ohm": simulated, "laws": found,
+            "best_law": best_law({law: abs(row["error"]) for law, row in found.items()})}
