@@ -4,6 +4,7 @@ from pathlib import Path
 
 from tocsin.buffer import LN2
 from tocsin.kit import CELLS
+from tocsin.triode import DEVICES
 
 COMMAND = "python -m tocsin.paper_tables"
 SUFFIX = "_ASAP7_75t_R"
@@ -16,7 +17,7 @@ class ReportError(RuntimeError):
 def read_models(folder):
     folder = Path(folder)
     models = {}
-    for name in ["alpha"] + list(CELLS):
+    for name in ["alpha", "sizing"] + list(CELLS):
         path = folder / f"{name}.json"
         try:
             models[name] = json.loads(path.read_text())
@@ -28,6 +29,8 @@ def read_models(folder):
     if len(runs) != 1 or None in runs:
         raise ReportError(f"{folder}: the buffer models come from runs {sorted(map(str, runs))}, "
                           "not one")
+    if models["sizing"].get("run_id") is None:
+        raise ReportError(f"{folder / 'sizing.json'}: no run named")
     return models
 
 
@@ -81,13 +84,14 @@ def report_text(models, folder, report):
         f"# Buffer tables of the paper at {corner['name']}",
         "",
         f"Written by `{COMMAND} {folder} {report}` from the buffer models of run {run}, whose "
-        f"device fit is `{folder}/alpha.json` (run {alpha.get('run_id')}).",
+        f"device fit is `{folder}/alpha.json` (run {alpha.get('run_id')}). The sizing laws are "
+        f"`{folder}/sizing.json` (run {models['sizing']['run_id']}).",
         "",
         "We apply Sections II and III of *New Approach to VLSI Buffer Modeling, Considering "
         "Overshooting Effect* to the output stage of each cell, an inverter of the kit's "
         f"nmos_rvt and pmos_rvt (L = {first['stage']['length_m'] * 1e9:g} nm) with the stage's "
         f"fin counts, at {corner['vdd_V']:.2f} V and {corner['temp_C']:g} C. Every figure is "
-        "from that run. The tables are reported, never pass marks.",
+        "from those runs. The tables are reported, never pass marks.",
         "",
         "- Rout: ramps of tr = " + ", ".join(f"{value:g}" for value in ramp["input_ramp_ps"])
         + " ps (the whole 0 to VDD time) into CL = "
@@ -104,6 +108,12 @@ def report_text(models, folder, report):
         f"charge a copy's gate draws over a {step['gate_ramp_ps']:g} ps ramp.",
         "- (4) and (5) use the fitted ks, kl, alpha and Vth, with Vdsat at Vgs = VDD, scaled by "
         "the fin count. They have no lambda term.",
+        "- The sizing laws are fitted to the kit's inverters, simulated from the extracted `.sp` "
+        "with its parasitics by the same ramps and loads, with a 0 V source in every drain.",
+        f"- RON: each device of the stage with its gate at the on rail and Vds swept from "
+        f"{first['holding']['nmos']['vds_V'][0]:g} V to {corner['vdd_V']:g} V in "
+        f"{first['ron']['step_V'] * 1e3:g} mV steps. RON is the slope dVds/dId at 0 V from the "
+        "points either side.",
         "",
         "## Table II, simulated",
         "",
@@ -160,7 +170,91 @@ def report_text(models, folder, report):
         ("error, fall", lambda m: _percent(m["cin"]["against_gate_charge"]["fall"])),
         ("error, rise", lambda m: _percent(m["cin"]["against_gate_charge"]["rise"])),
     ])
+    lines += sizing_lines(models)
+    lines += ron_lines(models, corner["vdd_V"])
     return "\n".join(lines) + "\n"
+
+
+def _law(law):
+    return f"({law})"
+
+
+def sizing_lines(models):
+    sizing = models["sizing"]
+    laws = sizing["laws"]
+    names = list(laws)
+    lines = ["", "## Table V, sizing laws on the kit's inverters", "",
+             "Each law is fitted with its own Rout0 and a by least squares on the relative error "
+             f"over the {len(sizing['inverters'])} inverters. The error is (law − simulated) / "
+             "simulated, and the minimum, maximum and average are of its size.", "",
+             _row("", [_law(law) for law in names]), "|---|" + "---:|" * len(names),
+             _row("law", [laws[law]["formula"] for law in names]),
+             _row("a", [_a(laws[law]["a"]) for law in names]),
+             _row("Rout0 (kohm)", [_kohm(laws[law]["rout0_ohm"]) for law in names]),
+             _row("min error", [_size(laws[law]["min"], laws[law]["min_at_k"]) for law in names]),
+             _row("max error", [_size(laws[law]["max"], laws[law]["max_at_k"]) for law in names]),
+             _row("average error", [f"{laws[law]['average'] * 100:.2f}%" for law in names]),
+             "", f"The least average error is that of ({sizing['best_law']}).", "",
+             "### Rout of each inverter and the error of each law", "",
+             _row("inverter", ["fins", "k", "RNMOS (kohm)", "RPMOS (kohm)", "Rbuffer (kohm)",
+                               "k·Rbuffer (kohm)"] + [_law(law) for law in names]),
+             "|---|" + "---:|" * (6 + len(names))]
+    for index, row in enumerate(sizing["inverters"]):
+        lines.append(_row(row["cell"].removesuffix(SUFFIX), [
+            f"{row['nfin_n']}/{row['nfin_p']}", f"{row['k']:.3g}", _kohm(row["rnmos_ohm"]),
+            _kohm(row["rpmos_ohm"]), _kohm(row["rbuffer_ohm"]),
+            _kohm(row["k"] * row["rbuffer_ohm"])]
+            + [_percent(laws[law]["error_by_k"][index]) for law in names]))
+    lines += ["", "### Each law against the six output stages", "",
+              "The stages are the bare devices of Table II, without the inverters' parasitics. "
+              "The error is (law − simulated) / simulated.", ""]
+    rows = [("k", lambda m: f"{m['sizing']['k']:g}"),
+            ("simulated Rbuffer (kohm)", lambda m: _kohm(m["sizing"]["simulated_ohm"]))]
+    for law in names:
+        rows.append((f"{_law(law)} (kohm)",
+                     lambda m, law=law: _kohm(m["sizing"]["laws"][law]["rout_ohm"])))
+        rows.append((f"{_law(law)} error",
+                     lambda m, law=law: _percent(m["sizing"]["laws"][law]["error"])))
+    rows.append(("best law", lambda m: _law(m["sizing"]["best_law"])))
+    return lines + _table(models, rows)
+
+
+def ron_lines(models, vdd):
+    lines = ["", "## Table VI, RON against (15) and (16)", "",
+             "The error is (analytic − simulated) / simulated, as in the paper. Vds/Id at 5% and "
+             "20% of VDD shows how far the holding device departs from RON (finding O3).", ""]
+    rows = []
+    for which, name, equation in (("n", "nmos", 15), ("p", "pmos", 16)):
+        key = f"ron_{which}_ohm"
+        device = f"RON_{which.upper()}"
+        rows += [
+            (f"{device} simulated (kohm)", lambda m, key=key: f"{m['ron']['simulated'][key] / 1e3:.3f}"),
+            (f"{device} by ({equation}) (kohm)",
+             lambda m, key=key: f"{m['ron']['analytic'][key] / 1e3:.3f}"),
+            (f"{device} error", lambda m, key=key: _percent(m["ron"]["error"][key])),
+        ]
+        for fraction in (0.05, 0.20):
+            rows.append((f"{name.upper()} Vds/Id at {fraction * 100:g}% of VDD (kohm)",
+                         lambda m, name=name, fraction=fraction:
+                         f"{chord(m['holding'][name], name, fraction * vdd) / 1e3:.3f}"))
+    return lines + _table(models, rows)
+
+
+def chord(table, name, voltage, tolerance=1e-6):
+    """V/I of a holding table at one of its own voltage points."""
+    _, volts, amps = DEVICES[name]
+    for value, current in zip(table[volts], table[amps]):
+        if abs(value - voltage) <= tolerance:
+            return value / current
+    raise ReportError(f"holding table has no point at {voltage:g} V")
+
+
+def _a(value):
+    return "none" if value is None else f"{value:.4g}"
+
+
+def _size(value, k):
+    return f"{value * 100:.2f}% at k = {k:.3g}"
 
 
 def _span(table):

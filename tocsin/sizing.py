@@ -119,7 +119,9 @@ def inverter_rout(stage, corner, alpha_model, deck, result):
     rnmos, rpmos = (float(np.mean(points[which])) for which in ("rnmos", "rpmos"))
     return {"cell": stage.cell, "nfin_n": stage.nfin_n, "nfin_p": stage.nfin_p, "k": stage.k,
             "rnmos_ohm": rnmos, "rpmos_ohm": rpmos,
-            "rbuffer_ohm": buffer.buffer_rout(rnmos, rpmos)["fall"]}
+            "rbuffer_ohm": buffer.buffer_rout(rnmos, rpmos)["fall"],
+            "rnmos_by_ramp_and_load_ohm": points["rnmos"],
+            "rpmos_by_ramp_and_load_ohm": points["rpmos"]}
 
 
 def sizing_model(corner, alpha_model, decks, results, run_id):

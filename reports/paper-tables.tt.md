@@ -1,13 +1,15 @@
 # Buffer tables of the paper at tt
 
-Written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T005826Z-264846e4, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9).
+Written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T015009Z-52f35cf8, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T015553Z-66eaf778).
 
-We apply Sections II and III of *New Approach to VLSI Buffer Modeling, Considering Overshooting Effect* to the output stage of each cell, an inverter of the kit's nmos_rvt and pmos_rvt (L = 20 nm) with the stage's fin counts, at 0.70 V and 25 C. Every figure is from that run. The tables are reported, never pass marks.
+We apply Sections II and III of *New Approach to VLSI Buffer Modeling, Considering Overshooting Effect* to the output stage of each cell, an inverter of the kit's nmos_rvt and pmos_rvt (L = 20 nm) with the stage's fin counts, at 0.70 V and 25 C. Every figure is from those runs. The tables are reported, never pass marks.
 
 - Rout: ramps of tr = 20, 40, 80, 160 ps (the whole 0 to VDD time) into CL = 0.72, 2.88, 11.52 fF. |Vds/Id| of the conducting device is averaged from tr·Vth/VDD + ε to tr, with ε = 1% of tr and Vth from the device fit (0.334 V NMOS, 0.307 V PMOS). RNMOS comes from the rising input and RPMOS from the falling one, and a table entry is the mean over the 12 points.
 - (6) and (7) take each device at the same resistance on both edges, as (4) and (5) do, so Rout,fall equals Rout,rise.
 - Cout and Cin: a 0.1 ps input step, unloaded for (8) and into a copy for (9). The falling output comes from the rising input. Cin is checked against the charge a copy's gate draws over a 20 ps ramp.
 - (4) and (5) use the fitted ks, kl, alpha and Vth, with Vdsat at Vgs = VDD, scaled by the fin count. They have no lambda term.
+- The sizing laws are fitted to the kit's inverters, simulated from the extracted `.sp` with its parasitics by the same ramps and loads, with a 0 V source in every drain.
+- RON: each device of the stage with its gate at the on rail and Vds swept from -0.35 V to 0.7 V in 7 mV steps. RON is the slope dVds/dId at 0 V from the points either side.
 
 ## Table II, simulated
 
@@ -68,3 +70,69 @@ ln 2·Rout·(CL + Cout) against the simulated delay of a 0.1 ps step into 2.88 f
 |---|---:|---:|---:|---:|---:|---:|
 | error, fall | -99.0% | -99.0% | -99.0% | -99.0% | -99.0% | -99.0% |
 | error, rise | -97.4% | -97.3% | -97.3% | -97.3% | -97.3% | -97.4% |
+
+## Table V, sizing laws on the kit's inverters
+
+Each law is fitted with its own Rout0 and a by least squares on the relative error over the 11 inverters. The error is (law − simulated) / simulated, and the minimum, maximum and average are of its size.
+
+|  | (10) | (12) | (13) | (14) |
+|---|---:|---:|---:|---:|
+| law | Rout0 / k | Rout0 / (k + a sqrt(k)) | Rout0 / sqrt(k^2 + a k) | Rout0 / k * exp(a k) |
+| a | none | 0.1086 | 0.07509 | 0.02415 |
+| Rout0 (kohm) | 38.10 | 41.00 | 39.05 | 34.26 |
+| min error | 2.01% at k = 6 | 0.14% at k = 8 | 0.96% at k = 0.667 | 0.05% at k = 2 |
+| max error | 27.30% at k = 13 | 24.05% at k = 13 | 25.71% at k = 13 | 10.53% at k = 13 |
+| average error | 7.30% | 7.11% | 7.30% | 4.57% |
+
+The least average error is that of (14).
+
+### Rout of each inverter and the error of each law
+
+| inverter | fins | k | RNMOS (kohm) | RPMOS (kohm) | Rbuffer (kohm) | k·Rbuffer (kohm) | (10) | (12) | (13) | (14) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| INVxp33 | 1/1 | 0.333 | 81.84 | 140.88 | 111.36 | 37.12 | +2.6% | -7.0% | -5.0% | -7.0% |
+| INVxp67 | 2/2 | 0.667 | 40.10 | 69.90 | 55.00 | 36.67 | +3.9% | -1.3% | +1.0% | -5.1% |
+| INVx1 | 3/3 | 1 | 26.38 | 46.39 | 36.39 | 36.39 | +4.7% | +1.6% | +3.5% | -3.6% |
+| INVx2 | 6/6 | 2 | 12.88 | 23.10 | 17.99 | 35.97 | +5.9% | +5.9% | +6.6% | -0.1% |
+| INVx3 | 9/9 | 3 | 8.52 | 15.44 | 11.98 | 35.95 | +6.0% | +7.3% | +7.3% | +2.5% |
+| INVx4 | 12/12 | 4 | 6.39 | 11.70 | 9.05 | 36.18 | +5.3% | +7.5% | +6.9% | +4.3% |
+| INVx5 | 15/15 | 5 | 5.16 | 9.51 | 7.34 | 36.68 | +3.9% | +6.6% | +5.7% | +5.4% |
+| INVx6 | 18/18 | 6 | 4.35 | 8.10 | 6.22 | 37.35 | +2.0% | +5.1% | +3.9% | +6.0% |
+| INVx8 | 24/24 | 8 | 3.41 | 6.45 | 4.93 | 39.43 | -3.4% | +0.1% | -1.4% | +5.4% |
+| INVx11 | 33/33 | 11 | 2.74 | 5.43 | 4.09 | 44.94 | -15.2% | -11.7% | -13.4% | -0.6% |
+| INVx13 | 39/39 | 13 | 2.54 | 5.52 | 4.03 | 52.41 | -27.3% | -24.1% | -25.7% | -10.5% |
+
+### Each law against the six output stages
+
+The stages are the bare devices of Table II, without the inverters' parasitics. The error is (law − simulated) / simulated.
+
+|  | DFFHQNx1 | DFFHQNx3 | DFFLQx4 | DHLx2 | SDFHx2 | ICGx1 |
+|---|---:|---:|---:|---:|---:|---:|
+| k | 1 | 3 | 4 | 2 | 2 | 1 |
+| simulated Rbuffer (kohm) | 36.03 | 11.78 | 8.80 | 17.78 | 17.78 | 36.03 |
+| (10) (kohm) | 38.10 | 12.70 | 9.53 | 19.05 | 19.05 | 38.10 |
+| (10) error | +5.8% | +7.9% | +8.3% | +7.2% | +7.2% | +5.8% |
+| (12) (kohm) | 36.99 | 12.86 | 9.72 | 19.04 | 19.04 | 36.99 |
+| (12) error | +2.7% | +9.2% | +10.5% | +7.1% | +7.1% | +2.7% |
+| (13) (kohm) | 37.66 | 12.86 | 9.67 | 19.17 | 19.17 | 37.66 |
+| (13) error | +4.5% | +9.2% | +9.9% | +7.8% | +7.8% | +4.5% |
+| (14) (kohm) | 35.10 | 12.28 | 9.43 | 17.98 | 17.98 | 35.10 |
+| (14) error | -2.6% | +4.3% | +7.2% | +1.1% | +1.1% | -2.6% |
+| best law | (14) | (14) | (14) | (14) | (14) | (14) |
+
+## Table VI, RON against (15) and (16)
+
+The error is (analytic − simulated) / simulated, as in the paper. Vds/Id at 5% and 20% of VDD shows how far the holding device departs from RON (finding O3).
+
+|  | DFFHQNx1 | DFFHQNx3 | DFFLQx4 | DHLx2 | SDFHx2 | ICGx1 |
+|---|---:|---:|---:|---:|---:|---:|
+| RON_N simulated (kohm) | 1.938 | 0.646 | 0.484 | 0.969 | 0.969 | 1.938 |
+| RON_N by (15) (kohm) | 1.986 | 0.662 | 0.497 | 0.993 | 0.993 | 1.986 |
+| RON_N error | +2.5% | +2.5% | +2.5% | +2.5% | +2.5% | +2.5% |
+| NMOS Vds/Id at 5% of VDD (kohm) | 1.988 | 0.663 | 0.497 | 0.994 | 0.994 | 1.988 |
+| NMOS Vds/Id at 20% of VDD (kohm) | 2.328 | 0.776 | 0.582 | 1.164 | 1.164 | 2.328 |
+| RON_P simulated (kohm) | 2.660 | 0.887 | 0.665 | 1.330 | 1.330 | 2.660 |
+| RON_P by (16) (kohm) | 2.853 | 0.951 | 0.713 | 1.426 | 1.426 | 2.853 |
+| RON_P error | +7.2% | +7.2% | +7.2% | +7.2% | +7.2% | +7.2% |
+| PMOS Vds/Id at 5% of VDD (kohm) | 2.744 | 0.915 | 0.686 | 1.372 | 1.372 | 2.744 |
+| PMOS Vds/Id at 20% of VDD (kohm) | 3.174 | 1.058 | 0.793 | 1.587 | 1.587 | 3.174 |
