@@ -61,11 +61,24 @@ def test_table_iv_sign_follows_the_paper(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "not an object", "figure missing",
-                                    "two runs"])
+                                    "two runs", "sizing missing", "sizing without a run",
+                                    "holding point missing"])
 def test_bad_model_fails(tmp_path, damage):
     folder = copy_models(tmp_path)
     path = folder / f"{CELLS[2]}.json"
-    if damage == "missing":
+    if damage == "sizing missing":
+        (folder / "sizing.json").unlink()
+    elif damage == "sizing without a run":
+        sizing = json.loads((folder / "sizing.json").read_text())
+        del sizing["run_id"]
+        (folder / "sizing.json").write_text(json.dumps(sizing))
+    elif damage == "holding point missing":
+        model = json.loads(path.read_text())
+        table = model["holding"]["nmos"]
+        index = table["vds_V"].index(0.035)
+        del table["vds_V"][index], table["id_A"][index]
+        path.write_text(json.dumps(model))
+    elif damage == "missing":
         path.unlink()
     elif damage == "garbled":
         path.write_text(path.read_text()[:200])
@@ -96,3 +109,56 @@ def test_command_line_error_is_one_line(tmp_path):
 @pytest.mark.parametrize("table", [[[3e3, 1e3], [2e3, 4e3]], [[4e3, 2e3], [1e3, 3e3]]])
 def test_span_picks_least_and_greatest_in_either_order(table):
     assert paper_tables._span(table) == "1.00 to 4.00"
+
+
+def test_table_vi_error_is_analytic_over_simulated(tmp_path):
+    folder = copy_models(tmp_path)
+    for cell in CELLS:
+        path = folder / f"{cell}.json"
+        model = json.loads(path.read_text())
+        ron = model["ron"]
+        ron["simulated"]["ron_n_ohm"], ron["analytic"]["ron_n_ohm"] = 2000.0, 2200.0
+        ron["error"]["ron_n_ohm"] = 2200.0 / 2000.0 - 1
+        path.write_text(json.dumps(model))
+    text = paper_tables.write_report(folder, tmp_path / "report.md")
+    table = text.split("## Table VI")[1]
+    assert f"| RON_N simulated (kohm) | {' | '.join(['2.000'] * len(CELLS))} |" in table
+    assert f"| RON_N error | {' | '.join(['+10.0%'] * len(CELLS))} |" in table
+
+
+def test_report_errors_match_the_model_figures():
+    text = REPORT.read_text()
+    model = json.loads((MODELS / f"{CELLS[0]}.json").read_text())
+    for which in ("n", "p"):
+        key = f"ron_{which}_ohm"
+        error = model["ron"]["analytic"][key] / model["ron"]["simulated"][key] - 1
+        assert abs(error - model["ron"]["error"][key]) < 1e-5
+    sizing = json.loads((MODELS / "sizing.json").read_text())
+    for law, fit in sizing["laws"].items():
+        assert f"{fit['average'] * 100:.2f}%" in text.split("## Table V")[1].split("###")[0]
+
+
+@pytest.mark.parametrize("amps", [[-1e-3, 0.0, 2e-3, 5e-3], [-2e-3, 0.0, 1e-3, 3e-3]])
+def test_chord_reads_its_own_point(amps):
+    table = {"id_A": amps, "vds_V": [-0.1, 0.0, 0.1, 0.2]}
+    assert paper_tables.chord(table, "nmos", 0.2) == pytest.approx(0.2 / amps[3])
+    assert paper_tables.chord(table, "nmos", 0.1) == pytest.approx(0.1 / amps[2])
+    with pytest.raises(paper_tables.ReportError, match="no point at 0.15 V"):
+        paper_tables.chord(table, "nmos", 0.15)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_table_v_names_the_k_of_each_extreme(tmp_path, order):
+    folder = copy_models(tmp_path)
+    sizing = json.loads((folder / "sizing.json").read_text())
+    fit = sizing["laws"]["10"]
+    values = [(0.03, 2.0), (0.12, 5.0)]
+    least, greatest = values[order[0]], values[order[1]]
+    if least[0] > greatest[0]:
+        least, greatest = greatest, least
+    fit.update(min=least[0], min_at_k=least[1], max=greatest[0], max_at_k=greatest[1])
+    (folder / "sizing.json").write_text(json.dumps(sizing))
+    text = paper_tables.write_report(folder, tmp_path / "report.md")
+    table = text.split("## Table V")[1].split("###")[0]
+    assert "| min error | 3.00% at k = 2 |" in table
+    assert "| max error | 12.00% at k = 5 |" in table

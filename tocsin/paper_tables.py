@@ -268,6 +268,8 @@ def write_report(folder, report):
         text = report_text(models, folder, report)
     except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
         raise ReportError(f"{folder}: a model lacks a figure the report needs ({error!r})") from None
+    except ReportError as error:
+        raise ReportError(f"{folder}: {error}") from None
     report = Path(report)
     scratch = report.with_name(f".{report.name}.tmp")
     try:
