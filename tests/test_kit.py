@@ -6,8 +6,9 @@ from pathlib import Path
 import pytest
 
 from tocsin.kit import (CORNER_NAMES, HEADER_ATTRIBUTES, Kit, KitError, cell_area,
-                        cell_netlist_lines, read_cdl_devices, read_header, subckt_ports,
-                        trace_output_stage, write_cell_netlist)
+                        cell_netlist_lines, read_cdl_devices, read_header, rewrite_for_osdi,
+                        subckt_ports, trace_output_stage, write_cell_netlist,
+                        write_probed_netlist)
 from tocsin.spice import Deck, Runner, render
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -261,3 +262,51 @@ def test_relative_kit_paths_become_absolute(monkeypatch, tmp_path):
     kit = Kit(pdk_root=root.name)
     assert kit.model_file("tt").is_absolute()
     assert kit.corners()["tt"].models.is_absolute()
+
+
+# PROBED NETLIST
+INVERTER = "INVx2_ASAP7_75t_R"
+
+
+def test_probed_netlist(kit, tmp_path):
+    netlist = write_probed_netlist(kit, INVERTER, tmp_path / "netlist")
+
+    assert netlist.path == tmp_path.resolve() / "netlist" / f"{INVERTER}.probed.sp"
+    assert (netlist.cell, netlist.ports) == (INVERTER, ("VSS", "VDD", "A", "Y"))
+    assert (netlist.input, netlist.output) == ("A", "Y")
+    assert netlist.probes_n == ("vdrain_n0", "vdrain_n1")
+    assert netlist.probes_p == ("vdrain_n2", "vdrain_n3")
+
+    # two fingers of 3 fins each way, each drain renamed and reached through its own source
+    kit_lines = rewrite_for_osdi(cell_netlist_lines(kit.spice_netlist, INVERTER))
+    devices = [line.split() for line in kit_lines if line.startswith("N")]
+    assert [(words[0], words[1], words[5]) for words in devices] == [
+        ("N0", "N_M0_d", "nmos_rvt"), ("N1", "N_M1_d", "nmos_rvt"),
+        ("N2", "N_M2_d", "pmos_rvt"), ("N3", "N_M3_d", "pmos_rvt")]
+    lines = netlist.path.read_text().splitlines()
+    assert lines[0].startswith(f"* {INVERTER} from ")
+    lines = lines[1:]
+    others = [line for line in kit_lines if not line.startswith("N")]
+    for words in devices:
+        name, drain = words[0], words[1]
+        index = lines.index(" ".join([name, f"{drain}_probe", *words[2:]]))
+        assert lines[index + 1] == f"vdrain_{name.lower()} {drain} {drain}_probe 0"
+        del lines[index:index + 2]
+    assert lines == others
+
+    assert netlist.instance("x1", "in", "out") == f"x1 0 vdd in out {INVERTER}"
+    assert netlist.currents("x1") == ("i(v.x1.vdrain_n0) + i(v.x1.vdrain_n1)",
+                                      "i(v.x1.vdrain_n2) + i(v.x1.vdrain_n3)")
+
+
+@pytest.mark.parametrize("cell, item", [
+    (DFF, f"{DFF} is not an inverter: 24 devices, 2 in its output stage"),
+    ("BUFx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R is not an inverter: 4 devices, 2 in its output stage"),
+    ("nocell", "subcircuit nocell not found"),
+], ids=["flip_flop", "buffer", "nocell"])
+def test_probed_netlist_not_an_inverter(kit, tmp_path, cell, item):
+    with pytest.raises(KitError) as caught:
+        write_probed_netlist(kit, cell, tmp_path)
+    assert caught.value.path == kit.cdl_netlist
+    assert caught.value.item == item
+    assert not any(tmp_path.iterdir())

@@ -83,6 +83,8 @@ def error_summary(signed, ks):
     """Least, greatest and mean magnitude of the errors, with the k of each extreme."""
     if not signed or len(signed) != len(ks):
         raise SizingError(f"{len(signed)} errors for {len(ks)} k")
+    if not all(_number(value) for value in signed):
+        raise SizingError(f"errors {signed} are not all finite numbers")
     sizes = [abs(value) for value in signed]
     least = min(range(len(sizes)), key=sizes.__getitem__)
     greatest = max(range(len(sizes)), key=sizes.__getitem__)
@@ -90,13 +92,19 @@ def error_summary(signed, ks):
             "max_at_k": ks[greatest], "average": sum(sizes) / len(sizes)}
 
 
-def best_law(figures, key="average"):
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def best_law(figures, figure="average error"):
     """The law with the least figure; on equal figures the first in the paper's order."""
     if not figures:
         raise SizingError("no law to choose from")
     for law, value in figures.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizingError(f"law ({law}) has no {key} error")
+        if law not in LAWS:
+            raise SizingError(f"no sizing law ({law}); laws: {', '.join(LAWS)}")
+        if not _number(value):
+            raise SizingError(f"law ({law}) has no {figure}")
     return min((law for law in LAWS if law in figures), key=lambda law: figures[law])
 
 
@@ -159,11 +167,17 @@ def sizing_model(corner, alpha_model, decks, results, run_id):
 
 def stage_sizing(sizing, stage_model):
     """Each law's Rout at the stage's k against the stage's simulated Rout."""
-    k = stage_model["stage"]["k"]
-    simulated = stage_model["rout"]["simulated"]["fall_ohm"]
+    try:
+        k = stage_model["stage"]["k"]
+        simulated = stage_model["rout"]["simulated"]["fall_ohm"]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"buffer model lacks {error}") from None
+    if not (_number(k) and _number(simulated) and k > 0 and simulated > 0):
+        raise SizingError(f"stage k {k!r} and simulated Rout {simulated!r} must be positive")
     found = {}
     for law, fit in sizing["laws"].items():
         value = float(law_value(law, k, fit["rout0_ohm"], fit["a"] or 0.0))
         found[law] = {"rout_ohm": value, "error": value / simulated - 1}
     return {"k": k, "simulated_ohm": simulated, "laws": found,
-            "best_law": best_law({law: abs(row["error"]) for law, row in found.items()})}
+            "best_law": best_law({law: abs(row["error"]) for law, row in found.items()},
+                                 "error at the stage")}

@@ -1,0 +1,337 @@
+import dataclasses
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from test_buffer import alpha_model, renamed
+from test_grid_point import run_with_fault
+from tocsin import buffer, sizing
+from tocsin.buffer import BufferError
+from tocsin.kit import trace_output_stage, write_probed_netlist
+from tocsin.sizing import LAWS, SizingError
+from tocsin.spice import Runner
+
+ROOT = Path(__file__).resolve().parent.parent
+ALPHA_MODEL = ROOT / "models" / "tt" / "alpha.json"
+
+# k of the kit's inverters, 1 to 39 fins over the 3 of the minimum
+KIT_KS = tuple(nfin / 3 for nfin in (1, 2, 3, 6, 9, 12, 15, 18, 24, 33, 39))
+ROUT0_OHM = 36390.0
+FIT_FRACTION = 1e-6
+
+
+# LAWS
+# Rout0 36 kohm at k = 4, where sqrt(k) = 2:
+#   (10) 36000 / 4 = 9000, a takes no part
+#   (12) a = 0.5: 36000 / (4 + 0.5 x 2) = 36000 / 5 = 7200
+#   (13) a = 2.25: 36000 / sqrt(16 + 2.25 x 4) = 36000 / sqrt(25) = 7200
+#   (14) a = ln 2 / 4: 36000 / 4 x exp(ln 2) = 9000 x 2 = 18000
+@pytest.mark.parametrize("law, a, hand_ohm", [
+    ("10", 0.5, 9000.0), ("12", 0.5, 7200.0), ("13", 2.25, 7200.0),
+    ("14", math.log(2) / 4, 18000.0),
+])
+def test_law_hand_calculation(law, a, hand_ohm):
+    assert float(sizing.law_value(law, 4.0, 36000.0, a)) == pytest.approx(hand_ohm, rel=1e-12)
+
+
+@pytest.mark.parametrize("law", ["11", "12a", 12, ""])
+def test_unknown_law(law):
+    with pytest.raises(SizingError, match="no sizing law"):
+        sizing.law_value(law, 4.0, 36000.0, 0.5)
+    with pytest.raises(SizingError, match="no sizing law"):
+        sizing.fit_law(law, KIT_KS, sizing.law_value("10", KIT_KS, ROUT0_OHM))
+
+
+def test_a_floor():
+    """(12) needs a > -sqrt(k) and (13) a > -k at the least k, which is 1/3 here."""
+    assert sizing.a_floor("12", KIT_KS) == pytest.approx(-math.sqrt(1 / 3), rel=1e-12)
+    assert sizing.a_floor("13", KIT_KS) == pytest.approx(-1 / 3, rel=1e-12)
+    assert sizing.a_floor("14", KIT_KS) == -math.inf
+    assert sizing.a_floor("10", KIT_KS) == -math.inf
+
+
+def test_kit_inverter_ks(kit):
+    ks = [trace_output_stage(kit.cdl_netlist, cell).k for cell in sizing.INVERTERS]
+    assert ks == pytest.approx(KIT_KS, rel=1e-12)
+
+
+# FITS
+# Floors at the kit's k are -0.577 for (12) and -0.333 for (13)
+@pytest.mark.parametrize("law, a", [("12", 0.4), ("12", -0.3), ("13", 0.8), ("13", -0.2),
+                                    ("14", 0.03), ("14", -0.02)])
+def test_fit_recovers_known_law(law, a):
+    assert a > sizing.a_floor(law, KIT_KS)
+    routs = sizing.law_value(law, KIT_KS, ROUT0_OHM, a)
+    fit = sizing.fit_law(law, KIT_KS, routs)
+    assert fit["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION)
+    assert fit["a"] == pytest.approx(a, rel=FIT_FRACTION)
+    assert max(abs(error) for error in sizing.errors(law, fit, KIT_KS, routs)) < FIT_FRACTION
+
+
+def test_fit_recovers_inverse_law():
+    fit = sizing.fit_law("10", KIT_KS, sizing.law_value("10", KIT_KS, ROUT0_OHM))
+    assert fit["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION)
+    assert fit["a"] is None
+
+
+def test_inverse_law_fit_hand_calculation():
+    """k Rout of 100, 200 and 100 ohm gives x = 1 / (k Rout) of 0.01, 0.005 and 0.01. The
+    relative residual is least at Rout0 = sum x / sum x^2 = 0.025 / 0.000225 = 111.11 ohm, where
+    an absolute one would give 400 / 3 = 133.33 ohm."""
+    fit = sizing.fit_law("10", [1.0, 2.0, 4.0], [100.0, 100.0, 25.0])
+    assert fit["rout0_ohm"] == pytest.approx(0.025 / 0.000225, rel=1e-12)
+
+
+def test_errors_hand_calculation():
+    """Rout0 36 kohm by (10) at k = 1, 2, 4 is 36, 18 and 9 kohm, against 40, 18 and 8 kohm."""
+    found = sizing.errors("10", {"rout0_ohm": 36000.0, "a": None}, [1.0, 2.0, 4.0],
+                          [40000.0, 18000.0, 8000.0])
+    assert found == pytest.approx([-0.1, 0.0, 0.125], abs=1e-12)
+
+
+# GARBLED FIT INPUT
+def inverse_points(count=5):
+    ks = list(KIT_KS[:count])
+    return ks, [ROUT0_OHM / k for k in ks]
+
+
+@pytest.mark.parametrize("law", list(LAWS))
+def test_fit_point_limit(law):
+    ks, routs = inverse_points(sizing.MIN_POINTS)
+    assert sizing.fit_law(law, ks, routs)["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION)
+    with pytest.raises(SizingError, match="needs 3 or more k"):
+        sizing.fit_law(law, ks[:-1], routs[:-1])
+
+
+@pytest.mark.parametrize("law", list(LAWS))
+@pytest.mark.parametrize("extra", ["k", "rout"])
+def test_fit_unequal_lengths(law, extra):
+    ks, routs = inverse_points()
+    if extra == "k":
+        ks.append(5.0)
+    else:
+        routs.append(7000.0)
+    with pytest.raises(SizingError, match="one Rout each"):
+        sizing.fit_law(law, ks, routs)
+
+
+@pytest.mark.parametrize("law", list(LAWS))
+@pytest.mark.parametrize("which", ["k", "rout"])
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, math.inf])
+def test_fit_value_not_positive(law, which, value):
+    ks, routs = inverse_points()
+    (ks if which == "k" else routs)[2] = value
+    with pytest.raises(SizingError, match="must be a positive number"):
+        sizing.fit_law(law, ks, routs)
+
+
+# ERROR SUMMARY
+# Magnitudes 0.02, 0.09, 0.005 and 0.04: least 0.005 at k = 3, greatest 0.09 (a negative error)
+# at k = 2, mean 0.155 / 4 = 0.03875
+SIGNED = [0.02, -0.09, 0.005, 0.04]
+SIGNED_KS = [1.0, 2.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("order", ["as_given", "reversed"])
+def test_error_summary(order):
+    step = 1 if order == "as_given" else -1
+    found = sizing.error_summary(SIGNED[::step], SIGNED_KS[::step])
+    assert found == pytest.approx({"min": 0.005, "min_at_k": 3.0, "max": 0.09, "max_at_k": 2.0,
+                                   "average": 0.03875}, rel=1e-12)
+
+
+@pytest.mark.parametrize("signed, ks", [([0.1, 0.2], [1.0, 2.0, 3.0]),
+                                        ([0.1, 0.2, 0.3], [1.0, 2.0]), ([], [])],
+                         ids=["fewer_errors", "fewer_k", "empty"])
+def test_error_summary_lengths(signed, ks):
+    with pytest.raises(SizingError, match="errors for"):
+        sizing.error_summary(signed, ks)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_error_summary_not_finite(value):
+    with pytest.raises(SizingError):
+        sizing.error_summary([0.02, value, 0.04], [1.0, 2.0, 3.0])
+
+
+# BEST LAW
+@pytest.mark.parametrize("figures, best", [
+    ({"10": 0.30, "12": 0.10, "13": 0.20, "14": 0.05}, "14"),
+    ({"10": 0.05, "12": 0.20, "13": 0.10, "14": 0.30}, "10"),
+    ({"14": 0.05, "13": 0.20, "12": 0.10, "10": 0.30}, "14"),
+    ({"14": 0.30, "13": 0.10, "12": 0.20, "10": 0.05}, "10"),
+], ids=["least_last", "least_first", "reversed_least_last", "reversed_least_first"])
+def test_best_law(figures, best):
+    assert sizing.best_law(figures) == best
+
+
+@pytest.mark.parametrize("figures", [{"10": 0.3, "12": 0.1, "13": 0.2, "14": 0.1},
+                                     {"14": 0.1, "13": 0.2, "12": 0.1, "10": 0.3}],
+                         ids=["paper_order", "reversed"])
+def test_best_law_tie(figures):
+    assert sizing.best_law(figures) == "12"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, None, "0.1"])
+def test_best_law_not_a_figure(value):
+    with pytest.raises(SizingError, match=r"law \(13\) has no average error"):
+        sizing.best_law({"10": 0.3, "12": 0.1, "13": value, "14": 0.2})
+
+
+def test_best_law_empty():
+    with pytest.raises(SizingError, match="no law to choose from"):
+        sizing.best_law({})
+
+
+@pytest.mark.parametrize("figures", [{"11": 0.01, "12": 0.1}, {"11": 0.01}],
+                         ids=["with_known", "alone"])
+def test_best_law_unknown_law(figures):
+    with pytest.raises(SizingError, match="11"):
+        sizing.best_law(figures)
+
+
+# STAGE SIZING
+# A stage at k = 4 (12 fins) with a simulated Rout of 8 kohm, against the laws of
+# test_law_hand_calculation with (13) at Rout0 41 kohm and (14) at a = -ln 2 / 4:
+#   (10) 36000 / 4 = 9000, +0.125
+#   (12) 36000 / (4 + 0.5 x 2) = 7200, -0.1
+#   (13) 41000 / sqrt(16 + 2.25 x 4) = 8200, +0.025, the least magnitude
+#   (14) 36000 / 4 x exp(-ln 2) = 4500, -0.4375, the least signed error
+HAND_SIZING = {"laws": {"10": {"rout0_ohm": 36000.0, "a": None},
+                        "12": {"rout0_ohm": 36000.0, "a": 0.5},
+                        "13": {"rout0_ohm": 41000.0, "a": 2.25},
+                        "14": {"rout0_ohm": 36000.0, "a": -math.log(2) / 4}}}
+HAND_STAGE = {"stage": {"k": 4.0}, "rout": {"simulated": {"fall_ohm": 8000.0}}}
+HAND_ROUT = {"10": (9000.0, 0.125), "12": (7200.0, -0.1), "13": (8200.0, 0.025),
+             "14": (4500.0, -0.4375)}
+
+
+def test_stage_sizing_hand_calculation():
+    found = sizing.stage_sizing(HAND_SIZING, HAND_STAGE)
+    assert (found["k"], found["simulated_ohm"]) == (4.0, 8000.0)
+    assert sorted(found["laws"]) == sorted(LAWS)
+    for law, (rout, error) in HAND_ROUT.items():
+        assert found["laws"][law]["rout_ohm"] == pytest.approx(rout, rel=1e-12), law
+        assert found["laws"][law]["error"] == pytest.approx(error, abs=1e-12), law
+    assert found["best_law"] == "13"
+
+
+def test_stage_sizing_garbled_fit():
+    laws = {law: dict(fit) for law, fit in HAND_SIZING["laws"].items()}
+    laws["12"]["rout0_ohm"] = math.nan
+    with pytest.raises(SizingError, match=r"law \(12\)"):
+        sizing.stage_sizing({"laws": laws}, HAND_STAGE)
+
+
+# PROBED DECKS
+PROBE = re.compile(r"i\(v\.x1\.(\w+)\)")
+
+
+def test_sizing_decks_reach_every_finger(kit, tt_corner, tmp_path):
+    decks = sizing.sizing_decks(kit, tt_corner, tmp_path)
+    assert [stage.cell for stage, _ in decks] == list(sizing.INVERTERS)
+    for stage, deck in decks:
+        netlist = deck.includes[1]
+        assert netlist == tmp_path.resolve() / f"{stage.cell}.probed.sp"
+        devices = {}
+        for line in netlist.read_text().splitlines():
+            words = line.split()
+            if line.startswith("N"):
+                nfin = int(re.search(r"\snfin=(\d+)", line).group(1))
+                devices[f"vdrain_{words[0].lower()}"] = (words[5], nfin)
+        for polarity, model, nfin in (("n", "nmos_rvt", stage.nfin_n),
+                                      ("p", "pmos_rvt", stage.nfin_p)):
+            sums = re.findall(rf"^let id_{polarity} = (.*)$", deck.text, re.MULTILINE)
+            assert len(sums) == len(buffer.ramp_points()), stage.cell
+            assert len(set(sums)) == 1, stage.cell
+            probes = PROBE.findall(sums[0])
+            assert len(probes) == len(set(probes)), stage.cell
+            assert {devices[probe][0] for probe in probes} == {model}, stage.cell
+            assert sum(devices[probe][1] for probe in probes) == nfin, stage.cell
+
+
+# SECOND SIMULATION OF THE PROBES
+INVERTER = "INVx2_ASAP7_75t_R"
+BARE = "DHLx2_ASAP7_75t_R"                  # its output stage is 6/6 fins, as INVx2's
+PROBE_FRACTION = 0.05
+
+
+@pytest.fixture(scope="module")
+def probe_runs(kit, tt_corner, tmp_path_factory):
+    scratch = tmp_path_factory.mktemp("probes")
+    netlist = write_probed_netlist(kit, INVERTER, scratch / "netlist")
+    swapped = dataclasses.replace(netlist, probes_n=netlist.probes_p, probes_p=netlist.probes_n)
+    stages = {cell: trace_output_stage(kit.cdl_netlist, cell) for cell in (INVERTER, BARE)}
+    decks = {"probed": buffer.ramp_deck(tt_corner, stages[INVERTER], netlist=netlist),
+             "bare": buffer.ramp_deck(tt_corner, stages[BARE]),
+             "swapped": renamed(buffer.ramp_deck(tt_corner, stages[INVERTER], netlist=swapped),
+                                "_swapped")}
+    runner = Runner(scratch / "build", kit.osdi, jobs=3, progress=False)
+    results = runner.run(list(decks.values()), label="probes")
+    cells = {"probed": INVERTER, "bare": BARE, "swapped": INVERTER}
+    return {name: (stages[cells[name]], deck, result)
+            for (name, deck), result in zip(decks.items(), results)}
+
+
+def stage_rout(runs, name, corner):
+    stage, deck, result = runs[name]
+    return sizing.inverter_rout(stage, corner, alpha_model(), deck, result)
+
+
+# Measured on INVx2 through its drain probes: RNMOS 12875 ohm, RPMOS 23097 ohm. The bare 6/6
+# stage of DHLx2 gives 12726 and 22827 ohm, so the .sp parasitics add 1.2% to each.
+@pytest.mark.spice
+def test_probes_against_bare_stage(probe_runs, tt_corner):
+    probed, bare = (stage_rout(probe_runs, name, tt_corner) for name in ("probed", "bare"))
+    assert (probed["nfin_n"], probed["nfin_p"]) == (bare["nfin_n"], bare["nfin_p"]) == (6, 6)
+    misses = []
+    for which in ("rnmos", "rpmos"):
+        ratio = probed[f"{which}_ohm"] / bare[f"{which}_ohm"]
+        print(f"{which}: probed {probed[f'{which}_ohm']:.1f} ohm, bare "
+              f"{bare[f'{which}_ohm']:.1f} ohm, ratio {ratio:.4f}")
+        if abs(ratio - 1) > PROBE_FRACTION:
+            misses.append(f"{which}: probed {probed[f'{which}_ohm']:.0f} ohm, bare "
+                          f"{bare[f'{which}_ohm']:.0f} ohm, ratio {ratio:.3f}")
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.spice
+def test_swapped_probes_fail(probe_runs, tt_corner):
+    """With the sums exchanged, the rising input reads the PMOS current, which leaves its drain."""
+    deck = probe_runs["swapped"][1]
+    assert "let id_n = i(v.x1.vdrain_n2) + i(v.x1.vdrain_n3)" in deck.text
+    with pytest.raises(BufferError, match=r"ramp_0 \(rise input.*not in the conducting sense"):
+        stage_rout(probe_runs, "swapped", tt_corner)
+
+
+# PLANTED FAULT
+AGREEMENT_TEST = "tests/test_sizing.py::test_probes_against_bare_stage"
+NETLIST_TEST = "tests/test_kit.py::test_probed_netlist"
+DECKS_TEST = "tests/test_sizing.py::test_sizing_decks_reach_every_finger"
+
+
+@pytest.mark.spice
+def test_probe_fault_caught(tmp_path):
+    # the copy holds no models folder, so the alpha-power fit is put in ahead of it
+    fit = tmp_path / "copy" / "models" / "tt" / "alpha.json"
+    fit.parent.mkdir(parents=True)
+    shutil.copy(ALPHA_MODEL, fit)
+
+    tests = {AGREEMENT_TEST, NETLIST_TEST, DECKS_TEST}
+    failed, output = run_with_fault("probe_first_device.patch", sorted(tests), tmp_path)
+    assert failed == tests, output[-3000:]
+    raised = re.findall(r"^\S+\.py:\d+: (\w+)$", output, re.MULTILINE)
+    assert raised == ["AssertionError"] * len(tests), output[-3000:]
+
+    # one finger of two each way, so about twice the Rout
+    message = re.search(r"^E\s+AssertionError: (rnmos: .*)$", output, re.MULTILINE)
+    assert message, output[-3000:]
+    print(message.group(1))
+    ratios = re.findall(r"(rnmos|rpmos): probed \d+ ohm, bare \d+ ohm, ratio ([\d.]+)",
+                        message.group(1))
+    assert [which for which, _ in ratios] == ["rnmos", "rpmos"], message.group(1)
+    for which, ratio in ratios:
+        assert 1.8 < float(ratio) < 2.2, message.group(1)
