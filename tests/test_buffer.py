@@ -486,6 +486,9 @@ def test_compare_models_missing_file(tmp_path):
 
 
 # DECKS
+DECKS_PER_CELL = 4                          # ramp, self, chain, triode
+
+
 def renamed(deck, suffix):
     return dataclasses.replace(deck, name=deck.name + suffix)
 
@@ -494,6 +497,7 @@ def renamed(deck, suffix):
 def buffer_runs(kit, tt_corner, tmp_path_factory):
     build = tmp_path_factory.mktemp("buffer")
     cells = {cell: buffer.buffer_decks(kit, tt_corner, cell) for cell in CELLS}
+    assert all(len(cell_decks) == DECKS_PER_CELL for _, cell_decks in cells.values())
     stage = cells[CELLS[0]][0]
     hand = {"ramp": renamed(buffer.ramp_deck(tt_corner, stage, RESISTOR_LINES), "_resistors"),
             "self": renamed(buffer.self_deck(tt_corner, stage, LINEAR_LINES), "_linear"),
@@ -504,9 +508,10 @@ def buffer_runs(kit, tt_corner, tmp_path_factory):
     alpha = alpha_model()
     models = {}
     for number, (cell, (cell_stage, cell_decks)) in enumerate(cells.items()):
+        first = DECKS_PER_CELL * number
         models[cell] = buffer.buffer_model(cell_stage, tt_corner, alpha, cell_decks,
-                                           results[3 * number:3 * number + 3], "test")
-    hand_results = dict(zip(hand, results[3 * len(cells):]))
+                                           results[first:first + DECKS_PER_CELL], "test")
+    hand_results = dict(zip(hand, results[DECKS_PER_CELL * len(cells):]))
     return {"models": models, "hand": {name: (deck, hand_results[name])
                                        for name, deck in hand.items()}}
 

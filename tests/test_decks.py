@@ -3,16 +3,18 @@ from pathlib import Path
 
 import pytest
 
-from tocsin.kit import read_header, write_cell_netlist
+from tocsin.kit import read_header, trace_output_stage, write_cell_netlist
 from tocsin.spice import DECKS
 from tocsin.pin_cap import PIN_CAP_SLEW_S, pin_cap_deck
 from tocsin.timing import DATA_SLEW_S, Window, check_thresholds, clock_to_q_row
+from tocsin.triode import sweep, triode_deck
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 TEMPLATES = sorted(DECKS.glob("*.sp"))
 SLEWS_PS = [5, 10, 20, 40, 80, 160, 320]
 LOADS_F = [load * 1e-15 for load in (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)]
 TRAN = re.compile(r"^\s*\.?tran\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+DC = re.compile(r"^dc (\w+) (\S+) (\S+) (\S+)$", re.MULTILINE)
 CASES = Path(__file__).resolve().parent / "cases"
 MEAS = re.compile(r"^meas tran (\w+)_0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1 "
                   r"targ v\((\w+)\) val=(\S+) td=\S+ (rise|fall)=1$", re.MULTILINE)
@@ -21,7 +23,8 @@ MEAS = re.compile(r"^meas tran (\w+)_0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fa
 def test_templates_present():
     assert [path.name for path in TEMPLATES] == ["buffer_chain.sp", "buffer_ramp.sp",
                                                  "buffer_self.sp", "clock_to_q.sp",
-                                                 "device_iv.sp", "pin_cap.sp"]
+                                                 "device_iv.sp", "device_triode.sp",
+                                                 "pin_cap.sp"]
 
 
 # TEMPLATES
@@ -70,6 +73,24 @@ def test_clock_to_q_step(kit, tt_corner, netlist, slew_ps):
     steps = transients(deck.text)
     assert len(steps) == deck.transients == len(LOADS_F)
     assert max(steps) <= min(1e-12, slew / 5, DATA_SLEW_S / 5)
+
+
+# Both sweeps run over the plan: the NMOS drain from -VDD/2 to VDD, the PMOS drain from
+# VDD - (-VDD/2) down to 0, so that Vsd covers the same range
+def test_triode_sweeps(kit, tt_corner):
+    stage = trace_output_stage(kit.cdl_netlist, DFF)
+    text = triode_deck(tt_corner, stage).text
+    assert not TRAN.search(text)
+    sweeps = {match.group(1): [float(word) for word in match.group(2, 3, 4)]
+              for match in DC.finditer(text)}
+    assert list(sweeps) == ["vdn", "vdp"]
+    assert sweeps["vdn"] == pytest.approx([-0.35, 0.7, 0.007], rel=1e-9)
+    assert sweeps["vdp"] == pytest.approx([1.05, 0.0, -0.007], rel=1e-9)
+    for start, stop, step in sweeps.values():
+        assert round((stop - start) / step) + 1 == sweep(tt_corner.vdd)["points"] == 151
+    assert re.findall(r"^N[12] (\S+) (\S+) (\S+) (\S+) (\w+) .* nfin=(\d+)$", text,
+                      re.MULTILINE) == [("dn", "vdd", "0", "0", "nmos_rvt", "3"),
+                                        ("dp", "0", "vdd", "vdd", "pmos_rvt", "3")]
 
 
 def test_pin_cap_step(kit, tt_corner, netlist):

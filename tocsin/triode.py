@@ -60,7 +60,9 @@ def holding_table(rows, vdd, where):
         raise TriodeError(f"{where}: {table.shape[0]} points, not {plan['points']}")
     if not np.all(np.isfinite(table)):
         raise TriodeError(f"{where}: a value is not finite")
-    voltage, current = table[:, 1], table[:, 2]
+    swept, voltage, current = table.T
+    if not (np.all(np.diff(swept) > 0) or np.all(np.diff(swept) < 0)):
+        raise TriodeError(f"{where}: swept source is not in sweep order")
     if np.any(np.diff(voltage) <= 0):
         raise TriodeError(f"{where}: voltage does not rise at every point")
     ends = (voltage[0], voltage[-1])
@@ -82,7 +84,12 @@ def holding_table(rows, vdd, where):
 
 def ron_at_origin(voltage, current):
     """dV/dI at 0 V from the points either side, exact for a resistor."""
-    zero = int(np.flatnonzero(voltage == 0.0)[0])
+    zeros = np.flatnonzero(np.asarray(voltage) == 0.0)
+    if zeros.size == 0:
+        raise TriodeError("no point at exactly 0 V")
+    if zeros.size > 1:
+        raise TriodeError(f"{zeros.size} points at exactly 0 V")
+    zero = int(zeros[0])
     if zero == 0 or zero == len(voltage) - 1:
         raise TriodeError("0 V is at an end of the sweep, so the slope has no point on one side")
     return float((voltage[zero + 1] - voltage[zero - 1]) / (current[zero + 1] - current[zero - 1]))
@@ -97,9 +104,11 @@ def analytic_ron(alpha_model, stage, vdd):
         try:
             fit = alpha_model["devices"][model]
             vth, alpha, kl = (float(fit[key]) for key in ANALYTIC_KEYS)
-            scale = nfin / alpha_model["nfin"]
+            scale = nfin / float(alpha_model["nfin"])
         except (KeyError, TypeError, ValueError) as error:
             raise TriodeError(f"alpha-power model lacks {error} for {model}") from None
+        except ZeroDivisionError:
+            raise TriodeError("alpha-power model was fitted on 0 fins") from None
         if not vdd > vth:
             raise TriodeError(f"({15 if which == 'nmos' else 16}) has no value: VDD {vdd:g} V "
                               f"is not above Vth {vth:g} V")
