@@ -2,6 +2,7 @@ import math
 import os
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -289,8 +290,8 @@ def test_probed_netlist(kit, tmp_path):
     others = [line for line in kit_lines if not line.startswith("N")]
     for words in devices:
         name, drain = words[0], words[1]
-        index = lines.index(" ".join([name, f"{drain}_probe", *words[2:]]))
-        assert lines[index + 1] == f"vdrain_{name.lower()} {drain} {drain}_probe 0"
+        index = lines.index(" ".join([name, f"{name.lower()}_drain", *words[2:]]))
+        assert lines[index + 1] == f"vdrain_{name.lower()} {drain} {name.lower()}_drain 0"
         del lines[index:index + 2]
     assert lines == others
 
@@ -310,3 +311,29 @@ def test_probed_netlist_not_an_inverter(kit, tmp_path, cell, item):
     assert caught.value.path == kit.cdl_netlist
     assert caught.value.item == item
     assert not any(tmp_path.iterdir())
+
+
+PROBED_CASES = SimpleNamespace(spice_netlist=CASES / "probed_inverters.sp",
+                                     cdl_netlist=CASES / "probed_inverters.cdl")
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("INV_EXTRA_PORT", r"ports \['VSS', 'VDD', 'A', 'Y', 'B'\] are not VSS, VDD, one input and Y"),
+    ("INV_SOURCE_OFF_RAIL", "M0 of INV_SOURCE_OFF_RAIL is not a nmos_rvt with its source on the rail"
+                            .replace("M0", "N0")),
+])
+def test_probed_netlist_refuses(tmp_path, cell, message):
+    with pytest.raises(KitError, match=message):
+        write_probed_netlist(PROBED_CASES, cell, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_probed_netlist_of_the_good_case(tmp_path):
+    netlist = write_probed_netlist(PROBED_CASES, "INV_GOOD", tmp_path)
+    lines = netlist.path.read_text().splitlines()
+    # both devices drain onto Y, and each keeps its own tap
+    assert "N0 n0_drain A VSS VSS nmos_rvt L=2e-08 nfin=3" in lines
+    assert "vdrain_n0 Y n0_drain 0" in lines
+    assert "N1 n1_drain A VDD VDD pmos_rvt L=2e-08 nfin=3" in lines
+    assert "vdrain_n1 Y n1_drain 0" in lines
+    assert netlist.currents("x1") == ("i(v.x1.vdrain_n0)", "i(v.x1.vdrain_n1)")

@@ -363,10 +363,11 @@ def write_probed_netlist(kit, cell, folder):
             if rail is None or words[3] != rail:
                 raise KitError(kit.spice_netlist, f"{words[0]} of {cell} is not a {words[5]} "
                                                   "with its source on the rail")
+            # each device gets its own tap, because devices can share a drain net
             probe = f"vdrain_{words[0].lower()}"
-            drain = words[1]
-            words[1] = f"{drain}_probe"
-            lines += [" ".join(words), f"{probe} {drain} {drain}_probe 0"]
+            drain, tap = words[1], f"{words[0].lower()}_drain"
+            words[1] = tap
+            lines += [" ".join(words), f"{probe} {drain} {tap} 0"]
             probes[polarity].append(probe)
             continue
         lines.append(line)
