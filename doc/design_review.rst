@@ -44,15 +44,22 @@ First reading
      - high
      - The crosstalk predictor holds the victim with the device's Id(Vds) table. RON is reported
        beside (15) and (16).
-     - Not built yet (holding resistance and crosstalk). Bench ``xtalk`` will judge a glitch
-       above 20 % of VDD at each corner, at a coupling that no calibration uses.
+     - Table VI of ``reports/paper-tables.tt.md`` (run ``20261220T015009Z-52f35cf8``) gives RON
+       and Vds/Id at 5 % and 20 % of VDD from the holding tables in ``models/tt/<cell>.json``.
+       The 3-fin NMOS at 0.70 V reads 1.94 kohm at the origin and 2.33 kohm at 20 %.
+       ``tests/test_triode.py`` holds RON to ngspice's ``.tf`` within 0.1 % and fails a garbled
+       or non-monotonic table. The crosstalk predictor and bench ``xtalk``, which will judge a
+       glitch above 20 % of VDD at each corner, are not built yet.
    * - O4
      - Single-device inverters cannot depart from (10), because the kit's current per fin is
        the same at every fin count.
      - medium
      - Fit (12) to (14) on the kit's INV cells from the ``.sp``.
-     - Not built yet (sizing laws). It will get the sizing table of
-       ``reports/paper-tables.tt.md``.
+     - Table V of ``reports/paper-tables.tt.md`` (``models/tt/sizing.json``, run
+       ``20261220T015553Z-66eaf778``). With the extraction's parasitics and one load list in fF,
+       k·Rbuffer runs from 35.95 kohm to 52.41 kohm, and the four laws differ (average error
+       4.57 % to 7.30 %). ``tests/test_sizing.py`` holds the probed INVx2 to the bare 6/6 stage
+       within 5 % and plants a lost finger.
    * - O5
      - OpenSTA sees the capture flop's D slew from pin capacitance only, about 18 ps where a
        200 um M2 route gives about 1 ns.

@@ -9,8 +9,9 @@ value of a shipped library is read.
 
 The design is described in `doc/` and in the project's architecture notes. This release builds the
 kit reader, the deck runner with its cache, the device fit of equation (1), the clock-to-output
-timing of DFFHQNx1 and DFFHQNx3 at the nominal corner, and Rout, Cout and Cin of the output stage
-of all six cells at that corner. Power (leakage and internal energy) is not
+timing of DFFHQNx1 and DFFHQNx3 at the nominal corner, and Rout, Cout, Cin, RON and the holding
+tables of the output stage of all six cells at that corner, with the sizing laws of the paper
+fitted on the kit's inverters. Power (leakage and internal energy) is not
 characterised in this release, and the libraries carry no power groups.
 
 ## Set-up
@@ -61,10 +62,11 @@ comment of each library (the generator and the run) is written by tocsin.
 | path | contents |
 |---|---|
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
-| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, the ramps and loads used, and the run |
+| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, the ramps and loads used, and the run |
+| `models/<corner>/sizing.json` | Rout of the kit's inverters INVxp33 to INVx13 and the laws (10), (12), (13) and (14) fitted to them |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
-| `reports/paper-tables.tt.md` | the paper's Tables II to IV recomputed for the six output stages, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
+| `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
 | `build/` | rewritten netlists, rendered decks, the cache, and under `runs/failed/` the run folder of each deck that failed (not committed) |
 
@@ -116,6 +118,19 @@ so a second build folder reuses the cache of the first.
   over a 20 ps ramp, divided by VDD.
 - (4) and (5) use the fitted ks, kl, alpha and Vth, scaled by the fin count, and Vdsat at
   Vgs = VDD. They have no lambda term.
+- The sizing laws are fitted on the kit's eleven inverters, INVxp33 to INVx13 (1 to 39 fins,
+  k = fins/3). Each inverter is simulated from the `.sp` with the extraction's parasitics, by the
+  same ramp deck, ramps and loads as the output stages. The netlist is rewritten with a 0 V
+  source in every drain (`build/netlist/<cell>.probed.sp`), and the probe currents are summed
+  for each polarity. (10), (12), (13) and (14) are each fitted with their own Rout0 and a, by
+  least squares on the relative error (scipy). A cell's model names the law that comes closest
+  to its own simulated Rbuffer.
+- `decks/device_triode.sp` holds each device of the stage at Vgs = VDD and sweeps Vds from
+  −VDD/2 to VDD in steps of 1% of VDD. RON is the slope dVds/dId at 0 V from the points either
+  side, and (15) and (16) use the fitted kl, alpha and Vth scaled by the fin count. The sampled
+  Id(Vds) of each device is its holding table, which must pass through zero and rise at every
+  point. The sweep stops at −VDD/2, because below about −0.65 V the current of the 3-fin NMOS
+  falls as |Vds| grows.
 - The kit's model cards carry `version`, `coremod`, `capmod` and `nseg`, which the OSDI model
   ignores with a warning in every log.
 
@@ -147,8 +162,9 @@ Setup and hold are not characterised yet, and signoff notes them as left out.
 
 ### Output-stage buffer
 
-Figures of run `20261220T005826Z-264846e4` (`tocsin run`), from `reports/paper-tables.tt.md`.
-They are reported against the paper's method and are not judged by signoff.
+Figures of run `20261220T015009Z-52f35cf8` (`tocsin run`), from `reports/paper-tables.tt.md`.
+Run `20261220T005826Z-264846e4` gave the same figures. They are reported against the paper's
+method and are not judged by signoff.
 
 | figure | value |
 |---|---|
@@ -165,6 +181,33 @@ resistance the delays imply, and (8) gives a Cout that many times too small. (9)
 2 Cout from a chain delay that is about twice tpd-self (1.70 ps against 0.81 ps for the falling
 output of DFFHQNx1), so Cin comes out near zero. Both misses stand in `signoff/pending` under
 `release:rout` and `release:cout_cin`.
+
+### Sizing laws and holding resistance
+
+Figures of the buffer models of run `20261220T015009Z-52f35cf8` and of `models/tt/sizing.json`
+from run `20261220T015553Z-66eaf778` (both `tocsin run`), from `reports/paper-tables.tt.md`. They
+are reported against the paper's method and are not judged by signoff.
+
+| figure | value |
+|---|---|
+| k·Rbuffer of the kit's inverters | 35.95 kohm (INVx3) to 52.41 kohm (INVx13) |
+| (10), average and largest error over the 11 inverters | 7.30%, 27.3% at k = 13 |
+| (12), a = 0.109 | 7.11%, 24.1% at k = 13 |
+| (13), a = 0.075 | 7.30%, 25.7% at k = 13 |
+| (14), a = 0.0241 | 4.57%, 10.5% at k = 13 |
+| the laws at the six output stages (k = 1 to 4) | (14) −2.6% to +7.2%, (10) +5.8% to +8.3%, (12) +2.7% to +10.5%, (13) +4.5% to +9.9% |
+| RON_N against (15), 3 fins | 1.938 kohm against 1.986 kohm, +2.5% on every stage |
+| RON_P against (16), 3 fins | 2.660 kohm against 2.853 kohm, +7.2% on every stage |
+| Vds/Id of the 3-fin NMOS at 5% and 20% of VDD | 1.988 kohm and 2.328 kohm |
+
+k·Rbuffer stays within 3.9% of 36 kohm from INVxp33 to INVx6 and rises to 52.4 kohm at INVx13,
+so every law misses most at k = 13 and (14), which alone grows with k, fits best. Most of the
+rise is in the 20 ps ramps. The RPMOS of INVx13 averages 11.0 kohm there against 4.6 kohm at
+40 ps, where INVx1 moves from 58.8 to 46.6 kohm. We have not traced the cause. The bare stage of
+DFFHQNx1 (36.03 kohm) and the extracted INVx1 (36.39 kohm), both 3/3 fins, agree within 1%.
+
+RON is a small-signal figure. A 20% glitch sees the 3-fin NMOS at 2.33 kohm, 20% above RON, which
+is why the crosstalk predictor will hold the victim with the holding table (finding O3).
 
 ### Kit comparison
 
