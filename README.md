@@ -240,28 +240,32 @@ window ends with the ramp.
 
 ## Benchmark
 
-`tocsin run` on every built cell at tt (the Liberty of DFFHQNx1 and DFFHQNx3 and the buffer models
-of all six cells):
+`tocsin run` on every built cell at tt (the Liberty of DFFHQNx1 and DFFHQNx3, the buffer models
+of all six cells and the sizing model), with a fresh build folder:
 
 | run | workers | decks | transients | ngspice CPU | wall | ngspice processes |
 |---|---|---|---|---|---|---|
-| `20261220T010916Z-c72fd7fd`, cold cache | 6 | 38 | 258 | 789.3 s | 3 min 9 s | 39 |
-| `20261220T011311Z-c72fd7fd`, warm cache | 6 | 0 | 0 | 0 s | 4 s | 0 |
+| `20261220T020413Z-8f5f3c53`, cold cache | 6 | 55 | 522 | 459.3 s | 1 min 45 s | 56 |
+| `20261220T020613Z-8f5f3c53`, warm cache | 6 | 0 | 0 | 0 s | 5 s | 0 |
 
-The 38 decks are the two device sweeps, for each flop the window run, seven grid rows and the pin
-capacitance deck, and for each of the six cells the three buffer decks. On a warm cache the
+The 55 decks are the two device sweeps, for each flop the window run, seven grid rows and the pin
+capacitance deck, for each of the six cells the four buffer decks (ramp, tpd-self, chain and the
+DC holding sweeps), and one ramp deck for each of the eleven inverters. On a warm cache the
 ngspice release is read from the cache by the digest of the binary, so no ngspice process starts.
-A run whose values are unchanged leaves every file as it was.
+A run whose values are unchanged leaves every file as it was. The earlier cold run
+`20261220T010916Z-c72fd7fd`, without the holding and inverter decks, took 789.3 s of ngspice CPU
+for 38 decks, so the CPU time of a run depends on the load on the machine as well as on its decks.
 
-The buffer step alone, run `20261220T005826Z-264846e4` (`tocsin run` with every other deck in the
-cache, 3 workers), ran 18 decks and 156 transients in 26.7 s of ngspice CPU. Each cell has one ramp
-deck of 24 transients and one transient each for tpd-self and the chain.
+The inverter decks alone, run `20261220T020151Z-8f5f3c53` (`tocsin run` with every other deck in
+the cache), ran 11 decks and 264 transients in 24.2 s of ngspice CPU. Each has the 24 transients
+of an output stage's ramp deck. The buffer step of run `20261220T005826Z-264846e4` (3 workers)
+ran 18 decks and 156 transients in 26.7 s.
 
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, builds the CI sample (DFFHQNx1 at tt, its
-`alpha.json`, buffer model and Liberty) into `build/sample/`, compares the device fit and the
-buffer model with the committed ones within 1%, and runs `signoff run` on every configuration in
+`alpha.json`, buffer model, sizing model and Liberty) into `build/sample/`, compares the device
+fit, the buffer model and the sizing model with the committed ones within 1%, and runs `signoff run` on every configuration in
 `signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
@@ -278,6 +282,6 @@ stand on the pending list. Its rows stay in `signoff/pending` until the corner i
 ## Not built yet
 
 Everything not yet built stands in `signoff/pending`, a row each: the Liberty of the other four
-cells, the 0.50 V corner, setup and hold, the sizing laws, RON, Cgd and the overshoot waveform of
-the output-stage buffer, the crosstalk predictor, the flop-to-flop design, the reports and the
+cells, the 0.50 V corner (with its sizing laws and RON), setup and hold, Cgd and the overshoot
+waveform of the output-stage buffer, the crosstalk predictor, the flop-to-flop design, the reports and the
 datasheets.
