@@ -120,9 +120,13 @@ def sizing_decks(kit, corner, folder):
 
 
 # MODEL
+def thresholds(alpha_model):
+    return {"rnmos": alpha_model["devices"]["nmos_rvt"]["vth_V"],
+            "rpmos": alpha_model["devices"]["pmos_rvt"]["vth_V"]}
+
+
 def inverter_rout(stage, corner, alpha_model, deck, result):
-    vth = {"rnmos": alpha_model["devices"]["nmos_rvt"]["vth_V"],
-           "rpmos": alpha_model["devices"]["pmos_rvt"]["vth_V"]}
+    vth = thresholds(alpha_model)
     points = buffer.read_ramp(result, deck.path, corner.vdd, vth)
     rnmos, rpmos = (float(np.mean(points[which])) for which in ("rnmos", "rpmos"))
     return {"cell": stage.cell, "nfin_n": stage.nfin_n, "nfin_p": stage.nfin_p, "k": stage.k,
@@ -134,12 +138,15 @@ def inverter_rout(stage, corner, alpha_model, deck, result):
 
 def sizing_model(corner, alpha_model, decks, results, run_id):
     """Rout of every inverter and the four laws fitted to it."""
+    if len(decks) != len(results):
+        raise SizingError(f"{len(results)} results for {len(decks)} inverter decks")
     inverters = [inverter_rout(stage, corner, alpha_model, deck, result)
                  for (stage, deck), result in zip(decks, results)]
     ks = [row["k"] for row in inverters]
     if len(set(ks)) != len(ks):
         raise SizingError(f"inverters share a k: {ks}")
     routs = [row["rbuffer_ohm"] for row in inverters]
+    vth = thresholds(alpha_model)
     laws = {}
     for law, formula in LAWS.items():
         fit = fit_law(law, ks, routs)
@@ -153,9 +160,8 @@ def sizing_model(corner, alpha_model, decks, results, run_id):
         "corner": {"name": corner.name, "vdd_V": corner.vdd, "temp_C": corner.temp,
                    "models": corner.models.name},
         "ramp": {"input_ramp_ps": list(buffer.RAMP_TIMES_PS), "loads_fF": list(buffer.LOADS_FF),
-                 "epsilon_fraction": buffer.EPSILON_FRACTION, "vth_n_V": alpha_model[
-                     "devices"]["nmos_rvt"]["vth_V"],
-                 "vth_p_V": alpha_model["devices"]["pmos_rvt"]["vth_V"]},
+                 "epsilon_fraction": buffer.EPSILON_FRACTION, "vth_n_V": vth["rnmos"],
+                 "vth_p_V": vth["rpmos"]},
         "inverters": inverters,
         "laws": laws,
         "best_law": best_law({law: laws[law]["average"] for law in laws}),
