@@ -269,9 +269,9 @@ fit, the buffer model and the sizing model with the committed ones within 1%, an
 `signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
-On a clean clone of commit 0bc0ad1 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
-48 s. The 628 tests took 89 s, and the sample (run `20261220T012447Z-c72fd7fd`) took 381.0 s of
-ngspice CPU over 14 decks and 77 transients on the two cores. Commits after 0bc0ad1 change only
+On a clean clone of commit 4399d9a with an empty HOME, `taskset -c 0,1 bash .ci/run` took 4 min
+53 s. The 814 tests took 87 s, and the sample (run `20261220T020913Z-3597a24a`) took 257.1 s of
+ngspice CPU over 26 decks and 341 transients on the two cores. Commits after 4399d9a change only
 the README. The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to
 compare and reports its lock check as not applicable.
 
