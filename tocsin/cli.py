@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import buffer, device, liberty, sizing, verilog, views
+from tocsin import buffer, device, liberty, sizing, verilog, views, waveform
 from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header, sha256_file,
                         write_cell_netlist)
 from tocsin.spice import (DECKS, Interrupted, Runner, SpiceError, interrupts_ignored,
@@ -113,23 +113,40 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
              for cell in flops}
     caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in flops}
     buffers = {cell: buffer.buffer_decks(kit, corner, cell) for cell in cells}
+    waves = {cell: (waveform.cgd_deck(corner, buffers[cell][0]),
+                    waveform.step_deck(corner, buffers[cell][0])) for cell in cells}
     inverters = sizing.sizing_decks(kit, corner, build / "netlist")
     batch = [deck for cell in flops for deck in grids[cell]] + [caps[cell] for cell in flops]
     batch += [deck for cell in cells for deck in buffers[cell][1]]
+    batch += [deck for cell in cells for deck in waves[cell]]
     batch += [deck for _, deck in inverters]
     results = dict(zip((deck.name for deck in batch), runner.run(batch, label=f"{name} cells")))
 
     laws = sizing.sizing_model(corner, model, inverters,
                                [results[deck.name] for _, deck in inverters], run)
     outputs[out / "models" / name / "sizing.json"] = buffer.model_text(laws)
+    missed = []
     for cell in cells:
         stage, decks = buffers[cell]
         stage_model = buffer.buffer_model(stage, corner, model, decks,
                                           [results[deck.name] for deck in decks], run)
         stage_model["sizing"] = sizing.stage_sizing(laws, stage_model)
+        cgd_deck, step_deck = waves[cell]
+        cgd = waveform.read_cgd(results[cgd_deck.name], cgd_deck.path, corner.vdd)
+        steps = waveform.read_step(results[step_deck.name], step_deck.path)
+        stage_model["cgd"], stage_model["waveform"] = waveform.waveform_model(cgd, steps,
+                                                                              corner.vdd)
+        if not waveform.meets_limit(stage_model):
+            missed.append(cell)
         outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_model)
 
+    # A flop whose overshoot model misses its held-out loads is left out of the library, and
+    # views an earlier run wrote for it are removed
     for cell in flops:
+        if cell in missed:
+            outputs[out / "lib" / name / f"{cell}.lib"] = None
+            outputs[out / "verilog" / name / f"{cell}.v"] = None
+            continue
         arcs = arc_tables(cell, header, grids[cell], [results[d.name] for d in grids[cell]],
                           corner.vdd)
         pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
@@ -167,12 +184,15 @@ def same_values(path, text):
 
 
 def place_outputs(outputs):
-    """Write every changed output, or none of them; return the paths written.
+    """Write every changed output and remove every one given as None, or do neither; return
+    the paths written or removed.
 
     A file whose values are unchanged is left as it is, so its banner keeps the run that made
     them. Every text is written next to its target first and renamed only when all are written.
     """
-    changed = {path: text for path, text in outputs.items() if not same_values(path, text)}
+    removed = [path for path, text in outputs.items() if text is None and path.exists()]
+    changed = {path: text for path, text in outputs.items()
+               if text is not None and not same_values(path, text)}
     staged = {}
     try:
         for path, text in changed.items():
@@ -182,10 +202,12 @@ def place_outputs(outputs):
         with interrupts_ignored():
             for path, scratch in staged.items():
                 scratch.replace(path)
+            for path in removed:
+                path.unlink()
     finally:
         for scratch in staged.values():
             scratch.unlink(missing_ok=True)
-    return list(changed)
+    return list(changed) + removed
 
 
 def characterise(args, plan):
@@ -214,8 +236,20 @@ def characterise(args, plan):
     except KeyboardInterrupt:
         raise Interrupted(runner.ran, 0) from None
 
-    for path in outputs:
-        print(f"{path}: {'written' if path in written else 'same values, left as it was'}")
+    for path, text in outputs.items():
+        if text is None:
+            state = "removed, the cell is left out" if path in written else "left out"
+        else:
+            state = "written" if path in written else "same values, left as it was"
+        print(f"{path}: {state}")
+    for name in plan:
+        for cell in plan[name]:
+            model = json.loads(outputs[Path(args.out) / "models" / name / f"{cell}.json"])
+            worst = model["waveform"]["held_out_worst"]
+            if not waveform.meets_limit(model):
+                print(f"{cell} at {name}: overshoot model misses by {worst['error_pct_vdd']:+.2f}% "
+                      f"of VDD at {worst['load_fF']:g} fF ({worst['edge']} output), where "
+                      f"{waveform.OVERSHOOT_LIMIT_PCT_VDD:g}% is the limit")
     print(f"decks run {runner.ran}, cache hits {runner.hits}, transients {runner.transients}, "
           f"ngspice CPU {runner.seconds:.1f} s, ngspice started {runner.ran + version_probes()} times")
 
@@ -290,7 +324,7 @@ def main(argv=None):
         return 2
     except (KitError, SpiceError, CharacterisationError, device.DeviceFitError,
             buffer.BufferError, sizing.SizingError, liberty.LibertyError,
-            views.ViewError) as error:
+            views.ViewError, waveform.WaveformError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1
     except OSError as error:

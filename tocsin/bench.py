@@ -1,0 +1,190 @@
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from tocsin import waveform
+from tocsin.kit import Kit, KitError, trace_output_stage
+from tocsin.spice import SpiceError, run_job
+
+ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER",
+               "SIGNOFF_VDD", "SIGNOFF_TEMP")
+CELL_LINE = re.compile(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", re.MULTILINE)
+SUPPLY_TOLERANCE = 1e-9
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot give its figures."""
+
+
+# INPUTS
+def settings(environ):
+    missing = [name for name in ENVIRONMENT if not environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    try:
+        vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} or SIGNOFF_TEMP "
+                         f"{environ['SIGNOFF_TEMP']!r} is not a number") from None
+    return {"corner": environ["SIGNOFF_CORNER"], "folder": Path(environ["SIGNOFF_DIR"]),
+            "netlist": Path(environ["SIGNOFF_NETLIST"]), "header": Path(environ["SIGNOFF_HEADER"]),
+            "vdd": vdd, "temp": temp}
+
+
+def library_cells(folder):
+    """Cells of every Liberty file in a corner's folder, in file order."""
+    files = sorted(Path(folder).glob("*.lib"))
+    if not files:
+        raise BenchError(f"{folder}: no Liberty file, so no cell to bench")
+    cells = []
+    for path in files:
+        found = CELL_LINE.findall(path.read_text(errors="replace"))
+        if not found:
+            raise BenchError(f"{path}: no cell group")
+        cells += found
+    return cells
+
+
+def netlist_stage(path, cell, output):
+    """Fins of the NMOS and PMOS that drive a cell's output from its rails, as the extracted
+    netlist has them.
+
+    The output pin reaches the devices through the extraction's network of that net, a
+    subcircuit named PM_<cell>%<pin>, whose instance lists the device nets it joins.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: netlist not found")
+    network = f"PM_{cell}%{output}"
+    joined = None
+    devices = []
+    inside = False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        elif words[0].lower().startswith("x") and words[-1] == network:
+            joined = set(words[1:-1])
+        elif words[0].upper().startswith("N"):
+            fins = re.search(r"\bnfin=(\d+)", line)
+            if len(words) < 6 or not fins:
+                raise BenchError(f"{path}: device line of {words[0]} in {cell} does not parse: "
+                                 f"{line.strip()}")
+            devices.append((words[1], words[3], words[5], int(fins.group(1))))
+    if joined is None:
+        raise BenchError(f"{path}: no {network} instance in {cell}")
+    fins = {"nmos": 0, "pmos": 0}
+    for drain, source, model, count in devices:
+        rail = {"nmos": "VSS", "pmos": "VDD"}.get(model.split("_")[0])
+        if drain in joined and source == rail:
+            fins[model.split("_")[0]] += count
+    if not all(fins.values()):
+        raise BenchError(f"{path}: no inverting stage drives {output} of {cell} from its rails")
+    return fins["nmos"], fins["pmos"]
+
+
+def checked_stage(kit, netlist, cell):
+    """The cell's output stage traced from the CDL, held to the extracted netlist's fins."""
+    stage = trace_output_stage(kit.cdl_netlist, cell)
+    found = netlist_stage(netlist, cell, stage.output)
+    if found != (stage.nfin_n, stage.nfin_p):
+        raise BenchError(f"{netlist}: the stage driving {stage.output} of {cell} has {found[0]}/"
+                         f"{found[1]} fins, the schematic's {stage.nfin_n}/{stage.nfin_p}")
+    return stage
+
+
+def fitted_waveform(path):
+    """Rout, Cout and Cgd of (19) by output edge, from a committed model file."""
+    try:
+        model = json.loads(Path(path).read_text())
+        fitted = {}
+        for edge in waveform.EDGES:
+            entry = model["waveform"][edge]
+            fitted[edge] = {"rout_ohm": float(entry["rout_ohm"]),
+                            "cout_F": float(entry["cout_fF"]) * 1e-15,
+                            "cgd_F": float(entry["cgd_fF"]) * 1e-15}
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: cannot read the model ({error})") from None
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"{path}: the model has no waveform entry {error}") from None
+    for edge, values in fitted.items():
+        if not all(math.isfinite(value) and value > 0 for value in values.values()):
+            raise BenchError(f"{path}: {edge} waveform entry holds a value that is not positive")
+    return fitted
+
+
+# BENCH
+def buffer_bench(environ, root="."):
+    """Every library cell's stage at the held-out loads against its model; figures by name."""
+    found = settings(environ)
+    kit = Kit()
+    corners = kit.corners()
+    if found["corner"] not in corners:
+        raise BenchError(f"corner {found['corner']} is not one of {', '.join(corners)}")
+    corner = corners[found["corner"]]
+    if abs(corner.vdd - found["vdd"]) > SUPPLY_TOLERANCE or corner.temp != found["temp"]:
+        raise BenchError(f"signoff's corner {found['corner']} is {found['vdd']:g} V and "
+                         f"{found['temp']:g} C, tocsin's is {corner.vdd:g} V and {corner.temp:g} C")
+    root = Path(root)
+    rows = []
+    transients = 0
+    for cell in library_cells(root / "lib" / corner.name):
+        stage = checked_stage(kit, found["netlist"], cell)
+        fitted = fitted_waveform(root / "models" / corner.name / f"{cell}.json")
+        deck = waveform.step_deck(corner, stage, waveform.HELD_OUT_LOADS_FF,
+                                  models=found["header"])
+        deck.path = found["folder"] / f"{cell}.buffer_step.sp"
+        deck.path.write_text(deck.text)
+        result = run_job(deck.as_job(), found["folder"] / "runs", kit.osdi)
+        transients += deck.transients
+        steps = waveform.read_step(result, deck.path, waveform.HELD_OUT_LOADS_FF)
+        for edge in waveform.EDGES:
+            for row in waveform.load_errors(fitted[edge], steps, edge, waveform.HELD_OUT_LOADS_FF,
+                                            corner.vdd):
+                rows.append({"cell": cell, "edge": edge, **row})
+    return rows, transients
+
+
+def report(rows, transients):
+    lines = [f"{row['cell']} {row['edge']} output, CL {row['load_fF']:g} fF: simulated "
+             f"{row['simulated_pct_vdd']:.3f}% of VDD at {row['simulated_time_ps']:.3f} ps, model "
+             f"{row['model_pct_vdd']:.3f}% at {row['model_time_ps']:.3f} ps" for row in rows]
+    peak = waveform.worst(rows, "error_pct_vdd")
+    time = waveform.worst(rows, "time_error_ps")
+    lines += [f"worst peak error {peak['error_pct_vdd']:+.3f}% of VDD: {peak['cell']} "
+              f"{peak['edge']} output at {peak['load_fF']:g} fF",
+              f"overshoot_err_pct_vdd = {abs(peak['error_pct_vdd']):.6g}",
+              f"overshoot_time_err_ps = {abs(time['time_error_ps']):.6g}",
+              f"transients = {transients}"]
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["buffer"]:
+        print("usage: python -m tocsin.bench buffer", file=sys.stderr)
+        return 2
+    try:
+        rows, transients = buffer_bench(os.environ)
+        print("\n".join(report(rows, transients)))
+    except (BenchError, KitError, SpiceError, waveform.WaveformError) as error:
+        print(f"bench buffer: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"bench buffer: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,428 @@
+import math
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from tocsin import buffer
+from tocsin.spice import Deck, render, spice_number
+
+# CGD DECK
+CGD_RAMPS_PS = (10, 20)                     # two gate ramp lengths for the zero-ramp intercept
+CGD_DELAY_S = 10e-12
+CGD_RAMP_SAMPLES = 200                      # time steps per gate ramp, at least
+CGD_AC_FREQUENCY_HZ = 1e9
+CGD_AC_POINTS = 21                          # gate biases from 0 to VDD for the .ac mean
+# drain clamp and gate ramp of each bias; the device left on at the end of the ramp has no Vds,
+# so no conduction current flows after the ramp
+CGD_CLAMPS = {"low": (0.0, 1.0), "high": (1.0, 0.0)}          # drain level, gate's first level
+
+# STEP DECK
+EDGE_S = buffer.STEP_EDGE_S                 # the input's whole 0 to VDD time
+STEP_DELAY_S = 10e-12
+STEP_WINDOW_S = 30e-12                      # simulated after the edge
+STEP_STEP_S = 0.02e-12
+RAIL_FRACTION = 0.01                        # of VDD, the output's start and the input's end
+
+# LOAD LISTS
+# Rout and Cout of (19) are fitted at the training loads only. The held-out loads are the
+# Liberty grid's, which lie between and beyond them and which no fit sees.
+TRAINING_LOADS_FF = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
+HELD_OUT_LOADS_FF = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
+REFERENCE_LOAD_FF = 2.88
+
+# spec row overshoot_peak of signoff/tocsin.toml
+OVERSHOOT_LIMIT_PCT_VDD = 3.0
+
+# by output edge: the input edge, the rail the output starts from and the clamp whose Cgd it sees
+EDGES = {"fall": ("rise", 1.0, "high"), "rise": ("fall", 0.0, "low")}
+
+# FIT SEARCH
+COUT_RANGE_F = (1e-18, 1e-13)
+ROUT_RANGE_OHM = (10.0, 1e7)
+GRID_POINTS = 241
+
+
+class WaveformError(RuntimeError):
+    """A Cgd or step deck that cannot give its figures, or a waveform model that cannot."""
+
+
+# CGD
+def cgd_points(vdd):
+    """Clamp, ramp, drain level, first and last gate level of every Cgd transient, in order."""
+    points = []
+    for clamp, (drain, first) in CGD_CLAMPS.items():
+        for ramp_ps in CGD_RAMPS_PS:
+            points.append((clamp, ramp_ps * 1e-12, drain * vdd, first * vdd, (1 - first) * vdd))
+    return points
+
+
+def cgd_biases(vdd):
+    return [vdd * index / (CGD_AC_POINTS - 1) for index in range(CGD_AC_POINTS)]
+
+
+def cgd_deck(corner, stage, lines=None):
+    """Charge drawn by the clamped drain over two gate ramps, and Im(I)/w over the gate's swing.
+
+    lines replaces the two device lines, which a test uses to put a known capacitor in.
+    """
+    vdd = corner.vdd
+    control = []
+    measures = []
+    for index, (clamp, ramp, drain, first, last) in enumerate(cgd_points(vdd)):
+        step = spice_number(ramp / CGD_RAMP_SAMPLES)
+        name = f"charge_{index}"
+        control += [f"alterparam vd={spice_number(drain)}", f"alterparam g0={spice_number(first)}",
+                    f"alterparam g1={spice_number(last)}", f"alterparam tr={spice_number(ramp)}",
+                    "reset", f"tran {step} {spice_number(CGD_DELAY_S + ramp + 1e-12)} 0 {step}",
+                    f"meas tran {name} integ i(vq) from={spice_number(CGD_DELAY_S)} "
+                    f"to={spice_number(CGD_DELAY_S + ramp)}"]
+        measures.append(name)
+    frequency = spice_number(CGD_AC_FREQUENCY_HZ)
+    for clamp, (drain, _) in CGD_CLAMPS.items():
+        for index, bias in enumerate(cgd_biases(vdd)):
+            name = f"ac_{clamp}_{index}"
+            control += [f"alterparam vd={spice_number(drain * vdd)}",
+                        f"alterparam g0={spice_number(bias)}", "reset",
+                        f"ac lin 1 {frequency} {frequency}",
+                        f"let {name} = imag(i(vq))", f"print {name}"]
+            measures.append(name)
+    text = render("device_cgd.sp", cell=stage.cell, corner=corner.name, models=corner.models,
+                  temp=f"{corner.temp:g}", vdd=spice_number(vdd), nfin_n=stage.nfin_n,
+                  nfin_p=stage.nfin_p, first_ramp=spice_number(CGD_RAMPS_PS[0] * 1e-12),
+                  delay=spice_number(CGD_DELAY_S),
+                  stage=lines or buffer.stage_lines(stage, "out", "out"),
+                  control="\n".join(control))
+    return Deck(f"{corner.name}/device_cgd/{stage.cell}", text, includes=(corner.models,),
+                measures=tuple(measures), transients=len(cgd_points(vdd)))
+
+
+def intercept(ramps, charges):
+    """Zero-ramp intercept of a straight line through two (ramp, charge) points."""
+    (t1, q1), (t2, q2) = zip(ramps, charges)
+    if not t2 > t1 > 0:
+        raise WaveformError(f"ramps {t1:g} s and {t2:g} s are not two rising lengths")
+    return (t2 * q1 - t1 * q2) / (t2 - t1)
+
+
+def trapezoid_mean(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2 / (x[-1] - x[0]))
+
+
+def read_cgd(result, deck_path, vdd):
+    """Cgd by clamp: the zero-ramp intercept of -dQ/dVg, and the .ac mean of -Im(I)/w."""
+    values = result.get("measures", {})
+
+    def value(name):
+        found = values.get(name, math.nan)
+        if not isinstance(found, (int, float)) or not math.isfinite(found):
+            raise WaveformError(f"{deck_path}: no finite value of {name}")
+        return float(found)
+
+    found = {}
+    points = cgd_points(vdd)
+    for clamp in CGD_CLAMPS:
+        rows = [(index, ramp, first, last) for index, (name, ramp, _, first, last)
+                in enumerate(points) if name == clamp]
+        swing = rows[0][3] - rows[0][2]
+        charges = [value(f"charge_{index}") for index, _, _, _ in rows]
+        ramps = [ramp for _, ramp, _, _ in rows]
+        transient = -intercept(ramps, charges) / swing
+        omega = 2 * math.pi * CGD_AC_FREQUENCY_HZ
+        small_signal = [-value(f"ac_{clamp}_{index}") / omega
+                        for index in range(CGD_AC_POINTS)]
+        ac = trapezoid_mean(cgd_biases(vdd), small_signal)
+        if not (transient > 0 and ac > 0):
+            raise WaveformError(f"{deck_path}: Cgd at the {clamp} clamp is {transient:.4g} F "
+                                f"from the ramps and {ac:.4g} F from .ac, not both positive")
+        found[clamp] = {"charges_C": charges, "intercept_F": transient, "ac_F": ac}
+    return found
+
+
+# STEP DECK
+def step_points():
+    """Output edge and CL in F of every transient of the step deck, in deck order."""
+    return [(edge, load * 1e-15) for edge in EDGES
+            for load in TRAINING_LOADS_FF + HELD_OUT_LOADS_FF]
+
+
+def step_deck(corner, stage, loads_ff=None, lines=None, models=None):
+    """The bare stage driven by an EDGE_S input edge into each load, both output edges.
+
+    loads_ff defaults to the training and held-out lists. models names the file the deck
+    includes for the devices, the corner's model file unless given.
+    """
+    vdd = corner.vdd
+    loads_ff = tuple(loads_ff or TRAINING_LOADS_FF + HELD_OUT_LOADS_FF)
+    step = spice_number(STEP_STEP_S)
+    stop = spice_number(STEP_DELAY_S + EDGE_S + STEP_WINDOW_S)
+    control = []
+    vectors = []
+    for edge, (edge_in, start, _) in EDGES.items():
+        first, last = (0.0, vdd) if edge_in == "rise" else (vdd, 0.0)
+        for load in loads_ff:
+            name = f"step_{len(vectors)}"
+            control += [f"alterparam v0={spice_number(first)}", f"alterparam v1={spice_number(last)}",
+                        f"alterparam cl={spice_number(load * 1e-15)}", "reset",
+                        f"tran {step} {stop} 0 {step}", f"wrdata {name}.dat v(in) v(out)"]
+            vectors.append(name)
+    models = models or corner.models
+    text = render("buffer_step.sp", cell=stage.cell, corner=corner.name, models=models,
+                  temp=f"{corner.temp:g}", vdd=spice_number(vdd), nfin_n=stage.nfin_n,
+                  nfin_p=stage.nfin_p, edge_ps=f"{EDGE_S * 1e12:g}",
+                  first_load=spice_number(loads_ff[0] * 1e-15), delay=spice_number(STEP_DELAY_S),
+                  edge=spice_number(EDGE_S), stage=lines or buffer.stage_lines(stage, "out", "out"),
+                  control="\n".join(control))
+    return Deck(f"{corner.name}/buffer_step/{stage.cell}", text, includes=(models,),
+                vectors=tuple(vectors), transients=len(vectors))
+
+
+def step_table(rows, where):
+    try:
+        table = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise WaveformError(f"{where}: not a table of numbers ({error})") from error
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3:
+        raise WaveformError(f"{where}: not at least two rows of time, v(in) and v(out)")
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{where}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise WaveformError(f"{where}: time does not rise")
+    return table.T
+
+
+def read_step(result, deck_path, loads_ff=None):
+    """Waveforms by (output edge, CL in fF): time from the model's zero, v(in) and v(out)."""
+    loads_ff = tuple(loads_ff or TRAINING_LOADS_FF + HELD_OUT_LOADS_FF)
+    vectors = result.get("vectors", {})
+    found = {}
+    index = 0
+    for edge in EDGES:
+        for load in loads_ff:
+            name = f"step_{index}"
+            where = f"{deck_path} {name} ({edge} output, CL {load:g} fF)"
+            if name not in vectors:
+                raise WaveformError(f"{where}: waveform is missing")
+            time, vin, vout = step_table(vectors[name], where)
+            found[edge, load] = (time - model_zero(), vin, vout, where)
+            index += 1
+    return found
+
+
+def model_zero():
+    """The time (17) and (18) count from: the middle of the input edge."""
+    return STEP_DELAY_S + EDGE_S / 2
+
+
+def measured_excursion(time, vin, vout, edge, vdd, where):
+    """Largest excursion of the output beyond the rail it starts from, in VDD, and its time.
+
+    time counts from the model's zero. The output must start within 1% of VDD of its rail and
+    the input must end within 1% of VDD of its own.
+    """
+    edge_in, start, _ = EDGES[edge]
+    before = time < -EDGE_S / 2
+    if not np.any(before):
+        raise WaveformError(f"{where}: no sample before the input edge")
+    if np.max(np.abs(vout[before] - start * vdd)) > RAIL_FRACTION * vdd:
+        raise WaveformError(f"{where}: output is not at {start * vdd:g} V before the edge")
+    final_in = vdd if edge_in == "rise" else 0.0
+    if abs(vin[-1] - final_in) > RAIL_FRACTION * vdd:
+        raise WaveformError(f"{where}: input ends at {vin[-1]:.4g} V, not {final_in:g} V")
+    after = ~before
+    beyond = (vout[after] - start * vdd) * (1 if start else -1)
+    where_most = int(np.argmax(beyond))
+    return float(beyond[where_most] / vdd), float(time[after][where_most])
+
+
+# (19) TO (22)
+def coefficients(rout, cout, cgd, load):
+    """a, b and k of (19), as printed."""
+    for name, value in (("Rout", rout), ("Cout", cout), ("Cgd", cgd), ("CL", load)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise WaveformError(f"(19) needs a positive {name}, not {value!r}")
+    a = (1 + cout / cgd) / (rout * cgd)
+    b = 1 / (rout / 2 * (cout + load))
+    k = cout / (cout + load + cgd)
+    return a, b, k
+
+
+def output(time, a, b, k, edge):
+    """(17) for the rising output and (18) for the falling one, in VDD, from t = 0."""
+    time = np.clip(np.asarray(time, dtype=float), 0, None)
+    if edge == "rise":
+        return 1 + k * np.exp(-a * time) - (k + 1) * np.exp(-b * time)
+    if edge == "fall":
+        return -k * np.exp(-a * time) + (k + 1) * np.exp(-b * time)
+    raise WaveformError(f"no output edge {edge!r}")
+
+
+def has_extremum(a, b, k):
+    """(17) and (18) leave their starting rail only where the zero's term starts them faster."""
+    return a * k > b * (k + 1)
+
+
+def extremum_time(a, b, k):
+    """(20); 0 where the output moves straight to its final rail."""
+    if not has_extremum(a, b, k):
+        return 0.0
+    return math.log(a * k / (b * (k + 1))) / (a - b)
+
+
+def overshoot_level(a, b, k):
+    """(21): the extremum of the rising output (17), in VDD."""
+    ratio = math.log(a * k / (b * (k + 1)))
+    return 1 + k * math.exp(a / (b - a) * ratio) - (k + 1) * math.exp(b / (b - a) * ratio)
+
+
+def undershoot_level(a, b, k):
+    """(22): the extremum of the falling output (18), in VDD."""
+    ratio = math.log(a * k / (b * (k + 1)))
+    return -k * math.exp(a / (b - a) * ratio) + (k + 1) * math.exp(b / (b - a) * ratio)
+
+
+def model_excursion(a, b, k, edge):
+    """Excursion beyond the starting rail in VDD by (21) or (22), and its time by (20)."""
+    if not has_extremum(a, b, k):
+        return 0.0, 0.0
+    if edge == "rise":
+        return -overshoot_level(a, b, k), extremum_time(a, b, k)
+    if edge == "fall":
+        return undershoot_level(a, b, k) - 1, extremum_time(a, b, k)
+    raise WaveformError(f"no output edge {edge!r}")
+
+
+# FIT
+def _grid_search(cost, low, high):
+    """Least cost over a log grid, refined by a bounded search between its neighbours."""
+    grid = np.linspace(math.log(low), math.log(high), GRID_POINTS)
+    costs = [cost(value) for value in grid]
+    best = int(np.argmin(costs))
+    left, right = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    if right > left:
+        found = minimize_scalar(cost, bounds=(left, right), method="bounded",
+                                options={"xatol": 1e-6})
+        if found.fun <= costs[best]:
+            return math.exp(found.x)
+    return math.exp(grid[best])
+
+
+def fit_cout(peaks, cgd, edge):
+    """Cout of (19) whose (21) or (22) best meets the simulated excursions, by least squares.
+
+    peaks maps CL in F to the simulated excursion in VDD. The excursion of (21) and (22) does not
+    depend on Rout, which scales a and b alike.
+    """
+    if len(peaks) < 2:
+        raise WaveformError("Cout of (19) needs at least two loads")
+
+    def cost(log_cout):
+        cout = math.exp(log_cout)
+        return sum((model_excursion(*coefficients(1.0, cout, cgd, load), edge)[0] - peak) ** 2
+                   for load, peak in peaks.items())
+
+    return _grid_search(cost, *COUT_RANGE_F)
+
+
+def fit_rout(waves, cout, cgd, edge):
+    """Rout of (19) whose (17) or (18) best meets the simulated outputs, by least squares.
+
+    waves maps CL in F to (time from the model's zero, output in VDD).
+    """
+    if not waves:
+        raise WaveformError("Rout of (19) needs at least one load")
+
+    def cost(log_rout):
+        rout = math.exp(log_rout)
+        total = 0.0
+        for load, (time, level) in waves.items():
+            after = time >= 0
+            model = output(time[after], *coefficients(rout, cout, cgd, load), edge)
+            total += float(np.sum((model - level[after]) ** 2))
+        return total
+
+    return _grid_search(cost, *ROUT_RANGE_OHM)
+
+
+def edge_cgd(cgd, edge):
+    return cgd[EDGES[edge][2]]["intercept_F"]
+
+
+def fit_waveform(steps, cgd, vdd):
+    """Rout and Cout of (19) for each output edge, from the training loads alone."""
+    fitted = {}
+    for edge in EDGES:
+        peaks = {}
+        waves = {}
+        for load in TRAINING_LOADS_FF:
+            time, vin, vout, where = steps[edge, load]
+            peaks[load * 1e-15], _ = measured_excursion(time, vin, vout, edge, vdd, where)
+            waves[load * 1e-15] = (time, vout / vdd)
+        coupling = edge_cgd(cgd, edge)
+        cout = fit_cout(peaks, coupling, edge)
+        fitted[edge] = {"cout_F": cout, "rout_ohm": fit_rout(waves, cout, coupling, edge),
+                        "cgd_F": coupling}
+    return fitted
+
+
+def load_errors(fitted, steps, edge, loads_ff, vdd):
+    """Model against simulation at each load: excursions in % of VDD and times in ps."""
+    rows = []
+    for load in loads_ff:
+        time, vin, vout, where = steps[edge, load]
+        simulated, simulated_time = measured_excursion(time, vin, vout, edge, vdd, where)
+        a, b, k = coefficients(fitted["rout_ohm"], fitted["cout_F"], fitted["cgd_F"],
+                               load * 1e-15)
+        model, model_time = model_excursion(a, b, k, edge)
+        rows.append({"load_fF": load, "simulated_pct_vdd": simulated * 100,
+                     "model_pct_vdd": model * 100, "error_pct_vdd": (model - simulated) * 100,
+                     "simulated_time_ps": simulated_time * 1e12, "model_time_ps": model_time * 1e12,
+                     "time_error_ps": (model_time - simulated_time) * 1e12})
+    return rows
+
+
+def worst(rows, key):
+    """The row whose key is largest in size; the first such row on a tie."""
+    if not rows:
+        raise WaveformError("no rows to pick the worst of")
+    sizes = [abs(row[key]) for row in rows]
+    if not all(math.isfinite(size) for size in sizes):
+        raise WaveformError(f"a {key} is not finite")
+    return rows[int(np.argmax(sizes))]
+
+
+def waveform_model(cgd, steps, vdd):
+    """The model file's cgd and waveform entries from the Cgd and step decks."""
+    fitted = fit_waveform(steps, cgd, vdd)
+    femto = 1e15
+    entry = {"edge_ps": EDGE_S * 1e12, "training_loads_fF": list(TRAINING_LOADS_FF),
+             "held_out_loads_fF": list(HELD_OUT_LOADS_FF), "reference_load_fF": REFERENCE_LOAD_FF}
+    held_out = []
+    for edge in EDGES:
+        values = fitted[edge]
+        a, b, k = coefficients(values["rout_ohm"], values["cout_F"], values["cgd_F"],
+                               REFERENCE_LOAD_FF * 1e-15)
+        training = load_errors(values, steps, edge, TRAINING_LOADS_FF, vdd)
+        checked = load_errors(values, steps, edge, HELD_OUT_LOADS_FF, vdd)
+        held_out += [{"edge": edge, **row} for row in checked]
+        entry[edge] = {"rout_ohm": values["rout_ohm"], "cout_fF": values["cout_F"] * femto,
+                       "cgd_fF": values["cgd_F"] * femto, "a_per_ps": a * 1e-12,
+                       "b_per_ps": b * 1e-12, "k": k, "training": training, "held_out": checked}
+    largest = worst(held_out, "error_pct_vdd")
+    entry["held_out_worst"] = {"edge": largest["edge"], "load_fF": largest["load_fF"],
+                               "error_pct_vdd": largest["error_pct_vdd"],
+                               "time_error_ps": worst(held_out, "time_error_ps")["time_error_ps"],
+                               "limit_pct_vdd": OVERSHOOT_LIMIT_PCT_VDD}
+    cgd_entry = {"ramps_ps": list(CGD_RAMPS_PS), "ac_frequency_Hz": CGD_AC_FREQUENCY_HZ,
+                 "ac_points": CGD_AC_POINTS}
+    for clamp, values in cgd.items():
+        cgd_entry[clamp] = {"intercept_fF": values["intercept_F"] * femto,
+                            "ac_fF": values["ac_F"] * femto,
+                            "charges_fC": [charge * femto for charge in values["charges_C"]]}
+    return cgd_entry, entry
+
+
+def meets_limit(model):
+    """Whether a cell's waveform model meets the overshoot limit at every held-out load."""
+    return abs(model["waveform"]["held_out_worst"]["error_pct_vdd"]) <= OVERSHOOT_LIMIT_PCT_VDD
