@@ -242,14 +242,13 @@ def characterise(args, plan):
         else:
             state = "written" if path in written else "same values, left as it was"
         print(f"{path}: {state}")
-    for name in plan:
-        for cell in plan[name]:
-            model = json.loads(outputs[Path(args.out) / "models" / name / f"{cell}.json"])
+    for path, text in outputs.items():
+        model = json.loads(text) if path.suffix == ".json" and text is not None else {}
+        if "waveform" in model and not waveform.meets_limit(model):
             worst = model["waveform"]["held_out_worst"]
-            if not waveform.meets_limit(model):
-                print(f"{cell} at {name}: overshoot model misses by {worst['error_pct_vdd']:+.2f}% "
-                      f"of VDD at {worst['load_fF']:g} fF ({worst['edge']} output), where "
-                      f"{waveform.OVERSHOOT_LIMIT_PCT_VDD:g}% is the limit")
+            print(f"{model['cell']} at {model['corner']['name']}: overshoot model misses by "
+                  f"{worst['error_pct_vdd']:+.2f}% of VDD at {worst['load_fF']:g} fF "
+                  f"({worst['edge']} output), where {worst['limit_pct_vdd']:g}% is the limit")
     print(f"decks run {runner.ran}, cache hits {runner.hits}, transients {runner.transients}, "
           f"ngspice CPU {runner.seconds:.1f} s, ngspice started {runner.ran + version_probes()} times")
 
