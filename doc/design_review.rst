@@ -36,8 +36,13 @@ First reading
        where the zero-ramp intercept is 0.115 fF.
      - high
      - Zero-ramp intercept of ΔQ/VDD at two ramp lengths.
-     - Not built yet (overshoot waveform). It will get a pytest against Im(I)/ω from an ``.ac``
-       run.
+     - ``decks/device_cgd.sp`` takes the intercept at 10 ps and 20 ps gate ramps, with the drain
+       held at 0 V and at VDD, and the same deck runs ``.ac`` at 21 gate biases. On the 3/3-fin
+       stage the intercept is 0.1141 fF and the mean of Im(I)/ω 0.1141 fF (run
+       ``20261220T042820Z-31c6aefb``, ``reports/paper-tables.tt.md``). ``tests/test_waveform.py``
+       holds the two within 0.5 % on that stage, and on a deck whose only capacitor is a known one
+       it recovers that capacitor, also with a resistor that adds a conduction charge growing with
+       the ramp.
    * - O3
      - A linear RON reads a 3-fin NMOS at 0.50 V as 3.07 kohm where Vds/Id is 3.88 kohm at 20 %
        of VDD, so a 20 % glitch comes out about 4 % of VDD low.

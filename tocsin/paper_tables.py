@@ -172,6 +172,7 @@ def report_text(models, folder, report):
     ])
     lines += sizing_lines(models)
     lines += ron_lines(models, corner["vdd_V"])
+    lines += overshoot_lines(models)
     return "\n".join(lines) + "\n"
 
 
@@ -238,6 +239,60 @@ def ron_lines(models, vdd):
                          lambda m, name=name, fraction=fraction:
                          f"{chord(m['holding'][name], name, fraction * vdd) / 1e3:.3f}"))
     return lines + _table(models, rows)
+
+
+def overshoot_lines(models):
+    first = models[CELLS[0]]
+    cgd = first["cgd"]
+    wave = first["waveform"]
+    reference = wave["reference_load_fF"]
+    lines = ["", "## Section IV, Cgd and the overshoot of (17) to (22)", "",
+             "Cgd is the zero-ramp intercept of the charge that the clamped drain draws over gate "
+             "ramps of " + " and ".join(f"{value:g}" for value in cgd["ramps_ps"]) + " ps, over "
+             "the swing. The drain is held at 0 V for the rising output and at VDD for the "
+             f"falling one. The .ac figure is the mean of Im(I)/ω at {cgd['ac_points']} gate "
+             f"biases over the swing, at {cgd['ac_frequency_Hz'] / 1e9:g} GHz.", "",
+             f"The stage is driven by a {wave['edge_ps']:g} ps input edge, and (17) and (18) count "
+             "from the middle of the edge. a, b and k are (19) as printed, with Cgd as measured. "
+             "Cout of (19) is fitted to the simulated peaks and Rout to the simulated outputs, "
+             "both at the training loads (" + ", ".join(f"{v:g}" for v in wave["training_loads_fF"])
+             + " fF) only. The held-out loads are the Liberty grid's ("
+             + ", ".join(f"{v:g}" for v in wave["held_out_loads_fF"]) + " fF). The peak error "
+             "is (model − simulated) in % of VDD, and its bound is "
+             f"{wave['held_out_worst']['limit_pct_vdd']:g}%.", ""]
+    rows = [("Cgd, drain at 0 V (fF)", lambda m: _ff(m["cgd"]["low"]["intercept_fF"])),
+            ("Cgd by .ac, drain at 0 V (fF)", lambda m: _ff(m["cgd"]["low"]["ac_fF"])),
+            ("Cgd, drain at VDD (fF)", lambda m: _ff(m["cgd"]["high"]["intercept_fF"])),
+            ("Cgd by .ac, drain at VDD (fF)", lambda m: _ff(m["cgd"]["high"]["ac_fF"]))]
+    for edge in ("fall", "rise"):
+        rows += [
+            (f"Rout of (19), {edge} (kohm)", lambda m, e=edge: _kohm(m["waveform"][e]["rout_ohm"])),
+            (f"Cout of (19), {edge} (fF)", lambda m, e=edge: _ff(m["waveform"][e]["cout_fF"])),
+            (f"a at {reference:g} fF, {edge} (1/ps)",
+             lambda m, e=edge: f"{m['waveform'][e]['a_per_ps']:.3f}"),
+            (f"b at {reference:g} fF, {edge} (1/ps)",
+             lambda m, e=edge: f"{m['waveform'][e]['b_per_ps']:.4f}"),
+            (f"k at {reference:g} fF, {edge}", lambda m, e=edge: f"{m['waveform'][e]['k']:.4f}"),
+            (f"simulated peak at {HELD_OUT_SMALLEST:g} fF, {edge} (% of VDD)",
+             lambda m, e=edge: f"{_held_out(m, e)['simulated_pct_vdd']:.2f}"),
+            (f"peak of (21) or (22) at {HELD_OUT_SMALLEST:g} fF, {edge} (% of VDD)",
+             lambda m, e=edge: f"{_held_out(m, e)['model_pct_vdd']:.2f}")]
+    rows += [("worst held-out peak error (% of VDD)",
+              lambda m: f"{m['waveform']['held_out_worst']['error_pct_vdd']:+.2f} at "
+                        f"{m['waveform']['held_out_worst']['load_fF']:g} fF"),
+             ("worst held-out time error (ps)",
+              lambda m: f"{m['waveform']['held_out_worst']['time_error_ps']:+.3f}")]
+    return lines + _table(models, rows)
+
+
+HELD_OUT_SMALLEST = 0.72
+
+
+def _held_out(model, edge):
+    for row in model["waveform"][edge]["held_out"]:
+        if row["load_fF"] == HELD_OUT_SMALLEST:
+            return row
+    raise ReportError(f"{model['cell']}: no held-out row at {HELD_OUT_SMALLEST:g} fF")
 
 
 def chord(table, name, voltage, tolerance=1e-6):

@@ -1,6 +1,6 @@
 # Buffer tables of the paper at tt
 
-Written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T015009Z-52f35cf8, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T015553Z-66eaf778).
+Written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T042820Z-31c6aefb, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T015553Z-66eaf778).
 
 We apply Sections II and III of *New Approach to VLSI Buffer Modeling, Considering Overshooting Effect* to the output stage of each cell, an inverter of the kit's nmos_rvt and pmos_rvt (L = 20 nm) with the stage's fin counts, at 0.70 V and 25 C. Every figure is from those runs. The tables are reported, never pass marks.
 
@@ -136,3 +136,32 @@ The error is (analytic − simulated) / simulated, as in the paper. Vds/Id at 5%
 | RON_P error | +7.2% | +7.2% | +7.2% | +7.2% | +7.2% | +7.2% |
 | PMOS Vds/Id at 5% of VDD (kohm) | 2.744 | 0.915 | 0.686 | 1.372 | 1.372 | 2.744 |
 | PMOS Vds/Id at 20% of VDD (kohm) | 3.174 | 1.058 | 0.793 | 1.587 | 1.587 | 3.174 |
+
+## Section IV, Cgd and the overshoot of (17) to (22)
+
+Cgd is the zero-ramp intercept of the charge that the clamped drain draws over gate ramps of 10 and 20 ps, over the swing. The drain is held at 0 V for the rising output and at VDD for the falling one. The .ac figure is the mean of Im(I)/ω at 21 gate biases over the swing, at 1 GHz.
+
+The stage is driven by a 0.1 ps input edge, and (17) and (18) count from the middle of the edge. a, b and k are (19) as printed, with Cgd as measured. Cout of (19) is fitted to the simulated peaks and Rout to the simulated outputs, both at the training loads (1, 2, 4, 8, 16, 32 fF) only. The held-out loads are the Liberty grid's (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 fF). The peak error is (model − simulated) in % of VDD, and its bound is 3%.
+
+|  | DFFHQNx1 | DFFHQNx3 | DFFLQx4 | DHLx2 | SDFHx2 | ICGx1 |
+|---|---:|---:|---:|---:|---:|---:|
+| Cgd, drain at 0 V (fF) | 0.1141 | 0.3422 | 0.4563 | 0.2282 | 0.2282 | 0.1141 |
+| Cgd by .ac, drain at 0 V (fF) | 0.1141 | 0.3423 | 0.4565 | 0.2282 | 0.2282 | 0.1141 |
+| Cgd, drain at VDD (fF) | 0.1140 | 0.3420 | 0.4560 | 0.2280 | 0.2280 | 0.1140 |
+| Cgd by .ac, drain at VDD (fF) | 0.1140 | 0.3421 | 0.4562 | 0.2281 | 0.2281 | 0.1140 |
+| Rout of (19), fall (kohm) | 8.12 | 2.38 | 1.69 | 3.79 | 3.79 | 8.12 |
+| Cout of (19), fall (fF) | 0.3221 | 1.1871 | 1.6966 | 0.7247 | 0.7247 | 0.3221 |
+| a at 2.88 fF, fall (1/ps) | 4.135 | 5.489 | 6.122 | 4.840 | 4.840 | 4.135 |
+| b at 2.88 fF, fall (1/ps) | 0.0770 | 0.2064 | 0.2584 | 0.1465 | 0.1465 | 0.0770 |
+| k at 2.88 fF, fall | 0.0971 | 0.2692 | 0.3371 | 0.1891 | 0.1891 | 0.0971 |
+| simulated peak at 0.72 fF, fall (% of VDD) | 13.88 | 34.98 | 42.77 | 25.39 | 25.39 | 13.88 |
+| peak of (21) or (22) at 0.72 fF, fall (% of VDD) | 11.15 | 23.73 | 28.07 | 18.31 | 18.31 | 11.15 |
+| Rout of (19), rise (kohm) | 9.61 | 2.80 | 1.99 | 4.46 | 4.46 | 9.61 |
+| Cout of (19), rise (fF) | 0.3231 | 1.1919 | 1.7044 | 0.7273 | 0.7273 | 0.3231 |
+| a at 2.88 fF, rise (1/ps) | 3.497 | 4.673 | 5.211 | 4.113 | 4.113 | 3.497 |
+| b at 2.88 fF, rise (1/ps) | 0.0650 | 0.1752 | 0.2191 | 0.1242 | 0.1242 | 0.0650 |
+| k at 2.88 fF, rise | 0.0974 | 0.2700 | 0.3381 | 0.1896 | 0.1896 | 0.0974 |
+| simulated peak at 0.72 fF, rise (% of VDD) | 13.96 | 35.23 | 43.27 | 25.54 | 25.54 | 13.96 |
+| peak of (21) or (22) at 0.72 fF, rise (% of VDD) | 11.22 | 23.86 | 28.24 | 18.41 | 18.41 | 11.22 |
+| worst held-out peak error (% of VDD) | -2.75 at 0.72 fF | -11.37 at 0.72 fF | -15.03 at 0.72 fF | -7.13 at 0.72 fF | -7.13 at 0.72 fF | -2.75 at 0.72 fF |
+| worst held-out time error (ps) | +0.432 | +0.384 | +0.361 | +0.408 | +0.408 | +0.432 |
