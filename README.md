@@ -9,9 +9,10 @@ value of a shipped library is read.
 
 The design is described in `doc/` and in the project's architecture notes. This release builds the
 kit reader, the deck runner with its cache, the device fit of equation (1), the clock-to-output
-timing of DFFHQNx1 and DFFHQNx3 at the nominal corner, and Rout, Cout, Cin, RON and the holding
-tables of the output stage of all six cells at that corner, with the sizing laws of the paper
-fitted on the kit's inverters. Power (leakage and internal energy) is not
+timing of DFFHQNx1 at the nominal corner, and Rout, Cout, Cin, RON, the holding tables, Cgd and
+the overshoot waveform of (17) to (22) of the output stage of all six cells at that corner, with
+the sizing laws of the paper fitted on the kit's inverters. DFFHQNx3 is characterised too, but
+its Liberty and Verilog are left out because its overshoot model misses (see Overshoot). Power (leakage and internal energy) is not
 characterised in this release, and the libraries carry no power groups.
 
 ## Set-up
@@ -62,7 +63,7 @@ comment of each library (the generator and the run) is written by tocsin.
 | path | contents |
 |---|---|
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
-| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, the ramps and loads used, and the run |
+| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, Rout and Cout of (19) for each output edge with a, b and k at 2.88 fF and the peak errors at every training and held-out load, the ramps and loads used, and the run |
 | `models/<corner>/sizing.json` | Rout of the kit's inverters INVxp33 to INVx13 and the laws (10), (12), (13) and (14) fitted to them |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
@@ -131,19 +132,39 @@ so a second build folder reuses the cache of the first.
   Id(Vds) of each device is its holding table, which must pass through zero and rise at every
   point. The sweep stops at −VDD/2, because below about −0.65 V the current of the 3-fin NMOS
   falls as |Vds| grows.
+- Cgd is measured by `decks/device_cgd.sp` on the bare stage. The gate is ramped over the
+  swing in 10 ps and in 20 ps with the drain held by a source, at 0 V with the gate rising and at
+  VDD with the gate falling, so the device left on at the end has no Vds. The charge through the
+  drain source over the ramp is a capacitive part plus a conduction part that grows with the ramp
+  time, and Cgd is the zero-ramp intercept over the swing. The same deck takes Im(I)/ω of an
+  `.ac` run at 21 gate biases, whose mean over the swing is the second figure.
+- The overshoot is simulated by `decks/buffer_step.sp`: the bare stage, a 0.1 ps input edge (the
+  step of (8) and (9)) and a load from the lists below, both output edges. (17) and (18) count
+  from the middle of the input edge. The peak is the largest excursion beyond the rail the output
+  starts from, and the output must sit within 1% of VDD of that rail before the edge.
+- (19) is used as printed: a = (1 + Cout/Cgd)/(Rout·Cgd), b = 1/((Rout/2)(Cout + CL)) and
+  k = Cout/(Cout + CL + Cgd), with Cgd as measured and the Cgd of the drain's starting level.
+  The ramp-averaged Rout is 5 to 7 times the resistance the step delays imply, and Cout of (8)
+  is too small by as much (see Output-stage buffer), so Rout and Cout of (19) are fitted for each output edge, as the paper fits a, b and k. The
+  peak of (21) and (22) does not depend on Rout, so Cout is fitted to the simulated peaks and
+  then Rout to the simulated outputs, each by least squares at the training loads 1, 2, 4, 8, 16
+  and 32 fF only. The held-out loads are the Liberty grid's, 0.72 fF to 46.08 fF.
+- A flop whose overshoot peak misses the held-out loads by more than 3% of VDD is left out of
+  `lib/` and `verilog/`, and a run removes the views an earlier run wrote for it.
 - The kit's model cards carry `version`, `coremod`, `capmod` and `nseg`, which the OSDI model
   ignores with a warning in every log.
 
 ## Results at tt
 
-Figures from the libraries of run `20261220T001324Z-8c13eb1e` (`tocsin run`), judged by `signoff
-run signoff/tocsin.toml` (signoff 1.6c).
+Figures from the Liberty of DFFHQNx1 of run `20261220T001324Z-8c13eb1e` (`tocsin run`), judged
+by `signoff run signoff/tocsin.toml` (signoff 1.6c) in the workspace at commit 431d21b.
 
 | figure | value |
 |---|---|
-| signoff arcs, DFFHQNx1 and DFFHQNx3 (5% or 2 ps against ngspice) | 20 of 20 items pass, the largest error 1.6 ps (0.4%) and the largest share 1.8% |
-| signoff reference, median error against the kit's tables (at most 10%) | 4.0% over 364 entries |
-| signoff logic | 4 of 4 items pass |
+| signoff arcs (5% or 2 ps against ngspice) | 10 of 10 items pass, the largest error 1.6 ps (0.4%) and the largest share 1.8% |
+| signoff reference, median error against the kit's tables (at most 10%) | 3.97% over 196 entries |
+| signoff logic | 2 of 2 items pass |
+| signoff spec `overshoot_peak` (at most 3% of VDD) | 2.75% of VDD, and fault `no_cgd_zero` is caught at 13.96% |
 | signoff pin capacitance (within a factor of 1.35 of its own charge figure) | D 0.5119 fF against 0.469 to 0.513 fF, CLK 0.4003 fF against 0.469 fF (DFFHQNx1) |
 | pin capacitance against a constant-current drive of the same pin | within 2.0% on both pins and edges (`tests/test_pin_cap.py`) |
 | a grid point (5 ps, 0.72 fF) against its own waveform, read with numpy | within 0.1 ps on delay and slew (`tests/test_grid_point.py`) |
@@ -163,8 +184,8 @@ Setup and hold are not characterised yet, and signoff notes them as left out.
 ### Output-stage buffer
 
 Figures of run `20261220T015009Z-52f35cf8` (`tocsin run`), from `reports/paper-tables.tt.md`.
-Run `20261220T005826Z-264846e4` gave the same figures. They are reported against the paper's
-method and are not judged by signoff.
+Runs `20261220T005826Z-264846e4` and `20261220T042820Z-31c6aefb` gave the same figures. They are
+reported against the paper's method and are not judged by signoff.
 
 | figure | value |
 |---|---|
@@ -181,6 +202,28 @@ resistance the delays imply, and (8) gives a Cout that many times too small. (9)
 2 Cout from a chain delay that is about twice tpd-self (1.70 ps against 0.81 ps for the falling
 output of DFFHQNx1), so Cin comes out near zero. Both misses stand in `signoff/pending` under
 `release:rout` and `release:cout_cin`.
+
+### Overshoot
+
+Figures of run `20261220T042820Z-31c6aefb` (`tocsin run`), from `reports/paper-tables.tt.md`. The
+peak error is judged by spec row `overshoot_peak` of signoff on the cells in the library.
+
+| figure | value |
+|---|---|
+| Cgd, intercept against the `.ac` mean, every stage and drain level | within 0.05% (0.1141 fF against 0.1141 fF on 3/3 fins) |
+| simulated peak at 0.72 fF and 46.08 fF, 3/3 fins | 13.9% to 14.0% and 0.24% of VDD |
+| simulated peak at 0.72 fF, 6/6, 9/9 and 12/12 fins | 25.4% to 25.5%, 35.0% to 35.2% and 42.8% to 43.3% of VDD |
+| worst held-out peak error of (21) and (22), 3/3 fins (DFFHQNx1, ICGx1) | −2.75% of VDD at 0.72 fF |
+| the same, 6/6 (DHLx2, SDFHx2), 9/9 (DFFHQNx3) and 12/12 (DFFLQx4) | −7.13%, −11.37% and −15.03% of VDD at 0.72 fF |
+| worst held-out time error of (20) | +0.36 ps to +0.43 ps |
+
+The 0.1 ps edge couples the input through Cgd before either device conducts, so the simulated
+peak sits at the end of the edge and follows the charge shared between Cgd and the load. The
+stage's other output capacitance is small beside Cgd, and on 3/3 fins VDD·Cgd/(Cgd + CL) is
+13.7% at 0.72 fF against the simulated 13.9%. As printed, (19) reaches such a peak only through
+the Cout above the line of k, and no single fitted Cout follows the peak from the training loads
+to 0.72 fF once Cgd is large. Every miss is at 0.72 fF, below the training list, where the model
+comes out low.
 
 ### Sizing laws and holding resistance
 
