@@ -162,3 +162,38 @@ def test_table_v_names_the_k_of_each_extreme(tmp_path, order):
     table = text.split("## Table V")[1].split("###")[0]
     assert "| min error | 3.00% at k = 2 |" in table
     assert "| max error | 12.00% at k = 5 |" in table
+
+
+def test_section_iv_rows_come_from_each_model(tmp_path):
+    folder = copy_models(tmp_path)
+    for index, cell in enumerate(CELLS):
+        path = folder / f"{cell}.json"
+        model = json.loads(path.read_text())
+        model["cgd"]["low"]["intercept_fF"] = 0.1 + index / 100
+        model["cgd"]["high"]["ac_fF"] = 0.2 + index / 100
+        for row in model["waveform"]["rise"]["held_out"]:
+            if row["load_fF"] == 0.72:
+                row["model_pct_vdd"] = 5.0 + index
+        model["waveform"]["held_out_worst"]["error_pct_vdd"] = -3.5 + index
+        path.write_text(json.dumps(model))
+    text = paper_tables.write_report(folder, tmp_path / "report.md")
+    table = text.split("## Section IV")[1]
+    count = len(CELLS)
+    assert "| Cgd, drain at 0 V (fF) | " + " | ".join(
+        f"{0.1 + index / 100:.4f}" for index in range(count)) + " |" in table
+    assert "| Cgd by .ac, drain at VDD (fF) | " + " | ".join(
+        f"{0.2 + index / 100:.4f}" for index in range(count)) + " |" in table
+    assert "| peak of (21) or (22) at 0.72 fF, rise (% of VDD) | " + " | ".join(
+        f"{5.0 + index:.2f}" for index in range(count)) + " |" in table
+    assert "| worst held-out peak error (% of VDD) | -3.50 at 0.72 fF | -2.50 at 0.72 fF" in table
+
+
+def test_section_iv_needs_the_smallest_held_out_load(tmp_path):
+    folder = copy_models(tmp_path)
+    path = folder / f"{CELLS[0]}.json"
+    model = json.loads(path.read_text())
+    model["waveform"]["fall"]["held_out"] = [row for row in model["waveform"]["fall"]["held_out"]
+                                             if row["load_fF"] != 0.72]
+    path.write_text(json.dumps(model))
+    with pytest.raises(paper_tables.ReportError, match="no held-out row at 0.72 fF"):
+        paper_tables.write_report(folder, tmp_path / "report.md")
