@@ -249,8 +249,8 @@ def overshoot_lines(models):
     lines = ["", "## Section IV, Cgd and the overshoot of (17) to (22)", "",
              "Cgd is the zero-ramp intercept of the charge that the clamped drain draws over gate "
              "ramps of " + " and ".join(f"{value:g}" for value in cgd["ramps_ps"]) + " ps, over "
-             "the swing. The drain is held at 0 V for the rising output and at VDD for the "
-             f"falling one. The .ac figure is the mean of Im(I)/ω at {cgd['ac_points']} gate "
+             "the swing. The drain is held at 0 V with the gate falling, for the rising output, and "
+             f"at VDD with the gate rising, for the falling one. The .ac figure is the mean of Im(I)/ω at {cgd['ac_points']} gate "
              f"biases over the swing, at {cgd['ac_frequency_Hz'] / 1e9:g} GHz.", "",
              f"The stage is driven by a {wave['edge_ps']:g} ps input edge, and (17) and (18) count "
              "from the middle of the edge. a, b and k are (19) as printed, with Cgd as measured. "

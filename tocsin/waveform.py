@@ -12,9 +12,10 @@ CGD_DELAY_S = 10e-12
 CGD_RAMP_SAMPLES = 200                      # time steps per gate ramp, at least
 CGD_AC_FREQUENCY_HZ = 1e9
 CGD_AC_POINTS = 21                          # gate biases from 0 to VDD for the .ac mean
-# drain clamp and gate ramp of each bias; the device left on at the end of the ramp has no Vds,
-# so no conduction current flows after the ramp
-CGD_CLAMPS = {"low": (0.0, 1.0), "high": (1.0, 0.0)}          # drain level, gate's first level
+# Drain level and the gate's first level, each in VDD. The gate moves as the input does for the
+# output edge that starts from that drain level, and the device on before the ramp has no Vds,
+# so no conduction current flows before the ramp starts.
+CGD_CLAMPS = {"low": (0.0, 1.0), "high": (1.0, 0.0)}
 
 # STEP DECK
 EDGE_S = buffer.STEP_EDGE_S                 # the input's whole 0 to VDD time
@@ -98,6 +99,8 @@ def cgd_deck(corner, stage, lines=None):
 
 def intercept(ramps, charges):
     """Zero-ramp intercept of a straight line through two (ramp, charge) points."""
+    if len(ramps) != 2 or len(charges) != 2:
+        raise WaveformError(f"{len(ramps)} ramps and {len(charges)} charges, not two of each")
     (t1, q1), (t2, q2) = zip(ramps, charges)
     if not t2 > t1 > 0:
         raise WaveformError(f"ramps {t1:g} s and {t2:g} s are not two rising lengths")

@@ -1,0 +1,546 @@
+import dataclasses
+import json
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_grid_point import run_with_fault
+from tocsin import waveform
+from tocsin.kit import CELLS, OutputStage, read_header
+from tocsin.spice import Runner
+from tocsin.waveform import EDGE_S, EDGES, RAIL_FRACTION, WaveformError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 0.7
+STAGE_3_FINS = OutputStage(cell="DFFHQNx1_ASAP7_75t_R", output="QN", driver="", nfin_n=3,
+                           nfin_p=3)
+PAST, INSIDE = 1.01, 0.99
+
+
+# (20) TO (22)
+# a = 3/ps, b = 0.2/ps, k = 0.3: ak = 0.9/ps against b(k+1) = 0.26/ps, so both outputs leave
+# their rail, the extremum at ln(0.9/0.26)/2.8 ps = 0.4435 ps
+HAND_RATES = (3e12, 0.2e12, 0.3)
+TIME_FRACTION = 1e-3
+LEVEL_VDD = 1e-6
+SAMPLES = 2_000_001
+
+# a k = b (k + 1) exactly in binary: 3e12 x 0.25 = 6e11 x 1.25 = 7.5e11
+BOUNDARY = (3e12, 6e11, 0.25)
+BOUNDARY_STEP = 1e-3
+
+
+def dense_extremum(a, b, k, edge, span_s):
+    """Largest excursion of (17) or (18) beyond its starting rail over dense samples, and its
+    time."""
+    time = np.linspace(0.0, span_s, SAMPLES)
+    level = waveform.output(time, a, b, k, edge)
+    beyond = -level if edge == "rise" else level - 1
+    most = int(np.argmax(beyond))
+    return float(beyond[most]), float(time[most]), float(level[most])
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_extremum_against_dense_samples(edge):
+    a, b, k = HAND_RATES
+    assert waveform.has_extremum(a, b, k)
+    excursion, when, level = dense_extremum(a, b, k, edge, 5e-12)
+    assert 0 < when < 5e-12 and excursion > 0.05
+    assert waveform.extremum_time(a, b, k) == pytest.approx(when, rel=TIME_FRACTION)
+    formula = waveform.overshoot_level if edge == "rise" else waveform.undershoot_level
+    assert formula(a, b, k) == pytest.approx(level, abs=LEVEL_VDD)
+    found, found_time = waveform.model_excursion(a, b, k, edge)
+    assert found == pytest.approx(excursion, abs=LEVEL_VDD)
+    assert found_time == pytest.approx(when, rel=TIME_FRACTION)
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+@pytest.mark.parametrize("scale", [1.0, 1 + BOUNDARY_STEP], ids=["at", "inside"])
+def test_no_extremum_at_and_inside_the_boundary(edge, scale):
+    """With ak <= b(k+1), (17) and (18) move straight to their final rail."""
+    a, b, k = BOUNDARY
+    b *= scale
+    assert not waveform.has_extremum(a, b, k)
+    assert waveform.extremum_time(a, b, k) == 0.0
+    assert waveform.model_excursion(a, b, k, edge) == (0.0, 0.0)
+    excursion, when, _ = dense_extremum(a, b, k, edge, 5e-12)
+    assert excursion == pytest.approx(0.0, abs=1e-15) and when == 0.0
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_extremum_just_past_the_boundary(edge):
+    a, b, k = BOUNDARY
+    b *= 1 - BOUNDARY_STEP
+    assert waveform.has_extremum(a, b, k)
+    found, found_time = waveform.model_excursion(a, b, k, edge)
+    # t of (20) is about 1e-3 / (a - b) = 0.4 fs here
+    excursion, when, _ = dense_extremum(a, b, k, edge, 4e-15)
+    assert 0 < when and 0 < excursion < 1e-6
+    assert found_time == pytest.approx(when, rel=TIME_FRACTION)
+    assert found == pytest.approx(excursion, rel=1e-3)
+
+
+def test_output_edge_unknown():
+    with pytest.raises(WaveformError, match="no output edge 'up'"):
+        waveform.output([0.0], *HAND_RATES, "up")
+    with pytest.raises(WaveformError, match="no output edge 'up'"):
+        waveform.model_excursion(*HAND_RATES, "up")
+
+
+# PLANTED FAULT
+EXTREMUM_TESTS = {f"tests/test_waveform.py::{name}[{edge}]" for edge in EDGES
+                  for name in ("test_extremum_against_dense_samples",
+                               "test_extremum_just_past_the_boundary")}
+# The copy holds no models, lib or signoff folder, so only the tests of the formulas run in it
+FAULT_SELECTION = ["-m", "not spice", "-k", "extremum or boundary",
+                   "tests/test_waveform.py"]
+
+
+def test_swapped_rates_fault_caught(tmp_path):
+    failed, output = run_with_fault("waveform_ab_swapped.patch", FAULT_SELECTION, tmp_path)
+    assert failed == EXTREMUM_TESTS, output[-3000:]
+    raised = re.findall(r"^\S+\.py:\d+: (\w+)$", output, re.MULTILINE)
+    assert raised == ["AssertionError"] * len(EXTREMUM_TESTS), output[-3000:]
+    # the cases without an extremum do not reach (20) to (22) and still pass
+    assert re.search(r"\b4 failed, 4 passed\b", output), output[-3000:]
+
+
+# (19)
+# Rout 5 kohm, Cout 0.3 fF, Cgd 0.1 fF, CL 2 fF: a = (1 + 3) / (5k x 0.1f) = 8e12/s,
+# b = 1 / (2.5k x 2.3f) = 1.73913e11/s, k = 0.3 / 2.4 = 0.125. A factor 2 in b gives twice or
+# half that; Cout and Cgd swapped in k gives 0.1 / 2.4 = 0.0417.
+HAND_POINT = (5e3, 0.3e-15, 0.1e-15, 2e-15)
+HAND_COEFFICIENTS = (8e12, 1 / 5.75e-12, 0.125)
+
+
+def test_coefficients_hand_calculation():
+    assert waveform.coefficients(*HAND_POINT) == pytest.approx(HAND_COEFFICIENTS, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-15, math.nan, math.inf, "1e-15", None],
+                         ids=["zero", "negative", "nan", "infinite", "text", "none"])
+@pytest.mark.parametrize("position, name", list(enumerate(["Rout", "Cout", "Cgd", "CL"])))
+def test_coefficients_bad_input(position, name, value):
+    arguments = list(HAND_POINT)
+    arguments[position] = value
+    with pytest.raises(WaveformError, match=rf"^\(19\) needs a positive {name}, not"):
+        waveform.coefficients(*arguments)
+
+
+# CGD READER
+# (10 ps, -0.1 fC - 2e-5 C/s x 10 ps) and (20 ps, -0.1 fC - 2e-5 C/s x 20 ps): the line meets
+# zero ramp at -0.1 fC
+def test_intercept_hand_calculation():
+    charges = (-0.1e-15 - 2e-5 * 10e-12, -0.1e-15 - 2e-5 * 20e-12)
+    assert waveform.intercept((10e-12, 20e-12), charges) == pytest.approx(-0.1e-15, rel=1e-9)
+    assert waveform.intercept((10e-12, 20e-12), (3e-16, 3e-16)) == pytest.approx(3e-16, rel=1e-12)
+
+
+@pytest.mark.parametrize("ramps", [(10e-12, 10e-12), (20e-12, 10e-12), (0.0, 10e-12),
+                                   (-10e-12, 10e-12), (math.nan, 10e-12), (10e-12, math.nan)],
+                         ids=["equal", "falling", "zero", "negative", "nan_first", "nan_second"])
+def test_intercept_bad_ramps(ramps):
+    with pytest.raises(WaveformError, match="are not two rising lengths"):
+        waveform.intercept(ramps, (1e-16, 2e-16))
+
+
+CAP_F = 0.2e-15
+OMEGA = 2 * math.pi * waveform.CGD_AC_FREQUENCY_HZ
+
+
+def capacitor_measures(capacitance=CAP_F):
+    """What the Cgd deck reads on a lone capacitor from gate to drain."""
+    measures = {}
+    for index, (_, _, _, first, last) in enumerate(waveform.cgd_points(VDD)):
+        measures[f"charge_{index}"] = -capacitance * (last - first)
+    for clamp in waveform.CGD_CLAMPS:
+        for index in range(waveform.CGD_AC_POINTS):
+            measures[f"ac_{clamp}_{index}"] = -OMEGA * capacitance
+    return {"measures": measures}
+
+
+def test_read_cgd_of_a_capacitor():
+    found = waveform.read_cgd(capacitor_measures(), "cgd.sp", VDD)
+    assert set(found) == set(waveform.CGD_CLAMPS)
+    for clamp, values in found.items():
+        assert values["intercept_F"] == pytest.approx(CAP_F, rel=1e-9), clamp
+        assert values["ac_F"] == pytest.approx(CAP_F, rel=1e-9), clamp
+
+
+@pytest.mark.parametrize("name", ["charge_0", "charge_3", "ac_low_0", "ac_high_20"])
+@pytest.mark.parametrize("damage", ["missing", "nan", "infinite", "text"])
+def test_read_cgd_bad_measure(name, damage):
+    result = capacitor_measures()
+    if damage == "missing":
+        del result["measures"][name]
+    else:
+        result["measures"][name] = {"nan": math.nan, "infinite": -math.inf, "text": "1e-16"}[damage]
+    with pytest.raises(WaveformError, match=f"^cgd.sp: no finite value of {name}$"):
+        waveform.read_cgd(result, "cgd.sp", VDD)
+
+
+def test_read_cgd_without_measures():
+    with pytest.raises(WaveformError, match="^cgd.sp: no finite value of charge_0$"):
+        waveform.read_cgd({}, "cgd.sp", VDD)
+
+
+@pytest.mark.parametrize("which", ["charge", "ac", "both"])
+def test_read_cgd_not_positive(which):
+    """A capacitor of -0.2 fF in the charges, the .ac points or both."""
+    result = capacitor_measures()
+    negative = capacitor_measures(-CAP_F)["measures"]
+    for name in result["measures"]:
+        if which == "both" or name.startswith(which):
+            result["measures"][name] = negative[name]
+    with pytest.raises(WaveformError, match="^cgd.sp: Cgd at the low clamp is .* not both "
+                                            "positive$"):
+        waveform.read_cgd(result, "cgd.sp", VDD)
+
+
+def test_read_cgd_zero():
+    with pytest.raises(WaveformError, match="not both positive"):
+        waveform.read_cgd(capacitor_measures(0.0), "cgd.sp", VDD)
+
+
+# NGSPICE
+CAP_LINES = "cgd in out 0.2f"
+# 0.35 V x 10 ps / 50 kohm = 0.07 fC of conduction against 0.14 fC of capacitor charge
+LEAKY_LINES = "cgd in out 0.2f\nrgd in out 50k"
+CGD_FRACTION = 0.005
+SINGLE_RAMP_OFF = 0.1
+CGD_RANGE_F = (0.08e-15, 0.16e-15)
+
+# The output is held at its starting rail through 1 Mohm and kicked through Cg by the input
+# edge. R (Cg + CL) is 1.5 ns or more against the 0.1 ps edge, so the kick is VDD Cg / (Cg + CL).
+SHARE_CG_F = 0.5e-15
+SHARE_LOADS_FF = (1.0, 4.0)
+SHARE_FRACTION = 0.01
+SHARE_RAILS = {"fall": "vdd", "rise": "0"}
+
+
+def share_lines(rail):
+    return f"cg in out {SHARE_CG_F:g}\nrh out {rail} 1meg"
+
+
+def renamed(deck, suffix):
+    return dataclasses.replace(deck, name=deck.name + suffix)
+
+
+@pytest.fixture(scope="module")
+def spice_runs(kit, tt_corner, tmp_path_factory):
+    decks = {"capacitor": renamed(waveform.cgd_deck(tt_corner, STAGE_3_FINS, CAP_LINES), "_cap"),
+             "leaky": renamed(waveform.cgd_deck(tt_corner, STAGE_3_FINS, LEAKY_LINES), "_leaky"),
+             "stage": waveform.cgd_deck(tt_corner, STAGE_3_FINS)}
+    for edge, rail in SHARE_RAILS.items():
+        decks[edge] = renamed(waveform.step_deck(tt_corner, STAGE_3_FINS, SHARE_LOADS_FF,
+                                                 lines=share_lines(rail)), f"_share_{edge}")
+    runner = Runner(tmp_path_factory.mktemp("waveform"), kit.osdi, jobs=2, progress=False)
+    results = runner.run(list(decks.values()), label="waveform")
+    return {name: (deck, result) for (name, deck), result in zip(decks.items(), results)}
+
+
+def spice_cgd(spice_runs, name):
+    deck, result = spice_runs[name]
+    return waveform.read_cgd(result, deck.path, VDD)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", ["capacitor", "leaky"])
+def test_cgd_deck_known_capacitor(spice_runs, name):
+    found = spice_cgd(spice_runs, name)
+    for clamp, values in found.items():
+        print(f"{name} {clamp}: intercept {values['intercept_F'] * 1e15:.5f} fF, "
+              f".ac {values['ac_F'] * 1e15:.5f} fF")
+        assert values["intercept_F"] == pytest.approx(CAP_F, rel=CGD_FRACTION), clamp
+        assert values["ac_F"] == pytest.approx(CAP_F, rel=CGD_FRACTION), clamp
+
+
+@pytest.mark.spice
+def test_cgd_intercept_removes_conduction(spice_runs):
+    """The resistor's charge grows with the ramp: one ramp's charge over VDD misses Cgd."""
+    for deck in ("capacitor", "leaky"):
+        for clamp, values in spice_cgd(spice_runs, deck).items():
+            single = abs(values["charges_C"][0]) / VDD
+            print(f"{deck} {clamp}: 10 ps ramp alone {single * 1e15:.5f} fF")
+            if deck == "capacitor":
+                assert single == pytest.approx(CAP_F, rel=CGD_FRACTION), clamp
+            else:
+                assert abs(single / CAP_F - 1) > SINGLE_RAMP_OFF, clamp
+
+
+@pytest.mark.spice
+def test_cgd_of_the_3_fin_stage(spice_runs):
+    for clamp, values in spice_cgd(spice_runs, "stage").items():
+        print(f"{clamp}: intercept {values['intercept_F'] * 1e15:.5f} fF, "
+              f".ac {values['ac_F'] * 1e15:.5f} fF")
+        assert values["intercept_F"] == pytest.approx(values["ac_F"], rel=CGD_FRACTION), clamp
+        assert CGD_RANGE_F[0] <= values["intercept_F"] <= CGD_RANGE_F[1], clamp
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_step_kick_through_a_coupling_capacitor(spice_runs, edge):
+    deck, result = spice_runs[edge]
+    steps = waveform.read_step(result, deck.path, SHARE_LOADS_FF)
+    assert set(steps) == {(which, load) for which in EDGES for load in SHARE_LOADS_FF}
+    for load in SHARE_LOADS_FF:
+        time, vin, vout, where = steps[edge, load]
+        kick, when = waveform.measured_excursion(time, vin, vout, edge, VDD, where)
+        hand = SHARE_CG_F / (SHARE_CG_F + load * 1e-15)
+        print(f"{edge} {load:g} fF: kick {kick:.5f} VDD at {when * 1e12:.3f} ps, hand {hand:.5f}")
+        assert kick == pytest.approx(hand, rel=SHARE_FRACTION)
+        assert -EDGE_S / 2 <= when <= EDGE_S
+
+
+# STEP READERS
+STEP_TIME = np.arange(-10e-12, 30e-12 + 1e-15, 0.02e-12)
+BUMP_VDD = 0.05
+
+
+def synthetic_step(edge, bump=BUMP_VDD):
+    """Input edge over the middle 0.1 ps and an output that leaves its rail by bump VDD, peaking
+    at 1 ps."""
+    edge_in, start, _ = EDGES[edge]
+    rising = np.clip(STEP_TIME / EDGE_S + 0.5, 0.0, 1.0)
+    vin = (rising if edge_in == "rise" else 1 - rising) * VDD
+    shape = np.where(STEP_TIME > 0, STEP_TIME / 1e-12 * np.exp(1 - STEP_TIME / 1e-12), 0.0)
+    beyond = 1 if start else -1
+    vout = (start + beyond * bump * shape) * VDD
+    return STEP_TIME.copy(), vin, vout
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_measured_excursion_sign(edge):
+    found, when = waveform.measured_excursion(*synthetic_step(edge), edge, VDD, "synthetic")
+    assert found == pytest.approx(BUMP_VDD, rel=1e-9)
+    assert when == pytest.approx(1e-12, abs=1e-16)
+    # the same bump toward the far rail is no excursion: the largest is the rail at the edge
+    found, when = waveform.measured_excursion(*synthetic_step(edge, -BUMP_VDD), edge, VDD,
+                                              "synthetic")
+    assert found == pytest.approx(0.0, abs=1e-12)
+    assert when <= 0
+
+
+@pytest.mark.parametrize("direction", [1, -1], ids=["up", "down"])
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_measured_excursion_output_off_its_rail(edge, direction):
+    for factor, fails in ((PAST, True), (INSIDE, False)):
+        time, vin, vout = synthetic_step(edge)
+        vout[time < -2e-12] += direction * factor * RAIL_FRACTION * VDD
+        if fails:
+            with pytest.raises(WaveformError, match="^synthetic: output is not at .* before"):
+                waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
+        else:
+            found, _ = waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
+            assert found == pytest.approx(BUMP_VDD, rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_measured_excursion_input_short_of_its_level(edge):
+    toward_middle = -1 if EDGES[edge][0] == "rise" else 1
+    for factor, fails in ((PAST, True), (INSIDE, False)):
+        time, vin, vout = synthetic_step(edge)
+        vin[-1] += toward_middle * factor * RAIL_FRACTION * VDD
+        if fails:
+            with pytest.raises(WaveformError, match="^synthetic: input ends at"):
+                waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
+        else:
+            found, _ = waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
+            assert found == pytest.approx(BUMP_VDD, rel=1e-9)
+
+
+def test_measured_excursion_without_samples_before_the_edge():
+    time, vin, vout = synthetic_step("fall")
+    later = time >= -EDGE_S / 2
+    with pytest.raises(WaveformError, match="no sample before the input edge"):
+        waveform.measured_excursion(time[later], vin[later], vout[later], "fall", VDD, "synthetic")
+
+
+def step_rows():
+    time, vin, vout = synthetic_step("fall")
+    return np.column_stack([time + waveform.model_zero(), vin, vout]).tolist()
+
+
+def flat_time(rows):
+    rows[11][0] = rows[10][0]
+    return rows
+
+
+def with_value(row, column, value):
+    def change(rows):
+        rows[row][column] = value
+        return rows
+    return change
+
+
+TABLE_GARBLES = {
+    "empty": (lambda rows: [], "not at least two rows"),
+    "one_row": (lambda rows: rows[:1], "not at least two rows"),
+    "2_columns": (lambda rows: [row[:2] for row in rows], "not at least two rows"),
+    "4_columns": (lambda rows: [row + [0.0] for row in rows], "not at least two rows"),
+    "short_row": (lambda rows: rows[:10] + [rows[10][:2]] + rows[11:], "not a table of numbers"),
+    "not_a_number": (with_value(10, 2, "0.7.1"), "not a table of numbers"),
+    "none": (with_value(10, 1, None), "a value is not finite"),
+    "nan": (with_value(10, 2, math.nan), "a value is not finite"),
+    "infinite": (with_value(20, 0, math.inf), "a value is not finite"),
+    "time_flat": (flat_time, "time does not rise"),
+    "time_reversed": (lambda rows: rows[::-1], "time does not rise"),
+}
+
+
+@pytest.mark.parametrize("garble", list(TABLE_GARBLES))
+def test_step_table_garbled(garble):
+    change, message = TABLE_GARBLES[garble]
+    with pytest.raises(WaveformError, match=f"^step.sp step_0: {message}"):
+        waveform.step_table(change(step_rows()), "step.sp step_0")
+
+
+def step_result(loads_ff):
+    count = len(EDGES) * len(loads_ff)
+    return {"vectors": {f"step_{index}": step_rows() for index in range(count)}}
+
+
+def test_read_step_time_from_the_model_zero():
+    found = waveform.read_step(step_result((1.0, 2.0)), "step.sp", (1.0, 2.0))
+    assert list(found) == [("fall", 1.0), ("fall", 2.0), ("rise", 1.0), ("rise", 2.0)]
+    time, vin, vout, where = found["rise", 2.0]
+    assert np.allclose(time, STEP_TIME, rtol=0, atol=1e-20)
+    assert where == "step.sp step_3 (rise output, CL 2 fF)"
+
+
+@pytest.mark.parametrize("missing", ["step_0", "step_3"])
+def test_read_step_missing_waveform(missing):
+    result = step_result((1.0, 2.0))
+    del result["vectors"][missing]
+    edge, load = {"step_0": ("fall", 1), "step_3": ("rise", 2)}[missing]
+    with pytest.raises(WaveformError, match=rf"^step.sp {missing} \({edge} output, CL {load} fF\): "
+                                            "waveform is missing$"):
+        waveform.read_step(result, "step.sp", (1.0, 2.0))
+
+
+def test_read_step_garbled_waveform():
+    result = step_result((1.0,))
+    result["vectors"]["step_1"][5][0] = math.nan
+    with pytest.raises(WaveformError, match=r"^step.sp step_1 \(rise output, CL 1 fF\): a value"):
+        waveform.read_step(result, "step.sp", (1.0,))
+
+
+# FITS
+COUT_F, CGD_F, ROUT_OHM = 0.32e-15, 0.114e-15, 8e3
+FIT_FRACTION = 1e-3
+FIT_TIME = np.arange(-2e-12, 30e-12 + 1e-15, 0.02e-12)
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_fit_cout_recovers_cout(edge):
+    peaks = {load * 1e-15: waveform.model_excursion(
+        *waveform.coefficients(ROUT_OHM, COUT_F, CGD_F, load * 1e-15), edge)[0]
+        for load in waveform.TRAINING_LOADS_FF}
+    assert all(peak > 0 for peak in peaks.values())
+    assert waveform.fit_cout(peaks, CGD_F, edge) == pytest.approx(COUT_F, rel=FIT_FRACTION)
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_fit_rout_recovers_rout(edge):
+    waves = {}
+    for load in waveform.TRAINING_LOADS_FF:
+        coefficients = waveform.coefficients(ROUT_OHM, COUT_F, CGD_F, load * 1e-15)
+        start = EDGES[edge][1]
+        level = np.where(FIT_TIME < 0, start, waveform.output(FIT_TIME, *coefficients, edge))
+        waves[load * 1e-15] = (FIT_TIME, level)
+    assert waveform.fit_rout(waves, COUT_F, CGD_F, edge) == pytest.approx(ROUT_OHM,
+                                                                          rel=FIT_FRACTION)
+
+
+def test_fits_need_loads():
+    with pytest.raises(WaveformError, match="at least two loads"):
+        waveform.fit_cout({1e-15: 0.1}, CGD_F, "fall")
+    with pytest.raises(WaveformError, match="at least two loads"):
+        waveform.fit_cout({}, CGD_F, "fall")
+    with pytest.raises(WaveformError, match="at least one load"):
+        waveform.fit_rout({}, COUT_F, CGD_F, "fall")
+
+
+# WORST AND THE LIMIT
+@pytest.mark.parametrize("values, index", [
+    ([1.0, 2.5], 1), ([2.5, 1.0], 0), ([1.0, -2.5], 1), ([-2.5, 1.0], 0),
+    ([2.0, -1.0, 0.5], 0), ([0.5, 2.0, -3.0], 2),
+    ([2.0, 2.0], 0), ([-2.0, 2.0], 0), ([2.0, -2.0], 0), ([1.0, -2.0, 2.0], 1),
+], ids=["rising", "falling", "negative_last", "negative_first", "first_of_three",
+        "negative_of_three", "tie", "tie_negative_first", "tie_negative_last", "tie_after_smaller"])
+def test_worst(values, index):
+    rows = [{"error": value, "row": row} for row, value in enumerate(values)]
+    assert waveform.worst(rows, "error")["row"] == index
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf, 1.0], [-math.inf]],
+                         ids=["empty", "nan", "infinite", "negative_infinite"])
+def test_worst_bad_rows(values):
+    with pytest.raises(WaveformError):
+        waveform.worst([{"error": value} for value in values], "error")
+
+
+def limit_model(error):
+    return {"waveform": {"held_out_worst": {"error_pct_vdd": error}}}
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["over", "under"])
+def test_meets_limit(sign):
+    limit = waveform.OVERSHOOT_LIMIT_PCT_VDD
+    assert waveform.meets_limit(limit_model(sign * limit))
+    assert waveform.meets_limit(limit_model(sign * limit * (1 - 1e-9)))
+    assert not waveform.meets_limit(limit_model(sign * limit * (1 + 1e-9)))
+
+
+def test_limit_matches_the_spec_row():
+    signoff = tomllib.loads((ROOT / "signoff" / "tocsin.toml").read_text())
+    rows = [row for row in signoff["spec"] if row["name"] == "overshoot_peak"]
+    assert len(rows) == 1
+    assert waveform.OVERSHOOT_LIMIT_PCT_VDD == rows[0]["max"]
+
+
+# LOAD LISTS
+def test_load_lists(kit):
+    training, held_out = waveform.TRAINING_LOADS_FF, waveform.HELD_OUT_LOADS_FF
+    assert not set(training) & set(held_out)
+    _, grid = read_header(kit.header_file).indices["delay_template_7x7"]
+    assert (min(grid), max(grid)) == (0.72, 46.08)
+    assert (min(held_out), max(held_out)) == (min(grid), max(grid))
+    for load in held_out:
+        between = any(low < load < high for low, high in zip(training, training[1:]))
+        assert between or load < min(training) or load > max(training), load
+    assert any(load < min(training) for load in held_out)
+    assert any(load > max(training) for load in held_out)
+
+
+# COMMITTED MODELS
+MODELS = ROOT / "models" / "tt"
+LIBRARY_CELLS = {path.stem for path in (ROOT / "lib" / "tt").glob("*.lib")}
+# every model file but the corner's device fit and sizing laws is a cell's
+CELL_MODELS = sorted(path.stem for path in MODELS.glob("*.json")
+                     if path.stem not in ("alpha", "sizing"))
+
+
+def test_committed_cell_models():
+    assert set(CELL_MODELS) == set(CELLS)
+    assert LIBRARY_CELLS and LIBRARY_CELLS <= set(CELL_MODELS)
+
+
+@pytest.mark.parametrize("cell", CELL_MODELS)
+def test_committed_model(cell):
+    model = json.loads((MODELS / f"{cell}.json").read_text())
+    assert model["cell"] == cell
+    assert {"cgd", "waveform"} <= set(model)
+    assert set(waveform.CGD_CLAMPS) <= set(model["cgd"])
+    assert set(EDGES) <= set(model["waveform"])
+    worst = model["waveform"]["held_out_worst"]
+    assert worst["limit_pct_vdd"] == waveform.OVERSHOOT_LIMIT_PCT_VDD
+    if cell in LIBRARY_CELLS:
+        assert waveform.meets_limit(model)
+    else:
+        assert waveform.meets_limit(model) == (abs(worst["error_pct_vdd"])
+                                               <= worst["limit_pct_vdd"])

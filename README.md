@@ -133,9 +133,10 @@ so a second build folder reuses the cache of the first.
   point. The sweep stops at −VDD/2, because below about −0.65 V the current of the 3-fin NMOS
   falls as |Vds| grows.
 - Cgd is measured by `decks/device_cgd.sp` on the bare stage. The gate is ramped over the
-  swing in 10 ps and in 20 ps with the drain held by a source, at 0 V with the gate rising and at
-  VDD with the gate falling, so the device left on at the end has no Vds. The charge through the
-  drain source over the ramp is a capacitive part plus a conduction part that grows with the ramp
+  swing in 10 ps and in 20 ps with the drain held by a source, at 0 V with the gate falling and at
+  VDD with the gate rising, as the input moves for the output edge that starts from that level.
+  The device that is on before the ramp has no Vds, and the charge is taken over the ramp alone.
+  The charge through the drain source over the ramp is a capacitive part plus a conduction part that grows with the ramp
   time, and Cgd is the zero-ramp intercept over the swing. The same deck takes Im(I)/ω of an
   `.ac` run at 21 gate biases, whose mean over the swing is the second figure.
 - The overshoot is simulated by `decks/buffer_step.sp`: the bare stage, a 0.1 ps input edge (the

@@ -139,7 +139,7 @@ The error is (analytic − simulated) / simulated, as in the paper. Vds/Id at 5%
 
 ## Section IV, Cgd and the overshoot of (17) to (22)
 
-Cgd is the zero-ramp intercept of the charge that the clamped drain draws over gate ramps of 10 and 20 ps, over the swing. The drain is held at 0 V for the rising output and at VDD for the falling one. The .ac figure is the mean of Im(I)/ω at 21 gate biases over the swing, at 1 GHz.
+Cgd is the zero-ramp intercept of the charge that the clamped drain draws over gate ramps of 10 and 20 ps, over the swing. The drain is held at 0 V with the gate falling, for the rising output, and at VDD with the gate rising, for the falling one. The .ac figure is the mean of Im(I)/ω at 21 gate biases over the swing, at 1 GHz.
 
 The stage is driven by a 0.1 ps input edge, and (17) and (18) count from the middle of the edge. a, b and k are (19) as printed, with Cgd as measured. Cout of (19) is fitted to the simulated peaks and Rout to the simulated outputs, both at the training loads (1, 2, 4, 8, 16, 32 fF) only. The held-out loads are the Liberty grid's (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 fF). The peak error is (model − simulated) in % of VDD, and its bound is 3%.
 
