@@ -67,6 +67,7 @@ comment of each library (the generator and the run) is written by tocsin.
 | `models/<corner>/sizing.json` | Rout of the kit's inverters INVxp33 to INVx13 and the laws (10), (12), (13) and (14) fitted to them |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
+| `benches/buffer.py` | signoff's bench `buffer`: for every cell of `lib/<corner>/`, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed model; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
 | `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
 | `build/` | rewritten netlists, rendered decks, the cache, and under `runs/failed/` the run folder of each deck that failed (not committed) |
@@ -284,17 +285,20 @@ window ends with the ramp.
 
 ## Benchmark
 
-`tocsin run` on every built cell at tt (the Liberty of DFFHQNx1 and DFFHQNx3, the buffer models
-of all six cells and the sizing model), with a fresh build folder:
+`tocsin run` on every built cell at tt (the Liberty of DFFHQNx1, the timing decks of DFFHQNx1
+and DFFHQNx3, the buffer models of all six cells and the sizing model), with a fresh build folder:
 
 | run | workers | decks | transients | ngspice CPU | wall | ngspice processes |
 |---|---|---|---|---|---|---|
-| `20261220T020413Z-8f5f3c53`, cold cache | 6 | 55 | 522 | 459.3 s | 1 min 45 s | 56 |
+| `20261220T043354Z-c14209c6`, cold cache | 6 | 67 | 702 | 392.1 s | 1 min 28 s | 68 |
+| `20261220T020413Z-8f5f3c53`, cold cache, before Cgd and the step deck | 6 | 55 | 522 | 459.3 s | 1 min 45 s | 56 |
 | `20261220T020613Z-8f5f3c53`, warm cache | 6 | 0 | 0 | 0 s | 5 s | 0 |
 
-The 55 decks are the two device sweeps, for each flop the window run, seven grid rows and the pin
+The 67 decks are the two device sweeps, for each flop the window run, seven grid rows and the pin
 capacitance deck, for each of the six cells the four buffer decks (ramp, tpd-self, chain and the
-DC holding sweeps), and one ramp deck for each of the eleven inverters. On a warm cache the
+DC holding sweeps), the Cgd deck (4 transients and 42 `.ac` points) and the step deck (26
+transients), and one ramp deck for each of the eleven inverters. DFFHQNx3's timing decks still
+run, because its overshoot check needs the step deck of the same run. On a warm cache the
 ngspice release is read from the cache by the digest of the binary, so no ngspice process starts.
 A run whose values are unchanged leaves every file as it was. The earlier cold run
 `20261220T010916Z-c72fd7fd`, without the holding and inverter decks, took 789.3 s of ngspice CPU
@@ -310,7 +314,9 @@ ran 18 decks and 156 transients in 26.7 s.
 `.ci/run` installs what it uses, runs `make test`, builds the CI sample (DFFHQNx1 at tt, its
 `alpha.json`, buffer model, sizing model and Liberty) into `build/sample/`, compares the device
 fit, the buffer model and the sizing model with the committed ones within 1%, and runs `signoff run` on every configuration in
-`signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. OpenSTA then reads every Liberty with no warning, Yosys maps
+`signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. signoff's spec check
+runs the bench `buffer` (14 transients), and its faults check runs it again on a copy with
+`tests/faults/no_cgd_zero.patch` applied, which must fail `overshoot_peak`. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
 On a clean clone of commit 4399d9a with an empty HOME, `taskset -c 0,1 bash .ci/run` took 4 min
@@ -325,7 +331,7 @@ stand on the pending list. Its rows stay in `signoff/pending` until the corner i
 
 ## Not built yet
 
-Everything not yet built stands in `signoff/pending`, a row each: the Liberty of the other four
-cells, the 0.50 V corner (with its sizing laws and RON), setup and hold, Cgd and the overshoot
-waveform of the output-stage buffer, the crosstalk predictor, the flop-to-flop design, the reports and the
+Everything not yet built or not yet met stands in `signoff/pending`, a row each: the Liberty of
+DFFHQNx3, left out while its overshoot model misses, and of the other four cells, the 0.50 V corner (with its sizing laws, RON, Cgd and the overshoot waveform), setup and
+hold, the crosstalk predictor, the flop-to-flop design, the reports and the
 datasheets.
