@@ -39,7 +39,7 @@ First reading
      - ``decks/device_cgd.sp`` takes the intercept at 10 ps and 20 ps gate ramps, with the drain
        held at 0 V and at VDD, and the same deck runs ``.ac`` at 21 gate biases. On the 3/3-fin
        stage the intercept is 0.1141 fF and the mean of Im(I)/ω 0.1141 fF (run
-       ``20261220T042820Z-31c6aefb``, ``reports/paper-tables.tt.md``). ``tests/test_waveform.py``
+       ``20261220T043835Z-f292c1b2``, ``reports/paper-tables.tt.md``). ``tests/test_waveform.py``
        holds the two within 0.5 % on that stage, and on a deck whose only capacitor is a known one
        it recovers that capacitor, also with a resistor that adds a conduction charge growing with
        the ramp.

@@ -229,6 +229,46 @@ def test_failure_while_placing_writes_nothing(monkeypatch, tmp_path, failure):
         assert cli.os_error_line(caught.value) == f"{calls[1]}: No space left on device"
 
 
+# A flop left out of the library: its Liberty and Verilog paths are given as None
+def test_none_removes_its_file(tmp_path):
+    first = outputs_of(tmp_path, "run-1")
+    place_outputs(first)
+    before = stamps(first)
+    lib = tmp_path / "lib" / "tt" / "CELL.lib"
+    absent = tmp_path / "lib" / "tt" / "OTHER.lib"
+
+    second = {**outputs_of(tmp_path, "run-2"), lib: None, absent: None}
+    assert place_outputs(second) == [lib]
+
+    assert not lib.exists() and not absent.exists()
+    kept = [path for path in first if path != lib]
+    assert stamps(kept) == {path: before[path] for path in kept}
+    assert files_under(tmp_path) == sorted(kept)
+    # nothing left to remove, nothing written
+    assert place_outputs(second) == []
+    assert files_under(tmp_path) == sorted(kept)
+
+
+def test_failing_write_keeps_the_file_to_remove(monkeypatch, tmp_path):
+    place_outputs(outputs_of(tmp_path, "run-1"))
+    before = stamps(outputs_of(tmp_path, "run-1"))
+    lib = tmp_path / "lib" / "tt" / "CELL.lib"
+    calls = []
+
+    def failing_write(path, text, *args, **kwargs):
+        calls.append(path)
+        raise OSError(errno.ENOSPC, "No space left on device", str(path))
+
+    monkeypatch.setattr(Path, "write_text", failing_write)
+    second = {**outputs_of(tmp_path, "run-2", alpha=0.5), lib: None}
+    with pytest.raises(OSError):
+        place_outputs(second)
+
+    assert len(calls) == 1
+    assert stamps(outputs_of(tmp_path, "run-1")) == before
+    assert files_under(tmp_path) == sorted(before)
+
+
 def test_second_run_with_equal_values(monkeypatch, capsys, tmp_path):
     values = {"value": 1.5}
     runs = iter(range(1, 4))

@@ -22,7 +22,8 @@ MEAS = re.compile(r"^meas tran (\w+)_0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fa
 
 def test_templates_present():
     assert [path.name for path in TEMPLATES] == ["buffer_chain.sp", "buffer_ramp.sp",
-                                                 "buffer_self.sp", "clock_to_q.sp",
+                                                 "buffer_self.sp", "buffer_step.sp",
+                                                 "clock_to_q.sp", "device_cgd.sp",
                                                  "device_iv.sp", "device_triode.sp",
                                                  "pin_cap.sp"]
 

@@ -14,7 +14,7 @@ from tocsin.verilog import SPECIFY_LOAD_FF, SPECIFY_SLEW_PS, flop_model
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DFF = "DFFHQNx1_ASAP7_75t_R"
-CELLS = ["DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R"]
+CELLS = ["DFFHQNx1_ASAP7_75t_R"]
 SPECIFY = re.compile(r"^\s*\((posedge|negedge) (\w+) => \((\w+) ([+-]): (\w+)\)\) = "
                      r"\((\d+\.\d{3}), (\d+\.\d{3})\);$", re.MULTILINE)
 

@@ -25,8 +25,8 @@ def bare_path(tmp_path, monkeypatch):
 
 
 def test_committed_views_present():
-    assert [path.stem for path in LIBS] == [DFF, "DFFHQNx3_ASAP7_75t_R"]
-    assert [path.stem for path in MODELS] == [DFF, "DFFHQNx3_ASAP7_75t_R"]
+    assert [path.stem for path in LIBS] == [DFF]
+    assert [path.stem for path in MODELS] == [DFF]
 
 
 # OPENSTA
@@ -50,7 +50,7 @@ def test_sta_reads_garbled(tmp_path, old, new):
     garbled = tmp_path / f"{DFF}.lib"
     garbled.write_text(text.replace(old, new, 1))
     with pytest.raises(ViewError, match="OpenSTA on"):
-        sta_reads([LIBS[1], garbled])
+        sta_reads([LIBS[0], garbled])
 
 
 def test_sta_reads_truncated(tmp_path):

@@ -59,10 +59,10 @@ def netlist_stage(path, cell, output):
     if not path.is_file():
         raise BenchError(f"{path}: netlist not found")
     network = f"PM_{cell}%{output}"
-    joined = None
+    nets = None
     devices = []
     inside = False
-    for line in path.read_text(errors="replace").splitlines():
+    for line in joined_lines(path.read_text(errors="replace")):
         words = line.split()
         if not words:
             continue
@@ -74,23 +74,34 @@ def netlist_stage(path, cell, output):
         if words[0].lower() == ".ends":
             inside = False
         elif words[0].lower().startswith("x") and words[-1] == network:
-            joined = set(words[1:-1])
+            nets = set(words[1:-1])
         elif words[0].upper().startswith("N"):
             fins = re.search(r"\bnfin=(\d+)", line)
             if len(words) < 6 or not fins:
                 raise BenchError(f"{path}: device line of {words[0]} in {cell} does not parse: "
                                  f"{line.strip()}")
             devices.append((words[1], words[3], words[5], int(fins.group(1))))
-    if joined is None:
+    if nets is None:
         raise BenchError(f"{path}: no {network} instance in {cell}")
     fins = {"nmos": 0, "pmos": 0}
     for drain, source, model, count in devices:
         rail = {"nmos": "VSS", "pmos": "VDD"}.get(model.split("_")[0])
-        if drain in joined and source == rail:
+        if {drain, source} & nets and rail in {drain, source}:
             fins[model.split("_")[0]] += count
     if not all(fins.values()):
         raise BenchError(f"{path}: no inverting stage drives {output} of {cell} from its rails")
     return fins["nmos"], fins["pmos"]
+
+
+def joined_lines(text):
+    """Lines of a SPICE netlist with each "+" continuation joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def checked_stage(kit, netlist, cell):

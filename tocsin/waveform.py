@@ -395,9 +395,20 @@ def worst(rows, key):
     return rows[int(np.argmax(sizes))]
 
 
+def as_stored(fitted):
+    """Rout, Cout and Cgd of one edge as a model file keeps them: six digits, in ohm and fF."""
+    return {"rout_ohm": float(f"{fitted['rout_ohm']:.6g}"),
+            "cout_F": float(f"{fitted['cout_F'] * 1e15:.6g}") * 1e-15,
+            "cgd_F": float(f"{fitted['cgd_F'] * 1e15:.6g}") * 1e-15}
+
+
 def waveform_model(cgd, steps, vdd):
-    """The model file's cgd and waveform entries from the Cgd and step decks."""
-    fitted = fit_waveform(steps, cgd, vdd)
+    """The model file's cgd and waveform entries from the Cgd and step decks.
+
+    The errors are those of the values the file keeps, so that a bench reading the file finds
+    the same figures.
+    """
+    fitted = {edge: as_stored(values) for edge, values in fit_waveform(steps, cgd, vdd).items()}
     femto = 1e15
     entry = {"edge_ps": EDGE_S * 1e12, "training_loads_fF": list(TRAINING_LOADS_FF),
              "held_out_loads_fF": list(HELD_OUT_LOADS_FF), "reference_load_fF": REFERENCE_LOAD_FF}

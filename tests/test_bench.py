@@ -1,0 +1,467 @@
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tocsin import waveform
+from tocsin.bench import (ENVIRONMENT, BenchError, buffer_bench, checked_stage, fitted_waveform,
+                          library_cells, main, netlist_stage, report, settings)
+from tocsin.kit import CELLS, cell_netlist_lines, rewrite_for_osdi
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+DFF = "DFFHQNx1_ASAP7_75t_R"
+STAGE = CASES / "bench_stage.spice"
+MODEL = ROOT / "models" / "tt" / f"{DFF}.json"
+# the header signoff writes for its tt corner, $SIGNOFF_HEADER
+HEADER = ("* tt\n.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.option seed=1 \n.temp 25\n"
+          ".param vdd=0.7\n")
+
+
+def environment(tmp_path, **changes):
+    found = {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path / "dir"),
+             "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+             "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_VDD": "0.7",
+             "SIGNOFF_TEMP": "25"}
+    found.update(changes)
+    return {name: value for name, value in found.items() if value is not None}
+
+
+def replaced(tmp_path, old, new, source=STAGE, name="bench_stage.spice"):
+    """A copy of a case with one text replaced, which must be there once."""
+    text = source.read_text()
+    assert text.count(old) == 1, old
+    target = tmp_path / name
+    target.write_text(text.replace(old, new))
+    return target
+
+
+# SETTINGS
+def test_settings_read(tmp_path):
+    found = settings(environment(tmp_path))
+    assert found == {"corner": "tt", "folder": tmp_path / "dir",
+                     "netlist": tmp_path / "cells.spice", "header": tmp_path / "header.spice",
+                     "vdd": 0.7, "temp": 25.0}
+
+
+@pytest.mark.parametrize("name", ENVIRONMENT)
+@pytest.mark.parametrize("value", [None, ""], ids=["unset", "empty"])
+def test_settings_missing_variable(tmp_path, name, value):
+    with pytest.raises(BenchError, match=f"^{name} not set; the bench runs under signoff$"):
+        settings(environment(tmp_path, **{name: value}))
+
+
+def test_settings_name_every_missing_variable():
+    with pytest.raises(BenchError) as caught:
+        settings({})
+    assert str(caught.value) == f"{', '.join(ENVIRONMENT)} not set; the bench runs under signoff"
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", "0.7V"), ("SIGNOFF_VDD", "vdd"),
+                                         ("SIGNOFF_TEMP", "25C")])
+def test_settings_not_a_number(tmp_path, name, value):
+    with pytest.raises(BenchError, match=f"{value!r}.* is not a number"):
+        settings(environment(tmp_path, **{name: value}))
+
+
+# LIBRARY CELLS
+def test_library_cells_committed():
+    assert library_cells(ROOT / "lib" / "tt") == [DFF]
+
+
+def test_library_cells_no_liberty(tmp_path):
+    (tmp_path / "notes.txt").write_text("cell (NOT_A_LIBERTY_FILE) {}\n")
+    with pytest.raises(BenchError, match="no Liberty file, so no cell to bench"):
+        library_cells(tmp_path)
+
+
+def test_library_cells_missing_folder(tmp_path):
+    with pytest.raises(BenchError, match="no Liberty file"):
+        library_cells(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("good", [False, True], ids=["alone", "beside_a_good_one"])
+def test_library_cells_no_cell_group(tmp_path, good):
+    shutil.copy(CASES / "bench_no_cell.lib", tmp_path / "bench_no_cell.lib")
+    if good:
+        shutil.copy(ROOT / "lib" / "tt" / f"{DFF}.lib", tmp_path / f"{DFF}.lib")
+    with pytest.raises(BenchError, match="bench_no_cell.lib: no cell group"):
+        library_cells(tmp_path)
+
+
+# NETLIST STAGE
+def test_netlist_stage_sums_the_stage():
+    # NM11 alone pulls down; NM23 (2 fins) and NM24 (1) pull up; NM12 joins QN but not a rail
+    assert netlist_stage(STAGE, DFF, "QN") == (3, 3)
+
+
+def test_netlist_stage_reads_only_its_cell():
+    # the decoy cell has the same net names, 5/5 fins
+    assert netlist_stage(STAGE, "DFFHQNx2_ASAP7_75t_R", "QN") == (5, 5)
+
+
+@pytest.mark.parametrize("old, new, fins", [
+    ("nfin=3 $x=0.989 $y=0.027", "nfin=4 $x=0.989 $y=0.027", (4, 3)),
+    ("NM24 N_M24_d N_M24_g VDD VDD pmos_rvt l=2e-08 nfin=1",
+     "NM24 N_M24_d N_M24_g VDD VDD pmos_rvt l=2e-08 nfin=2", (3, 4)),
+    # the pass device NM12 moved onto the rail joins the stage
+    ("NM12 N_M12_d N_M12_g N_M12_s VSS", "NM12 N_M12_d N_M12_g VSS VSS", (4, 3)),
+])
+def test_netlist_stage_follows_the_fins(tmp_path, old, new, fins):
+    assert netlist_stage(replaced(tmp_path, old, new), DFF, "QN") == fins
+
+
+@pytest.mark.parametrize("old, new", [
+    ("NM11 N_M11_d N_M11_g VSS VSS nmos_rvt l=2e-08 nfin=3",
+     "NM11 VSS N_M11_g N_M11_d VSS nmos_rvt l=2e-08 nfin=3"),
+    ("NM24 N_M24_d N_M24_g VDD VDD pmos_rvt l=2e-08 nfin=1",
+     "NM24 VDD N_M24_g N_M24_d VDD pmos_rvt l=2e-08 nfin=1"),
+], ids=["nmos", "pmos"])
+def test_netlist_stage_either_end_on_the_output(tmp_path, old, new):
+    assert netlist_stage(replaced(tmp_path, old, new), DFF, "QN") == (3, 3)
+
+
+@pytest.mark.parametrize("cell, output", [(DFF, "CLK"), (DFF, "Q"), ("DFFHQNx4_ASAP7_75t_R", "QN")])
+def test_netlist_stage_no_network(cell, output):
+    with pytest.raises(BenchError, match=f"no PM_{cell}%{output} instance in {cell}"):
+        netlist_stage(STAGE, cell, output)
+
+
+def test_netlist_stage_instance_removed(tmp_path):
+    instance = f"x_PM_{DFF}%QN vss"
+    path = replaced(tmp_path, instance, "* " + instance)
+    with pytest.raises(BenchError, match=f"no PM_{DFF}%QN instance in {DFF}"):
+        netlist_stage(path, DFF, "QN")
+
+
+@pytest.mark.parametrize("old, new, device", [
+    ("l=2e-08 nfin=3 $x=0.989", "l=2e-08 $x=0.989", "NM11"),                 # stage device
+    ("l=2e-08 nfin=1 $x=0.827 $y=0.216", "l=2e-08 $x=0.827 $y=0.216", "NM22"),  # another one
+    ("NM10 N_M10_d N_M10_g VSS VSS nmos_rvt l=2e-08 nfin=1 $x=0.827 $y=0.027",
+     "NM10 N_M10_d N_M10_g nfin=1", "NM10"),                                  # too few fields
+], ids=["stage_device", "other_device", "short_line"])
+def test_netlist_stage_device_without_fins(tmp_path, old, new, device):
+    path = replaced(tmp_path, old, new)
+    with pytest.raises(BenchError, match=f"device line of {device} in {DFF} does not parse: "
+                                         f"{device} "):
+        netlist_stage(path, DFF, "QN")
+
+
+PULLDOWN = ("NM11 N_M11_d N_M11_g VSS VSS nmos_rvt l=2e-08 nfin=3",
+            "NM11 N_M11_d N_M11_g N_M11_s VSS nmos_rvt l=2e-08 nfin=3")
+PULLUP_1 = ("NM23 N_M23_d N_M23_g VDD VDD pmos_rvt l=2e-08 nfin=2",
+            "NM23 N_M23_d N_M23_g VSS VDD pmos_rvt l=2e-08 nfin=2")
+PULLUP_2 = ("NM24 N_M24_d N_M24_g VDD VDD", "NM24 N_M24_d N_M24_g N_M24_s VDD")
+
+
+@pytest.mark.parametrize("changes, fins", [
+    ([PULLDOWN], None),
+    ([PULLUP_1], (3, 1)),                     # NM24 alone still pulls up
+    ([PULLUP_1, PULLUP_2], None),
+], ids=["no_pulldown", "half_a_pullup", "no_pullup"])
+def test_netlist_stage_not_on_the_rails(tmp_path, changes, fins):
+    path = STAGE
+    for index, (old, new) in enumerate(changes):
+        path = replaced(tmp_path, old, new, source=path, name=f"bench_stage_{index}.spice")
+    if fins:
+        assert netlist_stage(path, DFF, "QN") == fins
+        return
+    with pytest.raises(BenchError, match=f"no inverting stage drives QN of {DFF} from its rails"):
+        netlist_stage(path, DFF, "QN")
+
+
+def test_netlist_stage_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="absent.spice: netlist not found"):
+        netlist_stage(tmp_path / "absent.spice", DFF, "QN")
+
+
+def join_continuations(lines):
+    """SPICE continuation lines (+ ...) joined to the line they continue, as signoff gives them."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def signoff_netlist(kit, cell, path):
+    """The kit's .sp of a cell in the form signoff gives in SIGNOFF_NETLIST."""
+    lines = rewrite_for_osdi(join_continuations(cell_netlist_lines(kit.spice_netlist, cell)))
+    path.write_text(f"* The cells of bench buffer\n* {cell}\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_netlist_stage_of_the_kit(kit, tmp_path):
+    assert netlist_stage(signoff_netlist(kit, DFF, tmp_path / "cells.spice"), DFF, "QN") == (3, 3)
+
+
+# The kit's .sp and tocsin's own build/netlist copy break long lines with "+", and the instance of
+# PM_<cell>%<pin> ends on a continuation line
+def test_netlist_stage_continuation_lines(kit, tmp_path):
+    lines = rewrite_for_osdi(cell_netlist_lines(kit.spice_netlist, DFF))
+    assert any(line.startswith("+") and line.split()[-1] == f"PM_{DFF}%QN" for line in lines)
+    path = tmp_path / "kit.sp"
+    path.write_text("\n".join(lines) + "\n")
+    assert netlist_stage(path, DFF, "QN") == (3, 3)
+
+
+# CHECKED STAGE
+def test_checked_stage_equal_fins(kit):
+    stage = checked_stage(kit, STAGE, DFF)
+    assert (stage.cell, stage.output, stage.nfin_n, stage.nfin_p) == (DFF, "QN", 3, 3)
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ("nfin=3 $x=0.989 $y=0.027", "nfin=2 $x=0.989 $y=0.027", "2/3"),
+    ("nfin=1 $x=1.043 $y=0.162", "nfin=3 $x=1.043 $y=0.162", "3/5"),
+])
+def test_checked_stage_unequal_fins(kit, tmp_path, old, new, found):
+    path = replaced(tmp_path, old, new)
+    with pytest.raises(BenchError) as caught:
+        checked_stage(kit, path, DFF)
+    assert str(caught.value) == (f"{path}: the stage driving QN of {DFF} has {found} fins, "
+                                 f"the schematic's 3/3")
+
+
+# every cell tocsin models would pass the check if it entered the library
+@pytest.mark.parametrize("cell", CELLS)
+def test_checked_stage_every_kit_cell(kit, tmp_path, cell):
+    stage = checked_stage(kit, signoff_netlist(kit, cell, tmp_path / "cells.spice"), cell)
+    assert stage.cell == cell
+
+
+# FITTED WAVEFORM
+def test_fitted_waveform_committed():
+    model = json.loads(MODEL.read_text())["waveform"]
+    fitted = fitted_waveform(MODEL)
+    assert sorted(fitted) == sorted(waveform.EDGES)
+    for edge, values in fitted.items():
+        assert values == {"rout_ohm": model[edge]["rout_ohm"],
+                          "cout_F": model[edge]["cout_fF"] * 1e-15,
+                          "cgd_F": model[edge]["cgd_fF"] * 1e-15}
+        assert all(value > 0 for value in values.values())
+
+
+def model_with(tmp_path, change):
+    model = json.loads(MODEL.read_text())
+    change(model)
+    path = tmp_path / MODEL.name
+    path.write_text(json.dumps(model))
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda model: model.pop("waveform"),
+    lambda model: model["waveform"].pop("rise"),
+    lambda model: model["waveform"]["fall"].pop("cgd_fF"),
+    lambda model: model["waveform"]["rise"].update(rout_ohm=None),
+    lambda model: model.update(waveform=[1, 2]),
+], ids=["no_waveform", "no_edge", "no_value", "null_value", "not_a_group"])
+def test_fitted_waveform_missing_entry(tmp_path, change):
+    with pytest.raises(BenchError, match="the model has no waveform entry"):
+        fitted_waveform(model_with(tmp_path, change))
+
+
+@pytest.mark.parametrize("text", ["{not json", "", '{"waveform": {"fall": {"rout_ohm": "fast"'])
+def test_fitted_waveform_garbled(tmp_path, text):
+    path = tmp_path / MODEL.name
+    path.write_text(text)
+    with pytest.raises(BenchError, match="cannot read the model"):
+        fitted_waveform(path)
+
+
+def test_fitted_waveform_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="cannot read the model"):
+        fitted_waveform(tmp_path / "absent.json")
+
+
+def test_fitted_waveform_value_not_a_number(tmp_path):
+    path = model_with(tmp_path, lambda model: model["waveform"]["rise"].update(cout_fF="fast"))
+    with pytest.raises(BenchError, match="cannot read the model"):
+        fitted_waveform(path)
+
+
+@pytest.mark.parametrize("edge, key, value", [("rise", "rout_ohm", 0), ("fall", "cout_fF", -0.3),
+                                              ("rise", "cgd_fF", float("nan")),
+                                              ("fall", "rout_ohm", float("inf"))])
+def test_fitted_waveform_not_positive(tmp_path, edge, key, value):
+    path = model_with(tmp_path, lambda model: model["waveform"][edge].update({key: value}))
+    with pytest.raises(BenchError,
+                       match=f"{edge} waveform entry holds a value that is not positive"):
+        fitted_waveform(path)
+
+
+# REPORT
+def row(cell, edge, load, error, time_error):
+    return {"cell": cell, "edge": edge, "load_fF": load, "simulated_pct_vdd": 10.0,
+            "simulated_time_ps": 0.05, "model_pct_vdd": 10.0 + error,
+            "model_time_ps": 0.05 + time_error, "error_pct_vdd": error,
+            "time_error_ps": time_error}
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["small_first", "large_first"])
+@pytest.mark.parametrize("small, large", [(1.25, -2.5), (-1.25, 2.5), (2.0, -2.125)],
+                         ids=["negative_wins", "positive_wins", "close"])
+def test_report_worst_by_size(reverse, small, large):
+    rows = [row("CELL_A", "fall", 0.72, small, -0.75), row("CELL_B", "rise", 11.52, large, 0.5)]
+    if reverse:
+        rows.reverse()
+    lines = report(rows, 14)
+
+    assert lines[:2] == [
+        f"{one['cell']} {one['edge']} output, CL {one['load_fF']:g} fF: simulated 10.000% of VDD "
+        f"at 0.050 ps, model {10 + one['error_pct_vdd']:.3f}% at "
+        f"{0.05 + one['time_error_ps']:.3f} ps" for one in rows]
+    assert lines[2:] == [f"worst peak error {large:+.3f}% of VDD: CELL_B rise output at 11.52 fF",
+                         f"overshoot_err_pct_vdd = {abs(large):g}",
+                         "overshoot_time_err_ps = 0.75",
+                         "transients = 14"]
+
+
+def test_report_figures_parse():
+    lines = report([row(DFF, "rise", 0.72, -2.74589, 0.431624)], 14)
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert {name: float(value) for name, value in figures.items()} == {
+        "overshoot_err_pct_vdd": 2.74589, "overshoot_time_err_ps": 0.431624, "transients": 14}
+
+
+def test_report_no_rows():
+    with pytest.raises(waveform.WaveformError, match="no rows"):
+        report([], 0)
+
+
+# MAIN
+@pytest.mark.parametrize("argv", [[], ["buffer", "buffer"], ["ac"], ["--help"]])
+def test_main_wrong_arguments(capsys, argv):
+    assert main(argv) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == "usage: python -m tocsin.bench buffer\n"
+
+
+def test_main_outside_signoff(monkeypatch, capsys):
+    for name in ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert main(["buffer"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1, lines
+    assert lines[0].startswith("bench buffer: ")
+    assert lines[0] == (f"bench buffer: {', '.join(ENVIRONMENT)} not set; "
+                        "the bench runs under signoff")
+
+
+def test_main_missing_netlist(monkeypatch, capsys, tmp_path):
+    (tmp_path / "dir").mkdir()
+    for name, value in environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(ROOT)
+    assert main(["buffer"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == [f"bench buffer: {tmp_path / 'cells.spice'}: netlist not found"]
+
+
+def test_launcher_outside_signoff(tmp_path):
+    environ = {name: value for name, value in os.environ.items()
+               if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "buffer.py")], cwd=ROOT,
+                          env=environ, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr.startswith("bench buffer: SIGNOFF_CORNER, ")
+    assert len(done.stderr.splitlines()) == 1, done.stderr
+
+
+# BENCH
+@pytest.fixture
+def signoff_environment(kit, tmp_path):
+    """The folder, netlist and header signoff gives a command bench, at tt."""
+    (tmp_path / "dir").mkdir()
+    signoff_netlist(kit, DFF, tmp_path / "cells.spice")
+    (tmp_path / "header.spice").write_text(HEADER)
+    return environment(tmp_path)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_VDD": "0.5"}, "signoff's corner tt is 0.5 V and 25 C, tocsin's is 0.7 V and 25 C"),
+    ({"SIGNOFF_VDD": "0.7000001"}, "signoff's corner tt is 0.7 V and 25 C, tocsin's is 0.7 V"),
+    ({"SIGNOFF_TEMP": "125"}, "signoff's corner tt is 0.7 V and 125 C, tocsin's is 0.7 V and 25 C"),
+    ({"SIGNOFF_CORNER": "ss"}, "corner ss is not one of tt, tt_0p50"),
+])
+def test_bench_corner_unlike_the_kit(signoff_environment, changes, message):
+    with pytest.raises(BenchError, match=message):
+        buffer_bench({**signoff_environment, **changes}, root=ROOT)
+    assert list(Path(signoff_environment["SIGNOFF_DIR"]).iterdir()) == []
+
+
+def test_bench_netlist_unlike_the_schematic(signoff_environment, tmp_path):
+    netlist = Path(signoff_environment["SIGNOFF_NETLIST"])
+    replaced(tmp_path, "nfin=3 $X=0.989 $Y=0.027", "nfin=2 $X=0.989 $Y=0.027", source=netlist,
+             name=netlist.name)
+    with pytest.raises(BenchError, match="has 2/3 fins, the schematic's 3/3"):
+        buffer_bench(signoff_environment, root=ROOT)
+    assert list(Path(signoff_environment["SIGNOFF_DIR"]).iterdir()) == []
+
+
+@pytest.mark.spice
+def test_bench_buffer(signoff_environment):
+    rows, transients = buffer_bench(signoff_environment, root=ROOT)
+    committed = json.loads(MODEL.read_text())["waveform"]
+
+    assert transients == 2 * len(waveform.HELD_OUT_LOADS_FF) == 14
+    assert [(one["cell"], one["edge"], one["load_fF"]) for one in rows] == [
+        (DFF, edge, load) for edge in waveform.EDGES for load in waveform.HELD_OUT_LOADS_FF]
+    for edge in waveform.EDGES:
+        simulated = [one["simulated_pct_vdd"] for one in rows if one["edge"] == edge]
+        assert all(value > 0 for value in simulated), edge
+        assert all(a > b for a, b in zip(simulated, simulated[1:])), edge
+        # the run's step deck gave the committed figures, kept to six significant digits
+        for one, kept in zip([one for one in rows if one["edge"] == edge],
+                             committed[edge]["held_out"]):
+            assert one["load_fF"] == kept["load_fF"]
+            assert one["simulated_pct_vdd"] == pytest.approx(kept["simulated_pct_vdd"], rel=5e-6)
+            assert one["simulated_time_ps"] == pytest.approx(kept["simulated_time_ps"], rel=5e-6)
+
+    worst = waveform.worst(rows, "error_pct_vdd")
+    held_out = committed["held_out_worst"]
+    assert (worst["edge"], worst["load_fF"]) == (held_out["edge"], held_out["load_fF"])
+    # the run's errors are those of the values its model file keeps, so the bench finds them again
+    # to the six digits the file keeps of the figure itself
+    assert worst["error_pct_vdd"] == pytest.approx(held_out["error_pct_vdd"], abs=5e-6)
+
+    lines = report(rows, transients)
+    figure = float(next(line for line in lines if line.startswith("overshoot_err_pct_vdd = "))
+                   .split(" = ")[1])
+    assert figure == pytest.approx(abs(held_out["error_pct_vdd"]), abs=5e-6)
+    assert figure <= waveform.OVERSHOOT_LIMIT_PCT_VDD
+    folder = Path(signoff_environment["SIGNOFF_DIR"])
+    deck = (folder / f"{DFF}.buffer_step.sp").read_text()
+    assert f'.include "{signoff_environment["SIGNOFF_HEADER"]}"' in deck
+    assert sorted(path.name for path in folder.iterdir()) == [f"{DFF}.buffer_step.sp", "runs"]
+    assert list((folder / "runs").iterdir()) == []
+
+
+@pytest.mark.spice
+def test_main_prints_the_figures(monkeypatch, capsys, signoff_environment):
+    for name, value in signoff_environment.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(ROOT)
+    assert main(["buffer"]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    lines = captured.out.splitlines()
+    assert len(lines) == 2 * len(waveform.HELD_OUT_LOADS_FF) + 4
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert sorted(figures) == ["overshoot_err_pct_vdd", "overshoot_time_err_ps", "transients"]
+    held_out = json.loads(MODEL.read_text())["waveform"]["held_out_worst"]
+    assert float(figures["overshoot_err_pct_vdd"]) == pytest.approx(
+        abs(held_out["error_pct_vdd"]), abs=1e-3)
+    assert figures["transients"] == "14"

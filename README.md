@@ -186,7 +186,7 @@ Setup and hold are not characterised yet, and signoff notes them as left out.
 ### Output-stage buffer
 
 Figures of run `20261220T015009Z-52f35cf8` (`tocsin run`), from `reports/paper-tables.tt.md`.
-Runs `20261220T005826Z-264846e4` and `20261220T042820Z-31c6aefb` gave the same figures. They are
+Runs `20261220T005826Z-264846e4` and `20261220T043835Z-f292c1b2` gave the same figures. They are
 reported against the paper's method and are not judged by signoff.
 
 | figure | value |
@@ -207,7 +207,7 @@ output of DFFHQNx1), so Cin comes out near zero. Both misses stand in `signoff/p
 
 ### Overshoot
 
-Figures of run `20261220T042820Z-31c6aefb` (`tocsin run`), from `reports/paper-tables.tt.md`. The
+Figures of run `20261220T043835Z-f292c1b2` (`tocsin run`), from `reports/paper-tables.tt.md`. The
 peak error is judged by spec row `overshoot_peak` of signoff on the cells in the library.
 
 | figure | value |
