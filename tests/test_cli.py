@@ -78,7 +78,8 @@ def test_run_help_names_corners_cells_and_variables(capsys):
     assert caught.value.code == 0
     text = capsys.readouterr().out
     for word in ["tt_0p50 (not built yet)", "tt (built)", *CELLS, "PDK_ROOT", "FLOW_HOME",
-                 f"Liberty and Verilog are written for {DFF1}, {DFF3}."]:
+                 f"Liberty and Verilog are written for {DFF1}, {DFF3},\neach unless its overshoot "
+                 "model misses a held-out load by more than 3% of VDD."]:
         assert word in text
 
 

@@ -278,7 +278,9 @@ def run_epilog():
     return (f"corners: {corners}\n{cells}\n"
             "Every cell gets its output-stage buffer model, and the kit's inverters INVxp33 to\n"
             "INVx13 give the sizing laws in models/<corner>/sizing.json.\n"
-            f"Liberty and Verilog are written for {views}.\n\n"
+            f"Liberty and Verilog are written for {views},\n"
+            "each unless its overshoot model misses a held-out load by more than "
+            f"{waveform.OVERSHOOT_LIMIT_PCT_VDD:g}% of VDD.\n\n"
             "The kit is found through two environment variables: PDK_ROOT, the folder that holds\n"
             "asap7/, and FLOW_HOME, the folder that holds platforms/asap7/.")
 
