@@ -465,6 +465,16 @@ def test_fits_need_loads():
         waveform.fit_rout({}, COUT_F, CGD_F, "fall")
 
 
+def test_fits_at_their_search_bound_fail():
+    # no overshoot at any load: every Cout small enough to give none fits, down to the bound
+    with pytest.raises(WaveformError, match="Cout of \\(19\\) fits best at its search bound"):
+        waveform.fit_cout({1e-15: 0.0, 2e-15: 0.0}, CGD_F, "fall")
+    # an output that never leaves its rail wants an Rout beyond the largest searched
+    time = np.linspace(0, 30e-12, 301)
+    with pytest.raises(WaveformError, match="Rout of \\(19\\) fits best at its search bound"):
+        waveform.fit_rout({2e-15: (time, np.ones_like(time))}, COUT_F, CGD_F, "fall")
+
+
 # WORST AND THE LIMIT
 @pytest.mark.parametrize("values, index", [
     ([1.0, 2.5], 1), ([2.5, 1.0], 0), ([1.0, -2.5], 1), ([-2.5, 1.0], 0),

@@ -297,17 +297,23 @@ def model_excursion(a, b, k, edge):
 
 
 # FIT
-def _grid_search(cost, low, high):
-    """Least cost over a log grid, refined by a bounded search between its neighbours."""
+def _grid_search(cost, low, high, name):
+    """Least cost over a log grid, refined by a bounded search between its neighbours.
+
+    A least cost at either end of the grid is an error, because the true one may lie beyond it.
+    """
     grid = np.linspace(math.log(low), math.log(high), GRID_POINTS)
     costs = [cost(value) for value in grid]
+    if not all(math.isfinite(value) for value in costs):
+        raise WaveformError(f"{name} of (19): the fit's cost is not finite")
     best = int(np.argmin(costs))
-    left, right = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    if right > left:
-        found = minimize_scalar(cost, bounds=(left, right), method="bounded",
-                                options={"xatol": 1e-6})
-        if found.fun <= costs[best]:
-            return math.exp(found.x)
+    if best in (0, len(grid) - 1):
+        raise WaveformError(f"{name} of (19) fits best at its search bound, "
+                            f"{math.exp(grid[best]):.4g}")
+    left, right = grid[best - 1], grid[best + 1]
+    found = minimize_scalar(cost, bounds=(left, right), method="bounded", options={"xatol": 1e-6})
+    if found.fun <= costs[best]:
+        return math.exp(found.x)
     return math.exp(grid[best])
 
 
@@ -325,7 +331,7 @@ def fit_cout(peaks, cgd, edge):
         return sum((model_excursion(*coefficients(1.0, cout, cgd, load), edge)[0] - peak) ** 2
                    for load, peak in peaks.items())
 
-    return _grid_search(cost, *COUT_RANGE_F)
+    return _grid_search(cost, *COUT_RANGE_F, "Cout")
 
 
 def fit_rout(waves, cout, cgd, edge):
@@ -345,7 +351,7 @@ def fit_rout(waves, cout, cgd, edge):
             total += float(np.sum((model - level[after]) ** 2))
         return total
 
-    return _grid_search(cost, *ROUT_RANGE_OHM)
+    return _grid_search(cost, *ROUT_RANGE_OHM, "Rout")
 
 
 def edge_cgd(cgd, edge):
