@@ -107,12 +107,6 @@ def intercept(ramps, charges):
     return (t2 * q1 - t1 * q2) / (t2 - t1)
 
 
-def trapezoid_mean(x, y):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2 / (x[-1] - x[0]))
-
-
 def read_cgd(result, deck_path, vdd):
     """Cgd by clamp: the zero-ramp intercept of -dQ/dVg, and the .ac mean of -Im(I)/w."""
     values = result.get("measures", {})
@@ -135,7 +129,7 @@ def read_cgd(result, deck_path, vdd):
         omega = 2 * math.pi * CGD_AC_FREQUENCY_HZ
         small_signal = [-value(f"ac_{clamp}_{index}") / omega
                         for index in range(CGD_AC_POINTS)]
-        ac = trapezoid_mean(cgd_biases(vdd), small_signal)
+        ac = buffer.trapezoid_average(np.asarray(cgd_biases(vdd)), np.asarray(small_signal))
         if not (transient > 0 and ac > 0):
             raise WaveformError(f"{deck_path}: Cgd at the {clamp} clamp is {transient:.4g} F "
                                 f"from the ramps and {ac:.4g} F from .ac, not both positive")
