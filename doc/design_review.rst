@@ -61,7 +61,8 @@ First reading
      - medium
      - Fit (12) to (14) on the kit's INV cells from the ``.sp``.
      - Table V of ``reports/paper-tables.tt.md`` (``models/tt/sizing.json``, run
-       ``20261220T015553Z-66eaf778``). With the extraction's parasitics and one load list in fF,
+       ``20261220T015553Z-66eaf778``, rewritten with the same figures by run
+       ``20261220T044926Z-b34fb27b``). With the extraction's parasitics and one load list in fF,
        k·Rbuffer runs from 35.95 kohm to 52.41 kohm, and the four laws differ (average error
        4.57 % to 7.30 %). ``tests/test_sizing.py`` holds the probed INVx2 to the bare 6/6 stage
        within 5 % and plants a lost finger.

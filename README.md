@@ -230,7 +230,9 @@ comes out low.
 ### Sizing laws and holding resistance
 
 Figures of the buffer models of run `20261220T015009Z-52f35cf8` and of `models/tt/sizing.json`
-from run `20261220T015553Z-66eaf778` (both `tocsin run`), from `reports/paper-tables.tt.md`. They
+from run `20261220T015553Z-66eaf778` (both `tocsin run`), from `reports/paper-tables.tt.md`. Run
+`20261220T044926Z-b34fb27b` rewrote `sizing.json` with the same figures to four digits (one
+error of (12) moved from 0.0014345 to 0.00143449, and every run since gives the latter). They
 are reported against the paper's method and are not judged by signoff.
 
 | figure | value |
