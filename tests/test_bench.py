@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from tocsin import waveform
+from tocsin import bench, waveform
 from tocsin.bench import (ENVIRONMENT, BenchError, buffer_bench, checked_stage, fitted_waveform,
                           library_cells, main, netlist_stage, report, settings)
 from tocsin.kit import CELLS, cell_netlist_lines, rewrite_for_osdi
@@ -465,3 +465,13 @@ def test_main_prints_the_figures(monkeypatch, capsys, signoff_environment):
     assert float(figures["overshoot_err_pct_vdd"]) == pytest.approx(
         abs(held_out["error_pct_vdd"]), abs=1e-3)
     assert figures["transients"] == "14"
+
+
+def test_main_interrupted(monkeypatch, capsys):
+    def interrupted(environ):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(bench, "buffer_bench", interrupted)
+    assert bench.main(["buffer"]) == 130
+    captured = capsys.readouterr()
+    assert (captured.out, captured.err) == ("", "bench buffer: interrupted\n")

@@ -194,6 +194,9 @@ def main(argv=None):
     except OSError as error:
         print(f"bench buffer: {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("bench buffer: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 
