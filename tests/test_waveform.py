@@ -12,6 +12,7 @@ from test_grid_point import run_with_fault
 from tocsin import waveform
 from tocsin.kit import CELLS, OutputStage, read_header
 from tocsin.spice import Runner
+from tocsin.timing import FLOPS
 from tocsin.waveform import EDGE_S, EDGES, RAIL_FRACTION, WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -554,3 +555,10 @@ def test_committed_model(cell):
     else:
         assert waveform.meets_limit(model) == (abs(worst["error_pct_vdd"])
                                                <= worst["limit_pct_vdd"])
+
+
+def test_library_holds_exactly_the_flops_that_meet_the_limit():
+    for flop in FLOPS:
+        model = json.loads((MODELS / f"{flop}.json").read_text())
+        assert (ROOT / "lib" / "tt" / f"{flop}.lib").is_file() == waveform.meets_limit(model), flop
+        assert (ROOT / "verilog" / "tt" / f"{flop}.v").is_file() == waveform.meets_limit(model), flop
