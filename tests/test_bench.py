@@ -475,3 +475,10 @@ def test_main_interrupted(monkeypatch, capsys):
     assert bench.main(["buffer"]) == 130
     captured = capsys.readouterr()
     assert (captured.out, captured.err) == ("", "bench buffer: interrupted\n")
+
+
+def test_library_cells_garbled(tmp_path):
+    text = (ROOT / "lib" / "tt" / f"{DFF}.lib").read_text()
+    (tmp_path / f"{DFF}.lib").write_text(text.replace("cell (", "cell {", 1))
+    with pytest.raises(BenchError, match=f"{DFF}.lib: does not parse as Liberty"):
+        library_cells(tmp_path)

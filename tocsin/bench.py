@@ -5,13 +5,14 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import waveform
+from liberty.parser import LibertyParserError
+
+from tocsin import liberty, waveform
 from tocsin.kit import Kit, KitError, trace_output_stage
 from tocsin.spice import SpiceError, run_job
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER",
                "SIGNOFF_VDD", "SIGNOFF_TEMP")
-CELL_LINE = re.compile(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", re.MULTILINE)
 SUPPLY_TOLERANCE = 1e-9
 
 
@@ -41,7 +42,10 @@ def library_cells(folder):
         raise BenchError(f"{folder}: no Liberty file, so no cell to bench")
     cells = []
     for path in files:
-        found = CELL_LINE.findall(path.read_text(errors="replace"))
+        try:
+            found = [str(group.args[0]) for group in liberty.read_library(path).get_groups("cell")]
+        except LibertyParserError as error:
+            raise BenchError(f"{path}: does not parse as Liberty ({error})") from None
         if not found:
             raise BenchError(f"{path}: no cell group")
         cells += found
