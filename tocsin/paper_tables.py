@@ -246,6 +246,7 @@ def overshoot_lines(models):
     cgd = first["cgd"]
     wave = first["waveform"]
     reference = wave["reference_load_fF"]
+    smallest = min(wave["held_out_loads_fF"])
     lines = ["", "## Section IV, Cgd and the overshoot of (17) to (22)", "",
              "Cgd is the zero-ramp intercept of the charge that the clamped drain draws over gate "
              "ramps of " + " and ".join(f"{value:g}" for value in cgd["ramps_ps"]) + " ps, over "
@@ -273,10 +274,10 @@ def overshoot_lines(models):
             (f"b at {reference:g} fF, {edge} (1/ps)",
              lambda m, e=edge: f"{m['waveform'][e]['b_per_ps']:.4f}"),
             (f"k at {reference:g} fF, {edge}", lambda m, e=edge: f"{m['waveform'][e]['k']:.4f}"),
-            (f"simulated peak at {HELD_OUT_SMALLEST:g} fF, {edge} (% of VDD)",
-             lambda m, e=edge: f"{_held_out(m, e)['simulated_pct_vdd']:.2f}"),
-            (f"peak of (21) or (22) at {HELD_OUT_SMALLEST:g} fF, {edge} (% of VDD)",
-             lambda m, e=edge: f"{_held_out(m, e)['model_pct_vdd']:.2f}")]
+            (f"simulated peak at {smallest:g} fF, {edge} (% of VDD)",
+             lambda m, e=edge: f"{_held_out(m, e, smallest)['simulated_pct_vdd']:.2f}"),
+            (f"peak of (21) or (22) at {smallest:g} fF, {edge} (% of VDD)",
+             lambda m, e=edge: f"{_held_out(m, e, smallest)['model_pct_vdd']:.2f}")]
     rows += [("worst held-out peak error (% of VDD)",
               lambda m: f"{m['waveform']['held_out_worst']['error_pct_vdd']:+.2f} at "
                         f"{m['waveform']['held_out_worst']['load_fF']:g} fF"),
@@ -285,14 +286,11 @@ def overshoot_lines(models):
     return lines + _table(models, rows)
 
 
-HELD_OUT_SMALLEST = 0.72
-
-
-def _held_out(model, edge):
+def _held_out(model, edge, load):
     for row in model["waveform"][edge]["held_out"]:
-        if row["load_fF"] == HELD_OUT_SMALLEST:
+        if row["load_fF"] == load:
             return row
-    raise ReportError(f"{model['cell']}: no held-out row at {HELD_OUT_SMALLEST:g} fF")
+    raise ReportError(f"{model['cell']}: no held-out row at {load:g} fF")
 
 
 def chord(table, name, voltage, tolerance=1e-6):
