@@ -10,6 +10,7 @@ test: $(VENV)/.installed
 	$(VENV)/bin/python -m pytest -q
 
 $(VENV)/.installed: pyproject.toml
+	@echo "make: installing tocsin and its packages into $(VENV), once (about a minute)"
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@

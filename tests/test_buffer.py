@@ -13,8 +13,8 @@ from test_grid_point import run_with_fault
 from tocsin import buffer
 from tocsin.buffer import (CHARGE_TOLERANCE, DELAY_TOLERANCE, EPSILON_FRACTION, RAMP_DELAY_S,
                            BufferError)
-from tocsin.kit import CELLS, OutputStage
-from tocsin.spice import Runner
+from tocsin.kit import CELLS, Corner, OutputStage
+from tocsin.spice import Deck, Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 ALPHA_MODEL = ROOT / "models" / "tt" / "alpha.json"
@@ -365,6 +365,25 @@ def test_ramp_resistance_limit(offset_v, fails):
         assert buffer.ramp_resistance(VDD, vth, alpha, ks, kl, vdsat) > 0
 
 
+# (4) divides by alpha - 1 and alpha - 2, so it is refused within 1e-6 of either
+@pytest.mark.parametrize("alpha", [1.0, 1 - 0.9e-6, 1 + 0.9e-6, 2.0, 2 - 0.9e-6, 2 + 0.9e-6])
+def test_ramp_resistance_alpha_guard(alpha):
+    vth, _, ks, kl, vdsat = fit_arguments("nmos_rvt")
+    with pytest.raises(BufferError, match=r"\(4\) has no value at alpha"):
+        buffer.ramp_resistance(VDD, vth, alpha, ks, kl, vdsat)
+
+
+@pytest.mark.parametrize("alpha", [1 - 1.1e-6, 1 + 1.1e-6, 2 - 1.1e-6, 2 + 1.1e-6])
+def test_ramp_resistance_alpha_just_past_guard(alpha):
+    """The terms of (4) in 1 / (alpha - 1) or 1 / (alpha - 2) are large here and cancel, and the
+    result still agrees with quadrature to about 1e-10."""
+    arguments = fit_arguments("nmos_rvt")
+    arguments = (arguments[0], alpha) + arguments[2:]
+    found = buffer.ramp_resistance(VDD, *arguments)
+    assert math.isfinite(found)
+    assert found == pytest.approx(integrated_resistance(VDD, *arguments), rel=1e-8)
+
+
 def test_analytic_rout_missing_parameter():
     model = alpha_model()
     del model["devices"]["pmos_rvt"]["ks_A_per_V_alpha"]
@@ -411,6 +430,64 @@ def test_edge_mapping(order):
         assert found[key] == pytest.approx(expected, rel=1e-5), key
     assert {edge: check[edge]["simulated_ps"] for edge in check} == pytest.approx(
         {edge: value * 1e12 for edge, value in tpd.items()}, rel=1e-12)
+
+
+# BUFFER MODEL
+# Made-up alpha-power parameters near the tt fit. Only the analytic figures depend on them, and
+# this test does not check those.
+MADE_UP_ALPHA = {"nfin": 1, "devices": {
+    "nmos_rvt": {"vth_V": 0.33, "alpha": 1.2, "ks_A_per_V_alpha": 1e-4,
+                 "kl_A_per_V_1_plus_half_alpha": 3e-4, "vdsat_at_vdd_V": 0.17},
+    "pmos_rvt": {"vth_V": 0.31, "alpha": 1.4, "ks_A_per_V_alpha": 8e-5,
+                 "kl_A_per_V_1_plus_half_alpha": 2.3e-4, "vdsat_at_vdd_V": 0.2}}}
+MADE_UP_CORNER = Corner("tt", "tt", VDD, 25.0, Path("7nm_TT.pm"))
+HOLDING_OHM = {"holding_n": 2e3, "holding_p": 3e3}
+
+# Results of the four decks: the ramps of the known resistors, so Rout = (10 + 25) / 2 = 17.5 kohm
+# on both edges and ln 2 Rout = 0.693147 x 17500 = 12130.08 ohm, with step delays
+#   tpd-self 1.2 ps falling and 1.4 ps rising, tpd-chain 3.0 and 3.5 ps
+# Cout = tpd-self / (ln 2 Rout):
+#   1.2 / 12130.08 = 0.0989277 fF and 1.4 / 12130.08 = 0.115416 fF, mean 0.107172 fF
+# Cin = (tpd-chain - 2 tpd-self) / (ln 2 Rout):
+#   0.6 / 12130.08 = 0.0494638 fF and 0.7 / 12130.08 = 0.0577078 fF, mean 0.0535858 fF
+HAND_MODEL = {
+    ("rout", "simulated", "fall_ohm"): 17500.0, ("rout", "simulated", "rise_ohm"): 17500.0,
+    ("cout", "tpd_self_fall_ps"): 1.2, ("cout", "tpd_self_rise_ps"): 1.4,
+    ("cout", "fall_fF"): 0.0989277, ("cout", "rise_fF"): 0.115416, ("cout", "buffer_fF"): 0.107172,
+    ("cin", "tpd_chain_fall_ps"): 3.0, ("cin", "tpd_chain_rise_ps"): 3.5,
+    ("cin", "fall_fF"): 0.0494638, ("cin", "rise_fF"): 0.0577078, ("cin", "buffer_fF"): 0.0535858,
+}
+HAND_MODEL_FRACTION = 1e-5                  # the hand figures carry six digits
+
+
+def holding_rows(ohm):
+    voltage = np.linspace(-VDD / 2, VDD, 151)
+    return np.column_stack([voltage, voltage, voltage / ohm]).tolist()
+
+
+def test_buffer_model_hand_calculation():
+    self_measures = {**delays("tpd_self", tpd_self_fall=1.2e-12, tpd_self_rise=1.4e-12)["measures"],
+                     **delays("tpd_load")["measures"]}
+    chain_measures = {**delays("tpd_chain", tpd_chain_fall=3.0e-12,
+                               tpd_chain_rise=3.5e-12)["measures"], **charges()["measures"]}
+    results = [ramp_result(), {"measures": self_measures}, {"measures": chain_measures},
+               {"vectors": {name: holding_rows(ohm) for name, ohm in HOLDING_OHM.items()}}]
+    for result in results:
+        result["version"] = "synthetic"
+    cell = STAGE_3_FINS.cell
+    decks = [Deck(f"tt/{kind}/{cell}", "", path=Path(f"{kind}.sp"))
+             for kind in ("buffer_ramp", "buffer_self", "buffer_chain", "device_triode")]
+    model = buffer.buffer_model(STAGE_3_FINS, MADE_UP_CORNER, MADE_UP_ALPHA, decks, results,
+                                "test")
+
+    misses = []
+    for keys, hand in HAND_MODEL.items():
+        found = model
+        for key in keys:
+            found = found[key]
+        if abs(found / hand - 1) > HAND_MODEL_FRACTION:
+            misses.append(f"{'.'.join(keys)}: {found:.6g}, hand calculation {hand:.6g}")
+    assert not misses, "; ".join(misses)
 
 
 # REBUILT MODEL

@@ -83,6 +83,26 @@ def test_run_help_names_corners_cells_and_variables(capsys):
         assert word in text
 
 
+def test_plain_tocsin_names_the_commands(capsys):
+    with pytest.raises(SystemExit) as caught:
+        main([])
+    assert caught.value.code == 2
+    last = capsys.readouterr().err.splitlines()[-1]
+    assert last == ("tocsin: error: a command is required: run (characterise cells and write their "
+                    "views) or views (OpenSTA, Yosys and Icarus read the written views)")
+
+
+def test_run_help_gives_defaults_and_repeats(capsys):
+    with pytest.raises(SystemExit):
+        main(["run", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    for words in ["models/, lib/ and verilog/ (default: .)", "failed runs (default: build)",
+                  "(default: $TOCSIN_CACHE, else <build>/cache)",
+                  "full name, such as DFFHQNx1_ASAP7_75t_R; repeat for more",
+                  "tt, tt_0p50; repeat for more"]:
+        assert words in text
+
+
 # FILE SYSTEM ERRORS
 @pytest.mark.parametrize("option", ["--out", "--build"])
 def test_folder_under_a_file(capsys, tmp_path, option):
@@ -91,7 +111,8 @@ def test_folder_under_a_file(capsys, tmp_path, option):
     folders = {"--out": tmp_path / "out", "--build": tmp_path / "build", option: blocker / "sub"}
     code = main(["run", "--out", str(folders["--out"]), "--build", str(folders["--build"])])
 
-    target = blocker / "sub" / "models" / "tt" if option == "--out" else blocker / "sub"
+    target = (f"output folder {blocker / 'sub' / 'models' / 'tt'}" if option == "--out"
+              else f"build folder {blocker / 'sub'}")
     assert code == 1
     assert error_line(capsys) == f"tocsin: {target}: cannot be made, {blocker} is not a folder"
     assert sorted(tmp_path.iterdir()) == [blocker]
@@ -109,17 +130,17 @@ def test_folder_that_refuses_writes(monkeypatch, tmp_path, exists):
     # chmod does not stop root, and CI may run as root
     monkeypatch.setattr(Path, "touch", refuse)
     with pytest.raises(PermissionError) as caught:
-        check_writable(folder)
+        check_writable(folder, "build folder")
 
-    assert caught.value.filename == str(folder)
+    assert caught.value.filename == f"build folder {folder}"
     where = "" if exists else f"cannot be made in {tmp_path}, "
-    assert cli.os_error_line(caught.value) == f"{folder}: {where}Permission denied"
+    assert cli.os_error_line(caught.value) == f"build folder {folder}: {where}Permission denied"
     assert list(tmp_path.iterdir()) == ([folder] if exists else [])
 
 
 def test_writable_folder_left_as_found(tmp_path):
-    check_writable(tmp_path / "new" / "deeper")
-    check_writable(tmp_path)
+    check_writable(tmp_path / "new" / "deeper", "output folder")
+    check_writable(tmp_path, "build folder")
     assert list(tmp_path.iterdir()) == []
 
 
@@ -227,7 +248,9 @@ def test_failure_while_placing_writes_nothing(monkeypatch, tmp_path, failure):
     assert stamps(outputs_of(tmp_path, "run-1")) == before
     assert files_under(tmp_path) == sorted(before)
     if isinstance(failure, OSError):
-        assert cli.os_error_line(caught.value) == f"{calls[1]}: No space left on device"
+        target = list(outputs_of(tmp_path, "run-2"))[1]
+        assert calls[1].parent == target.parent and calls[1] != target
+        assert cli.os_error_line(caught.value) == f"{target}: No space left on device"
 
 
 # A flop left out of the library: its Liberty and Verilog paths are given as None
@@ -268,6 +291,182 @@ def test_failing_write_keeps_the_file_to_remove(monkeypatch, tmp_path):
     assert len(calls) == 1
     assert stamps(outputs_of(tmp_path, "run-1")) == before
     assert files_under(tmp_path) == sorted(before)
+
+
+@pytest.mark.parametrize("blocked", [0, 1, 2])
+def test_folder_at_a_target_replaces_nothing(tmp_path, blocked):
+    place_outputs(outputs_of(tmp_path, "run-1"))
+    target = list(outputs_of(tmp_path, "run-1"))[blocked]
+    target.unlink()
+    target.mkdir()
+    kept = [path for path in outputs_of(tmp_path, "run-1") if path != target]
+    before = stamps(kept)
+
+    with pytest.raises(OSError) as caught:
+        place_outputs(outputs_of(tmp_path, "run-2", value=2.5, alpha=0.5))
+
+    assert cli.os_error_line(caught.value) == f"{target}: an output goes here, but this is not a file"
+    assert stamps(kept) == before
+    assert files_under(tmp_path) == sorted(kept)
+
+
+@pytest.mark.parametrize("refused", [0, 2])
+def test_target_that_cannot_be_replaced_replaces_nothing(monkeypatch, tmp_path, refused):
+    # linking an immutable file fails with EPERM, and so would the rename over it
+    place_outputs(outputs_of(tmp_path, "run-1"))
+    before = stamps(outputs_of(tmp_path, "run-1"))
+    target = list(outputs_of(tmp_path, "run-1"))[refused]
+    real_link = cli.os.link
+    renames = []
+    real_replace = Path.replace
+
+    def link(source, destination, *args, **kwargs):
+        if Path(source) == target:
+            raise OSError(errno.EPERM, "Operation not permitted", str(source), str(destination))
+        return real_link(source, destination, *args, **kwargs)
+
+    monkeypatch.setattr(cli.os, "link", link)
+    monkeypatch.setattr(Path, "replace", lambda path, other: renames.append(other)
+                        or real_replace(path, other))
+    with pytest.raises(OSError) as caught:
+        place_outputs(outputs_of(tmp_path, "run-2", value=2.5, alpha=0.5))
+
+    assert cli.os_error_line(caught.value) == f"{target}: Operation not permitted"
+    assert renames == []
+    assert stamps(outputs_of(tmp_path, "run-1")) == before
+    assert files_under(tmp_path) == sorted(before)
+
+
+@pytest.mark.parametrize("failing", [1, 2])
+def test_failed_rename_puts_back_what_was_replaced(monkeypatch, tmp_path, failing):
+    place_outputs(outputs_of(tmp_path, "run-1"))
+    before = stamps(outputs_of(tmp_path, "run-1"))
+    new_file = tmp_path / "lib" / "tt" / "NEW.lib"
+    second = {**outputs_of(tmp_path, "run-2", value=2.5, alpha=0.5), new_file: "new\n"}
+    target = list(second)[failing]
+    real_replace = Path.replace
+    renamed = []
+
+    def replace(path, other):
+        if Path(other) == target:
+            raise OSError(errno.EPERM, "Operation not permitted", str(path), str(other))
+        renamed.append(Path(other))
+        return real_replace(path, other)
+
+    monkeypatch.setattr(Path, "replace", replace)
+    with pytest.raises(OSError) as caught:
+        place_outputs(second)
+
+    assert renamed == list(second)[:failing]
+    assert cli.os_error_line(caught.value) == f"{target}: Operation not permitted"
+    assert stamps(outputs_of(tmp_path, "run-1")) == before
+    assert files_under(tmp_path) == sorted(before)
+
+
+def test_failed_rename_after_a_new_file_removes_it(monkeypatch, tmp_path):
+    new_file = tmp_path / "lib" / "tt" / "NEW.lib"
+    outputs = {new_file: "new\n", **outputs_of(tmp_path, "run-1")}
+    target = list(outputs)[2]
+    real_replace = Path.replace
+
+    def replace(path, other):
+        if Path(other) == target:
+            raise OSError(errno.EPERM, "Operation not permitted", str(path), str(other))
+        return real_replace(path, other)
+
+    monkeypatch.setattr(Path, "replace", replace)
+    with pytest.raises(OSError):
+        place_outputs(outputs)
+
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_full_disk_names_the_output_and_leaves_no_folder(monkeypatch, tmp_path):
+    real_write = Path.write_text
+    calls = []
+
+    def full_disk(path, text, *args, **kwargs):
+        calls.append(path)
+        if len(calls) == 3:
+            raise OSError(errno.ENOSPC, "No space left on device")
+        return real_write(path, text, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", full_disk)
+    outputs = outputs_of(tmp_path, "run-1")
+    with pytest.raises(OSError) as caught:
+        place_outputs(outputs)
+
+    assert cli.os_error_line(caught.value) == f"{list(outputs)[2]}: No space left on device"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_full_disk_message_from_main(monkeypatch, capsys, tmp_path):
+    def planted_outputs(runner, kit, header, corner, cells, out, build, run):
+        return outputs_of(out, run)
+
+    def full_disk(path, text, *args, **kwargs):
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(cli, "corner_outputs", planted_outputs)
+    monkeypatch.setattr(cli, "run_id", lambda kit, cache: "run-1")
+    monkeypatch.setattr(cli, "ngspice_version", lambda cache=None: "planted")
+    out = tmp_path / "out"
+    argv = ["run", "--out", str(out), "--build", str(tmp_path / "build"), "--quiet"]
+    with monkeypatch.context() as patch:
+        patch.setattr(Path, "write_text", full_disk)
+        assert main(argv) == 1
+
+    target = list(outputs_of(out, "run-1"))[0]
+    assert error_line(capsys) == f"tocsin: {target}: No space left on device"
+    assert not out.exists()
+
+
+# CACHE FOLDER
+@pytest.mark.parametrize("option, variable, expected", [
+    (None, None, "build/cache"),
+    (None, "shared", "shared"),
+    ("chosen", "shared", "chosen"),
+    ("chosen", None, "chosen"),
+])
+def test_cache_folder_choice(monkeypatch, tmp_path, option, variable, expected):
+    if variable is None:
+        monkeypatch.delenv("TOCSIN_CACHE", raising=False)
+    else:
+        monkeypatch.setenv("TOCSIN_CACHE", str(tmp_path / variable))
+    argv = ["run", "--build", str(tmp_path / "build")]
+    if option is not None:
+        argv += ["--cache", str(tmp_path / option)]
+    assert cli.cache_folder(cli.parser().parse_args(argv)) == tmp_path / expected
+
+
+def test_cache_folder_given_to_the_runner(monkeypatch, tmp_path):
+    made = {}
+
+    class PlantedRunner:
+        def __init__(self, build, osdi, jobs=None, progress=True, cache=None):
+            made.update(build=Path(build), cache=Path(cache))
+            self.cache = Path(cache)
+            self.ran = self.hits = self.transients = 0
+            self.seconds = 0.0
+
+    monkeypatch.setattr(cli, "Runner", PlantedRunner)
+    monkeypatch.setattr(cli, "corner_outputs", lambda *args: {})
+    monkeypatch.setattr(cli, "run_id", lambda kit, cache: "run-1")
+    monkeypatch.setenv("TOCSIN_CACHE", str(tmp_path / "shared"))
+    assert main(["run", "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"),
+                 "--quiet"]) == 0
+    assert made == {"build": tmp_path / "build", "cache": tmp_path / "shared"}
+
+
+def test_read_only_cache_folder_named(monkeypatch, capsys, tmp_path):
+    blocker = tmp_path / "file"
+    blocker.write_text("a regular file\n")
+    code = main(["run", "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"),
+                 "--cache", str(blocker / "cache")])
+
+    assert code == 1
+    assert error_line(capsys) == (f"tocsin: cache folder {blocker / 'cache'}: cannot be made, "
+                                  f"{blocker} is not a folder")
 
 
 def test_second_run_with_equal_values(monkeypatch, capsys, tmp_path):
@@ -318,7 +517,7 @@ def test_failure_before_the_end_writes_nothing(monkeypatch, capsys, tmp_path):
     def failing_window(*args, **kwargs):
         raise CharacterisationError("window deck: planted failure")
 
-    monkeypatch.setattr(cli, "size_window", failing_window)
+    monkeypatch.setattr(cli, "window_deck", failing_window)
     out = tmp_path / "out"
     code = main(["run", "--cell", DFF1, "--out", str(out), "--build", str(tmp_path / "build"),
                  "--jobs", "2", "--quiet"])
@@ -338,14 +537,15 @@ def test_interrupted_run_writes_nothing(tmp_path):
                                 "--out", str(out), "--build", str(build), "--jobs", "2",
                                 "--quiet"], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                text=True, preexec_fn=default_interrupt)
-    # the two device sweeps cached and the window deck running
+    # the two device sweeps cached and the first cell batch, which the window deck leads, running
     stdout, stderr, ended = interrupt_when(
-        process, build, lambda: len(cached()) == 2 and len(running_ngspice(build)) == 1,
+        process, build, lambda: len(cached()) == 2 and len(running_ngspice(build)) == 2,
         polls=1200)
 
     assert ended
     assert process.returncode == 130
-    assert stderr == "tocsin: interrupted, 2 decks cached, 1 not run\n"
+    message = re.fullmatch(r"tocsin: interrupted, 2 decks cached, (\d+) not run\n", stderr)
+    assert message and int(message.group(1)) > 2
     assert stdout.startswith("tocsin run ")
     assert not out.exists()
     assert list((build / "runs").iterdir()) == []

@@ -1,3 +1,4 @@
+import errno
 import math
 import os
 import re
@@ -337,3 +338,26 @@ def test_probed_netlist_of_the_good_case(tmp_path):
     assert "N1 n1_drain A VDD VDD pmos_rvt L=2e-08 nfin=3" in lines
     assert "vdrain_n1 Y n1_drain 0" in lines
     assert netlist.currents("x1") == ("i(v.x1.vdrain_n0)", "i(v.x1.vdrain_n1)")
+
+
+@pytest.mark.parametrize("writer", ["cell", "probed"])
+def test_netlist_scratch_on_a_full_disk(kit, tmp_path, monkeypatch, writer):
+    real_write = Path.write_text
+    scratches = []
+
+    def full_disk(path, text, *args, **kwargs):
+        scratches.append(path.name)
+        real_write(path, text[:len(text) // 2], *args, **kwargs)
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    monkeypatch.setattr(Path, "write_text", full_disk)
+    with pytest.raises(OSError) as caught:
+        if writer == "cell":
+            write_cell_netlist(kit, DFF, tmp_path)
+        else:
+            write_probed_netlist(PROBED_CASES, "INV_GOOD", tmp_path)
+
+    target = f"{DFF}.sp" if writer == "cell" else "INV_GOOD.probed.sp"
+    assert caught.value.errno == errno.ENOSPC
+    assert scratches == [f"{target}.{os.getpid()}.tmp"]
+    assert list(tmp_path.iterdir()) == []

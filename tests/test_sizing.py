@@ -4,15 +4,16 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from test_buffer import alpha_model, renamed
 from test_grid_point import run_with_fault
 from tocsin import buffer, sizing
 from tocsin.buffer import BufferError
-from tocsin.kit import trace_output_stage, write_probed_netlist
+from tocsin.kit import Corner, OutputStage, trace_output_stage, write_probed_netlist
 from tocsin.sizing import LAWS, SizingError
-from tocsin.spice import Runner
+from tocsin.spice import Deck, Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 ALPHA_MODEL = ROOT / "models" / "tt" / "alpha.json"
@@ -226,6 +227,102 @@ def test_stage_sizing_garbled_fit():
         sizing.stage_sizing({"laws": laws}, HAND_STAGE)
 
 
+# SYNTHETIC RAMPS
+# The conducting device carries a constant current while |Vds| falls linearly over the input
+# ramp, so |Vds/Id| = R0 (2 - u) at u = (t - 10 ps) / tr. Its mean over the window, u from
+# a = Vth/VDD + 0.01 to 1, is R0 (2 - (1 + a) / 2):
+#   RNMOS, Vth 0.35 V: a = 0.51, 1.245 R0
+#   RPMOS, Vth 0.21 V: a = 0.31, 1.345 R0
+# R0 is 12 kohm (NMOS) and 20 kohm (PMOS) over k, times 0.9, 1.0 and 1.1 across the loads, so
+#   RNMOS = 1.245 x 12000 / k = 14940 ohm / k
+#   RPMOS = 1.345 x 20000 / k = 26900 ohm / k
+#   Rbuffer by (6) = (14940 + 26900) / 2 / k = 20920 ohm / k
+# and (10) fitted to Rbuffer at any set of k gives Rout0 = 20920 ohm exactly.
+SYNTHETIC_VDD = 0.7
+SYNTHETIC_CORNER = Corner("tt", "tt", SYNTHETIC_VDD, 25.0, Path("7nm_TT.pm"))
+SYNTHETIC_ALPHA = {"devices": {"nmos_rvt": {"vth_V": 0.35}, "pmos_rvt": {"vth_V": 0.21}}}
+R0_OHM = {"rnmos": 12e3, "rpmos": 20e3}
+LOAD_FACTORS = (0.9, 1.0, 1.1)
+HAND_OHM = {"rnmos_ohm": 14940.0, "rpmos_ohm": 26900.0, "rbuffer_ohm": 20920.0}
+HAND_ROUT0_OHM = 20920.0
+SYNTHETIC_FRACTION = 1e-9
+INVERTER_CELLS = {3: "INVx1_ASAP7_75t_R", 6: "INVx2_ASAP7_75t_R", 12: "INVx4_ASAP7_75t_R"}
+
+
+def synthetic_rows(edge, tr, r0, samples=161):
+    time = np.linspace(0.0, 1.0, samples) ** 1.3 * (buffer.RAMP_DELAY_S + tr)
+    u = np.clip((time - buffer.RAMP_DELAY_S) / tr, 0.0, 1.0)
+    current = np.full_like(time, SYNTHETIC_VDD / (2 * r0))
+    leak = np.full_like(time, 1e-9)
+    vdd = SYNTHETIC_VDD
+    if edge == "rise":
+        # NMOS pulls the output from VDD to VDD / 2
+        return np.column_stack([time, u * vdd, vdd * (1 - u / 2), current, -leak])
+    # PMOS pulls it from 0 V to VDD / 2, its current leaving the drain
+    return np.column_stack([time, (1 - u) * vdd, vdd * u / 2, leak, -current])
+
+
+def synthetic_result(k):
+    """Every ramp in deck order: the rising inputs first, tr by rows and CL by columns."""
+    assert len(LOAD_FACTORS) == len(buffer.LOADS_FF)
+    vectors = {}
+    for edge, which in (("rise", "rnmos"), ("fall", "rpmos")):
+        for tr_ps in buffer.RAMP_TIMES_PS:
+            for factor in LOAD_FACTORS:
+                rows = synthetic_rows(edge, tr_ps * 1e-12, R0_OHM[which] * factor / k)
+                vectors[f"ramp_{len(vectors)}"] = rows.tolist()
+    return {"vectors": vectors, "version": "synthetic"}
+
+
+def synthetic_stage(nfin):
+    return OutputStage(cell=INVERTER_CELLS[nfin], output="Y", driver="", nfin_n=nfin,
+                       nfin_p=nfin)
+
+
+def synthetic_deck(stage):
+    return Deck(f"tt/buffer_ramp/{stage.cell}", "", path=Path(f"{stage.cell}.sp"))
+
+
+def hand_misses(found, hand, label):
+    if abs(found - hand) <= SYNTHETIC_FRACTION * abs(hand):
+        return []
+    return [f"{label}: {found:.6g}, hand calculation {hand:.6g}"]
+
+
+def test_inverter_rout_hand_calculation():
+    stage = synthetic_stage(6)
+    assert stage.k == 2.0
+    found = sizing.inverter_rout(stage, SYNTHETIC_CORNER, SYNTHETIC_ALPHA, synthetic_deck(stage),
+                                 synthetic_result(stage.k))
+    misses = []
+    for key, hand in HAND_OHM.items():
+        misses += hand_misses(found[key], hand / 2, key)
+    for which in ("rnmos", "rpmos"):
+        table = found[f"{which}_by_ramp_and_load_ohm"]
+        assert np.shape(table) == (len(buffer.RAMP_TIMES_PS), len(LOAD_FACTORS))
+        for row, values in enumerate(table):
+            for column, value in enumerate(values):
+                hand = HAND_OHM[f"{which}_ohm"] / 2 * LOAD_FACTORS[column]
+                misses += hand_misses(value, hand, f"{which}[{row}][{column}]")
+    assert not misses, "; ".join(misses)
+
+
+def test_sizing_model_hand_calculation():
+    stages = [synthetic_stage(nfin) for nfin in (3, 6, 12)]
+    model = sizing.sizing_model(SYNTHETIC_CORNER, SYNTHETIC_ALPHA,
+                                [(stage, synthetic_deck(stage)) for stage in stages],
+                                [synthetic_result(stage.k) for stage in stages], "test")
+    misses = []
+    misses += hand_misses(model["ramp"]["vth_n_V"], 0.35, "vth_n_V")
+    misses += hand_misses(model["ramp"]["vth_p_V"], 0.21, "vth_p_V")
+    assert [row["k"] for row in model["inverters"]] == [1.0, 2.0, 4.0]
+    for row in model["inverters"]:
+        for key, hand in HAND_OHM.items():
+            misses += hand_misses(row[key], hand / row["k"], f"k {row['k']:g} {key}")
+    misses += hand_misses(model["laws"]["10"]["rout0_ohm"], HAND_ROUT0_OHM, "(10) rout0_ohm")
+    assert not misses, "; ".join(misses)
+
+
 # PROBED DECKS
 PROBE = re.compile(r"i\(v\.x1\.(\w+)\)")
 
@@ -295,6 +392,60 @@ def test_probes_against_bare_stage(probe_runs, tt_corner):
         if abs(ratio - 1) > PROBE_FRACTION:
             misses.append(f"{which}: probed {probed[f'{which}_ohm']:.0f} ohm, bare "
                           f"{bare[f'{which}_ohm']:.0f} ohm, ratio {ratio:.3f}")
+    assert not misses, "; ".join(misses)
+
+
+# Read a second time, from the deck text and the raw vectors, without the ramp reader
+CONTROL = re.compile(r"^(?:alterparam (tr|v0|v1)=(\S+)|wrdata (\w+)\.dat .*)$", re.MULTILINE)
+RAMP_START = re.compile(r"pwl\(0 \{v0\} (\S+) \{v0\}")
+READING_FRACTION = 1e-6
+
+
+def independent_reading(deck, result, vdd, alpha):
+    """|Vds/Id| of the conducting device, averaged over each ramp's window, by polarity."""
+    delay = float(RAMP_START.search(deck.text).group(1))
+    values, found = {}, {"rnmos": [], "rpmos": []}
+    for match in CONTROL.finditer(deck.text):
+        if match.group(1):
+            values[match.group(1)] = float(match.group(2))
+            continue
+        time, _, vout, current_n, current_p = np.array(result["vectors"][match.group(3)]).T
+        tr = values["tr"]
+        if values["v1"] > values["v0"]:
+            which, vds, current, vth = "rnmos", vout, current_n, alpha["nmos_rvt"]["vth_V"]
+        else:
+            which, vds, current, vth = "rpmos", vdd - vout, current_p, alpha["pmos_rvt"]["vth_V"]
+
+        # from tr Vth/VDD + 1% of tr after the ramp starts to its end
+        start, end = delay + tr * (vth / vdd + 0.01), delay + tr
+        knots = np.concatenate(([start], time[(time > start) & (time < end)], [end]))
+        ratio = np.abs(np.interp(knots, time, vds) / np.interp(knots, time, current))
+        found[which].append(np.trapezoid(ratio, knots) / (end - start))
+    return found
+
+
+@pytest.mark.spice
+def test_probes_against_independent_reading(probe_runs, tt_corner):
+    stage, deck, result = probe_runs["probed"]
+    alpha = alpha_model()
+    rout = sizing.inverter_rout(stage, tt_corner, alpha, deck, result)
+    second = independent_reading(deck, result, tt_corner.vdd, alpha["devices"])
+    points = len(buffer.RAMP_TIMES_PS) * len(buffer.LOADS_FF)
+    assert [len(second[which]) for which in ("rnmos", "rpmos")] == [points, points]
+
+    expected = {which: float(np.mean(second[which])) for which in ("rnmos", "rpmos")}
+    expected["rbuffer"] = (expected["rnmos"] + expected["rpmos"]) / 2
+    misses = []
+    for which, value in expected.items():
+        found = rout[f"{which}_ohm"]
+        print(f"{which}: reader {found:.1f} ohm, independent {value:.1f} ohm")
+        if abs(found / value - 1) > READING_FRACTION:
+            misses.append(f"{which}_ohm: reader {found:.1f} ohm, independent {value:.1f} ohm")
+    for which in ("rnmos", "rpmos"):
+        deviation = np.ravel(rout[f"{which}_by_ramp_and_load_ohm"]) / np.array(second[which]) - 1
+        worst = float(deviation[np.argmax(np.abs(deviation))])
+        if abs(worst) > READING_FRACTION:
+            misses.append(f"{which} table: worst point {worst:+.4f} from the independent reading")
     assert not misses, "; ".join(misses)
 
 

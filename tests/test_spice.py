@@ -1,3 +1,6 @@
+import datetime
+import errno
+import hashlib
 import json
 import os
 import re
@@ -8,12 +11,13 @@ import sys
 import threading
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from tocsin import spice
 from tocsin.kit import Kit, write_cell_netlist
-from tocsin.spice import Deck, Runner, SpiceError, deck_key, max_step, render
+from tocsin.spice import Deck, Runner, SpiceError, deck_key, max_step, render, run_id
 from tocsin.timing import Window, clock_to_q_row
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -56,6 +60,45 @@ def running_ngspice(folder):
         if cwd == folder or cwd.startswith(folder + "/"):
             found.append(int(entry.name))
     return found
+
+
+def process_state(pid):
+    """State letter and parent pid of a process, or None once it is gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return None
+    return fields[0], int(fields[1])
+
+
+def alive(pid):
+    state = process_state(pid)
+    return state is not None and state[0] != "Z"
+
+
+def children(pid):
+    """Live processes whose parent is pid."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            state = process_state(entry.name)
+            if state is not None and state[1] == pid and state[0] != "Z":
+                found.append(int(entry.name))
+    return found
+
+
+def full_disk_on_scratch(monkeypatch):
+    """Path.write_text fills the disk halfway through any scratch file, with no file name in
+    its error, as a bare write does."""
+    real_write = Path.write_text
+
+    def write_text(path, text, *args, **kwargs):
+        if not path.name.endswith(".tmp"):
+            return real_write(path, text, *args, **kwargs)
+        real_write(path, text[:len(text) // 2], *args, **kwargs)
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+    monkeypatch.setattr(Path, "write_text", write_text)
 
 
 def wait_for(condition, polls=600, pause_s=0.05):
@@ -270,6 +313,124 @@ def test_second_build_folder_reuses_the_cache(kit, tmp_path):
     assert second.ran == 1
 
 
+def test_cache_folder(tmp_path):
+    assert Runner(tmp_path / "build", tmp_path / "model.osdi").cache == tmp_path / "build" / "cache"
+    shared = Runner(tmp_path / "build", tmp_path / "model.osdi", cache=tmp_path / "shared")
+    assert shared.cache == tmp_path / "shared"
+
+
+@pytest.mark.spice
+def test_build_folders_share_one_cache(kit, tmp_path):
+    first = Runner(tmp_path / "one", kit.osdi, jobs=1, cache=tmp_path / "cache")
+    second = Runner(tmp_path / "two", kit.osdi, jobs=1, cache=tmp_path / "cache")
+    value = first.run([divider()])[0]["measures"]["vout"]
+
+    assert second.run([divider()])[0]["measures"]["vout"] == value
+    assert (first.ran, second.ran, second.hits) == (1, 0, 1)
+    assert len(cache_files(second)) == 1
+    assert not (tmp_path / "one" / "cache").exists() and not (tmp_path / "two" / "cache").exists()
+
+
+STORES = """
+import sys
+from tocsin.spice import Runner
+
+build, cache, key = sys.argv[1:]
+runner = Runner(build, "model.osdi", cache=cache)
+vectors = {"wave": [[index * 1e-12, 0.7] for index in range(20000)]}
+for copy in range(20):
+    runner._store(key, {"key": key, "deck": "shared", "measures": {"vout": 0.75},
+                        "vectors": vectors})
+"""
+
+
+def test_concurrent_stores_leave_one_entry(tmp_path):
+    cache = tmp_path / "cache"
+    key = "0" * 64
+    writers = [subprocess.Popen([sys.executable, "-c", STORES, str(tmp_path / f"build_{copy}"),
+                                 str(cache), key]) for copy in range(2)]
+    reader = Runner(tmp_path / "reader", tmp_path / "model.osdi", cache=cache)
+    deck = Deck("shared", "", measures=("vout",), vectors=("wave",))
+    seen = []
+    try:
+        while any(writer.poll() is None for writer in writers):
+            seen.append(reader._cached(key, deck) is not None)
+    finally:
+        for writer in writers:
+            writer.wait(timeout=60)
+
+    assert [writer.returncode for writer in writers] == [0, 0]
+    # every read after the first whole entry finds a whole entry
+    assert True in seen
+    assert seen.count(True) > 10
+    assert all(seen[seen.index(True):])
+    assert reader._cached(key, deck)["measures"] == {"vout": 0.75}
+    assert sorted(path.name for path in cache.iterdir()) == [f"{key}.json"]
+
+
+@pytest.mark.spice
+def test_unchanged_deck_is_not_rewritten(kit, tmp_path):
+    runner_in(tmp_path, kit).run([divider()])
+    path = tmp_path / "build" / "decks" / "divider.sp"
+    before = path.stat()
+
+    warm = runner_in(tmp_path, kit)
+    warm.run([divider()])
+    after = path.stat()
+    assert warm.hits == 1
+    assert (after.st_ino, after.st_mtime_ns) == (before.st_ino, before.st_mtime_ns)
+
+    changed = divider(extra="* one more line")
+    warm.run([changed])
+    assert path.stat().st_ino != before.st_ino
+    assert path.read_text() == changed.text
+    assert sorted(path.parent.iterdir()) == [path]
+
+
+def wave_divider():
+    text = render(CASES / "divider.sp", values=VALUES, extra="wrdata wave.dat v(out)")
+    return Deck("divider", text, includes=(VALUES,), measures=("vout",), vectors=("wave",))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edit", ["measure", "vector", "no digest"])
+def test_edited_cache_entry_runs_again(kit, tmp_path, edit):
+    first = runner_in(tmp_path, kit).run([wave_divider()])[0]
+    entry = cache_files(runner_in(tmp_path, kit))[0]
+    stored = json.loads(entry.read_text())
+    values = json.dumps({"measures": stored["measures"], "vectors": stored["vectors"]},
+                        sort_keys=True, separators=(",", ":"))
+    assert stored["values_digest"] == hashlib.sha256(values.encode()).hexdigest()
+    assert stored["vectors"]["wave"] == [[1.0, pytest.approx(0.75, rel=1e-6)]]
+
+    if edit == "measure":
+        stored["measures"]["vout"] = 0.5
+    elif edit == "vector":
+        stored["vectors"]["wave"][0][1] = 0.5
+    else:
+        del stored["values_digest"]
+    entry.write_text(json.dumps(stored))
+
+    second = runner_in(tmp_path, kit)
+    again = second.run([wave_divider()])[0]
+    assert (second.ran, second.hits) == (1, 0)
+    assert again["measures"] == first["measures"]
+    assert again["vectors"] == first["vectors"]
+    assert json.loads(entry.read_text())["measures"]["vout"] == pytest.approx(0.75, rel=1e-6)
+
+
+@pytest.mark.spice
+def test_progress_bar_names_the_finished_deck(kit, tmp_path, capsys):
+    name = "tt/clock_to_q/DFFHQNx1_ASAP7_75t_R/slew_5ps"
+    runner_in(tmp_path, kit).run([divider(name=name)], label="clock to q")
+    shown = capsys.readouterr().err
+    assert "clock to q" in shown
+    assert name in shown
+
+    runner_in(tmp_path, kit, progress=False).run([divider(extra="* again")])
+    assert capsys.readouterr().err == ""
+
+
 def test_cell_deck_key_ignores_the_build_folder(kit, tmp_path):
     corner = kit.corners()["tt"]
     cell = "DFFHQNx1_ASAP7_75t_R"
@@ -285,6 +446,33 @@ def test_cell_deck_key_ignores_the_build_folder(kit, tmp_path):
     netlist = tmp_path / "two" / "netlist" / f"{cell}.sp"
     netlist.write_text(netlist.read_text() + "* one more line\n")
     assert runner.key(decks[0]) != runner.key(decks[1])
+
+
+# RUN ID
+class FrozenClock(datetime.datetime):
+    @classmethod
+    def now(cls, tz=None):
+        return cls(2025, 1, 2, 3, 4, 5, tzinfo=tz)
+
+
+@pytest.mark.spice
+def test_run_id(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "datetime",
+                        SimpleNamespace(datetime=FrozenClock, timezone=datetime.timezone))
+    pattern = re.compile(r"20250102T030405Z-([0-9a-f]{8})-[0-9a-f]{8}")
+    digest = lambda run: pattern.fullmatch(run).group(1)
+    ids = [run_id(kit, tmp_path / "cache") for _ in range(2)]
+    assert all(pattern.fullmatch(run) for run in ids), ids
+    assert ids[0] != ids[1]
+    assert digest(ids[0]) == digest(ids[1])
+
+    decks = tmp_path / "decks"
+    shutil.copytree(spice.DECKS, decks)
+    monkeypatch.setattr(spice, "DECKS", decks)
+    assert digest(run_id(kit, tmp_path / "cache")) == digest(ids[0])
+    first = sorted(decks.glob("*.sp"))[0]
+    first.write_text(first.read_text() + "* one more line\n")
+    assert digest(run_id(kit, tmp_path / "cache")) != digest(ids[0])
 
 
 # FAILED RUNS
@@ -315,8 +503,63 @@ def test_failed_deck_keeps_its_run_folder(kit, tmp_path):
     assert not list(runner.run_root.glob("worker-*"))
 
     runner.run([divider(name="tt/divider")])
-    assert list(runner.run_root.iterdir()) == [runner.run_root / "failed"]
-    assert not kept.exists()
+    assert list(runner.run_root.iterdir()) == []
+
+
+@pytest.mark.spice
+def test_failed_folder_cleared_by_a_cache_hit(kit, tmp_path):
+    runner = runner_in(tmp_path, kit)
+    runner.run([divider(name="tt/divider/a")])
+    with pytest.raises(SpiceError):
+        runner.run([divider(extra="quit 3", name="tt/divider/a"),
+                    divider(extra="quit 4", name="tt/divider/b")])
+    failed = runner.run_root / "failed" / "tt" / "divider"
+    assert sorted(path.name for path in failed.iterdir()) == ["a", "b"]
+
+    runner.run([divider(name="tt/divider/a")])
+    assert (runner.ran, runner.hits) == (1, 1)
+    assert sorted(path.name for path in failed.iterdir()) == ["b"]
+    assert "quit 4" in (failed / "b" / "deck.sp").read_text()
+
+    runner.run([divider(extra="* fixed", name="tt/divider/b")])
+    assert runner.ran == 2
+    assert list(runner.run_root.iterdir()) == []
+
+
+def test_ngspice_not_on_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError) as caught:
+        spice.ngspice_version()
+    assert str(caught.value) == "ngspice: not on PATH"
+
+
+def test_full_disk_on_a_cache_entry(tmp_path, monkeypatch):
+    runner = Runner(tmp_path / "build", tmp_path / "model.osdi")
+    key = "0" * 64
+    full_disk_on_scratch(monkeypatch)
+    with pytest.raises(OSError) as caught:
+        runner._store(key, {"key": key, "deck": "divider", "measures": {"vout": 0.75},
+                            "vectors": {}})
+
+    target = runner.cache / f"{key}.json"
+    assert caught.value.errno == errno.ENOSPC
+    assert caught.value.filename == str(target)
+    assert list(runner.cache.iterdir()) == []
+
+
+def test_full_disk_on_a_rendered_deck(tmp_path, monkeypatch):
+    runner = Runner(tmp_path / "build", tmp_path / "model.osdi")
+    target = runner.deck_root / "divider.sp"
+    target.parent.mkdir(parents=True)
+    target.write_text("* older text\n")
+    full_disk_on_scratch(monkeypatch)
+    with pytest.raises(OSError) as caught:
+        runner.run([divider()])
+
+    assert caught.value.errno == errno.ENOSPC
+    assert caught.value.filename == str(target)
+    assert target.read_text() == "* older text\n"
+    assert list(target.parent.iterdir()) == [target]
 
 
 @pytest.mark.spice
@@ -487,3 +730,51 @@ def test_worker_killed_from_outside(kit, tmp_path):
     assert "worker ended without a result" in str(caught.value)
     assert runner.ran == 0
     assert not (tmp_path / "finished").exists()
+
+
+# ORPHANED WORKERS
+def end_all(client, pids, build=None):
+    client.kill()
+    client.wait(timeout=30)
+    for pid in pids + (running_ngspice(build) if build else []):
+        if alive(pid):
+            os.kill(pid, signal.SIGKILL)
+
+
+def test_pool_workers_end_with_a_killed_client(tmp_path):
+    client = subprocess.Popen([sys.executable, str(CASES / "sleeping_pool.py")],
+                              stdout=subprocess.PIPE, text=True)
+    workers = []
+    try:
+        assert client.stdout.readline() == "submitted\n"
+        workers = children(client.pid)
+        assert len(workers) == 2
+        client.kill()
+        client.wait(timeout=30)
+        assert wait_for(lambda: not any(alive(pid) for pid in workers), polls=100)
+    finally:
+        end_all(client, workers)
+
+
+@pytest.mark.spice
+def test_workers_and_ngspice_end_with_a_killed_client(tmp_path):
+    build = tmp_path / "build"
+    cached = lambda: sorted((build / "cache").glob("*.json"))
+    client = subprocess.Popen([sys.executable, "-c", INTERRUPTED_RUN, str(CASES), str(build)],
+                              stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    workers = []
+    try:
+        # both fast decks cached and both workers on a slow one
+        assert wait_for(lambda: len(cached()) == 2 and len(running_ngspice(build)) == 2)
+        states = [process_state(pid) for pid in running_ngspice(build)]
+        assert None not in states
+        workers = [parent for _, parent in states]
+        assert sorted(workers) == sorted(children(client.pid))
+        client.kill()
+        client.wait(timeout=30)
+        assert wait_for(lambda: not any(alive(pid) for pid in workers), polls=100)
+        assert wait_for(lambda: running_ngspice(build) == [], polls=100)
+    finally:
+        end_all(client, workers, build)
+    # an ngspice that outlived its worker would have run to its end and left its marker
+    assert not list(tmp_path.glob("finished_*"))

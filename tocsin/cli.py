@@ -1,7 +1,6 @@
 import argparse
-import datetime
+import contextlib
 import errno
-import hashlib
 import json
 import os
 import re
@@ -9,17 +8,16 @@ import sys
 from pathlib import Path
 
 from tocsin import buffer, device, liberty, sizing, verilog, views, waveform
-from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header, sha256_file,
+from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header,
                         write_cell_netlist)
-from tocsin.spice import (DECKS, Interrupted, Runner, SpiceError, interrupts_ignored,
-                          ngspice_version, version_probes)
+from tocsin.spice import (Interrupted, Runner, SpiceError, interrupts_ignored, ngspice_version,
+                          run_id, version_probes)
 from tocsin.pin_cap import pin_cap_deck, read_pin_caps
 from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
-                           clock_to_q_decks, size_window)
+                           clock_to_q_decks, window_deck, window_from)
 
 # every cell gets its output-stage buffer model; Liberty and Verilog are written for the flops
 BUILT = {"tt": list(CELLS)}
-PACKAGE = Path(__file__).resolve().parent
 
 # the comment block that names the run, at the top of a Liberty or Verilog file
 RUN_BANNER = {
@@ -54,10 +52,11 @@ def run_plan(args):
     return plan
 
 
-def check_writable(folder):
+def check_writable(folder, role):
     """Fail at the start, not after the decks, on a folder that cannot be made or written.
 
     The probe file goes in the nearest folder that exists and is removed, so nothing is left.
+    The error names the folder's role (output, build or cache folder) with its path.
     """
     folder = Path(folder).absolute()
     existing = folder
@@ -65,34 +64,32 @@ def check_writable(folder):
         existing = existing.parent
     if not existing.is_dir():
         raise NotADirectoryError(errno.ENOTDIR, f"cannot be made, {existing} is not a folder",
-                                 str(folder))
+                                 f"{role} {folder}")
     probe = existing / f".tocsin-probe-{os.getpid()}"
     try:
         probe.touch(exist_ok=False)
         probe.unlink()
     except OSError as error:
         where = "" if existing == folder else f"cannot be made in {existing}, "
-        raise OSError(error.errno, where + error.strerror, str(folder)) from None
+        raise OSError(error.errno, where + error.strerror, f"{role} {folder}") from None
+
+
+def cache_folder(args):
+    """--cache, else $TOCSIN_CACHE, else <build>/cache."""
+    chosen = args.cache or os.environ.get("TOCSIN_CACHE") or Path(args.build) / "cache"
+    return Path(chosen)
 
 
 # RUN
-def run_id(kit, cache):
-    """UTC time and a short hash of the kit files, the decks and the package source."""
-    digest = hashlib.sha256()
-    files = [kit.header_file, kit.spice_netlist, kit.cdl_netlist, kit.lef_file, kit.osdi,
-             kit.model_file("tt")]
-    files += sorted(DECKS.glob("*.sp")) + sorted(PACKAGE.glob("*.py"))
-    for path in files:
-        digest.update(f"{path.name}={sha256_file(path)}\n".encode())
-    digest.update(ngspice_version(cache).encode())
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    return f"{stamp}-{digest.hexdigest()[:8]}"
-
-
 def banner(kind, cell, corner, run, cache):
     return [f"{kind} of {cell} at {corner.label}, written by tocsin run (tocsin/cli.py)",
             f"run {run}: every figure is from ngspice {ngspice_version(cache)} on the kit's "
             ".sp netlist"]
+
+
+def counted(cells, kind):
+    """A progress bar's name for a set of cells: the cell itself, or how many."""
+    return cells[0] if len(cells) == 1 else f"{len(cells)} {kind}"
 
 
 def corner_outputs(runner, kit, header, corner, cells, out, build, run):
@@ -105,22 +102,31 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     netlists = {cell: write_cell_netlist(kit, cell, build / "netlist") for cell in flops}
     slews_ps, loads_ff = header.indices["delay_template_7x7"]
     levels = check_thresholds(header)
-    windows = {cell: size_window(runner, kit, corner, cell, netlists[cell],
-                                 [s * 1e-12 for s in slews_ps], [c * 1e-15 for c in loads_ff],
-                                 levels)
-               for cell in flops}
-    grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header, windows[cell])
-             for cell in flops}
+    probes = {cell: window_deck(kit, corner, cell, netlists[cell], [s * 1e-12 for s in slews_ps],
+                                [c * 1e-15 for c in loads_ff], levels)
+              for cell in flops}
     caps = {cell: pin_cap_deck(kit, corner, cell, netlists[cell]) for cell in flops}
     buffers = {cell: buffer.buffer_decks(kit, corner, cell) for cell in cells}
     waves = {cell: (waveform.cgd_deck(corner, buffers[cell][0]),
                     waveform.step_deck(corner, buffers[cell][0])) for cell in cells}
     inverters = sizing.sizing_decks(kit, corner, build / "netlist")
-    batch = [deck for cell in flops for deck in grids[cell]] + [caps[cell] for cell in flops]
+
+    # The window decks lead the first batch, since the clock-to-Q rows of the second wait on them
+    batch = list(probes.values()) + [caps[cell] for cell in flops]
     batch += [deck for cell in cells for deck in buffers[cell][1]]
     batch += [deck for cell in cells for deck in waves[cell]]
     batch += [deck for _, deck in inverters]
-    results = dict(zip((deck.name for deck in batch), runner.run(batch, label=f"{name} cells")))
+    results = dict(zip((deck.name for deck in batch),
+                       runner.run(batch, label=f"{name} {counted(cells, 'cells')}, stages")))
+
+    grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header,
+                                    window_from(results[probes[cell].name], probes[cell],
+                                                corner.vdd))
+             for cell in flops}
+    batch = [deck for cell in flops for deck in grids[cell]]
+    if batch:
+        label = f"{name} {counted(flops, 'flops')}, clock-to-Q"
+        results.update(zip((deck.name for deck in batch), runner.run(batch, label=label)))
 
     laws = sizing.sizing_model(corner, model, inverters,
                                [results[deck.name] for _, deck in inverters], run)
@@ -188,40 +194,114 @@ def place_outputs(outputs):
     the paths written or removed.
 
     A file whose values are unchanged is left as it is, so its banner keeps the run that made
-    them. Every text is written next to its target first and renamed only when all are written.
+    them. Every text is written next to its target first, and every target about to be replaced
+    or removed gets a hard link beside it, which fails on a file that cannot be replaced. Only
+    then are the texts renamed into place, and a rename that fails puts back the files already
+    replaced.
     """
     removed = [path for path, text in outputs.items() if text is None and path.exists()]
     changed = {path: text for path, text in outputs.items()
                if text is not None and not same_values(path, text)}
+    for path in list(changed) + removed:
+        if path.is_dir() or (path.exists() and not path.is_file()):
+            raise OSError(errno.EISDIR, "an output goes here, but this is not a file", str(path))
+
+    made = []
     staged = {}
+    kept = {}
+    placed = []
+    finished = False
     try:
         for path, text in changed.items():
-            path.parent.mkdir(parents=True, exist_ok=True)
+            made += make_folders(path.parent)
             staged[path] = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-            staged[path].write_text(text)
+            with named(path):
+                staged[path].write_text(text)
+        for path in [path for path in changed if path.exists()] + removed:
+            kept[path] = path.with_name(f".{path.name}.{os.getpid()}.old")
+            kept[path].unlink(missing_ok=True)
+            with named(path):
+                os.link(path, kept[path])
+
         with interrupts_ignored():
-            for path, scratch in staged.items():
-                scratch.replace(path)
-            for path in removed:
-                path.unlink()
+            try:
+                for path, scratch in staged.items():
+                    with named(path):
+                        scratch.replace(path)
+                    placed.append(path)
+                for path in removed:
+                    with named(path):
+                        path.unlink()
+                    placed.append(path)
+            except OSError as error:
+                lost = put_back(placed, kept)
+                if lost:
+                    names = ", ".join(str(path) for path in lost)
+                    raise OSError(error.errno, f"{error.strerror}, and {names} could not be put "
+                                  "back", error.filename) from None
+                raise
+        finished = True
     finally:
-        for scratch in staged.values():
+        for scratch in list(staged.values()) + list(kept.values()):
             scratch.unlink(missing_ok=True)
+        if not finished:
+            for folder in reversed(made):
+                with contextlib.suppress(OSError):
+                    folder.rmdir()
     return list(changed) + removed
+
+
+def make_folders(folder):
+    """Make a folder and its missing parents; return those made, outermost first."""
+    missing = []
+    while not folder.exists():
+        missing.append(folder)
+        folder = folder.parent
+    for folder in reversed(missing):
+        with named(folder):
+            folder.mkdir()
+    return list(reversed(missing))
+
+
+@contextlib.contextmanager
+def named(path):
+    """An OSError inside the block names the output path, not a scratch file or nothing."""
+    try:
+        yield
+    except OSError as error:
+        raise OSError(error.errno, error.strerror, str(path)) from None
+
+
+def put_back(placed, kept):
+    """Undo the renames and removals already made, newest first; return the paths that could
+    not be put back, whose .old links are then kept."""
+    lost = []
+    for path in reversed(placed):
+        try:
+            if path in kept:
+                os.replace(kept.pop(path), path)
+            else:
+                path.unlink()
+        except OSError:
+            lost.append(path)
+            kept.pop(path, None)
+    return lost
 
 
 def characterise(args, plan):
     out = Path(args.out)
     build = Path(args.build)
+    cache = cache_folder(args)
     for folder in [out / kind / corner for kind in ("models", "lib", "verilog") for corner in plan]:
-        check_writable(folder)
-    check_writable(build)
+        check_writable(folder, "output folder")
+    check_writable(build, "build folder")
+    check_writable(cache, "cache folder")
 
     kit = Kit()
     header = read_header(kit.header_file)
     check_thresholds(header)
     corners = kit.corners()
-    runner = Runner(build, kit.osdi, jobs=args.jobs, progress=not args.quiet)
+    runner = Runner(build, kit.osdi, jobs=args.jobs, progress=not args.quiet, cache=cache)
     run = run_id(kit, runner.cache)
     print(f"tocsin run {run}")
 
@@ -287,21 +367,30 @@ def run_epilog():
 
 def parser():
     top = argparse.ArgumentParser(prog="tocsin")
-    commands = top.add_subparsers(dest="command", required=True)
+    commands = top.add_subparsers(dest="command", metavar="command",
+                                  title="commands (one is required)")
     run = commands.add_parser("run", help="characterise cells and write their views",
                               epilog=run_epilog(),
                               formatter_class=argparse.RawDescriptionHelpFormatter)
     run.add_argument("--corner", action="append", default=None,
-                     help=f"corner, one of {', '.join(CORNER_NAMES)} (default: every built one)")
-    run.add_argument("--cell", action="append", default=None, help="cell (default: every built one)")
-    run.add_argument("--out", default=".", help="folder for models/, lib/ and verilog/")
-    run.add_argument("--build", default="build", help="folder for netlists, decks and the cache")
+                     help=f"corner, one of {', '.join(CORNER_NAMES)}; repeat for more "
+                          "(default: every built one)")
+    run.add_argument("--cell", action="append", default=None,
+                     help="cell by its full name, such as DFFHQNx1_ASAP7_75t_R; repeat for more "
+                          "(default: every built one)")
+    run.add_argument("--out", default=".",
+                     help="folder for models/, lib/ and verilog/ (default: .)")
+    run.add_argument("--build", default="build",
+                     help="folder for netlists, decks and failed runs (default: build)")
+    run.add_argument("--cache", default=None,
+                     help="folder of deck values, which runs naming the same folder share "
+                          "(default: $TOCSIN_CACHE, else <build>/cache)")
     run.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: nproc)")
     run.add_argument("--quiet", action="store_true", help="no progress bars")
     check = commands.add_parser("views", help="OpenSTA, Yosys and Icarus read the written views")
     check.add_argument("--lib", nargs="+", required=True, help="Liberty files")
     check.add_argument("--verilog", nargs="*", default=[], help="Verilog models")
-    check.add_argument("--build", default="build", help="scratch folder")
+    check.add_argument("--build", default="build", help="scratch folder (default: build)")
     return top
 
 
@@ -314,7 +403,11 @@ def os_error_line(error):
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    top = parser()
+    args = top.parse_args(argv)
+    if args.command is None:
+        top.error("a command is required: run (characterise cells and write their views) "
+                  "or views (OpenSTA, Yosys and Icarus read the written views)")
     try:
         if args.command == "run":
             characterise(args, run_plan(args))

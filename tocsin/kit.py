@@ -297,6 +297,22 @@ def rewrite_for_osdi(lines):
     return out
 
 
+def write_if_changed(target, text):
+    """Write a netlist through a scratch file of this process, unless it already holds text."""
+    if target.exists() and target.read_text() == text:
+        return
+    scratch = target.with_name(f"{target.name}.{os.getpid()}.tmp")
+    try:
+        scratch.write_text(text)
+        scratch.replace(target)
+    except OSError as error:
+        scratch.unlink(missing_ok=True)
+        raise OSError(error.errno, error.strerror, str(target)) from None
+    except BaseException:
+        scratch.unlink(missing_ok=True)
+        raise
+
+
 def write_cell_netlist(kit, cell, folder):
     # Decks run in a worker folder, so the include path they get must be absolute
     folder = Path(folder).resolve()
@@ -305,10 +321,7 @@ def write_cell_netlist(kit, cell, folder):
     target = folder / f"{cell}.sp"
     text = f"* {cell} from {kit.spice_netlist.name}, rewritten for the OSDI BSIM-CMG model\n"
     text += "\n".join(lines) + "\n"
-    if not target.exists() or target.read_text() != text:
-        scratch = target.with_suffix(".sp.tmp")
-        scratch.write_text(text)
-        scratch.replace(target)
+    write_if_changed(target, text)
     return target
 
 
@@ -379,10 +392,7 @@ def write_probed_netlist(kit, cell, folder):
     target = folder / f"{cell}.probed.sp"
     text = (f"* {cell} from {kit.spice_netlist.name}, rewritten for the OSDI BSIM-CMG model, "
             "with a 0 V source in each drain\n" + "\n".join(lines) + "\n")
-    if not target.exists() or target.read_text() != text:
-        scratch = target.with_suffix(".sp.tmp")
-        scratch.write_text(text)
-        scratch.replace(target)
+    write_if_changed(target, text)
     return ProbedNetlist(target, cell, tuple(ports), inputs[0], stage.output,
                          tuple(probes["n"]), tuple(probes["p"]))
 

@@ -8,9 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tocsin.liberty import TABLES, read_library
-from tocsin.cli import run_id
 from tocsin.kit import Kit, KitError, read_header, write_cell_netlist
-from tocsin.spice import Deck, Runner, SpiceError
+from tocsin.spice import Deck, Runner, SpiceError, run_id
 from tocsin.timing import (CharacterisationError, Window, check_thresholds, clock_to_q_row,
                            read_row)
 
@@ -362,7 +361,8 @@ def main(argv=None):
         print(f"tocsin.kit_compare: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"tocsin.kit_compare: {error.filename}: {error.strerror}", file=sys.stderr)
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"tocsin.kit_compare: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     print(f"wrote {args.report}")
     return 0

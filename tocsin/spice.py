@@ -1,5 +1,8 @@
 import concurrent.futures
 import contextlib
+import ctypes
+import datetime
+import functools
 import hashlib
 import json
 import math
@@ -17,8 +20,10 @@ from tqdm import tqdm
 
 from tocsin.kit import sha256_file
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+PACKAGE = Path(__file__).resolve().parent
+DECKS = PACKAGE.parent / "decks"
 CEILING_S = 900.0
+PR_SET_PDEATHSIG = 1                            # from linux/prctl.h
 
 ERROR_PATTERNS = [
     re.compile(r"^\s*error\b", re.IGNORECASE),
@@ -120,6 +125,26 @@ def max_step(slew_s):
     return 0.999 * min(1e-12, slew_s / 5.0)
 
 
+# FILES
+def write_through_scratch(target, text):
+    """Write text to target through a scratch file and a rename, so that a reader in another
+    process sees the old text or the new one, never part of either.
+
+    A failed write removes the scratch file. Its OSError names target, because a write that
+    fills the disk raises one with no file name.
+    """
+    target = Path(target)
+    scratch = target.with_name(f".{target.name}.{os.getpid()}.tmp")
+    try:
+        scratch.write_text(text)
+        scratch.replace(target)
+    except BaseException as error:
+        scratch.unlink(missing_ok=True)
+        if isinstance(error, OSError) and error.filename is None:
+            raise OSError(error.errno, error.strerror, str(target)) from None
+        raise
+
+
 # KEYS
 _version_cache = {}
 
@@ -141,7 +166,7 @@ def ngspice_version(cache=None):
     """
     binary = shutil.which("ngspice")
     if binary is None:
-        raise SpiceError("ngspice", "ngspice is not on PATH")
+        raise SpiceError("ngspice", "not on PATH")
     binary_digest = _binary_digest(Path(binary).resolve())
     stored = Path(cache) / f"ngspice-{binary_digest}.version" if cache else None
     release = _version_cache.get(binary_digest)
@@ -157,9 +182,7 @@ def ngspice_version(cache=None):
     _version_cache[binary_digest] = release
     if stored is not None and not stored.is_file():
         stored.parent.mkdir(parents=True, exist_ok=True)
-        scratch = stored.with_suffix(f".{os.getpid()}.tmp")
-        scratch.write_text(release + "\n")
-        scratch.replace(stored)
+        write_through_scratch(stored, release + "\n")
     return f"{release} binary {binary_digest}"
 
 
@@ -196,21 +219,48 @@ def deck_key(text, file_digests, version):
     return digest.hexdigest()
 
 
+def values_digest(measures, vectors):
+    """SHA-256 of the values in canonical JSON, so that an edited cache entry is found."""
+    text = json.dumps({"measures": measures, "vectors": vectors}, sort_keys=True,
+                      separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 # WORKER
-def start_worker():
-    """Pool initializer: the worker leads its own process group, which its ngspice joins.
+_libc = ctypes.CDLL(None, use_errno=True)
+
+
+def die_with_parent(parent_pid):
+    """Have the kernel send SIGKILL to this process when its parent ends.
+
+    A parent that ended before the request was made is found by the parent pid, which is
+    then no longer parent_pid.
+    """
+    if _libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        number = ctypes.get_errno()
+        raise OSError(number, f"prctl(PR_SET_PDEATHSIG): {os.strerror(number)}")
+    if os.getppid() != parent_pid:
+        os.kill(os.getpid(), signal.SIGKILL)
+
+
+def start_worker(client_pid):
+    """Pool initializer: the worker leads its own process group, which its ngspice joins, and
+    ends with its client.
 
     The terminal's SIGINT then reaches only the client, and the client ends a worker and its
-    ngspice together with one killpg.
+    ngspice together with one killpg. A client killed with SIGKILL gets no chance to do that,
+    and its workers would otherwise go on taking decks from a queue nobody reads.
     """
     os.setpgrp()
+    die_with_parent(client_pid)
 
 
 def run_job(job, run_root, osdi, ceiling_s=CEILING_S):
     """Run one deck in this worker's own folder with one thread; return its values.
 
     The folder is removed after a good deck. After a failed one it is kept under failed/ with
-    the deck's name, since the worker's next deck would empty it.
+    the deck's name, since the worker's next deck would empty it. The client removes that copy
+    once the deck has values.
     """
     deck_path = job["path"]
     run_root = Path(run_root)
@@ -238,8 +288,6 @@ def run_job(job, run_root, osdi, ceiling_s=CEILING_S):
                 reason += f" (run folder {folder}, not moved: {_os_reason(keeping)})"
         raise SpiceError(deck_path, reason) from None
     shutil.rmtree(folder)
-    if kept.exists():
-        shutil.rmtree(kept)
     return result
 
 
@@ -259,7 +307,8 @@ def _run_in(folder, job, osdi, ceiling_s):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                 text=True, timeout=ceiling_s, env=environment)
+                                 text=True, timeout=ceiling_s, env=environment,
+                                 preexec_fn=functools.partial(die_with_parent, os.getpid()))
     except subprocess.TimeoutExpired:
         raise SpiceError(deck_path, f"still running after the {ceiling_s:g} s ceiling")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -314,13 +363,36 @@ def _tail(text, lines=5):
     return " | ".join(text.strip().splitlines()[-lines:])
 
 
+# RUN ID
+def run_id(kit, cache):
+    """UTC time, a short hash of the kit files, the decks, the package source and ngspice, and
+    a random suffix.
+
+    The suffix keeps apart two runs started in the same second. It is drawn from os.urandom
+    rather than taken from the process id, because runs in fresh containers often get the same
+    process id.
+    """
+    digest = hashlib.sha256()
+    files = [kit.header_file, kit.spice_netlist, kit.cdl_netlist, kit.lef_file, kit.osdi,
+             kit.model_file("tt")]
+    files += sorted(DECKS.glob("*.sp")) + sorted(PACKAGE.glob("*.py"))
+    for path in files:
+        digest.update(f"{path.name}={sha256_file(path)}\n".encode())
+    digest.update(ngspice_version(cache).encode())
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    return f"{stamp}-{digest.hexdigest()[:8]}-{os.urandom(4).hex()}"
+
+
 # CLIENT
 class Runner:
-    """Runs decks through a process pool and caches their values by deck key."""
+    """Runs decks through a process pool and caches their values by deck key.
 
-    def __init__(self, build, osdi, jobs=None, ceiling_s=CEILING_S, progress=True):
+    Runners in other build folders and other processes can share one cache folder.
+    """
+
+    def __init__(self, build, osdi, jobs=None, ceiling_s=CEILING_S, progress=True, cache=None):
         self.build = Path(build).resolve()
-        self.cache = self.build / "cache"
+        self.cache = Path(cache).resolve() if cache is not None else self.build / "cache"
         self.run_root = self.build / "runs"
         self.deck_root = self.build / "decks"
         self.osdi = Path(osdi)
@@ -336,35 +408,69 @@ class Runner:
         return deck_key(deck.text, digests(deck.includes, self.osdi), ngspice_version(self.cache))
 
     def _cached(self, key, deck):
+        """The deck's cache entry, or None; an entry that does not check out is dropped."""
         path = self.cache / f"{key}.json"
-        if not path.is_file():
-            return None
         try:
-            entry = json.loads(path.read_text())
-            if entry["key"] != key:
-                raise ValueError("key mismatch")
-            if not isinstance(entry["measures"], dict) or not isinstance(entry["vectors"], dict):
-                raise ValueError("measures or vectors are not tables")
-            for name in deck.measures:
-                if not math.isfinite(entry["measures"][name]):
-                    raise ValueError(f"measurement {name} is not finite")
-            for name in deck.vectors:
-                if not entry["vectors"][name]:
-                    raise ValueError(f"vector {name} is empty")
-        except (ValueError, KeyError, TypeError, AttributeError):
-            path.unlink(missing_ok=True)
+            handle = open(path, "rb")
+        except FileNotFoundError:
             return None
+        with handle:
+            try:
+                entry = json.loads(handle.read())
+                if entry["key"] != key:
+                    raise ValueError("key mismatch")
+                if not isinstance(entry["measures"], dict) or not isinstance(entry["vectors"],
+                                                                             dict):
+                    raise ValueError("measures or vectors are not tables")
+                for name in deck.measures:
+                    if not math.isfinite(entry["measures"][name]):
+                        raise ValueError(f"measurement {name} is not finite")
+                for name in deck.vectors:
+                    if not entry["vectors"][name]:
+                        raise ValueError(f"vector {name} is empty")
+                if entry["values_digest"] != values_digest(entry["measures"], entry["vectors"]):
+                    raise ValueError("values differ from their digest")
+            except (ValueError, KeyError, TypeError, AttributeError):
+                # Only the file read is unlinked, not one another run has renamed into its
+                # place since. The open handle keeps its inode number from being reused.
+                with contextlib.suppress(FileNotFoundError):
+                    if path.stat().st_ino == os.fstat(handle.fileno()).st_ino:
+                        path.unlink()
+                return None
         return entry
 
     def _store(self, key, entry):
         self.cache.mkdir(parents=True, exist_ok=True)
-        target = self.cache / f"{key}.json"
-        scratch = self.cache / f".{key}.{os.getpid()}.tmp"
+        entry = dict(entry, values_digest=values_digest(entry["measures"], entry["vectors"]))
+        write_through_scratch(self.cache / f"{key}.json", json.dumps(entry))
+        return entry
+
+    def _write_deck(self, deck):
+        """Write the rendered deck, leaving a file that already holds its text untouched."""
+        deck.path = self.deck_root / f"{deck.name}.sp"
+        deck.path.parent.mkdir(parents=True, exist_ok=True)
         try:
-            scratch.write_text(json.dumps(entry))
-            scratch.replace(target)
-        finally:
-            scratch.unlink(missing_ok=True)
+            if deck.path.read_text() == deck.text:
+                return
+        except (FileNotFoundError, UnicodeDecodeError):
+            pass
+        write_through_scratch(deck.path, deck.text)
+
+    def _clear_failed(self, name):
+        """Remove the run folder kept for a deck that now has values, and the folders it
+        leaves empty up to failed/ itself."""
+        failed = self.run_root / "failed"
+        kept = failed / name
+        if not kept.exists():
+            return
+        shutil.rmtree(kept)
+        folder = kept.parent
+        while folder != self.run_root:
+            try:
+                folder.rmdir()
+            except OSError:
+                break
+            folder = folder.parent
 
     def run(self, decks, label="decks"):
         """Values of every deck, from the cache or from ngspice.
@@ -382,35 +488,44 @@ class Runner:
         return results
 
     def _run(self, decks, results, label):
-        pending = []
-        for index, deck in enumerate(decks):
-            deck.path = self.deck_root / f"{deck.name}.sp"
-            deck.path.parent.mkdir(parents=True, exist_ok=True)
-            deck.path.write_text(deck.text)
-            for line, pattern in REQUIRED_LINES.items():
-                if not pattern.search(deck.text):
-                    raise SpiceError(deck.path, f"the deck has no {line} line")
-            key = self.key(deck)
-            entry = self._cached(key, deck)
-            if entry is None:
-                pending.append((index, deck, key))
-            else:
-                self.hits += 1
-                results[index] = entry
-        if pending:
-            self._run_pending(pending, results, label)
+        # A cache hit runs no worker, so the client clears failed/, and only once the pool is
+        # down, because a worker moving a failed deck there needs the folders it has made.
+        try:
+            pending = []
+            for index, deck in enumerate(decks):
+                self._write_deck(deck)
+                for line, pattern in REQUIRED_LINES.items():
+                    if not pattern.search(deck.text):
+                        raise SpiceError(deck.path, f"the deck has no {line} line")
+                key = self.key(deck)
+                entry = self._cached(key, deck)
+                if entry is None:
+                    pending.append((index, deck, key))
+                else:
+                    self.hits += 1
+                    results[index] = entry
+            if pending:
+                self._run_pending(pending, results, label)
+        finally:
+            for deck, result in zip(decks, results):
+                if result is not None:
+                    self._clear_failed(deck.name)
 
     def _run_pending(self, pending, results, label):
         failures = []
         bar = tqdm(total=len(pending), desc=label, unit="deck", disable=not self.progress)
+        # The pool forks every worker from this thread at its first submit, and a worker's
+        # death signal follows this thread, not the whole client.
         pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(self.jobs, len(pending)),
-                                                      initializer=start_worker)
+                                                      initializer=start_worker,
+                                                      initargs=(os.getpid(),))
         try:
             futures = {pool.submit(run_job, deck.as_job(), str(self.run_root), str(self.osdi),
                                    self.ceiling_s): (index, deck, key)
                        for index, deck, key in pending}
             for future in concurrent.futures.as_completed(futures):
                 index, deck, key = futures[future]
+                bar.set_postfix_str(deck.name, refresh=False)
                 bar.update(1)
                 try:
                     result = future.result()
@@ -425,8 +540,7 @@ class Runner:
                     failures.append(SpiceError(deck.path, "the worker's digests or ngspice "
                                                "version differ from the client's"))
                     continue
-                entry = {"key": key, "deck": deck.name, **result}
-                self._store(key, entry)
+                entry = self._store(key, {"key": key, "deck": deck.name, **result})
                 self.ran += 1
                 self.transients += deck.transients
                 self.seconds += result["seconds"]

@@ -228,17 +228,27 @@ def read_row(result, vdd, count, deck_path):
     return row
 
 
-def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f, levels=None):
-    """Run the slowest grid point with a long window and size the corner's phases from it."""
+def window_deck(kit, corner, cell, netlist, slews_s, loads_f, levels=None):
+    """The slowest grid point with a long window, which sizes the corner's phases."""
     probe = Window(margin_s=_round_up(1e-9 / corner.vdd ** 2, 100e-12))
     deck = clock_to_q_row(kit, corner, cell, netlist, max(slews_s), [max(loads_f)], probe,
                           levels)
     deck.name = f"{corner.name}/window/{cell}"
-    result = runner.run([deck], label="window")[0]
-    row = read_row(result, corner.vdd, 1, deck.path)
+    return deck
+
+
+def window_from(result, deck, vdd):
+    row = read_row(result, vdd, 1, deck.path)
     slowest = max(row["cell_rise"][0] + row["rise_transition"][0],
                   row["cell_fall"][0] + row["fall_transition"][0]) * 1e-12
     return Window(margin_s=_round_up(2 * slowest, 10e-12))
+
+
+def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f, levels=None):
+    """Run the slowest grid point with a long window and size the corner's phases from it."""
+    deck = window_deck(kit, corner, cell, netlist, slews_s, loads_f, levels)
+    return window_from(runner.run([deck], label=f"{corner.name} window, {cell}")[0], deck,
+                       corner.vdd)
 
 
 def clock_to_q_decks(kit, corner, cell, netlist, header, window):

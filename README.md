@@ -31,7 +31,9 @@ The kit is found through two environment variables, which must both be set.
 | `PDK_ROOT` | `asap7/` with `models/ngspice/7nm_TT.pm`, `models/osdi/bsimcmg.osdi` and `netlist/asap7sc7p5t_28_R.sp` and `.cdl` |
 | `FLOW_HOME` | `platforms/asap7/` of OpenROAD-flow-scripts, with the NLDM libraries, the cell LEF and `setRC.tcl` |
 
-A full `tocsin run` on an empty build folder takes about 3 minutes on 6 cores (see Benchmark).
+`make run` first installs tocsin and its packages into `build/venv`, which took 24 s on a clean
+clone with an empty HOME. A full `tocsin run` with an empty cache then took 50 s on 8 cores (run
+`20261220T052046Z-6dbaefbd-74333762`, see Benchmark).
 `tocsin run --help` lists the corners, the cells built at each and the two variables. Arguments
 are checked before the kit is read, and a missing kit file, a folder that cannot be written or an
 interrupt ends the run with one line that names the item and its path.
@@ -70,16 +72,30 @@ comment of each library (the generator and the run) is written by tocsin.
 | `benches/buffer.py` | signoff's bench `buffer`: for every cell of `lib/<corner>/`, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed model; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
 | `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
-| `build/` | rewritten netlists, rendered decks, the cache, and under `runs/failed/` the run folder of each deck that failed (not committed) |
+| `build/` | rewritten netlists, rendered decks, the cache (unless `--cache` or `TOCSIN_CACHE` names another folder), and under `runs/failed/` the run folder of each deck that failed, kept until the deck has values (not committed) |
 
-Every generated file names the command and run that wrote it. A run id is the UTC time and a short
-hash of the kit files, the deck templates, the package source and the ngspice binary.
+Every generated file names the command and run that wrote it. A run id is the UTC time, a short
+hash of the kit files, the deck templates, the package source and the ngspice binary, and eight
+random hex digits that keep apart two runs started in the same second.
 
 A run writes its outputs at its end, all or none. A file whose values are unchanged is left as it
 is, so its banner names the run that made its values. On an interrupt (Ctrl-C) the running ngspice
 processes are ended, every deck that finished stays in the cache, nothing is written, and the run
-exits with 130. The cache key holds the deck text with each included file replaced by its digest,
-so a second build folder reuses the cache of the first.
+exits with 130. A pool worker and its ngspice end with the run, even when the run is killed.
+
+## Cache
+
+The cache folder holds one JSON entry per deck, named by the deck's key, and is `<build>/cache`
+unless `--cache DIR` or the variable `TOCSIN_CACHE` names another. The key holds the deck text
+with each included file replaced by its position and digest, and the ngspice release and binary,
+so runs in other build folders that name the same cache folder share its entries. Only the
+entries are shared. Netlists, rendered decks and failed run folders stay in each build folder.
+
+- An entry is written under a scratch name and renamed, so a run reading it sees all of it or
+  none, and two runs that store one key leave one whole entry.
+- An entry carries the SHA-256 of its values. An entry that does not parse, lacks a value, or
+  whose values no longer match that digest is dropped, and its deck runs again.
+- A rendered deck whose text is unchanged is left as it is.
 
 ## Method
 
@@ -292,9 +308,14 @@ and DFFHQNx3, the buffer models of all six cells and the sizing model), with a f
 
 | run | workers | decks | transients | ngspice CPU | wall | ngspice processes |
 |---|---|---|---|---|---|---|
-| `20261220T043354Z-c14209c6`, cold cache | 6 | 67 | 702 | 392.1 s | 1 min 28 s | 68 |
-| `20261220T020413Z-8f5f3c53`, cold cache, before Cgd and the step deck | 6 | 55 | 522 | 459.3 s | 1 min 45 s | 56 |
-| `20261220T020613Z-8f5f3c53`, warm cache | 6 | 0 | 0 | 0 s | 5 s | 0 |
+| `20261220T052046Z-6dbaefbd-74333762`, empty cache | 8 | 67 | 702 | 281.0 s | 50 s | 68 |
+| `20261220T052201Z-71da1f6a-b03ec8ef`, warm cache | 8 | 0 | 0 | 0 s | 4.5 s | 0 |
+| `20261220T043354Z-c14209c6`, empty cache, window decks run alone | 6 | 67 | 702 | 392.1 s | 1 min 28 s | 68 |
+
+The decks run in two batches for each corner. The window decks lead the first, with the pin
+capacitance, buffer, Cgd, step and inverter decks behind them, and the clock-to-Q rows, whose
+phases the window decks size, make up the second. Each progress bar names the corner and the
+cells, and shows the last deck finished.
 
 The 67 decks are the two device sweeps, for each flop the window run, seven grid rows and the pin
 capacitance deck, for each of the six cells the four buffer decks (ramp, tpd-self, chain and the
