@@ -3,7 +3,7 @@
 .include "@netlist@"
 .option klu
 .temp @temp@
-.param vdd=@vdd@ cl=@first_load@
+.param vdd=@vdd@ cl=@first_load@ high=@first_high@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,7 +12,9 @@ vd d 0 pwl(@data_wave@)
 xdut @ports@ @cell@
 cload @output@ 0 {cl}
 
-* uic starts every node at 0 V, and the first clock edge sets the stored state
+* every transient starts from the operating point with the output stored low
+@stored@
+
 .control
 @control@
 .endc

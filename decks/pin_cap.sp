@@ -12,9 +12,11 @@ vd d 0 pwl(@data_wave@)
 xdut @ports@ @cell@
 cload @output@ 0 @load@
 
-* uic starts every node at 0 V, and the first clock edge stores D = 0
+* the deck starts from the operating point with D = 0 stored
+@stored@
+
 .control
-tran @step@ @stop@ 0 @step@ uic
+tran @step@ @stop@ 0 @step@
 @measures@
 .endc
 .end

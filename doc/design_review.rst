@@ -163,8 +163,8 @@ First reading
        at tt, with a 200 ps window margin, at the rule's 0.999 ps step and at a 0.2 ps step,
        and holds each output slew to 0.5 ps of the finer run. Its run
        (``build/venv/bin/python -m pytest -rP tests/test_grid_point.py::test_step_rule_at_smallest_point``)
-       gave rise_transition 18.476 ps against 18.435 ps and fall_transition 19.663 ps against
-       19.634 ps, and cell_rise and cell_fall moved by 0.014 ps and 0.022 ps.
+       gave rise_transition 18.453 ps against 18.412 ps and fall_transition 19.656 ps against
+       19.625 ps, and cell_rise and cell_fall moved by 0.014 ps and 0.022 ps.
 
 Second reading
 --------------

@@ -52,13 +52,17 @@ def test_template_lines(template):
 
 
 # RENDERED DECKS
+# Both decks start from the operating point with the state set by .ic, so a tran line is
+# step, stop, start and maximum step, and nothing after them
 def transients(text):
     found = []
     for match in TRAN.finditer(text):
         words = match.group(1).split()
-        assert len(words) >= 4, f"tran without a maximum step: {match.group(0)}"
-        assert words[-1].lower() == "uic", f"tran without uic: {match.group(0)}"
+        assert len(words) == 4, f"tran not step, stop, 0, maximum step: {match.group(0)}"
+        assert words[2] == "0", f"tran with a start time: {match.group(0)}"
         found.append(float(words[3]))
+    assert not re.search(r"\buic\b", text, re.IGNORECASE), "uic in a deck set by .ic"
+    assert len(re.findall(r"^\.ic\b", text, re.MULTILINE | re.IGNORECASE)) == 1
     return found
 
 
@@ -107,8 +111,11 @@ def levels_in(text):
 
 
 def clock_points(text):
-    wave = re.search(r"^vclk clk 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
-    numbers = [float(word) for word in wave]
+    """The clock at the row's first phase, the value of high in .param."""
+    high = float(re.search(r"^\.param .*\bhigh=(\S+)", text, re.MULTILINE).group(1))
+    wave = re.search(r"^vclk clk 0 pwl\((.*)\)$", text, re.MULTILINE).group(1)
+    wave = re.sub(r"\{([^{}+]+)\+high\}", lambda match: repr(float(match.group(1)) + high), wave)
+    numbers = [float(word) for word in wave.split()]
     return list(zip(numbers[0::2], numbers[1::2]))
 
 
@@ -147,7 +154,8 @@ def test_clock_to_q_levels(kit, tt_corner, netlist, case, expected):
 
 
 # A slew index is the time between the header's slew levels, so the clock ramps at 5 ps and
-# 320 ps must read back as exactly those figures between the levels of their own sense
+# 320 ps must read back as exactly those figures between the levels of their own sense. The
+# clock rises for each of the two captures and falls once between them.
 @pytest.mark.parametrize("case", [None, "header_good.lib", "header_levels_skewed.lib"],
                          ids=["shipped", "header_good", "skewed"])
 @pytest.mark.parametrize("slew_ps", [5, 320])
@@ -160,5 +168,6 @@ def test_clock_ramp_from_slew_levels(kit, tt_corner, netlist, case, slew_ps):
     for sense in ("rise", "fall"):
         slews = edge_slews(points, header.threshold(f"slew_lower_threshold_pct_{sense}") * vdd,
                            header.threshold(f"slew_upper_threshold_pct_{sense}") * vdd)[sense]
-        assert len(slews) == 3
-        assert slews == pytest.approx([slew_ps * 1e-12] * 3, rel=1e-6)
+        count = 2 if sense == "rise" else 1
+        assert len(slews) == count
+        assert slews == pytest.approx([slew_ps * 1e-12] * count, rel=1e-6)

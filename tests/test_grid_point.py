@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tocsin import timing
 from tocsin.kit import read_header, write_cell_netlist
 from tocsin.spice import Runner, max_step
 from tocsin.timing import Window, clock_to_q_row, read_row
@@ -19,16 +20,25 @@ LOAD_F = 0.72e-15
 FINE_STEP_S = 0.2e-12
 AGREEMENT_PS = 0.1
 STEP_SHIFT_PS = 0.5
+SETUP_LOADS_F = [0.72e-15, 46.08e-15]
+RELAXED_SETUP_S = 700e-12
+SETUP_SHIFT_PS = 0.05
 
-# The output at this point settles within 50 ps, so a 200 ps margin holds every edge and keeps
-# the 0.2 ps run short. The margin only places the edges in time.
+# At 46.08 fF the output rises 240 ps after the clock and takes 413 ps between its slew levels,
+# so its phase is held open 1.4 ns, over twice their sum, in place of the 200 ps of WINDOW
+SETUP_WINDOW = Window(margin_s=1400e-12)
+
+# The output at this point crosses its upper slew level 58 ps after the clock edge, so a 200 ps
+# margin holds every edge and keeps the 0.2 ps run short. The margin only places the edges in
+# time.
 WINDOW = Window(margin_s=200e-12)
-TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+) uic$", re.MULTILINE)
+TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.MULTILINE)
 
 
 def with_waveform(deck):
-    text, count = re.subn(r"^\.endc$", "set wr_singlescale\nwrdata grid_point.dat v(clk) v(qn)\n"
-                          ".endc", deck.text, flags=re.MULTILINE)
+    # written before the transient's vectors are destroyed
+    text, count = re.subn(r"^destroy all$", "set wr_singlescale\nwrdata grid_point.dat v(clk) "
+                          "v(qn)\ndestroy all", deck.text, flags=re.MULTILINE)
     assert count == 1
     deck.text = text
     deck.vectors = ("grid_point",)
@@ -37,7 +47,7 @@ def with_waveform(deck):
 
 def with_step(deck, step_s):
     step = f"{step_s:.6g}"
-    text, count = TRAN.subn(lambda match: f"tran {step} {match.group(2)} 0 {step} uic", deck.text)
+    text, count = TRAN.subn(lambda match: f"tran {step} {match.group(2)} 0 {step}", deck.text)
     assert count == 1
     deck.text = text
     return deck
@@ -89,13 +99,13 @@ def test_measures_agree_with_the_waveform(kit, tt_corner, runs):
     assert np.all(np.diff(time) > 0)
     assert np.diff(time).max() <= max_step(SLEW_S) * (1 + 1e-6)
 
-    # capturing edges in the order the deck drives them: store 0, rise, fall
+    # capturing edges in the order the deck drives them: rise, then fall
     capture = header.threshold("input_threshold_pct_rise") * vdd
     edges = crossings(time, clock, capture, "rise")
-    assert len(edges) == 3
+    assert len(edges) == 2
 
     misses = []
-    for sense, edge in (("rise", edges[1]), ("fall", edges[2])):
+    for sense, edge in (("rise", edges[0]), ("fall", edges[1])):
         target = header.threshold(f"output_threshold_pct_{sense}") * vdd
         lower = header.threshold(f"slew_lower_threshold_pct_{sense}") * vdd
         upper = header.threshold(f"slew_upper_threshold_pct_{sense}") * vdd
@@ -127,6 +137,47 @@ def test_step_rule_at_smallest_point(tt_corner, runs):
     for table in ("rise_transition", "fall_transition"):
         shift = rows["max_step"][table][0] - rows["fine"][table][0]
         assert abs(shift) <= STEP_SHIFT_PS, f"{table} moved {shift:+.3f} ps with the step"
+
+
+# SETUP ALLOWANCE
+def second_edge_start(deck):
+    """Start of the second capturing clock ramp, less the phase parameter high."""
+    wave = re.search(r"^vclk clk 0 pwl\((.*)\)$", deck.text, re.MULTILINE).group(1).split()
+    return float(re.fullmatch(r"\{(\S+)\+high\}", wave[-4]).group(1))
+
+
+@pytest.mark.spice
+def test_setup_allowance_relaxed(kit, tt_corner, tmp_path, monkeypatch):
+    netlist = write_cell_netlist(kit, DFF, tmp_path / "netlist")
+    allowance = timing.setup_allowance(tt_corner.vdd)
+    assert allowance < RELAXED_SETUP_S
+    decks = {"product": clock_to_q_row(kit, tt_corner, DFF, netlist, SLEW_S, SETUP_LOADS_F,
+                                       SETUP_WINDOW)}
+    monkeypatch.setattr(timing, "setup_allowance", lambda vdd: RELAXED_SETUP_S)
+    decks["relaxed"] = clock_to_q_row(kit, tt_corner, DFF, netlist, SLEW_S, SETUP_LOADS_F,
+                                      SETUP_WINDOW)
+    monkeypatch.undo()
+    assert second_edge_start(decks["relaxed"]) - second_edge_start(decks["product"]) == \
+        pytest.approx(RELAXED_SETUP_S - allowance, rel=1e-6)
+
+    for name, deck in decks.items():
+        deck.name = f"tt/setup_allowance/{name}"
+    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
+    results = runner.run(list(decks.values()), label="setup allowance")
+    rows = {name: read_row(result, tt_corner.vdd, len(SETUP_LOADS_F), deck.path)
+            for (name, deck), result in zip(decks.items(), results)}
+
+    misses = []
+    for index, load in enumerate(SETUP_LOADS_F):
+        for table in ("cell_fall", "fall_transition"):
+            product, relaxed = rows["product"][table][index], rows["relaxed"][table][index]
+            move = product - relaxed
+            print(f"{table} at {load * 1e15:g} fF: {product:.4f} ps with "
+                  f"{allowance * 1e12:.0f} ps, {relaxed:.4f} ps with "
+                  f"{RELAXED_SETUP_S * 1e12:.0f} ps, move {move:+.4f} ps")
+            if not abs(move) <= SETUP_SHIFT_PS:
+                misses.append(f"{table} at {load * 1e15:g} fF moved {move:+.3f} ps")
+    assert not misses, "; ".join(misses)
 
 
 # PLANTED FAULTS

@@ -9,7 +9,7 @@ import pytest
 
 from tocsin.kit import (CORNER_NAMES, HEADER_ATTRIBUTES, Kit, KitError, cell_area,
                         cell_netlist_lines, read_cdl_devices, read_header, rewrite_for_osdi,
-                        subckt_ports, trace_output_stage, write_cell_netlist,
+                        stage_gate_nets, subckt_ports, trace_output_stage, write_cell_netlist,
                         write_probed_netlist)
 from tocsin.spice import Deck, Runner, render
 
@@ -202,6 +202,54 @@ def test_cell_not_in_kit(kit, tmp_path):
     with pytest.raises(KitError, match="nocell"):
         cell_area(kit.lef_file, "nocell")
     assert not any(tmp_path.iterdir())
+
+
+# STAGE GATE NETS
+# In the extracted netlists QN's network joins the drains of N11 and N23 (DFFHQNx1) and of
+# N11-N13 and N25-N27 (DFFHQNx3), each an NMOS or PMOS with its source on a rail
+@pytest.mark.parametrize("cell, nets", [
+    ("DFFHQNx1_ASAP7_75t_R", ["N_M11_g", "N_M23_g"]),
+    ("DFFHQNx3_ASAP7_75t_R", ["N_M11_g", "N_M12_g", "N_M13_g", "N_M25_g", "N_M26_g", "N_M27_g"]),
+])
+def test_stage_gate_nets(kit, tmp_path, cell, nets):
+    netlist = write_cell_netlist(kit, cell, tmp_path)
+    assert stage_gate_nets(netlist, cell, "QN") == nets
+
+
+def without(netlist, first_word, folder):
+    """A copy of the netlist without the line, and its continuations, that starts with the word."""
+    kept = []
+    dropping = False
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and dropping:
+            continue
+        dropping = line.split()[:1] == [first_word]
+        if not dropping:
+            kept.append(line)
+    copy = folder / f"without_{first_word}.sp"
+    copy.write_text("\n".join(kept) + "\n")
+    assert len(kept) < len(netlist.read_text().splitlines())
+    return copy
+
+
+# The subcircuit PM_DFFHQNx1_ASAP7_75t_R%QN is still defined in the copy without its instance
+@pytest.mark.parametrize("line, item", [
+    (f"x_PM_{DFF}%QN", f"PM_{DFF}%QN instance in {DFF}"),
+    ("N23", f"inverting stage driving QN of {DFF} from its rails"),
+    ("N11", f"inverting stage driving QN of {DFF} from its rails"),
+], ids=["no_network", "nmos_only", "pmos_only"])
+def test_stage_gate_nets_refused(kit, tmp_path, line, item):
+    netlist = without(write_cell_netlist(kit, DFF, tmp_path), line, tmp_path)
+    with pytest.raises(KitError) as caught:
+        stage_gate_nets(netlist, DFF, "QN")
+    assert caught.value.path == netlist
+    assert caught.value.item == item
+
+
+def test_stage_gate_nets_of_another_cell(kit, tmp_path):
+    netlist = write_cell_netlist(kit, DFF, tmp_path)
+    with pytest.raises(KitError, match="PM_nocell%QN instance in nocell"):
+        stage_gate_nets(netlist, "nocell", "QN")
 
 
 # LEF

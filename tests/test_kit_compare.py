@@ -148,12 +148,17 @@ def test_driven_deck(base_deck, kit):
     assert deck.includes[-1] == inverter
 
     # the clock slew is timed from each delay's own start, between the header's slew levels
-    for number, sense in ((2, "rise"), (3, "fall")):
+    for number, sense in ((1, "rise"), (2, "fall")):
         start = re.search(rf"^meas tran cq_{sense}_0 \S+ \S+ \S+ (td=\S+)", deck.text,
                           re.MULTILINE).group(1)
         assert (f"meas tran clk_tr_{number} trig v(clk) val=0.07 {start} rise=1 targ v(clk) "
                 f"val=0.63 {start} rise=1") in deck.text
-    assert deck.measures[-2:] == ("clk_tr_2", "clk_tr_3")
+    assert deck.measures[-2:] == ("clk_tr_1", "clk_tr_2")
+
+    # the transient's vectors are gone after its destroy
+    lines = deck.text.splitlines()
+    assert lines.index("destroy all") == max(index for index, text in enumerate(lines)
+                                             if text.startswith("meas tran clk_tr_")) + 1
 
 
 def test_driven_deck_needs_one_clock_source(base_deck, kit):
@@ -161,6 +166,14 @@ def test_driven_deck_needs_one_clock_source(base_deck, kit):
     levels = check_thresholds(read_header(kit.header_file))
     broken = Deck(base.name, base.text.replace("vclk clk 0", "vclk clk_a 0"), base.includes)
     with pytest.raises(CompareError, match="no single clock source"):
+        driven_deck(broken, "INVx1_ASAP7_75t_R", inverter, 0.0, 0.7, levels)
+
+
+def test_driven_deck_needs_a_transient_end(base_deck, kit):
+    base, inverter = base_deck
+    levels = check_thresholds(read_header(kit.header_file))
+    broken = Deck(base.name, base.text.replace("destroy all", "* destroy all"), base.includes)
+    with pytest.raises(CompareError, match="no end of the first transient"):
         driven_deck(broken, "INVx1_ASAP7_75t_R", inverter, 0.0, 0.7, levels)
 
 
@@ -181,13 +194,13 @@ def test_interpolate_load_outside(target):
 
 @pytest.mark.parametrize("first, second", [(100e-12, 101.9e-12), (101.9e-12, 100e-12)])
 def test_clock_slews_agree(first, second):
-    result = {"measures": {"clk_tr_2": first, "clk_tr_3": second}}
+    result = {"measures": {"clk_tr_1": first, "clk_tr_2": second}}
     assert _clock_slew(result, Deck("d", "")) == pytest.approx(101.9e-12)
 
 
 @pytest.mark.parametrize("first, second", [(100e-12, 102.1e-12), (102.1e-12, 100e-12)])
 def test_clock_slews_differ(first, second):
-    result = {"measures": {"clk_tr_2": first, "clk_tr_3": second}}
+    result = {"measures": {"clk_tr_1": first, "clk_tr_2": second}}
     with pytest.raises(CompareError, match="differ"):
         _clock_slew(result, Deck("d", ""))
 

@@ -1,12 +1,14 @@
 import dataclasses
 import importlib.util
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from tocsin import pin_cap
 from tocsin.kit import subckt_ports, write_cell_netlist
 from tocsin.pin_cap import pin_cap_deck, pin_charges, read_pin_caps
 from tocsin.spice import Deck, Runner, max_step, render, spice_number
@@ -124,6 +126,45 @@ def test_read_pin_caps_missing_or_not_a_number(name):
         read_pin_caps(result, DFF, VDD, "deck.sp")
     with pytest.raises(CharacterisationError, match=name):
         read_pin_caps(charges(**{name: math.nan}), DFF, VDD, "deck.sp")
+
+
+# CHARGE DECK
+def wave_of(text, source):
+    """Times and levels of a source's PWL, in turn."""
+    words = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    return [float(word) for word in words]
+
+
+@pytest.fixture(scope="module")
+def dff_netlist(kit, tmp_path_factory):
+    return write_cell_netlist(kit, DFF, tmp_path_factory.mktemp("netlist"))
+
+
+# A 20 ps slew is a 25 ps ramp, so with 100 ps to settle each event is 125 ps after the last:
+# D warm at 125 and 250 ps, D open at 375 and 500 ps, the clock at 625 ps, D closed at 750 and
+# 875 ps, the clock back at 1000 ps and the end at 1125 ps. Nothing moves the clock before 625 ps.
+def test_pin_cap_deck_from_the_operating_point(kit, tt_corner, dff_netlist):
+    deck = pin_cap_deck(kit, tt_corner, DFF, dff_netlist, PIN_CAP_LOAD_F, 100e-12)
+    text = deck.text
+
+    assert not re.search(r"\buic\b", text)
+    assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 9.99e-13 1.125e-09 0 9.99e-13"]
+
+    # D = 0 stored, so QN is high and the latch node that drives its stage is low
+    assert re.findall(r"^\.ic .*$", text, re.MULTILINE) == \
+        [".ic v(xdut.n_m11_g)=0 v(xdut.n_m23_g)=0"]
+
+    assert wave_of(text, "vclk") == pytest.approx(
+        [0, 0, 625e-12, 0, 650e-12, 0.7, 1000e-12, 0.7, 1025e-12, 0], abs=1e-16)
+    data = [0, 0]
+    for index, time in enumerate([125, 250, 375, 500, 750, 875]):
+        start, end = (0.0, 0.7) if index % 2 == 0 else (0.7, 0.0)
+        data += [time * 1e-12, start, (time + 25) * 1e-12, end]
+    assert wave_of(text, "vd") == pytest.approx(data, abs=1e-16)
+
+    # the output is watched from t = 0, where the stored level is set
+    assert "meas tran out_max max v(qn) from=0 to=1.125e-09" in text
+    assert "meas tran out_min min v(qn) from=0 to=1.125e-09" in text
 
 
 # SECOND SIMULATIONS OF PIN CAPACITANCE
@@ -253,19 +294,34 @@ def linear_caps_ff():
     return caps
 
 
-def batch(kit, corner, netlist, suffix):
+def stand_in_deck(kit, corner, netlist):
+    """The charge deck on a stand-in netlist.
+
+    A stand-in has no extracted output stage for .ic to set, and nothing to store, so its
+    .ic line is replaced by a comment.
+    """
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(pin_cap, "stored_state", lambda *args: "* the stand-in stores no state")
+        return pin_cap_deck(kit, corner, DFF, netlist, PIN_CAP_LOAD_F, 100e-12)
+
+
+def batch(kit, corner, netlist, suffix, charge_deck):
     decks = [rc_step_deck(kit, corner, netlist), current_deck(kit, corner, netlist),
-             pin_cap_deck(kit, corner, DFF, netlist, PIN_CAP_LOAD_F, 100e-12)]
+             charge_deck(kit, corner, netlist)]
     return [dataclasses.replace(deck, name=deck.name + suffix) for deck in decks]
+
+
+def cell_deck(kit, corner, netlist):
+    return pin_cap_deck(kit, corner, DFF, netlist, PIN_CAP_LOAD_F, 100e-12)
 
 
 @pytest.fixture(scope="module")
 def pin_cap_runs(kit, tt_corner, tmp_path_factory):
     build = tmp_path_factory.mktemp("pin_cap")
     netlist = write_cell_netlist(kit, DFF, build / "netlist")
-    decks = batch(kit, tt_corner, netlist, "") + batch(kit, tt_corner, CASES / "pin_cap_linear.sp",
-                                                       "_linear")
-    glitch = pin_cap_deck(kit, tt_corner, DFF, CASES / "pin_cap_glitch.sp", PIN_CAP_LOAD_F, 100e-12)
+    decks = (batch(kit, tt_corner, netlist, "", cell_deck)
+             + batch(kit, tt_corner, CASES / "pin_cap_linear.sp", "_linear", stand_in_deck))
+    glitch = stand_in_deck(kit, tt_corner, CASES / "pin_cap_glitch.sp")
     glitch.name += "_glitch"
     runner = Runner(build, kit.osdi, jobs=4, progress=False)
     results = runner.run(decks + [glitch], label="pin cap")

@@ -1,3 +1,4 @@
+import concurrent.futures
 import datetime
 import errno
 import hashlib
@@ -17,7 +18,7 @@ import pytest
 
 from tocsin import spice
 from tocsin.kit import Kit, write_cell_netlist
-from tocsin.spice import Deck, Runner, SpiceError, deck_key, max_step, render, run_id
+from tocsin.spice import Deck, Runner, SpiceError, deck_cost, deck_key, max_step, render, run_id
 from tocsin.timing import Window, clock_to_q_row
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -166,6 +167,56 @@ def test_render_unused_placeholder():
         render(CASES / "divider.sp", values=VALUES, extra="", load="1f")
 
 
+# COST
+@pytest.mark.parametrize("text, points", [
+    ("tran 1p 2n", 2000),
+    (".tran 1p 2n", 2000),
+    ("  TRAN 1e-12 2e-9 0 1e-12", 2000),
+    ("tran 1p 2n 0 1p uic", 2000),
+    ("tran 1m 1meg", 1e9),
+    ("tran 1m 1", 1000),
+    ("tran 2.5f 10ps", 4000),
+    ("tran 1p 1n\nmeas tran vend find v(out) at=1n\ntran 2p 1n", 1500),
+    ("op\nlet vout = v(out)\n* tran 1p 1n", 0),
+    ("", 0),
+])
+def test_deck_cost(text, points):
+    assert deck_cost(text) == pytest.approx(points, rel=1e-12)
+
+
+class RecordingPool:
+    """Stand-in for the process pool: notes the deck of each job as it is submitted and returns
+    its values at once, with the digests and version that the client expects."""
+    submitted = []
+
+    def __init__(self, max_workers, initializer=None, initargs=()):
+        self.max_workers = max_workers
+
+    def submit(self, function, job, run_root, osdi, ceiling_s):
+        self.submitted.append(job["name"])
+        future = concurrent.futures.Future()
+        future.set_result({"measures": {"vout": 0.75}, "vectors": {},
+                           "digests": spice.digests(job["includes"], osdi),
+                           "version": spice.ngspice_version(), "seconds": 0.0})
+        return future
+
+    def shutdown(self, wait=True, cancel_futures=False):
+        pass
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_runner_submits_the_longest_deck_first(kit, tmp_path, monkeypatch, order):
+    monkeypatch.setattr(RecordingPool, "submitted", [])
+    monkeypatch.setattr(spice.concurrent.futures, "ProcessPoolExecutor", RecordingPool)
+    decks = [divider(extra=extra, name=name) for name, extra in
+             (("short", "tran 1p 1n"), ("none", "* no transient"), ("long", "tran 1p 10n"),
+              ("middle", "tran 1p 2n"))][::order]
+    results = runner_in(tmp_path, kit, progress=False).run(decks)
+
+    assert RecordingPool.submitted == ["long", "middle", "short", "none"]
+    assert [result["deck"] for result in results] == [deck.name for deck in decks]
+
+
 def test_clock_to_q_deck_for_tt(kit, tmp_path):
     corner = kit.corners()["tt"]
     cell = "DFFHQNx1_ASAP7_75t_R"
@@ -179,11 +230,16 @@ def test_clock_to_q_deck_for_tt(kit, tmp_path):
     assert f'.include "{corner.models}"' in lines
     assert f'.include "{netlist}"' in lines
     assert set(deck.includes) == {corner.models, netlist}
-    trans = [line for line in lines if line.startswith("tran ")]
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     assert len(trans) == 2
-    assert all(line.endswith(" uic") for line in trans)
-    assert all(float(line.split()[4]) == pytest.approx(max_step(5e-12), rel=1e-5)
-               for line in trans)
+    assert all(float(lines[index].split()[4]) == pytest.approx(max_step(5e-12), rel=1e-5)
+               for index in trans)
+
+    # each transient starts from the operating point of the stored state
+    assert not any("uic" in lines[index] for index in trans)
+    assert all(lines[index - 1] == "reset" for index in trans)
+    assert len([line for line in lines if line.startswith(".ic v(xdut.")]) == 1
+    assert lines.count("destroy all") == 2
 
 
 # RUNNER
@@ -664,21 +720,39 @@ def test_every_failed_deck_is_named(kit, tmp_path):
 
 
 # INTERRUPTS
+# The pool takes the decks with the most time points first, so the fast decks are divider
+# transients of 100k points (0.35 s) and the slow ones clock-to-output rows of 40k points with
+# a 20 ns phase (13 s).
 INTERRUPTED_RUN = """
 import sys
 from pathlib import Path
-from tocsin.kit import Kit
-from tocsin.spice import Deck, Interrupted, Runner, render
+from tocsin.kit import Kit, write_cell_netlist
+from tocsin.spice import Deck, Interrupted, Runner, deck_cost, render
+from tocsin.timing import Window, clock_to_q_row
 
 cases, build = Path(sys.argv[1]), Path(sys.argv[2])
+kit = Kit()
+cell = "DFFHQNx1_ASAP7_75t_R"
 values = cases / "divider_values.inc"
-decks = [Deck(f"fast_{copy}", render(cases / "divider.sp", values=values, extra=f"* copy {copy}"),
+decks = [Deck(f"fast_{copy}", render(cases / "divider.sp", values=values,
+                                     extra=f"tran 10f 1n\\n* copy {copy}"),
               includes=(values,), measures=("vout",)) for copy in range(2)]
-decks += [Deck(f"slow_{copy}", render(cases / "rc_slow.sp", copy=copy,
-                                      marker=build.parent / f"finished_{copy}"),
-               measures=("vend",)) for copy in range(4)]
+netlist = write_cell_netlist(kit, cell, build.parent / "netlist")
+for copy in range(4):
+    slow = clock_to_q_row(kit, kit.corners()["tt"], cell, netlist, 5e-12, [0.72e-15],
+                          Window(margin_s=20e-9))
+    slow.name = f"slow_{copy}"
+
+    # no progress lines, so an ngspice left behind by its worker is not ended by a closed pipe,
+    # and a marker once the transient has run to its end
+    slow.text = slow.text.replace(".control\\n", ".control\\nset norefvalue\\n", 1)
+    slow.text = slow.text.replace("\\n.endc", f"\\nshell touch {build.parent / f'finished_{copy}'}"
+                                  "\\n.endc", 1)
+    decks.append(slow)
+assert min(deck_cost(deck.text) for deck in decks[:2]) > max(deck_cost(deck.text)
+                                                             for deck in decks[2:])
 try:
-    Runner(build, Kit().osdi, jobs=2, progress=False).run(decks)
+    Runner(build, kit.osdi, jobs=2, progress=False).run(decks)
 except Interrupted as interrupt:
     print(interrupt.cached, interrupt.not_run)
     sys.exit(130)

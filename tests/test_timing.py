@@ -6,8 +6,10 @@ from pathlib import Path
 import pytest
 
 from tocsin.kit import KitError, read_header, write_cell_netlist
+from tocsin.spice import Runner, SpiceError
 from tocsin.timing import (DATA_SLEW_S, FLOPS, CharacterisationError, Flop, Levels, Window,
-                           check_thresholds, clock_to_q_row, flop_waves, read_row, size_window)
+                           check_thresholds, clock_to_q_row, flop_times, flop_waves, read_row,
+                           setup_allowance, size_window, stored_state, window_deck, window_from)
 
 CASES = Path(__file__).resolve().parent / "cases"
 DFF = "DFFHQNx1_ASAP7_75t_R"
@@ -124,9 +126,17 @@ def test_ramp_length(levels, rise_ps, fall_ps):
     assert levels.ramp(5e-12, "fall") == pytest.approx(fall_ps * 1e-12, rel=1e-4)
 
 
-def points(wave):
+def points(wave, high=None):
+    """Time and level pairs of PWL text, each {offset+high} taken at the given high."""
+    if high is not None:
+        wave = re.sub(r"\{([^{}+]+)\+high\}", lambda match: repr(float(match.group(1)) + high),
+                      wave)
     numbers = [float(word) for word in wave.split()]
     return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def flat(pairs):
+    return [number for pair in pairs for number in pair]
 
 
 def level_at(wave, time):
@@ -147,6 +157,11 @@ def crossings(wave, level):
     return found
 
 
+def ramps(wave):
+    """Start and end time of every ramp of the wave."""
+    return [(t0, t1) for (t0, v0), (t1, v1) in zip(wave, wave[1:]) if v0 != v1]
+
+
 # STIMULUS
 def times_at(wave, low, high, sense):
     """Crossing times of the lower and upper levels on each edge of the sense."""
@@ -158,23 +173,29 @@ def times_at(wave, low, high, sense):
 
 
 @pytest.mark.parametrize("levels", [SHIPPED, SKEWED], ids=["shipped", "skewed"])
-@pytest.mark.parametrize("flop", [RISING_QN, FALLING_Q], ids=["rising_qn", "falling_q"])
-@pytest.mark.parametrize("slew_ps, margin_ps", [(5, 1410), (320, 1410), (320, 400), (20, 100)])
-def test_flop_waves(levels, flop, slew_ps, margin_ps):
-    slew = slew_ps * 1e-12
-    ramp = max(levels.ramp(slew, sense) for sense in ("rise", "fall"))
-    half = Window(margin_s=margin_ps * 1e-12).half_period(ramp)
-    clock_text, data_text, edges, stop = flop_waves(flop, VDD, slew, half, levels)
-    clock, data = points(clock_text), points(data_text)
+@pytest.mark.parametrize("flop, data_sense", [(RISING_QN, "rise"), (FALLING_Q, "fall")],
+                         ids=["rising_qn", "falling_q"])
+@pytest.mark.parametrize("slew_ps, high_ps, setup_ps", [(5, 1420, 310), (320, 1810, 310),
+                                                        (320, 940, 600), (20, 130, 310)])
+def test_flop_waves(levels, flop, data_sense, slew_ps, high_ps, setup_ps):
+    slew, high, setup = slew_ps * 1e-12, high_ps * 1e-12, setup_ps * 1e-12
+    clock_text, data_text = flop_waves(flop, VDD, slew, levels, setup)
+    clock, data = points(clock_text, high), points(data_text, high)
+    times = flop_times(flop, slew, high, levels, setup)
+    edges = times["edges"]
 
     for wave in (clock, data):
-        times = [time for time, _ in wave]
-        assert all(later > earlier for earlier, later in zip(times, times[1:]))
-        assert times[0] == 0.0
+        instants = [time for time, _ in wave]
+        assert all(later > earlier for earlier, later in zip(instants, instants[1:]))
+        assert instants[0] == 0.0
 
     # each ramp's slew between the header's levels is the grid slew
-    for wave, expected, count in ((clock, slew, 3), (data, DATA_SLEW_S, 1)):
-        for sense in ("rise", "fall"):
+    active = flop.clock_edge
+    to_idle = "fall" if active == "rise" else "rise"
+    other = "fall" if data_sense == "rise" else "rise"
+    for wave, expected, counts in ((clock, slew, {active: 2, to_idle: 1}),
+                                   (data, DATA_SLEW_S, {data_sense: 1, other: 0})):
+        for sense, count in counts.items():
             pairs = times_at(wave, levels.slew_lower[sense] * VDD, levels.slew_upper[sense] * VDD,
                              sense)
             assert len(pairs) == count
@@ -182,47 +203,117 @@ def test_flop_waves(levels, flop, slew_ps, margin_ps):
                                                                              rel=1e-6)
 
     # measured edges are capturing crossings of the input threshold
-    capture = flop.clock_edge
-    captures = [time for time, sense in crossings(clock, levels.input[capture] * VDD)
-                if sense == capture]
-    assert len(edges) == len(captures) == 3
+    captures = [time for time, sense in crossings(clock, levels.input[active] * VDD)
+                if sense == active]
+    assert len(edges) == len(captures) == 2
     assert edges == pytest.approx(captures, abs=1e-15)
 
-    # data crosses its threshold in the middle half of a non-capturing phase
-    clock_50 = crossings(clock, VDD / 2)
-    data_crossings = [time for time, sense in crossings(data, levels.input["rise"] * VDD)
-                      if sense == "rise"]
-    data_crossings += [time for time, sense in crossings(data, levels.input["fall"] * VDD)
-                       if sense == "fall"]
-    assert len(data_crossings) == 2
-    for time in data_crossings:
-        before = max(crossing for crossing in clock_50 if crossing[0] < time)
-        after = min(crossing for crossing in clock_50 if crossing[0] > time)
-        assert before[1] != capture and after[1] == capture
-        assert time - before[0] >= half / 4
-        assert after[0] - time >= half / 4
+    # the clock leaves idle 10 ps in and holds its active level for the phase
+    (first, _), (leaving, back), (second, _) = ramps(clock)
+    assert first == pytest.approx(10e-12, abs=1e-18)
+    assert leaving - first == pytest.approx(high, rel=1e-9)
 
-    # and its whole ramp lies where the clock is flat
-    for start, end in zip(data[1::2], data[2::2]):
-        assert not any(start[0] < time < end[0] for time, _ in clock)
-        idle = 0.0 if flop.clock_edge == "rise" else VDD
-        assert level_at(clock, start[0]) == level_at(clock, end[0]) == idle
+    # D ramps as the clock reaches idle, and settles the setup time before the second edge
+    (start, end), = ramps(data)
+    assert start == pytest.approx(back, rel=1e-9)
+    assert second - end == pytest.approx(setup, rel=1e-9)
+    idle = 0.0 if active == "rise" else VDD
+    assert not any(start < time < end for time, _ in clock)
+    assert [level_at(clock, start), level_at(clock, end)] == pytest.approx([idle, idle], abs=1e-12)
 
-    # the three edges store a low output, then give the measured rise and fall
-    stored = [round(level_at(data, edge) / VDD) for edge in edges]
-    assert [flop.output_level(level) for level in stored] == [0, 1, 0]
+    # the output, stored low, rises at the first edge and falls at the second
+    captured = [round(level_at(data, edge) / VDD) for edge in edges]
+    assert [flop.output_level(level) for level in captured] == [1, 0]
 
-    # the stop time holds the last edge's phase and the clock's return to idle
-    assert stop >= edges[-1] + half
-    assert stop >= clock[-1][0] * (1 - 1e-6)
-    assert stop > data[-1][0]
+    # the stop time holds the last edge's phase
+    assert times["stop"] >= (edges[-1] + high) * (1 - 1e-9)
+    assert times["stop"] > clock[-1][0]
+    assert times["stop"] > data[-1][0]
+
+
+# Shipped levels make every 20 ps ramp 20 / 0.8 = 25 ps. The first edge starts at 10 ps and
+# crosses 50% at 22.5 ps. With a 500 ps phase the clock starts back at 510 ps and is idle at
+# 535 ps, when D starts to rise. D is high at 560 ps, the second edge starts 310 ps later, at
+# 870 ps, crosses 50% at 882.5 ps, and the transient ends a phase later, at 1382.5 ps.
+RISE = 20 / 0.6         # ps, 20 ps between 20% and 80%
+FALL = 20 / 0.7         # ps, 20 ps between 15% and 85%
+BY_HAND = {
+    "rising_qn": (RISING_QN, SHIPPED, 500, 310,
+                  [(0, 0), (10, 0), (35, 0.7), (510, 0.7), (535, 0), (870, 0), (895, 0.7)],
+                  [(0, 0), (535, 0), (560, 0.7)], [22.5, 882.5], 1382.5),
+    # Skewed levels: the falling clock crosses 55% after 45% of its FALL ramp, and its rising
+    # return takes RISE. D falls over FALL. The phase and the setup time are both 600 ps.
+    "falling_q": (FALLING_Q, SKEWED, 600, 600,
+                  [(0, 0.7), (10, 0.7), (10 + FALL, 0), (610, 0), (610 + RISE, 0.7),
+                   (1210 + RISE + FALL, 0.7), (1210 + RISE + 2 * FALL, 0)],
+                  [(0, 0.7), (610 + RISE, 0.7), (610 + RISE + FALL, 0)],
+                  [10 + 0.45 * FALL, 1210 + RISE + 1.45 * FALL], 1810 + RISE + 1.45 * FALL),
+}
+
+
+@pytest.mark.parametrize("case", list(BY_HAND))
+def test_flop_times_by_hand(case):
+    flop, levels, high_ps, setup_ps, clock_ps, data_ps, edges_ps, stop_ps = BY_HAND[case]
+    high, setup = high_ps * 1e-12, setup_ps * 1e-12
+    times = flop_times(flop, 20e-12, high, levels, setup)
+    assert times["edges"] == pytest.approx([edge * 1e-12 for edge in edges_ps], rel=1e-9)
+    assert times["stop"] == pytest.approx(stop_ps * 1e-12, rel=1e-9)
+
+    clock_text, data_text = flop_waves(flop, VDD, 20e-12, levels, setup)
+    clock, data = points(clock_text, high), points(data_text, high)
+    assert flat(clock) == pytest.approx(flat([(time * 1e-12, level) for time, level in clock_ps]),
+                                        abs=1e-17)
+    assert flat(data) == pytest.approx(flat([(time * 1e-12, level) for time, level in data_ps]),
+                                       abs=1e-17)
+
+    # D at each capturing edge makes the output rise, then fall
+    captured = [level_at(data, edge * 1e-12) / VDD for edge in edges_ps]
+    assert [flop.output_level(round(level)) for level in captured] == [1, 0]
+
+
+def test_flop_waves_in_the_parameter():
+    clock_text, data_text = flop_waves(RISING_QN, VDD, 20e-12, SHIPPED, 310e-12)
+    assert clock_text == ("0 0 1e-11 0 3.5e-11 0.7 {1e-11+high} 0.7 {3.5e-11+high} 0 "
+                          "{3.7e-10+high} 0 {3.95e-10+high} 0.7")
+    assert data_text == "0 0 {3.5e-11+high} 0 {6e-11+high} 0.7"
+
+
+# 0.15 ns V² over 0.49 V² is 306.1 ps and over 0.25 V² exactly 600 ps. At 0.4999 V it is
+# 600.24 ps, just past 600 ps, and at 0.5001 V 599.76 ps.
+@pytest.mark.parametrize("vdd, setup_ps", [(0.7, 310), (0.5, 600), (0.4999, 610), (0.5001, 600)])
+def test_setup_allowance(vdd, setup_ps):
+    assert setup_allowance(vdd) == pytest.approx(setup_ps * 1e-12, rel=1e-9)
+
+
+# STORED STATE
+# In the extracted DFFHQNx1, N11 (NMOS, 3 fins) and N23 (PMOS, 3 fins) drain onto QN's network
+# from the rails, and their gates are N_M11_g and N_M23_g. QN low needs them at VDD.
+def test_stored_state(kit, dff_netlist):
+    assert stored_state(kit, dff_netlist, DFF, 0.7, 0) == \
+        ".ic v(xdut.n_m11_g)=0.7 v(xdut.n_m23_g)=0.7"
+    assert stored_state(kit, dff_netlist, DFF, 0.7, 1) == ".ic v(xdut.n_m11_g)=0 v(xdut.n_m23_g)=0"
+
+
+def test_stored_state_of_three_fingers(kit, tmp_path):
+    cell = "DFFHQNx3_ASAP7_75t_R"
+    netlist = write_cell_netlist(kit, cell, tmp_path)
+    assert stored_state(kit, netlist, cell, 0.5, 0) == (
+        ".ic v(xdut.n_m11_g)=0.5 v(xdut.n_m12_g)=0.5 v(xdut.n_m13_g)=0.5 "
+        "v(xdut.n_m25_g)=0.5 v(xdut.n_m26_g)=0.5 v(xdut.n_m27_g)=0.5")
+
+
+def test_stored_state_on_the_wrong_output(kit, dff_netlist, monkeypatch):
+    monkeypatch.setitem(FLOPS, DFF, dataclasses.replace(FLOPS[DFF], output="Q"))
+    with pytest.raises(KitError, match=f"output stage of {DFF} on Q, found on QN"):
+        stored_state(kit, dff_netlist, DFF, 0.7, 0)
 
 
 # ROW READER
 def row(count=2, **changes):
     values = {}
     for index in range(count):
-        values.update({f"cq_rise_{index}": 60e-12 + index * 1e-12,
+        values.update({f"start_{index}": 0.0,
+                       f"cq_rise_{index}": 60e-12 + index * 1e-12,
                        f"cq_fall_{index}": 62e-12 + index * 1e-12,
                        f"tr_rise_{index}": 38e-12 + index * 1e-12,
                        f"tr_fall_{index}": 36e-12 + index * 1e-12,
@@ -254,7 +345,22 @@ def test_read_row_level_just_inside(name, level):
     ("end_rise_0", 0.0), ("end_fall_0", VDD),
 ])
 def test_read_row_level_off_the_rail(name, level):
-    with pytest.raises(CharacterisationError, match="deck.sp: point"):
+    with pytest.raises(CharacterisationError, match="deck.sp: point [01] stored"):
+        read_row(row(**{name: level}), VDD, 2, "deck.sp")
+
+
+@pytest.mark.parametrize("name, level", [("start_1", 0.0699), ("start_1", -0.0699),
+                                         ("start_0", 0.0699), ("start_0", -0.0699)])
+def test_read_row_start_just_inside(name, level):
+    read_row(row(**{name: level}), VDD, 2, "deck.sp")
+
+
+@pytest.mark.parametrize("name, level", [("start_1", 0.0701), ("start_1", -0.0701),
+                                         ("start_0", 0.0701), ("start_0", -0.0701),
+                                         ("start_0", VDD)])
+def test_read_row_start_off_the_rail(name, level):
+    index = name[-1]
+    with pytest.raises(CharacterisationError, match=f"deck.sp: point {index} started at"):
         read_row(row(**{name: level}), VDD, 2, "deck.sp")
 
 
@@ -265,7 +371,8 @@ def test_read_row_non_positive(name, value):
         read_row(row(**{name: value}), VDD, 2, "deck.sp")
 
 
-@pytest.mark.parametrize("name", ["cq_rise_1", "tr_fall_0", "end_rise_1", "end_fall_0"])
+@pytest.mark.parametrize("name", ["cq_rise_1", "tr_fall_0", "end_rise_1", "end_fall_0", "start_0",
+                                  "start_1"])
 def test_read_row_missing_measurement(name):
     result = row()
     del result["measures"][name]
@@ -273,13 +380,41 @@ def test_read_row_missing_measurement(name):
         read_row(result, VDD, 2, "deck.sp")
 
 
-@pytest.mark.parametrize("name", ["cq_fall_1", "tr_rise_0", "end_rise_0", "end_fall_1"])
+@pytest.mark.parametrize("name", ["cq_fall_1", "tr_rise_0", "end_rise_0", "end_fall_1", "start_1"])
 def test_read_row_not_a_number(name):
     with pytest.raises(CharacterisationError, match=name):
         read_row(row(**{name: math.nan}), VDD, 2, "deck.sp")
 
 
 # WINDOW
+# With probes of 100 ps at 1 fF and 301 ps at 5 fF, the slowest point between them is
+# 100 + 201 (load - 1) / 4 ps, and the margin is twice that, rounded up to 10 ps. 3 fF gives
+# 200.5 ps and 410 ps, 4.9 fF in the last interval 295.975 ps and 600 ps, 5 fF 610 ps and 6 fF
+# 351.25 ps and 710 ps. Under 1 fF the line falls under 100 ps, and the margin holds at 200 ps.
+@pytest.mark.parametrize("load_ff, margin_ps", [(3, 410), (4.9, 600), (5, 610), (6, 710),
+                                                (1, 200), (0.5, 200), (0.01, 200)])
+def test_margin_larger_probe_slower(load_ff, margin_ps):
+    window = Window(probes=((1e-15, 100e-12), (5e-15, 301e-12)))
+    assert window.margin(load_ff * 1e-15) == pytest.approx(margin_ps * 1e-12, rel=1e-9)
+
+
+# With the smaller probe the slower, no load from it up takes less than its 2 x 301 ps, 610 ps.
+# Under 1 fF the line keeps rising: 0.5 fF gives 301 + 201 x 0.5 / 4 = 326.125 ps and 660 ps.
+@pytest.mark.parametrize("load_ff, margin_ps", [(0.5, 660), (1, 610), (3, 610), (4.9, 610),
+                                                (5, 610), (6, 610)])
+def test_margin_smaller_probe_slower(load_ff, margin_ps):
+    window = Window(probes=((1e-15, 301e-12), (5e-15, 100e-12)))
+    assert window.margin(load_ff * 1e-15) == pytest.approx(margin_ps * 1e-12, rel=1e-9)
+
+
+# Two probes at one load give twice the slower, 300 ps, at every load
+@pytest.mark.parametrize("probes", [((2e-15, 120e-12), (2e-15, 150e-12)),
+                                    ((2e-15, 150e-12), (2e-15, 120e-12))])
+@pytest.mark.parametrize("load_ff", [1, 2, 3])
+def test_margin_equal_probe_loads(probes, load_ff):
+    assert Window(probes=probes).margin(load_ff * 1e-15) == pytest.approx(300e-12, rel=1e-9)
+
+
 class CannedRunner:
     def __init__(self, measures):
         self.measures = measures
@@ -290,58 +425,89 @@ class CannedRunner:
         return [{"measures": dict(self.measures)} for _ in decks]
 
 
+def probe_measures(vdd, *probes):
+    """Window deck values from (cell_rise, rise_transition), (cell_fall, fall_transition) in ps,
+    one pair for each probe."""
+    values = {}
+    for index, (rise, fall) in enumerate(probes):
+        values.update({f"start_{index}": 0.0,
+                       f"cq_rise_{index}": rise[0] * 1e-12, f"tr_rise_{index}": rise[1] * 1e-12,
+                       f"cq_fall_{index}": fall[0] * 1e-12, f"tr_fall_{index}": fall[1] * 1e-12,
+                       f"end_rise_{index}": vdd, f"end_fall_{index}": 0.0})
+    return values
+
+
+def control_lines(text):
+    return text.split("\n.control\n", 1)[1].split("\n.endc\n", 1)[0].splitlines()
+
+
 @pytest.fixture(scope="module")
 def dff_netlist(kit, tmp_path_factory):
     return write_cell_netlist(kit, DFF, tmp_path_factory.mktemp("netlist"))
 
 
-# (cell_rise, rise_transition), (cell_fall, fall_transition) in ps. The margin is twice the
-# larger sum rounded up to 10 ps, and each phase is the ramp plus the margin, rounded again.
-@pytest.mark.parametrize("rise, fall, margin_ps, half_5_ps, half_320_ps", [
-    ((288.84, 413.04), (265.66, 326.36), 1410, 1420, 1810),
-    ((265.66, 326.36), (288.84, 413.04), 1410, 1420, 1810),
-    ((300.0, 100.0), (250.0, 200.5), 910, 920, 1310),
-    ((250.0, 200.5), (300.0, 100.0), 910, 920, 1310),
+# The probe deck runs the 320 ps slew at 0.72 fF and 46.08 fF. Each probe's slowest point is its
+# larger sum, whichever edge gives it: 117.76 ps (97.94 + 19.82) and 701.88 ps
+# (288.84 + 413.04) in the first two cases. At 11.52 fF the line between them gives
+# 117.76 + 584.12 x 10.8 / 45.36 = 256.84 ps, so the margins are 240, 520 and 1410 ps. A 6.25 ps
+# ramp (5 ps) gives phases of 250, 530 and 1420 ps, a 400 ps ramp (320 ps) 640, 920 and 1810 ps.
+# The last two cases are slowest at 75 ps and 450.5 ps, and 11.52 fF at 164.41 ps.
+LOADS = [0.72, 11.52, 46.08]
+
+
+@pytest.mark.parametrize("small, large, margins_ps, phases_5_ps, phases_320_ps", [
+    (((97.24, 18.49), (97.94, 19.82)), ((288.84, 413.04), (265.66, 326.36)),
+     [240, 520, 1410], [250, 530, 1420], [640, 920, 1810]),
+    (((97.94, 19.82), (97.24, 18.49)), ((265.66, 326.36), (288.84, 413.04)),
+     [240, 520, 1410], [250, 530, 1420], [640, 920, 1810]),
+    (((50.0, 25.0), (40.0, 20.0)), ((300.0, 100.0), (250.0, 200.5)),
+     [150, 330, 910], [160, 340, 920], [550, 730, 1310]),
+    (((40.0, 20.0), (50.0, 25.0)), ((250.0, 200.5), (300.0, 100.0)),
+     [150, 330, 910], [160, 340, 920], [550, 730, 1310]),
 ])
-def test_size_window(kit, tt_corner, dff_netlist, rise, fall, margin_ps, half_5_ps, half_320_ps):
-    runner = CannedRunner({"cq_rise_0": rise[0] * 1e-12, "tr_rise_0": rise[1] * 1e-12,
-                           "cq_fall_0": fall[0] * 1e-12, "tr_fall_0": fall[1] * 1e-12,
-                           "end_rise_0": tt_corner.vdd, "end_fall_0": 0.0})
+def test_size_window(kit, tt_corner, dff_netlist, small, large, margins_ps, phases_5_ps,
+                     phases_320_ps):
+    runner = CannedRunner(probe_measures(tt_corner.vdd, small, large))
     window = size_window(runner, kit, tt_corner, DFF, dff_netlist,
                          [slew * 1e-12 for slew in SLEWS_PS], [load * 1e-15 for load in LOADS_FF])
 
-    # one deck at the slowest grid point
+    # one deck, the largest slew at the smallest and the largest load, each with the probe's
+    # phase: 1 ns / 0.49 V² up to 2100 ps, plus the 400 ps ramp
     assert len(runner.decks) == 1
     probe = runner.decks[0]
     assert "one input slew row (320 ps)" in probe.text
-    assert [line for line in probe.text.splitlines() if line.startswith("alterparam")] == \
-        ["alterparam cl=4.608e-14"]
+    assert [line for line in control_lines(probe.text) if line.startswith("alterparam")] == [
+        "alterparam cl=7.2e-16", "alterparam high=2.5e-09",
+        "alterparam cl=4.608e-14", "alterparam high=2.5e-09"]
 
-    slowest = max(sum(rise), sum(fall)) * 1e-12
-    assert window.margin_s == pytest.approx(margin_ps * 1e-12, rel=1e-9)
-    assert window.half_period(6.25e-12) == pytest.approx(half_5_ps * 1e-12, rel=1e-9)
-    assert window.half_period(400e-12) == pytest.approx(half_320_ps * 1e-12, rel=1e-9)
-    for slew in SLEWS_PS:
-        ramp = slew * 1e-12 / 0.8
-        half = window.half_period(ramp)
-        assert ramp + 2 * slowest <= half < ramp + 2 * slowest + 20e-12
+    slowest = [max(sum(rise), sum(fall)) * 1e-12 for rise, fall in (small, large)]
+    assert [load for load, _ in window.probes] == pytest.approx([0.72e-15, 46.08e-15], rel=1e-12)
+    assert [value for _, value in window.probes] == pytest.approx(slowest, rel=1e-9)
+    for load, margin, phase_5, phase_320 in zip(LOADS, margins_ps, phases_5_ps, phases_320_ps):
+        assert window.margin(load * 1e-15) == pytest.approx(margin * 1e-12, rel=1e-9)
+        assert window.phase(6.25e-12, load * 1e-15) == pytest.approx(phase_5 * 1e-12, rel=1e-9)
+        assert window.phase(400e-12, load * 1e-15) == pytest.approx(phase_320 * 1e-12, rel=1e-9)
 
 
-# 320 ps between 20% and 80% is a 533.3 ps rising ramp, so the 1410 ps margin gives a 1950 ps
+# 320 ps between 20% and 80% is a 533.33 ps rising ramp, so the 1410 ps margin gives a 1950 ps
 # phase. The probe's phase is its 2100 ps margin at 0.7 V plus that ramp, 2640 ps, and its falling
-# ramp, 320 ps between 15% and 85%, is 457.1 ps.
+# ramp, 320 ps between 15% and 85%, is 457.14 ps. D rises over 20 / 0.6 = 33.33 ps and settles
+# 310 ps before the second edge, which starts at 10 + 457.14 + 33.33 + 310 = 810.48 ps past
+# the phase and reaches VDD 533.33 ps later.
 def test_size_window_with_header_levels(kit, tt_corner, dff_netlist):
-    runner = CannedRunner({"cq_rise_0": 288.84e-12, "tr_rise_0": 413.04e-12,
-                           "cq_fall_0": 265.66e-12, "tr_fall_0": 326.36e-12,
-                           "end_rise_0": tt_corner.vdd, "end_fall_0": 0.0})
+    large = ((288.84, 413.04), (265.66, 326.36))
+    runner = CannedRunner(probe_measures(tt_corner.vdd, large, large))
     window = size_window(runner, kit, tt_corner, DFF, dff_netlist, [320e-12], [46.08e-15],
                          SKEWED)
-    assert window.half_period(SKEWED.ramp(320e-12, "rise")) == pytest.approx(1950e-12, rel=1e-9)
+    assert window.phase(SKEWED.ramp(320e-12, "rise"), 46.08e-15) == \
+        pytest.approx(1950e-12, rel=1e-9)
 
     probe = runner.decks[0].text
     assert "trig v(qn) val=0.14 " in probe and "targ v(qn) val=0.56 " in probe
-    assert "vclk clk 0 pwl(0 0 1.32e-09 0 1.85333333e-09 0.7 3.96e-09 0.7 4.41714286e-09 0 " \
-        in probe
+    assert "alterparam high=2.64e-09" in control_lines(probe)
+    assert "vclk clk 0 pwl(0 0 1e-11 0 5.43333333e-10 0.7 {1e-11+high} 0.7 " \
+        "{4.67142857e-10+high} 0 {8.1047619e-10+high} 0 {1.34380952e-09+high} 0.7)" in probe
+    assert "vd d 0 pwl(0 0 {4.67142857e-10+high} 0 {5.0047619e-10+high} 0.7)" in probe
 
 
 # 320 ps is a 533.3 ps ramp over a 60% span and a 457.1 ps ramp over a 70% span, so a 400 ps
@@ -350,13 +516,96 @@ def test_size_window_with_header_levels(kit, tt_corner, dff_netlist):
 def test_phase_holds_the_longer_ramp(kit, tt_corner, dff_netlist, levels):
     deck = clock_to_q_row(kit, tt_corner, DFF, dff_netlist, 320e-12, [0.72e-15],
                           Window(margin_s=400e-12), levels)
-    clock = points(re.search(r"^vclk clk 0 pwl\((.*)\)$", deck.text, re.MULTILINE).group(1))
+    assert "alterparam high=9.4e-10" in control_lines(deck.text)
+    assert re.search(r"^\.param .* high=9\.4e-10$", deck.text, re.MULTILINE)
+    clock = points(re.search(r"^vclk clk 0 pwl\((.*)\)$", deck.text, re.MULTILINE).group(1),
+                   940e-12)
     assert clock[3][0] - clock[1][0] == pytest.approx(940e-12, rel=1e-9)
 
 
-def test_size_window_stored_level(kit, tt_corner, dff_netlist):
-    runner = CannedRunner({"cq_rise_0": 90e-12, "tr_rise_0": 400e-12, "cq_fall_0": 90e-12,
-                           "tr_fall_0": 300e-12, "end_rise_0": 0.5 * tt_corner.vdd,
-                           "end_fall_0": 0.0})
-    with pytest.raises(CharacterisationError, match="not the rails"):
-        size_window(runner, kit, tt_corner, DFF, dff_netlist, [320e-12], [46.08e-15])
+# At 5 ps the ramps are 6.25 ps and the probes above give phases of 250, 530 and 1420 ps. The
+# first edge crosses 50% at 13.125 ps, the clock is idle at 10 + high + 6.25 ps, D rises over
+# 25 ps and settles 310 ps before the second edge, which crosses 50% at 354.375 ps + high. Each
+# transient ends a phase after that.
+def test_row_phase_for_each_load(kit, tt_corner, dff_netlist):
+    window = Window(probes=((0.72e-15, 117.76e-12), (46.08e-15, 701.88e-12)))
+    deck = clock_to_q_row(kit, tt_corner, DFF, dff_netlist, 5e-12,
+                          [load * 1e-15 for load in LOADS], window)
+    assert re.search(r"^\.param vdd=0\.7 cl=7\.2e-16 high=2\.5e-10$", deck.text, re.MULTILINE)
+    assert re.findall(r"^\.ic .*$", deck.text, re.MULTILINE) == \
+        [".ic v(xdut.n_m11_g)=0.7 v(xdut.n_m23_g)=0.7"]
+
+    lines = control_lines(deck.text)
+    blocks = []
+    while lines:
+        end = lines.index("destroy all")
+        blocks.append(lines[:end + 1])
+        lines = lines[end + 1:]
+    assert len(blocks) == deck.transients == 3
+
+    for index, (block, load, high_ps) in enumerate(zip(blocks, LOADS, [250, 530, 1420])):
+        high = high_ps * 1e-12
+        assert block[0] == f"alterparam cl={load * 1e-15:.6g}"
+        assert block[1] == f"alterparam high={high:.6g}"
+        assert block[2] == "reset"
+        step, stop, start, maximum = (float(word) for word in block[3].split()[1:])
+        assert (step, start, maximum) == (0.999e-12, 0.0, 0.999e-12)
+        assert stop == pytest.approx(354.375e-12 + 2 * high, rel=1e-6)
+        assert block[4] == f"meas tran start_{index} find v(qn) at=0"
+        assert block[-1] == "destroy all"
+
+        measures = {line.split()[2]: line for line in block[5:-1]}
+        assert float(measures[f"end_rise_{index}"].split("at=")[1]) == \
+            pytest.approx(13.125e-12 + 0.9 * high, rel=1e-6)
+        assert float(measures[f"end_fall_{index}"].split("at=")[1]) == \
+            pytest.approx(354.375e-12 + 1.9 * high, rel=1e-6)
+        assert " td=0 " in measures[f"cq_rise_{index}"]
+        idle = float(re.search(r" td=(\S+) ", measures[f"cq_fall_{index}"]).group(1))
+        assert idle == pytest.approx(16.25e-12 + high, rel=1e-6)
+
+    assert [name for name in deck.measures if name.startswith("start")] == \
+        ["start_0", "start_1", "start_2"]
+
+
+@pytest.mark.parametrize("name, message", [("end_rise_0", "point 0 stored 0.350 V"),
+                                           ("start_1", "point 1 started at 0.350 V")])
+def test_size_window_stored_level(kit, tt_corner, dff_netlist, name, message):
+    measures = probe_measures(tt_corner.vdd, ((90.0, 400.0), (90.0, 300.0)),
+                              ((90.0, 400.0), (90.0, 300.0)))
+    measures[name] = 0.5 * tt_corner.vdd
+    with pytest.raises(CharacterisationError, match=message):
+        size_window(CannedRunner(measures), kit, tt_corner, DFF, dff_netlist, [320e-12],
+                    [46.08e-15])
+
+
+# Without .ic the operating point sets a state of its own, and the row must fail in a measure
+# or in read_row rather than give numbers
+@pytest.mark.spice
+def test_window_deck_stored_by_ic(kit, tt_corner, dff_netlist, tmp_path):
+    vdd = tt_corner.vdd
+    loads = [load * 1e-15 for load in LOADS_FF]
+    deck = window_deck(kit, tt_corner, DFF, dff_netlist, [slew * 1e-12 for slew in SLEWS_PS],
+                       loads)
+    text, count = re.subn(r"^\.ic .*$", "* no stored state", deck.text, flags=re.MULTILINE)
+    assert count == 1
+    bare = dataclasses.replace(deck, name=f"{deck.name}_bare", text=text)
+
+    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
+    with pytest.raises((SpiceError, CharacterisationError)) as caught:
+        results = runner.run([deck, bare], label="window")
+        read_row(results[1], vdd, 2, bare.path)
+    assert str(caught.value).startswith(f"{bare.path}: ")
+    assert "more decks failed" not in str(caught.value)
+
+    # the stored deck ran in the same batch, so its values come from the cache
+    result, = runner.run([deck])
+    assert runner.hits == 1
+    measures = result["measures"]
+    assert abs(measures["start_0"]) < 0.01 * vdd and abs(measures["start_1"]) < 0.01 * vdd
+    assert measures["cq_rise_1"] > measures["cq_rise_0"]
+    assert measures["cq_fall_1"] > measures["cq_fall_0"]
+
+    window = window_from(result, deck, vdd, loads)
+    (small, slow_small), (large, slow_large) = window.probes
+    assert [small, large] == pytest.approx([0.72e-15, 46.08e-15], rel=1e-12)
+    assert slow_large > slow_small > 0

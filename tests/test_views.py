@@ -38,8 +38,8 @@ def test_sta_reads_committed():
 
 
 @pytest.mark.parametrize("old, new", [
-    ('"48.894, 53.962, ', '"48.894, '),                       # row one entry short
-    ('"48.894, 53.962, ', '"48.894, 5x3.962, '),              # entry not a number
+    ('"48.849, 53.910, ', '"48.849, '),                       # row one entry short
+    ('"48.849, 53.910, ', '"48.849, 5x3.910, '),              # entry not a number
     ("timing_type : rising_edge;", "timing_type : rising_edgy;"),
     ("direction : input;", "direction : sideways;"),
     ('time_unit : "1ps";', 'time_unit : "1parsec";'),

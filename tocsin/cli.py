@@ -121,7 +121,7 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
 
     grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header,
                                     window_from(results[probes[cell].name], probes[cell],
-                                                corner.vdd))
+                                                corner.vdd, [c * 1e-15 for c in loads_ff]))
              for cell in flops}
     batch = [deck for cell in flops for deck in grids[cell]]
     if batch:

@@ -461,6 +461,52 @@ def trace_output_stage(path, cell):
                        sum(d.nfin for d in pullup), pulldown + pullup)
 
 
+def stage_gate_nets(netlist, cell, output):
+    """Gate nets of the devices that drive output from the rails in an extracted netlist.
+
+    The output pin reaches its devices through the extraction's network of that net, the
+    instance of PM_<cell>%<output>, which lists the device nets it joins. A latch whose node
+    drives the output stage is set through these nets by .ic.
+    """
+    network = f"PM_{cell}%{output}"
+    nets = None
+    devices = []
+    inside = False
+    lines = []
+    with open(netlist, errors="replace") as handle:
+        for line in handle:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        elif words[0].lower().startswith("x") and words[-1] == network:
+            nets = set(words[1:-1])
+        elif words[0].upper().startswith(("M", "N")) and len(words) >= 6:
+            devices.append((words[1], words[2], words[3], words[5].lower()))
+    if nets is None:
+        raise KitError(netlist, f"{network} instance in {cell}")
+    gates = {"nmos": set(), "pmos": set()}
+    for drain, gate, source, model in devices:
+        kind = model.split("_")[0]
+        rail = {"nmos": "VSS", "pmos": "VDD"}.get(kind)
+        if rail and {drain, source} & nets and rail in {drain, source}:
+            gates[kind].add(gate)
+    if not gates["nmos"] or not gates["pmos"]:
+        raise KitError(netlist, f"inverting stage driving {output} of {cell} from its rails")
+    return sorted(gates["nmos"] | gates["pmos"])
+
+
 # LEF
 def cell_area(path, cell):
     path = Path(path)

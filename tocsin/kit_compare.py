@@ -185,25 +185,29 @@ def driven_deck(base, inverter, inverter_netlist, extra_f, vdd, levels):
     text = text.replace(f'.include "{base.includes[1]}"',
                         f'.include "{base.includes[1]}"\n.include "{inverter_netlist}"', 1)
     lower, upper = (f"{levels.slew_lower['rise'] * vdd:.6g}", f"{levels.slew_upper['rise'] * vdd:.6g}")
-    # The clock slew is timed from the same start as the delay it belongs to, because the
-    # unloaded inverter's output crosses the lower level once while uic settles
+    # clock slew at each capturing edge, from its own delay's start
     starts = [re.search(rf"^meas tran cq_{sense}_0 trig v\(clk\) \S+ td=(\S+)", base.text,
                         re.MULTILINE) for sense in ("rise", "fall")]
     if not all(starts):
         raise CompareError(f"{base.name}: no clock-to-output measure to time the clock slew from")
     lines = [f"meas tran clk_tr_{number} trig v(clk) val={lower} td={start.group(1)} rise=1 "
              f"targ v(clk) val={upper} td={start.group(1)} rise=1"
-             for number, start in zip((2, 3), starts)]
-    text = text.replace("\n.endc", "\n" + "\n".join(lines) + "\n.endc", 1)
+             for number, start in zip((1, 2), starts)]
+
+    # the measures read the first transient, so they go ahead of its destroy
+    end = re.search(r"^destroy all$", text, re.MULTILINE)
+    if end is None:
+        raise CompareError(f"{base.name}: no end of the first transient to measure the clock in")
+    text = text[:end.start()] + "\n".join(lines) + "\n" + text[end.start():]
     deck = Deck(f"{base.name}/{inverter}/extra_{extra_f * 1e15:g}fF", text,
                 includes=tuple(base.includes) + (inverter_netlist,),
-                measures=tuple(base.measures) + ("clk_tr_2", "clk_tr_3"),
+                measures=tuple(base.measures) + ("clk_tr_1", "clk_tr_2"),
                 transients=base.transients)
     return deck
 
 
 def _clock_slew(result, deck):
-    first, second = result["measures"]["clk_tr_2"], result["measures"]["clk_tr_3"]
+    first, second = result["measures"]["clk_tr_1"], result["measures"]["clk_tr_2"]
     if abs(first - second) > SLEW_AGREEMENT * max(first, second):
         raise CompareError(f"{deck.path}: the clock slews of the two edges differ, {first:g} s "
                            f"and {second:g} s")
@@ -230,9 +234,11 @@ def run_study(runner, kit, corner, header, folder):
     netlist = write_cell_netlist(kit, STUDY_CELL, folder)
     inverters = {name: write_cell_netlist(kit, name, folder) for name in INVERTERS}
     vdd = corner.vdd
-    # a slow driven clock needs a longer phase than the straight ramp
+    # A slow driven clock needs a longer phase than the straight ramp, and as long a wait before
+    # the second edge, since it returns to idle after the source's ramp has ended
     bases = {slew: clock_to_q_row(kit, corner, STUDY_CELL, netlist, slew * 1e-12, [STUDY_LOAD_F],
-                                  Window(margin_s=STUDY_MARGIN_S + 2 * slew * 1e-12), levels)
+                                  Window(margin_s=STUDY_MARGIN_S + 2 * slew * 1e-12), levels,
+                                  setup_s=STUDY_MARGIN_S + 2 * slew * 1e-12)
              for slew in slews_ps}
     for slew, base in bases.items():
         base.name = f"{corner.name}/kit_compare/{STUDY_CELL}/slew_{slew:g}ps"

@@ -1,7 +1,7 @@
 from tocsin.kit import subckt_ports
 from tocsin.spice import Deck, max_step, render, spice_number
 from tocsin.timing import (FLOPS, LEVEL_TOLERANCE, RAMP_PER_SLEW, CharacterisationError,
-                           finite_measures, pwl)
+                           finite_measures, pwl, stored_state)
 
 PIN_CAP_SLEW_S = 20e-12
 PIN_CAP_LOAD_F = 2.88e-15
@@ -27,19 +27,17 @@ def pin_cap_deck(kit, corner, cell, netlist, load_f=PIN_CAP_LOAD_F, settle_s=PIN
     ramp = PIN_CAP_SLEW_S * RAMP_PER_SLEW
     idle, active = (0.0, vdd) if flop.clock_edge == "rise" else (vdd, 0.0)
     phase = ramp + settle_s
-    init = phase
     order = ["data_warm_rise", "data_warm_fall", "data_open_rise", "data_open_fall",
              "clock_active", "data_closed_rise", "data_closed_fall", "clock_idle"]
-    events = {name: init + (index + 2) * phase for index, name in enumerate(order)}
+    events = {name: (index + 1) * phase for index, name in enumerate(order)}
     stop = events["clock_idle"] + phase
 
     # waves
-    clock = [(0.0, idle), (init, idle), (init + ramp, active), (init + phase, active),
-             (init + phase + ramp, idle), (events["clock_active"], idle),
-             (events["clock_active"] + ramp, active), (events["clock_idle"], active),
-             (events["clock_idle"] + ramp, idle)]
+    clock = [(0.0, idle), (events["clock_active"], idle), (events["clock_active"] + ramp, active),
+             (events["clock_idle"], active), (events["clock_idle"] + ramp, idle)]
 
-    # D toggles once before its measured edges, because the first edge after uic reads 0.3% high
+    # D toggles once before its measured edges, because its first rise from the operating point
+    # reads about 3% high on DFFHQNx1
     data = [(0.0, 0.0)]
     for state in ("warm",) + DATA_STATES:
         rise, fall = events[f"data_{state}_rise"], events[f"data_{state}_fall"]
@@ -58,17 +56,17 @@ def pin_cap_deck(kit, corner, cell, netlist, load_f=PIN_CAP_LOAD_F, settle_s=PIN
     lines = [f"meas tran {name} integ i({source}) from={spice_number(start - step)} "
              f"to={spice_number(start + ramp)}" for name, (source, start) in zip(names, starts)]
 
-    # output excursion, from the settled stored level to the end
+    # output excursion over the whole transient
     output = flop.output.lower()
     for kind in ("max", "min"):
-        lines.append(f"meas tran out_{kind} {kind} v({output}) from={spice_number(init + phase)} "
-                     f"to={spice_number(stop)}")
+        lines.append(f"meas tran out_{kind} {kind} v({output}) from=0 to={spice_number(stop)}")
 
     text = render("pin_cap.sp", cell=cell, corner=corner.name,
                   slew_ps=f"{PIN_CAP_SLEW_S * 1e12:g}", models=corner.models, netlist=netlist,
                   temp=f"{corner.temp:g}", vdd=spice_number(vdd), clock_wave=pwl(clock),
                   data_wave=pwl(data), ports=" ".join(p.lower() for p in subckt_ports(netlist, cell)),
                   output=output, load=spice_number(load_f), step=spice_number(step),
+                  stored=stored_state(kit, netlist, cell, vdd, flop.output_level(0)),
                   stop=spice_number(stop), measures="\n".join(lines))
     return Deck(f"{corner.name}/pin_cap/{cell}", text, includes=(corner.models, netlist),
                 measures=tuple(names) + ("out_max", "out_min"), transients=1)

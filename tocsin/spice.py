@@ -145,6 +145,32 @@ def write_through_scratch(target, text):
         raise
 
 
+# COST
+TRAN_LINE = re.compile(r"^[ \t]*\.?tran[ \t]+(\S+)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                         re.IGNORECASE)
+
+
+def spice_value(word):
+    match = SPICE_VALUE.match(word)
+    if match is None:
+        raise ValueError(f"not a SPICE number: {word}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def deck_cost(text):
+    """Time points the deck's transients take at their step; the pool submits the largest first."""
+    points = 0.0
+    for match in TRAN_LINE.finditer(text):
+        try:
+            points += spice_value(match.group(2)) / spice_value(match.group(1))
+        except (ValueError, ZeroDivisionError):
+            continue
+    return points
+
+
 # KEYS
 _version_cache = {}
 
@@ -519,6 +545,8 @@ class Runner:
         pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(self.jobs, len(pending)),
                                                       initializer=start_worker,
                                                       initargs=(os.getpid(),))
+        # Longest first, so that no long deck starts last while the other workers stand idle
+        pending = sorted(pending, key=lambda item: -deck_cost(item[1].text))
         try:
             futures = {pool.submit(run_job, deck.as_job(), str(self.run_root), str(self.osdi),
                                    self.ceiling_s): (index, deck, key)

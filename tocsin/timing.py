@@ -1,12 +1,15 @@
 import math
 from dataclasses import dataclass, field
 
-from tocsin.kit import KitError, read_header, subckt_ports
+from tocsin.kit import (KitError, read_header, stage_gate_nets, subckt_ports,
+                        trace_output_stage)
 from tocsin.spice import Deck, max_step, render, spice_number
 
 RAMP_PER_SLEW = 1.0 / 0.8          # a straight ramp's 0-100% time over its 10-90% time
 DATA_SLEW_S = 20e-12
 LEVEL_TOLERANCE = 0.1              # a settled output lies within 10% of VDD of its rail
+LEAD_S = 10e-12                    # the stored state alone, before the first clock edge
+SETUP_V2_S = 0.15e-9               # D settled before the second edge, times VDD squared
 SENSES = ("rise", "fall")
 
 
@@ -85,11 +88,26 @@ FLOPS = {
 
 @dataclass
 class Window:
-    """Clock phase length for a corner, sized from its slowest grid point."""
-    margin_s: float
+    """Phase after each capturing clock edge, sized for each load.
 
-    def half_period(self, ramp_s):
-        return _round_up(ramp_s + self.margin_s, 10e-12)
+    With probes, the margin for a load is twice its slowest delay plus output slew,
+    interpolated in load between the probed points at the grid's largest slew. Without, every
+    load takes margin_s.
+    """
+    margin_s: float = 0.0
+    probes: tuple = ()             # (load in F, delay plus output slew in s), by load
+
+    def margin(self, load_f):
+        if not self.probes:
+            return self.margin_s
+        (low, slow_low), (high, slow_high) = self.probes[0], self.probes[-1]
+        if high == low:
+            return _round_up(2 * max(slow_low, slow_high), 10e-12)
+        slowest = slow_low + (slow_high - slow_low) * (load_f - low) / (high - low)
+        return _round_up(2 * max(slowest, slow_low, 0.0), 10e-12)
+
+    def phase(self, ramp_s, load_f):
+        return _round_up(ramp_s + self.margin(load_f), 10e-12)
 
 
 @dataclass
@@ -122,54 +140,94 @@ def pwl(points):
 
 
 # STIMULUS
-def flop_waves(flop, vdd, slew_s, half_period, levels):
-    """Clock and data for one initialising edge and two measured edges.
+def setup_allowance(vdd):
+    """Time from D settled to the second capturing edge, 310 ps at 0.7 V.
 
-    The data starts at the level whose capture drives the output low for a non-inverting flop
-    (high for QN), then toggles midway between the end of each non-capturing clock ramp and the
-    next capturing edge, so the first measured edge makes the output rise and the second makes
-    it fall. The edges returned are the capturing clock's crossings of its input threshold.
+    It scales as 1/VDD², as the probe's long phase does.
     """
-    if flop.clock_edge == "rise":
-        idle, active, to_idle = 0.0, vdd, "fall"
-    else:
-        idle, active, to_idle = vdd, 0.0, "rise"
+    return _round_up(SETUP_V2_S / vdd ** 2, 10e-12)
+
+
+def flop_times(flop, slew_s, high_s, levels, setup_s):
+    """Event times of one transient that starts from the stored state.
+
+    The clock's first capturing edge starts LEAD_S after t = 0 and the phase after it lasts
+    high_s. D changes as the clock returns to idle, and the second capturing edge starts setup_s
+    after D has settled. The edges returned are the capturing clock's crossings of its input
+    threshold.
+    """
     active_ramp = levels.ramp(slew_s, flop.clock_edge)
-    idle_ramp = levels.ramp(slew_s, to_idle)
+    idle_ramp = levels.ramp(slew_s, "fall" if flop.clock_edge == "rise" else "rise")
     threshold = levels.input[flop.clock_edge]
     capture = active_ramp * (threshold if flop.clock_edge == "rise" else 1 - threshold)
-    start = half_period / 2
-    clock = [(0.0, idle)]
-    edges = []
-    for count in range(3):
-        edge = start + 2 * count * half_period
-        clock += [(edge, idle), (edge + active_ramp, active),
-                  (edge + half_period, active), (edge + half_period + idle_ramp, idle)]
-        edges.append(edge + capture)
-
-    first = 0 if not flop.inverting else 1
-    data = [(0.0, first * vdd)]
-    level = first
-    for count in (1, 2):
-        change = start + (2 * count - 1) * half_period + (half_period + idle_ramp) / 2
-        data_ramp = levels.ramp(DATA_SLEW_S, "rise" if level == 0 else "fall")
-        data += [(change, level * vdd), (change + data_ramp, (1 - level) * vdd)]
-        level = 1 - level
-    stop = start + 5 * half_period + idle_ramp
-    return pwl(clock), pwl(data), edges, stop
+    data_level = flop_data(flop)[0]
+    data_ramp = levels.ramp(DATA_SLEW_S, "fall" if data_level else "rise")
+    idle = LEAD_S + high_s + idle_ramp
+    second = idle + data_ramp + setup_s
+    edges = [LEAD_S + capture, second + capture]
+    return {"active_ramp": active_ramp, "idle_ramp": idle_ramp, "data_ramp": data_ramp,
+            "idle": idle, "second": second, "edges": edges, "stop": edges[1] + high_s}
 
 
-def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window, levels=None):
+def flop_data(flop):
+    """D before and after the first capturing edge: the first capture makes the output rise."""
+    first = 0 if flop.output_level(0) == 1 else 1
+    return first, 1 - first
+
+
+def flop_waves(flop, vdd, slew_s, levels, setup_s, high="high"):
+    """Clock and data PWL text of a transient from the stored state, in the parameter high.
+
+    The output is stored low. The first capturing edge makes it rise and the second, after D
+    has toggled, makes it fall.
+    """
+    if flop.clock_edge == "rise":
+        idle, active = 0.0, vdd
+    else:
+        idle, active = vdd, 0.0
+    times = flop_times(flop, slew_s, 0.0, levels, setup_s)
+
+    def at(offset, level, after_high=True):
+        time = f"{{{offset:.9g}+{high}}}" if after_high else f"{offset:.9g}"
+        return f"{time} {spice_number(level)}"
+
+    clock = [at(0.0, idle, False), at(LEAD_S, idle, False),
+             at(LEAD_S + times["active_ramp"], active, False), at(LEAD_S, active),
+             at(times["idle"], idle), at(times["second"], idle),
+             at(times["second"] + times["active_ramp"], active)]
+    before, after = flop_data(flop)
+    data = [at(0.0, before * vdd, False), at(times["idle"], before * vdd),
+            at(times["idle"] + times["data_ramp"], after * vdd)]
+    return " ".join(clock), " ".join(data)
+
+
+def stored_state(kit, netlist, cell, vdd, output_level):
+    """The .ic line that stores output_level, set on the node that drives the output stage."""
+    flop = FLOPS[cell]
+    stage = trace_output_stage(kit.cdl_netlist, cell)
+    if stage.output != flop.output:
+        raise KitError(kit.cdl_netlist, f"output stage of {cell} on {flop.output}, found on "
+                                        f"{stage.output}")
+    level = spice_number((1 - output_level) * vdd)
+    nodes = stage_gate_nets(netlist, cell, flop.output)
+    return ".ic " + " ".join(f"v(xdut.{node.lower()})={level}" for node in nodes)
+
+
+def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window, levels=None,
+                   setup_s=None):
     """One deck for a grid row: every load at one clock slew, both output edges.
 
-    The levels are those of the kit's own header unless given.
+    Each transient starts from the operating point with the output stored low, and its phase is
+    sized for its own load. The levels are those of the kit's own header and the setup
+    allowance that of the corner unless given.
     """
     if levels is None:
         levels = kit_levels(kit)
     flop = FLOPS[cell]
     vdd = corner.vdd
-    half = window.half_period(max(levels.ramp(slew_s, sense) for sense in SENSES))
-    clock_wave, data_wave, edges, stop = flop_waves(flop, vdd, slew_s, half, levels)
+    ramp = max(levels.ramp(slew_s, sense) for sense in SENSES)
+    setup = setup_allowance(vdd) if setup_s is None else setup_s
+    clock_wave, data_wave = flop_waves(flop, vdd, slew_s, levels, setup)
     ports = " ".join(port.lower() for port in subckt_ports(netlist, cell))
     out = flop.output.lower()
     clk = flop.clock.lower()
@@ -180,10 +238,16 @@ def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window, levels=N
     lines = []
     measures = []
     for index, load in enumerate(loads_f):
-        lines += [f"alterparam cl={spice_number(load)}", "reset",
-                  f"tran {spice_number(step)} {spice_number(stop)} 0 {spice_number(step)} uic"]
-        for which, edge, sense in ((1, edges[1], "rise"), (2, edges[2], "fall")):
-            after = spice_number(edge - half / 2)
+        high = window.phase(ramp, load)
+        times = flop_times(flop, slew_s, high, levels, setup)
+        lines += [f"alterparam cl={spice_number(load)}", f"alterparam high={spice_number(high)}",
+                  "reset", f"tran {spice_number(step)} {spice_number(times['stop'])} 0 "
+                  f"{spice_number(step)}",
+                  f"meas tran start_{index} find v({out}) at=0"]
+        measures.append(f"start_{index}")
+        for edge, after, sense in ((times["edges"][0], 0.0, "rise"),
+                                   (times["edges"][1], times["idle"], "fall")):
+            after = spice_number(after)
             target = spice_number(levels.output[sense] * vdd)
             lower, upper = levels.slew_lower[sense] * vdd, levels.slew_upper[sense] * vdd
             first, second = (lower, upper) if sense == "rise" else (upper, lower)
@@ -192,13 +256,17 @@ def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window, levels=N
                 f"{clock_sense}=1 targ v({out}) val={target} td={after} {sense}=1",
                 f"meas tran tr_{sense}_{index} trig v({out}) val={spice_number(first)} td={after} "
                 f"{sense}=1 targ v({out}) val={spice_number(second)} td={after} {sense}=1",
-                f"meas tran end_{sense}_{index} find v({out}) at={spice_number(edge + half * 0.9)}",
+                f"meas tran end_{sense}_{index} find v({out}) at={spice_number(edge + high * 0.9)}",
             ]
             measures += [f"cq_{sense}_{index}", f"tr_{sense}_{index}", f"end_{sense}_{index}"]
+        # the row's process would otherwise hold every transient's vectors to its end
+        lines.append("destroy all")
 
     text = render("clock_to_q.sp", cell=cell, corner=corner.name, slew_ps=f"{slew_s * 1e12:g}",
                   models=corner.models, netlist=netlist, temp=f"{corner.temp:g}",
                   vdd=spice_number(vdd), first_load=spice_number(loads_f[0]),
+                  first_high=spice_number(window.phase(ramp, loads_f[0])),
+                  stored=stored_state(kit, netlist, cell, vdd, 0),
                   clock_wave=clock_wave, data_wave=data_wave, ports=ports, output=out,
                   control="\n".join(lines))
     name = f"{corner.name}/clock_to_q/{cell}/slew_{slew_s * 1e12:g}ps"
@@ -208,11 +276,15 @@ def clock_to_q_row(kit, corner, cell, netlist, slew_s, loads_f, window, levels=N
 
 def read_row(result, vdd, count, deck_path):
     """Delays and slews of one row in ps; a wrong stored level is a CharacterisationError."""
-    names = ("end_rise", "end_fall", "cq_rise", "cq_fall", "tr_rise", "tr_fall")
+    names = ("start", "end_rise", "end_fall", "cq_rise", "cq_fall", "tr_rise", "tr_fall")
     values = finite_measures(result, [f"{name}_{index}" for index in range(count)
                                        for name in names], deck_path)
     row = {"cell_rise": [], "cell_fall": [], "rise_transition": [], "fall_transition": []}
     for index in range(count):
+        start = values[f"start_{index}"]
+        if abs(start) > LEVEL_TOLERANCE * vdd:
+            raise CharacterisationError(f"{deck_path}: point {index} started at {start:.3f} V, "
+                                        "not the stored 0 V")
         high = values[f"end_rise_{index}"]
         low = values[f"end_fall_{index}"]
         if abs(high - vdd) > LEVEL_TOLERANCE * vdd or abs(low) > LEVEL_TOLERANCE * vdd:
@@ -229,26 +301,31 @@ def read_row(result, vdd, count, deck_path):
 
 
 def window_deck(kit, corner, cell, netlist, slews_s, loads_f, levels=None):
-    """The slowest grid point with a long window, which sizes the corner's phases."""
+    """The largest slew at the smallest and largest load, with a long phase, which sizes the
+    phase of every grid point."""
     probe = Window(margin_s=_round_up(1e-9 / corner.vdd ** 2, 100e-12))
-    deck = clock_to_q_row(kit, corner, cell, netlist, max(slews_s), [max(loads_f)], probe,
-                          levels)
+    deck = clock_to_q_row(kit, corner, cell, netlist, max(slews_s), [min(loads_f), max(loads_f)],
+                          probe, levels)
     deck.name = f"{corner.name}/window/{cell}"
     return deck
 
 
-def window_from(result, deck, vdd):
-    row = read_row(result, vdd, 1, deck.path)
-    slowest = max(row["cell_rise"][0] + row["rise_transition"][0],
-                  row["cell_fall"][0] + row["fall_transition"][0]) * 1e-12
-    return Window(margin_s=_round_up(2 * slowest, 10e-12))
+def window_from(result, deck, vdd, loads_f):
+    """Phases sized from the probed points of window_deck."""
+    row = read_row(result, vdd, 2, deck.path)
+    probes = []
+    for index, load in enumerate(sorted([min(loads_f), max(loads_f)])):
+        slowest = max(row["cell_rise"][index] + row["rise_transition"][index],
+                      row["cell_fall"][index] + row["fall_transition"][index]) * 1e-12
+        probes.append((load, slowest))
+    return Window(probes=tuple(probes))
 
 
 def size_window(runner, kit, corner, cell, netlist, slews_s, loads_f, levels=None):
-    """Run the slowest grid point with a long window and size the corner's phases from it."""
+    """Run the probed points and size each grid point's phase from them."""
     deck = window_deck(kit, corner, cell, netlist, slews_s, loads_f, levels)
     return window_from(runner.run([deck], label=f"{corner.name} window, {cell}")[0], deck,
-                       corner.vdd)
+                       corner.vdd, loads_f)
 
 
 def clock_to_q_decks(kit, corner, cell, netlist, header, window):

@@ -1,5 +1,5 @@
 /* Liberty of DFFHQNx1_ASAP7_75t_R at tt (0.70 V, 25 C), written by tocsin run (tocsin/cli.py)
-   run 20261220T001324Z-8c13eb1e: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist */
+   run 20261220T054527Z-99b8b357-735acd92: every figure is from ngspice 45 binary a99b287a8975aacd on the kit's .sp netlist */
 library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -97,13 +97,13 @@ library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
             "0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08" \
           );
           values ( \
-            "48.894, 53.962, 62.183, 75.847, 100.130, 147.074, 240.422", \
-            "50.375, 55.443, 63.664, 77.329, 101.611, 148.555, 241.904", \
-            "53.375, 58.443, 66.664, 80.328, 104.610, 151.555, 244.903", \
-            "59.021, 64.091, 72.312, 85.977, 110.258, 157.203, 250.551", \
-            "67.771, 72.844, 81.068, 94.733, 119.015, 165.959, 259.308", \
-            "80.138, 85.216, 93.442, 107.106, 131.385, 178.329, 271.680", \
-            "97.278, 102.362, 110.590, 124.262, 148.547, 195.493, 288.842" \
+            "48.849, 53.910, 62.096, 75.763, 100.047, 146.992, 240.340", \
+            "50.330, 55.391, 63.577, 77.245, 101.528, 148.473, 241.821", \
+            "53.329, 58.390, 66.577, 80.244, 104.528, 151.472, 244.820", \
+            "58.976, 64.038, 72.225, 85.892, 110.175, 157.120, 250.468", \
+            "67.726, 72.792, 80.982, 94.649, 118.932, 165.877, 259.226", \
+            "80.094, 85.165, 93.357, 107.024, 131.304, 178.249, 271.599", \
+            "97.240, 102.315, 110.510, 124.185, 148.471, 195.417, 288.766" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -114,13 +114,13 @@ library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
             "0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08" \
           );
           values ( \
-            "18.473, 25.535, 38.124, 62.198, 110.980, 210.625, 413.038", \
-            "18.471, 25.540, 38.122, 62.201, 110.977, 210.624, 413.037", \
-            "18.468, 25.531, 38.124, 62.200, 110.980, 210.625, 413.038", \
-            "18.470, 25.540, 38.123, 62.202, 110.979, 210.625, 413.038", \
-            "18.485, 25.546, 38.134, 62.209, 110.988, 210.628, 413.039", \
-            "18.497, 25.563, 38.138, 62.220, 110.986, 210.625, 413.039", \
-            "18.512, 25.579, 38.165, 62.246, 111.009, 210.637, 413.038" \
+            "18.453, 25.482, 38.076, 62.161, 110.956, 210.628, 413.038", \
+            "18.445, 25.479, 38.077, 62.161, 110.953, 210.627, 413.037", \
+            "18.449, 25.478, 38.078, 62.160, 110.956, 210.628, 413.038", \
+            "18.443, 25.479, 38.078, 62.162, 110.955, 210.629, 413.038", \
+            "18.465, 25.493, 38.087, 62.172, 110.963, 210.631, 413.039", \
+            "18.475, 25.508, 38.095, 62.182, 110.962, 210.628, 413.039", \
+            "18.493, 25.527, 38.119, 62.212, 110.984, 210.641, 413.038" \
           );
         }
         cell_fall (delay_template_7x7) {
@@ -131,13 +131,13 @@ library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
             "0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08" \
           );
           values ( \
-            "48.141, 53.666, 62.384, 75.360, 96.958, 137.039, 215.833", \
-            "49.643, 55.166, 63.885, 76.861, 98.458, 138.540, 217.334", \
-            "52.662, 58.187, 66.906, 79.882, 101.480, 141.562, 220.357", \
-            "58.405, 63.929, 72.650, 85.630, 107.230, 147.312, 226.107", \
-            "67.371, 72.888, 81.606, 94.589, 116.192, 156.278, 235.074", \
-            "80.100, 85.613, 94.334, 107.328, 128.944, 169.034, 247.832", \
-            "97.947, 103.440, 112.146, 125.138, 146.759, 186.853, 265.663" \
+            "48.162, 53.689, 62.411, 75.384, 96.981, 137.062, 215.855", \
+            "49.664, 55.190, 63.912, 76.885, 98.482, 138.562, 217.356", \
+            "52.683, 58.209, 66.932, 79.906, 101.503, 141.584, 220.378", \
+            "58.423, 63.949, 72.673, 85.651, 107.249, 147.331, 226.126", \
+            "67.382, 72.901, 81.622, 94.603, 116.205, 156.290, 235.086", \
+            "80.103, 85.618, 94.341, 107.333, 128.948, 169.038, 247.837", \
+            "97.943, 103.437, 112.145, 125.135, 146.755, 186.850, 265.659" \
           );
         }
         fall_transition (delay_template_7x7) {
@@ -148,13 +148,13 @@ library (tocsin_DFFHQNx1_ASAP7_75t_R_tt) {
             "0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08" \
           );
           values ( \
-            "19.646, 26.070, 36.401, 55.196, 92.330, 168.857, 326.345", \
-            "19.661, 26.048, 36.403, 55.201, 92.331, 168.859, 326.346", \
-            "19.656, 26.071, 36.410, 55.204, 92.334, 168.859, 326.346", \
-            "19.702, 26.086, 36.428, 55.219, 92.340, 168.864, 326.347", \
-            "19.715, 26.102, 36.446, 55.228, 92.343, 168.864, 326.347", \
-            "19.766, 26.171, 36.510, 55.276, 92.374, 168.881, 326.354", \
-            "19.816, 26.222, 36.537, 55.289, 92.378, 168.880, 326.359" \
+            "19.656, 26.079, 36.408, 55.200, 92.327, 168.855, 326.345", \
+            "19.674, 26.059, 36.408, 55.204, 92.328, 168.858, 326.345", \
+            "19.670, 26.079, 36.416, 55.207, 92.330, 168.857, 326.346", \
+            "19.713, 26.097, 36.433, 55.222, 92.336, 168.862, 326.346", \
+            "19.724, 26.111, 36.449, 55.230, 92.340, 168.863, 326.347", \
+            "19.773, 26.177, 36.513, 55.277, 92.371, 168.879, 326.353", \
+            "19.820, 26.226, 36.539, 55.289, 92.375, 168.878, 326.359" \
           );
         }
       }

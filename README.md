@@ -32,8 +32,8 @@ The kit is found through two environment variables, which must both be set.
 | `FLOW_HOME` | `platforms/asap7/` of OpenROAD-flow-scripts, with the NLDM libraries, the cell LEF and `setRC.tcl` |
 
 `make run` first installs tocsin and its packages into `build/venv`, which took 24 s on a clean
-clone with an empty HOME. A full `tocsin run` with an empty cache then took 50 s on 8 cores (run
-`20261220T052046Z-6dbaefbd-74333762`, see Benchmark).
+clone with an empty HOME. A full `tocsin run` with an empty cache then took 22 s on 8 cores (run
+`20261220T054527Z-99b8b357-735acd92`, see Benchmark).
 `tocsin run --help` lists the corners, the cells built at each and the two variables. Arguments
 are checked before the kit is read, and a missing kit file, a folder that cannot be written or an
 interrupt ends the run with one line that names the item and its path.
@@ -101,16 +101,25 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
 
 - The kit's `.sp` is rewritten per cell under `build/netlist/`, because the OSDI model takes no
   `M` device and no `W=`.
-- Every deck carries `.option klu`, `.temp` of its corner and a stated start state. Cell decks run
-  with `uic` and one initialising clock edge.
+- Every deck carries `.option klu`, `.temp` of its corner and a stated start state. Clock-to-Q
+  and pin-capacitance decks start from the DC operating point with the stored state set by `.ic`
+  on the gate nets of the output stage in the extracted netlist, so no initialising edge is
+  simulated. Each transient reads its output at t = 0, which must lie within 10% of VDD of the
+  stored level.
 - Delay and slew are measured at the levels of the shipped header (input and output thresholds,
   lower and upper slew thresholds, each for its edge), which are 50%, 10% and 90% for this kit.
   An input ramp is straight, and its time between the header's slew levels is the index value.
   A level outside 0 to 100%, or a lower slew level not under its upper one, stops the run.
 - One deck serves one row of the 7×7 grid (one clock slew, seven loads) and gives both output
-  edges.
-- The phase of each cell's stimulus is sized from a run of its slowest grid point. It is the input
-  ramp plus twice the slowest delay plus output slew.
+  edges. The output is stored low, the first capturing edge makes it rise, D toggles as the clock
+  returns to idle, and the second capturing edge makes it fall. Each transient's vectors are
+  freed after its measures.
+- Each transient has its own phase after each capturing edge: the input ramp plus twice the
+  slowest delay plus output slew at its load, rounded up to 10 ps. The slowest figure is
+  interpolated in load between two probe points run first, the largest slew at the smallest and
+  at the largest load. D settles 0.15 ns·V²/VDD² before the second edge (310 ps at tt), which
+  `test_setup_allowance_relaxed` holds to a 700 ps allowance.
+- Decks are submitted to the pool longest first, by their time points (stop over step).
 - The maximum time step is 0.999 times the smaller of 1 ps and a fifth of the input slew. With
   exactly 1 ps and KLU, the DFFHQNx1 row at 10 ps slew stopped with "timestep too small" at a
   clock corner on every load.
@@ -175,7 +184,9 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
 ## Results at tt
 
 Figures from the Liberty of DFFHQNx1 of run `20261220T001324Z-8c13eb1e` (`tocsin run`), judged
-by `signoff run signoff/tocsin.toml` (signoff 1.6c) in the workspace at commit 431d21b.
+by `signoff run signoff/tocsin.toml` (signoff 1.6c) in the workspace at commit 431d21b. The
+Liberty rebuilt by run `20261220T054527Z-99b8b357-735acd92` gave the same figures to the digits
+shown.
 
 | figure | value |
 |---|---|
@@ -275,13 +286,14 @@ is why the crosstalk predictor will hold the victim with the holding table (find
 ### Kit comparison
 
 `reports/kit-compare.tt.md` is written by `python -m tocsin.kit_compare build/signoff/tocsin lib/tt
-reports/kit-compare.tt.md` after a signoff run. Every one of the 364 entries lies above the kit's,
-and the largest errors (+11.0% on DFFHQNx1 `cell_fall`) stand at 320 ps and the smallest load.
+reports/kit-compare.tt.md` after a signoff run, for the libraries of run
+`20261220T054527Z-99b8b357-735acd92`. Every one of the 196 entries of DFFHQNx1 lies above the
+kit's, and the largest errors (+11.0% on `cell_fall`) stand at 320 ps and the smallest load.
 
 The same report runs DFFHQNx1 at 0.72 fF with CLK driven by a kit inverter whose output slew at
 the pin equals each index slew. With the inverter, the delay error at 320 ps falls from +11.0% to
-+4.9%, and from 5 ps to 320 ps the mean delay error moves by −2.0 points where the straight ramp
-moves it by +5.6 points. The slew term therefore comes largely from the shape of the input edge,
++4.9%, and from 5 ps to 320 ps the mean delay error moves by −1.9 points where the straight ramp
+moves it by +5.6 points (run `20261220T054719Z-99b8b357-2e6ecb6c`). The slew term therefore comes largely from the shape of the input edge,
 and the kit's header names a pre-driver waveform. The Liberty keeps the straight ramp, because
 signoff simulates each arc with a straight ramp unless the library gives a driver waveform, and
 the median stays within its bound.
@@ -308,17 +320,17 @@ and DFFHQNx3, the buffer models of all six cells and the sizing model), with a f
 
 | run | workers | decks | transients | ngspice CPU | wall | ngspice processes |
 |---|---|---|---|---|---|---|
-| `20261220T052046Z-6dbaefbd-74333762`, empty cache | 8 | 67 | 702 | 281.0 s | 50 s | 68 |
+| `20261220T054527Z-99b8b357-735acd92`, empty cache | 8 | 67 | 704 | 116.7 s | 22 s | 68 |
+| `20261220T052046Z-6dbaefbd-74333762`, empty cache, before the decks started from the operating point | 8 | 67 | 702 | 281.0 s | 50 s | 68 |
 | `20261220T052201Z-71da1f6a-b03ec8ef`, warm cache | 8 | 0 | 0 | 0 s | 4.5 s | 0 |
-| `20261220T043354Z-c14209c6`, empty cache, window decks run alone | 6 | 67 | 702 | 392.1 s | 1 min 28 s | 68 |
 
 The decks run in two batches for each corner. The window decks lead the first, with the pin
 capacitance, buffer, Cgd, step and inverter decks behind them, and the clock-to-Q rows, whose
 phases the window decks size, make up the second. Each progress bar names the corner and the
 cells, and shows the last deck finished.
 
-The 67 decks are the two device sweeps, for each flop the window run, seven grid rows and the pin
-capacitance deck, for each of the six cells the four buffer decks (ramp, tpd-self, chain and the
+The 67 decks are the two device sweeps, for each flop the window deck (two transients), seven grid
+rows and the pin capacitance deck, for each of the six cells the four buffer decks (ramp, tpd-self, chain and the
 DC holding sweeps), the Cgd deck (4 transients and 42 `.ac` points) and the step deck (26
 transients), and one ramp deck for each of the eleven inverters. DFFHQNx3's timing decks still
 run, because its overshoot check needs the step deck of the same run. On a warm cache the
@@ -326,6 +338,32 @@ ngspice release is read from the cache by the digest of the binary, so no ngspic
 A run whose values are unchanged leaves every file as it was. The earlier cold run
 `20261220T010916Z-c72fd7fd`, without the holding and inverter decks, took 789.3 s of ngspice CPU
 for 38 decks, so the CPU time of a run depends on the load on the machine as well as on its decks.
+
+### Clock-to-Q decks
+
+`python -m tocsin.cost --before DIR --jobs 2` runs three sets of DFFHQNx1's clock-to-Q decks at tt
+in one pool with a cache of its own, so every deck runs on the same cores at the same time: the
+row decks of an earlier commit (DIR holds the decks its `tocsin run` rendered), today's row decks,
+and one deck per point cut from today's rows, with the load and phase set by `.param` and no
+`reset`. Run `20261220T053529Z-e361ff74-407f893d` under `taskset -c 0,1`, with the rows of commit
+c5d2f33 as the earlier set, gave these figures.
+
+| set | decks | transients | ngspice CPU | a transient |
+|---|---|---|---|---|
+| rows of c5d2f33 (`uic`, an initialising edge, 1.42 ns phases from the grid's slowest point) | 7 | 49 | 144.3 s | 2.944 s |
+| rows from the operating point, a phase for each load | 7 | 49 | 37.1 s | 0.758 s |
+| one process per point | 49 | 49 | 37.2 s | 0.759 s |
+
+A new row takes 0.758 s of CPU a transient, 3.9 times less than a row of c5d2f33 and under the
+1.2 s that the plan budgets. The rows take 0.998 times the CPU of one process per point, and give
+the same 343 values exactly. The rebuilt DFFHQNx1 Liberty (run
+`20261220T054527Z-99b8b357-735acd92`) moved by at most 0.087 ps (cell_rise at 5 ps and 2.88 fF, −0.14%), and its pin capacitances did not move. The
+first edge now starts from the operating point rather than after a full clock cycle, which moves
+cell_rise most. DFFHQNx3's tables from the same run, which are not written, moved by at
+most 0.112 ps (cell_rise at 5 ps and 11.52 fF, −0.13%) against its last Liberty, from commit
+444d0dd.
+
+### Other decks
 
 The inverter decks alone, run `20261220T020151Z-8f5f3c53` (`tocsin run` with every other deck in
 the cache), ran 11 decks and 264 transients in 24.2 s of ngspice CPU. Each has the 24 transients
