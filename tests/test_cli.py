@@ -214,7 +214,7 @@ def test_garbled_output_is_rewritten(tmp_path, garbage):
 def test_committed_outputs_compare_without_their_run(name):
     path = ROOT / name
     text = path.read_text()
-    run = re.search(r"\d{8}T\d{6}Z-[0-9a-f]{8}", text).group(0)
+    run = re.search(r"\d{8}T\d{6}Z-[0-9a-f]{8}(-[0-9a-f]{8})?", text).group(0)
     values = values_text(path, text)
 
     assert run not in values

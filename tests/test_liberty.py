@@ -240,7 +240,7 @@ def test_committed_library_tables(kit, path):
     slews, loads = read_header(kit.header_file).indices["delay_template_7x7"]
     text = path.read_text()
     assert re.match(r"/\* Liberty of \w+ at tt .*, written by tocsin run \(tocsin/cli\.py\)\n"
-                    r"   run \d{8}T\d{6}Z-[0-9a-f]{8}: ", text)
+                    r"   run \d{8}T\d{6}Z-[0-9a-f]{8}(-[0-9a-f]{8})?: ", text)
 
     library = read_library(path)
     template = library.get_group("lu_table_template", "delay_template_7x7")
