@@ -380,10 +380,10 @@ runs the bench `buffer` (14 transients), and its faults check runs it again on a
 `tests/faults/no_cgd_zero.patch` applied, which must fail `overshoot_peak`. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
-On a clean clone of commit c5d2f33 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 3 min
-46 s. The 1087 tests took 80 s, and the sample (run `20261220T052555Z-71da1f6a-dafe03d8`) took
-164.6 s of ngspice CPU over 28 decks and 371 transients on the two cores. signoff's spec and
-faults checks, with the bench `buffer` run twice, took 2 s and 6 s. Commits after c5d2f33 change
+On a clean clone of commit 0e3b75d with an empty HOME, `taskset -c 0,1 bash .ci/run` took 2 min
+47 s. The 1156 tests took 89 s, and the sample (run `20261220T055602Z-99b8b357-bb3a887b`) took
+57.7 s of ngspice CPU over 28 decks and 372 transients on the two cores. signoff's spec and
+faults checks, with the bench `buffer` run twice, took 3 s and 6 s. Commits after 0e3b75d change
 only the README.
 The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to compare and reports its
 lock check as not applicable.
