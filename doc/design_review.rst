@@ -3,7 +3,8 @@ Design review findings
 
 The plan was read twice for faults. The first reading gave findings O1 to O5 (ordinary
 operation), L1 to L8 (limits and errors) and B1 to B5 (budgets), each with a short ngspice run on
-the kit. The second reading, from the plan and the specification only, gave cases R1 to R4. This
+the kit. A reading of the crosstalk plan gave T1 to T5. The second reading, from the plan and
+the specification only, gave cases R1 to R4. This
 table holds each of them with the part of tocsin that carries the fix and the test or run that
 covers it. A row whose part is not built yet names that part, and ``release:design_review`` stays
 in ``signoff/pending`` until every row has its test.
@@ -53,8 +54,11 @@ First reading
        and Vds/Id at 5 % and 20 % of VDD from the holding tables in ``models/tt/<cell>.json``.
        The 3-fin NMOS at 0.70 V reads 1.94 kohm at the origin and 2.33 kohm at 20 %.
        ``tests/test_triode.py`` holds RON to ngspice's ``.tf`` within 0.1 % and fails a garbled
-       or non-monotonic table. The crosstalk predictor and bench ``xtalk``, which will judge a
-       glitch above 20 % of VDD at each corner, are not built yet.
+       or non-monotonic table. The quiet-victim predictor holds the victim with that table, and
+       bench ``xtalk`` judges it at tt on a held-out list whose glitches reach 43 % of VDD
+       (``signoff run signoff/tocsin.toml``: worst error −0.49 % of VDD). With RON as a linear
+       resistor the held-out errors reach −3.15 % of VDD (``reports/xtalk.tt.md``, run
+       ``20261220T064017Z-ae8ffe1a-c4834c9b``). The 0.50 V corner is not built yet.
    * - O4
      - Single-device inverters cannot depart from (10), because the kit's current per fin is
        the same at every fin count.
@@ -165,6 +169,66 @@ First reading
        (``build/venv/bin/python -m pytest -rP tests/test_grid_point.py::test_step_rule_at_smallest_point``)
        gave rise_transition 18.453 ps against 18.412 ps and fall_transition 19.656 ps against
        19.625 ps, and cell_rise and cell_fall moved by 0.014 ps and 0.022 ps.
+
+Crosstalk reading
+-----------------
+
+A reading of the crosstalk plan and the reduced-supply corner, with short ngspice decks of
+DFFHQNx1 on coupled M2 routes, gave findings T1 to T5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - A fixed offset list can cut off the worst push-out. On 200 um of M2 at share 0.6 and
+       0.50 V the push-out is +399.3 ps at +630 ps and nothing at +660 ps, and a list ending at
+       +400 ps reads 18 % low.
+     - high
+     - The arrival is the last 50 % crossing, the sweep runs until the change returns to zero
+       and refines the cliff by a search limited by count, and a kept offset at either end is an
+       error.
+     - Not built yet (the switching victim). The rule stands in ``release:gate_xtalk_delta``.
+   * - T2
+     - Device tables that stop at the rails raise on the commonest switching case. QN reaches
+       0.710 V from the Cgd kick on a quiet 20 um route at 0.70 V.
+     - high
+     - Tables span −0.3·VDD to 1.3·VDD in Vgs and Vds, and a lookup outside them is an error.
+     - Not built yet (the switching victim). The quiet victim's holding tables span −VDD/2 to
+       VDD, and ``tests/test_xtalk.py::test_holding_current_outside`` holds a lookup just past
+       either end to an error.
+   * - T3
+     - A clocked settle wait before each glitch is too short at 0.50 V and doubles each run.
+     - medium
+     - Every reference starts from its operating point with ``.ic`` on the stored node, and the
+       far end is checked at t = 0.
+     - ``decks/xtalk_glitch.sp`` starts each transient from the operating point.
+       ``tests/test_xtalk.py::test_read_glitches_far_end_off_rail`` fails a far end 1 % of VDD
+       off its rail just past the limit, and ``test_stored_state_comes_from_ic`` shows the
+       state comes from ``.ic``. Bench ``xtalk`` ran 20 transients in its spec check.
+   * - T4
+     - ``pmos_ron_low`` can pass at most held-out points, because the NMOS and PMOS tables part
+       by 3 % of VDD or more only on short, strongly coupled routes.
+     - medium
+     - The held-out list carries 20 um, share 0.75, 10 ps, and a test holds the two
+       predictions there more than 3 % of VDD apart.
+     - ``tests/test_xtalk.py::test_nmos_and_pmos_tables_part`` and
+       ``tests/test_nets.py::test_held_out_has_the_parting_point``. signoff catches fault
+       ``pmos_ron_low`` by ``spec:glitch_peak`` at 4.14 % of VDD.
+   * - T5
+     - ``cout_hold`` from the bare stage misses the cell's output wiring (0.111 fF against
+       0.30 fF on DFFHQNx1).
+     - medium
+     - ``cout_hold`` is measured on the extracted cell in its held state.
+     - ``decks/cout_hold.sp`` gives 0.295 fF held low and 0.302 fF held high on DFFHQNx1 (run
+       ``20261220T064017Z-ae8ffe1a-c4834c9b``), and ``tests/test_xtalk.py::test_cout_hold_low``
+       holds it between 0.25 fF and 0.35 fF. The transient lock-in stands in for ``.ac``,
+       because ``.ic`` does not set an ``.ac`` operating point.
 
 Second reading
 --------------

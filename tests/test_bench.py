@@ -343,7 +343,7 @@ def test_main_wrong_arguments(capsys, argv):
     assert main(argv) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert captured.err == "usage: python -m tocsin.bench buffer\n"
+    assert captured.err == "usage: python -m tocsin.bench buffer|xtalk\n"
 
 
 def test_main_outside_signoff(monkeypatch, capsys):
@@ -427,8 +427,8 @@ def test_bench_buffer(signoff_environment):
         for one, kept in zip([one for one in rows if one["edge"] == edge],
                              committed[edge]["held_out"]):
             assert one["load_fF"] == kept["load_fF"]
-            assert one["simulated_pct_vdd"] == pytest.approx(kept["simulated_pct_vdd"], rel=5e-6)
-            assert one["simulated_time_ps"] == pytest.approx(kept["simulated_time_ps"], rel=5e-6)
+            assert one["simulated_pct_vdd"] == pytest.approx(kept["simulated_pct_vdd"], rel=5e-6, abs=0)
+            assert one["simulated_time_ps"] == pytest.approx(kept["simulated_time_ps"], rel=5e-6, abs=0)
 
     worst = waveform.worst(rows, "error_pct_vdd")
     held_out = committed["held_out_worst"]

@@ -40,7 +40,7 @@ def test_window_average_of_a_resistor_discharge():
     voltage = start_v * np.exp(-time / (resistance * capacitance))
     current = voltage / resistance
     average = buffer.window_average(time, np.abs(voltage / current), 0.5e-12, 11.2e-12)
-    assert average == pytest.approx(resistance, rel=1e-9)
+    assert average == pytest.approx(resistance, rel=1e-9, abs=0)
 
 
 def test_window_average_of_a_linear_integrand():
@@ -49,7 +49,7 @@ def test_window_average_of_a_linear_integrand():
     values = 3.0 + 2.0 * time * 1e12
     start, end = 0.9e-12, 5.2e-12                            # end in the last interval
     average = buffer.window_average(time, values, start, end)
-    assert average == pytest.approx(3.0 + (0.9 + 5.2), rel=1e-12)
+    assert average == pytest.approx(3.0 + (0.9 + 5.2), rel=1e-12, abs=0)
 
 
 def test_window_average_outside_the_samples():
@@ -66,8 +66,8 @@ def test_window_average_outside_the_samples():
 def test_ramp_window_hand_calculation():
     """tr 80 ps, Vth 0.28 V: 10 ps delay + 80 x 0.28 / 0.7 = 32 ps + 0.8 ps, to 10 + 80 ps."""
     start, end = buffer.ramp_window(80e-12, 0.28, 0.7)
-    assert start == pytest.approx(42.8e-12, rel=1e-12)
-    assert end == pytest.approx(90e-12, rel=1e-12)
+    assert start == pytest.approx(42.8e-12, rel=1e-12, abs=0)
+    assert end == pytest.approx(90e-12, rel=1e-12, abs=0)
 
 
 def uniform_ramp(edge, tr, vdd, step, ohm=1e3, vout=0.35):
@@ -91,7 +91,7 @@ SPIKE_START_INDEX = 122
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_window_start_between_samples(edge):
     rows = uniform_ramp(edge, SPIKE_TR_S, VDD, SPIKE_STEP_S)
-    assert rows[SPIKE_START_INDEX, 0] == pytest.approx(61e-12, rel=1e-12)
+    assert rows[SPIKE_START_INDEX, 0] == pytest.approx(61e-12, rel=1e-12, abs=0)
     column = 3 if edge == "rise" else 4
 
     def resistance(spike_index):
@@ -102,9 +102,9 @@ def test_window_start_between_samples(edge):
 
     # a 4 kohm sample on a 1 kohm line adds 3 kohm x 0.5 ps over the 49 ps window
     clean = resistance(None)
-    assert clean == pytest.approx(1e3, rel=1e-12)
-    assert resistance(SPIKE_START_INDEX - 1) == pytest.approx(clean, rel=1e-9)
-    assert resistance(SPIKE_START_INDEX + 1) == pytest.approx(1e3 + 3e3 * 0.5 / 49, rel=1e-9)
+    assert clean == pytest.approx(1e3, rel=1e-12, abs=0)
+    assert resistance(SPIKE_START_INDEX - 1) == pytest.approx(clean, rel=1e-9, abs=0)
+    assert resistance(SPIKE_START_INDEX + 1) == pytest.approx(1e3 + 3e3 * 0.5 / 49, rel=1e-9, abs=0)
 
 
 # RAMP READER
@@ -285,8 +285,8 @@ def charges(**changes):
 
 def test_read_gate_charge_by_edge():
     found = buffer.read_gate_charge(charges(), VDD, "chain.sp")
-    assert found["rise"] == pytest.approx(0.40e-15, rel=1e-12)
-    assert found["fall"] == pytest.approx(0.55e-15, rel=1e-12)
+    assert found["rise"] == pytest.approx(0.40e-15, rel=1e-12, abs=0)
+    assert found["fall"] == pytest.approx(0.55e-15, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("key, value", [("gate_charge_rise", -0.4e-15), ("gate_charge_rise", 0.0),
@@ -340,7 +340,7 @@ def test_ramp_resistance_against_quadrature():
     for model in ("nmos_rvt", "pmos_rvt"):
         arguments = fit_arguments(model)
         found[model] = buffer.ramp_resistance(VDD, *arguments)
-        assert found[model] == pytest.approx(integrated_resistance(VDD, *arguments), rel=1e-6)
+        assert found[model] == pytest.approx(integrated_resistance(VDD, *arguments), rel=1e-6, abs=0)
     assert abs(found["pmos_rvt"] / found["nmos_rvt"] - 1) > 0.05
 
 
@@ -350,7 +350,7 @@ def test_analytic_rout_scales_with_fins():
     for which, model, nfin in (("rnmos", "nmos_rvt", 3), ("rpmos", "pmos_rvt", 6)):
         vth, alpha, ks, kl, vdsat = fit_arguments(model)
         assert found[which] == pytest.approx(
-            integrated_resistance(VDD, vth, alpha, ks * nfin, kl * nfin, vdsat), rel=1e-6)
+            integrated_resistance(VDD, vth, alpha, ks * nfin, kl * nfin, vdsat), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("offset_v, fails", [(-1e-6, True), (1e-6, False)])
@@ -381,7 +381,7 @@ def test_ramp_resistance_alpha_just_past_guard(alpha):
     arguments = (arguments[0], alpha) + arguments[2:]
     found = buffer.ramp_resistance(VDD, *arguments)
     assert math.isfinite(found)
-    assert found == pytest.approx(integrated_resistance(VDD, *arguments), rel=1e-8)
+    assert found == pytest.approx(integrated_resistance(VDD, *arguments), rel=1e-8, abs=0)
 
 
 def test_analytic_rout_missing_parameter():
@@ -427,9 +427,9 @@ def test_edge_mapping(order):
              "delay_error": {edge: check[edge]["error"] for edge in check},
              "charge_error": buffer.charge_check(figures["cin"], figures["charge"])}
     for key, expected in hand.items():
-        assert found[key] == pytest.approx(expected, rel=1e-5), key
+        assert found[key] == pytest.approx(expected, rel=1e-5, abs=0), key
     assert {edge: check[edge]["simulated_ps"] for edge in check} == pytest.approx(
-        {edge: value * 1e12 for edge, value in tpd.items()}, rel=1e-12)
+        {edge: value * 1e12 for edge, value in tpd.items()}, rel=1e-12, abs=0)
 
 
 # BUFFER MODEL
@@ -641,10 +641,10 @@ def test_self_deck_linear_stage(buffer_runs, tt_corner):
     cout = buffer.cout_from_self(tpd_self, rout)
     check = buffer.delay_check(tpd_load, rout, cout, buffer.CHECK_LOAD_FF * 1e-15)
     for edge in buffer.OUTPUT_EDGES:
-        assert tpd_self[edge] == pytest.approx(hand_delays(0.0), rel=HAND_FRACTION), edge
+        assert tpd_self[edge] == pytest.approx(hand_delays(0.0), rel=HAND_FRACTION, abs=0), edge
         assert tpd_load[edge] == pytest.approx(hand_delays(buffer.CHECK_LOAD_FF * 1e-15),
-                                               rel=HAND_FRACTION), edge
-        assert cout[edge] == pytest.approx(LINEAR_C1_F, rel=HAND_FRACTION), edge
+                                               rel=HAND_FRACTION, abs=0), edge
+        assert cout[edge] == pytest.approx(LINEAR_C1_F, rel=HAND_FRACTION, abs=0), edge
         assert abs(check[edge]["error"]) <= HAND_FRACTION, edge
 
 
@@ -660,8 +660,8 @@ def test_chain_deck_linear_stage(buffer_runs, tt_corner):
     cin = buffer.cin_from_chain(tpd_chain, rout, cout)
     against = buffer.charge_check(cin, charge)
     for edge in buffer.OUTPUT_EDGES:
-        assert tpd_chain[edge] == pytest.approx(hand_delays(LINEAR_CG_F), rel=HAND_FRACTION), edge
-        assert charge[edge] == pytest.approx(LINEAR_CG_F, rel=HAND_FRACTION), edge
+        assert tpd_chain[edge] == pytest.approx(hand_delays(LINEAR_CG_F), rel=HAND_FRACTION, abs=0), edge
+        assert charge[edge] == pytest.approx(LINEAR_CG_F, rel=HAND_FRACTION, abs=0), edge
         assert cin[edge] == pytest.approx(LINEAR_CG_F - LINEAR_C1_F,
                                           abs=HAND_FRACTION * LINEAR_CG_F), edge
         assert against[edge] == pytest.approx(-LINEAR_C1_F / LINEAR_CG_F,

@@ -89,7 +89,8 @@ def test_plain_tocsin_names_the_commands(capsys):
     assert caught.value.code == 2
     last = capsys.readouterr().err.splitlines()[-1]
     assert last == ("tocsin: error: a command is required: run (characterise cells and write their "
-                    "views) or views (OpenSTA, Yosys and Icarus read the written views)")
+                    "views), xtalk (predict the glitch on your own pairs) or views (OpenSTA, Yosys "
+                    "and Icarus read the written views)")
 
 
 def test_run_help_gives_defaults_and_repeats(capsys):

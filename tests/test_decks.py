@@ -23,9 +23,10 @@ MEAS = re.compile(r"^meas tran (\w+)_0 trig v\((\w+)\) val=(\S+) td=\S+ (rise|fa
 def test_templates_present():
     assert [path.name for path in TEMPLATES] == ["buffer_chain.sp", "buffer_ramp.sp",
                                                  "buffer_self.sp", "buffer_step.sp",
-                                                 "clock_to_q.sp", "device_cgd.sp",
-                                                 "device_iv.sp", "device_triode.sp",
-                                                 "pin_cap.sp"]
+                                                 "clock_to_q.sp", "cout_hold.sp",
+                                                 "device_cgd.sp", "device_iv.sp",
+                                                 "device_triode.sp", "pin_cap.sp",
+                                                 "xtalk_glitch.sp", "xtalk_network.sp"]
 
 
 # TEMPLATES
@@ -36,7 +37,9 @@ def test_template_lines(template):
     assert re.match(r"^\* \S", lines[0]), "the first line is not a title"
     assert re.search(r"^\.option\b.*\bklu\b", text, re.MULTILINE | re.IGNORECASE)
     assert re.search(r"^\.temp\s+\S", text, re.MULTILINE | re.IGNORECASE)
-    assert '.include "@models@"' in lines
+    # the predicted network's deck has no transistor, so it reads no model card
+    if template.name != "xtalk_network.sp":
+        assert '.include "@models@"' in lines
 
     comments = [line for line in lines[1:] if line.startswith("*")]
     uic = any(re.search(r"\buic\b", line) for line in comments)
@@ -89,8 +92,8 @@ def test_triode_sweeps(kit, tt_corner):
     sweeps = {match.group(1): [float(word) for word in match.group(2, 3, 4)]
               for match in DC.finditer(text)}
     assert list(sweeps) == ["vdn", "vdp"]
-    assert sweeps["vdn"] == pytest.approx([-0.35, 0.7, 0.007], rel=1e-9)
-    assert sweeps["vdp"] == pytest.approx([1.05, 0.0, -0.007], rel=1e-9)
+    assert sweeps["vdn"] == pytest.approx([-0.35, 0.7, 0.007], rel=1e-9, abs=0)
+    assert sweeps["vdp"] == pytest.approx([1.05, 0.0, -0.007], rel=1e-9, abs=0)
     for start, stop, step in sweeps.values():
         assert round((stop - start) / step) + 1 == sweep(tt_corner.vdd)["points"] == 151
     assert re.findall(r"^N[12] (\S+) (\S+) (\S+) (\S+) (\w+) .* nfin=(\d+)$", text,
@@ -170,4 +173,4 @@ def test_clock_ramp_from_slew_levels(kit, tt_corner, netlist, case, slew_ps):
                            header.threshold(f"slew_upper_threshold_pct_{sense}") * vdd)[sense]
         count = 2 if sense == "rise" else 1
         assert len(slews) == count
-        assert slews == pytest.approx([slew_ps * 1e-12] * count, rel=1e-6)
+        assert slews == pytest.approx([slew_ps * 1e-12] * count, rel=1e-6, abs=0)

@@ -44,7 +44,7 @@ def test_recovers_known_parameters(params, polarity):
     fitted = fit_device(synthetic_sweeps(params, VDD), VDD, polarity)
 
     for key, value in params.items():
-        assert fitted[key] == pytest.approx(value, rel=0.01), key
+        assert fitted[key] == pytest.approx(value, rel=0.01, abs=0), key
     assert fitted["polarity"] == polarity
     assert fitted["residuals"]["saturation"]["max_relative"] < 1e-3
     assert fitted["residuals"]["linear"]["max_relative"] < 1e-3
@@ -216,7 +216,7 @@ HAND = {KEYS["vth"]: 0.3, KEYS["alpha"]: 4 / 3, KEYS["ks"]: 1e-4, KEYS["kl"]: 2e
                                            (0.246, 2.696323e-5)],
                          ids=["saturation", "linear", "below_vdsat", "above_vdsat"])
 def test_alpha_current_hand_calculation(vds, expected):
-    assert alpha_current(HAND, 0.643, vds) == pytest.approx(expected, rel=1e-9)
+    assert alpha_current(HAND, 0.643, vds) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 # FIT RESULT CHECKS
@@ -275,7 +275,7 @@ def test_fit_stops_on_bound(params, message):
 @pytest.mark.parametrize("key, value", [("alpha", 2.9), ("lambda", 4.9)])
 def test_fit_inside_bound(key, value):
     fitted = fit_device(synthetic_sweeps({**NMOS_LIKE, KEYS[key]: value}, VDD), VDD, "n")
-    assert fitted[KEYS[key]] == pytest.approx(value, rel=0.01)
+    assert fitted[KEYS[key]] == pytest.approx(value, rel=0.01, abs=0)
 
 
 def _minimizer(parameter, limit=None, infinite_after=None, infinite_after_abort=False,
@@ -379,7 +379,7 @@ def test_fit_against_simulation(kit, tt_corner, tmp_path):
         for drain in (vdd, 0.05):
             index = np.flatnonzero(np.isclose(vgs, vdd) & np.isclose(vds, drain))[0]
             fitted = alpha_current(params, vdd, drain)
-            assert fitted == pytest.approx(current[index], rel=0.15), (device, drain)
+            assert fitted == pytest.approx(current[index], rel=0.15, abs=0), (device, drain)
         assert params["points"]["saturation"] >= MIN_SATURATION_POINTS
 
 

@@ -126,8 +126,8 @@ def test_measures_agree_with_the_waveform(kit, tt_corner, runs):
 def test_step_rule_at_smallest_point(tt_corner, runs):
     steps = {name: [float(word) for word in TRAN.search(deck.text).group(1, 3)]
              for name, (deck, _) in runs.items()}
-    assert steps["max_step"] == pytest.approx([max_step(SLEW_S)] * 2, rel=1e-5)
-    assert steps["fine"] == pytest.approx([FINE_STEP_S] * 2, rel=1e-9)
+    assert steps["max_step"] == pytest.approx([max_step(SLEW_S)] * 2, rel=1e-5, abs=0)
+    assert steps["fine"] == pytest.approx([FINE_STEP_S] * 2, rel=1e-9, abs=0)
 
     rows = {name: read_row(result, tt_corner.vdd, 1, deck.path)
             for name, (deck, result) in runs.items()}
@@ -158,7 +158,7 @@ def test_setup_allowance_relaxed(kit, tt_corner, tmp_path, monkeypatch):
                                       SETUP_WINDOW)
     monkeypatch.undo()
     assert second_edge_start(decks["relaxed"]) - second_edge_start(decks["product"]) == \
-        pytest.approx(RELAXED_SETUP_S - allowance, rel=1e-6)
+        pytest.approx(RELAXED_SETUP_S - allowance, rel=1e-6, abs=0)
 
     for name, deck in decks.items():
         deck.name = f"tt/setup_allowance/{name}"

@@ -195,7 +195,7 @@ def test_interpolate_load_outside(target):
 @pytest.mark.parametrize("first, second", [(100e-12, 101.9e-12), (101.9e-12, 100e-12)])
 def test_clock_slews_agree(first, second):
     result = {"measures": {"clk_tr_1": first, "clk_tr_2": second}}
-    assert _clock_slew(result, Deck("d", "")) == pytest.approx(101.9e-12)
+    assert _clock_slew(result, Deck("d", "")) == pytest.approx(101.9e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(100e-12, 102.1e-12), (102.1e-12, 100e-12)])
@@ -246,4 +246,4 @@ def test_driven_clock_against_ramp(kit, tt_corner, tmp_path):
     # an edge near 5 ps differs from a ramp by little, so the delays from the pin agree to 5%
     assert _clock_slew(driven, deck) < 10e-12
     for table in ("cell_rise", "cell_fall"):
-        assert driven_row[table][0] == pytest.approx(ramp_row[table][0], rel=0.05)
+        assert driven_row[table][0] == pytest.approx(ramp_row[table][0], rel=0.05, abs=0)

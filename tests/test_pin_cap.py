@@ -406,13 +406,13 @@ def test_pin_cap_linear_stand_in(pin_cap_runs, tt_corner, name):
     runs = pin_cap_runs["linear"]
     vdd = tt_corner.vdd
     farads = linear_caps_ff()[name.split("_")[0]] * 1e-15
-    assert runs["charge"][f"q_{name}"] == pytest.approx(farads * 1e15, rel=0.005)
+    assert runs["charge"][f"q_{name}"] == pytest.approx(farads * 1e15, rel=0.005, abs=0)
     events, _ = event_times(PHASE_S)
     elapsed = runs["current"][f"t_{name}"] - (events[name] + EDGE_S / 2)
-    assert elapsed == pytest.approx(farads * vdd / CHARGE_CURRENT_A, rel=0.005)
-    assert runs["rc"][f"t50_{name}"] == pytest.approx(math.log(2) * SERIES_OHM * farads, rel=0.01)
+    assert elapsed == pytest.approx(farads * vdd / CHARGE_CURRENT_A, rel=0.005, abs=0)
+    assert runs["rc"][f"t50_{name}"] == pytest.approx(math.log(2) * SERIES_OHM * farads, rel=0.01, abs=0)
     for method, value in estimates(runs, name, vdd).items():
-        assert value == pytest.approx(farads * 1e15, rel=0.01), method
+        assert value == pytest.approx(farads * 1e15, rel=0.01, abs=0), method
 
 
 @pytest.mark.spice

@@ -35,7 +35,7 @@ FIT_FRACTION = 1e-6
     ("14", math.log(2) / 4, 18000.0),
 ])
 def test_law_hand_calculation(law, a, hand_ohm):
-    assert float(sizing.law_value(law, 4.0, 36000.0, a)) == pytest.approx(hand_ohm, rel=1e-12)
+    assert float(sizing.law_value(law, 4.0, 36000.0, a)) == pytest.approx(hand_ohm, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("law", ["11", "12a", 12, ""])
@@ -48,15 +48,15 @@ def test_unknown_law(law):
 
 def test_a_floor():
     """(12) needs a > -sqrt(k) and (13) a > -k at the least k, which is 1/3 here."""
-    assert sizing.a_floor("12", KIT_KS) == pytest.approx(-math.sqrt(1 / 3), rel=1e-12)
-    assert sizing.a_floor("13", KIT_KS) == pytest.approx(-1 / 3, rel=1e-12)
+    assert sizing.a_floor("12", KIT_KS) == pytest.approx(-math.sqrt(1 / 3), rel=1e-12, abs=0)
+    assert sizing.a_floor("13", KIT_KS) == pytest.approx(-1 / 3, rel=1e-12, abs=0)
     assert sizing.a_floor("14", KIT_KS) == -math.inf
     assert sizing.a_floor("10", KIT_KS) == -math.inf
 
 
 def test_kit_inverter_ks(kit):
     ks = [trace_output_stage(kit.cdl_netlist, cell).k for cell in sizing.INVERTERS]
-    assert ks == pytest.approx(KIT_KS, rel=1e-12)
+    assert ks == pytest.approx(KIT_KS, rel=1e-12, abs=0)
 
 
 # FITS
@@ -67,14 +67,14 @@ def test_fit_recovers_known_law(law, a):
     assert a > sizing.a_floor(law, KIT_KS)
     routs = sizing.law_value(law, KIT_KS, ROUT0_OHM, a)
     fit = sizing.fit_law(law, KIT_KS, routs)
-    assert fit["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION)
-    assert fit["a"] == pytest.approx(a, rel=FIT_FRACTION)
+    assert fit["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION, abs=0)
+    assert fit["a"] == pytest.approx(a, rel=FIT_FRACTION, abs=0)
     assert max(abs(error) for error in sizing.errors(law, fit, KIT_KS, routs)) < FIT_FRACTION
 
 
 def test_fit_recovers_inverse_law():
     fit = sizing.fit_law("10", KIT_KS, sizing.law_value("10", KIT_KS, ROUT0_OHM))
-    assert fit["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION)
+    assert fit["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION, abs=0)
     assert fit["a"] is None
 
 
@@ -83,7 +83,7 @@ def test_inverse_law_fit_hand_calculation():
     relative residual is least at Rout0 = sum x / sum x^2 = 0.025 / 0.000225 = 111.11 ohm, where
     an absolute one would give 400 / 3 = 133.33 ohm."""
     fit = sizing.fit_law("10", [1.0, 2.0, 4.0], [100.0, 100.0, 25.0])
-    assert fit["rout0_ohm"] == pytest.approx(0.025 / 0.000225, rel=1e-12)
+    assert fit["rout0_ohm"] == pytest.approx(0.025 / 0.000225, rel=1e-12, abs=0)
 
 
 def test_errors_hand_calculation():
@@ -102,7 +102,7 @@ def inverse_points(count=5):
 @pytest.mark.parametrize("law", list(LAWS))
 def test_fit_point_limit(law):
     ks, routs = inverse_points(sizing.MIN_POINTS)
-    assert sizing.fit_law(law, ks, routs)["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION)
+    assert sizing.fit_law(law, ks, routs)["rout0_ohm"] == pytest.approx(ROUT0_OHM, rel=FIT_FRACTION, abs=0)
     with pytest.raises(SizingError, match="needs 3 or more k"):
         sizing.fit_law(law, ks[:-1], routs[:-1])
 
@@ -141,7 +141,7 @@ def test_error_summary(order):
     step = 1 if order == "as_given" else -1
     found = sizing.error_summary(SIGNED[::step], SIGNED_KS[::step])
     assert found == pytest.approx({"min": 0.005, "min_at_k": 3.0, "max": 0.09, "max_at_k": 2.0,
-                                   "average": 0.03875}, rel=1e-12)
+                                   "average": 0.03875}, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("signed, ks", [([0.1, 0.2], [1.0, 2.0, 3.0]),
@@ -215,7 +215,7 @@ def test_stage_sizing_hand_calculation():
     assert (found["k"], found["simulated_ohm"]) == (4.0, 8000.0)
     assert sorted(found["laws"]) == sorted(LAWS)
     for law, (rout, error) in HAND_ROUT.items():
-        assert found["laws"][law]["rout_ohm"] == pytest.approx(rout, rel=1e-12), law
+        assert found["laws"][law]["rout_ohm"] == pytest.approx(rout, rel=1e-12, abs=0), law
         assert found["laws"][law]["error"] == pytest.approx(error, abs=1e-12), law
     assert found["best_law"] == "13"
 

@@ -143,7 +143,7 @@ def interrupt_when(process, build, ready, polls=600):
     (1e-12, 0.999 * 0.2e-12),
 ])
 def test_max_step(slew_s, step_s):
-    assert max_step(slew_s) == pytest.approx(step_s, rel=1e-12)
+    assert max_step(slew_s) == pytest.approx(step_s, rel=1e-12, abs=0)
 
 
 def test_max_step_just_under_the_limit():
@@ -181,7 +181,7 @@ def test_render_unused_placeholder():
     ("", 0),
 ])
 def test_deck_cost(text, points):
-    assert deck_cost(text) == pytest.approx(points, rel=1e-12)
+    assert deck_cost(text) == pytest.approx(points, rel=1e-12, abs=0)
 
 
 class RecordingPool:
@@ -232,7 +232,7 @@ def test_clock_to_q_deck_for_tt(kit, tmp_path):
     assert set(deck.includes) == {corner.models, netlist}
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     assert len(trans) == 2
-    assert all(float(lines[index].split()[4]) == pytest.approx(max_step(5e-12), rel=1e-5)
+    assert all(float(lines[index].split()[4]) == pytest.approx(max_step(5e-12), rel=1e-5, abs=0)
                for index in trans)
 
     # each transient starts from the operating point of the stored state
@@ -255,8 +255,8 @@ def test_run_then_all_cache_hits(kit, tmp_path):
     first = runner_in(tmp_path, kit)
     results = first.run(decks)
 
-    assert results[0]["measures"]["vout"] == pytest.approx(0.75, rel=1e-6)
-    assert results[1]["measures"]["vdrop"] == pytest.approx(0.25, rel=1e-6)
+    assert results[0]["measures"]["vout"] == pytest.approx(0.75, rel=1e-6, abs=0)
+    assert results[1]["measures"]["vdrop"] == pytest.approx(0.25, rel=1e-6, abs=0)
     assert (first.ran, first.hits) == (2, 0)
     assert len(cache_files(first)) == 2
     assert list(first.run_root.iterdir()) == []
@@ -278,7 +278,7 @@ def test_corrupted_cache_entry_runs_again(kit, tmp_path, garbage):
     second = runner_in(tmp_path, kit)
     value = second.run([divider()])[0]["measures"]["vout"]
 
-    assert value == pytest.approx(0.75, rel=1e-6)
+    assert value == pytest.approx(0.75, rel=1e-6, abs=0)
     assert (second.ran, second.hits) == (1, 0)
     assert json.loads(entry.read_text())["measures"]["vout"] == value
 
@@ -294,7 +294,7 @@ def test_cache_entry_with_a_bad_value_runs_again(kit, tmp_path):
 
     second = runner_in(tmp_path, kit)
     value = second.run([divider()])[0]["measures"]["vout"]
-    assert value == pytest.approx(0.75, rel=1e-6)
+    assert value == pytest.approx(0.75, rel=1e-6, abs=0)
     assert second.ran == 1
 
 
@@ -316,8 +316,8 @@ def test_key_follows_every_input(kit, tmp_path):
     assert runner.key(deck) != before
     second = runner.run([divider(values=values)])[0]["measures"]["vout"]
 
-    assert first == pytest.approx(0.75, rel=1e-6)
-    assert second == pytest.approx(0.5, rel=1e-6)
+    assert first == pytest.approx(0.75, rel=1e-6, abs=0)
+    assert second == pytest.approx(0.5, rel=1e-6, abs=0)
     assert (runner.ran, runner.hits) == (2, 0)
 
     copied = Runner(tmp_path / "build", osdi)
@@ -365,7 +365,7 @@ def test_second_build_folder_reuses_the_cache(kit, tmp_path):
     moved = tmp_path / "two" / "values.inc"
     moved.write_text(moved.read_text().replace("r2val=3k", "r2val=1k"))
     assert second.key(decks["two"]) != first.key(decks["one"])
-    assert second.run([decks["two"]])[0]["measures"]["vout"] == pytest.approx(0.5, rel=1e-6)
+    assert second.run([decks["two"]])[0]["measures"]["vout"] == pytest.approx(0.5, rel=1e-6, abs=0)
     assert second.ran == 1
 
 
@@ -457,7 +457,7 @@ def test_edited_cache_entry_runs_again(kit, tmp_path, edit):
     values = json.dumps({"measures": stored["measures"], "vectors": stored["vectors"]},
                         sort_keys=True, separators=(",", ":"))
     assert stored["values_digest"] == hashlib.sha256(values.encode()).hexdigest()
-    assert stored["vectors"]["wave"] == [[1.0, pytest.approx(0.75, rel=1e-6)]]
+    assert stored["vectors"]["wave"] == [[1.0, pytest.approx(0.75, rel=1e-6, abs=0)]]
 
     if edit == "measure":
         stored["measures"]["vout"] = 0.5
@@ -472,7 +472,7 @@ def test_edited_cache_entry_runs_again(kit, tmp_path, edit):
     assert (second.ran, second.hits) == (1, 0)
     assert again["measures"] == first["measures"]
     assert again["vectors"] == first["vectors"]
-    assert json.loads(entry.read_text())["measures"]["vout"] == pytest.approx(0.75, rel=1e-6)
+    assert json.loads(entry.read_text())["measures"]["vout"] == pytest.approx(0.75, rel=1e-6, abs=0)
 
 
 @pytest.mark.spice

@@ -77,7 +77,7 @@ def test_level_just_inside_the_scale(name, value):
     if name.startswith("slew_upper") and value < 50:
         changes[name.replace("upper", "lower")] = 0.2
     levels = check_thresholds(skewed_header(**changes))
-    assert level_of(levels, name) == pytest.approx(value / 100, rel=1e-12)
+    assert level_of(levels, name) == pytest.approx(value / 100, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("sense", ["rise", "fall"])
@@ -122,8 +122,8 @@ def test_level_not_a_number(value):
 @pytest.mark.parametrize("levels, rise_ps, fall_ps", [(SKEWED, 8.3333, 7.1429),
                                                       (SHIPPED, 6.25, 6.25)])
 def test_ramp_length(levels, rise_ps, fall_ps):
-    assert levels.ramp(5e-12, "rise") == pytest.approx(rise_ps * 1e-12, rel=1e-4)
-    assert levels.ramp(5e-12, "fall") == pytest.approx(fall_ps * 1e-12, rel=1e-4)
+    assert levels.ramp(5e-12, "rise") == pytest.approx(rise_ps * 1e-12, rel=1e-4, abs=0)
+    assert levels.ramp(5e-12, "fall") == pytest.approx(fall_ps * 1e-12, rel=1e-4, abs=0)
 
 
 def points(wave, high=None):
@@ -200,7 +200,7 @@ def test_flop_waves(levels, flop, data_sense, slew_ps, high_ps, setup_ps):
                              sense)
             assert len(pairs) == count
             assert [abs(high - low) for low, high in pairs] == pytest.approx([expected] * count,
-                                                                             rel=1e-6)
+                                                                             rel=1e-6, abs=0)
 
     # measured edges are capturing crossings of the input threshold
     captures = [time for time, sense in crossings(clock, levels.input[active] * VDD)
@@ -211,12 +211,12 @@ def test_flop_waves(levels, flop, data_sense, slew_ps, high_ps, setup_ps):
     # the clock leaves idle 10 ps in and holds its active level for the phase
     (first, _), (leaving, back), (second, _) = ramps(clock)
     assert first == pytest.approx(10e-12, abs=1e-18)
-    assert leaving - first == pytest.approx(high, rel=1e-9)
+    assert leaving - first == pytest.approx(high, rel=1e-8, abs=0)
 
     # D ramps as the clock reaches idle, and settles the setup time before the second edge
     (start, end), = ramps(data)
-    assert start == pytest.approx(back, rel=1e-9)
-    assert second - end == pytest.approx(setup, rel=1e-9)
+    assert start == pytest.approx(back, rel=1e-8, abs=0)
+    assert second - end == pytest.approx(setup, rel=1e-8, abs=0)
     idle = 0.0 if active == "rise" else VDD
     assert not any(start < time < end for time, _ in clock)
     assert [level_at(clock, start), level_at(clock, end)] == pytest.approx([idle, idle], abs=1e-12)
@@ -256,8 +256,8 @@ def test_flop_times_by_hand(case):
     flop, levels, high_ps, setup_ps, clock_ps, data_ps, edges_ps, stop_ps = BY_HAND[case]
     high, setup = high_ps * 1e-12, setup_ps * 1e-12
     times = flop_times(flop, 20e-12, high, levels, setup)
-    assert times["edges"] == pytest.approx([edge * 1e-12 for edge in edges_ps], rel=1e-9)
-    assert times["stop"] == pytest.approx(stop_ps * 1e-12, rel=1e-9)
+    assert times["edges"] == pytest.approx([edge * 1e-12 for edge in edges_ps], rel=1e-9, abs=0)
+    assert times["stop"] == pytest.approx(stop_ps * 1e-12, rel=1e-9, abs=0)
 
     clock_text, data_text = flop_waves(flop, VDD, 20e-12, levels, setup)
     clock, data = points(clock_text, high), points(data_text, high)
@@ -282,7 +282,7 @@ def test_flop_waves_in_the_parameter():
 # 600.24 ps, just past 600 ps, and at 0.5001 V 599.76 ps.
 @pytest.mark.parametrize("vdd, setup_ps", [(0.7, 310), (0.5, 600), (0.4999, 610), (0.5001, 600)])
 def test_setup_allowance(vdd, setup_ps):
-    assert setup_allowance(vdd) == pytest.approx(setup_ps * 1e-12, rel=1e-9)
+    assert setup_allowance(vdd) == pytest.approx(setup_ps * 1e-12, rel=1e-9, abs=0)
 
 
 # STORED STATE
@@ -395,7 +395,7 @@ def test_read_row_not_a_number(name):
                                                 (1, 200), (0.5, 200), (0.01, 200)])
 def test_margin_larger_probe_slower(load_ff, margin_ps):
     window = Window(probes=((1e-15, 100e-12), (5e-15, 301e-12)))
-    assert window.margin(load_ff * 1e-15) == pytest.approx(margin_ps * 1e-12, rel=1e-9)
+    assert window.margin(load_ff * 1e-15) == pytest.approx(margin_ps * 1e-12, rel=1e-9, abs=0)
 
 
 # With the smaller probe the slower, no load from it up takes less than its 2 x 301 ps, 610 ps.
@@ -404,7 +404,7 @@ def test_margin_larger_probe_slower(load_ff, margin_ps):
                                                 (5, 610), (6, 610)])
 def test_margin_smaller_probe_slower(load_ff, margin_ps):
     window = Window(probes=((1e-15, 301e-12), (5e-15, 100e-12)))
-    assert window.margin(load_ff * 1e-15) == pytest.approx(margin_ps * 1e-12, rel=1e-9)
+    assert window.margin(load_ff * 1e-15) == pytest.approx(margin_ps * 1e-12, rel=1e-9, abs=0)
 
 
 # Two probes at one load give twice the slower, 300 ps, at every load
@@ -412,7 +412,7 @@ def test_margin_smaller_probe_slower(load_ff, margin_ps):
                                     ((2e-15, 150e-12), (2e-15, 120e-12))])
 @pytest.mark.parametrize("load_ff", [1, 2, 3])
 def test_margin_equal_probe_loads(probes, load_ff):
-    assert Window(probes=probes).margin(load_ff * 1e-15) == pytest.approx(300e-12, rel=1e-9)
+    assert Window(probes=probes).margin(load_ff * 1e-15) == pytest.approx(300e-12, rel=1e-9, abs=0)
 
 
 class CannedRunner:
@@ -481,12 +481,12 @@ def test_size_window(kit, tt_corner, dff_netlist, small, large, margins_ps, phas
         "alterparam cl=4.608e-14", "alterparam high=2.5e-09"]
 
     slowest = [max(sum(rise), sum(fall)) * 1e-12 for rise, fall in (small, large)]
-    assert [load for load, _ in window.probes] == pytest.approx([0.72e-15, 46.08e-15], rel=1e-12)
-    assert [value for _, value in window.probes] == pytest.approx(slowest, rel=1e-9)
+    assert [load for load, _ in window.probes] == pytest.approx([0.72e-15, 46.08e-15], rel=1e-12, abs=0)
+    assert [value for _, value in window.probes] == pytest.approx(slowest, rel=1e-9, abs=0)
     for load, margin, phase_5, phase_320 in zip(LOADS, margins_ps, phases_5_ps, phases_320_ps):
-        assert window.margin(load * 1e-15) == pytest.approx(margin * 1e-12, rel=1e-9)
-        assert window.phase(6.25e-12, load * 1e-15) == pytest.approx(phase_5 * 1e-12, rel=1e-9)
-        assert window.phase(400e-12, load * 1e-15) == pytest.approx(phase_320 * 1e-12, rel=1e-9)
+        assert window.margin(load * 1e-15) == pytest.approx(margin * 1e-12, rel=1e-9, abs=0)
+        assert window.phase(6.25e-12, load * 1e-15) == pytest.approx(phase_5 * 1e-12, rel=1e-9, abs=0)
+        assert window.phase(400e-12, load * 1e-15) == pytest.approx(phase_320 * 1e-12, rel=1e-9, abs=0)
 
 
 # 320 ps between 20% and 80% is a 533.33 ps rising ramp, so the 1410 ps margin gives a 1950 ps
@@ -500,7 +500,7 @@ def test_size_window_with_header_levels(kit, tt_corner, dff_netlist):
     window = size_window(runner, kit, tt_corner, DFF, dff_netlist, [320e-12], [46.08e-15],
                          SKEWED)
     assert window.phase(SKEWED.ramp(320e-12, "rise"), 46.08e-15) == \
-        pytest.approx(1950e-12, rel=1e-9)
+        pytest.approx(1950e-12, rel=1e-9, abs=0)
 
     probe = runner.decks[0].text
     assert "trig v(qn) val=0.14 " in probe and "targ v(qn) val=0.56 " in probe
@@ -520,7 +520,7 @@ def test_phase_holds_the_longer_ramp(kit, tt_corner, dff_netlist, levels):
     assert re.search(r"^\.param .* high=9\.4e-10$", deck.text, re.MULTILINE)
     clock = points(re.search(r"^vclk clk 0 pwl\((.*)\)$", deck.text, re.MULTILINE).group(1),
                    940e-12)
-    assert clock[3][0] - clock[1][0] == pytest.approx(940e-12, rel=1e-9)
+    assert clock[3][0] - clock[1][0] == pytest.approx(940e-12, rel=1e-9, abs=0)
 
 
 # At 5 ps the ramps are 6.25 ps and the probes above give phases of 250, 530 and 1420 ps. The
@@ -550,18 +550,18 @@ def test_row_phase_for_each_load(kit, tt_corner, dff_netlist):
         assert block[2] == "reset"
         step, stop, start, maximum = (float(word) for word in block[3].split()[1:])
         assert (step, start, maximum) == (0.999e-12, 0.0, 0.999e-12)
-        assert stop == pytest.approx(354.375e-12 + 2 * high, rel=1e-6)
+        assert stop == pytest.approx(354.375e-12 + 2 * high, rel=1e-5, abs=0)
         assert block[4] == f"meas tran start_{index} find v(qn) at=0"
         assert block[-1] == "destroy all"
 
         measures = {line.split()[2]: line for line in block[5:-1]}
         assert float(measures[f"end_rise_{index}"].split("at=")[1]) == \
-            pytest.approx(13.125e-12 + 0.9 * high, rel=1e-6)
+            pytest.approx(13.125e-12 + 0.9 * high, rel=1e-5, abs=0)
         assert float(measures[f"end_fall_{index}"].split("at=")[1]) == \
-            pytest.approx(354.375e-12 + 1.9 * high, rel=1e-6)
+            pytest.approx(354.375e-12 + 1.9 * high, rel=1e-5, abs=0)
         assert " td=0 " in measures[f"cq_rise_{index}"]
         idle = float(re.search(r" td=(\S+) ", measures[f"cq_fall_{index}"]).group(1))
-        assert idle == pytest.approx(16.25e-12 + high, rel=1e-6)
+        assert idle == pytest.approx(16.25e-12 + high, rel=1e-5, abs=0)
 
     assert [name for name in deck.measures if name.startswith("start")] == \
         ["start_0", "start_1", "start_2"]
@@ -607,5 +607,5 @@ def test_window_deck_stored_by_ic(kit, tt_corner, dff_netlist, tmp_path):
 
     window = window_from(result, deck, vdd, loads)
     (small, slow_small), (large, slow_large) = window.probes
-    assert [small, large] == pytest.approx([0.72e-15, 46.08e-15], rel=1e-12)
+    assert [small, large] == pytest.approx([0.72e-15, 46.08e-15], rel=1e-12, abs=0)
     assert slow_large > slow_small > 0

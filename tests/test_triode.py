@@ -36,10 +36,10 @@ def table_rows(current=lambda volts: volts / OHM):
 
 def test_sweep_plan():
     assert triode.sweep(VDD) == pytest.approx({"low": LOW_V, "high": VDD, "step": STEP_V,
-                                               "points": POINTS}, rel=1e-12)
+                                               "points": POINTS}, rel=1e-12, abs=0)
     rows = table_rows()
     assert rows[ZERO][1] == pytest.approx(0.0, abs=1e-15)
-    assert rows[-1][1] == pytest.approx(VDD, rel=1e-12)
+    assert rows[-1][1] == pytest.approx(VDD, rel=1e-12, abs=0)
 
 
 def test_holding_table_swept_down():
@@ -166,7 +166,7 @@ def test_holding_table_just_inside(inside):
 # RON AT THE ORIGIN
 def test_ron_of_a_linear_table():
     voltage, current = triode.holding_table(table_rows(), VDD, "linear")
-    assert triode.ron_at_origin(voltage, current) == pytest.approx(OHM, rel=1e-12)
+    assert triode.ron_at_origin(voltage, current) == pytest.approx(OHM, rel=1e-12, abs=0)
 
 
 # I = g V + c V^2 with c = g per volt: dI/dV stays positive down to -0.35 V, and the slope from
@@ -179,8 +179,8 @@ def test_ron_of_a_quadratic_table():
     rows = table_rows(lambda volts: conductance * volts * (1 + SQUARE_PER_V * volts))
     voltage, current = triode.holding_table(rows, VDD, "quadratic")
     one_sided = (voltage[ZERO + 1] - voltage[ZERO]) / (current[ZERO + 1] - current[ZERO])
-    assert one_sided == pytest.approx(OHM / (1 + SQUARE_PER_V * STEP_V), rel=1e-9)
-    assert triode.ron_at_origin(voltage, current) == pytest.approx(OHM, rel=1e-9)
+    assert one_sided == pytest.approx(OHM / (1 + SQUARE_PER_V * STEP_V), rel=1e-9, abs=0)
+    assert triode.ron_at_origin(voltage, current) == pytest.approx(OHM, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("voltage", [[0.0, 0.1, 0.2], [-0.2, -0.1, 0.0]],
@@ -213,17 +213,17 @@ HAND_RON = {"nmos": 2888.10, "pmos": 1894.22}
 
 def test_analytic_ron_hand_calculation():
     found = triode.analytic_ron(ALPHA, STAGE, VDD)
-    assert found == pytest.approx(HAND_RON, rel=1e-5)
+    assert found == pytest.approx(HAND_RON, rel=1e-5, abs=0)
 
 
 def test_analytic_ron_fin_scaling():
     base = triode.analytic_ron(ALPHA, STAGE, VDD)
     wider = triode.analytic_ron(ALPHA, dataclasses.replace(STAGE, nfin_n=6, nfin_p=5), VDD)
-    assert wider["nmos"] == pytest.approx(base["nmos"] / 3, rel=1e-12)
-    assert wider["pmos"] == pytest.approx(base["pmos"], rel=1e-12)
+    assert wider["nmos"] == pytest.approx(base["nmos"] / 3, rel=1e-12, abs=0)
+    assert wider["pmos"] == pytest.approx(base["pmos"], rel=1e-12, abs=0)
     per_two_fins = dict(ALPHA, nfin=2)
     assert triode.analytic_ron(per_two_fins, STAGE, VDD) == pytest.approx(
-        {which: 2 * value for which, value in base.items()}, rel=1e-12)
+        {which: 2 * value for which, value in base.items()}, rel=1e-12, abs=0)
 
 
 def test_analytic_ron_of_the_committed_model():
@@ -233,7 +233,7 @@ def test_analytic_ron_of_the_committed_model():
     stage = OutputStage(cell=DFF, output="QN", driver="", nfin_n=3, nfin_p=3)
     found = triode.analytic_ron(alpha, stage, VDD)
     assert model["ron"]["analytic"] == pytest.approx(
-        {"ron_n_ohm": found["nmos"], "ron_p_ohm": found["pmos"]}, rel=1e-5)
+        {"ron_n_ohm": found["nmos"], "ron_p_ohm": found["pmos"]}, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("offset_v, fails", [(-1e-6, True), (0.0, True), (1e-6, False)])
@@ -297,17 +297,20 @@ def resistor_result():
 def test_holding_model_of_resistors():
     found = triode.holding_model(resistor_result(), "held.sp", STAGE, ALPHA, VDD)
     ron = found["ron"]
-    assert ron["simulated"] == pytest.approx({"ron_n_ohm": OHM, "ron_p_ohm": PMOS_OHM}, rel=1e-12)
+    assert ron["simulated"] == pytest.approx({"ron_n_ohm": OHM, "ron_p_ohm": PMOS_OHM}, rel=1e-12,
+                                             abs=0)
     assert ron["analytic"] == pytest.approx({"ron_n_ohm": HAND_RON["nmos"],
-                                             "ron_p_ohm": HAND_RON["pmos"]}, rel=1e-5)
+                                             "ron_p_ohm": HAND_RON["pmos"]}, rel=1e-5, abs=0)
     assert ron["error"] == pytest.approx({"ron_n_ohm": HAND_RON["nmos"] / OHM - 1,
-                                          "ron_p_ohm": HAND_RON["pmos"] / PMOS_OHM - 1}, rel=1e-5)
+                                          "ron_p_ohm": HAND_RON["pmos"] / PMOS_OHM - 1},
+                                         rel=1e-5, abs=0)
     tables = found["holding"]
     assert set(tables) == {"nmos", "pmos"}
+    # the point at 0 V reads a current of order 1e-20 A, so the tables take an absolute floor
     assert np.array(tables["nmos"]["id_A"]) == pytest.approx(
-        np.array(tables["nmos"]["vds_V"]) / OHM, rel=1e-12)
+        np.array(tables["nmos"]["vds_V"]) / OHM, rel=1e-12, abs=1e-15)
     assert np.array(tables["pmos"]["isd_A"]) == pytest.approx(
-        np.array(tables["pmos"]["vsd_V"]) / PMOS_OHM, rel=1e-12)
+        np.array(tables["pmos"]["vsd_V"]) / PMOS_OHM, rel=1e-12, abs=1e-15)
 
 
 @pytest.mark.parametrize("name", ["holding_n", "holding_p"])
@@ -356,7 +359,7 @@ def test_triode_deck_resistors(triode_runs, tt_corner):
     deck, result = triode_runs["resistors"]
     found = triode.holding_model(result, deck.path, triode_runs["stage"], ALPHA, tt_corner.vdd)
     assert found["ron"]["simulated"] == pytest.approx({"ron_n_ohm": OHM, "ron_p_ohm": PMOS_OHM},
-                                                      rel=HAND_FRACTION)
+                                                      rel=HAND_FRACTION, abs=0)
     for which, volts, amps, ohm in (("nmos", "vds_V", "id_A", OHM),
                                     ("pmos", "vsd_V", "isd_A", PMOS_OHM)):
         table = found["holding"][which]

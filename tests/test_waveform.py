@@ -51,12 +51,12 @@ def test_extremum_against_dense_samples(edge):
     assert waveform.has_extremum(a, b, k)
     excursion, when, level = dense_extremum(a, b, k, edge, 5e-12)
     assert 0 < when < 5e-12 and excursion > 0.05
-    assert waveform.extremum_time(a, b, k) == pytest.approx(when, rel=TIME_FRACTION)
+    assert waveform.extremum_time(a, b, k) == pytest.approx(when, rel=TIME_FRACTION, abs=0)
     formula = waveform.overshoot_level if edge == "rise" else waveform.undershoot_level
     assert formula(a, b, k) == pytest.approx(level, abs=LEVEL_VDD)
     found, found_time = waveform.model_excursion(a, b, k, edge)
     assert found == pytest.approx(excursion, abs=LEVEL_VDD)
-    assert found_time == pytest.approx(when, rel=TIME_FRACTION)
+    assert found_time == pytest.approx(when, rel=TIME_FRACTION, abs=0)
 
 
 @pytest.mark.parametrize("edge", list(EDGES))
@@ -81,8 +81,8 @@ def test_extremum_just_past_the_boundary(edge):
     # t of (20) is about 1e-3 / (a - b) = 0.4 fs here
     excursion, when, _ = dense_extremum(a, b, k, edge, 4e-15)
     assert 0 < when and 0 < excursion < 1e-6
-    assert found_time == pytest.approx(when, rel=TIME_FRACTION)
-    assert found == pytest.approx(excursion, rel=1e-3)
+    assert found_time == pytest.approx(when, rel=TIME_FRACTION, abs=0)
+    assert found == pytest.approx(excursion, rel=1e-3, abs=0)
 
 
 def test_output_edge_unknown():
@@ -119,7 +119,7 @@ HAND_COEFFICIENTS = (8e12, 1 / 5.75e-12, 0.125)
 
 
 def test_coefficients_hand_calculation():
-    assert waveform.coefficients(*HAND_POINT) == pytest.approx(HAND_COEFFICIENTS, rel=1e-9)
+    assert waveform.coefficients(*HAND_POINT) == pytest.approx(HAND_COEFFICIENTS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-15, math.nan, math.inf, "1e-15", None],
@@ -137,8 +137,8 @@ def test_coefficients_bad_input(position, name, value):
 # zero ramp at -0.1 fC
 def test_intercept_hand_calculation():
     charges = (-0.1e-15 - 2e-5 * 10e-12, -0.1e-15 - 2e-5 * 20e-12)
-    assert waveform.intercept((10e-12, 20e-12), charges) == pytest.approx(-0.1e-15, rel=1e-9)
-    assert waveform.intercept((10e-12, 20e-12), (3e-16, 3e-16)) == pytest.approx(3e-16, rel=1e-12)
+    assert waveform.intercept((10e-12, 20e-12), charges) == pytest.approx(-0.1e-15, rel=1e-9, abs=0)
+    assert waveform.intercept((10e-12, 20e-12), (3e-16, 3e-16)) == pytest.approx(3e-16, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("ramps", [(10e-12, 10e-12), (20e-12, 10e-12), (0.0, 10e-12),
@@ -168,8 +168,8 @@ def test_read_cgd_of_a_capacitor():
     found = waveform.read_cgd(capacitor_measures(), "cgd.sp", VDD)
     assert set(found) == set(waveform.CGD_CLAMPS)
     for clamp, values in found.items():
-        assert values["intercept_F"] == pytest.approx(CAP_F, rel=1e-9), clamp
-        assert values["ac_F"] == pytest.approx(CAP_F, rel=1e-9), clamp
+        assert values["intercept_F"] == pytest.approx(CAP_F, rel=1e-9, abs=0), clamp
+        assert values["ac_F"] == pytest.approx(CAP_F, rel=1e-9, abs=0), clamp
 
 
 @pytest.mark.parametrize("name", ["charge_0", "charge_3", "ac_low_0", "ac_high_20"])
@@ -256,8 +256,8 @@ def test_cgd_deck_known_capacitor(spice_runs, name):
     for clamp, values in found.items():
         print(f"{name} {clamp}: intercept {values['intercept_F'] * 1e15:.5f} fF, "
               f".ac {values['ac_F'] * 1e15:.5f} fF")
-        assert values["intercept_F"] == pytest.approx(CAP_F, rel=CGD_FRACTION), clamp
-        assert values["ac_F"] == pytest.approx(CAP_F, rel=CGD_FRACTION), clamp
+        assert values["intercept_F"] == pytest.approx(CAP_F, rel=CGD_FRACTION, abs=0), clamp
+        assert values["ac_F"] == pytest.approx(CAP_F, rel=CGD_FRACTION, abs=0), clamp
 
 
 @pytest.mark.spice
@@ -268,7 +268,7 @@ def test_cgd_intercept_removes_conduction(spice_runs):
             single = abs(values["charges_C"][0]) / VDD
             print(f"{deck} {clamp}: 10 ps ramp alone {single * 1e15:.5f} fF")
             if deck == "capacitor":
-                assert single == pytest.approx(CAP_F, rel=CGD_FRACTION), clamp
+                assert single == pytest.approx(CAP_F, rel=CGD_FRACTION, abs=0), clamp
             else:
                 assert abs(single / CAP_F - 1) > SINGLE_RAMP_OFF, clamp
 
@@ -278,7 +278,7 @@ def test_cgd_of_the_3_fin_stage(spice_runs):
     for clamp, values in spice_cgd(spice_runs, "stage").items():
         print(f"{clamp}: intercept {values['intercept_F'] * 1e15:.5f} fF, "
               f".ac {values['ac_F'] * 1e15:.5f} fF")
-        assert values["intercept_F"] == pytest.approx(values["ac_F"], rel=CGD_FRACTION), clamp
+        assert values["intercept_F"] == pytest.approx(values["ac_F"], rel=CGD_FRACTION, abs=0), clamp
         assert CGD_RANGE_F[0] <= values["intercept_F"] <= CGD_RANGE_F[1], clamp
 
 
@@ -293,7 +293,7 @@ def test_step_kick_through_a_coupling_capacitor(spice_runs, edge):
         kick, when = waveform.measured_excursion(time, vin, vout, edge, VDD, where)
         hand = SHARE_CG_F / (SHARE_CG_F + load * 1e-15)
         print(f"{edge} {load:g} fF: kick {kick:.5f} VDD at {when * 1e12:.3f} ps, hand {hand:.5f}")
-        assert kick == pytest.approx(hand, rel=SHARE_FRACTION)
+        assert kick == pytest.approx(hand, rel=SHARE_FRACTION, abs=0)
         assert -EDGE_S / 2 <= when <= EDGE_S
 
 
@@ -317,7 +317,7 @@ def synthetic_step(edge, bump=BUMP_VDD):
 @pytest.mark.parametrize("edge", list(EDGES))
 def test_measured_excursion_sign(edge):
     found, when = waveform.measured_excursion(*synthetic_step(edge), edge, VDD, "synthetic")
-    assert found == pytest.approx(BUMP_VDD, rel=1e-9)
+    assert found == pytest.approx(BUMP_VDD, rel=1e-9, abs=0)
     assert when == pytest.approx(1e-12, abs=1e-16)
     # the same bump toward the far rail is no excursion: the largest is the rail at the edge
     found, when = waveform.measured_excursion(*synthetic_step(edge, -BUMP_VDD), edge, VDD,
@@ -337,7 +337,7 @@ def test_measured_excursion_output_off_its_rail(edge, direction):
                 waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
         else:
             found, _ = waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
-            assert found == pytest.approx(BUMP_VDD, rel=1e-9)
+            assert found == pytest.approx(BUMP_VDD, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edge", list(EDGES))
@@ -351,7 +351,7 @@ def test_measured_excursion_input_short_of_its_level(edge):
                 waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
         else:
             found, _ = waveform.measured_excursion(time, vin, vout, edge, VDD, "synthetic")
-            assert found == pytest.approx(BUMP_VDD, rel=1e-9)
+            assert found == pytest.approx(BUMP_VDD, rel=1e-9, abs=0)
 
 
 def test_measured_excursion_without_samples_before_the_edge():
@@ -442,7 +442,7 @@ def test_fit_cout_recovers_cout(edge):
         *waveform.coefficients(ROUT_OHM, COUT_F, CGD_F, load * 1e-15), edge)[0]
         for load in waveform.TRAINING_LOADS_FF}
     assert all(peak > 0 for peak in peaks.values())
-    assert waveform.fit_cout(peaks, CGD_F, edge) == pytest.approx(COUT_F, rel=FIT_FRACTION)
+    assert waveform.fit_cout(peaks, CGD_F, edge) == pytest.approx(COUT_F, rel=FIT_FRACTION, abs=0)
 
 
 @pytest.mark.parametrize("edge", list(EDGES))
@@ -454,7 +454,7 @@ def test_fit_rout_recovers_rout(edge):
         level = np.where(FIT_TIME < 0, start, waveform.output(FIT_TIME, *coefficients, edge))
         waves[load * 1e-15] = (FIT_TIME, level)
     assert waveform.fit_rout(waves, COUT_F, CGD_F, edge) == pytest.approx(ROUT_OHM,
-                                                                          rel=FIT_FRACTION)
+                                                                          rel=FIT_FRACTION, abs=0)
 
 
 def test_fits_need_loads():

@@ -7,9 +7,9 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError
 
-from tocsin import liberty, waveform
-from tocsin.kit import Kit, KitError, trace_output_stage
-from tocsin.spice import SpiceError, run_job
+from tocsin import liberty, nets, waveform, xtalk
+from tocsin.kit import Kit, KitError, read_header, trace_output_stage
+from tocsin.spice import Runner, SpiceError, run_job
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER",
                "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -139,10 +139,8 @@ def fitted_waveform(path):
 
 
 # BENCH
-def buffer_bench(environ, root="."):
-    """Every library cell's stage at the held-out loads against its model; figures by name."""
-    found = settings(environ)
-    kit = Kit()
+def checked_corner(kit, found):
+    """tocsin's corner of signoff's name, at signoff's supply and temperature."""
     corners = kit.corners()
     if found["corner"] not in corners:
         raise BenchError(f"corner {found['corner']} is not one of {', '.join(corners)}")
@@ -150,6 +148,18 @@ def buffer_bench(environ, root="."):
     if abs(corner.vdd - found["vdd"]) > SUPPLY_TOLERANCE or corner.temp != found["temp"]:
         raise BenchError(f"signoff's corner {found['corner']} is {found['vdd']:g} V and "
                          f"{found['temp']:g} C, tocsin's is {corner.vdd:g} V and {corner.temp:g} C")
+    return corner
+
+
+def kit_header(kit):
+    return read_header(kit.header_file)
+
+
+def buffer_bench(environ, root="."):
+    """Every library cell's stage at the held-out loads against its model; figures by name."""
+    found = settings(environ)
+    kit = Kit()
+    corner = checked_corner(kit, found)
     root = Path(root)
     rows = []
     transients = 0
@@ -170,6 +180,72 @@ def buffer_bench(environ, root="."):
     return rows, transients
 
 
+XTALK_CELL = "DFFHQNx1_ASAP7_75t_R"
+
+
+def xtalk_bench(environ, root="."):
+    """DFFHQNx1's quiet victim on the held-out list, simulated against the prediction."""
+    found = settings(environ)
+    kit = Kit()
+    corner = checked_corner(kit, found)
+    root = Path(root)
+    model_path = root / "models" / corner.name / f"{XTALK_CELL}.json"
+    try:
+        model = json.loads(model_path.read_text())
+        couts = {held: model["cout_hold"][f"{held}_fF"] * 1e-15 for held in xtalk.HELD}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{model_path}: no holding tables and cout_hold ({error})") from None
+    header = kit_header(kit)
+    layers = nets.read_layers(kit.setrc_file, header)
+    try:
+        load = liberty.read_pin_capacitance(root / "lib" / corner.name /
+                                            f"{xtalk.FAR_CELL}.lib", xtalk.FAR_CELL,
+                                            xtalk.FAR_PIN) * 1e-15
+    except liberty.LibertyError as error:
+        raise BenchError(str(error)) from None
+
+    decks = []
+    for held in xtalk.HELD:
+        for form in nets.FORMS:
+            deck, points = xtalk.glitch_deck(kit, corner, XTALK_CELL, found["netlist"], held, form,
+                                             nets.HELD_OUT, layers, load,
+                                             xtalk.window_resistance(model, held),
+                                             models=found["header"])
+            decks.append((held, deck, points))
+    cache = environ.get("TOCSIN_CACHE") or root / "build" / "cache"
+    runner = Runner(found["folder"], kit.osdi, jobs=1, progress=False, cache=cache)
+    results = runner.run([deck for _, deck, _ in decks], label="xtalk")
+
+    rows = []
+    for (held, deck, points), result in zip(decks, results):
+        references = xtalk.read_glitches(result, deck.path, points, held, corner.vdd)
+        hold = xtalk.holding_current(model, held, corner.vdd)
+        resistance = xtalk.window_resistance(model, held)
+        predictions = [xtalk.predicted_glitch(point, layers, load, couts[held], hold, held,
+                                              corner.vdd,
+                                              xtalk.window(point, layers, load, resistance))
+                       for point in points]
+        rows += xtalk.compare(points, references, predictions, held)
+    return rows, sum(deck.transients for _, deck, _ in decks)
+
+
+def xtalk_report(rows, transients):
+    lines = [f"{XTALK_CELL} held {row['held']}, {row['point'].label}: simulated "
+             f"{row['reference']['peak_pct_vdd']:+.3f}% of VDD over {row['reference']['width_ps']:.2f} "
+             f"ps, predicted {row['predicted']['peak_pct_vdd']:+.3f}% over "
+             f"{row['predicted']['width_ps']:.2f} ps" for row in rows]
+    peak = xtalk.worst(rows, "peak_error_pct_vdd")
+    width = xtalk.worst(rows, "width_ratio")
+    lines += [f"worst peak error {peak['peak_error_pct_vdd']:+.3f}% of VDD: held {peak['held']}, "
+              f"{peak['point'].label}",
+              f"worst width error {width['width_error_ps']:+.3f} ps: held {width['held']}, "
+              f"{width['point'].label}",
+              f"glitch_err_pct_vdd = {abs(peak['peak_error_pct_vdd']):.6g}",
+              f"glitch_width_err_ratio = {width['width_ratio']:.6g}",
+              f"transients = {transients}"]
+    return lines
+
+
 def report(rows, transients):
     lines = [f"{row['cell']} {row['edge']} output, CL {row['load_fF']:g} fF: simulated "
              f"{row['simulated_pct_vdd']:.3f}% of VDD at {row['simulated_time_ps']:.3f} ps, model "
@@ -184,22 +260,29 @@ def report(rows, transients):
     return lines
 
 
+BENCHES = ("buffer", "xtalk")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv != ["buffer"]:
-        print("usage: python -m tocsin.bench buffer", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python -m tocsin.bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
+    name = argv[0]
+    run, write = {"buffer": (buffer_bench, report), "xtalk": (xtalk_bench, xtalk_report)}[name]
     try:
-        rows, transients = buffer_bench(os.environ)
-        print("\n".join(report(rows, transients)))
-    except (BenchError, KitError, SpiceError, waveform.WaveformError) as error:
-        print(f"bench buffer: {error}", file=sys.stderr)
+        rows, transients = run(os.environ)
+        print("\n".join(write(rows, transients)))
+    except (BenchError, KitError, SpiceError, waveform.WaveformError, xtalk.XtalkError,
+            nets.NetError) as error:
+        print(f"bench {name}: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"bench buffer: {error.filename}: {error.strerror}", file=sys.stderr)
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"bench {name}: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
-        print("bench buffer: interrupted", file=sys.stderr)
+        print(f"bench {name}: interrupted", file=sys.stderr)
         return 130
     return 0
 

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import buffer, device, liberty, sizing, verilog, views, waveform
+from tocsin import buffer, device, liberty, nets, pairs, sizing, verilog, views, waveform, xtalk
 from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header,
                         write_cell_netlist)
 from tocsin.spice import (Interrupted, Runner, SpiceError, interrupts_ignored, ngspice_version,
@@ -23,6 +23,7 @@ BUILT = {"tt": list(CELLS)}
 RUN_BANNER = {
     ".lib": re.compile(r"\A/\*.*?\*/\n", re.DOTALL),
     ".v": re.compile(r"\A(?://[^\n]*\n)+"),
+    ".md": re.compile(r"\A# [^\n]*\n\nWritten by `tocsin run` \(tocsin/cli\.py\), run `[^`]*`\.\n"),
 }
 
 
@@ -119,19 +120,10 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     results = dict(zip((deck.name for deck in batch),
                        runner.run(batch, label=f"{name} {counted(cells, 'cells')}, stages")))
 
-    grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header,
-                                    window_from(results[probes[cell].name], probes[cell],
-                                                corner.vdd, [c * 1e-15 for c in loads_ff]))
-             for cell in flops}
-    batch = [deck for cell in flops for deck in grids[cell]]
-    if batch:
-        label = f"{name} {counted(flops, 'flops')}, clock-to-Q"
-        results.update(zip((deck.name for deck in batch), runner.run(batch, label=label)))
-
     laws = sizing.sizing_model(corner, model, inverters,
                                [results[deck.name] for _, deck in inverters], run)
     outputs[out / "models" / name / "sizing.json"] = buffer.model_text(laws)
-    missed = []
+    stage_models = {}
     for cell in cells:
         stage, decks = buffers[cell]
         stage_model = buffer.buffer_model(stage, corner, model, decks,
@@ -142,9 +134,30 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
         steps = waveform.read_step(results[step_deck.name], step_deck.path)
         stage_model["cgd"], stage_model["waveform"] = waveform.waveform_model(cgd, steps,
                                                                               corner.vdd)
+        stage_models[cell] = stage_model
+
+    # second batch: the clock-to-Q rows, and the quiet victim of every cell on both lists
+    grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header,
+                                    window_from(results[probes[cell].name], probes[cell],
+                                                corner.vdd, [c * 1e-15 for c in loads_ff]))
+             for cell in flops}
+    load = far_load(results, caps, corner, out)
+    crosstalk = xtalk_decks(kit, corner, cells, header, build, stage_models, load)
+    batch = [deck for cell in flops for deck in grids[cell]]
+    batch += [deck for plan in crosstalk.values() for deck in plan["decks"]]
+    label = f"{name} {counted(cells, 'cells')}, clock-to-Q and crosstalk"
+    results.update(zip((deck.name for deck in batch), runner.run(batch, label=label)))
+
+    missed = []
+    figures = {}
+    for cell in cells:
+        stage_model = stage_models[cell]
+        stage_model["cout_hold"], figures[cell] = xtalk_figures(crosstalk[cell], results,
+                                                                stage_model, corner.vdd)
         if not waveform.meets_limit(stage_model):
             missed.append(cell)
         outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_model)
+    outputs[out / "reports" / f"xtalk.{name}.md"] = xtalk.report_text(corner, figures, run)
 
     # A flop whose overshoot model misses its held-out loads is left out of the library, and
     # views an earlier run wrote for it are removed
@@ -166,6 +179,60 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
         outputs[out / "lib" / name / f"{cell}.lib"] = lib_text
         outputs[out / "verilog" / name / f"{cell}.v"] = text
     return outputs
+
+
+# CROSSTALK
+def far_load(results, caps, corner, out):
+    """The D pin capacitance of our DFFHQNx1 Liberty in F, at each far end: from this run's
+    pin capacitance deck, or else from the Liberty in out."""
+    cell = xtalk.FAR_CELL
+    if cell in caps:
+        pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
+        return liberty.pin_capacitance(pins[xtalk.FAR_PIN]) * 1e-15
+    path = out / "lib" / corner.name / f"{cell}.lib"
+    return liberty.read_pin_capacitance(path, cell, xtalk.FAR_PIN) * 1e-15
+
+
+def xtalk_decks(kit, corner, cells, header, build, stage_models, load):
+    """The cout_hold and glitch decks of each cell, each held level it can hold, both lists."""
+    layers = nets.read_layers(kit.setrc_file, header)
+    points = nets.TRAINING + nets.HELD_OUT
+    plans = {}
+    for cell in cells:
+        netlist = write_cell_netlist(kit, cell, build / "netlist")
+        helds = [held for held in xtalk.HELD if held in xtalk.HOLD_PINS[cell]]
+        plan = {"layers": layers, "load": load, "helds": helds, "couts": {}, "glitches": []}
+        for held in helds:
+            plan["couts"][held] = xtalk.cout_hold_deck(kit, corner, cell, netlist, held)
+            resistance = xtalk.window_resistance(stage_models[cell], held)
+            for form in nets.FORMS:
+                deck, listed = xtalk.glitch_deck(kit, corner, cell, netlist, held, form, points,
+                                                 layers, load, resistance)
+                plan["glitches"].append((held, deck, listed))
+        plan["decks"] = list(plan["couts"].values()) + [deck for _, deck, _ in plan["glitches"]]
+        plans[cell] = plan
+    return plans
+
+
+def xtalk_figures(plan, results, stage_model, vdd):
+    """cout_hold of the model, and the table and linear RON predictions against the reference."""
+    couts = {held: xtalk.read_cout_hold(results[deck.name], deck.path)
+             for held, deck in plan["couts"].items()}
+    rows = {"table": [], "linear": []}
+    for held, deck, points in plan["glitches"]:
+        references = xtalk.read_glitches(results[deck.name], deck.path, points, held, vdd)
+        resistance = xtalk.window_resistance(stage_model, held)
+        holds = {"table": xtalk.holding_current(stage_model, held, vdd),
+                 "linear": xtalk.linear_current(resistance, held, vdd)}
+        for kind, hold in holds.items():
+            predictions = [xtalk.predicted_glitch(point, plan["layers"], plan["load"],
+                                                  couts[held], hold, held, vdd,
+                                                  xtalk.window(point, plan["layers"],
+                                                               plan["load"], resistance))
+                           for point in points]
+            rows[kind] += xtalk.compare(points, references, predictions, held)
+    cout_hold = {f"{held}_fF": couts[held] * 1e15 for held in couts}
+    return cout_hold, {"rows": rows, "helds": plan["helds"]}
 
 
 # OUTPUTS
@@ -387,6 +454,18 @@ def parser():
                           "(default: $TOCSIN_CACHE, else <build>/cache)")
     run.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: nproc)")
     run.add_argument("--quiet", action="store_true", help="no progress bars")
+    pairs = commands.add_parser("xtalk", help="predict the glitch on your own victim and "
+                                              "aggressor pairs")
+    pairs.add_argument("pairs", metavar="PAIRS.csv",
+                       help="one pair a row: cell, corner, form, layer, length_um, share, slew_ps, "
+                            "driver_ohm, held")
+    pairs.add_argument("--out", required=True, metavar="PREDICTED.csv",
+                       help="the pairs with the predicted peak and width")
+    pairs.add_argument("--reference", action="store_true",
+                       help="also simulate each pair on the kit's cell and give the errors")
+    pairs.add_argument("--build", default="build",
+                       help="folder for netlists, decks and the cache (default: build)")
+    pairs.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: nproc)")
     check = commands.add_parser("views", help="OpenSTA, Yosys and Icarus read the written views")
     check.add_argument("--lib", nargs="+", required=True, help="Liberty files")
     check.add_argument("--verilog", nargs="*", default=[], help="Verilog models")
@@ -406,8 +485,12 @@ def main(argv=None):
     top = parser()
     args = top.parse_args(argv)
     if args.command is None:
-        top.error("a command is required: run (characterise cells and write their views) "
-                  "or views (OpenSTA, Yosys and Icarus read the written views)")
+        top.error("a command is required: run (characterise cells and write their views), "
+                  "xtalk (predict the glitch on your own pairs) or views (OpenSTA, Yosys and "
+                  "Icarus read the written views)")
+    if args.command == "xtalk":
+        return pairs.main_xtalk(args.pairs, args.out, args.reference, args.build,
+                                args.jobs or len(os.sched_getaffinity(0)))
     try:
         if args.command == "run":
             characterise(args, run_plan(args))

@@ -507,6 +507,100 @@ def stage_gate_nets(netlist, cell, output):
     return sorted(gates["nmos"] | gates["pmos"])
 
 
+def extracted_groups(netlist, cell):
+    """Devices of a cell in an extracted netlist, and its nets grouped into electrical nodes.
+
+    Each PM_<cell>%<net> instance joins the device nets of one node through the extraction's
+    network, so every net it lists belongs to one group. Returns the devices as (drain, gate,
+    source, model) and a map from each net name to its group, a frozenset.
+    """
+    lines = []
+    with open(netlist, errors="replace") as handle:
+        for line in handle:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    devices = []
+    joined = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        elif words[0].lower().startswith("x") and words[-1].startswith(f"PM_{cell}%"):
+            joined.append(set(words[2:-1]) | ({words[-1].split("%", 1)[1]}
+                                               if not words[-1].split("%", 1)[1].isdigit()
+                                               else set()))
+        elif words[0].upper().startswith(("M", "N")) and len(words) >= 6:
+            devices.append((words[1], words[2], words[3], words[5].lower()))
+    if not devices:
+        raise KitError(netlist, f"devices of {cell}")
+
+    groups = {}
+    for nets in joined:
+        merged = set(nets)
+        for net in nets:
+            if net in groups:
+                merged |= groups[net]
+        frozen = frozenset(merged)
+        for net in frozen:
+            groups[net] = frozen
+    for drain, gate, source, _ in devices:
+        for net in (drain, gate, source):
+            groups.setdefault(net, frozenset({net}))
+    return devices, groups
+
+
+def stored_nets(netlist, cell, output):
+    """Nets of the node that stores a cell's output, and whether it holds the output's level.
+
+    The node is the one driving the output stage, or, when that node is itself the output of a
+    plain inverter, that inverter's input. Returns the sorted gate nets of the node and True
+    when it holds the output's own level.
+    """
+    devices, groups = extracted_groups(netlist, cell)
+    if output not in groups:
+        raise KitError(netlist, f"PM_{cell}%{output} instance in {cell}")
+
+    def drivers(node):
+        found = {"nmos": [], "pmos": []}
+        for drain, gate, source, model in devices:
+            kind = model.split("_")[0]
+            ends = {groups[drain], groups[source]}
+            if groups[drain] not in (node,) and groups[source] not in (node,):
+                continue
+            rail = {"nmos": "VSS", "pmos": "VDD"}.get(kind)
+            other = (ends - {node}) or {node}
+            found[kind].append((gate, rail is not None and any(rail in group for group in other)))
+        return found
+
+    stage = drivers(groups[output])
+    gates = {groups[gate] for kind in stage for gate, railed in stage[kind] if railed}
+    if len(gates) != 1 or not all(railed for kind in stage for _, railed in stage[kind]) \
+            or not stage["nmos"] or not stage["pmos"]:
+        raise KitError(netlist, f"inverting stage driving {output} of {cell} from its rails")
+    node = gates.pop()
+    before = drivers(node)
+    inputs = {groups[gate] for kind in before for gate, _ in before[kind]}
+    plain = (before["nmos"] and before["pmos"] and len(inputs) == 1
+             and all(railed for kind in before for _, railed in before[kind]))
+    # .ic is set on the gate nets alone: forcing the drains and sources of a node's pass gates
+    # as well stopped the operating point of SDFHx2
+    stored, same = (inputs.pop(), True) if plain else (node, False)
+    gates = sorted({gate for _, gate, _, _ in devices if gate in stored})
+    if not gates:
+        raise KitError(netlist, f"gate nets of the node that stores {output} of {cell}")
+    return gates, same
+
+
 # LEF
 def cell_area(path, cell):
     path = Path(path)

@@ -29,6 +29,11 @@ def _number(value, digits=4):
     return float(f"{value:.{digits}f}")
 
 
+def pin_capacitance(caps):
+    """The capacitance attribute a pin is written with, in fF: the larger of rise and fall."""
+    return _number(max(caps["rise_capacitance"], caps["fall_capacitance"]))
+
+
 def _indices(group, index_1, index_2):
     for name, values in (("index_1", index_1), ("index_2", index_2)):
         group.attributes.append(Attribute(name, [_quoted(", ".join(f"{v:g}" for v in values))]))
@@ -103,7 +108,7 @@ def _input_pin(name, caps, clock=False):
         pin.attributes.append(Attribute("clock", "true"))
     rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
     pin.attributes += [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS"),
-                       Attribute("capacitance", _number(max(rise, fall))),
+                       Attribute("capacitance", pin_capacitance(caps)),
                        Attribute("rise_capacitance", _number(rise)),
                        Attribute("fall_capacitance", _number(fall))]
     return pin
@@ -157,6 +162,22 @@ def parse_library(text):
 
 def read_library(path):
     return parse_library(Path(path).read_text())
+
+
+def read_pin_capacitance(path, cell, pin):
+    """The capacitance attribute of a cell's pin in a Liberty file, in the file's unit."""
+    path = Path(path)
+    try:
+        library = read_library(path)
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from None
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse ({error})") from None
+    group = _only(_only(library, "cell", path, cell), "pin", f"{path}: {cell}", pin)
+    try:
+        return float(group["capacitance"])
+    except (KeyError, TypeError, ValueError):
+        raise LibertyError(f"{path}: no capacitance of pin {pin} of {cell}") from None
 
 
 def _only(parent, kind, where, name=None):

@@ -71,6 +71,8 @@ comment of each library (the generator and the run) is written by tocsin.
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
 | `benches/buffer.py` | signoff's bench `buffer`: for every cell of `lib/<corner>/`, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed model; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
 | `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
+| `reports/xtalk.tt.md` | the quiet-victim glitch of every cell on both lists, the table model beside the linear RON, written by `tocsin run` |
+| `benches/xtalk.py` | signoff's bench `xtalk`: DFFHQNx1 held low and high on the held-out list, simulated from the netlist signoff gives against the prediction from the committed model; it prints `glitch_err_pct_vdd`, `glitch_width_err_ratio` and its transient count |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
 | `build/` | rewritten netlists, rendered decks, the cache (unless `--cache` or `TOCSIN_CACHE` names another folder), and under `runs/failed/` the run folder of each deck that failed, kept until the deck has values (not committed) |
 
@@ -180,6 +182,39 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   `lib/` and `verilog/`, and a run removes the views an earlier run wrote for it.
 - The kit's model cards carry `version`, `coremod`, `capmod` and `nseg`, which the OSDI model
   ignores with a warning in every log.
+- Crosstalk routes are parallel victim and aggressor lines of one length on M2 or M3 of
+  `setRC.tcl`, whose figures are per um in the header's `pulling_resistance_unit` (1 kohm) and
+  `capacitive_load_unit` (1 fF), so 100 um of M2 is 4623 ohm and 18.45 fF. A listed share of each
+  line's capacitance couples to the other. A `pi` line has one resistor with half of each
+  capacitance at either end, and an `rc` line 10 segments. Each far end carries the D pin
+  capacitance of our DFFHQNx1 Liberty (0.5119 fF at tt).
+- The aggressor is a straight ramp of the listed slew, 0 to 100%, behind the listed driver
+  resistance. The quiet victim is held low (the NMOS holds, the aggressor rises) or high (the
+  PMOS holds, the aggressor falls). The inputs of each cell are set to a state that keeps its
+  output (`HOLD_PINS` in `tocsin/xtalk.py`), and `.ic` sets the gate nets of the node that
+  stores it, the output stage's input or, on DFFLQx4, the node one inverter before it.
+- `decks/xtalk_glitch.sp` runs every point of one route form in one deck, each transient from
+  the operating point. The far end must lie within 1% of VDD of its rail at t = 0 and within 10%
+  of the peak's excursion at the end of the window. The peak is the far end's extreme, and the
+  width the time between the first and the last crossing of half the peak, both by ngspice's
+  `meas`. The window is the ramp plus five of the slower of the victim's and the aggressor's
+  time constants, with RON sizing the victim's.
+- `cout_hold` is the cell's output capacitance in its held state. The output is driven with a
+  5 mV sine about its level from the operating point that `.ic` sets, at 0.1 GHz and 1 GHz, and
+  the current in phase with the sine's slope gives C, where the conductance's part integrates to
+  zero. The two frequencies must agree within 2%, and the mean current must stay under 1 uA. An
+  `.ac` run cannot take the stored state, because `.ic` does not set its operating point, and a
+  latch left to itself resolved the wrong way on DFFHQNx1.
+- The prediction solves the same two lines with scipy (Radau, relative tolerance 1e-6), with
+  `cout_hold` at the near end and the near end held by the device's Id(Vds) holding table from
+  the model file, read linearly between points. A voltage outside the table is an error, never an
+  extrapolation. Peak and width come from the solution sampled every 0.05 ps. The same network
+  written as an ngspice deck with the holding device as a `pwl()` B source
+  (`decks/xtalk_network.sp`) is the second simulation.
+- The held-out list has ten points between and beyond the six training points in length (20 to
+  200 um), share (0.2 to 0.75), slew (10 to 160 ps) and driver resistance (200 to 2000 ohm).
+  Nothing is fitted, so the training list only reports. It holds a glitch above 20% of VDD and
+  the 20 um, share 0.75, 10 ps point where the NMOS and PMOS tables part most.
 
 ## Results at tt
 
@@ -254,6 +289,26 @@ the Cout above the line of k, and no single fitted Cout follows the peak from th
 to 0.72 fF once Cgd is large. Every miss is at 0.72 fF, below the training list, where the model
 comes out low.
 
+### Quiet-victim crosstalk
+
+Figures of run `20261220T064017Z-ae8ffe1a-c4834c9b` (`tocsin run`), from `reports/xtalk.tt.md`,
+and of bench `xtalk` under `signoff run signoff/tocsin.toml`, which judges DFFHQNx1 on the
+held-out list with spec rows `glitch_peak` (at most 3% of VDD) and `glitch_width` (at most 1, the
+width error over max(5%, 2 ps) of the simulated width).
+
+| figure | value |
+|---|---|
+| `cout_hold` of DFFHQNx1, held low and high | 0.295 fF and 0.302 fF (0.111 fF for the bare stage) |
+| bench `xtalk`, DFFHQNx1, 10 held-out points held low and high (20 transients) | worst peak error −0.49% of VDD, worst width ratio 0.24 |
+| fault `pmos_ron_low` (the PMOS table holds a victim held low) | caught by `glitch_peak` at 4.14% of VDD |
+| held-out worst peak error of the table model, six cells | −0.17% to −0.61% of VDD |
+| the same with the simulated RON as a linear holding resistor | 1.30% to 3.15% of VDD in size |
+| largest held-out glitch, DFFHQNx1 | 43.0% of VDD (held high, 20 um of M2 at share 0.75, 10 ps) |
+
+The linear RON misses most where the glitch is largest, because the holding device leaves its
+linear region there. Its worst error, −3.15% of VDD on ICGx1 held low, would fail the gate, where
+the table model's worst on any cell is −0.61% of VDD.
+
 ### Sizing laws and holding resistance
 
 Figures of the buffer models of run `20261220T015009Z-52f35cf8` and of `models/tt/sizing.json`
@@ -312,6 +367,35 @@ measured size.
 For pin capacitance, the resistor's charge also counts the Miller charge drawn after the pin has reached its rail,
 while the clock inverter and the master's input stage are still switching. The charge deck's
 window ends with the ramp.
+
+## Crosstalk on your own routes
+
+`tocsin xtalk PAIRS.csv --out PREDICTED.csv` predicts the glitch for each victim and aggressor
+pair of a CSV file, from the committed model files, and with `--reference` simulates each pair on
+the kit's cell beside it. A value outside the lists' span of length or share, an unknown column,
+cell, corner, form or layer, or a missing value ends the command with one line naming the row and
+the column.
+
+| column | holds |
+|---|---|
+| `cell` | a cell name, such as DFFHQNx1_ASAP7_75t_R |
+| `corner` | a built corner (`tt`) |
+| `form` | `pi` or `rc` |
+| `layer` | `M2` or `M3` |
+| `length_um` | line length, 20 to 200 |
+| `share` | part of the capacitance that couples, 0.2 to 0.75 |
+| `slew_ps` | the aggressor's ramp, 0 to 100% |
+| `driver_ohm` | the aggressor's driver resistance |
+| `held` | `low` or `high`, the victim's level |
+
+The output repeats the columns and adds `predicted_peak_pct_vdd` and `predicted_width_ps`, and
+with `--reference` the simulated peak and width and the two errors. With the model files of run
+`20261220T064017Z-ae8ffe1a-c4834c9b`, `tocsin xtalk tests/cases/pairs.csv --out predicted.csv
+--reference` gave this for the first row (rc M2, 70 um, share 0.4, 30 ps, 600 ohm, held low).
+
+| predicted peak | predicted width | simulated peak | simulated width |
+|---|---|---|---|
+| 20.63% of VDD | 77.75 ps | 20.74% of VDD | 78.59 ps |
 
 ## Benchmark
 
@@ -376,8 +460,9 @@ ran 18 decks and 156 transients in 26.7 s.
 `alpha.json`, buffer model, sizing model and Liberty) into `build/sample/`, compares the device
 fit, the buffer model and the sizing model with the committed ones within 1%, and runs `signoff run` on every configuration in
 `signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. signoff's spec check
-runs the bench `buffer` (14 transients), and its faults check runs it again on a copy with
-`tests/faults/no_cgd_zero.patch` applied, which must fail `overshoot_peak`. OpenSTA then reads every Liberty with no warning, Yosys maps
+runs the bench `buffer` (14 transients) and the bench `xtalk` (20 transients), and its faults
+check runs each again on a copy with a patch applied: `tests/faults/no_cgd_zero.patch` must fail
+`overshoot_peak` and `tests/faults/pmos_ron_low.patch` must fail `glitch_peak`. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
 On a clean clone of commit 0e3b75d with an empty HOME, `taskset -c 0,1 bash .ci/run` took 2 min
@@ -396,5 +481,5 @@ stand on the pending list. Its rows stay in `signoff/pending` until the corner i
 
 Everything not yet built or not yet met stands in `signoff/pending`, a row each: the Liberty of
 DFFHQNx3, left out while its overshoot model misses, and of the other four cells, the 0.50 V corner (with its sizing laws, RON, Cgd and the overshoot waveform), setup and
-hold, the crosstalk predictor, the flop-to-flop design, the reports and the
-datasheets.
+hold, the switching victim of the crosstalk predictor (and the quiet victim held high on
+SDFHx2 and ICGx1), the flop-to-flop design, the reports and the datasheets.
