@@ -32,8 +32,8 @@ The kit is found through two environment variables, which must both be set.
 | `FLOW_HOME` | `platforms/asap7/` of OpenROAD-flow-scripts, with the NLDM libraries, the cell LEF and `setRC.tcl` |
 
 `make run` first installs tocsin and its packages into `build/venv`, which took 24 s on a clean
-clone with an empty HOME. A full `tocsin run` with an empty cache then took 22 s on 8 cores (run
-`20261220T054527Z-99b8b357-735acd92`, see Benchmark).
+clone with an empty HOME. A full `tocsin run` with an empty cache then took 5 min 17 s on 8
+cores (run `20261220T070646Z-25140d01-8f9c915d`, see Benchmark).
 `tocsin run --help` lists the corners, the cells built at each and the two variables. Arguments
 are checked before the kit is read, and a missing kit file, a folder that cannot be written or an
 interrupt ends the run with one line that names the item and its path.
@@ -404,7 +404,8 @@ and DFFHQNx3, the buffer models of all six cells and the sizing model), with a f
 
 | run | workers | decks | transients | ngspice CPU | wall | ngspice processes |
 |---|---|---|---|---|---|---|
-| `20261220T054527Z-99b8b357-735acd92`, empty cache | 8 | 67 | 704 | 116.7 s | 22 s | 68 |
+| `20261220T070646Z-25140d01-8f9c915d`, empty cache, with the quiet-victim decks | 8 | 97 | 884 | 865.5 s | 5 min 17 s | 98 |
+| `20261220T054527Z-99b8b357-735acd92`, empty cache, before the quiet-victim decks | 8 | 67 | 704 | 116.7 s | 22 s | 68 |
 | `20261220T052046Z-6dbaefbd-74333762`, empty cache, before the decks started from the operating point | 8 | 67 | 702 | 281.0 s | 50 s | 68 |
 | `20261220T052201Z-71da1f6a-b03ec8ef`, warm cache | 8 | 0 | 0 | 0 s | 4.5 s | 0 |
 
@@ -412,6 +413,12 @@ The decks run in two batches for each corner. The window decks lead the first, w
 capacitance, buffer, Cgd, step and inverter decks behind them, and the clock-to-Q rows, whose
 phases the window decks size, make up the second. Each progress bar names the corner and the
 cells, and shows the last deck finished.
+
+The quiet-victim decks are the 30 added to the 67 of the earlier run: a `cout_hold` deck and a
+glitch deck for each route form at each level the cell can hold. Those of SDFHx2 and ICGx1 take
+most of the added CPU, because ngspice's step shrinks on them. In the same run SDFHx2's `rc`
+glitch deck held low took 255 s, its `cout_hold` deck 145 s and ICGx1's `rc` glitch deck 113 s,
+where the other cells take 1 s to 9 s a deck.
 
 The 67 decks are the two device sweeps, for each flop the window deck (two transients), seven grid
 rows and the pin capacitance deck, for each of the six cells the four buffer decks (ramp, tpd-self, chain and the
