@@ -25,7 +25,8 @@ def test_templates_present():
                                                  "buffer_self.sp", "buffer_step.sp",
                                                  "clock_to_q.sp", "cout_hold.sp",
                                                  "device_cgd.sp", "device_iv.sp",
-                                                 "device_triode.sp", "pin_cap.sp",
+                                                 "device_table.sp", "device_triode.sp",
+                                                 "pin_cap.sp", "xtalk_delay.sp",
                                                  "xtalk_glitch.sp", "xtalk_network.sp"]
 
 

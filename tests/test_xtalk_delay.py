@@ -1,0 +1,592 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tocsin import xtalk, xtalk_delay
+from tocsin.kit import read_header, write_cell_netlist
+from tocsin.liberty import read_library, table_entry
+from tocsin.nets import Point, read_layers, route
+from tocsin.spice import Runner
+from tocsin.xtalk import XtalkError
+
+ROOT = Path(__file__).resolve().parent.parent
+DFF = "DFFHQNx1_ASAP7_75t_R"
+VDD = 0.7
+FAR_F = 0.5119e-15                 # D pin of DFFHQNx1 in our tt Liberty
+POINT = Point("rc", "M2", 70, 0.4, 30, 600)
+QUIET_S = 150e-12
+LIST_PS = tuple(range(-120, 61, 15))
+WINDOW_OHM = 2660.0                # simulated PMOS RON of DFFHQNx1 at tt
+EDGES = ("rise", "fall")
+DFFHQN_STORED = {"n_m10_g", "n_m11_g", "n_m22_g", "n_m23_g"}
+
+
+def close(value, rel=1e-9):
+    # no absolute floor, which would pass any two values in ps
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+# PICK
+@pytest.mark.parametrize("kind, arrivals, kept", [
+    ("against", (140, 190, 170), 1),
+    ("against", (170, 190, 140), 1),
+    ("against", (140, 170), 1),
+    ("against", (170, 140), 0),
+    ("with", (140, 100, 120), 1),
+    ("with", (120, 100, 140), 1),
+    ("with", (100, 120), 0),
+    ("with", (120, 100), 1),
+])
+def test_pick(kind, arrivals, kept):
+    offsets = [index * 15e-12 for index in range(len(arrivals))]
+    assert xtalk_delay.pick(kind, offsets, [arrival * 1e-12 for arrival in arrivals]) == kept
+
+
+@pytest.mark.parametrize("kind, offsets, arrivals, message", [
+    ("quiet", [0.0, 1.0], [1.0, 2.0], "kind 'quiet'"),
+    ("against", [0.0, 1.0], [1.0], "2 offsets and 1 arrivals"),
+    ("with", [], [], "0 offsets and 0 arrivals"),
+    ("with", [0.0, 1.0], [1.0, math.nan], "not a number"),
+])
+def test_pick_bad_input(kind, offsets, arrivals, message):
+    with pytest.raises(XtalkError, match=message):
+        xtalk_delay.pick(kind, offsets, arrivals)
+
+
+# SEARCH
+def synthetic(change_ps, calls=None):
+    """A simulate for search whose far end arrives change_ps(offset) after QUIET_S, both in ps
+    from the quiet arrival."""
+    def simulate(offsets):
+        if calls is not None:
+            calls.append(len(offsets))
+        return [QUIET_S + change_ps((offset - QUIET_S) * 1e12) * 1e-12 for offset in offsets]
+    return simulate
+
+
+def search(kind, change_ps, calls=None, **options):
+    return xtalk_delay.search(kind, QUIET_S, synthetic(change_ps, calls), offsets_ps=LIST_PS,
+                              **options)
+
+
+def cliff_at(sign, cliff_ps, rate=0.2, base=20.0):
+    """base ps at -120 ps, growing at rate up to the cliff, none from it on."""
+    return lambda offset: sign * (base + rate * (offset + 120)) if offset < cliff_ps else 0.0
+
+
+def relative_ps(found):
+    return ((found["offset_s"] - QUIET_S) * 1e12, (found["far_s"] - QUIET_S) * 1e12)
+
+
+# The list is -120 to +60 ps by 15 ps, so the sweep keeps 0 ps at 44 ps and the cliff lies
+# between 0 and 15 ps. Bisection goes to 7.5 (past it), 3.75, 5.625, 6.5625 (before it) and
+# 7.03125 (past it), and keeps 6.5625 ps at 20 + 0.2 * 126.5625 = 45.3125 ps. Five halvings of
+# 15 ps leave 0.46875 ps.
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+def test_search_refines_the_cliff(kind, sign):
+    calls = []
+    found = search(kind, cliff_at(sign, 7.0), calls, refine=5)
+
+    offset, change = relative_ps(found)
+    assert calls == [13, 1, 1, 1, 1, 1]
+    assert found["swept"] == 13
+    assert offset == close(6.5625, rel=1e-6)
+    assert change == close(sign * 45.3125, rel=1e-6)
+    assert 0 < 7.0 - offset < 15 / 2 ** 5
+
+
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+def test_search_without_refine(kind, sign):
+    found = search(kind, cliff_at(sign, 7.0), refine=0)
+    offset, change = relative_ps(found)
+    assert abs(offset) < 1e-6
+    assert change == close(sign * 44.0, rel=1e-6)
+
+
+# The change grows to 0.4 * 219 = 87.6 ps at +99 ps and drops to none at +100 ps. The list ends
+# at +60 ps still moving 72 ps, so the sweep adds +75, +90 and +105 ps, where it has returned.
+# Bisection of 90 to 105 ps keeps 99.84375 ps at 0.4 * 219.84375 = 87.9375 ps.
+def late_cliff(sign):
+    return cliff_at(sign, 100.0, rate=0.4, base=0.0)
+
+
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+def test_search_extends_to_a_late_cliff(kind, sign):
+    calls = []
+    found = search(kind, late_cliff(sign), calls, limit=3, refine=5)
+
+    offset, change = relative_ps(found)
+    assert calls == [13, 1, 1, 1] + [1] * 5
+    assert found["swept"] == 16
+    assert offset == close(99.84375, rel=1e-6)
+    assert change == close(sign * 87.9375, rel=1e-6)
+
+
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+def test_search_still_moving_past_the_limit(kind, sign):
+    moved = re.escape(f"{sign * 84:+g}")
+    with pytest.raises(XtalkError, match=rf"^case: {xtalk_delay.KINDS[kind]}: the far end still "
+                                         rf"moves {moved} ps at offset \+90 ps, 2 offsets"):
+        search(kind, late_cliff(sign), limit=2, where="case")
+
+
+def flat_with_tail(sign, tail_ps):
+    """30 ps from -50 to -10 ps, tail_ps around the list's last offset of +60 ps."""
+    def change(offset):
+        if -50 < offset < -10:
+            return sign * 30.0
+        return sign * tail_ps if 50 < offset < 70 else 0.0
+    return change
+
+
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+@pytest.mark.parametrize("tail_ps, swept", [(0.099, 13), (0.101, 14)])
+def test_search_return_tolerance(kind, sign, tail_ps, swept):
+    found = search(kind, flat_with_tail(sign, tail_ps))
+    assert found["swept"] == swept
+    assert relative_ps(found)[1] == close(sign * 30.0)
+
+
+def falling_from_first(sign):
+    return lambda offset: sign * max(0.0, 40.0 - 0.4 * (offset + 120))
+
+
+def opposite_with_late_tail(sign):
+    """The other kind's change everywhere, and 0.05 ps of this kind's at the last offset."""
+    return lambda offset: sign * (0.05 if offset > 50 else -10.0)
+
+
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+@pytest.mark.parametrize("change, end, where", [(falling_from_first, "first", "-120 ps"),
+                                                (opposite_with_late_tail, "last", "\\+60 ps")])
+def test_search_kept_at_an_end(kind, sign, change, end, where):
+    with pytest.raises(XtalkError, match=f"^case: {xtalk_delay.KINDS[kind]}: the kept offset "
+                                         f"{where} is the {end} of the sweep"):
+        search(kind, change(sign), where="case")
+
+
+@pytest.mark.parametrize("simulate, message", [
+    (lambda offsets: [QUIET_S] * (len(offsets) - 1), "12 arrivals for 13 offsets"),
+    (lambda offsets: [math.nan] * len(offsets), "an arrival is not a number"),
+])
+def test_search_bad_simulate(simulate, message):
+    with pytest.raises(XtalkError, match=message):
+        xtalk_delay.search("against", QUIET_S, simulate, offsets_ps=LIST_PS)
+
+
+@pytest.mark.parametrize("kind, offsets_ps, message", [
+    ("quiet", xtalk_delay.OFFSETS_PS, "kind 'quiet'"),
+    ("against", (0, 15), "not three or more, rising"),
+    ("with", (0, 15, 15), "not three or more, rising"),
+    ("with", (30, 15, 45), "not three or more, rising"),
+])
+def test_search_bad_list(kind, offsets_ps, message):
+    with pytest.raises(XtalkError, match=message):
+        xtalk_delay.search(kind, QUIET_S, synthetic(cliff_at(1, 7.0)), offsets_ps=offsets_ps)
+
+
+# READER
+CASES = ((POINT, "quiet", None), (POINT, "against", 120e-12))
+
+
+def delay_values(edge, **changes):
+    # pin 98.1 ps and 135.9 ps, far end 121.4 ps and 167.8 ps after the clock at 22.5 ps
+    start, end = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    values = {"far0": (start + 0.001, start - 0.002), "clk": (22.5e-12, 22.5e-12),
+              "pin": (120.6e-12, 158.4e-12), "far": (143.9e-12, 190.3e-12),
+              "end": (end - 0.001, end + 0.004 if edge == "fall" else end - 0.004)}
+    found = {f"{name}_{index}": pair[index] for name, pair in values.items() for index in (0, 1)}
+    found.update(changes)
+    return {"measures": found}
+
+
+def read(edge, **changes):
+    return xtalk_delay.read_delays(delay_values(edge, **changes), "deck.sp", CASES, VDD, edge)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_read_delays(edge):
+    quiet, against = read(edge)
+    assert quiet["pin_ps"] == close(98.1)
+    assert quiet["far_ps"] == close(121.4)
+    assert quiet["far_s_abs"] == close(143.9e-12)
+    assert against["pin_ps"] == close(135.9)
+    assert against["far_ps"] == close(167.8)
+    assert against["far_s_abs"] == close(190.3e-12)
+
+
+# 1% of 0.7 V is 7 mV at t = 0, 10% is 70 mV at the end of the window
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("offset", [0.00699, -0.00699])
+def test_read_far_end_at_start_inside(edge, offset):
+    start = 0.0 if edge == "rise" else VDD
+    read(edge, far0_1=start + offset)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("offset", [0.00701, -0.00701])
+def test_read_far_end_at_start_off_rail(edge, offset):
+    start = 0.0 if edge == "rise" else VDD
+    label = re.escape(xtalk_delay.case_label(*CASES[1]))
+    with pytest.raises(XtalkError, match=f"^deck.sp: {label}: far end at .* at t = 0, off its"):
+        read(edge, far0_1=start + offset)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("offset", [0.0699, -0.0699])
+def test_read_settled_inside(edge, offset):
+    end = VDD if edge == "rise" else 0.0
+    read(edge, end_1=end + offset)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("offset", [0.0701, -0.0701])
+def test_read_not_settled(edge, offset):
+    end = VDD if edge == "rise" else 0.0
+    label = re.escape(xtalk_delay.case_label(*CASES[1]))
+    with pytest.raises(XtalkError, match=f"{label}: far end at .* end of the window, not settled"):
+        read(edge, end_1=end + offset)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("name", [f"{name}_{index}" for name in xtalk_delay.MEASURES
+                                  for index in (0, 1)])
+def test_read_missing(edge, name):
+    values = delay_values(edge)
+    del values["measures"][name]
+    with pytest.raises(XtalkError, match=f"no value of {name}$"):
+        xtalk_delay.read_delays(values, "deck.sp", CASES, VDD, edge)
+    with pytest.raises(XtalkError, match=f"no value of {name}$"):
+        read(edge, **{name: math.nan})
+
+
+@pytest.mark.parametrize("name", ["pin_1", "far_1"])
+def test_read_arrival_at_the_clock(name):
+    read("rise", **{name: 22.501e-12})
+    with pytest.raises(XtalkError, match="an arrival before the clock edge"):
+        read("rise", **{name: 22.5e-12})
+
+
+def test_read_unknown_edge():
+    with pytest.raises(XtalkError, match="edge 'middle'"):
+        xtalk_delay.read_delays(delay_values("rise"), "deck.sp", CASES, VDD, "middle")
+
+
+# DECK TEXT
+@pytest.fixture(scope="module")
+def built(kit, tt_corner, tmp_path_factory):
+    netlist = write_cell_netlist(kit, DFF, tmp_path_factory.mktemp("xtalk_delay_netlist"))
+    layers = read_layers(kit.setrc_file, read_header(kit.header_file))
+
+    def deck(edge, cases, form="rc", cell=DFF):
+        return xtalk_delay.delay_deck(kit, tt_corner, cell, netlist, edge, form, cases, layers,
+                                      FAR_F, WINDOW_OHM)
+    return {"deck": deck, "layers": layers}
+
+
+def transient_blocks(text):
+    """The alterparam values and the other control lines of each transient, in order."""
+    blocks = []
+    values = {}
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^alterparam (\w+)=(\S+)$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+        elif line in ("reset", "destroy all") or line.startswith(("tran ", "meas ")):
+            lines.append(line)
+        if line == "destroy all":
+            blocks.append((values, lines))
+            values, lines = {}, []
+    return blocks
+
+
+# rise: the victim starts at 0 V, so a quiet aggressor sits at 0 V, against falls, with rises
+@pytest.mark.parametrize("edge, levels", [
+    ("rise", [(0.0, 0.0), (0.7, 0.0), (0.0, 0.7)]),
+    ("fall", [(0.7, 0.7), (0.0, 0.7), (0.7, 0.0)]),
+])
+def test_deck_aggressor_levels(built, edge, levels):
+    cases = [(POINT, "quiet", None), (POINT, "against", 150e-12), (POINT, "with", 150e-12)]
+    deck, kept = built["deck"](edge, cases)
+    blocks = transient_blocks(deck.text)
+
+    assert kept == cases
+    assert deck.transients == len(blocks) == 3
+    assert [(values["afrom"], values["ato"]) for values, _ in blocks] == levels
+    assert [values["astart"] for values, _ in blocks[1:]] == [close(135e-12)] * 2
+    assert all(values["tr"] == close(30e-12) and values["rdrv"] == 600 for values, _ in blocks)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_deck_measures(built, edge):
+    deck, _ = built["deck"](edge, [(POINT, "quiet", None), (POINT, "with", 150e-12)])
+    for index, (_, lines) in enumerate(transient_blocks(deck.text)):
+        stop = float(lines[1].split()[2])
+        assert lines[1] == f"tran 9.99e-13 {lines[1].split()[2]} 0 9.99e-13"
+        assert lines[2:] == [
+            f"meas tran far0_{index} find v(vic10) at=0",
+            f"meas tran clk_{index} when v(clk)=0.35 rise=1",
+            f"meas tran pin_{index} when v(qn)=0.35 {edge}=last",
+            f"meas tran far_{index} when v(vic10)=0.35 {edge}=last",
+            f"meas tran end_{index} find v(vic10) at={stop - 2 * 9.99e-13:.6g}",
+            "destroy all"]
+
+
+# rise stores QN low, which the four gate nets hold at VDD
+@pytest.mark.parametrize("edge, data, stored", [("rise", "0", "0.7"), ("fall", "0.7", "0")])
+def test_deck_cell(built, edge, data, stored):
+    deck, _ = built["deck"](edge, [(POINT, "quiet", None)])
+    text = deck.text
+    assert re.search(rf"^vd d 0 {data}$", text, re.MULTILINE)
+    assert re.search(r"^vclk clk 0 pwl\(0 0 1e-11 0 3.5e-11 0.7\)$", text, re.MULTILINE)
+    assert re.search(r"^xdut vss vdd clk d qn DFFHQNx1_ASAP7_75t_R$", text, re.MULTILINE)
+    line = re.search(r"^\.ic .*$", text, re.MULTILINE).group(0)
+    found = dict(re.findall(r"v\(xdut\.(\S+)\)=(\S+)", line))
+    assert set(found) == DFFHQN_STORED
+    assert set(found.values()) == {stored}
+
+
+# The window of the quiet case is the quiet victim's plus 200 ps, and an aggressor whose ramp
+# starts 100 ps later moves the end out by 100 ps
+def test_deck_window(built):
+    cases = [(POINT, "quiet", None), (POINT, "against", 150e-12), (POINT, "against", 250e-12)]
+    deck, _ = built["deck"]("rise", cases)
+    stops = [float(lines[1].split()[2]) for _, lines in transient_blocks(deck.text)]
+    quiet = xtalk.window(POINT, built["layers"], FAR_F, WINDOW_OHM)
+
+    assert stops[0] == close(quiet + 200e-12, rel=1e-5)
+    assert stops[1] == close(quiet + 200e-12 + 125e-12, rel=1e-5)
+    assert stops[2] - stops[1] == close(100e-12, rel=1e-4)
+
+
+def test_deck_ramp_after_start(built):
+    built["deck"]("rise", [(POINT, "against", 15.001e-12)])
+    with pytest.raises(XtalkError, match="ramp starts at 0 ps, not after t = 0"):
+        built["deck"]("rise", [(POINT, "against", 15e-12)])
+
+
+@pytest.mark.parametrize("edge, cases, kwargs, message", [
+    ("rise", [(POINT, "quiet", 150e-12)], {}, "a quiet aggressor has no offset"),
+    ("rise", [(POINT, "against", None)], {}, "a switching aggressor needs an offset"),
+    ("rise", [(POINT, "nokit", 150e-12)], {}, "aggressor 'nokit'"),
+    ("middle", [(POINT, "quiet", None)], {}, "edge 'middle'"),
+    ("rise", [(POINT, "quiet", None)], {"cell": "nokit_cell"}, "nokit_cell: not a flop"),
+    ("rise", [(POINT, "quiet", None)], {"form": "pi"}, "no pi case"),
+])
+def test_deck_bad_case(built, edge, cases, kwargs, message):
+    with pytest.raises(XtalkError, match=message):
+        built["deck"](edge, cases, **kwargs)
+
+
+# REFERENCE
+MID_PS = xtalk_delay.OFFSETS_PS[len(xtalk_delay.OFFSETS_PS) // 2]
+# An aggressor against a rising victim 15 ps after its quiet far-end arrival pushes the far end
+# back under 50% once it has crossed, so the waveform crosses three times
+LATE_PS = 15
+AGREEMENT_PS = 0.01
+CHUNK = 4
+
+
+@pytest.fixture(scope="module")
+def bench(kit, tt_corner, tmp_path_factory):
+    scratch = tmp_path_factory.mktemp("xtalk_delay")
+    netlist = write_cell_netlist(kit, DFF, scratch / "netlist")
+    layers = read_layers(kit.setrc_file, read_header(kit.header_file))
+    model = json.loads((ROOT / "models" / "tt" / f"{DFF}.json").read_text())
+    runner = Runner(scratch / "build", kit.osdi, jobs=4, progress=False)
+
+    def deck(edge, cases, name):
+        # the window is sized by the device that drives the new level
+        resistance = xtalk.window_resistance(model, "high" if edge == "rise" else "low")
+        made, kept = xtalk_delay.delay_deck(kit, tt_corner, DFF, netlist, edge, "rc", cases,
+                                            layers, FAR_F, resistance)
+        made.name += f"_{name}"
+        return made, kept
+
+    def run(decks, label):
+        results = runner.run([made for made, _ in decks], label=label)
+        found = []
+        for (made, kept), result in zip(decks, results):
+            figures = xtalk_delay.read_delays(result, made.path, kept, tt_corner.vdd,
+                                              "rise" if "/rise_" in made.name else "fall")
+            print(f"{made.name}: {made.transients} transients, {result['seconds']:.2f} s of "
+                  f"ngspice CPU, {result['seconds'] / made.transients:.2f} s each")
+            found.append((made, kept, result, figures))
+        return found
+
+    return {"deck": deck, "run": run, "layers": layers, "vdd": tt_corner.vdd}
+
+
+@pytest.fixture(scope="module")
+def quiet(bench):
+    decks = [bench["deck"](edge, [(POINT, "quiet", None)], "quiet") for edge in EDGES]
+    return {edge: figures[0] for edge, (_, _, _, figures)
+            in zip(EDGES, bench["run"](decks, "xtalk delay quiet"))}
+
+
+def reversed_aggressor(text):
+    """The deck with every aggressor's start and end levels swapped."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("alterparam afrom=")]
+    ends = [index for index, line in enumerate(lines) if line.startswith("alterparam ato=")]
+    assert len(starts) == len(ends) == 3
+    for start, end in zip(starts, ends):
+        first, second = lines[start].split("=")[1], lines[end].split("=")[1]
+        lines[start], lines[end] = f"alterparam afrom={second}", f"alterparam ato={first}"
+    return "\n".join(lines) + "\n"
+
+
+def with_waveform(made, far):
+    text, count = re.subn(r"^destroy all$", "set wr_singlescale\nwrdata xtalk_delay.dat v(clk) "
+                          f"v(qn) v({far})\ndestroy all", made.text, flags=re.MULTILINE)
+    assert count == 1
+    made.text = text
+    made.vectors = ("xtalk_delay",)
+    return made
+
+
+@pytest.fixture(scope="module")
+def mid(bench, quiet):
+    decks = {}
+    for edge in EDGES:
+        offset = quiet[edge]["far_s_abs"] + MID_PS * 1e-12
+        cases = [(POINT, "quiet", None), (POINT, "against", offset), (POINT, "with", offset)]
+        decks[edge, "forward"] = bench["deck"](edge, cases, "mid")
+        made, kept = bench["deck"](edge, cases, "mid_reversed")
+        made.text = reversed_aggressor(made.text)
+        decks[edge, "reversed"] = (made, kept)
+    offset = quiet["rise"]["far_s_abs"] + LATE_PS * 1e-12
+    made, kept = bench["deck"]("rise", [(POINT, "against", offset)], "late_waveform")
+    decks["rise", "waveform"] = (with_waveform(made, "vic10"), kept)
+    found = bench["run"](list(decks.values()), "xtalk delay mid offset")
+    return dict(zip(decks, found))
+
+
+def lumped_liberty_ps(table, load_ff):
+    """Our tt Liberty at 20 ps of clock slew, linear in load between 11.52 fF and 23.04 fF."""
+    library = read_library(ROOT / "lib" / "tt" / f"{DFF}.lib")
+    low, high = (table_entry(library, DFF, "QN", "CLK", "rising_edge", table, 20, load)
+                 for load in (11.52, 23.04))
+    assert 11.52 < load_ff < 23.04
+    return low + (high - low) * (load_ff - 11.52) / (23.04 - 11.52)
+
+
+# The route's resistance shields the pin from part of its capacitance, and the far end lags
+# the pin by the line's own delay, so the lumped Liberty figure lies between the two
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", EDGES)
+def test_quiet_delay(bench, quiet, edge):
+    elements = route(POINT, bench["layers"], FAR_F)
+    load_ff = (sum(elements["ground"]) + sum(elements["coupling"])) * 1e15
+    lumped = lumped_liberty_ps(f"cell_{edge}", load_ff)
+    figures = quiet[edge]
+    print(f"{edge}: pin {figures['pin_ps']:.3f} ps, far end {figures['far_ps']:.3f} ps, Liberty "
+          f"cell_{edge} {lumped:.3f} ps at {load_ff:.3f} fF lumped")
+    assert figures["pin_ps"] < lumped < figures["far_ps"]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", EDGES)
+def test_mid_offset_changes(quiet, mid, edge):
+    _, _, _, (own_quiet, against, speeding) = mid[edge, "forward"]
+    changes = {}
+    for name, figures in (("quiet", own_quiet), ("against", against), ("with", speeding)):
+        changes[name] = figures["far_ps"] - quiet[edge]["far_ps"]
+        print(f"{edge}, {name} at {MID_PS:+d} ps: pin {figures['pin_ps']:.3f} ps, far end "
+              f"{figures['far_ps']:.3f} ps, change {changes[name]:+.3f} ps")
+    assert abs(changes["quiet"]) < AGREEMENT_PS
+    assert changes["against"] > 1.0
+    assert changes["with"] < -1.0
+
+
+# A reversed push-out aggressor switches with the victim, so its change must flip sign and
+# match the speed-up of the forward deck
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", EDGES)
+def test_reversed_aggressor_flips_sign(mid, edge):
+    *_, forward = mid[edge, "forward"]
+    *_, backward = mid[edge, "reversed"]
+    found = {}
+    for name, figures in (("forward", forward), ("reversed", backward)):
+        found[name] = [case["far_ps"] - figures[0]["far_ps"] for case in figures[1:]]
+        print(f"{edge} {name}: against {found[name][0]:+.3f} ps, with {found[name][1]:+.3f} ps")
+    assert found["forward"][0] > 1.0 and found["reversed"][0] < -1.0
+    assert found["forward"][1] < -1.0 and found["reversed"][1] > 1.0
+    assert abs(found["reversed"][0] - found["forward"][1]) < AGREEMENT_PS
+    assert abs(found["reversed"][1] - found["forward"][0]) < AGREEMENT_PS
+
+
+def crossings(time, wave, level):
+    """Every crossing of a level in either sense, linear between samples."""
+    above = wave >= level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    return time[index] + ((level - wave[index]) * (time[index + 1] - time[index])
+                          / (wave[index + 1] - wave[index]))
+
+
+@pytest.mark.spice
+def test_arrivals_agree_with_the_waveform(mid):
+    _, _, result, (figures,) = mid["rise", "waveform"]
+    samples = np.array(result["vectors"]["xtalk_delay"])
+    assert samples.shape[1] == 4
+    time, clock, pin, far = samples.T
+    half = VDD / 2
+
+    edge = crossings(time, clock, half)
+    assert len(edge) == 1
+    counts = {}
+    misses = []
+    for name, wave in (("pin", pin), ("far", far)):
+        found = crossings(time, wave, half)
+        counts[name] = len(found)
+        value = (found[-1] - edge[0]) * 1e12
+        print(f"{name}: deck {figures[f'{name}_ps']:.4f} ps, waveform last of {len(found)} "
+              f"crossings {value:.4f} ps, first {(found[0] - edge[0]) * 1e12:.4f} ps")
+        if not abs(figures[f"{name}_ps"] - value) <= AGREEMENT_PS:
+            misses.append(f"{name}: deck {figures[f'{name}_ps']:.3f} ps, waveform {value:.3f} ps")
+    assert not misses, "; ".join(misses)
+    # the last crossing must differ from the first for the comparison to test it
+    assert counts["far"] >= 3
+
+
+# FULL SEARCH
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("kind", list(xtalk_delay.KINDS))
+def test_search_on_the_reference(bench, quiet, edge, kind):
+    figures_at = {}
+    seconds = []
+
+    def simulate(offsets):
+        decks = []
+        for start in range(0, len(offsets), CHUNK):
+            cases = [(POINT, kind, offset) for offset in offsets[start:start + CHUNK]]
+            decks.append(bench["deck"](edge, cases, f"{kind}_{len(figures_at) + start}"))
+        arrivals = []
+        for _, kept, result, figures in bench["run"](decks, f"xtalk delay {edge} {kind}"):
+            seconds.append(result["seconds"])
+            for (_, _, offset), case in zip(kept, figures):
+                figures_at[offset] = case
+                arrivals.append(case["far_s_abs"])
+        return arrivals
+
+    quiet_far = quiet[edge]["far_s_abs"]
+    found = xtalk_delay.search(kind, quiet_far, simulate, where=f"{POINT.label}, {edge}")
+    for offset, arrival in zip(found["offsets_s"], found["arrivals_s"]):
+        print(f"{edge} {kind} at {(offset - quiet_far) * 1e12:+9.4f} ps: change "
+              f"{(arrival - quiet_far) * 1e12:+8.3f} ps")
+
+    # every figure of the case from the kept offset's own transient
+    kept = figures_at[found["offset_s"]]
+    change = kept["far_ps"] - quiet[edge]["far_ps"]
+    print(f"{edge} {kind}: kept {(found['offset_s'] - quiet_far) * 1e12:+.4f} ps, pin "
+          f"{kept['pin_ps']:.3f} ps, far end {kept['far_ps']:.3f} ps, change {change:+.3f} ps, "
+          f"{len(found['offsets_s'])} transients, {sum(seconds):.2f} s of ngspice CPU")
+    assert kept["far_s_abs"] == found["far_s"]
+    assert len(figures_at) == len(found["offsets_s"])
+    assert change > 1.0 if kind == "against" else change < -1.0

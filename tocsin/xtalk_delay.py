@@ -1,0 +1,264 @@
+import math
+
+from tocsin.kit import KitError, stored_nets, subckt_ports, trace_output_stage
+from tocsin.nets import route
+from tocsin.spice import Deck, max_step, render, spice_number
+from tocsin.timing import FLOPS, RAMP_PER_SLEW
+from tocsin.xtalk import (LEAD_S, RAIL_FRACTION, XtalkError, route_lines, segment_values,
+                          window)
+
+EDGES = ("rise", "fall")           # of the victim's output
+AGGRESSORS = ("quiet", "against", "with")
+KINDS = {"against": "push-out", "with": "speed-up"}
+CLOCK_SLEW_S = 20e-12
+# Clock to output is a fixed allowance added to the quiet window. It is generous at tt, where
+# DFFHQNx1 switches its pin in about 100 ps on 70 um of M2, and is not scaled for a slower corner.
+CLOCK_TO_OUTPUT_S = 200e-12
+HALF = 0.5                         # of VDD: every arrival
+SETTLED_FRACTION = 0.1             # of VDD: the far end at its new rail at the end of the window
+# The earliest offset puts a 30 ps aggressor's ramp just after t = 0 on 70 um of M2, so a
+# slower aggressor or a shorter route needs a later list
+OFFSETS_PS = tuple(range(-120, 61, 15))   # from the quiet far-end arrival
+EXTEND_LIMIT = 20
+REFINE_STEPS = 5
+RETURN_S = 0.1e-12                 # a change under this has returned to zero
+MEASURES = ("far0", "clk", "pin", "far", "end")
+
+
+# SWITCHING CELL
+def switching_cell(kit, netlist, cell, edge, vdd):
+    """Clock and data nets and levels, the cell's port list, its output, and the .ic line that
+    stores the old output level."""
+    if edge not in EDGES:
+        raise XtalkError(f"edge {edge!r} is not rise or fall")
+    flop = FLOPS.get(cell)
+    if flop is None:
+        raise XtalkError(f"{cell}: not a flop with a known clock and data pin")
+    stage = trace_output_stage(kit.cdl_netlist, cell)
+    if stage.output != flop.output:
+        raise KitError(kit.cdl_netlist, f"output stage of {cell} on {flop.output}, found on "
+                                        f"{stage.output}")
+    ports = subckt_ports(netlist, cell)
+    others = [port for port in ports
+              if port not in ("VDD", "VSS", flop.clock, flop.data, flop.output)]
+    if others:
+        raise XtalkError(f"{cell}: input {', '.join(others)} has no level")
+    new = 1 if edge == "rise" else 0
+    data = next(level for level in (0, 1) if flop.output_level(level) == new)
+
+    idle, active = (0.0, vdd) if flop.clock_edge == "rise" else (vdd, 0.0)
+    ramp = CLOCK_SLEW_S * RAMP_PER_SLEW
+    wave = " ".join(f"{spice_number(time)} {spice_number(level)}"
+                    for time, level in ((0.0, idle), (LEAD_S, idle), (LEAD_S + ramp, active)))
+
+    nets, same = stored_nets(netlist, cell, flop.output)
+    level = (new == 0) == same
+    stored = ".ic " + " ".join(f"v(xdut.{net.lower()})={spice_number(level * vdd)}"
+                               for net in nets)
+    return {"clock": flop.clock.lower(), "clock_wave": wave, "clock_edge": flop.clock_edge,
+            "data": flop.data.lower(), "data_level": spice_number(data * vdd),
+            "ports": " ".join(port.lower() for port in ports), "output": flop.output.lower(),
+            "stored": stored}
+
+
+# CASES
+def case_label(point, aggressor, offset_s):
+    if offset_s is None:
+        return f"{point.label}, {aggressor} aggressor"
+    return f"{point.label}, {aggressor} aggressor at {offset_s * 1e12:.4g} ps"
+
+
+def aggressor_wave(point, aggressor, offset_s, edge, vdd):
+    """Start level, end level and ramp start of the aggressor; a quiet one sits at the
+    victim's starting rail."""
+    start = 0.0 if edge == "rise" else vdd
+    other = vdd - start
+    if aggressor == "quiet":
+        if offset_s is not None:
+            raise XtalkError(f"{case_label(point, aggressor, offset_s)}: a quiet aggressor "
+                             "has no offset")
+        return start, start, LEAD_S
+    if aggressor not in AGGRESSORS:
+        raise XtalkError(f"aggressor {aggressor!r} is not one of {', '.join(AGGRESSORS)}")
+    if offset_s is None:
+        raise XtalkError(f"{point.label}: a switching aggressor needs an offset")
+    ramp_start = offset_s - point.slew_ps * 1e-12 / 2
+    # The operating point takes the aggressor's level at t = 0, so its ramp must start later
+    if not ramp_start > 0:
+        raise XtalkError(f"{case_label(point, aggressor, offset_s)}: the aggressor's ramp "
+                         f"starts at {ramp_start * 1e12:.4g} ps, not after t = 0")
+    if aggressor == "against":
+        return other, start, ramp_start
+    return start, other, ramp_start
+
+
+def case_stop(point, layers, far_load_f, resistance, ramp_start):
+    """The quiet window of the point, moved out by as much as the aggressor starts after
+    LEAD_S, plus the clock-to-output allowance."""
+    base = window(point, layers, far_load_f, resistance)
+    return base + CLOCK_TO_OUTPUT_S + max(0.0, ramp_start - LEAD_S)
+
+
+# REFERENCE
+def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f, resistance,
+               models=None):
+    """One deck for every case of one route form, the cell's output switching to edge.
+
+    A case is (point, aggressor, offset_s), with offset_s the time of the aggressor's 50%
+    point from t = 0, or None when it is quiet. resistance sizes the window only.
+    """
+    cases = [case for case in cases if case[0].form == form]
+    if not cases:
+        raise XtalkError(f"no {form} case to simulate")
+    vdd = corner.vdd
+    cell_lines = switching_cell(kit, netlist, cell, edge, vdd)
+    output = cell_lines["output"]
+    elements = route(cases[0][0], layers, far_load_f)
+    lines, far = route_lines(elements, output)
+    half = spice_number(HALF * vdd)
+    clock, clock_sense = cell_lines["clock"], cell_lines["clock_edge"]
+
+    control = []
+    measures = []
+    parameters = []
+    for index, (point, aggressor, offset_s) in enumerate(cases):
+        values = segment_values(point, layers, far_load_f)
+        values["afrom"], values["ato"], values["astart"] = aggressor_wave(point, aggressor,
+                                                                          offset_s, edge, vdd)
+        parameters.append(values)
+        stop = case_stop(point, layers, far_load_f, resistance, values["astart"])
+        step = spice_number(max_step(min(point.slew_ps * 1e-12, CLOCK_SLEW_S)))
+        last = spice_number(stop - 2 * float(step))
+        control += [f"alterparam {name}={spice_number(value)}" for name, value in values.items()]
+        control += ["reset", f"tran {step} {spice_number(stop)} 0 {step}",
+                    f"meas tran far0_{index} find v({far}) at=0",
+                    f"meas tran clk_{index} when v({clock})={half} {clock_sense}=1",
+                    f"meas tran pin_{index} when v({output})={half} {edge}=last",
+                    f"meas tran far_{index} when v({far})={half} {edge}=last",
+                    f"meas tran end_{index} find v({far}) at={last}",
+                    "destroy all"]
+        measures += [f"{name}_{index}" for name in MEASURES]
+
+    text = render("xtalk_delay.sp", cell=cell, edge=edge, form=form, corner=corner.name,
+                  models=models or corner.models, netlist=netlist, temp=f"{corner.temp:g}",
+                  vdd=spice_number(vdd), clock=clock, clock_wave=cell_lines["clock_wave"],
+                  data=cell_lines["data"], data_level=cell_lines["data_level"],
+                  ports=cell_lines["ports"], route=lines,
+                  **{name: spice_number(value) for name, value in parameters[0].items()},
+                  stored=cell_lines["stored"], control="\n".join(control))
+    return Deck(f"{corner.name}/xtalk_delay/{cell}/{edge}_{form}", text,
+                includes=(models or corner.models, netlist), measures=tuple(measures),
+                transients=len(cases)), cases
+
+
+def read_delays(result, deck_path, cases, vdd, edge):
+    """Pin and far-end arrivals in ps from the clock's 50% crossing, and the far end's
+    arrival in s from t = 0, one set per case."""
+    if edge not in EDGES:
+        raise XtalkError(f"edge {edge!r} is not rise or fall")
+    values = result["measures"]
+    start, end_rail = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    found = []
+    for index, (point, aggressor, offset_s) in enumerate(cases):
+        label = case_label(point, aggressor, offset_s)
+        names = [f"{name}_{index}" for name in MEASURES]
+        missing = [name for name in names if not math.isfinite(values.get(name, math.nan))]
+        if missing:
+            raise XtalkError(f"{deck_path}: {label}: no value of {', '.join(missing)}")
+        far0, clock, pin, far, end = (values[name] for name in names)
+        if abs(far0 - start) > RAIL_FRACTION * vdd:
+            raise XtalkError(f"{deck_path}: {label}: far end at {far0:.4f} V at t = 0, off its "
+                             f"{start:g} V rail")
+        if abs(end - end_rail) > SETTLED_FRACTION * vdd:
+            raise XtalkError(f"{deck_path}: {label}: far end at {end:.4f} V at the end of the "
+                             f"window, not settled at {end_rail:g} V")
+        if not (pin > clock and far > clock):
+            raise XtalkError(f"{deck_path}: {label}: an arrival before the clock edge")
+        found.append({"pin_ps": (pin - clock) * 1e12, "far_ps": (far - clock) * 1e12,
+                      "far_s_abs": far})
+    return found
+
+
+# OFFSET SEARCH
+def pick(kind, offsets, arrivals):
+    """Index of the kept offset: the latest far-end arrival for push-out, the earliest for
+    speed-up. A tie keeps the first."""
+    if kind not in KINDS:
+        raise XtalkError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
+    if not offsets or len(offsets) != len(arrivals):
+        raise XtalkError(f"{len(offsets)} offsets and {len(arrivals)} arrivals")
+    if not all(math.isfinite(arrival) for arrival in arrivals):
+        raise XtalkError(f"an arrival is not a number: {arrivals}")
+    choose = max if kind == "against" else min
+    return choose(range(len(arrivals)), key=lambda index: arrivals[index])
+
+
+def search(kind, quiet_far_s, simulate, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMIT,
+           refine=REFINE_STEPS, where="sweep"):
+    """Kept aggressor offset of one case and its far-end arrival, both in s from t = 0.
+
+    simulate takes a list of aggressor 50% times and gives the far-end arrival of each. The
+    list runs over offsets_ps from the quiet arrival and is extended at its spacing until the
+    change returns to zero, for at most limit more offsets. The cliff, the neighbouring pair
+    over which the change drops most towards later offsets, is then bisected refine times, each
+    new offset going to the side whose arrival it lies nearer. The kept offset is picked from
+    every offset simulated. Returns it, its arrival, every offset and arrival, and how many of
+    them the sweep took.
+    """
+    if kind not in KINDS:
+        raise XtalkError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
+    name = f"{where}: {KINDS[kind]}"
+    if len(offsets_ps) < 3 or any(b <= a for a, b in zip(offsets_ps, offsets_ps[1:])):
+        raise XtalkError(f"{name}: offsets {list(offsets_ps)} are not three or more, rising")
+
+    def measured(offsets):
+        arrivals = list(simulate(offsets))
+        if len(arrivals) != len(offsets):
+            raise XtalkError(f"{name}: {len(arrivals)} arrivals for {len(offsets)} offsets")
+        if not all(math.isfinite(arrival) for arrival in arrivals):
+            raise XtalkError(f"{name}: an arrival is not a number: {arrivals}")
+        return arrivals
+
+    def at(offset):
+        return f"{(offset - quiet_far_s) * 1e12:+.4g} ps"
+
+    # sweep
+    offsets = [quiet_far_s + offset * 1e-12 for offset in offsets_ps]
+    arrivals = measured(offsets)
+    spacing = offsets[-1] - offsets[-2]
+    added = 0
+    while abs(arrivals[-1] - quiet_far_s) >= RETURN_S:
+        if added == limit:
+            raise XtalkError(f"{name}: the far end still moves "
+                             f"{(arrivals[-1] - quiet_far_s) * 1e12:+.4g} ps at offset "
+                             f"{at(offsets[-1])}, {limit} offsets past the list")
+        offsets.append(offsets[-1] + spacing)
+        arrivals += measured(offsets[-1:])
+        added += 1
+    swept = len(offsets)
+
+    index = pick(kind, offsets, arrivals)
+    if index in (0, swept - 1):
+        end = "first" if index == 0 else "last"
+        raise XtalkError(f"{name}: the kept offset {at(offsets[index])} is the {end} of the "
+                         "sweep")
+
+    # cliff
+    sign = 1 if kind == "against" else -1
+    changes = [sign * (arrival - quiet_far_s) for arrival in arrivals]
+    cliff = max(range(swept - 1), key=lambda index: changes[index] - changes[index + 1])
+    before, after = offsets[cliff], offsets[cliff + 1]
+    moved, returned = arrivals[cliff], arrivals[cliff + 1]
+    for _ in range(refine):
+        middle = (before + after) / 2
+        arrival = measured([middle])[0]
+        offsets.append(middle)
+        arrivals.append(arrival)
+        if abs(arrival - moved) <= abs(arrival - returned):
+            before, moved = middle, arrival
+        else:
+            after, returned = middle, arrival
+
+    index = pick(kind, offsets, arrivals)
+    return {"offset_s": offsets[index], "far_s": arrivals[index], "offsets_s": offsets,
+            "arrivals_s": arrivals, "swept": swept}

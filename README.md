@@ -491,3 +491,8 @@ Everything not yet built or not yet met stands in `signoff/pending`, a row each:
 DFFHQNx3, left out while its overshoot model misses, and of the other four cells, the 0.50 V corner (with its sizing laws, RON, Cgd and the overshoot waveform), setup and
 hold, the switching victim of the crosstalk predictor (and the quiet victim held high on
 SDFHx2 and ICGx1), the flop-to-flop design, the reports and the datasheets.
+
+Two parts of the switching victim are written and tested but not yet used by `tocsin run` or a
+bench: `decks/device_table.sp` with `tocsin/device_table.py`, the Id(Vgs, Vds) table of each
+output-stage device with its bilinear lookup, and `decks/xtalk_delay.sp` with
+`tocsin/xtalk_delay.py`, the transistor-level switching victim with the aggressor offset search.
