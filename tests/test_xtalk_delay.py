@@ -161,12 +161,26 @@ def opposite_with_late_tail(sign):
 
 
 @pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
-@pytest.mark.parametrize("change, end, where", [(falling_from_first, "first", "-120 ps"),
+@pytest.mark.parametrize("change, end, where", [(falling_from_first, "first", "-420 ps"),
                                                 (opposite_with_late_tail, "last", "\\+60 ps")])
 def test_search_kept_at_an_end(kind, sign, change, end, where):
     with pytest.raises(XtalkError, match=f"^case: {xtalk_delay.KINDS[kind]}: the kept offset "
                                          f"{where} is the {end} of the sweep"):
         search(kind, change(sign), where="case")
+
+
+def peak_before_the_list(sign):
+    """The change peaks at -150 ps, 30 ps before the list's first offset, and falls 0.5 ps a ps
+    either side of it."""
+    return lambda offset: sign * max(0.0, 50.0 - 0.5 * abs(offset + 150))
+
+
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+def test_search_grows_at_its_early_end(kind, sign):
+    # the list starts at -120 ps with 15 ps spacing, so -135, -150 and -165 ps are added
+    found = search(kind, peak_before_the_list(sign))
+    assert found["swept"] == 13 + 3
+    assert relative_ps(found) == close((-150.0, sign * 50.0))
 
 
 @pytest.mark.parametrize("simulate, message", [
@@ -343,7 +357,7 @@ def test_deck_cell(built, edge, data, stored):
     deck, _ = built["deck"](edge, [(POINT, "quiet", None)])
     text = deck.text
     assert re.search(rf"^vd d 0 {data}$", text, re.MULTILINE)
-    assert re.search(r"^vclk clk 0 pwl\(0 0 1e-11 0 3.5e-11 0.7\)$", text, re.MULTILINE)
+    assert re.search(r"^vclk clk 0 pwl\(0 0 2e-10 0 2.25e-10 0.7\)$", text, re.MULTILINE)
     assert re.search(r"^xdut vss vdd clk d qn DFFHQNx1_ASAP7_75t_R$", text, re.MULTILINE)
     line = re.search(r"^\.ic .*$", text, re.MULTILINE).group(0)
     found = dict(re.findall(r"v\(xdut\.(\S+)\)=(\S+)", line))
@@ -351,17 +365,18 @@ def test_deck_cell(built, edge, data, stored):
     assert set(found.values()) == {stored}
 
 
-# The window of the quiet case is the quiet victim's plus 200 ps, and an aggressor whose ramp
-# starts 100 ps later moves the end out by 100 ps
+# The window of the quiet case is the quiet victim's plus the clock's 200 ps lead and the 200 ps
+# allowance. An aggressor ramp that starts before the clock (135 ps) leaves it as it is, and
+# one that starts 35 ps after it (235 ps) moves the end out by 35 ps.
 def test_deck_window(built):
     cases = [(POINT, "quiet", None), (POINT, "against", 150e-12), (POINT, "against", 250e-12)]
     deck, _ = built["deck"]("rise", cases)
     stops = [float(lines[1].split()[2]) for _, lines in transient_blocks(deck.text)]
     quiet = xtalk.window(POINT, built["layers"], FAR_F, WINDOW_OHM)
 
-    assert stops[0] == close(quiet + 200e-12, rel=1e-5)
-    assert stops[1] == close(quiet + 200e-12 + 125e-12, rel=1e-5)
-    assert stops[2] - stops[1] == close(100e-12, rel=1e-4)
+    assert stops[0] == close(quiet + 400e-12, rel=1e-5)
+    assert stops[1] == close(quiet + 400e-12, rel=1e-5)
+    assert stops[2] - stops[1] == close(35e-12, rel=1e-4)
 
 
 def test_deck_ramp_after_start(built):

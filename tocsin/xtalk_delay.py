@@ -4,13 +4,15 @@ from tocsin.kit import KitError, stored_nets, subckt_ports, trace_output_stage
 from tocsin.nets import route
 from tocsin.spice import Deck, max_step, render, spice_number
 from tocsin.timing import FLOPS, RAMP_PER_SLEW
-from tocsin.xtalk import (LEAD_S, RAIL_FRACTION, XtalkError, route_lines, segment_values,
+from tocsin.xtalk import (RAIL_FRACTION, XtalkError, route_lines, segment_values,
                           window)
 
 EDGES = ("rise", "fall")           # of the victim's output
 AGGRESSORS = ("quiet", "against", "with")
 KINDS = {"against": "push-out", "with": "speed-up"}
 CLOCK_SLEW_S = 20e-12
+# The clock moves 200 ps after t = 0, so that an aggressor can switch well before the victim
+CLOCK_LEAD_S = 200e-12
 # Clock to output is a fixed allowance added to the quiet window. It is generous at tt, where
 # DFFHQNx1 switches its pin in about 100 ps on 70 um of M2, and is not scaled for a slower corner.
 CLOCK_TO_OUTPUT_S = 200e-12
@@ -49,7 +51,8 @@ def switching_cell(kit, netlist, cell, edge, vdd):
     idle, active = (0.0, vdd) if flop.clock_edge == "rise" else (vdd, 0.0)
     ramp = CLOCK_SLEW_S * RAMP_PER_SLEW
     wave = " ".join(f"{spice_number(time)} {spice_number(level)}"
-                    for time, level in ((0.0, idle), (LEAD_S, idle), (LEAD_S + ramp, active)))
+                    for time, level in ((0.0, idle), (CLOCK_LEAD_S, idle),
+                                        (CLOCK_LEAD_S + ramp, active)))
 
     nets, same = stored_nets(netlist, cell, flop.output)
     level = (new == 0) == same
@@ -77,7 +80,7 @@ def aggressor_wave(point, aggressor, offset_s, edge, vdd):
         if offset_s is not None:
             raise XtalkError(f"{case_label(point, aggressor, offset_s)}: a quiet aggressor "
                              "has no offset")
-        return start, start, LEAD_S
+        return start, start, CLOCK_LEAD_S
     if aggressor not in AGGRESSORS:
         raise XtalkError(f"aggressor {aggressor!r} is not one of {', '.join(AGGRESSORS)}")
     if offset_s is None:
@@ -93,10 +96,10 @@ def aggressor_wave(point, aggressor, offset_s, edge, vdd):
 
 
 def case_stop(point, layers, far_load_f, resistance, ramp_start):
-    """The quiet window of the point, moved out by as much as the aggressor starts after
-    LEAD_S, plus the clock-to-output allowance."""
+    """The quiet window of the point after the clock's lead and the clock-to-output allowance,
+    moved out by as much as the aggressor's ramp starts after the clock."""
     base = window(point, layers, far_load_f, resistance)
-    return base + CLOCK_TO_OUTPUT_S + max(0.0, ramp_start - LEAD_S)
+    return base + CLOCK_LEAD_S + CLOCK_TO_OUTPUT_S + max(0.0, ramp_start - CLOCK_LEAD_S)
 
 
 # REFERENCE
@@ -237,7 +240,16 @@ def search(kind, quiet_far_s, simulate, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMI
         added += 1
     swept = len(offsets)
 
+    # An early aggressor can still move the arrival most, on a long route whose far end
+    # switches late, so the sweep also grows at its early end while the pick sits there
     index = pick(kind, offsets, arrivals)
+    earlier = 0
+    while index == 0 and earlier < limit:
+        offsets.insert(0, offsets[0] - spacing)
+        arrivals.insert(0, measured(offsets[:1])[0])
+        earlier += 1
+        swept += 1
+        index = pick(kind, offsets, arrivals)
     if index in (0, swept - 1):
         end = "first" if index == 0 else "last"
         raise XtalkError(f"{name}: the kept offset {at(offsets[index])} is the {end} of the "
