@@ -492,7 +492,15 @@ DFFHQNx3, left out while its overshoot model misses, and of the other four cells
 hold, the switching victim of the crosstalk predictor (and the quiet victim held high on
 SDFHx2 and ICGx1), the flop-to-flop design, the reports and the datasheets.
 
-Two parts of the switching victim are written and tested but not yet used by `tocsin run` or a
-bench: `decks/device_table.sp` with `tocsin/device_table.py`, the Id(Vgs, Vds) table of each
-output-stage device with its bilinear lookup, and `decks/xtalk_delay.sp` with
-`tocsin/xtalk_delay.py`, the transistor-level switching victim with the aggressor offset search.
+Three parts of the switching victim are written and tested but not yet used by `tocsin run` or
+a bench:
+
+- `decks/device_table.sp` with `tocsin/device_table.py`, the Id(Vgs, Vds) table of each
+  output-stage device with its bilinear lookup.
+- `decks/xtalk_delay.sp` with `tocsin/xtalk_delay.py`, the transistor-level switching victim with
+  the aggressor offset search.
+- `tocsin/xtalk_switch.py`, the prediction. A straight ramp drives the stage's input node through
+  a resistance, the node carries the stage's gate capacitance and Cgd to the output, and the
+  output current is read from both device tables.
+
+The calibration of the input ramp and its resistance on the training list is not written yet.
