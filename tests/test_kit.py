@@ -407,5 +407,5 @@ def test_netlist_scratch_on_a_full_disk(kit, tmp_path, monkeypatch, writer):
 
     target = f"{DFF}.sp" if writer == "cell" else "INV_GOOD.probed.sp"
     assert caught.value.errno == errno.ENOSPC
-    assert scratches == [f"{target}.{os.getpid()}.tmp"]
+    assert scratches == [f".{target}.{os.getpid()}.tmp"]
     assert list(tmp_path.iterdir()) == []

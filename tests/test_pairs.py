@@ -486,18 +486,18 @@ FAULTS = {
     "far_load_fall": (
         "the far-end load is the D pin's fall_capacitance",
         'float(pins[0]["capacitance"])', 'float(pins[0]["fall_capacitance"])',
-        {"tests/test_pairs.py::test_predicted_columns"}),
+        {"tests/test_pairs.py::test_predicted_columns"}, "tocsin/liberty.py"),
 }
 
 
 @pytest.mark.parametrize("fault", FAULTS)
 def test_planted_bug(tmp_path, fault):
-    reason, old, new, expected = FAULTS[fault]
+    reason, old, new, expected, *planted = FAULTS[fault]
     copy = tmp_path / "copy"
     for folder in ("tocsin", "decks", "tests", "models", "lib"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", copy)
-    source = copy / "tocsin" / "pairs.py"
+    source = copy / (planted[0] if planted else "tocsin/pairs.py")
     text = source.read_text()
     assert text.count(old) == 1, old
     source.write_text(f"# Deliberate test bug: {reason}.\n" + text.replace(old, new))
@@ -505,7 +505,7 @@ def test_planted_bug(tmp_path, fault):
     # the copy is imported ahead of the editable install because it is the working folder
     origin = subprocess.run([sys.executable, "-c", "import tocsin.pairs as p; print(p.__file__)"],
                             cwd=copy, capture_output=True, text=True)
-    assert Path(origin.stdout.strip()) == source, origin.stderr
+    assert Path(origin.stdout.strip()) == copy / "tocsin" / "pairs.py", origin.stderr
 
     tests = ["tests/test_pairs.py::test_predicted_columns",
              "tests/test_pairs.py::test_reference_columns"]

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError
 
 from tocsin import liberty, nets, waveform, xtalk
-from tocsin.kit import Kit, KitError, read_header, trace_output_stage
+from tocsin.kit import Kit, KitError, joined_lines, read_header, trace_output_stage
 from tocsin.spice import Runner, SpiceError, run_job
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER",
@@ -97,17 +97,6 @@ def netlist_stage(path, cell, output):
     return fins["nmos"], fins["pmos"]
 
 
-def joined_lines(text):
-    """Lines of a SPICE netlist with each "+" continuation joined to the line it continues."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def checked_stage(kit, netlist, cell):
     """The cell's output stage traced from the CDL, held to the extracted netlist's fins."""
     stage = trace_output_stage(kit.cdl_netlist, cell)
@@ -151,10 +140,6 @@ def checked_corner(kit, found):
     return corner
 
 
-def kit_header(kit):
-    return read_header(kit.header_file)
-
-
 def buffer_bench(environ, root="."):
     """Every library cell's stage at the held-out loads against its model; figures by name."""
     found = settings(environ)
@@ -195,12 +180,12 @@ def xtalk_bench(environ, root="."):
         couts = {held: model["cout_hold"][f"{held}_fF"] * 1e-15 for held in xtalk.HELD}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{model_path}: no holding tables and cout_hold ({error})") from None
-    header = kit_header(kit)
+    header = read_header(kit.header_file)
     layers = nets.read_layers(kit.setrc_file, header)
     try:
-        load = liberty.read_pin_capacitance(root / "lib" / corner.name /
-                                            f"{xtalk.FAR_CELL}.lib", xtalk.FAR_CELL,
-                                            xtalk.FAR_PIN) * 1e-15
+        load = liberty.read_pin_capacitance_f(root / "lib" / corner.name /
+                                              f"{xtalk.FAR_CELL}.lib", xtalk.FAR_CELL,
+                                              xtalk.FAR_PIN)
     except liberty.LibertyError as error:
         raise BenchError(str(error)) from None
 

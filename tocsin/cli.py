@@ -190,7 +190,7 @@ def far_load(results, caps, corner, out):
         pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
         return liberty.pin_capacitance(pins[xtalk.FAR_PIN]) * 1e-15
     path = out / "lib" / corner.name / f"{cell}.lib"
-    return liberty.read_pin_capacitance(path, cell, xtalk.FAR_PIN) * 1e-15
+    return liberty.read_pin_capacitance_f(path, cell, xtalk.FAR_PIN)
 
 
 def xtalk_decks(kit, corner, cells, header, build, stage_models, load):

@@ -297,20 +297,33 @@ def rewrite_for_osdi(lines):
     return out
 
 
-def write_if_changed(target, text):
-    """Write a netlist through a scratch file of this process, unless it already holds text."""
-    if target.exists() and target.read_text() == text:
-        return
-    scratch = target.with_name(f"{target.name}.{os.getpid()}.tmp")
+def write_through_scratch(target, text):
+    """Write text to target through a scratch file and a rename, so that a reader in another
+    process sees the old text or the new one, never part of either.
+
+    A failed write removes the scratch file. Its OSError names target, because a write that
+    fills the disk raises one with no file name.
+    """
+    target = Path(target)
+    scratch = target.with_name(f".{target.name}.{os.getpid()}.tmp")
     try:
         scratch.write_text(text)
         scratch.replace(target)
-    except OSError as error:
+    except BaseException as error:
         scratch.unlink(missing_ok=True)
-        raise OSError(error.errno, error.strerror, str(target)) from None
-    except BaseException:
-        scratch.unlink(missing_ok=True)
+        if isinstance(error, OSError) and error.filename is None:
+            raise OSError(error.errno, error.strerror, str(target)) from None
         raise
+
+
+def write_if_changed(target, text):
+    """Write text to target through a scratch file, unless it already holds exactly that."""
+    try:
+        if Path(target).read_text() == text:
+            return
+    except (FileNotFoundError, UnicodeDecodeError):
+        pass
+    write_through_scratch(target, text)
 
 
 def write_cell_netlist(kit, cell, folder):
@@ -461,25 +474,26 @@ def trace_output_stage(path, cell):
                        sum(d.nfin for d in pullup), pulldown + pullup)
 
 
-def stage_gate_nets(netlist, cell, output):
-    """Gate nets of the devices that drive output from the rails in an extracted netlist.
-
-    The output pin reaches its devices through the extraction's network of that net, the
-    instance of PM_<cell>%<output>, which lists the device nets it joins. A latch whose node
-    drives the output stage is set through these nets by .ic.
-    """
-    network = f"PM_{cell}%{output}"
-    nets = None
-    devices = []
-    inside = False
+def joined_lines(text):
+    """Lines of a SPICE netlist with each "+" continuation joined to the line it continues."""
     lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def extracted_cell(netlist, cell):
+    """Devices of a cell in an extracted netlist as (drain, gate, source, model), and its
+    PM_<cell>%<net> instances as (subcircuit, ports), the first port being the ground net."""
     with open(netlist, errors="replace") as handle:
-        for line in handle:
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line.strip())
-    for line in lines:
+        text = handle.read()
+    devices = []
+    networks = []
+    inside = False
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
@@ -490,12 +504,26 @@ def stage_gate_nets(netlist, cell, output):
             continue
         if words[0].lower() == ".ends":
             inside = False
-        elif words[0].lower().startswith("x") and words[-1] == network:
-            nets = set(words[1:-1])
+        elif words[0].lower().startswith("x") and words[-1].startswith(f"PM_{cell}%"):
+            networks.append((words[-1], words[1:-1]))
         elif words[0].upper().startswith(("M", "N")) and len(words) >= 6:
             devices.append((words[1], words[2], words[3], words[5].lower()))
-    if nets is None:
+    return devices, networks
+
+
+def stage_gate_nets(netlist, cell, output):
+    """Gate nets of the devices that drive output from the rails in an extracted netlist.
+
+    The output pin reaches its devices through the extraction's network of that net, the
+    instance of PM_<cell>%<output>, which lists the device nets it joins. A latch whose node
+    drives the output stage is set through these nets by .ic.
+    """
+    network = f"PM_{cell}%{output}"
+    devices, networks = extracted_cell(netlist, cell)
+    joined = [set(ports) for name, ports in networks if name == network]
+    if not joined:
         raise KitError(netlist, f"{network} instance in {cell}")
+    nets = joined[0]
     gates = {"nmos": set(), "pmos": set()}
     for drain, gate, source, model in devices:
         kind = model.split("_")[0]
@@ -511,38 +539,17 @@ def extracted_groups(netlist, cell):
     """Devices of a cell in an extracted netlist, and its nets grouped into electrical nodes.
 
     Each PM_<cell>%<net> instance joins the device nets of one node through the extraction's
-    network, so every net it lists belongs to one group. Returns the devices as (drain, gate,
-    source, model) and a map from each net name to its group, a frozenset.
+    network, so every net it lists belongs to one group, with the pin a named network reaches.
+    Returns the devices as (drain, gate, source, model) and a map from each net name to its
+    group, a frozenset.
     """
-    lines = []
-    with open(netlist, errors="replace") as handle:
-        for line in handle:
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line.strip())
-    devices = []
-    joined = []
-    inside = False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if not inside:
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-        elif words[0].lower().startswith("x") and words[-1].startswith(f"PM_{cell}%"):
-            joined.append(set(words[2:-1]) | ({words[-1].split("%", 1)[1]}
-                                               if not words[-1].split("%", 1)[1].isdigit()
-                                               else set()))
-        elif words[0].upper().startswith(("M", "N")) and len(words) >= 6:
-            devices.append((words[1], words[2], words[3], words[5].lower()))
+    devices, networks = extracted_cell(netlist, cell)
     if not devices:
         raise KitError(netlist, f"devices of {cell}")
+    joined = []
+    for name, ports in networks:
+        pin = name.split("%", 1)[1]
+        joined.append(set(ports[1:]) | (set() if pin.isdigit() else {pin}))
 
     groups = {}
     for nets in joined:

@@ -1,9 +1,10 @@
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from tocsin.nets import NetError, unit_value
 from tocsin.timing import FLOPS
 
 UNIT_ATTRIBUTES = ["time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -164,20 +165,31 @@ def read_library(path):
     return parse_library(Path(path).read_text())
 
 
-def read_pin_capacitance(path, cell, pin):
-    """The capacitance attribute of a cell's pin in a Liberty file, in the file's unit."""
+def read_pin_capacitance_f(path, cell, pin):
+    """The capacitance attribute of a cell's pin in a Liberty file, in F by the file's own
+    capacitive_load_unit; it must be positive."""
     path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: Liberty not found")
     try:
         library = read_library(path)
-    except OSError as error:
-        raise LibertyError(f"{path}: {error.strerror}") from None
-    except Exception as error:
-        raise LibertyError(f"{path}: does not parse ({error})") from None
-    group = _only(_only(library, "cell", path, cell), "pin", f"{path}: {cell}", pin)
+        unit = unit_value(library["capacitive_load_unit"], "f")
+    except LibertyParserError as error:
+        raise LibertyError(f"{path}: does not parse ({' '.join(str(error).split())})") from None
+    except (KeyError, IndexError, NetError):
+        raise LibertyError(f"{path}: no capacitive_load_unit in farads") from None
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
+    pins = [group for found in cells for group in found.get_groups("pin")
+            if str(group.args[0]) == pin]
+    if len(cells) != 1 or len(pins) != 1:
+        raise LibertyError(f"{path}: {len(pins)} pins {pin} of {cell}, not one")
     try:
-        return float(group["capacitance"])
+        value = float(pins[0]["capacitance"])
     except (KeyError, TypeError, ValueError):
-        raise LibertyError(f"{path}: no capacitance of pin {pin} of {cell}") from None
+        value = float("nan")
+    if not value > 0 or value == float("inf"):
+        raise LibertyError(f"{path}: no positive capacitance of pin {pin} of {cell}")
+    return value * unit
 
 
 def _only(parent, kind, where, name=None):

@@ -7,11 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import LibertyParserError
 
 from tocsin import liberty, nets, xtalk
-from tocsin.kit import CORNER_NAMES, Kit, KitError, read_header, write_cell_netlist
-from tocsin.spice import Interrupted, Runner, SpiceError, write_through_scratch
+from tocsin.kit import (CORNER_NAMES, Kit, KitError, read_header, write_cell_netlist,
+                        write_through_scratch)
+from tocsin.spice import Interrupted, Runner, SpiceError
 
 COLUMNS = ("cell", "corner", "form", "layer", "length_um", "share", "slew_ps", "driver_ohm",
            "held")
@@ -223,28 +223,7 @@ def cout_hold(model, path, held):
 def far_load(root, corner):
     """D pin capacitance of our DFFHQNx1 Liberty at a corner, in F."""
     path = Path(root) / "lib" / corner / f"{xtalk.FAR_CELL}.lib"
-    if not path.is_file():
-        raise PairsError(f"{path}: Liberty not found")
-    try:
-        library = liberty.read_library(path)
-        unit = nets.unit_value(library["capacitive_load_unit"], "f")
-    except LibertyParserError as error:
-        raise PairsError(f"{path}: does not parse ({' '.join(str(error).split())})") from None
-    except (KeyError, IndexError, nets.NetError):
-        raise PairsError(f"{path}: no capacitive_load_unit in farads") from None
-    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]) == xtalk.FAR_CELL]
-    pins = [pin for cell in cells for pin in cell.get_groups("pin")
-            if str(pin.args[0]) == xtalk.FAR_PIN]
-    if len(cells) != 1 or len(pins) != 1:
-        raise PairsError(f"{path}: {len(pins)} pins {xtalk.FAR_PIN} of {xtalk.FAR_CELL}, not one")
-    try:
-        value = float(pins[0]["capacitance"])
-    except (KeyError, TypeError, ValueError):
-        value = math.nan
-    if not math.isfinite(value) or not value > 0:
-        raise PairsError(f"{path}: no positive capacitance of pin {xtalk.FAR_PIN} of "
-                         f"{xtalk.FAR_CELL}")
-    return value * unit
+    return liberty.read_pin_capacitance_f(path, xtalk.FAR_CELL, xtalk.FAR_PIN)
 
 
 def holdings(pairs, kit, root):

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from tocsin.kit import sha256_file
+from tocsin.kit import sha256_file, write_if_changed, write_through_scratch
 
 PACKAGE = Path(__file__).resolve().parent
 DECKS = PACKAGE.parent / "decks"
@@ -123,26 +123,6 @@ def max_step(slew_s):
     sparse solver or a step of 0.999 ps ran it through.
     """
     return 0.999 * min(1e-12, slew_s / 5.0)
-
-
-# FILES
-def write_through_scratch(target, text):
-    """Write text to target through a scratch file and a rename, so that a reader in another
-    process sees the old text or the new one, never part of either.
-
-    A failed write removes the scratch file. Its OSError names target, because a write that
-    fills the disk raises one with no file name.
-    """
-    target = Path(target)
-    scratch = target.with_name(f".{target.name}.{os.getpid()}.tmp")
-    try:
-        scratch.write_text(text)
-        scratch.replace(target)
-    except BaseException as error:
-        scratch.unlink(missing_ok=True)
-        if isinstance(error, OSError) and error.filename is None:
-            raise OSError(error.errno, error.strerror, str(target)) from None
-        raise
 
 
 # COST
@@ -475,12 +455,7 @@ class Runner:
         """Write the rendered deck, leaving a file that already holds its text untouched."""
         deck.path = self.deck_root / f"{deck.name}.sp"
         deck.path.parent.mkdir(parents=True, exist_ok=True)
-        try:
-            if deck.path.read_text() == deck.text:
-                return
-        except (FileNotFoundError, UnicodeDecodeError):
-            pass
-        write_through_scratch(deck.path, deck.text)
+        write_if_changed(deck.path, deck.text)
 
     def _clear_failed(self, name):
         """Remove the run folder kept for a deck that now has values, and the folders it

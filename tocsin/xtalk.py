@@ -178,6 +178,15 @@ def glitch_deck(kit, corner, cell, netlist, held, form, points, layers, far_load
                 transients=len(points)), points
 
 
+def measured(values, names, index, where):
+    """The finite values of one transient's measures, in the order of names."""
+    found = [values.get(f"{name}_{index}", math.nan) for name in names]
+    missing = [f"{name}_{index}" for name, value in zip(names, found) if not math.isfinite(value)]
+    if missing:
+        raise XtalkError(f"{where}: no value of {', '.join(missing)}")
+    return found
+
+
 def read_glitches(result, deck_path, points, held, vdd):
     """Peak in % of VDD (signed: up when held low) and width at half the peak in ps."""
     values = result["measures"]
@@ -185,11 +194,8 @@ def read_glitches(result, deck_path, points, held, vdd):
     sign = 1 if held == "low" else -1
     found = []
     for index, point in enumerate(points):
-        names = [f"{name}_{index}" for name in ("far0", "peak", "up", "down", "end")]
-        missing = [name for name in names if not math.isfinite(values.get(name, math.nan))]
-        if missing:
-            raise XtalkError(f"{deck_path}: {point.label}: no value of {', '.join(missing)}")
-        far0, peak, up, down, end = (values[name] for name in names)
+        far0, peak, up, down, end = measured(values, ("far0", "peak", "up", "down", "end"),
+                                             index, f"{deck_path}: {point.label}")
         if abs(far0 - rail) > RAIL_FRACTION * vdd:
             raise XtalkError(f"{deck_path}: {point.label}: far end at {far0:.4f} V at t = 0, "
                              f"off its {rail:g} V rail")

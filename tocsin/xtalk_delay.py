@@ -4,7 +4,7 @@ from tocsin.kit import KitError, stored_nets, subckt_ports, trace_output_stage
 from tocsin.nets import route
 from tocsin.spice import Deck, max_step, render, spice_number
 from tocsin.timing import FLOPS, RAMP_PER_SLEW
-from tocsin.xtalk import (RAIL_FRACTION, XtalkError, route_lines, segment_values,
+from tocsin.xtalk import (RAIL_FRACTION, measured, XtalkError, route_lines, segment_values,
                           window)
 
 EDGES = ("rise", "fall")           # of the victim's output
@@ -164,11 +164,7 @@ def read_delays(result, deck_path, cases, vdd, edge):
     found = []
     for index, (point, aggressor, offset_s) in enumerate(cases):
         label = case_label(point, aggressor, offset_s)
-        names = [f"{name}_{index}" for name in MEASURES]
-        missing = [name for name in names if not math.isfinite(values.get(name, math.nan))]
-        if missing:
-            raise XtalkError(f"{deck_path}: {label}: no value of {', '.join(missing)}")
-        far0, clock, pin, far, end = (values[name] for name in names)
+        far0, clock, pin, far, end = measured(values, MEASURES, index, f"{deck_path}: {label}")
         if abs(far0 - start) > RAIL_FRACTION * vdd:
             raise XtalkError(f"{deck_path}: {label}: far end at {far0:.4f} V at t = 0, off its "
                              f"{start:g} V rail")
