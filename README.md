@@ -472,12 +472,12 @@ check runs each again on a copy with a patch applied: `tests/faults/no_cgd_zero.
 `overshoot_peak` and `tests/faults/pmos_ron_low.patch` must fail `glitch_peak`. OpenSTA then reads every Liberty with no warning, Yosys maps
 the shift register with each library, and Icarus compiles each model.
 
-On a clean clone of commit 524748a with an empty HOME, `taskset -c 0,1 bash .ci/run` took 7 min
-15 s. The 1661 tests took 259 s, and the sample (run `20261220T085058Z-2c83c6a1-ad20b86c`) took
-131.6 s of ngspice CPU over 34 decks and 408 transients on the two cores, the quiet-victim decks
+On a clean clone of commit 7e8667e with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
+19 s. The 1661 tests took 209 s, and the sample (run `20261220T090544Z-ef0a5436-4d9d25ef`) took
+130.3 s of ngspice CPU over 34 decks and 408 transients on the two cores, the quiet-victim decks
 of DFFHQNx1 on both lists included. signoff's spec check, with the benches `buffer` and `xtalk`,
-took 21 s, and its faults check, which runs each bench again on a patched copy, 12 s. Commits
-after 524748a change only the README.
+took 20 s, and its faults check, which runs each bench again on a patched copy, 12 s. Commits
+after 7e8667e change only the README.
 The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to compare and reports its
 lock check as not applicable.
 
