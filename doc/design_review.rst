@@ -3,8 +3,9 @@ Design review findings
 
 The plan was read twice for faults. The first reading gave findings O1 to O5 (ordinary
 operation), L1 to L8 (limits and errors) and B1 to B5 (budgets), each with a short ngspice run on
-the kit. A reading of the crosstalk plan gave T1 to T5. The second reading, from the plan and
-the specification only, gave cases R1 to R4. This
+the kit. A reading of the crosstalk plan gave T1 to T5, and a review of the revised crosstalk
+sections X1 to X5. The second reading, from the plan and the specification only, gave cases R1
+to R4. This
 table holds each of them with the part of tocsin that carries the fix and the test or run that
 covers it. A row whose part is not built yet names that part, and ``release:design_review`` stays
 in ``signoff/pending`` until every row has its test.
@@ -190,18 +191,28 @@ DFFHQNx1 on coupled M2 routes, gave findings T1 to T5.
        0.50 V the push-out is +399.3 ps at +630 ps and nothing at +660 ps, and a list ending at
        +400 ps reads 18 % low.
      - high
-     - The arrival is the last 50 % crossing, the sweep runs until the change returns to zero
-       and refines the cliff by a search limited by count, and a kept offset at either end is an
-       error.
-     - Not built yet (the switching victim). The rule stands in ``release:gate_xtalk_delta``.
+     - The arrival is the last 50 % crossing, the sweep grows until the change returns to zero
+       and four rounds then simulate halfway to both neighbours of the kept offset, and a kept
+       offset at either end is an error.
+     - ``tests/test_xtalk_delay.py::test_search_kept_at_an_end`` fails a sweep whose kept
+       offset is its first or last, ``test_search_extends_to_a_late_cliff`` and
+       ``test_search_refines_the_cliff`` hold the growth and the rounds to a hand calculation,
+       and ``test_search_refines_a_peak_inside_an_interval`` finds a speed-up peak that the
+       earlier cliff bisection missed. At 0.70 V the held-out 200 um, share 0.6 push-out keeps
+       +179.1 ps (fall) and +240 ps (rise), past the list's +60 ps, at +307.9 ps and +378.7 ps
+       (run ``20261220T141347Z-76cbdb4d-fb830167``). The 0.50 V case is not built yet.
    * - T2
      - Device tables that stop at the rails raise on the commonest switching case. QN reaches
        0.710 V from the Cgd kick on a quiet 20 um route at 0.70 V.
      - high
-     - Tables span −0.3·VDD to 1.3·VDD in Vgs and Vds, and a lookup outside them is an error.
-     - Not built yet (the switching victim). The quiet victim's holding tables span −VDD/2 to
-       VDD, and ``tests/test_xtalk.py::test_holding_current_outside`` holds a lookup just past
-       either end to an error.
+     - The Id(Vgs, Vds) tables span −0.8·VDD to 1.8·VDD on both axes in steps of 2 % of VDD,
+       and a lookup outside them is an error.
+     - ``tests/test_xtalk_switch.py::test_opposing_kick_stays_inside_the_tables`` predicts
+       20 um, share 0.6 with an opposing aggressor 30 ps early from the committed model. The pin
+       goes 210 mV below 0 V (rise) and 207 mV above VDD (fall), past the −0.3·VDD to 1.3·VDD
+       span first planned, and stays inside the tables. A Newton trial point outside the
+       tables is refused by the solver, and ``test_outside_the_tables_fails`` holds a stage
+       that leaves them to an error.
    * - T3
      - A clocked settle wait before each glitch is too short at 0.50 V and doubles each run.
      - medium
@@ -229,6 +240,52 @@ DFFHQNx1 on coupled M2 routes, gave findings T1 to T5.
        ``20261220T064017Z-ae8ffe1a-c4834c9b``), and ``tests/test_xtalk.py::test_cout_hold_low``
        holds it between 0.25 fF and 0.35 fF. The transient lock-in stands in for ``.ac``,
        because ``.ic`` does not set an ``.ac`` operating point.
+
+Revised crosstalk sections
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - Icarus drops an SDF ``INTERCONNECT`` under ``-gspecify`` alone.
+     - high
+     - Build twice with ``-gspecify -ginterconnect`` and ``-T min`` and ``-T max``, and fail
+       on any "SDF ERROR" line.
+     - Not built yet (flop-to-flop design). The rule stands in ``release:gate_specify_applied``.
+   * - X2
+     - Crosstalk benches over every cell and corner push CI past 60 minutes.
+     - high
+     - CI benches DFFHQNx1 on the held-out list, and the full sweep is ``tocsin run``'s.
+     - Bench ``xtalk`` holds itself to 400 cell transients and 400 predicted networks and prints
+       both counts. The switching searches of the bench run on three held-out points.
+   * - X3
+     - ``aggressor_swapped`` passes when the aggressor is reversed on both sides, because
+       push-out and speed-up then read alike.
+     - medium
+     - The patch reverses the aggressor in the prediction alone, and spec rows
+       ``pushout_sign`` and ``speedup_sign`` need a predicted push-out and speed-up above zero.
+     - Fault ``aggressor_swapped`` (``tests/faults/aggressor_swapped.patch``) must fail
+       ``spec:xtalk_delta`` in signoff's faults check.
+   * - X4
+     - The worst pin delay and the worst wire delay taken at different offsets overstate a
+       200 um push-out path by 13.7 %.
+     - medium
+     - One offset per case, kept by the far-end arrival, gives every figure of the case.
+     - ``xtalk_delay.search`` keeps one offset and its arrival, and the report's and bench's
+       figures come from it. The split into IOPATH and INTERCONNECT is not built yet
+       (``release:sdf_f2f``).
+   * - X5
+     - The Rout recovery figure of R3 was not simulated.
+     - low
+     - The quiet case uses the holding table, and the switching case the device tables.
+     - Spec rows ``glitch_peak`` and ``xtalk_delta``, and the linear model's figures of R3.
 
 Second reading
 --------------
@@ -267,7 +324,11 @@ Second reading
      - While the stage switches, drive the victim from Id(Vgs, Vds) tables of both devices, as
        the holding case does at fixed Vgs. Rout stays for the paper's tables and the sizing
        laws.
-     - Not built yet (crosstalk). The rule stands in the reason of ``release:gate_xtalk_delta``.
+     - Run ``20261220T141347Z-76cbdb4d-fb830167`` (``reports/xtalk.tt.md``) solves the linear
+       macromodel of (17) to (19) beside the tables on every case. On DFFHQNx1's held-out list
+       the linear model's push-out errors reach 124 and 68 times the bound (rise, fall) and
+       its quiet delays 8.0 and 8.5 times, where the tables give 0.43 and 0.32, and 0.11 and
+       0.18. Spec row ``xtalk_delta`` gates the tables.
    * - R4
      - With speed-up in the SDF ``INTERCONNECT`` minimum, a short coupled route gives about
        −9 ps, which an event simulator takes as 0, so minimum-delay simulation runs 9 ps slow and

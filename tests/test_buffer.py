@@ -745,3 +745,19 @@ def test_window_fault_caught(tmp_path):
     assert failed == WINDOW_TESTS, output[-3000:]
     raised = re.findall(r"^\S+\.py:\d+: (\w+)$", output, re.MULTILINE)
     assert raised == ["AssertionError"] * len(WINDOW_TESTS), output[-3000:]
+
+
+# MODEL TEXT
+def test_model_text_keeps_number_lists_on_one_line():
+    from tocsin.buffer import model_text
+
+    model = {"table": {"id_A": [[1.5e-05, -2.25e-12, 0.0], [3, 4, -5e+20]], "vgs_V": [-0.56, 1.26]},
+             "names": ["a", "b"], "value": 0.125}
+    text = model_text(model)
+    assert json.loads(text) == model
+    lines = text.splitlines()
+    assert '      [1.5e-05, -2.25e-12, 0.0],' in lines
+    assert '      [3, 4, -5e+20]' in lines
+    assert '    "vgs_V": [-0.56, 1.26]' in lines
+    # a list of strings keeps one item a line
+    assert '    "a",' in lines

@@ -89,7 +89,7 @@ def test_plain_tocsin_names_the_commands(capsys):
     assert caught.value.code == 2
     last = capsys.readouterr().err.splitlines()[-1]
     assert last == ("tocsin: error: a command is required: run (characterise cells and write their "
-                    "views), xtalk (predict the glitch on your own pairs) or views (OpenSTA, Yosys "
+                    "views), xtalk (predict crosstalk on your own pairs) or views (OpenSTA, Yosys "
                     "and Icarus read the written views)")
 
 

@@ -27,7 +27,8 @@ def test_templates_present():
                                                  "device_cgd.sp", "device_iv.sp",
                                                  "device_table.sp", "device_triode.sp",
                                                  "pin_cap.sp", "xtalk_delay.sp",
-                                                 "xtalk_glitch.sp", "xtalk_network.sp"]
+                                                 "xtalk_glitch.sp", "xtalk_network.sp",
+                                                 "xtalk_switch_network.sp"]
 
 
 # TEMPLATES
@@ -38,8 +39,8 @@ def test_template_lines(template):
     assert re.match(r"^\* \S", lines[0]), "the first line is not a title"
     assert re.search(r"^\.option\b.*\bklu\b", text, re.MULTILINE | re.IGNORECASE)
     assert re.search(r"^\.temp\s+\S", text, re.MULTILINE | re.IGNORECASE)
-    # the predicted network's deck has no transistor, so it reads no model card
-    if template.name != "xtalk_network.sp":
+    # the predicted networks' decks have no transistor, so they read no model card
+    if template.name not in ("xtalk_network.sp", "xtalk_switch_network.sp"):
         assert '.include "@models@"' in lines
 
     comments = [line for line in lines[1:] if line.startswith("*")]

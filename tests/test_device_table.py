@@ -17,11 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DFF = "DFFHQNx1_ASAP7_75t_R"
 VDD = 0.7
 
-# the plan at 0.7 V: -0.21 V to 0.91 V in 14 mV steps on both axes, 0 V at index 15 and
-# VDD at index 65
-POINTS = 81
-ZERO, ON = 15, 65
-LOW_V, STEP_V = -0.21, 0.014
+# the plan at 0.7 V: -0.56 V to 1.26 V in 14 mV steps on both axes, 0 V at index 40 and
+# VDD at index 90
+POINTS = 131
+ZERO, ON = 40, 90
+LOW_V, STEP_V = -0.56, 0.014
 VOLTAGES = LOW_V + STEP_V * np.arange(POINTS)
 
 
@@ -215,7 +215,8 @@ def test_read_tables_good():
 
 def test_read_tables_then_lookup():
     tables = read_tables(deck_result(), "deck.sp", VDD)
-    for gate, drain in ((0.4235, 0.1563), (-0.2031, 0.9049), (0.6123, -0.1047)):
+    # the second point lies in the first gate interval and the last drain interval
+    for gate, drain in ((0.4235, 0.1563), (-0.5531, 1.2549), (0.6123, -0.1047)):
         current, by_gate, by_drain = lookup(tables, "nmos", gate, drain)
         assert current == pytest.approx(bilinear_current(gate, drain), rel=1e-9, abs=1e-18)
         assert by_gate == pytest.approx(1e-4 * drain, rel=1e-9, abs=1e-15)
@@ -283,8 +284,8 @@ def all_zero_currents(*pairs):
     return change
 
 
-# the largest current is 100 uA/V x 1.91 x 0.91 V, at the top corner
-LARGEST_A = 1e-4 * 1.91 * 0.91
+# the largest current is 100 uA/V x 2.26 x 1.26 V, at the top corner
+LARGEST_A = 1e-4 * 2.26 * 1.26
 ZERO_LIMIT_A = device_table.ZERO_FRACTION * LARGEST_A
 TOLERANCE_V = device_table.VOLTAGE_TOLERANCE_V
 PAST, INSIDE = 1.01, 0.99
@@ -292,50 +293,56 @@ PAST, INSIDE = 1.01, 0.99
 # rise of the current over one drain step on the row at gate = VDD
 ON_STEP_A = 1e-4 * (1 + VDD) * STEP_V
 
+# Indices 1, 35, 65, 76 and 130 are -0.546, -0.07, 0.35, 0.504 and 1.26 V. The table has
+# 131 x 131 = 17161 rows, 130 x 131 = 17030 without its last gate. The zero limit is
+# 1e-6 x 284.76 uA = 2.8476e-10 A, so 1.01 of it is 2.876e-10 A and 3 of it 8.543e-10 A.
+
 GARBLES = {
     "empty": (lambda rows: [], "not 4 columns"),
     "3_columns": (lambda rows: [row[1:] for row in rows], "not 4 columns"),
     "5_columns": (lambda rows: [row + [0.0] for row in rows], "not 4 columns"),
-    "missing_row": (lambda rows: rows[:100] + rows[101:], "6560 rows, not 6561"),
-    "extra_row": (lambda rows: rows + [list(rows[-1])], "6562 rows, not 6561"),
-    "missing_gate": (lambda rows: rows[:-POINTS], "6480 rows, not 6561"),
+    "missing_row": (lambda rows: rows[:100] + rows[101:], "17160 rows, not 17161"),
+    "extra_row": (lambda rows: rows + [list(rows[-1])], "17162 rows, not 17161"),
+    "missing_gate": (lambda rows: rows[:-POINTS], "17030 rows, not 17161"),
     "short_row": (lambda rows: rows[:7] + [rows[7][:3]] + rows[8:], "not a table of numbers"),
     "not_a_number": (with_value(30, 40, 3, "1.2.3"), "not a table of numbers"),
     "nan": (with_value(30, 40, 3, math.nan), f"row {row_of(30, 40)} is not finite"),
     "infinite_gate": (with_value(2, 3, 1, -math.inf), f"row {row_of(2, 3)} is not finite"),
-    "repeated_row": (copied_row(101, 100), "row 101 has drain 0.056 V, not 0.07 V"),
-    "swapped_rows": (swapped_rows(100, 101), "row 100 has drain 0.07 V, not 0.056 V"),
+    # rows 175 and 176 are on the second gate row, 131 + 44 and 131 + 45
+    "repeated_row": (copied_row(176, 175), "row 176 has drain 0.056 V, not 0.07 V"),
+    "swapped_rows": (swapped_rows(175, 176), "row 175 has drain 0.07 V, not 0.056 V"),
     "repeated_gate": (lambda rows: rows[:POINTS] + rows[:-POINTS],
-                      f"row {POINTS} has gate -0.21 V, not -0.196 V"),
-    "drain_outer": (drain_outer, "row 1 has gate -0.196 V, not -0.21 V"),
+                      f"row {POINTS} has gate -0.56 V, not -0.546 V"),
+    "drain_outer": (drain_outer, "row 1 has gate -0.546 V, not -0.56 V"),
     "gate_under": (offset_value(30, 7, 1, -PAST * TOLERANCE_V), f"row {row_of(30, 7)} has gate"),
     "gate_over": (offset_value(30, 7, 1, PAST * TOLERANCE_V), f"row {row_of(30, 7)} has gate"),
     "drain_under": (offset_value(30, 7, 2, -PAST * TOLERANCE_V), f"row {row_of(30, 7)} has drain"),
-    "drain_over": (offset_value(80, 80, 2, PAST * TOLERANCE_V), f"row {row_of(80, 80)} has drain"),
+    "drain_over": (offset_value(130, 130, 2, PAST * TOLERANCE_V),
+                   f"row {row_of(130, 130)} has drain"),
     "swept_under": (offset_value(0, 0, 0, -PAST * TOLERANCE_V),
                     "row 0 has swept drain"),
     "swept_over": (offset_value(5, 9, 0, PAST * TOLERANCE_V), f"row {row_of(5, 9)} has swept"),
-    "zero_over": (with_value(40, ZERO, 3, PAST * ZERO_LIMIT_A),
-                  r"current at 0 V drain is 1.755e-10 A at gate 0.35 V, over 1e-06 of "
-                  r"0.0001738 A"),
+    "zero_over": (with_value(65, ZERO, 3, PAST * ZERO_LIMIT_A),
+                  r"current at 0 V drain is 2.876e-10 A at gate 0.35 V, over 1e-06 of "
+                  r"0.0002848 A"),
     "zero_under": (with_value(0, ZERO, 3, -PAST * ZERO_LIMIT_A),
-                   "current at 0 V drain is -1.755e-10 A at gate -0.21 V"),
-    "zero_worst_later": (all_zero_currents((10, 2 * ZERO_LIMIT_A), (40, -3 * ZERO_LIMIT_A)),
-                         "current at 0 V drain is -5.214e-10 A at gate 0.35 V"),
-    "zero_worst_first": (all_zero_currents((10, -3 * ZERO_LIMIT_A), (40, 2 * ZERO_LIMIT_A)),
-                         "current at 0 V drain is -5.214e-10 A at gate -0.07 V"),
+                   "current at 0 V drain is -2.876e-10 A at gate -0.56 V"),
+    "zero_worst_later": (all_zero_currents((35, 2 * ZERO_LIMIT_A), (65, -3 * ZERO_LIMIT_A)),
+                         "current at 0 V drain is -8.543e-10 A at gate 0.35 V"),
+    "zero_worst_first": (all_zero_currents((35, -3 * ZERO_LIMIT_A), (65, 2 * ZERO_LIMIT_A)),
+                         "current at 0 V drain is -8.543e-10 A at gate -0.07 V"),
     "on_flat_first": (flat_current(1), "current at gate 0.7 V does not rise with drain voltage "
-                      "at -0.196 V"),
-    "on_flat": (flat_current(40), "current at gate 0.7 V does not rise with drain voltage at "
+                      "at -0.546 V"),
+    "on_flat": (flat_current(65), "current at gate 0.7 V does not rise with drain voltage at "
                 "0.35 V"),
-    "on_flat_last": (flat_current(80), "current at gate 0.7 V does not rise with drain voltage "
-                     "at 0.91 V"),
-    "on_swapped": (swapped_currents(row_of(ON, 50), row_of(ON, 51)),
+    "on_flat_last": (flat_current(130), "current at gate 0.7 V does not rise with drain voltage "
+                     "at 1.26 V"),
+    "on_swapped": (swapped_currents(row_of(ON, 75), row_of(ON, 76)),
                    "current at gate 0.7 V does not rise with drain voltage at 0.504 V"),
-    "on_falling": (offset_value(ON, 51, 3, -PAST * ON_STEP_A),
+    "on_falling": (offset_value(ON, 76, 3, -PAST * ON_STEP_A),
                    "current at gate 0.7 V does not rise with drain voltage at 0.504 V"),
     "sign": (lambda rows: [row[:3] + [-row[3]] for row in rows],
-             "current at gate 0.7 V does not rise with drain voltage at -0.196 V"),
+             "current at gate 0.7 V does not rise with drain voltage at -0.546 V"),
 }
 
 
@@ -349,14 +356,14 @@ INSIDES = {
     "gate_under": offset_value(30, 7, 1, -INSIDE * TOLERANCE_V),
     "gate_over": offset_value(30, 7, 1, INSIDE * TOLERANCE_V),
     "drain_under": offset_value(30, 7, 2, -INSIDE * TOLERANCE_V),
-    "drain_over": offset_value(80, 80, 2, INSIDE * TOLERANCE_V),
+    "drain_over": offset_value(130, 130, 2, INSIDE * TOLERANCE_V),
     "swept_under": offset_value(0, 0, 0, -INSIDE * TOLERANCE_V),
     "swept_over": offset_value(5, 9, 0, INSIDE * TOLERANCE_V),
-    "zero_over": with_value(40, ZERO, 3, INSIDE * ZERO_LIMIT_A),
+    "zero_over": with_value(65, ZERO, 3, INSIDE * ZERO_LIMIT_A),
     "zero_under": with_value(0, ZERO, 3, -INSIDE * ZERO_LIMIT_A),
-    "on_rising": offset_value(ON, 51, 3, -INSIDE * ON_STEP_A),
-    "below_on_flat": lambda rows: copied_row_current(rows, ON - 1, 40),
-    "above_on_falling": lambda rows: copied_row_current(rows, ON + 1, 40, -1e-9),
+    "on_rising": offset_value(ON, 76, 3, -INSIDE * ON_STEP_A),
+    "below_on_flat": lambda rows: copied_row_current(rows, ON - 1, 65),
+    "above_on_falling": lambda rows: copied_row_current(rows, ON + 1, 65, -1e-9),
 }
 
 
@@ -382,7 +389,7 @@ def test_read_tables_largest_of_either_sign(sign):
     """The zero limit scales with the largest magnitude, whichever its sign."""
     largest = 1e-3
     limit = device_table.ZERO_FRACTION * largest
-    corner = (0, 0) if sign < 0 else (80, 80)
+    corner = (0, 0) if sign < 0 else (130, 130)
     for fraction, fails in ((INSIDE, False), (PAST, True)):
         rows = with_value(*corner, 3, sign * largest)(deck_rows())
         rows = with_value(20, ZERO, 3, fraction * limit)(rows)
@@ -408,8 +415,8 @@ def test_read_tables_no_vectors():
 
 def test_read_tables_other_vdd():
     """A deck planned for 0.75 V does not read as a 0.7 V table."""
-    with pytest.raises(DeviceTableError, match=r"^deck\.sp table_n: row 0 has gate -0\.21 V, "
-                                               r"not -0\.225 V"):
+    with pytest.raises(DeviceTableError, match=r"^deck\.sp table_n: row 0 has gate -0\.56 V, "
+                                               r"not -0\.6 V"):
         read_tables(deck_result(), "deck.sp", 0.75)
 
 
@@ -420,8 +427,8 @@ def test_deck_plan(kit, tt_corner):
     assert deck.vectors == ("table_n", "table_p")
     sweeps = re.findall(r"^dc (\w+) (\S+) (\S+) (\S+) (\w+) (\S+) (\S+) (\S+)$", deck.text,
                         re.MULTILINE)
-    assert sweeps == [("vdn", "-0.21", "0.91", "0.014", "vgn", "-0.21", "0.91", "0.014"),
-                      ("vsd", "-0.21", "0.91", "0.014", "vsg", "-0.21", "0.91", "0.014")]
+    assert sweeps == [("vdn", "-0.56", "1.26", "0.014", "vgn", "-0.56", "1.26", "0.014"),
+                      ("vsd", "-0.56", "1.26", "0.014", "vsg", "-0.56", "1.26", "0.014")]
     assert re.search(r"^N1 dni gn 0 0 nmos_rvt L=2e-08 nfin=3$", deck.text, re.MULTILINE)
     assert re.search(r"^N2 dpi gp vdd vdd pmos_rvt L=2e-08 nfin=3$", deck.text, re.MULTILINE)
 
@@ -429,7 +436,7 @@ def test_deck_plan(kit, tt_corner):
 # NGSPICE
 # The holding sweep runs at the default reltol of 1e-3, and at Vds = 0.126 V its NMOS point lay
 # 0.08% above a tight solve, which the table matched, so the rows are held to 0.1%.
-HOLDING_FRACTION = 1e-3                # of the largest holding current over the overlap
+HOLDING_FRACTION = 1e-3                # of the holding current at drain VDD
 OP_FRACTION, OP_FLOOR_A = 0.01, 1e-7
 
 # (gate, drain) of each device, off the grid in both axes, one with the current reversed
@@ -488,16 +495,20 @@ def test_on_row_against_holding_table(table_runs, tt_corner, device, gate, drain
     voltages = np.array(table[drain])
     row = np.array(table[current][ON])
     overlap = (voltages >= held_voltage[0] - 1e-9) & (voltages <= held_voltage[-1] + 1e-9)
-    assert np.count_nonzero(overlap) == ON + 1
+    # the holding sweep starts at -0.35 V, table index (0.56 - 0.35) / 0.014 = 15
+    assert np.count_nonzero(overlap) == ON - 15 + 1
 
     # every table point in the overlap is also a holding point
     matches = np.abs(voltages[overlap, None] - held_voltage[None, :]) < 1e-9
     assert np.all(np.count_nonzero(matches, axis=1) == 1)
     reference = held_current[np.argmax(matches, axis=1)]
-    largest = np.max(np.abs(reference))
+    # The limit scales with the current at drain VDD, not with the reverse current at
+    # -0.35 V, which is larger and would loosen it.
+    on_current = abs(reference[-1])
     worst = np.max(np.abs(row[overlap] - reference))
-    print(f"{device} at gate VDD: worst {worst:.3g} A, {worst / largest:.2e} of {largest:.4g} A")
-    assert worst <= HOLDING_FRACTION * largest
+    print(f"{device} at gate VDD: worst {worst:.3g} A, {worst / on_current:.2e} of "
+          f"{on_current:.4g} A")
+    assert worst <= HOLDING_FRACTION * on_current
 
 
 @pytest.mark.spice
@@ -505,8 +516,10 @@ def test_on_row_against_holding_table(table_runs, tt_corner, device, gate, drain
 @pytest.mark.parametrize("index", [0, 1])
 def test_lookup_against_op(table_runs, device, index):
     gate, drain = OP_POINTS[device][index]
+    # Steps are rounded to 1e-9 because 0.3325 V lies exactly 3/4 of a step up and the
+    # division alone lands just past 0.75.
     for voltage in (gate, drain):
-        steps = (voltage - LOW_V) / STEP_V
+        steps = round((voltage - LOW_V) / STEP_V, 9)
         assert 0.25 <= steps % 1 <= 0.75, "the point must lie off the grid"
     name = f"id_n{index}" if device == "nmos" else f"isd_p{index}"
     direct = table_runs["op"][name]

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from tocsin import nets, pairs, xtalk
-from tocsin.kit import CELLS, read_header, write_cell_netlist
+from tocsin import device_table, nets, pairs, xtalk, xtalk_delay, xtalk_switch
+from tocsin.kit import CELLS, read_header, trace_output_stage, write_cell_netlist
 from tocsin.pairs import main_xtalk, read_pairs
 from tocsin.spice import Runner
 
@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "tests" / "cases" / "pairs.csv"
 DFF = "DFFHQNx1_ASAP7_75t_R"
 ICG = "ICGx1_ASAP7_75t_R"
-COLUMNS = "cell, corner, form, layer, length_um, share, slew_ps, driver_ohm, held"
+COLUMNS = "cell, corner, form, layer, length_um, share, slew_ps, driver_ohm, held, edge, aggressor"
 SPAN = "the span of the training and held-out points"
 
 # made up and far apart, so a row given the other level's figure moves its peak
@@ -87,7 +87,7 @@ BAD_FILES = {
         f"line 1: unknown column 'colour'; columns: {COLUMNS}"),
     "missing column": (
         lambda lines: [line.rsplit(",", 1)[0] for line in lines],
-        "line 1: no column held"),
+        "line 1: no column held, nor edge and aggressor"),
     "repeated column": (
         lambda lines: [lines[0] + ",held"] + [line + ",low" for line in lines[1:]],
         "line 1: column held given twice"),
@@ -468,6 +468,474 @@ def test_reference_on_one_pair(kit, tt_corner, tmp_path, root):
     assert math.isfinite(float(found["width_error_ps"]))
 
 
+# SWITCHING ROWS
+SWITCH_SAMPLE = ROOT / "tests" / "cases" / "pairs_switching.csv"
+SWITCHING_CELLS = ", ".join(xtalk_delay.SWITCHING)
+WITH_HELD = "given with held; a row gives held (glitch) or edge and aggressor (switching)"
+
+# Made up, and unlike for the two edges, so a row given the other edge's stage moves its delay
+STAGES = {"rise": {"input_start_ps": 15.0, "input_length_ps": 45.0, "input_ohm": 5000.0,
+                   "gate_fF": 0.32},
+          "fall": {"input_start_ps": 10.0, "input_length_ps": 65.0, "input_ohm": 8000.0,
+                   "gate_fF": 0.33}}
+DEVICE_OHM = {"nmos": 3000.0, "pmos": 4000.0}
+
+
+def made_up_tables(vdd):
+    """Each device a resistor scaled by how far its gate is on. The axes hold 0 V and VDD, so
+    bilinear lookup reads the made-up law exactly."""
+    axis = [step * vdd / 10 for step in range(-3, 14)]
+    on = [min(max(gate / vdd, 0.0), 1.0) for gate in axis]
+    tables = {}
+    for device, (gate, drain, current) in (("nmos", ("vgs_V", "vds_V", "id_A")),
+                                            ("pmos", ("vsg_V", "vsd_V", "isd_A"))):
+        tables[device] = {gate: axis, drain: axis,
+                          current: [[share * value / DEVICE_OHM[device] for value in axis]
+                                    for share in on]}
+    return tables
+
+
+@pytest.fixture
+def switching_root(root, tt_corner):
+    """The root's model given made-up device tables and stage inputs."""
+    entry = {"tables": made_up_tables(tt_corner.vdd)}
+    entry.update({edge: dict(stage) for edge, stage in STAGES.items()})
+    edit_model(root, setting(entry, "switching"))
+    return root
+
+
+def switch_lines():
+    return SWITCH_SAMPLE.read_text().splitlines()
+
+
+def switch_edited(line, **values):
+    header = switch_lines()[0].split(",")
+    fields = line.split(",")
+    for name, value in values.items():
+        fields[header.index(name)] = value
+    return ",".join(fields)
+
+
+def without_column(name):
+    def edit(lines):
+        index = lines[0].split(",").index(name)
+        return [",".join(field for place, field in enumerate(line.split(",")) if place != index)
+                for line in lines]
+    return edit
+
+
+def switch_row(**values):
+    return lambda lines: [lines[0], lines[1], switch_edited(lines[2], **values), lines[3]]
+
+
+SWITCH_BAD_FILES = {
+    "edge column alone": (without_column("aggressor"),
+                          "line 1: column edge without column aggressor"),
+    "aggressor column alone": (without_column("edge"),
+                               "line 1: column aggressor without column edge"),
+    "route columns only": (
+        lambda lines: [",".join(line.split(",")[:8]) for line in lines],
+        "line 1: no column held, nor edge and aggressor"),
+    "aggressor with no edge": (switch_row(edge=""),
+                               "row 2 (line 3), edge: no value, which a row with aggressor needs"),
+    "edge with no aggressor": (switch_row(aggressor=""),
+                               "row 2 (line 3), aggressor: no value, which a row with edge needs"),
+    "held and edge": (switch_row(held="high"), f"row 2 (line 3), edge: {WITH_HELD}"),
+    "held and aggressor": (switch_row(held="high", edge=""),
+                           f"row 2 (line 3), aggressor: {WITH_HELD}"),
+    "neither kind": (switch_row(edge="", aggressor=""),
+                     "row 2 (line 3), held: no value, nor edge and aggressor"),
+    "neither kind, no held column": (
+        lambda lines: without_column("held")(
+            [lines[0], lines[2], switch_edited(lines[3], edge="", aggressor="")]),
+        "row 2 (line 3), edge: no value"),
+    "unknown edge": (switch_row(edge="up"), "row 2 (line 3), edge: 'up' is not rise or fall"),
+    "unknown aggressor": (switch_row(aggressor="along"),
+                          "row 2 (line 3), aggressor: 'along' is not one of quiet, against, with"),
+    "no switching set-up": (
+        switch_row(cell=ICG),
+        f"row 2 (line 3), cell: '{ICG}' has no switching set-up; cells with one: "
+        f"{SWITCHING_CELLS}"),
+    "switching corner not built": (
+        switch_row(corner="tt_0p50"),
+        "row 2 (line 3), corner: corner tt_0p50 is not built yet; built: tt"),
+    "switching length over": (
+        switch_row(length_um="200.001"),
+        f"row 2 (line 3), length_um: 200.001 is outside 20 to 200, {SPAN}"),
+    "switching share under": (
+        switch_row(share="0.1999"),
+        f"row 2 (line 3), share: 0.1999 is outside 0.2 to 0.75, {SPAN}"),
+}
+
+
+@pytest.mark.parametrize("case", SWITCH_BAD_FILES)
+def test_bad_switching_file(monkeypatch, capsys, tmp_path, case):
+    edit, message = SWITCH_BAD_FILES[case]
+    path = write_pairs(tmp_path / "pairs.csv", edit(switch_lines()))
+    out = tmp_path / "predicted.csv"
+    out.write_text("earlier\n")
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    code = main_xtalk(path, out, False, tmp_path / "build", 1, root=tmp_path / "root")
+
+    assert code == 1
+    assert error_line(capsys) == f"tocsin: {path}: {message}"
+    assert sorted(tmp_path.iterdir()) == [path, out]
+    assert out.read_text() == "earlier\n"
+
+
+def test_mixed_file_read(tmp_path):
+    lines = switch_lines()
+    # a glitch row may stop after held, and a switching file needs no held column
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[1].rstrip(","), *lines[2:]])
+    header, found = read_pairs(path, {"tt": list(CELLS)})
+    assert header == lines[0].split(",")
+    assert [(pair.row, pair.line, pair.held, pair.edge, pair.aggressor) for pair in found] == [
+        (1, 2, "low", "", ""), (2, 3, "", "rise", "quiet"), (3, 4, "", "fall", "against"),
+        (4, 5, "", "rise", "with")]
+    assert found[2].point == nets.Point("pi", "M3", 100, 0.3, 20, 400)
+
+    switching_only = without_column("held")(lines[:1] + lines[2:])
+    header, found = read_pairs(write_pairs(tmp_path / "switching.csv", switching_only),
+                               {"tt": list(CELLS)})
+    assert "held" not in header
+    assert [(pair.held, pair.edge, pair.aggressor) for pair in found] == [
+        ("", "rise", "quiet"), ("", "fall", "against"), ("", "rise", "with")]
+
+
+def test_switching_row_without_switching_model(kit, capsys, tmp_path, root):
+    model = edit_model(root, lambda model: model.pop("switching", None))
+    lines = switch_lines()
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[1], lines[2]])
+    out = tmp_path / "predicted.csv"
+
+    assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit, root=root) == 1
+    assert error_line(capsys) == (f"tocsin: {path}: row 2 (line 3): {DFF} has no switching "
+                                  f"model at tt, {model} has no key switching")
+    assert not out.exists()
+
+
+def ragged_nmos(model):
+    model["switching"]["tables"]["nmos"]["id_A"][4].pop()
+
+
+def unsorted_pmos(model):
+    axis = model["switching"]["tables"]["pmos"]["vsd_V"]
+    axis[2], axis[3] = axis[3], axis[2]
+
+
+BAD_TABLE = "is not rising lists {} and {} with a row of {} for each {}"
+SWITCH_MODEL_FAULTS = {
+    "no rise entry": (drop("switching", "rise"), "no key switching.rise"),
+    "fit stopped": (setting({"error": "no quiet run"}, "switching", "rise"),
+                    "switching.rise holds no stage input, its fit stopped: no quiet run"),
+    "no input resistance": (
+        drop("switching", "rise", "input_ohm"),
+        "switching.rise: the model has no fitted switching stage input ('input_ohm')"),
+    "zero ramp": (setting(0, "switching", "rise", "input_length_ps"),
+                  "switching.rise is not a stage input with a start and a positive length, "
+                  "resistance and gate capacitance"),
+    "no pmos table": (drop("switching", "tables", "pmos"), "no key switching.tables.pmos"),
+    "ragged nmos table": (ragged_nmos,
+                          "switching.tables.nmos " + BAD_TABLE.format("vgs_V", "vds_V", "id_A",
+                                                                      "vgs_V")),
+    "unsorted pmos table": (unsorted_pmos,
+                            "switching.tables.pmos " + BAD_TABLE.format("vsg_V", "vsd_V", "isd_A",
+                                                                        "vsg_V")),
+    "null row": (setting(None, "switching", "tables", "nmos", "id_A", 3),
+                     "switching.tables.nmos " + BAD_TABLE.format("vgs_V", "vds_V", "id_A",
+                                                                 "vgs_V")),
+    "no rise cgd": (drop("waveform", "rise", "cgd_fF"), "no key waveform.rise.cgd_fF"),
+    "negative high cout_hold": (setting(-1, "cout_hold", "high_fF"),
+                                "cout_hold.high_fF is -1, not a positive number"),
+}
+
+
+@pytest.mark.parametrize("case", SWITCH_MODEL_FAULTS)
+def test_bad_switching_model(kit, capsys, tmp_path, switching_root, case):
+    change, message = SWITCH_MODEL_FAULTS[case]
+    model = edit_model(switching_root, change)
+    lines = switch_lines()
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[2]])
+    out = tmp_path / "predicted.csv"
+
+    assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 1
+    assert error_line(capsys) == f"tocsin: {model}: {message}"
+    assert not out.exists()
+
+
+def test_switching_prediction_fails_on_its_row(kit, capsys, tmp_path, switching_root):
+    # Cgd above the rise edge's cout_hold is refused by the prediction, so only rise rows fail
+    edit_model(switching_root, setting(0.7, "waveform", "rise", "cgd_fF"))
+    lines = switch_lines()
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[1], lines[2]])
+    assert main_xtalk(path, tmp_path / "out.csv", False, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 1
+    assert re.fullmatch(rf"tocsin: {re.escape(str(path))}: row 2 \(line 3\): rc M2 40 um, .*: "
+                        r"Cgd 7e-16 F must lie between 0 and cout_hold 6e-16 F",
+                        error_line(capsys))
+    assert not (tmp_path / "out.csv").exists()
+
+
+def test_switching_predicted_delay(kit, tt_corner, tmp_path, switching_root):
+    lines = switch_lines()
+    rows = [lines[2], switch_edited(lines[2], edge="fall", form="pi", layer="M3")]
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], *rows])
+    out = tmp_path / "predicted.csv"
+
+    assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 0
+    assert out.read_text().splitlines()[0] == (lines[0] + ",predicted_delay_ps,"
+                                               "predicted_change_ps,predicted_offset_ps")
+    found = read_output(out)
+    assert [row["edge"] for row in found] == ["rise", "fall"]
+
+    # the stage, Cgd, cout_hold and window of each edge read from the model here
+    model = json.loads((switching_root / "models" / "tt" / f"{DFF}.json").read_text())
+    layers = nets.read_layers(kit.setrc_file, read_header(kit.header_file))
+    far = far_load_f(switching_root / "lib" / "tt" / f"{DFF}.lib")
+    tables = made_up_tables(tt_corner.vdd)
+    delays = []
+    for row in found:
+        edge = row["edge"]
+        point = nets.Point(row["form"], row["layer"], float(row["length_um"]),
+                           float(row["share"]), float(row["slew_ps"]), float(row["driver_ohm"]))
+        given = STAGES[edge]
+        stage = {"start_s": xtalk_delay.CLOCK_HALF_S + given["input_start_ps"] * 1e-12,
+                 "length_s": given["input_length_ps"] * 1e-12, "ohm": given["input_ohm"],
+                 "gate_f": given["gate_fF"] * 1e-15}
+        level, device = ("high", "p") if edge == "rise" else ("low", "n")
+        ron = model["ron"]["simulated"][f"ron_{device}_ohm"]
+        stop = (xtalk.window(point, layers, far, ron) + xtalk_delay.CLOCK_LEAD_S
+                + xtalk_delay.CLOCK_TO_OUTPUT_S)
+        _, arrival = xtalk_switch.predicted_arrivals(
+            point, layers, far, COUT_HOLD[f"{level}_fF"] * 1e-15,
+            model["waveform"][edge]["cgd_fF"] * 1e-15, tables, stage, edge, "quiet", None,
+            tt_corner.vdd, stop)
+        delays.append((arrival - xtalk_delay.CLOCK_HALF_S) * 1e12)
+        assert float(row["predicted_delay_ps"]) == pytest.approx(delays[-1], rel=1e-5, abs=0)
+        assert row["predicted_change_ps"] == row["predicted_offset_ps"] == ""
+    assert abs(delays[0] - delays[1]) > 1
+
+
+# A made-up arrival in place of the solve: the far end arrives half a ps a um of route after
+# the end of the stage's input ramp. An aggressor against moves it 8 ps later at 30 ps before
+# the quiet arrival and one with it 6 ps earlier at 45 ps before, each falling off by 0.2 ps a
+# ps, so each search keeps an offset of its sweep.
+PREDICTED_CHANGE = {"against": (-30.0, 8.0), "with": (-45.0, -6.0)}
+# The made-up runner's far end: 50 ps plus twice the aggressor's slew after the clock, moved
+# 7 ps later at 15 ps before by an aggressor against and 5 ps earlier at 30 ps before by one with
+SIMULATED_CHANGE = {"against": (-15.0, 7.0), "with": (-30.0, -5.0)}
+
+
+def bump_s(offset_s, quiet_s, change):
+    at_ps, height_ps = change
+    size = max(0.0, abs(height_ps) - 0.2 * abs((offset_s - quiet_s) * 1e12 - at_ps))
+    return math.copysign(size, height_ps) * 1e-12
+
+
+def made_up_arrival(task):
+    _, stage, point, aggressor, offset_s = task
+    quiet = stage["start_s"] + stage["length_s"] + point.length_um * 0.5e-12
+    if aggressor == "quiet":
+        return quiet
+    return quiet + bump_s(offset_s, quiet, PREDICTED_CHANGE[aggressor])
+
+
+class SwitchingRunner:
+    """Stands in for ngspice on switching decks as SIMULATED_CHANGE says, and on glitch decks
+    as MadeUpRunner does; cases lists (deck, aggressor) of every switching transient."""
+    cases = []
+
+    def __init__(self, build, osdi, jobs=None, progress=True):
+        pass
+
+    def run(self, decks, label="decks"):
+        return [self.switching(deck) if "/xtalk_delay/" in deck.name
+                else MadeUpRunner(None, None).run([deck])[0] for deck in decks]
+
+    def switching(self, deck):
+        edge = deck.name.rsplit("/", 1)[1].split("_")[0]
+        vdd = 0.7
+        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        values = {name: [float(value) for value in
+                         re.findall(rf"^alterparam {name}=(\S+)$", deck.text, re.MULTILINE)]
+                  for name in ("tr", "afrom", "ato", "astart")}
+        measures = {}
+        for index, (slew, low, high, ramp) in enumerate(zip(*values.values())):
+            quiet = xtalk_delay.CLOCK_HALF_S + 50e-12 + 2 * slew
+            if low == high:
+                aggressor, far = "quiet", quiet
+            else:
+                aggressor = "against" if high == start else "with"
+                far = quiet + bump_s(ramp + slew / 2, quiet, SIMULATED_CHANGE[aggressor])
+            SwitchingRunner.cases.append((deck.name.rsplit("/", 1)[1], slew, aggressor))
+            measures.update({f"far0_{index}": start, f"clk_{index}": xtalk_delay.CLOCK_HALF_S,
+                             f"pin_{index}": far - 1e-12, f"far_{index}": far,
+                             f"end_{index}": end, f"inhi_{index}": far - 20e-12,
+                             f"inlo_{index}": far - 10e-12})
+        return {"measures": measures}
+
+
+def test_switching_search_columns(kit, monkeypatch, tmp_path, switching_root):
+    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    lines = switch_lines()
+    path = write_pairs(tmp_path / "pairs.csv", lines)
+    out = tmp_path / "predicted.csv"
+    assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 0
+    assert out.read_text().splitlines()[0] == (lines[0] + "," + ",".join(pairs.PREDICTED)
+                                               + ",predicted_delay_ps,predicted_change_ps,"
+                                               "predicted_offset_ps")
+    glitch, *switching = read_output(out)
+
+    # the glitch row as a file of glitch rows gives it
+    alone = write_pairs(tmp_path / "glitch.csv", [",".join(lines[0].split(",")[:9]),
+                                                  lines[1].rstrip(",")])
+    assert main_xtalk(alone, tmp_path / "glitch_out.csv", False, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 0
+    (expected,) = read_output(tmp_path / "glitch_out.csv")
+    assert {name: glitch[name] for name in pairs.PREDICTED} == {
+        name: expected[name] for name in pairs.PREDICTED}
+    assert [glitch[name] for name in pairs.SWITCH_PREDICTED] == ["", "", ""]
+
+    for row in switching:
+        assert [row[name] for name in pairs.PREDICTED] == ["", ""]
+        stage = STAGES[row["edge"]]
+        delay = (stage["input_start_ps"] + stage["input_length_ps"]
+                 + float(row["length_um"]) / 2)
+        assert float(row["predicted_delay_ps"]) == pytest.approx(delay, rel=1e-5, abs=0)
+    assert [row["predicted_change_ps"] for row in switching[:1]] == [""]
+    assert [row["predicted_offset_ps"] for row in switching[:1]] == [""]
+    for row, kind in zip(switching[1:], ("against", "with")):
+        offset, change = PREDICTED_CHANGE[kind]
+        assert float(row["predicted_change_ps"]) == pytest.approx(change, abs=1e-4)
+        assert float(row["predicted_offset_ps"]) == pytest.approx(offset, abs=1e-4)
+
+
+def test_switching_reference_columns(kit, monkeypatch, tmp_path, switching_root):
+    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(pairs, "Runner", SwitchingRunner)
+    SwitchingRunner.cases = []
+    lines = switch_lines()
+    # the last row shares the quiet run of the against row before it
+    rows = lines[1:] + [switch_edited(lines[3], aggressor="quiet")]
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], *rows])
+    out = tmp_path / "predicted.csv"
+
+    assert main_xtalk(path, out, True, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 0
+    assert out.read_text().splitlines()[0] == ",".join(
+        [lines[0], *pairs.PREDICTED, *pairs.SWITCH_PREDICTED, *pairs.REFERENCE,
+         "reference_delay_ps,reference_change_ps,reference_offset_ps,delay_error_ps,"
+         "change_error_ps"])
+    glitch, *switching = read_output(out)
+    assert [glitch[name] for name in pairs.SWITCH_PREDICTED + pairs.SWITCH_REFERENCE] == [""] * 8
+    assert float(glitch["reference_width_ps"]) == pytest.approx(60, rel=1e-5, abs=0)
+
+    # one quiet run a route, and only the searches the rows ask for
+    quiet = [case for case in SwitchingRunner.cases if case[2] == "quiet"]
+    assert sorted(quiet) == [("fall_pi", 20e-12, "quiet"), ("rise_rc", 20e-12, "quiet"),
+                             ("rise_rc", 30e-12, "quiet")]
+    assert {case for case in SwitchingRunner.cases if case[2] != "quiet"} == {
+        ("fall_pi", 20e-12, "against"), ("rise_rc", 30e-12, "with")}
+
+    for row, kind in zip(switching, ("quiet", "against", "with", "quiet")):
+        assert [row[name] for name in pairs.PREDICTED + pairs.REFERENCE] == [""] * 6
+        reference = 50 + 2 * float(row["slew_ps"])
+        stage = STAGES[row["edge"]]
+        predicted = (stage["input_start_ps"] + stage["input_length_ps"]
+                     + float(row["length_um"]) / 2)
+        assert float(row["reference_delay_ps"]) == pytest.approx(reference, abs=1e-4)
+        assert float(row["delay_error_ps"]) == pytest.approx(predicted - reference, abs=1e-4)
+        names = ("reference_change_ps", "reference_offset_ps", "change_error_ps")
+        if kind == "quiet":
+            assert [row[name] for name in names] == ["", "", ""]
+            continue
+        offset, change = SIMULATED_CHANGE[kind]
+        assert float(row["reference_change_ps"]) == pytest.approx(change, abs=1e-2)
+        assert float(row["reference_offset_ps"]) == pytest.approx(offset, abs=1e-2)
+        assert float(row["change_error_ps"]) == pytest.approx(
+            PREDICTED_CHANGE[kind][1] - change, abs=1e-2)
+
+
+def test_switching_reference_fails_on_its_row(kit, capsys, monkeypatch, tmp_path,
+                                              switching_root):
+    # the made-up runner's far end never returns after a late aggressor against
+    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(pairs, "Runner", SwitchingRunner)
+    monkeypatch.setitem(SIMULATED_CHANGE, "against", (60.0, 1000.0))
+    lines = switch_lines()
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[2], lines[3]])
+    out = tmp_path / "predicted.csv"
+    assert main_xtalk(path, out, True, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 1
+    assert re.fullmatch(rf"tocsin: {re.escape(str(path))}: row 2 \(line 3\): {DFF} fall, "
+                        r"pi M3 100 um, .*: push-out: the far end still moves .*",
+                        error_line(capsys))
+    assert not out.exists()
+
+
+class OffRailRunner(SwitchingRunner):
+    """Puts every switching far end 0.1 V off its rail at t = 0."""
+
+    def switching(self, deck):
+        result = super().switching(deck)
+        for name in result["measures"]:
+            if name.startswith("far0_"):
+                result["measures"][name] += 0.1
+        return result
+
+
+def test_switching_reference_fails_on_its_rows(kit, capsys, monkeypatch, tmp_path,
+                                               switching_root):
+    # both quiet rise rows share one set of runs, so the quiet deck's failure names both
+    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(pairs, "Runner", OffRailRunner)
+    lines = switch_lines()
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[2],
+                                                switch_edited(lines[4], aggressor="quiet")])
+    assert main_xtalk(path, tmp_path / "out.csv", True, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 1
+    assert re.fullmatch(rf"tocsin: {re.escape(str(path))}: rows 1, 2 \(lines 2, 3\): \S+: "
+                        r"rc M2 40 um, .*, quiet aggressor: far end at 0\.1000 V at t = 0, off "
+                        r"its 0 V rail", error_line(capsys))
+    assert not (tmp_path / "out.csv").exists()
+
+
+@pytest.mark.spice
+def test_switching_row_end_to_end(kit, tt_corner, tmp_path, root):
+    # the device tables from our own ngspice run, and the committed model's cout_hold
+    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
+    deck = device_table.table_deck(tt_corner, trace_output_stage(kit.cdl_netlist, DFF))
+    (result,) = runner.run([deck])
+    tables = xtalk_switch.stored_tables(device_table.read_tables(result, deck.path,
+                                                                 tt_corner.vdd))
+    committed = json.loads((ROOT / "models" / "tt" / f"{DFF}.json").read_text())
+    edit_model(root, setting(committed["cout_hold"], "cout_hold"))
+    # Test input: the rise stage input that a run of xtalk_switch.edge_figures fitted on the
+    # training list with these tables and the committed model (RMS change error 0.26 ps), rounded
+    rise = {"input_start_ps": 5.023, "input_length_ps": 45.30, "input_ohm": 25557.0,
+            "gate_fF": 0.324037}
+    edit_model(root, setting({"tables": tables, "rise": rise}, "switching"))
+
+    lines = switch_lines()
+    row = "DFFHQNx1_ASAP7_75t_R,tt,rc,M2,20,0.6,10,200,,rise,quiet"
+    path = write_pairs(tmp_path / "pairs.csv", [lines[0], row])
+    out = tmp_path / "predicted.csv"
+
+    assert main_xtalk(path, out, True, tmp_path / "build", 2, kit=kit, root=root) == 0
+    (found,) = read_output(out)
+    print({name: found[name] for name in pairs.SWITCH_PREDICTED + pairs.SWITCH_REFERENCE})
+    predicted, reference = (float(found[f"{side}_delay_ps"]) for side in ("predicted", "reference"))
+    assert reference > 0
+    assert float(found["delay_error_ps"]) == pytest.approx(predicted - reference, abs=1e-3)
+    assert abs(predicted - reference) <= max(0.05 * reference, 2.0)
+    assert found["reference_change_ps"] == found["change_error_ps"] == ""
+
+
 # PLANTED BUGS
 FAULTS = {
     "cout_hold_low_for_both": (
@@ -486,7 +954,29 @@ FAULTS = {
     "far_load_fall": (
         "the far-end load is the D pin's fall_capacitance",
         'float(pins[0]["capacitance"])', 'float(pins[0]["fall_capacitance"])',
-        {"tests/test_pairs.py::test_predicted_columns"}, "tocsin/liberty.py"),
+        {"tests/test_pairs.py::test_predicted_columns",
+         "tests/test_pairs.py::test_switching_predicted_delay"}, "tocsin/liberty.py"),
+    "switching_change_error_sign": (
+        "the change error is taken as reference minus prediction",
+        'number(guess["change_ps"] - reference["change_ps"])',
+        'number(reference["change_ps"] - guess["change_ps"])',
+        {"tests/test_pairs.py::test_switching_reference_columns"}),
+    "switching_stage_of_rise": (
+        "every switching row gets the rise edge's stage input",
+        "switching_stage(model, path, pair.edge)", 'switching_stage(model, path, "rise")',
+        {"tests/test_pairs.py::test_switching_predicted_delay",
+         "tests/test_pairs.py::test_switching_search_columns",
+         "tests/test_pairs.py::test_switching_reference_columns"}),
+    "switching_delay_from_t0": (
+        "the predicted delay is taken from t = 0, not from the clock's 50% point",
+        '"delay_ps": (arrival - xtalk_delay.CLOCK_HALF_S) * 1e12', '"delay_ps": arrival * 1e12',
+        {"tests/test_pairs.py::test_switching_predicted_delay",
+         "tests/test_pairs.py::test_switching_search_columns",
+         "tests/test_pairs.py::test_switching_reference_columns"}),
+    "switching_every_search": (
+        "the reference runs both searches on every switching route",
+        "kinds=searched)", "kinds=tuple(xtalk_delay.KINDS))",
+        {"tests/test_pairs.py::test_switching_reference_columns"}),
 }
 
 
@@ -508,7 +998,10 @@ def test_planted_bug(tmp_path, fault):
     assert Path(origin.stdout.strip()) == copy / "tocsin" / "pairs.py", origin.stderr
 
     tests = ["tests/test_pairs.py::test_predicted_columns",
-             "tests/test_pairs.py::test_reference_columns"]
+             "tests/test_pairs.py::test_reference_columns",
+             "tests/test_pairs.py::test_switching_predicted_delay",
+             "tests/test_pairs.py::test_switching_search_columns",
+             "tests/test_pairs.py::test_switching_reference_columns"]
     run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                           "--basetemp", str(tmp_path / "basetemp"), *tests],
                          cwd=copy, capture_output=True, text=True)

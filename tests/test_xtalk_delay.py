@@ -83,20 +83,22 @@ def relative_ps(found):
 
 
 # The list is -120 to +60 ps by 15 ps, so the sweep keeps 0 ps at 44 ps and the cliff lies
-# between 0 and 15 ps. Bisection goes to 7.5 (past it), 3.75, 5.625, 6.5625 (before it) and
-# 7.03125 (past it), and keeps 6.5625 ps at 20 + 0.2 * 126.5625 = 45.3125 ps. Five halvings of
-# 15 ps leave 0.46875 ps.
+# between 0 and 15 ps. Each round simulates halfway to both neighbours of the kept offset:
+#   -7.5 and 7.5 (past the cliff), keeps 0
+#   -3.75 and 3.75, keeps 3.75 at 20 + 0.2 x 123.75 = 44.75
+#   1.875 and 5.625, keeps 5.625
+#   4.6875 and 6.5625, keeps 6.5625 at 20 + 0.2 x 126.5625 = 45.3125
+#   6.09375 and 7.03125 (past the cliff), keeps 6.5625
 @pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
 def test_search_refines_the_cliff(kind, sign):
     calls = []
     found = search(kind, cliff_at(sign, 7.0), calls, refine=5)
 
     offset, change = relative_ps(found)
-    assert calls == [13, 1, 1, 1, 1, 1]
+    assert calls == [13, 2, 2, 2, 2, 2]
     assert found["swept"] == 13
     assert offset == close(6.5625, rel=1e-6)
     assert change == close(sign * 45.3125, rel=1e-6)
-    assert 0 < 7.0 - offset < 15 / 2 ** 5
 
 
 @pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
@@ -107,9 +109,28 @@ def test_search_without_refine(kind, sign):
     assert change == close(sign * 44.0, rel=1e-6)
 
 
+def interior_peak(sign):
+    """40 ps at +5.5 ps, falling 2 ps a ps either side of it."""
+    return lambda offset: sign * max(0.0, 40.0 - 2.0 * abs(offset - 5.5))
+
+
+# The sweep keeps 0 ps at 29 ps, and the change falls most from +15 to +30 ps, away from the
+# peak. The rounds keep 7.5 ps at 36, then 3.75 ps at 36.5, then 5.625 ps at 39.75, which the
+# fourth round's 4.6875 ps (38.375) and 6.5625 ps (37.875) do not pass.
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+def test_search_refines_a_peak_inside_an_interval(kind, sign):
+    calls = []
+    found = search(kind, interior_peak(sign), calls, refine=4)
+
+    offset, change = relative_ps(found)
+    assert calls == [13, 2, 2, 2, 2]
+    assert offset == close(5.625, rel=1e-6)
+    assert change == close(sign * 39.75, rel=1e-6)
+
+
 # The change grows to 0.4 * 219 = 87.6 ps at +99 ps and drops to none at +100 ps. The list ends
 # at +60 ps still moving 72 ps, so the sweep adds +75, +90 and +105 ps, where it has returned.
-# Bisection of 90 to 105 ps keeps 99.84375 ps at 0.4 * 219.84375 = 87.9375 ps.
+# The rounds keep 97.5, 97.5, 99.375, 99.375 and then 99.84375 ps at 0.4 * 219.84375 = 87.9375 ps.
 def late_cliff(sign):
     return cliff_at(sign, 100.0, rate=0.4, base=0.0)
 
@@ -120,7 +141,7 @@ def test_search_extends_to_a_late_cliff(kind, sign):
     found = search(kind, late_cliff(sign), calls, limit=3, refine=5)
 
     offset, change = relative_ps(found)
-    assert calls == [13, 1, 1, 1] + [1] * 5
+    assert calls == [13, 1, 1, 1] + [2] * 5
     assert found["swept"] == 16
     assert offset == close(99.84375, rel=1e-6)
     assert change == close(sign * 87.9375, rel=1e-6)
@@ -169,6 +190,18 @@ def test_search_kept_at_an_end(kind, sign, change, end, where):
         search(kind, change(sign), where="case")
 
 
+# Not strict, the same sweeps keep their end offset unrefined and name the end
+@pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
+@pytest.mark.parametrize("change, end, offset_ps", [(falling_from_first, "first", -420.0),
+                                                    (opposite_with_late_tail, "last", 60.0)])
+def test_search_not_strict_keeps_an_end(kind, sign, change, end, offset_ps):
+    calls = []
+    found = search(kind, change(sign), calls, strict=False)
+    assert found["end"] == end
+    assert relative_ps(found)[0] == close(offset_ps, rel=1e-9)
+    assert all(count == 1 for count in calls[1:])
+
+
 def peak_before_the_list(sign):
     """The change peaks at -150 ps, 30 ps before the list's first offset, and falls 0.5 ps a ps
     either side of it."""
@@ -203,16 +236,99 @@ def test_search_bad_list(kind, offsets_ps, message):
         xtalk_delay.search(kind, QUIET_S, synthetic(cliff_at(1, 7.0)), offsets_ps=offsets_ps)
 
 
+# SEARCHES SIDE BY SIDE
+def asking(rounds):
+    """A search that asks for each list of offsets in turn and returns what it was sent."""
+    answers = []
+    for offsets in rounds:
+        answers.append((yield offsets))
+    return {"answers": answers}
+
+
+def doubling(calls, failing=None):
+    """A simulate_all whose arrival is twice the offset, except for the key in failing, whose
+    answer in its first round is that exception."""
+    def simulate_all(requests):
+        calls.append({key: list(offsets) for key, offsets in requests.items()})
+        answers = {key: [2 * offset for offset in offsets] for key, offsets in requests.items()}
+        if failing is not None and failing[0] in answers and len(calls) == 1:
+            answers[failing[0]] = failing[1]
+        return answers
+    return simulate_all
+
+
+def test_drive_in_lockstep():
+    calls = []
+    searches = {"a": asking([[1.0, 2.0], [3.0]]), "b": asking([[10.0], [20.0, 30.0]]),
+                "c": asking([])}
+    found = xtalk_delay.drive(searches, doubling(calls))
+
+    assert calls == [{"a": [1.0, 2.0], "b": [10.0]}, {"a": [3.0], "b": [20.0, 30.0]}]
+    assert found == {"a": {"answers": [[2.0, 4.0], [6.0]]},
+                     "b": {"answers": [[20.0], [40.0, 60.0]]}, "c": {"answers": []}}
+
+
+def test_drive_with_nothing_to_ask():
+    calls = []
+    assert xtalk_delay.drive({"c": asking([])}, doubling(calls)) == {"c": {"answers": []}}
+    assert calls == []
+
+
+def test_guarded_error_ends_its_own_search():
+    calls = []
+    searches = {"a": xtalk_delay.guarded(asking([[1.0], [2.0], [3.0]])),
+                "b": xtalk_delay.guarded(asking([[10.0], [20.0]]))}
+    failing = ("b", XtalkError("deck_b.sp: no value of far_0"))
+    found = xtalk_delay.drive(searches, doubling(calls, failing))
+
+    assert calls == [{"a": [1.0], "b": [10.0]}, {"a": [2.0]}, {"a": [3.0]}]
+    assert found == {"a": {"answers": [[2.0], [4.0], [6.0]]},
+                     "b": {"error": "deck_b.sp: no value of far_0"}}
+
+
+def test_unguarded_error_stops_the_drive():
+    failing = ("b", XtalkError("deck_b.sp: no value of far_0"))
+    with pytest.raises(XtalkError, match="^deck_b.sp: no value of far_0$"):
+        xtalk_delay.drive({"a": asking([[1.0], [2.0]]), "b": asking([[10.0], [20.0]])},
+                          doubling([], failing))
+
+
+def test_guarded_passes_other_exceptions():
+    # only XtalkError is a case's own failure, anything else is a fault of the run
+    failing = ("a", ValueError("garbled"))
+    with pytest.raises(ValueError, match="garbled"):
+        xtalk_delay.drive({"a": xtalk_delay.guarded(asking([[1.0], [2.0]]))},
+                          doubling([], failing))
+
+
+# Two offset searches of different cases that take the same rounds share every call
+def test_drive_two_offset_searches():
+    calls = []
+    searches = {kind: xtalk_delay.search_steps(kind, QUIET_S, LIST_PS, refine=2)
+                for kind in xtalk_delay.KINDS}
+    changes = {"against": cliff_at(1, 7.0), "with": cliff_at(-1, 7.0)}
+
+    def simulate_all(requests):
+        calls.append({key: len(offsets) for key, offsets in requests.items()})
+        return {key: synthetic(changes[key])(offsets) for key, offsets in requests.items()}
+
+    found = xtalk_delay.drive(searches, simulate_all)
+    assert calls == [{"against": 13, "with": 13}] + [{"against": 2, "with": 2}] * 2
+    for kind, sign in (("against", 1), ("with", -1)):
+        assert relative_ps(found[kind]) == close((3.75, sign * 44.75), rel=1e-6)
+
+
 # READER
 CASES = ((POINT, "quiet", None), (POINT, "against", 120e-12))
 
 
 def delay_values(edge, **changes):
-    # pin 98.1 ps and 135.9 ps, far end 121.4 ps and 167.8 ps after the clock at 22.5 ps
+    # pin 98.1 ps and 135.9 ps, far end 121.4 ps and 167.8 ps after the clock at 212.5 ps
     start, end = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
-    values = {"far0": (start + 0.001, start - 0.002), "clk": (22.5e-12, 22.5e-12),
-              "pin": (120.6e-12, 158.4e-12), "far": (143.9e-12, 190.3e-12),
-              "end": (end - 0.001, end + 0.004 if edge == "fall" else end - 0.004)}
+    values = {"far0": (start + 0.001, start - 0.002), "clk": (212.5e-12, 212.5e-12),
+              "pin": (310.6e-12, 348.4e-12), "far": (333.9e-12, 380.3e-12),
+              "end": (end - 0.001, end + 0.004 if edge == "fall" else end - 0.004),
+              "inhi": (251.3e-12, 252.7e-12), "inlo": (281.9e-12, 283.1e-12)}
     found = {f"{name}_{index}": pair[index] for name, pair in values.items() for index in (0, 1)}
     found.update(changes)
     return {"measures": found}
@@ -227,10 +343,10 @@ def test_read_delays(edge):
     quiet, against = read(edge)
     assert quiet["pin_ps"] == close(98.1)
     assert quiet["far_ps"] == close(121.4)
-    assert quiet["far_s_abs"] == close(143.9e-12)
+    assert quiet["far_s_abs"] == close(333.9e-12)
     assert against["pin_ps"] == close(135.9)
     assert against["far_ps"] == close(167.8)
-    assert against["far_s_abs"] == close(190.3e-12)
+    assert against["far_s_abs"] == close(380.3e-12)
 
 
 # 1% of 0.7 V is 7 mV at t = 0, 10% is 70 mV at the end of the window
@@ -280,14 +396,39 @@ def test_read_missing(edge, name):
 
 @pytest.mark.parametrize("name", ["pin_1", "far_1"])
 def test_read_arrival_at_the_clock(name):
-    read("rise", **{name: 22.501e-12})
+    read("rise", **{name: 212.501e-12})
     with pytest.raises(XtalkError, match="an arrival before the clock edge"):
-        read("rise", **{name: 22.5e-12})
+        read("rise", **{name: 212.5e-12})
 
 
 def test_read_unknown_edge():
     with pytest.raises(XtalkError, match="edge 'middle'"):
         xtalk_delay.read_delays(delay_values("rise"), "deck.sp", CASES, VDD, "middle")
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_read_input_crossings(edge):
+    quiet, against = read(edge)
+    assert (quiet["input_high_s"], quiet["input_low_s"]) == (251.3e-12, 281.9e-12)
+    assert (against["input_high_s"], against["input_low_s"]) == (252.7e-12, 283.1e-12)
+
+
+# The clock's 50% point lies 200 ps plus half of its 25 ps ramp after t = 0, and the deck's
+# PWL source puts it there to 0.01 ps
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("shift_ps", [0.0099, -0.0099])
+def test_read_clock_inside(edge, shift_ps):
+    quiet, _ = read(edge, clk_0=(212.5 + shift_ps) * 1e-12)
+    assert quiet["far_ps"] == close(121.4 - shift_ps)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("shift_ps, found", [(0.0101, "212.5101"), (-0.0101, "212.4899")])
+def test_read_clock_off(edge, shift_ps, found):
+    label = re.escape(xtalk_delay.case_label(*CASES[1]))
+    with pytest.raises(XtalkError, match=f"^deck.sp: {label}: the clock crosses 50% at {found} "
+                                         r"ps, not at 212.5000 ps$"):
+        read(edge, clk_1=(212.5 + shift_ps) * 1e-12)
 
 
 # DECK TEXT
@@ -336,8 +477,10 @@ def test_deck_aggressor_levels(built, edge, levels):
     assert all(values["tr"] == close(30e-12) and values["rdrv"] == 600 for values, _ in blocks)
 
 
-@pytest.mark.parametrize("edge", EDGES)
-def test_deck_measures(built, edge):
+# The stage input is probed on the NMOS gate of the output stage (N11 in the extracted
+# netlist), at 0.8 and 0.2 of VDD, and it falls while QN rises
+@pytest.mark.parametrize("edge, input_edge", [("rise", "fall"), ("fall", "rise")])
+def test_deck_measures(built, edge, input_edge):
     deck, _ = built["deck"](edge, [(POINT, "quiet", None), (POINT, "with", 150e-12)])
     for index, (_, lines) in enumerate(transient_blocks(deck.text)):
         stop = float(lines[1].split()[2])
@@ -348,6 +491,8 @@ def test_deck_measures(built, edge):
             f"meas tran pin_{index} when v(qn)=0.35 {edge}=last",
             f"meas tran far_{index} when v(vic10)=0.35 {edge}=last",
             f"meas tran end_{index} find v(vic10) at={stop - 2 * 9.99e-13:.6g}",
+            f"meas tran inhi_{index} when v(xdut.n_m11_g)=0.56 {input_edge}=last",
+            f"meas tran inlo_{index} when v(xdut.n_m11_g)=0.14 {input_edge}=last",
             "destroy all"]
 
 
@@ -503,6 +648,13 @@ def test_quiet_delay(bench, quiet, edge):
     print(f"{edge}: pin {figures['pin_ps']:.3f} ps, far end {figures['far_ps']:.3f} ps, Liberty "
           f"cell_{edge} {lumped:.3f} ps at {load_ff:.3f} fF lumped")
     assert figures["pin_ps"] < lumped < figures["far_ps"]
+
+    # The stage input passes 0.8 and 0.2 of VDD in its own direction after CLK 50%, and on
+    # this 13 fF route it has passed both before the pin reaches 50%
+    crossings = [(figures[name] - 212.5e-12) * 1e12 for name in ("input_high_s", "input_low_s")]
+    print(f"{edge}: stage input at 80% {crossings[0]:.3f} ps, at 20% {crossings[1]:.3f} ps")
+    first, second = crossings if edge == "rise" else crossings[::-1]
+    assert 0 < first < second < figures["pin_ps"]
 
 
 @pytest.mark.spice

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -444,8 +445,14 @@ def buffer_model(stage, corner, alpha_model, decks, results, run_id):
     }
 
 
+NUMBER_LIST = re.compile(r"\[\s*((?:-?[0-9][0-9.eE+-]*,\s*)*-?[0-9][0-9.eE+-]*)\s*\]")
+
+
 def model_text(model):
-    return device.alpha_text(model)
+    """The model as JSON, each list of plain numbers on one line, so that a device table keeps
+    one line a gate voltage."""
+    return NUMBER_LIST.sub(lambda match: "[" + ", ".join(
+        item.strip() for item in match.group(1).split(",")) + "]", device.alpha_text(model))
 
 
 # REBUILT SAMPLE

@@ -7,7 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import buffer, device, liberty, nets, pairs, sizing, verilog, views, waveform, xtalk
+from tocsin import (buffer, device, device_table, liberty, nets, pairs, sizing, verilog, views,
+                    waveform, xtalk, xtalk_delay, xtalk_switch)
 from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header,
                         write_cell_netlist)
 from tocsin.spice import (Interrupted, Runner, SpiceError, interrupts_ignored, ngspice_version,
@@ -111,12 +112,15 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     waves = {cell: (waveform.cgd_deck(corner, buffers[cell][0]),
                     waveform.step_deck(corner, buffers[cell][0])) for cell in cells}
     inverters = sizing.sizing_decks(kit, corner, build / "netlist")
+    switching = [cell for cell in cells if cell in xtalk_delay.SWITCHING]
+    tables = {cell: device_table.table_deck(corner, buffers[cell][0]) for cell in switching}
 
     # The window decks lead the first batch, since the clock-to-Q rows of the second wait on them
     batch = list(probes.values()) + [caps[cell] for cell in flops]
     batch += [deck for cell in cells for deck in buffers[cell][1]]
     batch += [deck for cell in cells for deck in waves[cell]]
     batch += [deck for _, deck in inverters]
+    batch += list(tables.values())
     results = dict(zip((deck.name for deck in batch),
                        runner.run(batch, label=f"{name} {counted(cells, 'cells')}, stages")))
 
@@ -156,8 +160,16 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
                                                                 stage_model, corner.vdd)
         if not waveform.meets_limit(stage_model):
             missed.append(cell)
-        outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_model)
-    outputs[out / "reports" / f"xtalk.{name}.md"] = xtalk.report_text(corner, figures, run)
+
+    # third part: the switching victim, simulated by offset searches and predicted
+    device_tables = {cell: device_table.read_tables(results[deck.name], deck.path, corner.vdd)
+                     for cell, deck in tables.items()}
+    rows = switching_figures(runner, kit, corner, header, build, stage_models, device_tables,
+                             load)
+    for cell in cells:
+        outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_models[cell])
+    outputs[out / "reports" / f"xtalk.{name}.md"] = (xtalk.report_text(corner, figures, run)
+                                                       + xtalk_switch.report_text(cells, rows))
 
     # A flop whose overshoot model misses its held-out loads is left out of the library, and
     # views an earlier run wrote for it are removed
@@ -233,6 +245,33 @@ def xtalk_figures(plan, results, stage_model, vdd):
             rows[kind] += xtalk.compare(points, references, predictions, held)
     cout_hold = {f"{held}_fF": couts[held] * 1e15 for held in couts}
     return cout_hold, {"rows": rows, "helds": plan["helds"]}
+
+
+def switching_figures(runner, kit, corner, header, build, stage_models, tables, load):
+    """The stage input of each switching cell and edge, fitted on the training list, and the
+    rows of both lists, with the table model and the linear macromodel beside it."""
+    layers = nets.read_layers(kit.setrc_file, header)
+    points = nets.TRAINING + nets.HELD_OUT
+    plans = {}
+    for cell in tables:
+        netlist = write_cell_netlist(kit, cell, build / "netlist")
+        for edge in xtalk_switch.EDGES:
+            held = "high" if edge == "rise" else "low"
+            plans[(cell, edge)] = (netlist, xtalk.window_resistance(stage_models[cell], held),
+                                   points)
+    references = xtalk_delay.simulated_cases(runner, kit, corner, plans, layers, load,
+                                             label=f"{corner.name} switching victim")
+    rows = {}
+    with xtalk_switch.prediction_pool(runner.jobs) as mapper:
+        for cell, cell_tables in tables.items():
+            model = stage_models[cell]
+            entry = {"tables": xtalk_switch.stored_tables(cell_tables)}
+            for edge in xtalk_switch.EDGES:
+                found = {point: references[(cell, edge, point)] for point in points}
+                entry[edge], rows[(cell, edge)] = xtalk_switch.edge_figures(
+                    model, cell_tables, edge, layers, load, corner.vdd, found, mapper)
+            model["switching"] = entry
+    return rows
 
 
 # OUTPUTS
@@ -454,13 +493,15 @@ def parser():
                           "(default: $TOCSIN_CACHE, else <build>/cache)")
     run.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: nproc)")
     run.add_argument("--quiet", action="store_true", help="no progress bars")
-    pairs = commands.add_parser("xtalk", help="predict the glitch on your own victim and "
-                                              "aggressor pairs")
+    pairs = commands.add_parser("xtalk", help="predict the glitch or the switching delay on your "
+                                              "own victim and aggressor pairs")
     pairs.add_argument("pairs", metavar="PAIRS.csv",
                        help="one pair a row: cell, corner, form, layer, length_um, share, slew_ps, "
-                            "driver_ohm, held")
+                            "driver_ohm, and held for a glitch or edge and aggressor for a "
+                            "switching victim")
     pairs.add_argument("--out", required=True, metavar="PREDICTED.csv",
-                       help="the pairs with the predicted peak and width")
+                       help="the pairs with the predicted peak and width, or delay, change and "
+                            "kept offset")
     pairs.add_argument("--reference", action="store_true",
                        help="also simulate each pair on the kit's cell and give the errors")
     pairs.add_argument("--build", default="build",
@@ -486,7 +527,7 @@ def main(argv=None):
     args = top.parse_args(argv)
     if args.command is None:
         top.error("a command is required: run (characterise cells and write their views), "
-                  "xtalk (predict the glitch on your own pairs) or views (OpenSTA, Yosys and "
+                  "xtalk (predict crosstalk on your own pairs) or views (OpenSTA, Yosys and "
                   "Icarus read the written views)")
     if args.command == "xtalk":
         return pairs.main_xtalk(args.pairs, args.out, args.reference, args.build,
@@ -501,7 +542,8 @@ def main(argv=None):
         return 2
     except (KitError, SpiceError, CharacterisationError, device.DeviceFitError,
             buffer.BufferError, sizing.SizingError, liberty.LibertyError,
-            views.ViewError, waveform.WaveformError) as error:
+            views.ViewError, waveform.WaveformError, xtalk.XtalkError, nets.NetError,
+            device_table.DeviceTableError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -6,10 +6,10 @@ import numpy as np
 from tocsin.device import LENGTH_M
 from tocsin.spice import Deck, render, spice_number
 
-# grid of both axes in steps of VDD / 50, from -0.3 VDD to 1.3 VDD
+# grid of both axes in steps of VDD / 50, from -0.8 VDD to 1.8 VDD
 STEPS_PER_VDD = 50
-LOW_STEPS = -15
-HIGH_STEPS = 65
+LOW_STEPS = -40
+HIGH_STEPS = 90
 POINTS = HIGH_STEPS - LOW_STEPS + 1
 ZERO_INDEX = -LOW_STEPS
 VDD_INDEX = STEPS_PER_VDD - LOW_STEPS
@@ -47,7 +47,7 @@ def table_deck(corner, stage):
 
 # READING
 def device_rows(rows, vdd, where):
-    """Currents of one sweep as 81 rows of 81, checked against the planned grid."""
+    """Currents of one sweep as POINTS rows of POINTS, checked against the planned grid."""
     planned = np.array(axis(vdd))
     try:
         table = np.asarray(rows, dtype=float)

@@ -8,17 +8,22 @@ from pathlib import Path
 
 import numpy as np
 
-from tocsin import liberty, nets, xtalk
+from tocsin import device_table, liberty, nets, xtalk, xtalk_delay, xtalk_switch
 from tocsin.kit import (CORNER_NAMES, Kit, KitError, read_header, write_cell_netlist,
                         write_through_scratch)
 from tocsin.spice import Interrupted, Runner, SpiceError
 
-COLUMNS = ("cell", "corner", "form", "layer", "length_um", "share", "slew_ps", "driver_ohm",
-           "held")
+ROUTE = ("cell", "corner", "form", "layer", "length_um", "share", "slew_ps", "driver_ohm")
+# a glitch row gives held, a switching row edge and aggressor
+COLUMNS = ROUTE + ("held", "edge", "aggressor")
 NUMBERS = ("length_um", "share", "slew_ps", "driver_ohm")
 PREDICTED = ("predicted_peak_pct_vdd", "predicted_width_ps")
 REFERENCE = ("reference_peak_pct_vdd", "reference_width_ps", "peak_error_pct_vdd",
              "width_error_ps")
+SWITCH_PREDICTED = ("predicted_delay_ps", "predicted_change_ps", "predicted_offset_ps")
+SWITCH_REFERENCE = ("reference_delay_ps", "reference_change_ps", "reference_offset_ps",
+                    "delay_error_ps", "change_error_ps")
+SWITCHED_TO = {"rise": "high", "fall": "low"}     # the level an output edge ends at
 
 # lengths and shares outside the span of the training and held-out points are refused
 LISTED = nets.TRAINING + nets.HELD_OUT
@@ -38,12 +43,19 @@ class Pair:
     text: dict                     # every column as given, by name
     cell: str
     corner: str
-    held: str
+    held: str                      # empty on a switching row
     point: nets.Point
+    edge: str = ""                 # empty on a glitch row
+    aggressor: str = ""
 
     @property
     def where(self):
         return f"{self.path}: row {self.row} (line {self.line})"
+
+    @property
+    def case(self):
+        """The switching case a row asks for, which rows on the same route share."""
+        return (self.cell, self.corner, self.edge, self.point)
 
 
 @dataclass
@@ -54,6 +66,14 @@ class Holding:
     resistance: float              # sizes the simulated window only
     cout_hold_f: float
     far_load_f: float
+
+
+@dataclass
+class Switching:
+    """What the prediction of one cell, corner and output edge needs."""
+    corner: object
+    victim: xtalk_switch.Victim
+    stage: dict
 
 
 # INPUT
@@ -95,28 +115,50 @@ def check_header(path, header):
     repeated = [name for index, name in enumerate(header) if name in header[:index]]
     if repeated:
         raise PairsError(f"{path}: line 1: column {repeated[0]} given twice")
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in ROUTE if name not in header]
     if missing:
         raise PairsError(f"{path}: line 1: no column {', '.join(missing)}")
+    for given, other in (("edge", "aggressor"), ("aggressor", "edge")):
+        if given in header and other not in header:
+            raise PairsError(f"{path}: line 1: column {given} without column {other}")
+    if "held" not in header and "edge" not in header:
+        raise PairsError(f"{path}: line 1: no column held, nor edge and aggressor")
 
 
 def parse_row(path, row, line, header, values, built):
     where = f"{path}: row {row} (line {line})"
     if len(values) > len(header):
         raise PairsError(f"{where}: {len(values)} values for {len(header)} columns")
-    text = dict(zip(header, (value.strip() for value in values)))
+    text = dict.fromkeys(header, "")
+    text.update(zip(header, (value.strip() for value in values)))
 
     def fail(name, problem):
         raise PairsError(f"{where}, {name}: {problem}")
 
-    for name in COLUMNS:
-        if not text.get(name):
+    for name in ROUTE:
+        if not text[name]:
             fail(name, "no value")
-    cell, corner, form, layer, held = (text[name] for name in ("cell", "corner", "form",
-                                                                "layer", "held"))
+    cell, corner, form, layer = (text[name] for name in ("cell", "corner", "form", "layer"))
 
-    if cell not in xtalk.HOLD_PINS:
+    # row kind
+    held, edge, aggressor = (text.get(name, "") for name in ("held", "edge", "aggressor"))
+    if held and (edge or aggressor):
+        fail("edge" if edge else "aggressor",
+             "given with held; a row gives held (glitch) or edge and aggressor (switching)")
+    if not (held or edge or aggressor):
+        if "held" not in header:
+            fail("edge", "no value")
+        fail("held", "no value, nor edge and aggressor" if "edge" in header else "no value")
+    if edge and not aggressor:
+        fail("aggressor", "no value, which a row with edge needs")
+    if aggressor and not edge:
+        fail("edge", "no value, which a row with aggressor needs")
+
+    if held and cell not in xtalk.HOLD_PINS:
         fail("cell", f"{cell!r} is not one of {', '.join(xtalk.HOLD_PINS)}")
+    if edge and cell not in xtalk_delay.SWITCHING:
+        fail("cell", f"{cell!r} has no switching set-up; cells with one: "
+                     f"{', '.join(xtalk_delay.SWITCHING)}")
     if corner not in CORNER_NAMES:
         fail("corner", f"no corner named {corner!r}; corners: {', '.join(CORNER_NAMES)}")
     if corner not in built:
@@ -144,16 +186,22 @@ def parse_row(path, row, line, header, values, built):
         elif not numbers[name] > 0:
             fail(name, f"{text[name]} is not above 0")
 
-    if held not in xtalk.HELD:
-        fail("held", f"{held!r} is not low or high")
-    try:
-        xtalk.hold_pins(cell, held)
-    except xtalk.XtalkError as error:
-        fail("held", str(error))
+    if held:
+        if held not in xtalk.HELD:
+            fail("held", f"{held!r} is not low or high")
+        try:
+            xtalk.hold_pins(cell, held)
+        except xtalk.XtalkError as error:
+            fail("held", str(error))
+    else:
+        if edge not in xtalk_switch.EDGES:
+            fail("edge", f"{edge!r} is not rise or fall")
+        if aggressor not in xtalk_delay.AGGRESSORS:
+            fail("aggressor", f"{aggressor!r} is not one of {', '.join(xtalk_delay.AGGRESSORS)}")
 
     point = nets.Point(form, layer, numbers["length_um"], numbers["share"], numbers["slew_ps"],
                        numbers["driver_ohm"])
-    return Pair(path, row, line, text, cell, corner, held, point)
+    return Pair(path, row, line, text, cell, corner, held, point, edge, aggressor)
 
 
 # MODEL AND LOAD
@@ -211,13 +259,16 @@ def window_resistance(model, path, held):
     return value
 
 
-def cout_hold(model, path, held):
-    key = f"{held}_fF"
-    value = model_entry(model, path, "cout_hold", key)
+def positive_entry(model, path, *keys):
+    value = model_entry(model, path, *keys)
     if isinstance(value, bool) or not isinstance(value, (int, float)) \
             or not math.isfinite(value) or not value > 0:
-        raise PairsError(f"{path}: cout_hold.{key} is {value!r}, not a positive number")
-    return value * 1e-15
+        raise PairsError(f"{path}: {'.'.join(keys)} is {value!r}, not a positive number")
+    return value
+
+
+def cout_hold(model, path, held):
+    return positive_entry(model, path, "cout_hold", f"{held}_fF") * 1e-15
 
 
 def far_load(root, corner):
@@ -226,27 +277,102 @@ def far_load(root, corner):
     return liberty.read_pin_capacitance_f(path, xtalk.FAR_CELL, xtalk.FAR_PIN)
 
 
-def holdings(pairs, kit, root):
+class Inputs:
+    """The kit's corners, and each far-end load and model file, read once."""
+
+    def __init__(self, corners, root):
+        self.corners = corners
+        self.root = Path(root)
+        self.loads = {}
+        self.models = {}
+
+    def load(self, corner):
+        if corner not in self.loads:
+            self.loads[corner] = far_load(self.root, corner)
+        return self.loads[corner]
+
+    def model(self, pair):
+        path = self.root / "models" / pair.corner / f"{pair.cell}.json"
+        if path not in self.models:
+            self.models[path] = read_model(path)
+        return path, self.models[path]
+
+
+def holdings(pairs, inputs):
     """Holding current, cout_hold and far-end load for each cell, corner and held level used."""
-    corners = kit.corners()
-    loads = {}
-    models = {}
     found = {}
     for pair in pairs:
         key = (pair.cell, pair.corner, pair.held)
         if key in found:
             continue
-        corner = corners[pair.corner]
-        if pair.corner not in loads:
-            loads[pair.corner] = far_load(root, pair.corner)
-        path = Path(root) / "models" / pair.corner / f"{pair.cell}.json"
-        if path not in models:
-            models[path] = read_model(path)
-        model = models[path]
+        corner = inputs.corners[pair.corner]
+        load = inputs.load(pair.corner)
+        path, model = inputs.model(pair)
         check_holding_table(model, path, pair.held)
         found[key] = Holding(corner, xtalk.holding_current(model, pair.held, corner.vdd),
                              window_resistance(model, path, pair.held),
-                             cout_hold(model, path, pair.held), loads[pair.corner])
+                             cout_hold(model, path, pair.held), load)
+    return found
+
+
+def check_device_tables(model, path):
+    """Refuse a device table that lookup would read wrongly: a ragged, unsorted or non-numeric
+    one."""
+    for device, (_, gate_key, drain_key, current_key) in device_table.DEVICES.items():
+        found = [model_entry(model, path, "switching", "tables", device, key)
+                 for key in (gate_key, drain_key, current_key)]
+        try:
+            gates, drains, currents = (np.asarray(value, dtype=float) for value in found)
+        except (TypeError, ValueError):
+            gates = drains = currents = np.array([])
+        if (gates.ndim != 1 or drains.ndim != 1 or len(gates) < 2 or len(drains) < 2
+                or currents.shape != (len(gates), len(drains))
+                or not all(np.all(np.isfinite(values)) for values in (gates, drains, currents))
+                or not np.all(np.diff(gates) > 0) or not np.all(np.diff(drains) > 0)):
+            raise PairsError(f"{path}: switching.tables.{device} is not rising lists {gate_key} "
+                             f"and {drain_key} with a row of {current_key} for each {gate_key}")
+    return model["switching"]["tables"]
+
+
+def switching_stage(model, path, edge):
+    entry = model_entry(model, path, "switching", edge)
+    if isinstance(entry, dict) and "error" in entry:
+        raise PairsError(f"{path}: switching.{edge} holds no stage input, its fit stopped: "
+                         f"{entry['error']}")
+    try:
+        stage = xtalk_switch.model_stage(model, edge)
+    except xtalk_switch.SwitchError as error:
+        raise PairsError(f"{path}: switching.{edge}: {error}") from None
+    values = [stage[name] for name in ("start_s", "length_s", "ohm", "gate_f")]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+               and math.isfinite(value) for value in values) or not min(values[1:]) > 0:
+        raise PairsError(f"{path}: switching.{edge} is not a stage input with a start and a "
+                         "positive length, resistance and gate capacitance")
+    return stage
+
+
+def switchings(pairs, inputs, layers):
+    """Device tables, stage input and victim for each cell, corner and output edge used."""
+    found = {}
+    for pair in pairs:
+        key = (pair.cell, pair.corner, pair.edge)
+        if key in found:
+            continue
+        corner = inputs.corners[pair.corner]
+        load = inputs.load(pair.corner)
+        path, model = inputs.model(pair)
+        if "switching" not in model:
+            raise PairsError(f"{pair.where}: {pair.cell} has no switching model at "
+                             f"{pair.corner}, {path} has no key switching")
+        tables = check_device_tables(model, path)
+        stage = switching_stage(model, path, pair.edge)
+        held = SWITCHED_TO[pair.edge]
+        cout_hold(model, path, held)
+        window_resistance(model, path, held)
+        for name in ("cgd_fF", "rout_ohm", "cout_fF"):
+            positive_entry(model, path, "waveform", pair.edge, name)
+        victim = xtalk_switch.edge_victim(model, tables, pair.edge, layers, load, corner.vdd)
+        found[key] = Switching(corner, victim, stage)
     return found
 
 
@@ -261,7 +387,61 @@ def predicted(pair, holding, layers):
         raise PairsError(f"{pair.where}: {error}") from None
 
 
-def references(pairs, found, layers, kit, build, jobs):
+def predicted_switching(pairs, found, mapper=map):
+    """Quiet delay of each switching pair in ps from CLK 50%, and for a switching aggressor the
+    kept change and offset in ps, each found by the reference's own search rule."""
+    first = {}
+    for pair in pairs:
+        first.setdefault(pair.case, pair)
+
+    def task(case, aggressor, offset_s):
+        switching = found[case[:3]]
+        return switching.victim, switching.stage, case[3], aggressor, offset_s
+
+    # quiet arrivals
+    quiet = {}
+    arrivals = mapper(xtalk_switch.far_arrival, [task(case, "quiet", None) for case in first])
+    for case, arrival in zip(first, arrivals):
+        if isinstance(arrival, Exception):
+            raise PairsError(f"{first[case].where}: {arrival}")
+        quiet[case] = arrival
+
+    # offset searches, side by side
+    searches = {}
+    for pair in pairs:
+        key = pair.case + (pair.aggressor,)
+        if pair.aggressor != "quiet" and key not in searches:
+            steps = xtalk_delay.search_steps(pair.aggressor, quiet[pair.case],
+                                             where=pair.point.label)
+            searches[key] = xtalk_delay.guarded(steps)
+
+    def simulate_all(requests):
+        keys = list(requests)
+        tasks = [task(key[:4], key[4], offset) for key in keys for offset in requests[key]]
+        values = iter(list(mapper(xtalk_switch.far_arrival, tasks)))
+        answers = {}
+        for key in keys:
+            part = [next(values) for _ in requests[key]]
+            errors = [value for value in part if isinstance(value, Exception)]
+            answers[key] = errors[0] if errors else part
+        return answers
+
+    kept = xtalk_delay.drive(searches, simulate_all)
+    guesses = []
+    for pair in pairs:
+        arrival = quiet[pair.case]
+        guess = {"delay_ps": (arrival - xtalk_delay.CLOCK_HALF_S) * 1e12}
+        if pair.aggressor != "quiet":
+            result = kept[pair.case + (pair.aggressor,)]
+            if "error" in result:
+                raise PairsError(f"{pair.where}: {result['error']}")
+            guess["change_ps"] = (result["far_s"] - arrival) * 1e12
+            guess["offset_ps"] = (result["offset_s"] - arrival) * 1e12
+        guesses.append(guess)
+    return guesses
+
+
+def references(pairs, found, layers, kit, build, runner):
     """Simulated figures of every pair, one deck for each cell, corner, held level and form."""
     groups = {}
     for pair in pairs:
@@ -278,7 +458,6 @@ def references(pairs, found, layers, kit, build, jobs):
                                          holding.resistance)
         decks.append(((cell, corner, held), deck, points))
 
-    runner = Runner(build, kit.osdi, jobs=jobs, progress=False)
     results = runner.run([deck for _, deck, _ in decks], label="xtalk pairs")
     figures = {}
     for (key, deck, points), result in zip(decks, results):
@@ -289,25 +468,115 @@ def references(pairs, found, layers, kit, build, jobs):
     return [figures[(pair.cell, pair.corner, pair.held, pair.point)] for pair in pairs]
 
 
+def rows_where(pairs):
+    if len(pairs) == 1:
+        return pairs[0].where
+    return (f"{pairs[0].path}: rows {', '.join(str(pair.row) for pair in pairs)} "
+            f"(lines {', '.join(str(pair.line) for pair in pairs)})")
+
+
+def switching_references(pairs, found, layers, kit, build, runner):
+    """Simulated quiet delay of every switching pair in ps from CLK 50%, and for a switching
+    aggressor the kept change and offset in ps.
+
+    Each cell, corner and edge is simulated apart, its routes split by the searches their rows
+    ask for, so that no search is run that no row needs.
+    """
+    wanted = {}
+    for pair in pairs:
+        kinds = wanted.setdefault(pair.case, set())
+        if pair.aggressor != "quiet":
+            kinds.add(pair.aggressor)
+    calls = {}
+    for case, kinds in wanted.items():
+        searched = tuple(kind for kind in xtalk_delay.KINDS if kind in kinds)
+        calls.setdefault(case[:3] + (searched,), []).append(case[3])
+
+    netlists = {}
+    cases = {}
+    for (cell, corner, edge, searched), points in calls.items():
+        if cell not in netlists:
+            netlists[cell] = write_cell_netlist(kit, cell, Path(build) / "netlist")
+        switching = found[(cell, corner, edge)]
+        plans = {(cell, edge): (netlists[cell], switching.victim.window_ohm, points)}
+        try:
+            simulated = xtalk_delay.simulated_cases(
+                runner, kit, switching.corner, plans, layers, switching.victim.far_load_f,
+                label=f"xtalk pairs, {cell} {edge}", kinds=searched)
+        except xtalk.XtalkError as error:
+            served = [pair for pair in pairs
+                      if pair.case[:3] == (cell, corner, edge) and pair.point in points]
+            raise PairsError(f"{rows_where(served)}: {error}") from None
+        for point in points:
+            cases[(cell, corner, edge, point)] = simulated[(cell, edge, point)]
+
+    figures = []
+    for pair in pairs:
+        case = cases[pair.case]
+        quiet = case["quiet"]
+        figure = {"delay_ps": quiet["far_ps"]}
+        if pair.aggressor != "quiet":
+            if pair.aggressor not in case:
+                raise PairsError(f"{pair.where}: {case['error']}")
+            kept = case[pair.aggressor]
+            figure["change_ps"] = (kept["far_s"] - quiet["far_s_abs"]) * 1e12
+            figure["offset_ps"] = (kept["offset_s"] - quiet["far_s_abs"]) * 1e12
+        figures.append(figure)
+    return figures
+
+
 # OUTPUT
 def number(value):
     return f"{value:.6g}"
 
 
+def glitch_values(guess, reference):
+    values = {"predicted_peak_pct_vdd": number(guess["peak_pct_vdd"]),
+              "predicted_width_ps": number(guess["width_ps"])}
+    if reference is not None:
+        values.update({
+            "reference_peak_pct_vdd": number(reference["peak_pct_vdd"]),
+            "reference_width_ps": number(reference["width_ps"]),
+            "peak_error_pct_vdd": number(guess["peak_pct_vdd"] - reference["peak_pct_vdd"]),
+            "width_error_ps": number(guess["width_ps"] - reference["width_ps"])})
+    return values
+
+
+def switching_values(guess, reference):
+    values = {"predicted_delay_ps": number(guess["delay_ps"])}
+    if "change_ps" in guess:
+        values["predicted_change_ps"] = number(guess["change_ps"])
+        values["predicted_offset_ps"] = number(guess["offset_ps"])
+    if reference is not None:
+        values["reference_delay_ps"] = number(reference["delay_ps"])
+        values["delay_error_ps"] = number(guess["delay_ps"] - reference["delay_ps"])
+        if "change_ps" in guess:
+            values["reference_change_ps"] = number(reference["change_ps"])
+            values["reference_offset_ps"] = number(reference["offset_ps"])
+            values["change_error_ps"] = number(guess["change_ps"] - reference["change_ps"])
+    return values
+
+
 def output_rows(header, pairs, predictions, simulated=None):
-    columns = list(header) + list(PREDICTED) + (list(REFERENCE) if simulated else [])
+    """Columns and rows of the output; predictions and simulated are keyed by row.
+
+    A kind of row adds its columns only when the file holds one, so a file of glitch rows is
+    written as it was before switching rows were taken.
+    """
+    glitch = any(pair.held for pair in pairs)
+    switching = any(pair.edge for pair in pairs)
+    added = (list(PREDICTED) if glitch else []) + (list(SWITCH_PREDICTED) if switching else [])
+    if simulated is not None:
+        added += (list(REFERENCE) if glitch else []) + (list(SWITCH_REFERENCE) if switching
+                                                        else [])
     rows = []
-    for index, pair in enumerate(pairs):
-        guess = predictions[index]
-        row = [pair.text[name] for name in header]
-        row += [number(guess["peak_pct_vdd"]), number(guess["width_ps"])]
-        if simulated:
-            reference = simulated[index]
-            row += [number(reference["peak_pct_vdd"]), number(reference["width_ps"]),
-                    number(guess["peak_pct_vdd"] - reference["peak_pct_vdd"]),
-                    number(guess["width_ps"] - reference["width_ps"])]
-        rows.append(row)
-    return columns, rows
+    for pair in pairs:
+        reference = simulated[pair.row] if simulated is not None else None
+        values = (glitch_values if pair.held else switching_values)(predictions[pair.row],
+                                                                   reference)
+        rows.append([pair.text[name] for name in header] + [values.get(name, "")
+                                                            for name in added])
+    return list(header) + added, rows
 
 
 def csv_text(columns, rows):
@@ -333,10 +602,30 @@ def xtalk_pairs(pairs_path, out_path, reference, build, jobs, kit=None, root="."
     check_target(out_path)
     kit = kit or Kit()
     layers = nets.read_layers(kit.setrc_file, read_header(kit.header_file))
-    found = holdings(pairs, kit, root)
-    predictions = [predicted(pair, found[(pair.cell, pair.corner, pair.held)], layers)
-                   for pair in pairs]
-    simulated = references(pairs, found, layers, kit, build, jobs) if reference else None
+    inputs = Inputs(kit.corners(), root)
+    glitches = [pair for pair in pairs if pair.held]
+    switches = [pair for pair in pairs if pair.edge]
+    found = holdings(glitches, inputs)
+    switched = switchings(switches, inputs, layers)
+
+    predictions = {pair.row: predicted(pair, found[(pair.cell, pair.corner, pair.held)], layers)
+                   for pair in glitches}
+    if switches:
+        with xtalk_switch.prediction_pool(jobs) as mapper:
+            guesses = predicted_switching(switches, switched, mapper)
+        predictions.update(zip((pair.row for pair in switches), guesses))
+
+    simulated = None
+    if reference:
+        runner = Runner(build, kit.osdi, jobs=jobs, progress=False)
+        simulated = {}
+        if glitches:
+            simulated.update(zip((pair.row for pair in glitches),
+                                 references(glitches, found, layers, kit, build, runner)))
+        if switches:
+            simulated.update(zip((pair.row for pair in switches),
+                                 switching_references(switches, switched, layers, kit, build,
+                                                      runner)))
     columns, rows = output_rows(header, pairs, predictions, simulated)
     try:
         write_through_scratch(out_path, csv_text(columns, rows))

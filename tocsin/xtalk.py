@@ -463,8 +463,8 @@ def worst(rows, key):
 # REPORT
 def report_text(corner, figures, run):
     """reports/xtalk.<corner>.md: each cell's worst errors on both lists, table and linear RON."""
-    lines = [f"# Quiet-victim crosstalk at {corner.name}", "",
-             f"Written by `tocsin run` (tocsin/cli.py), run `{run}`.", "",
+    lines = [f"# Crosstalk at {corner.name}", "",
+             f"Written by `tocsin run` (tocsin/cli.py), run `{run}`.", "", "## Quiet victim", "",
              "Each cell holds a victim line from its output while a parallel aggressor switches. "
              "The reference is ngspice on the kit's extracted cell, and the prediction solves the "
              "same lines with the output held by the holding device's Id(Vds) table (table) or by "

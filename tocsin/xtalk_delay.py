@@ -1,6 +1,7 @@
 import math
 
-from tocsin.kit import KitError, stored_nets, subckt_ports, trace_output_stage
+from tocsin.kit import (KitError, stage_gate_nets, stored_nets, subckt_ports,
+                        trace_output_stage)
 from tocsin.nets import route
 from tocsin.spice import Deck, max_step, render, spice_number
 from tocsin.timing import FLOPS, RAMP_PER_SLEW
@@ -13,6 +14,8 @@ KINDS = {"against": "push-out", "with": "speed-up"}
 CLOCK_SLEW_S = 20e-12
 # The clock moves 200 ps after t = 0, so that an aggressor can switch well before the victim
 CLOCK_LEAD_S = 200e-12
+CLOCK_HALF_S = CLOCK_LEAD_S + CLOCK_SLEW_S * RAMP_PER_SLEW / 2   # the clock's 50% point
+CLOCK_TOLERANCE_S = 0.01e-12
 # Clock to output is a fixed allowance added to the quiet window. It is generous at tt, where
 # DFFHQNx1 switches its pin in about 100 ps on 70 um of M2, and is not scaled for a slower corner.
 CLOCK_TO_OUTPUT_S = 200e-12
@@ -22,18 +25,24 @@ SETTLED_FRACTION = 0.1             # of VDD: the far end at its new rail at the 
 # slower aggressor or a shorter route needs a later list
 OFFSETS_PS = tuple(range(-120, 61, 15))   # from the quiet far-end arrival
 EXTEND_LIMIT = 20
-REFINE_STEPS = 5
+REFINE_ROUNDS = 4                  # two offsets each
 RETURN_S = 0.1e-12                 # a change under this has returned to zero
-MEASURES = ("far0", "clk", "pin", "far", "end")
+MEASURES = ("far0", "clk", "pin", "far", "end", "inhi", "inlo")
+# of VDD: the stage input's last crossings, through which its straight line is drawn
+INPUT_LEVELS = (0.8, 0.2)
 
 
 # SWITCHING CELL
+# cells whose clock, data pin and output level are known, so their output can be switched
+SWITCHING = dict(FLOPS)
+
+
 def switching_cell(kit, netlist, cell, edge, vdd):
-    """Clock and data nets and levels, the cell's port list, its output, and the .ic line that
-    stores the old output level."""
+    """Clock and data nets and levels, the cell's port list, its output, the stage input's
+    probe, and the .ic line that stores the old output level."""
     if edge not in EDGES:
         raise XtalkError(f"edge {edge!r} is not rise or fall")
-    flop = FLOPS.get(cell)
+    flop = SWITCHING.get(cell)
     if flop is None:
         raise XtalkError(f"{cell}: not a flop with a known clock and data pin")
     stage = trace_output_stage(kit.cdl_netlist, cell)
@@ -58,7 +67,9 @@ def switching_cell(kit, netlist, cell, edge, vdd):
     level = (new == 0) == same
     stored = ".ic " + " ".join(f"v(xdut.{net.lower()})={spice_number(level * vdd)}"
                                for net in nets)
-    return {"clock": flop.clock.lower(), "clock_wave": wave, "clock_edge": flop.clock_edge,
+    # The stage input is probed at the first gate net of its devices
+    probe = f"xdut.{stage_gate_nets(netlist, cell, flop.output)[0].lower()}"
+    return {"clock": flop.clock.lower(), "clock_wave": wave, "input": probe, "clock_edge": flop.clock_edge,
             "data": flop.data.lower(), "data_level": spice_number(data * vdd),
             "ports": " ".join(port.lower() for port in ports), "output": flop.output.lower(),
             "stored": stored}
@@ -120,6 +131,9 @@ def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f
     lines, far = route_lines(elements, output)
     half = spice_number(HALF * vdd)
     clock, clock_sense = cell_lines["clock"], cell_lines["clock_edge"]
+    probe = cell_lines["input"]
+    high, low = (spice_number(level * vdd) for level in INPUT_LEVELS)
+    input_edge = "fall" if edge == "rise" else "rise"
 
     control = []
     measures = []
@@ -139,6 +153,8 @@ def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f
                     f"meas tran pin_{index} when v({output})={half} {edge}=last",
                     f"meas tran far_{index} when v({far})={half} {edge}=last",
                     f"meas tran end_{index} find v({far}) at={last}",
+                    f"meas tran inhi_{index} when v({probe})={high} {input_edge}=last",
+                    f"meas tran inlo_{index} when v({probe})={low} {input_edge}=last",
                     "destroy all"]
         measures += [f"{name}_{index}" for name in MEASURES]
 
@@ -156,7 +172,8 @@ def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f
 
 def read_delays(result, deck_path, cases, vdd, edge):
     """Pin and far-end arrivals in ps from the clock's 50% crossing, and the far end's
-    arrival in s from t = 0, one set per case."""
+    arrival and the stage input's last crossings of INPUT_LEVELS in s from t = 0, one set per
+    case."""
     if edge not in EDGES:
         raise XtalkError(f"edge {edge!r} is not rise or fall")
     values = result["measures"]
@@ -164,17 +181,21 @@ def read_delays(result, deck_path, cases, vdd, edge):
     found = []
     for index, (point, aggressor, offset_s) in enumerate(cases):
         label = case_label(point, aggressor, offset_s)
-        far0, clock, pin, far, end = measured(values, MEASURES, index, f"{deck_path}: {label}")
+        far0, clock, pin, far, end, high, low = measured(values, MEASURES, index,
+                                                         f"{deck_path}: {label}")
         if abs(far0 - start) > RAIL_FRACTION * vdd:
             raise XtalkError(f"{deck_path}: {label}: far end at {far0:.4f} V at t = 0, off its "
                              f"{start:g} V rail")
         if abs(end - end_rail) > SETTLED_FRACTION * vdd:
             raise XtalkError(f"{deck_path}: {label}: far end at {end:.4f} V at the end of the "
                              f"window, not settled at {end_rail:g} V")
+        if abs(clock - CLOCK_HALF_S) > CLOCK_TOLERANCE_S:
+            raise XtalkError(f"{deck_path}: {label}: the clock crosses 50% at "
+                             f"{clock * 1e12:.4f} ps, not at {CLOCK_HALF_S * 1e12:.4f} ps")
         if not (pin > clock and far > clock):
             raise XtalkError(f"{deck_path}: {label}: an arrival before the clock edge")
         found.append({"pin_ps": (pin - clock) * 1e12, "far_ps": (far - clock) * 1e12,
-                      "far_s_abs": far})
+                      "far_s_abs": far, "input_high_s": high, "input_low_s": low})
     return found
 
 
@@ -193,16 +214,68 @@ def pick(kind, offsets, arrivals):
 
 
 def search(kind, quiet_far_s, simulate, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMIT,
-           refine=REFINE_STEPS, where="sweep"):
+           refine=REFINE_ROUNDS, where="sweep", strict=True):
     """Kept aggressor offset of one case and its far-end arrival, both in s from t = 0.
 
     simulate takes a list of aggressor 50% times and gives the far-end arrival of each. The
-    list runs over offsets_ps from the quiet arrival and is extended at its spacing until the
-    change returns to zero, for at most limit more offsets. The cliff, the neighbouring pair
-    over which the change drops most towards later offsets, is then bisected refine times, each
-    new offset going to the side whose arrival it lies nearer. The kept offset is picked from
-    every offset simulated. Returns it, its arrival, every offset and arrival, and how many of
-    them the sweep took.
+    steps are those of search_steps.
+    """
+    steps = search_steps(kind, quiet_far_s, offsets_ps, limit, refine, where, strict)
+    return drive({0: steps}, lambda requests: {0: simulate(requests[0])})[0]
+
+
+def drive(searches, simulate_all):
+    """Results of several searches run side by side, keyed as searches is.
+
+    Each round gathers the offsets every unfinished search asks for, and simulate_all takes
+    them keyed alike and gives back the arrivals keyed alike, so one batch of decks serves a
+    round.
+    An answer that is an exception is raised inside its search.
+    """
+    requests = {}
+    results = {}
+    for key, steps in searches.items():
+        try:
+            requests[key] = next(steps)
+        except StopIteration as stop:
+            results[key] = stop.value
+    while requests:
+        answers = simulate_all(requests)
+        following = {}
+        for key in requests:
+            steps = searches[key]
+            try:
+                if isinstance(answers[key], Exception):
+                    following[key] = steps.throw(answers[key])
+                else:
+                    following[key] = steps.send(answers[key])
+            except StopIteration as stop:
+                results[key] = stop.value
+        requests = following
+    return results
+
+
+def guarded(steps):
+    """A search whose XtalkError ends it with {"error": message} in place of its result."""
+    try:
+        return (yield from steps)
+    except XtalkError as error:
+        return {"error": str(error)}
+
+
+def search_steps(kind, quiet_far_s, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMIT,
+                 refine=REFINE_ROUNDS, where="sweep", strict=True):
+    """The offset search of one case as a generator: it yields lists of aggressor 50% times,
+    is sent the far-end arrival of each, and returns the kept offset.
+
+    The list runs over offsets_ps from the quiet arrival and is extended at its spacing until the
+    change returns to zero, for at most limit more offsets. Then, refine times, the offsets
+    halfway between the kept offset and each of its neighbours are simulated. The kept offset is
+    picked from every offset simulated. Returns it, its arrival, every offset and arrival, and
+    how many of them the sweep took.
+
+    A kept offset at either end of the sweep is an error, or with strict false is returned
+    unrefined with "end" naming the end.
     """
     if kind not in KINDS:
         raise XtalkError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
@@ -210,8 +283,8 @@ def search(kind, quiet_far_s, simulate, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMI
     if len(offsets_ps) < 3 or any(b <= a for a, b in zip(offsets_ps, offsets_ps[1:])):
         raise XtalkError(f"{name}: offsets {list(offsets_ps)} are not three or more, rising")
 
-    def measured(offsets):
-        arrivals = list(simulate(offsets))
+    def checked(offsets, arrivals):
+        arrivals = list(arrivals)
         if len(arrivals) != len(offsets):
             raise XtalkError(f"{name}: {len(arrivals)} arrivals for {len(offsets)} offsets")
         if not all(math.isfinite(arrival) for arrival in arrivals):
@@ -223,7 +296,7 @@ def search(kind, quiet_far_s, simulate, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMI
 
     # sweep
     offsets = [quiet_far_s + offset * 1e-12 for offset in offsets_ps]
-    arrivals = measured(offsets)
+    arrivals = checked(offsets, (yield list(offsets)))
     spacing = offsets[-1] - offsets[-2]
     added = 0
     while abs(arrivals[-1] - quiet_far_s) >= RETURN_S:
@@ -232,7 +305,7 @@ def search(kind, quiet_far_s, simulate, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMI
                              f"{(arrivals[-1] - quiet_far_s) * 1e12:+.4g} ps at offset "
                              f"{at(offsets[-1])}, {limit} offsets past the list")
         offsets.append(offsets[-1] + spacing)
-        arrivals += measured(offsets[-1:])
+        arrivals += checked(offsets[-1:], (yield offsets[-1:]))
         added += 1
     swept = len(offsets)
 
@@ -242,31 +315,86 @@ def search(kind, quiet_far_s, simulate, offsets_ps=OFFSETS_PS, limit=EXTEND_LIMI
     earlier = 0
     while index == 0 and earlier < limit:
         offsets.insert(0, offsets[0] - spacing)
-        arrivals.insert(0, measured(offsets[:1])[0])
+        arrivals.insert(0, checked(offsets[:1], (yield offsets[:1]))[0])
         earlier += 1
         swept += 1
         index = pick(kind, offsets, arrivals)
     if index in (0, swept - 1):
         end = "first" if index == 0 else "last"
-        raise XtalkError(f"{name}: the kept offset {at(offsets[index])} is the {end} of the "
-                         "sweep")
+        if strict:
+            raise XtalkError(f"{name}: the kept offset {at(offsets[index])} is the {end} of the "
+                             "sweep")
+        return {"offset_s": offsets[index], "far_s": arrivals[index], "offsets_s": offsets,
+                "arrivals_s": arrivals, "swept": swept, "end": end}
 
-    # cliff
-    sign = 1 if kind == "against" else -1
-    changes = [sign * (arrival - quiet_far_s) for arrival in arrivals]
-    cliff = max(range(swept - 1), key=lambda index: changes[index] - changes[index + 1])
-    before, after = offsets[cliff], offsets[cliff + 1]
-    moved, returned = arrivals[cliff], arrivals[cliff + 1]
+    # The kept offset's neighbours bracket the extreme, which lies at a cliff for push-out and
+    # can lie inside either neighbouring interval for speed-up, so each round simulates the
+    # middle of both intervals
     for _ in range(refine):
-        middle = (before + after) / 2
-        arrival = measured([middle])[0]
-        offsets.append(middle)
-        arrivals.append(arrival)
-        if abs(arrival - moved) <= abs(arrival - returned):
-            before, moved = middle, arrival
-        else:
-            after, returned = middle, arrival
+        order = sorted(range(len(offsets)), key=lambda index: offsets[index])
+        place = order.index(pick(kind, offsets, arrivals))
+        kept = offsets[order[place]]
+        middles = [(kept + offsets[order[place + step]]) / 2 for step in (-1, 1)]
+        offsets += middles
+        arrivals += checked(middles, (yield middles))
 
     index = pick(kind, offsets, arrivals)
     return {"offset_s": offsets[index], "far_s": arrivals[index], "offsets_s": offsets,
             "arrivals_s": arrivals, "swept": swept}
+
+
+# REFERENCE CASES
+def simulated_cases(runner, kit, corner, plans, layers, far_load_f, models=None, label="switching",
+                    kinds=tuple(KINDS)):
+    """Quiet arrival and the kept push-out and speed-up (those of kinds) of every planned
+    point, simulated.
+
+    plans maps (cell, edge) to (netlist, window resistance, points). Returns, keyed by (cell,
+    edge, point), the quiet run's row with the two kept searches, or the error that stopped
+    the point. The searches of every point run side by side, one batch of decks a round.
+    """
+    vdd = corner.vdd
+    quiet_decks = []
+    for (cell, edge), (netlist, resistance, points) in plans.items():
+        for form in {point.form for point in points}:
+            cases = [(point, "quiet", None) for point in points if point.form == form]
+            deck, cases = delay_deck(kit, corner, cell, netlist, edge, form, cases, layers,
+                                     far_load_f, resistance, models)
+            quiet_decks.append((cell, edge, deck, cases))
+    results = runner.run([deck for _, _, deck, _ in quiet_decks], label=f"{label}, quiet")
+
+    found = {}
+    searches = {}
+    for (cell, edge, deck, cases), result in zip(quiet_decks, results):
+        for (point, _, _), row in zip(cases, read_delays(result, deck.path, cases, vdd, edge)):
+            found[(cell, edge, point)] = {"quiet": row}
+            for kind in kinds:
+                steps = search_steps(kind, row["far_s_abs"],
+                                     where=f"{cell} {edge}, {point.label}")
+                searches[(cell, edge, point, kind)] = guarded(steps)
+
+    def simulate_all(requests):
+        keys = list(requests)
+        decks = []
+        for cell, edge, point, kind in keys:
+            netlist, resistance, _ = plans[(cell, edge)]
+            cases = [(point, kind, offset) for offset in requests[(cell, edge, point, kind)]]
+            decks.append(delay_deck(kit, corner, cell, netlist, edge, point.form, cases, layers,
+                                    far_load_f, resistance, models))
+        results = runner.run([deck for deck, _ in decks], label=f"{label}, offsets")
+        answers = {}
+        for key, (deck, cases), result in zip(keys, decks, results):
+            try:
+                answers[key] = [row["far_s_abs"]
+                                for row in read_delays(result, deck.path, cases, vdd, key[1])]
+            except XtalkError as error:
+                answers[key] = error
+        return answers
+
+    for (cell, edge, point, kind), result in drive(searches, simulate_all).items():
+        case = found[(cell, edge, point)]
+        if "error" in result:
+            case["error"] = result["error"]
+        else:
+            case[kind] = result
+    return found

@@ -12,7 +12,10 @@ kit reader, the deck runner with its cache, the device fit of equation (1), the 
 timing of DFFHQNx1 at the nominal corner, and Rout, Cout, Cin, RON, the holding tables, Cgd and
 the overshoot waveform of (17) to (22) of the output stage of all six cells at that corner, with
 the sizing laws of the paper fitted on the kit's inverters. DFFHQNx3 is characterised too, but
-its Liberty and Verilog are left out because its overshoot model misses (see Overshoot). Power (leakage and internal energy) is not
+its Liberty and Verilog are left out because its overshoot model misses (see Overshoot). The
+crosstalk predictor gives the glitch on a quiet victim for every cell, and the delay, push-out
+and speed-up of a switching victim for DFFHQNx1 and DFFHQNx3, on parallel M2 and M3 routes.
+Power (leakage and internal energy) is not
 characterised in this release, and the libraries carry no power groups.
 
 ## Set-up
@@ -32,8 +35,10 @@ The kit is found through two environment variables, which must both be set.
 | `FLOW_HOME` | `platforms/asap7/` of OpenROAD-flow-scripts, with the NLDM libraries, the cell LEF and `setRC.tcl` |
 
 `make run` first installs tocsin and its packages into `build/venv`, which took 24 s on a clean
-clone with an empty HOME. A full `tocsin run` with an empty cache then took 5 min 17 s on 8
-cores (run `20261220T070646Z-25140d01-8f9c915d`, see Benchmark).
+clone with an empty HOME. A full `tocsin run` with an empty cache took 5 min 17 s on 8 cores
+before the switching victim (run `20261220T070646Z-25140d01-8f9c915d`, see Benchmark). The
+switching victim's decks then took about 19 minutes more, and its fit and predictions take 6 to
+9 minutes on 8 cores.
 `tocsin run --help` lists the corners, the cells built at each and the two variables. Arguments
 are checked before the kit is read, and a missing kit file, a folder that cannot be written or an
 interrupt ends the run with one line that names the item and its path.
@@ -65,14 +70,14 @@ comment of each library (the generator and the run) is written by tocsin.
 | path | contents |
 |---|---|
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
-| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, Rout and Cout of (19) for each output edge with a, b and k at 2.88 fF and the peak errors at every training and held-out load, the ramps and loads used, and the run |
+| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, Rout and Cout of (19) for each output edge with a, b and k at 2.88 fF and the peak errors at every training and held-out load, `cout_hold`, the ramps and loads used, and the run; for DFFHQNx1 and DFFHQNx3 also `switching`, the Id(Vgs, Vds) tables of both devices (131 by 131 points, one line a gate voltage) and each edge's fitted stage input |
 | `models/<corner>/sizing.json` | Rout of the kit's inverters INVxp33 to INVx13 and the laws (10), (12), (13) and (14) fitted to them |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
 | `benches/buffer.py` | signoff's bench `buffer`: for every cell of `lib/<corner>/`, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed model; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
 | `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
-| `reports/xtalk.tt.md` | the quiet-victim glitch of every cell on both lists, the table model beside the linear RON, written by `tocsin run` |
-| `benches/xtalk.py` | signoff's bench `xtalk`: DFFHQNx1 held low and high on the held-out list, simulated from the netlist signoff gives against the prediction from the committed model; it prints `glitch_err_pct_vdd`, `glitch_width_err_ratio` and its transient count |
+| `reports/xtalk.tt.md` | the quiet-victim glitch of every cell on both lists, the table model beside the linear RON, and the switching victim's quiet delay, push-out and speed-up of DFFHQNx1 and DFFHQNx3 on both lists, the device tables beside the linear macromodel, written by `tocsin run` |
+| `benches/xtalk.py` | signoff's bench `xtalk`: DFFHQNx1 held low and high on the held-out list, and switching with the quiet delay on every held-out point and push-out and speed-up searched on three, simulated from the netlist signoff gives against the prediction from the committed model; it prints `glitch_err_pct_vdd`, `glitch_width_err_ratio`, `delay_err_ratio`, `delta_err_ratio`, `pushout_least_ps`, `speedup_least_ps` and its transient and network counts |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
 | `build/` | rewritten netlists, rendered decks, the cache (unless `--cache` or `TOCSIN_CACHE` names another folder), and under `runs/failed/` the run folder of each deck that failed, kept until the deck has values (not committed) |
 
@@ -213,8 +218,49 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   (`decks/xtalk_network.sp`) is the second simulation.
 - The held-out list has ten points between and beyond the six training points in length (20 to
   200 um), share (0.2 to 0.75), slew (10 to 160 ps) and driver resistance (200 to 2000 ohm).
-  Nothing is fitted, so the training list only reports. It holds a glitch above 20% of VDD and
-  the 20 um, share 0.75, 10 ps point where the NMOS and PMOS tables part most.
+  The quiet victim fits nothing, so for it the training list only reports. The switching
+  victim's stage input is fitted on the training list alone. The held-out list holds a glitch
+  above 20% of VDD and the 20 um, share 0.75, 10 ps point where the NMOS and PMOS tables part
+  most.
+- The switching victim is built for the cells whose clock and data pins are known
+  (`SWITCHING` in `tocsin/xtalk_delay.py`: DFFHQNx1 and DFFHQNx3). `decks/xtalk_delay.sp` starts
+  the cell from its operating point with the old output level stored by `.ic`, D at the new
+  level and the clock idle, and clocks it 200 ps after t = 0, so that an aggressor can switch
+  well before the victim. An arrival is the far end's last 50% crossing, from CLK 50%. The far
+  end must lie within 1% of VDD of its old rail at t = 0 and within 10% of VDD of its new one at
+  the end of the window.
+- The aggressor's offset is its 50% point from the case's quiet far-end arrival. The sweep runs
+  from −120 ps to +60 ps in 15 ps steps and grows at its late end until the change is under
+  0.1 ps, and at its early end while the kept offset is the first, up to 20 offsets each way.
+  Four rounds then simulate the offsets halfway between the kept offset and both its
+  neighbours, which ends 0.94 ps from the extreme. The kept offset has the latest far-end
+  arrival for push-out and the earliest for speed-up, and one at either end of the sweep is an
+  error that names the case. The searches of every point run side by side, one batch of decks a
+  round.
+- The prediction drives the output node from both devices' Id(Vgs, Vds) tables
+  (`decks/device_table.sp`, both axes from −0.8·VDD to 1.8·VDD in steps of 2% of VDD, read
+  bilinearly; a point outside is an error). The stage input node carries the gate charge of
+  the stage and Cgd to the output, and is driven through a resistance from a straight ramp. The
+  output carries `cout_hold` of its new level less Cgd, so Cgd is counted once. The ramp is
+  drawn through the stage input's last crossings of 80% and 20% of VDD in the quiet runs of the
+  training list, averaged, for each cell and edge.
+- The resistance is fitted on the training list alone: for each resistance tried, the ramp's
+  start is moved until the predicted quiet far-end arrivals meet the simulated ones on their
+  mean, and the push-out and speed-up are predicted at the simulated kept offsets (from each
+  side's own quiet arrival). The resistance with the least root mean square error is kept,
+  from a log grid of 5 to 80 kohm refined by a bounded search of at most 6 steps, and a
+  resistance under which a training case cannot be predicted is not used. The stage input of
+  each edge goes in the model file with the error of each resistance tried.
+- The prediction then searches its own offsets by the reference's rule, with scipy's Radau at
+  a relative tolerance of 1e-5 and 1 uV. The linear macromodel of (17) to (19), the output
+  pulled towards VDD less the input node through the fitted Rout and carrying the fitted Cout,
+  is solved on the same stage input beside it and reported only. The predictions run in a pool
+  of worker processes, one a core.
+- The second simulation of the switching prediction is `decks/xtalk_switch_network.sp`, the
+  same network in ngspice with each device an XSPICE `table2d` current source read from the
+  model's table. `table2d` gives the bilinear current of the cell and does not extrapolate, so
+  the deck measures the range of the stage's input and output and the reader holds it to the
+  tables.
 
 ## Results at tt
 
@@ -309,6 +355,47 @@ The linear RON misses most where the glitch is largest, because the holding devi
 linear region there. Its worst error, −3.15% of VDD on ICGx1 held low, would fail the gate, where
 the table model's worst on any cell is −0.61% of VDD.
 
+### Switching-victim crosstalk
+
+Figures of run `20261220T143617Z-320b3d7f-599ecfaf` (`tocsin run`), from `reports/xtalk.tt.md`, and of bench `xtalk` under
+`signoff run signoff/tocsin.toml`, which judges DFFHQNx1 with spec rows `xtalk_delay` (the
+quiet far-end delay error over max(5%, 2 ps), at most 1), `xtalk_delta` (the push-out and
+speed-up error over max(5%, 2 ps) of the simulated change, at most 1), `pushout_sign` and
+`speedup_sign` (the least predicted push-out and speed-up, each positive when its sign is right).
+A ratio of 1 is the bound.
+
+| figure | value |
+|---|---|
+| fitted stage input of DFFHQNx1, rising and falling output | 25.5 kohm and 35.7 kohm, training root mean square error 0.26 ps and 0.58 ps |
+| fitted stage input of DFFHQNx3, rising and falling output | 17.3 kohm and 24.6 kohm, 0.50 ps and 0.60 ps |
+| DFFHQNx1 rising output, held-out list, quiet delay, push-out and speed-up ratios | 0.11, 0.43 and 0.65, least push-out +8.61 ps and speed-up +7.40 ps |
+| DFFHQNx1 falling output, the same | 0.18, 0.32 and 1.22 |
+| DFFHQNx3 rising and falling output, the same | 0.26, 0.59, 1.38 and 0.25, 0.62, 2.39 |
+| the linear macromodel of (17) to (19) on the same stage input, DFFHQNx1 held-out | quiet delay ratios 8.0 and 8.5, push-out up to 124 and 68 (rising, falling) |
+| bench `xtalk`, DFFHQNx1, quiet delay on 10 held-out points both edges, push-out and speed-up on 3 points rising | `xtalk_delay` 0.178, `xtalk_delta` 0.653, least push-out 39.41 ps and speed-up 36.79 ps |
+| fault `aggressor_swapped` (the aggressor reversed in the prediction alone) | caught by `xtalk_delta` in signoff's faults check |
+| second simulation, `decks/xtalk_switch_network.sp` against scipy, DFFHQNx1 rc M2 70 um push-out | far end within 0.006 ps rising and 0.004 ps falling (`tests/test_xtalk_switch_network.py`) |
+
+Every miss is a speed-up on a short, strongly coupled route with a 10 ps aggressor that
+switches as the stage's input starts to move. There the transistor-level input first dips
+with the clock's feedthrough and then rises at about 22 mV/ps, where the fitted straight ramp
+behind its resistance starts earlier and rises more slowly, so the kick lands on a different
+part of the stage's switching. A ramp through the 10% and 50% crossings of the input, and a
+ground capacitance at the input node less twice Cgd, were both tried in workspace runs and
+missed by more. The misses stand in `signoff/pending` under `release:victim_rc` and
+`release:victim_pi`, and bench `xtalk` searches push-out and speed-up on DFFHQNx1's rising
+output alone while its falling output misses.
+
+The linear macromodel misses by far more, because a constant Rout cannot follow a saturated
+device (finding R3). On 200 um of M2 at share 0.6 its push-out still moved the far end by
++687 ps rising and +641 ps falling 20 offsets past the list, so that point has no linear
+figures. A predicted search whose kept offset is an end of its sweep keeps it as a value, so
+that a prediction whose change never peaks is compared, where the reference's search fails.
+
+The bench figures are from `signoff run signoff/tocsin.toml` in the workspace with the models of
+run `20261220T141347Z-76cbdb4d-fb830167`, which run `20261220T143617Z-320b3d7f-599ecfaf` rebuilt
+with the same values.
+
 ### Sizing laws and holding resistance
 
 Figures of the buffer models of run `20261220T015009Z-52f35cf8` and of `models/tt/sizing.json`
@@ -397,6 +484,27 @@ with `--reference` the simulated peak and width and the two errors. With the mod
 |---|---|---|---|
 | 20.63% of VDD | 77.75 ps | 20.74% of VDD | 78.59 ps |
 
+A row can instead ask for the delay of a switching victim. It leaves `held` empty and gives
+`edge`, the cell output's edge, and `aggressor`, the aggressor's move. A file may mix both kinds
+of row, and a file of glitch rows needs neither column. A row that fills `held` together with
+`edge` or `aggressor`, or gives only one of the two, is refused with a line naming the row and
+the column. Switching rows take the cells in `SWITCHING` of `tocsin/xtalk_delay.py` (DFFHQNx1
+and DFFHQNx3), whose model file holds the `switching` entry that `tocsin run` writes.
+
+| column | holds |
+|---|---|
+| `edge` | `rise` or `fall`, the cell output's edge |
+| `aggressor` | `quiet`, `against` (push-out) or `with` (speed-up) |
+
+For a switching row the output adds `predicted_delay_ps`, the far end's last 50% crossing from
+CLK 50% with a quiet aggressor. For `against` and `with` it also adds `predicted_change_ps` and
+`predicted_offset_ps`, the kept arrival less the quiet one and the kept aggressor's 50% time
+from the quiet arrival, searched as in the reference. With `--reference` the cell is simulated
+with the same searches, and the output adds `reference_delay_ps`, `reference_change_ps`,
+`reference_offset_ps`, `delay_error_ps` and `change_error_ps` (prediction less reference). A
+column that does not apply to a row's kind is left empty, and a file of glitch rows gets the
+same columns as before.
+
 ## Benchmark
 
 `tocsin run` on every built cell at tt (the Liberty of DFFHQNx1, the timing decks of DFFHQNx1
@@ -408,6 +516,14 @@ and DFFHQNx3, the buffer models of all six cells and the sizing model), with a f
 | `20261220T054527Z-99b8b357-735acd92`, empty cache, before the quiet-victim decks | 8 | 67 | 704 | 116.7 s | 22 s | 68 |
 | `20261220T052046Z-6dbaefbd-74333762`, empty cache, before the decks started from the operating point | 8 | 67 | 702 | 281.0 s | 50 s | 68 |
 | `20261220T052201Z-71da1f6a-b03ec8ef`, warm cache | 8 | 0 | 0 | 0 s | 4.5 s | 0 |
+
+The switching victim adds a third part. Run `20261220T132714Z-9e45f15a-1eda8169` simulated
+its decks for DFFHQNx1 and DFFHQNx3 on both lists, 128 offset searches side by side, and then
+stopped in the fit, where one resistance of its grid could not predict a training case (such a
+resistance is now left out of the fit); it took 19 min 38 s and 92 min of CPU on 8 cores. With every
+deck in the cache, run `20261220T141347Z-76cbdb4d-fb830167` took 5 min 51 s and run
+`20261220T143617Z-320b3d7f-599ecfaf` 6 min 50 s while pytest shared the cores, all of it the fit
+and the predictions of both lists with the linear macromodel beside them.
 
 The decks run in two batches for each corner. The window decks lead the first, with the pin
 capacitance, buffer, Cgd, step and inverter decks behind them, and the clock-to-Q rows, whose
@@ -488,19 +604,8 @@ stand on the pending list. Its rows stay in `signoff/pending` until the corner i
 ## Not built yet
 
 Everything not yet built or not yet met stands in `signoff/pending`, a row each: the Liberty of
-DFFHQNx3, left out while its overshoot model misses, and of the other four cells, the 0.50 V corner (with its sizing laws, RON, Cgd and the overshoot waveform), setup and
-hold, the switching victim of the crosstalk predictor (and the quiet victim held high on
-SDFHx2 and ICGx1), the flop-to-flop design, the reports and the datasheets.
-
-Three parts of the switching victim are written and tested but not yet used by `tocsin run` or
-a bench:
-
-- `decks/device_table.sp` with `tocsin/device_table.py`, the Id(Vgs, Vds) table of each
-  output-stage device with its bilinear lookup.
-- `decks/xtalk_delay.sp` with `tocsin/xtalk_delay.py`, the transistor-level switching victim with
-  the aggressor offset search.
-- `tocsin/xtalk_switch.py`, the prediction. A straight ramp drives the stage's input node through
-  a resistance, the node carries the stage's gate capacitance and Cgd to the output, and the
-  output current is read from both device tables.
-
-The calibration of the input ramp and its resistance on the training list is not written yet.
+DFFHQNx3, left out while its overshoot model misses, and of the other four cells, the 0.50 V
+corner (with its sizing laws, RON, Cgd, the overshoot waveform and the crosstalk gates), setup
+and hold, the switching victim on DFFLQx4, DHLx2, SDFHx2 and ICGx1 (and the quiet victim held
+high on SDFHx2 and ICGx1), the speed-up misses of DFFHQNx1's falling output and of DFFHQNx3, the
+flop-to-flop design, the reports and the datasheets.

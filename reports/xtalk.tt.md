@@ -1,6 +1,8 @@
-# Quiet-victim crosstalk at tt
+# Crosstalk at tt
 
-Written by `tocsin run` (tocsin/cli.py), run `20261220T064017Z-ae8ffe1a-c4834c9b`.
+Written by `tocsin run` (tocsin/cli.py), run `20261220T143617Z-320b3d7f-599ecfaf`.
+
+## Quiet victim
 
 Each cell holds a victim line from its output while a parallel aggressor switches. The reference is ngspice on the kit's extracted cell, and the prediction solves the same lines with the output held by the holding device's Id(Vds) table (table) or by its simulated RON (linear). Peak errors are in % of VDD. Width errors are over max(5%, 2 ps) of the reference's width, so 1 is the bound. The peak bound is 3% of VDD.
 
@@ -35,3 +37,46 @@ Held high is not simulated for these cells:
 
 - SDFHx2_ASAP7_75t_R: with its slave node stored low by .ic, the operating point stops on a singular matrix at the gate net N_M5_g.
 - ICGx1_ASAP7_75t_R: GCLK is high only while CLK is high, and the enable latch's node that holds it is not traced.
+
+## Switching victim
+
+The cell's output switches from a settled route while the aggressor is quiet, switches against it (push-out) or with it (speed-up). The aggressor's offset is searched on both sides, the latest far-end arrival kept for push-out and the earliest for speed-up. The prediction drives the output from both device tables, its input a straight ramp through a resistance fitted on the training list, and the linear macromodel of (17) to (19) is solved on the same stage input beside it. Ratios are errors over max(5%, 2 ps) of the reference, so 1 is the bound. A held-out row of the table model passes when every point has figures, every ratio is at most 1, and the least push-out and speed-up are positive.
+
+| cell | edge | list | model | points | quiet delay ratio | push-out ratio | speed-up ratio | least push-out | least speed-up | passes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.01 | 0.08 | 0.21 | +19.86 ps | +18.44 ps |  |
+| DFFHQNx1_ASAP7_75t_R | rise | training | linear | 6 of 6 | 8.10 | 36.12 | 18.22 | +46.99 ps | +31.11 ps |  |
+| DFFHQNx1_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.11 | 0.43 | 0.65 | +8.61 ps | +7.40 ps | yes |
+| DFFHQNx1_ASAP7_75t_R | rise | held-out | linear | 9 of 10 | 8.76 | 124.13 | 18.57 | +15.64 ps | +12.38 ps |  |
+| DFFHQNx1_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.02 | 0.27 | 0.33 | +16.28 ps | +16.65 ps |  |
+| DFFHQNx1_ASAP7_75t_R | fall | training | linear | 6 of 6 | 7.69 | 41.48 | 18.88 | +40.04 ps | +28.12 ps |  |
+| DFFHQNx1_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.18 | 0.32 | 1.22 | +8.22 ps | +7.93 ps | no |
+| DFFHQNx1_ASAP7_75t_R | fall | held-out | linear | 9 of 10 | 8.52 | 67.51 | 18.79 | +13.67 ps | +11.75 ps |  |
+| DFFHQNx3_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.11 | 0.40 | 0.29 | +9.05 ps | +9.91 ps |  |
+| DFFHQNx3_ASAP7_75t_R | rise | training | linear | 6 of 6 | 1.87 | 20.43 | 10.47 | +18.11 ps | +17.02 ps |  |
+| DFFHQNx3_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.26 | 0.59 | 1.38 | +3.90 ps | +3.99 ps | no |
+| DFFHQNx3_ASAP7_75t_R | rise | held-out | linear | 10 of 10 | 2.67 | 24.59 | 10.11 | +6.08 ps | +6.22 ps |  |
+| DFFHQNx3_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.10 | 0.43 | 0.55 | +9.08 ps | +10.66 ps |  |
+| DFFHQNx3_ASAP7_75t_R | fall | training | linear | 6 of 6 | 2.56 | 22.16 | 12.55 | +20.62 ps | +21.33 ps |  |
+| DFFHQNx3_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.25 | 0.62 | 2.39 | +4.70 ps | +5.11 ps | no |
+| DFFHQNx3_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 3.01 | 26.52 | 14.43 | +7.70 ps | +7.83 ps |  |
+
+Held-out points where the table model misses its bound:
+
+- DFFHQNx1_ASAP7_75t_R fall, rc M2 20 um, share 0.6, 10 ps, 200 ohm: speed-up simulated -27.22 ps at -36.6 ps, predicted -24.78 ps at -33.8 ps, ratio 1.22
+- DFFHQNx3_ASAP7_75t_R rise, rc M2 20 um, share 0.75, 10 ps, 200 ohm: speed-up simulated -21.78 ps at -28.1 ps, predicted -24.53 ps at -30.9 ps, ratio 1.38
+- DFFHQNx3_ASAP7_75t_R fall, rc M2 20 um, share 0.75, 10 ps, 200 ohm: speed-up simulated -25.56 ps at -31.9 ps, predicted -30.34 ps at -36.6 ps, ratio 2.39
+- DFFHQNx3_ASAP7_75t_R fall, rc M2 20 um, share 0.6, 10 ps, 200 ohm: speed-up simulated -18.15 ps at -25.3 ps, predicted -20.34 ps at -27.2 ps, ratio 1.09
+- DFFHQNx3_ASAP7_75t_R fall, pi M2 70 um, share 0.6, 30 ps, 200 ohm: speed-up simulated -36.94 ps at -64.7 ps, predicted -39.47 ps at -68.4 ps, ratio 1.27
+
+These points have no figures, for the reason given:
+
+- DFFHQNx1_ASAP7_75t_R rise, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +686.8 ps at offset +360 ps, 20 offsets past the list
+- DFFHQNx1_ASAP7_75t_R fall, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +641 ps at offset +360 ps, 20 offsets past the list
+
+The switching victim is not simulated for these cells, whose clock and data set-up for an output edge is not written yet:
+
+- DFFLQx4_ASAP7_75t_R
+- DHLx2_ASAP7_75t_R
+- SDFHx2_ASAP7_75t_R
+- ICGx1_ASAP7_75t_R
