@@ -336,7 +336,7 @@ def test_fit_input_recovers_the_stage():
         assert min(abs(value / ohm - 1) for value in tried) < 1e-9
 
 
-@pytest.mark.parametrize("ohm, bound", [(2e3, "5000"), (300e3, "80000")])
+@pytest.mark.parametrize("ohm, bound", [(0.5e3, "1250"), (300e3, "80000")])
 def test_fit_input_at_the_grid_end(ohm, bound):
     with pytest.raises(SwitchError, match=f"^the stage input's resistance fits best at its "
                                           f"search bound, {bound} ohm$"):

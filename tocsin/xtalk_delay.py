@@ -4,7 +4,7 @@ from tocsin.kit import (KitError, stage_gate_nets, stored_nets, subckt_ports,
                         trace_output_stage)
 from tocsin.nets import route
 from tocsin.spice import Deck, max_step, render, spice_number
-from tocsin.timing import FLOPS, RAMP_PER_SLEW
+from tocsin.timing import FLOPS, RAMP_PER_SLEW, Flop
 from tocsin.xtalk import (RAIL_FRACTION, measured, XtalkError, route_lines, segment_values,
                           window)
 
@@ -33,8 +33,13 @@ INPUT_LEVELS = (0.8, 0.2)
 
 
 # SWITCHING CELL
-# cells whose clock, data pin and output level are known, so their output can be switched
+# cells whose clock, data pin and output level are known, so their output can be switched. The
+# latch DHLx2 is clocked into transparency, and DFFLQx4 captures on the falling clock.
 SWITCHING = dict(FLOPS)
+SWITCHING.update({
+    "DFFLQx4_ASAP7_75t_R": Flop("CLK", "D", "Q", "fall", False),
+    "DHLx2_ASAP7_75t_R": Flop("CLK", "D", "Q", "rise", False),
+})
 
 
 def switching_cell(kit, netlist, cell, edge, vdd):
@@ -69,8 +74,9 @@ def switching_cell(kit, netlist, cell, edge, vdd):
                                for net in nets)
     # The stage input is probed at the first gate net of its devices
     probe = f"xdut.{stage_gate_nets(netlist, cell, flop.output)[0].lower()}"
-    return {"clock": flop.clock.lower(), "clock_wave": wave, "input": probe, "clock_edge": flop.clock_edge,
-            "data": flop.data.lower(), "data_level": spice_number(data * vdd),
+    return {"clock": flop.clock.lower(), "clock_wave": wave, "input": probe,
+            "clock_edge": flop.clock_edge, "data": flop.data.lower(),
+            "data_level": spice_number(data * vdd),
             "ports": " ".join(port.lower() for port in ports), "output": flop.output.lower(),
             "stored": stored}
 

@@ -302,7 +302,7 @@ def prediction_pool(jobs):
 # STAGE INPUT FIT
 # The input resistance is searched on a log grid and then between the best point's
 # neighbours by a bounded search limited by count
-FIT_GRID_OHM = (5e3, 10e3, 20e3, 40e3, 80e3)
+FIT_GRID_OHM = (1.25e3, 2.5e3, 5e3, 10e3, 20e3, 40e3, 80e3)
 FIT_STEPS = 6
 SHIFT_ROUNDS = 2
 
@@ -632,8 +632,12 @@ def report_text(cells, rows):
                          f"{change['predicted_offset_ps']:+.1f} ps, ratio {change['ratio']:.2f}")
     if undecided:
         lines += ["", "These points have no figures, for the reason given:", ""]
-        lines += [f"- {cell} {edge}, {model} model, {row['point'].label}: {row['error']}"
-                  for cell, edge, model, row in undecided]
+        reasons = {}
+        for cell, edge, model, row in undecided:
+            reasons.setdefault((cell, edge, model, row["error"]), []).append(row["point"])
+        for (cell, edge, model, error), points in reasons.items():
+            where = points[0].label if len(points) == 1 else f"{len(points)} points"
+            lines.append(f"- {cell} {edge}, {model} model, {where}: {error}")
     built = {cell for cell, _ in rows}
     missing = [cell for cell in cells if cell not in built]
     if missing:

@@ -14,7 +14,8 @@ the overshoot waveform of (17) to (22) of the output stage of all six cells at t
 the sizing laws of the paper fitted on the kit's inverters. DFFHQNx3 is characterised too, but
 its Liberty and Verilog are left out because its overshoot model misses (see Overshoot). The
 crosstalk predictor gives the glitch on a quiet victim for every cell, and the delay, push-out
-and speed-up of a switching victim for DFFHQNx1 and DFFHQNx3, on parallel M2 and M3 routes.
+and speed-up of a switching victim for DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2, on parallel M2
+and M3 routes.
 Power (leakage and internal energy) is not
 characterised in this release, and the libraries carry no power groups.
 
@@ -70,13 +71,13 @@ comment of each library (the generator and the run) is written by tocsin.
 | path | contents |
 |---|---|
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
-| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, Rout and Cout of (19) for each output edge with a, b and k at 2.88 fF and the peak errors at every training and held-out load, `cout_hold`, the ramps and loads used, and the run; for DFFHQNx1 and DFFHQNx3 also `switching`, the Id(Vgs, Vds) tables of both devices (131 by 131 points, one line a gate voltage) and each edge's fitted stage input |
+| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, Rout and Cout of (19) for each output edge with a, b and k at 2.88 fF and the peak errors at every training and held-out load, `cout_hold`, the ramps and loads used, and the run; for DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 also `switching`, the Id(Vgs, Vds) tables of both devices (131 by 131 points, one line a gate voltage) and each edge's fitted stage input |
 | `models/<corner>/sizing.json` | Rout of the kit's inverters INVxp33 to INVx13 and the laws (10), (12), (13) and (14) fitted to them |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
 | `benches/buffer.py` | signoff's bench `buffer`: for every cell of `lib/<corner>/`, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed model; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
 | `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
-| `reports/xtalk.tt.md` | the quiet-victim glitch of every cell on both lists, the table model beside the linear RON, and the switching victim's quiet delay, push-out and speed-up of DFFHQNx1 and DFFHQNx3 on both lists, the device tables beside the linear macromodel, written by `tocsin run` |
+| `reports/xtalk.tt.md` | the quiet-victim glitch of every cell on both lists, the table model beside the linear RON, and the switching victim's quiet delay, push-out and speed-up of DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 on both lists, the device tables beside the linear macromodel, written by `tocsin run` |
 | `benches/xtalk.py` | signoff's bench `xtalk`: DFFHQNx1 held low and high on the held-out list, and switching with the quiet delay on every held-out point and push-out and speed-up searched on three, simulated from the netlist signoff gives against the prediction from the committed model; it prints `glitch_err_pct_vdd`, `glitch_width_err_ratio`, `delay_err_ratio`, `delta_err_ratio`, `pushout_least_ps`, `speedup_least_ps` and its transient and network counts |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
 | `build/` | rewritten netlists, rendered decks, the cache (unless `--cache` or `TOCSIN_CACHE` names another folder), and under `runs/failed/` the run folder of each deck that failed, kept until the deck has values (not committed) |
@@ -223,7 +224,8 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   above 20% of VDD and the 20 um, share 0.75, 10 ps point where the NMOS and PMOS tables part
   most.
 - The switching victim is built for the cells whose clock and data pins are known
-  (`SWITCHING` in `tocsin/xtalk_delay.py`: DFFHQNx1 and DFFHQNx3). `decks/xtalk_delay.sp` starts
+  (`SWITCHING` in `tocsin/xtalk_delay.py`: DFFHQNx1, DFFHQNx3, DFFLQx4, which captures on the
+  falling clock, and the latch DHLx2, clocked into transparency). `decks/xtalk_delay.sp` starts
   the cell from its operating point with the old output level stored by `.ic`, D at the new
   level and the clock idle, and clocks it 200 ps after t = 0, so that an aggressor can switch
   well before the victim. An arrival is the far end's last 50% crossing, from CLK 50%. The far
@@ -248,7 +250,7 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   start is moved until the predicted quiet far-end arrivals meet the simulated ones on their
   mean, and the push-out and speed-up are predicted at the simulated kept offsets (from each
   side's own quiet arrival). The resistance with the least root mean square error is kept,
-  from a log grid of 5 to 80 kohm refined by a bounded search of at most 6 steps, and a
+  from a log grid of 1.25 to 80 kohm refined by a bounded search of at most 6 steps, and a
   resistance under which a training case cannot be predicted is not used. The stage input of
   each edge goes in the model file with the error of each resistance tried.
 - The prediction then searches its own offsets by the reference's rule, with scipy's Radau at
@@ -357,7 +359,7 @@ the table model's worst on any cell is −0.61% of VDD.
 
 ### Switching-victim crosstalk
 
-Figures of run `20261220T143617Z-320b3d7f-599ecfaf` (`tocsin run`), from `reports/xtalk.tt.md`, and of bench `xtalk` under
+Figures of run `20261220T151633Z-ce694ac2-d048afb4` (`tocsin run`), from `reports/xtalk.tt.md`, and of bench `xtalk` under
 `signoff run signoff/tocsin.toml`, which judges DFFHQNx1 with spec rows `xtalk_delay` (the
 quiet far-end delay error over max(5%, 2 ps), at most 1), `xtalk_delta` (the push-out and
 speed-up error over max(5%, 2 ps) of the simulated change, at most 1), `pushout_sign` and
@@ -371,13 +373,17 @@ A ratio of 1 is the bound.
 | DFFHQNx1 rising output, held-out list, quiet delay, push-out and speed-up ratios | 0.11, 0.43 and 0.65, least push-out +8.61 ps and speed-up +7.40 ps |
 | DFFHQNx1 falling output, the same | 0.18, 0.32 and 1.22 |
 | DFFHQNx3 rising and falling output, the same | 0.26, 0.59, 1.38 and 0.25, 0.62, 2.39 |
+| fitted stage input of DFFLQx4 and DHLx2, rising and falling output | 2.14 and 2.94 kohm, 8.09 and 10.0 kohm |
+| DFFLQx4 rising and falling output, held-out quiet delay, push-out and speed-up ratios | 0.13, 0.44, 0.43 and 0.12, 0.37, 0.52 |
+| DHLx2 rising and falling output, the same | 0.18, 0.49, 0.31 and 0.26, 0.42, 0.45 |
 | the linear macromodel of (17) to (19) on the same stage input, DFFHQNx1 held-out | quiet delay ratios 8.0 and 8.5, push-out up to 124 and 68 (rising, falling) |
 | bench `xtalk`, DFFHQNx1, quiet delay on 10 held-out points both edges, push-out and speed-up on 3 points rising | `xtalk_delay` 0.178, `xtalk_delta` 0.653, least push-out 39.41 ps and speed-up 36.79 ps |
 | fault `aggressor_swapped` (the aggressor reversed in the prediction alone) | caught by `xtalk_delta` in signoff's faults check |
 | second simulation, `decks/xtalk_switch_network.sp` against scipy, DFFHQNx1 rc M2 70 um push-out | far end within 0.006 ps rising and 0.004 ps falling (`tests/test_xtalk_switch_network.py`) |
 
-Every miss is a speed-up on a short, strongly coupled route with a 10 ps aggressor that
-switches as the stage's input starts to move. There the transistor-level input first dips
+Every miss is a speed-up on a strongly coupled route (share 0.6 or 0.75) behind a 200 ohm
+driver, four of the five on 20 um with a 10 ps aggressor, which switches as the stage's input
+starts to move. There the transistor-level input first dips
 with the clock's feedthrough and then rises at about 22 mV/ps, where the fitted straight ramp
 behind its resistance starts earlier and rises more slowly, so the kick lands on a different
 part of the stage's switching. A ramp through the 10% and 50% crossings of the input, and a
@@ -392,9 +398,11 @@ device (finding R3). On 200 um of M2 at share 0.6 its push-out still moved the f
 figures. A predicted search whose kept offset is an end of its sweep keeps it as a value, so
 that a prediction whose change never peaks is compared, where the reference's search fails.
 
-The bench figures are from `signoff run signoff/tocsin.toml` in the workspace with the models of
-run `20261220T141347Z-76cbdb4d-fb830167`, which run `20261220T143617Z-320b3d7f-599ecfaf` rebuilt
-with the same values.
+The bench figures are from `signoff run signoff/tocsin.toml` in the workspace and on the clean
+clone of commit 0c5c2e1 (see CI), with DFFHQNx1's stage input of run
+`20261220T141347Z-76cbdb4d-fb830167`. Run `20261220T151633Z-ce694ac2-d048afb4` gave the same
+stage input, and adds the grid's 1.25 kohm and 2.5 kohm to the errors it lists. DFFLQx4 and
+DHLx2 pass every bound on the held-out list, and neither is benched.
 
 ### Sizing laws and holding resistance
 
@@ -489,7 +497,8 @@ A row can instead ask for the delay of a switching victim. It leaves `held` empt
 of row, and a file of glitch rows needs neither column. A row that fills `held` together with
 `edge` or `aggressor`, or gives only one of the two, is refused with a line naming the row and
 the column. Switching rows take the cells in `SWITCHING` of `tocsin/xtalk_delay.py` (DFFHQNx1
-and DFFHQNx3), whose model file holds the `switching` entry that `tocsin run` writes.
+DFFHQNx3, DFFLQx4 and DHLx2), whose model file holds the `switching` entry that `tocsin run`
+writes.
 
 | column | holds |
 |---|---|
@@ -524,6 +533,12 @@ resistance is now left out of the fit); it took 19 min 38 s and 92 min of CPU on
 deck in the cache, run `20261220T141347Z-76cbdb4d-fb830167` took 5 min 51 s and run
 `20261220T143617Z-320b3d7f-599ecfaf` 6 min 50 s while pytest shared the cores, all of it the fit
 and the predictions of both lists with the linear macromodel beside them.
+
+Run `20261220T144803Z-0f14079d-c9091bfe`, on 6 cores, added the switching decks of DFFLQx4 and
+DHLx2: 755 decks and 2857 transients in 4034.5 s of ngspice CPU, 21 min 42 s in all. Its fit of
+DFFLQx4 stopped at the grid's lower end, 5 kohm, so the grid now starts at 1.25 kohm, and run
+`20261220T151633Z-ce694ac2-d048afb4`, with every deck in the cache, took 12 min 14 s on the
+same 6 cores for the fits and predictions of the four cells.
 
 The decks run in two batches for each corner. The window decks lead the first, with the pin
 capacitance, buffer, Cgd, step and inverter decks behind them, and the clock-to-Q rows, whose
@@ -606,6 +621,6 @@ stand on the pending list. Its rows stay in `signoff/pending` until the corner i
 Everything not yet built or not yet met stands in `signoff/pending`, a row each: the Liberty of
 DFFHQNx3, left out while its overshoot model misses, and of the other four cells, the 0.50 V
 corner (with its sizing laws, RON, Cgd, the overshoot waveform and the crosstalk gates), setup
-and hold, the switching victim on DFFLQx4, DHLx2, SDFHx2 and ICGx1 (and the quiet victim held
+and hold, the switching victim on SDFHx2 and ICGx1 (and the quiet victim held
 high on SDFHx2 and ICGx1), the speed-up misses of DFFHQNx1's falling output and of DFFHQNx3, the
 flop-to-flop design, the reports and the datasheets.

@@ -1,6 +1,6 @@
 # Crosstalk at tt
 
-Written by `tocsin run` (tocsin/cli.py), run `20261220T143617Z-320b3d7f-599ecfaf`.
+Written by `tocsin run` (tocsin/cli.py), run `20261220T151633Z-ce694ac2-d048afb4`.
 
 ## Quiet victim
 
@@ -60,6 +60,22 @@ The cell's output switches from a settled route while the aggressor is quiet, sw
 | DFFHQNx3_ASAP7_75t_R | fall | training | linear | 6 of 6 | 2.56 | 22.16 | 12.55 | +20.62 ps | +21.33 ps |  |
 | DFFHQNx3_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.25 | 0.62 | 2.39 | +4.70 ps | +5.11 ps | no |
 | DFFHQNx3_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 3.01 | 26.52 | 14.43 | +7.70 ps | +7.83 ps |  |
+| DFFLQx4_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.08 | 0.49 | 0.14 | +4.12 ps | +3.62 ps |  |
+| DFFLQx4_ASAP7_75t_R | rise | training | linear | 6 of 6 | 2.18 | 14.03 | 6.85 | +7.60 ps | +6.27 ps |  |
+| DFFLQx4_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.13 | 0.44 | 0.43 | +1.03 ps | +1.04 ps | yes |
+| DFFLQx4_ASAP7_75t_R | rise | held-out | linear | 10 of 10 | 2.58 | 14.39 | 7.19 | +1.74 ps | +1.78 ps |  |
+| DFFLQx4_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.09 | 0.52 | 0.16 | +3.59 ps | +3.30 ps |  |
+| DFFLQx4_ASAP7_75t_R | fall | training | linear | 6 of 6 | 2.25 | 14.10 | 6.02 | +6.40 ps | +5.44 ps |  |
+| DFFLQx4_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.12 | 0.37 | 0.52 | +0.94 ps | +0.94 ps | yes |
+| DFFLQx4_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 2.60 | 12.79 | 6.47 | +1.45 ps | +1.47 ps |  |
+| DHLx2_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.09 | 0.42 | 0.15 | +9.51 ps | +8.16 ps |  |
+| DHLx2_ASAP7_75t_R | rise | training | linear | 6 of 6 | 5.87 | 26.55 | 15.45 | +20.01 ps | +14.27 ps |  |
+| DHLx2_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.18 | 0.49 | 0.31 | +2.61 ps | +2.35 ps | yes |
+| DHLx2_ASAP7_75t_R | rise | held-out | linear | 9 of 10 | 5.92 | 35.30 | 13.64 | +4.92 ps | +4.28 ps |  |
+| DHLx2_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.10 | 0.44 | 0.10 | +7.92 ps | +8.09 ps |  |
+| DHLx2_ASAP7_75t_R | fall | training | linear | 6 of 6 | 5.56 | 30.05 | 14.52 | +17.20 ps | +12.92 ps |  |
+| DHLx2_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.26 | 0.42 | 0.45 | +2.66 ps | +2.55 ps | yes |
+| DHLx2_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 6.34 | 36.81 | 12.97 | +4.26 ps | +3.93 ps |  |
 
 Held-out points where the table model misses its bound:
 
@@ -73,10 +89,9 @@ These points have no figures, for the reason given:
 
 - DFFHQNx1_ASAP7_75t_R rise, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +686.8 ps at offset +360 ps, 20 offsets past the list
 - DFFHQNx1_ASAP7_75t_R fall, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +641 ps at offset +360 ps, 20 offsets past the list
+- DHLx2_ASAP7_75t_R rise, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +494.6 ps at offset +360 ps, 20 offsets past the list
 
 The switching victim is not simulated for these cells, whose clock and data set-up for an output edge is not written yet:
 
-- DFFLQx4_ASAP7_75t_R
-- DHLx2_ASAP7_75t_R
 - SDFHx2_ASAP7_75t_R
 - ICGx1_ASAP7_75t_R
