@@ -376,9 +376,9 @@ A ratio of 1 is the bound.
 | fitted stage input of DFFLQx4 and DHLx2, rising and falling output | 2.14 and 2.94 kohm, 8.09 and 10.0 kohm |
 | DFFLQx4 rising and falling output, held-out quiet delay, push-out and speed-up ratios | 0.13, 0.44, 0.43 and 0.12, 0.37, 0.52 |
 | DHLx2 rising and falling output, the same | 0.18, 0.49, 0.31 and 0.26, 0.42, 0.45 |
-| the linear macromodel of (17) to (19) on the same stage input, DFFHQNx1 held-out | quiet delay ratios 8.0 and 8.5, push-out up to 124 and 68 (rising, falling) |
-| bench `xtalk`, DFFHQNx1, quiet delay on 10 held-out points both edges, push-out and speed-up on 3 points rising | `xtalk_delay` 0.178, `xtalk_delta` 0.653, least push-out 39.41 ps and speed-up 36.79 ps |
-| fault `aggressor_swapped` (the aggressor reversed in the prediction alone) | caught by `xtalk_delta` in signoff's faults check |
+| the linear macromodel of (17) to (19) on the same stage input, DFFHQNx1 held-out | quiet delay ratios 8.76 and 8.52, push-out up to 124 and 68 (rising, falling) |
+| bench `xtalk`, DFFHQNx1, quiet delay on 10 held-out points both edges, push-out and speed-up on 3 points rising (193 cell transients with the glitch, 172 predicted networks) | `xtalk_delay` 0.178, `xtalk_delta` 0.653, least push-out 39.41 ps and speed-up 36.79 ps |
+| fault `aggressor_swapped` (the aggressor reversed in the prediction alone) | caught by `xtalk_delta` at 20.0, the predicted push-out 0.000001 ps and speed-up −0.0013 ps |
 | second simulation, `decks/xtalk_switch_network.sp` against scipy, DFFHQNx1 rc M2 70 um push-out | far end within 0.006 ps rising and 0.004 ps falling (`tests/test_xtalk_switch_network.py`) |
 
 Every miss is a speed-up on a strongly coupled route (share 0.6 or 0.75) behind a 200 ohm
@@ -393,9 +393,9 @@ missed by more. The misses stand in `signoff/pending` under `release:victim_rc` 
 output alone while its falling output misses.
 
 The linear macromodel misses by far more, because a constant Rout cannot follow a saturated
-device (finding R3). On 200 um of M2 at share 0.6 its push-out still moved the far end by
-+687 ps rising and +641 ps falling 20 offsets past the list, so that point has no linear
-figures. A predicted search whose kept offset is an end of its sweep keeps it as a value, so
+device (finding R3). On 200 um of M2 at share 0.6 its push-out still moved DFFHQNx1's far end
+by +687 ps rising and +641 ps falling 20 offsets past the list, and DHLx2's by +495 ps rising, so
+that point has no linear figures there. A predicted search whose kept offset is an end of its sweep keeps it as a value, so
 that a prediction whose change never peaks is compared, where the reference's search fails.
 
 The bench figures are from `signoff run signoff/tocsin.toml` in the workspace and on the clean
@@ -595,22 +595,25 @@ ran 18 decks and 156 transients in 26.7 s.
 ## CI
 
 `.ci/run` installs what it uses, runs `make test`, builds the CI sample (DFFHQNx1 at tt, its
-`alpha.json`, buffer model, sizing model and Liberty) into `build/sample/`, compares the device
-fit, the buffer model and the sizing model with the committed ones within 1%, and runs `signoff run` on every configuration in
-`signoff/`. The `[[rebuilt]]` entry holds the committed Liberty to the sample. signoff's spec check
-runs the bench `buffer` (14 transients) and the bench `xtalk` (20 transients), and its faults
-check runs each again on a copy with a patch applied: `tests/faults/no_cgd_zero.patch` must fail
-`overshoot_peak` and `tests/faults/pmos_ron_low.patch` must fail `glitch_peak`. OpenSTA then reads every Liberty with no warning, Yosys maps
-the shift register with each library, and Icarus compiles each model.
+`alpha.json`, buffer model with the switching victim's fit, sizing model and Liberty) into
+`build/sample/`, compares the device fit, the buffer model and the sizing model with the
+committed ones within 1%, and runs `signoff run` on every configuration in `signoff/`. The
+`[[rebuilt]]` entry holds the committed Liberty to the sample. signoff's spec check runs the
+bench `buffer` (14 transients) and the bench `xtalk` (193 transients and 172 predicted
+networks), and its faults check runs each again on a copy with a patch applied:
+`tests/faults/no_cgd_zero.patch` must fail `overshoot_peak`, `tests/faults/pmos_ron_low.patch`
+must fail `glitch_peak`, and `tests/faults/aggressor_swapped.patch` must fail `xtalk_delta`.
+OpenSTA then reads every Liberty with no warning, Yosys maps the shift register with each
+library, and Icarus compiles each model.
 
-On a clean clone of commit 7e8667e with an empty HOME, `taskset -c 0,1 bash .ci/run` took 6 min
-19 s. The 1661 tests took 209 s, and the sample (run `20261220T090544Z-ef0a5436-4d9d25ef`) took
-130.3 s of ngspice CPU over 34 decks and 408 transients on the two cores, the quiet-victim decks
-of DFFHQNx1 on both lists included. signoff's spec check, with the benches `buffer` and `xtalk`,
-took 20 s, and its faults check, which runs each bench again on a patched copy, 12 s. Commits
-after 7e8667e change only the README.
-The budget is 60 minutes. In a clone outside this workspace signoff finds no lock to compare and reports its
-lock check as not applicable.
+On a clean clone of commit a16fdd5 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 44 min
+29 s. The 1886 tests took 506 s. The sample (run `20261220T154738Z-ce694ac2-af19d56f`) ran 489
+decks and 1914 transients in 2499.7 s of ngspice CPU on the two cores, nearly all of them the
+switching victim's offset searches, and then fitted and predicted the switching victim; it took
+about 30 minutes in all. signoff's spec check took 229 s and its faults check 72 s. Commits after
+a16fdd5 change only the README. The budget is 60 minutes, so the sample's switching victim
+leaves about 15 minutes for the 0.50 V configuration. In a clone outside this workspace signoff
+finds no lock to compare and reports its lock check as not applicable.
 
 The 0.50 V configuration is not written yet. With no Liberty at that corner, signoff stops its
 logic, arcs and reference checks with "no [[corner]] has a lib", and those accuracy checks may not
