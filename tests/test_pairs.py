@@ -131,24 +131,6 @@ BAD_FILES = {
 }
 
 
-@pytest.mark.parametrize("case", BAD_FILES)
-def test_bad_pairs_file(monkeypatch, capsys, tmp_path, case):
-    edit, message = BAD_FILES[case]
-    path = write_pairs(tmp_path / "pairs.csv", edit(sample_lines()))
-    out = tmp_path / "predicted.csv"
-    out.write_text("earlier\n")
-
-    # with no kit variables, Kit() would fail first if it ran first
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    monkeypatch.delenv("FLOW_HOME", raising=False)
-    code = main_xtalk(path, out, False, tmp_path / "build", 1, root=tmp_path / "root")
-
-    assert code == 1
-    assert error_line(capsys) == f"tocsin: {path}: {message}"
-    assert sorted(tmp_path.iterdir()) == [path, out]
-    assert out.read_text() == "earlier\n"
-
-
 def test_pairs_file_not_text(capsys, tmp_path):
     path = tmp_path / "pairs.csv"
     path.write_bytes(SAMPLE.read_bytes().replace(b"low", b"l\xffw", 1))
@@ -568,13 +550,18 @@ SWITCH_BAD_FILES = {
 }
 
 
-@pytest.mark.parametrize("case", SWITCH_BAD_FILES)
-def test_bad_switching_file(monkeypatch, capsys, tmp_path, case):
-    edit, message = SWITCH_BAD_FILES[case]
-    path = write_pairs(tmp_path / "pairs.csv", edit(switch_lines()))
+BAD_CASES = {**{case: (sample_lines, *found) for case, found in BAD_FILES.items()},
+             **{case: (switch_lines, *found) for case, found in SWITCH_BAD_FILES.items()}}
+
+
+@pytest.mark.parametrize("case", BAD_CASES)
+def test_bad_pairs_file(monkeypatch, capsys, tmp_path, case):
+    lines, edit, message = BAD_CASES[case]
+    path = write_pairs(tmp_path / "pairs.csv", edit(lines()))
     out = tmp_path / "predicted.csv"
     out.write_text("earlier\n")
 
+    # with no kit variables, Kit() would fail first if it ran first
     monkeypatch.delenv("PDK_ROOT", raising=False)
     monkeypatch.delenv("FLOW_HOME", raising=False)
     code = main_xtalk(path, out, False, tmp_path / "build", 1, root=tmp_path / "root")
@@ -625,7 +612,8 @@ def unsorted_pmos(model):
     axis[2], axis[3] = axis[3], axis[2]
 
 
-BAD_TABLE = "is not rising lists {} and {} with a row of {} for each {}"
+BAD_TABLE = ("switching.tables: {} device table is not rising {} and {} with one finite {} for "
+             "each pair")
 SWITCH_MODEL_FAULTS = {
     "no rise entry": (drop("switching", "rise"), "no key switching.rise"),
     "fit stopped": (setting({"error": "no quiet run"}, "switching", "rise"),
@@ -636,16 +624,13 @@ SWITCH_MODEL_FAULTS = {
     "zero ramp": (setting(0, "switching", "rise", "input_length_ps"),
                   "switching.rise is not a stage input with a start and a positive length, "
                   "resistance and gate capacitance"),
-    "no pmos table": (drop("switching", "tables", "pmos"), "no key switching.tables.pmos"),
-    "ragged nmos table": (ragged_nmos,
-                          "switching.tables.nmos " + BAD_TABLE.format("vgs_V", "vds_V", "id_A",
-                                                                      "vgs_V")),
-    "unsorted pmos table": (unsorted_pmos,
-                            "switching.tables.pmos " + BAD_TABLE.format("vsg_V", "vsd_V", "isd_A",
-                                                                        "vsg_V")),
+    "no tables": (drop("switching", "tables"), "no key switching.tables"),
+    "no pmos table": (drop("switching", "tables", "pmos"),
+                      "switching.tables: pmos device table lacks vsg_V, vsd_V, isd_A"),
+    "ragged nmos table": (ragged_nmos, BAD_TABLE.format("nmos", "vgs_V", "vds_V", "id_A")),
+    "unsorted pmos table": (unsorted_pmos, BAD_TABLE.format("pmos", "vsg_V", "vsd_V", "isd_A")),
     "null row": (setting(None, "switching", "tables", "nmos", "id_A", 3),
-                     "switching.tables.nmos " + BAD_TABLE.format("vgs_V", "vds_V", "id_A",
-                                                                 "vgs_V")),
+                 BAD_TABLE.format("nmos", "vgs_V", "vds_V", "id_A")),
     "no rise cgd": (drop("waveform", "rise", "cgd_fF"), "no key waveform.rise.cgd_fF"),
     "negative high cout_hold": (setting(-1, "cout_hold", "high_fF"),
                                 "cout_hold.high_fF is -1, not a positive number"),

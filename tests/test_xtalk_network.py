@@ -129,7 +129,13 @@ def stamped(text, count):
                   PARAMETER.findall(PARAMETERS.search(circuit).group(1))}
     index = {f"vic{node}": node for node in range(count)}
     index.update({f"agg{node}": count + node for node in range(count)})
-    matrices = {"c": np.zeros((2 * count, 2 * count)), "r": np.zeros((2 * count, 2 * count))}
+    return stamp(circuit, parameters, index, 2 * count) + (parameters,)
+
+
+def stamp(circuit, parameters, index, size):
+    """Capacitance and conductance matrices of a circuit's R and C elements over the nodes of
+    index; a node not in it is taken as ground."""
+    matrices = {"c": np.zeros((size, size)), "r": np.zeros((size, size))}
     for line in circuit.splitlines():
         if line[:1] not in ("r", "c"):
             continue
@@ -146,7 +152,7 @@ def stamped(text, count):
         if None not in ends:
             matrix[ends[0], ends[1]] -= admittance
             matrix[ends[1], ends[0]] -= admittance
-    return matrices["c"], matrices["r"], parameters
+    return matrices["c"], matrices["r"]
 
 
 @pytest.mark.parametrize("point", [POINT, Point("pi", "M2", 70, 0.6, 30, 200)],

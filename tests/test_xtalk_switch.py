@@ -8,7 +8,7 @@ from scipy import linalg
 from tocsin import xtalk, xtalk_delay
 from tocsin.nets import TRAINING, Layer, Point
 from tocsin.xtalk_switch import (FIT_GRID_OHM, SwitchError, Victim, arrivals, bound_ps,
-                                 compare_cases, edge_figures, edge_victim, far_arrival, figures,
+                                 checked_tables, compare_cases, edge_figures, edge_victim, far_arrival, figures,
                                  fit_input, input_line, last_crossing, levels, mean_input_line,
                                  model_stage, predict_switch, predicted_cases, prediction_pool,
                                  ramp, stored_tables, worst_row)
@@ -606,3 +606,34 @@ def test_opposing_kick_stays_inside_the_tables(edge):
     assert beyond > 0.01 * VDD
     gates = model["switching"]["tables"]["nmos"]["vds_V"]
     assert gates[0] < pin.min() and pin.max() < gates[-1]
+
+
+# DEVICE TABLES
+def table_with(change):
+    tables = json.loads(json.dumps(linear_tables()))
+    change(tables)
+    return tables
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda tables: tables.pop("pmos"), "pmos device table lacks vsg_V, vsd_V, isd_A"),
+    (lambda tables: tables["nmos"].pop("vds_V"), "nmos device table lacks vgs_V, vds_V, id_A"),
+    (lambda tables: tables["nmos"]["id_A"][3].pop(), "nmos device table is not rising"),
+    (lambda tables: tables["nmos"]["id_A"].pop(), "nmos device table is not rising"),
+    (lambda tables: tables["pmos"]["isd_A"][2].__setitem__(5, float("nan")),
+     "pmos device table is not rising"),
+    (lambda tables: tables["pmos"]["isd_A"].__setitem__(2, None),
+     "pmos device table is not rising"),
+    (lambda tables: tables["pmos"]["vsd_V"].reverse(), "pmos device table is not rising"),
+    (lambda tables: tables["nmos"]["vgs_V"].__setitem__(1, tables["nmos"]["vgs_V"][0]),
+     "nmos device table is not rising"),
+])
+def test_checked_tables_refuses(change, message):
+    with pytest.raises(SwitchError, match=f"^{re.escape(message)}"):
+        checked_tables(table_with(change))
+
+
+def test_checked_tables_takes_a_whole_table():
+    assert checked_tables(linear_tables()) is None
+    with pytest.raises(SwitchError, match="^nmos device table lacks"):
+        checked_tables([])

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
+from test_xtalk_network import stamp
 from tocsin import device_table, xtalk
 from tocsin.kit import read_header, trace_output_stage
 from tocsin.nets import Point, read_layers
@@ -30,7 +31,6 @@ VDD = 0.7
 CONTINUED = re.compile(r"\n\+ ?")
 PARAMETERS = re.compile(r"^\.param (.*)$", re.MULTILINE)
 PARAMETER = re.compile(r"(\w+)=(\S+)")
-ELEMENT = re.compile(r"([rc]\w*) (\w+) (\w+) \{(?:([0-9.]+)\*)?(\w+)\}")
 DEVICE = re.compile(r"^(a\w+) %(vd?)\(([\w ]+)\) %(vd?)\(([\w ]+)\) %(id?)\(([\w ]+)\) (\w+)$",
                     re.MULTILINE)
 MODEL = re.compile(r'^\.model (\w+) table2d \(file="([^"]+)"\)$', re.MULTILINE)
@@ -204,25 +204,7 @@ def stamped(text, count):
     index = {"out": 0, "in": 2 * count}
     index.update({f"vic{node}": node for node in range(1, count)})
     index.update({f"agg{node}": count + node for node in range(count)})
-    size = 2 * count + 1
-    matrices = {"c": np.zeros((size, size)), "r": np.zeros((size, size))}
-    for line in circuit.splitlines():
-        if line[:1] not in ("r", "c"):
-            continue
-        element = ELEMENT.fullmatch(line)
-        assert element, line
-        name, first, second, weight, parameter = element.groups()
-        value = float(weight or 1) * parameters[parameter]
-        admittance = value if name[0] == "c" else 1 / value
-        matrix = matrices[name[0]]
-        ends = [index.get(node) for node in (first, second)]
-        for end in ends:
-            if end is not None:
-                matrix[end, end] += admittance
-        if None not in ends:
-            matrix[ends[0], ends[1]] -= admittance
-            matrix[ends[1], ends[0]] -= admittance
-    return matrices["c"], matrices["r"]
+    return stamp(circuit, parameters, index, 2 * count + 1)
 
 
 @pytest.mark.parametrize("point", [POINT, Point("pi", "M2", 70, 0.6, 30, 200)], ids=["rc", "pi"])

@@ -253,16 +253,17 @@ def switching_bench(runner, kit, corner, found, model, tables, layers, load):
     missing = [point.label for point in SEARCHED if point not in nets.HELD_OUT]
     if missing:
         raise BenchError(f"searched point {missing[0]} is not on the held-out list")
-    quiet_only = [point for point in nets.HELD_OUT if point not in SEARCHED]
-    plans = {}
+    # each edge's points run quiet alone, and those searched
+    lists = {}
     for edge in xtalk_switch.EDGES:
-        held = "high" if edge == "rise" else "low"
-        plans[edge] = (found["netlist"], xtalk.window_resistance(model, held))
+        searched = SEARCHED if edge in SEARCHED_EDGES else ()
+        lists[edge] = ([point for point in nets.HELD_OUT if point not in searched], searched)
+
     references = {}
-    for edge, plan in plans.items():
-        searched = edge in SEARCHED_EDGES
-        for kinds, points in (((), quiet_only if searched else nets.HELD_OUT),
-                              (tuple(xtalk_delay.KINDS), SEARCHED if searched else ())):
+    for edge, (quiet_only, searched) in lists.items():
+        held = "high" if edge == "rise" else "low"
+        plan = (found["netlist"], xtalk.window_resistance(model, held))
+        for kinds, points in (((), quiet_only), (tuple(xtalk_delay.KINDS), searched)):
             if points:
                 references.update(xtalk_delay.simulated_cases(
                     runner, kit, corner, {(XTALK_CELL, edge): plan + (points,)}, layers, load,
@@ -277,16 +278,12 @@ def switching_bench(runner, kit, corner, found, model, tables, layers, load):
 
     rows = []
     with xtalk_switch.prediction_pool(len(os.sched_getaffinity(0))) as mapper:
-        for edge in xtalk_switch.EDGES:
+        for edge, (quiet_only, searched) in lists.items():
             victim = xtalk_switch.edge_victim(model, tables, edge, layers, load, corner.vdd)
             stage = xtalk_switch.model_stage(model, edge)
-            if edge in SEARCHED_EDGES:
-                predicted = xtalk_switch.predicted_cases(victim, stage, quiet_only, counted,
-                                                         kinds=())
-                predicted.update(xtalk_switch.predicted_cases(victim, stage, SEARCHED, counted))
-            else:
-                predicted = xtalk_switch.predicted_cases(victim, stage, nets.HELD_OUT, counted,
-                                                         kinds=())
+            predicted = xtalk_switch.predicted_cases(victim, stage, quiet_only, counted, kinds=())
+            if searched:
+                predicted.update(xtalk_switch.predicted_cases(victim, stage, searched, counted))
             simulated = {point: references[(XTALK_CELL, edge, point)] for point in nets.HELD_OUT}
             rows += xtalk_switch.compare_cases(nets.HELD_OUT, edge, simulated, predicted)
     return rows, sum(solved)

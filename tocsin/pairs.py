@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tocsin import device_table, liberty, nets, xtalk, xtalk_delay, xtalk_switch
+from tocsin import liberty, nets, xtalk, xtalk_delay, xtalk_switch
 from tocsin.kit import (CORNER_NAMES, Kit, KitError, read_header, write_cell_netlist,
                         write_through_scratch)
 from tocsin.spice import Interrupted, Runner, SpiceError
@@ -316,22 +316,13 @@ def holdings(pairs, inputs):
 
 
 def check_device_tables(model, path):
-    """Refuse a device table that lookup would read wrongly: a ragged, unsorted or non-numeric
-    one."""
-    for device, (_, gate_key, drain_key, current_key) in device_table.DEVICES.items():
-        found = [model_entry(model, path, "switching", "tables", device, key)
-                 for key in (gate_key, drain_key, current_key)]
-        try:
-            gates, drains, currents = (np.asarray(value, dtype=float) for value in found)
-        except (TypeError, ValueError):
-            gates = drains = currents = np.array([])
-        if (gates.ndim != 1 or drains.ndim != 1 or len(gates) < 2 or len(drains) < 2
-                or currents.shape != (len(gates), len(drains))
-                or not all(np.all(np.isfinite(values)) for values in (gates, drains, currents))
-                or not np.all(np.diff(gates) > 0) or not np.all(np.diff(drains) > 0)):
-            raise PairsError(f"{path}: switching.tables.{device} is not rising lists {gate_key} "
-                             f"and {drain_key} with a row of {current_key} for each {gate_key}")
-    return model["switching"]["tables"]
+    """The model's device tables, refused where the lookup would misread them."""
+    tables = model_entry(model, path, "switching", "tables")
+    try:
+        xtalk_switch.checked_tables(tables)
+    except xtalk_switch.SwitchError as error:
+        raise PairsError(f"{path}: switching.tables: {error}") from None
+    return tables
 
 
 def switching_stage(model, path, edge):
@@ -387,56 +378,43 @@ def predicted(pair, holding, layers):
         raise PairsError(f"{pair.where}: {error}") from None
 
 
+def search_groups(pairs):
+    """The routes of each cell, corner and output edge, grouped by the searches their rows ask
+    for, so that no search is run that no row needs."""
+    wanted = {}
+    for pair in pairs:
+        kinds = wanted.setdefault(pair.case, set())
+        if pair.aggressor != "quiet":
+            kinds.add(pair.aggressor)
+    groups = {}
+    for case, kinds in wanted.items():
+        searched = tuple(kind for kind in xtalk_delay.KINDS if kind in kinds)
+        groups.setdefault(case[:3] + (searched,), []).append(case[3])
+    return groups
+
+
 def predicted_switching(pairs, found, mapper=map):
     """Quiet delay of each switching pair in ps from CLK 50%, and for a switching aggressor the
     kept change and offset in ps, each found by the reference's own search rule."""
-    first = {}
-    for pair in pairs:
-        first.setdefault(pair.case, pair)
+    cases = {}
+    for (cell, corner, edge, searched), points in search_groups(pairs).items():
+        switching = found[(cell, corner, edge)]
+        predicted = xtalk_switch.predicted_cases(switching.victim, switching.stage, points,
+                                                 mapper, kinds=searched, strict=True)
+        for point in points:
+            cases[(cell, corner, edge, point)] = predicted[point]
 
-    def task(case, aggressor, offset_s):
-        switching = found[case[:3]]
-        return switching.victim, switching.stage, case[3], aggressor, offset_s
-
-    # quiet arrivals
-    quiet = {}
-    arrivals = mapper(xtalk_switch.far_arrival, [task(case, "quiet", None) for case in first])
-    for case, arrival in zip(first, arrivals):
-        if isinstance(arrival, Exception):
-            raise PairsError(f"{first[case].where}: {arrival}")
-        quiet[case] = arrival
-
-    # offset searches, side by side
-    searches = {}
-    for pair in pairs:
-        key = pair.case + (pair.aggressor,)
-        if pair.aggressor != "quiet" and key not in searches:
-            steps = xtalk_delay.search_steps(pair.aggressor, quiet[pair.case],
-                                             where=pair.point.label)
-            searches[key] = xtalk_delay.guarded(steps)
-
-    def simulate_all(requests):
-        keys = list(requests)
-        tasks = [task(key[:4], key[4], offset) for key in keys for offset in requests[key]]
-        values = iter(list(mapper(xtalk_switch.far_arrival, tasks)))
-        answers = {}
-        for key in keys:
-            part = [next(values) for _ in requests[key]]
-            errors = [value for value in part if isinstance(value, Exception)]
-            answers[key] = errors[0] if errors else part
-        return answers
-
-    kept = xtalk_delay.drive(searches, simulate_all)
     guesses = []
     for pair in pairs:
-        arrival = quiet[pair.case]
+        case = cases[pair.case]
+        if "error" in case:
+            raise PairsError(f"{pair.where}: {case['error']}")
+        arrival = case["quiet"]["far_s_abs"]
         guess = {"delay_ps": (arrival - xtalk_delay.CLOCK_HALF_S) * 1e12}
         if pair.aggressor != "quiet":
-            result = kept[pair.case + (pair.aggressor,)]
-            if "error" in result:
-                raise PairsError(f"{pair.where}: {result['error']}")
-            guess["change_ps"] = (result["far_s"] - arrival) * 1e12
-            guess["offset_ps"] = (result["offset_s"] - arrival) * 1e12
+            kept = case[pair.aggressor]
+            guess["change_ps"] = (kept["far_s"] - arrival) * 1e12
+            guess["offset_ps"] = (kept["offset_s"] - arrival) * 1e12
         guesses.append(guess)
     return guesses
 
@@ -477,24 +455,10 @@ def rows_where(pairs):
 
 def switching_references(pairs, found, layers, kit, build, runner):
     """Simulated quiet delay of every switching pair in ps from CLK 50%, and for a switching
-    aggressor the kept change and offset in ps.
-
-    Each cell, corner and edge is simulated apart, its routes split by the searches their rows
-    ask for, so that no search is run that no row needs.
-    """
-    wanted = {}
-    for pair in pairs:
-        kinds = wanted.setdefault(pair.case, set())
-        if pair.aggressor != "quiet":
-            kinds.add(pair.aggressor)
-    calls = {}
-    for case, kinds in wanted.items():
-        searched = tuple(kind for kind in xtalk_delay.KINDS if kind in kinds)
-        calls.setdefault(case[:3] + (searched,), []).append(case[3])
-
+    aggressor the kept change and offset in ps, each group of search_groups apart."""
     netlists = {}
     cases = {}
-    for (cell, corner, edge, searched), points in calls.items():
+    for (cell, corner, edge, searched), points in search_groups(pairs).items():
         if cell not in netlists:
             netlists[cell] = write_cell_netlist(kit, cell, Path(build) / "netlist")
         switching = found[(cell, corner, edge)]

@@ -19,7 +19,6 @@ AGGRESSORS = ("quiet", "against", "with")
 RTOL = 1e-5
 ATOL_V = 1e-6
 SAMPLES_PER_PS = 20
-CALIBRATION_LEVELS = (0.8, 0.2)    # of VDD, the input's straight line runs through both
 
 
 class SwitchError(xtalk.XtalkError):
@@ -193,14 +192,15 @@ def predicted_arrivals(point, layers, far_load_f, cout_hold_f, cgd_f, tables, st
 
 # STAGE INPUT
 def input_line(high_s, low_s, edge):
-    """Start and 0 to 100% length of the straight line through the input's crossings of
-    CALIBRATION_LEVELS; the input falls when the output rises."""
-    high_share, low_share = CALIBRATION_LEVELS
+    """Start and 0 to 100% length of the straight line through the input's crossings of the
+    reference's INPUT_LEVELS; the input falls when the output rises."""
+    high_share, low_share = xtalk_delay.INPUT_LEVELS
     first, second = (high_s, low_s) if edge == "rise" else (low_s, high_s)
     if not second > first:
         raise SwitchError(f"input crossings out of order: {first:.4g} s then {second:.4g} s")
     length = (second - first) / (high_share - low_share)
-    return first - (1 - high_share) * length, length
+    # the line leaves VDD for a falling input and 0 V for a rising one
+    return first - ((1 - high_share) if edge == "rise" else low_share) * length, length
 
 
 # VICTIM
@@ -241,17 +241,18 @@ def edge_victim(model, tables, edge, layers, far_load_f, vdd, linear=False):
 def checked_tables(tables):
     """Refuse device tables whose axes or rows the lookup would misread."""
     for device, (_, gate_name, drain_name, current_name) in device_table.DEVICES.items():
+        entry = tables.get(device) if isinstance(tables, dict) else None
+        names = (gate_name, drain_name, current_name)
+        if not isinstance(entry, dict) or any(name not in entry for name in names):
+            raise SwitchError(f"{device} device table lacks {', '.join(names)}")
         try:
-            entry = tables[device]
-            gates = np.asarray(entry[gate_name], dtype=float)
-            drains = np.asarray(entry[drain_name], dtype=float)
-            currents = np.asarray(entry[current_name], dtype=float)
-        except (KeyError, TypeError, ValueError) as error:
-            raise SwitchError(f"{device} device table: {error!r}") from None
+            gates, drains, currents = (np.asarray(entry[name], dtype=float) for name in names)
+        except (TypeError, ValueError):
+            gates = drains = currents = np.array([])
         if (gates.ndim != 1 or drains.ndim != 1 or len(gates) < 2 or len(drains) < 2
                 or currents.shape != (len(gates), len(drains))
-                or not np.all(np.isfinite(currents)) or not np.all(np.diff(gates) > 0)
-                or not np.all(np.diff(drains) > 0)):
+                or not all(np.all(np.isfinite(values)) for values in (gates, drains, currents))
+                or not np.all(np.diff(gates) > 0) or not np.all(np.diff(drains) > 0)):
             raise SwitchError(f"{device} device table is not rising {gate_name} and "
                               f"{drain_name} with one finite {current_name} for each pair")
 
@@ -385,9 +386,14 @@ def fit_input(victim, line, gate_f, references, mapper=map):
 
 
 # PREDICTED CASES
-def predicted_cases(victim, stage, points, mapper=map, kinds=tuple(xtalk_delay.KINDS)):
+def predicted_cases(victim, stage, points, mapper=map, kinds=tuple(xtalk_delay.KINDS),
+                    strict=False):
     """Quiet arrival and the kept push-out and speed-up (those of kinds) of each point by the
-    reference's own search rule, or the error that stopped the point."""
+    reference's own search rule, or the error that stopped the point.
+
+    Not strict, a search keeps an offset at the end of its sweep, so that a prediction whose
+    change never peaks is compared as a value.
+    """
     quiet = list(mapper(far_arrival, [(victim, stage, point, "quiet", None) for point in points]))
     cases = {}
     searches = {}
@@ -397,9 +403,7 @@ def predicted_cases(victim, stage, points, mapper=map, kinds=tuple(xtalk_delay.K
             continue
         cases[point] = {"quiet": {"far_s_abs": arrival}}
         for kind in kinds:
-            # The prediction keeps an offset at the end of its sweep, so that a prediction
-            # whose change never peaks is compared as a value
-            steps = xtalk_delay.search_steps(kind, arrival, where=point.label, strict=False)
+            steps = xtalk_delay.search_steps(kind, arrival, where=point.label, strict=strict)
             searches[(point, kind)] = xtalk_delay.guarded(steps)
 
     def simulate_all(requests):
