@@ -399,7 +399,7 @@ that point has no linear figures there. A predicted search whose kept offset is 
 that a prediction whose change never peaks is compared, where the reference's search fails.
 
 The bench figures are from `signoff run signoff/tocsin.toml` in the workspace and on the clean
-clone of commit 0c5c2e1 (see CI), with DFFHQNx1's stage input of run
+clones of commits 0c5c2e1, a16fdd5 and 33ed834 (see CI), with DFFHQNx1's stage input of run
 `20261220T141347Z-76cbdb4d-fb830167`. Run `20261220T151633Z-ce694ac2-d048afb4` gave the same
 stage input, and adds the grid's 1.25 kohm and 2.5 kohm to the errors it lists. DFFLQx4 and
 DHLx2 pass every bound on the held-out list, and neither is benched.
@@ -606,13 +606,13 @@ must fail `glitch_peak`, and `tests/faults/aggressor_swapped.patch` must fail `x
 OpenSTA then reads every Liberty with no warning, Yosys maps the shift register with each
 library, and Icarus compiles each model.
 
-On a clean clone of commit a16fdd5 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 44 min
-29 s. The 1886 tests took 506 s. The sample (run `20261220T154738Z-ce694ac2-af19d56f`) ran 489
-decks and 1914 transients in 2499.7 s of ngspice CPU on the two cores, nearly all of them the
+On a clean clone of commit 33ed834 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 36 min
+48 s. The 1896 tests took 431 s. The sample (run `20261220T163847Z-414c2ac5-dc191392`) ran 489
+decks and 1914 transients in 2013.8 s of ngspice CPU on the two cores, nearly all of them the
 switching victim's offset searches, and then fitted and predicted the switching victim; it took
-about 30 minutes in all. signoff's spec check took 229 s and its faults check 72 s. Commits after
-a16fdd5 change only the README. The budget is 60 minutes, so the sample's switching victim
-leaves about 15 minutes for the 0.50 V configuration. In a clone outside this workspace signoff
+about 25 minutes in all. signoff's spec check took 206 s and its faults check 56 s. Commits after
+33ed834 change only the README. The budget is 60 minutes, so the sample's switching victim
+leaves about 20 minutes for the 0.50 V configuration. In a clone outside this workspace signoff
 finds no lock to compare and reports its lock check as not applicable.
 
 The 0.50 V configuration is not written yet. With no Liberty at that corner, signoff stops its
