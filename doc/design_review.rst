@@ -5,7 +5,8 @@ The plan was read twice for faults. The first reading gave findings O1 to O5 (or
 operation), L1 to L8 (limits and errors) and B1 to B5 (budgets), each with a short ngspice run on
 the kit. A reading of the crosstalk plan gave T1 to T5, and a review of the revised crosstalk
 sections X1 to X5. The second reading, from the plan and the specification only, gave cases R1
-to R4. This
+to R4. A study of the printed (19) against the step simulation and a reading of the view rule and
+the users' pairs gave V1 to V3. This
 table holds each of them with the part of tocsin that carries the fix and the test or run that
 covers it. A row whose part is not built yet names that part, and ``release:design_review`` stays
 in ``signoff/pending`` until every row has its test.
@@ -339,3 +340,59 @@ Second reading
        arrival in Icarus with the SDF applied.
      - Not built yet (flop-to-flop design). The rule stands in the reason of
        ``release:sdf_f2f``.
+
+Overshoot form, view rule and users' pairs
+------------------------------------------
+
+A study on the committed step and Cgd decks ran the project's own fit against the step
+simulation, and a reading of the view rule and ``tocsin xtalk`` found V3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The printed (19) takes k = Cout/(Cout + CL + Cgd), so the jump that a fast edge couples
+       through Cgd follows a fitted Cout. Fitted on the training loads, it misses the step at
+       0.72 fF by −2.75 %, −7.13 %, −11.37 % and −15.03 % of VDD on the 3/3, 6/6, 9/9 and
+       12/12-fin stages, and a wider training span moves the miss to 2.88 fF.
+     - high
+     - (17) and (18) with k = Cgd/(Cgd + Cx + CL), b = 1/(R (Cgd + Cx + CL)) and a at its limit,
+       Cx fitted on the training loads and R the half-swing resistance from the holding table.
+       The printed (19) stays beside it in ``reports/paper-tables.tt.md`` and its misses in
+       ``release:waveform``.
+     - Run ``RUNID`` gives a worst held-out error of WORSTDERIVED % of VDD over the six
+       stages. Spec row ``overshoot_peak`` judges every written overshoot model edge through
+       bench ``buffer``. ``tests/test_waveform.py::test_derived_peak_hand_calculation`` holds
+       the peak to a charge-sharing calculation on both edges,
+       ``test_step_kick_through_a_coupling_capacitor`` to ngspice on known capacitors, and
+       ``test_printed_k_fault_caught`` fails the printed k on a value.
+   * - V2
+     - A finite a is a free choice that moves the peak past the gate. On the 3/3-fin stage at
+       0.72 fF (k = 0.122) a/b = 100 gives a peak of 8.4 % of VDD, and a/b = 10 gives 0.05 %.
+     - medium
+     - a is taken to its limit above b, so the peak of (21) and (22) is k·VDD and (20) gives
+       the end of the input edge.
+     - ``tests/test_waveform.py::test_finite_rates_approach_the_derived_peak`` and
+       ``test_derived_extremum_against_dense_samples``. The fault ``no_cgd_zero`` took Cgd out
+       of the zero's rate a of the printed (19). With a at its limit that change moves no peak,
+       so the patch now takes Cgd out of the sum that k shares the step's charge with, where the
+       derived form carries it. It still fails ``spec:overshoot_peak`` on a value (run
+       ``RUNID``, FAULTFIGURE % of VDD).
+   * - V3
+     - ``tocsin xtalk`` accepted a row on DFFHQNx1's falling switching model, which misses its
+       held-out list at ratio 1.22 (rc M2 20 um, share 0.6), while bench ``xtalk`` searched the
+       rising output alone.
+     - medium
+     - Each model edge's verdict and worst held-out ratio go into the model file. The benches
+       read that entry, and ``tocsin xtalk`` refuses a row on a model edge that misses, with its
+       ratio named. A cell's Liberty and Verilog are written once its arcs are built, whatever
+       its other models do.
+     - ``tests/test_pairs.py`` holds the refusal of DFFHQNx1's falling output at 1.22 and of
+       DFFHQNx3's at 1.38 and 2.39. DFFHQNx3's Liberty and Verilog at tt are judged by signoff's
+       ``arcs``, ``reference`` and ``logic``.

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import pytest
 
 from tocsin import bench, waveform
 from tocsin.bench import (ENVIRONMENT, BenchError, buffer_bench, checked_stage, fitted_waveform,
-                          library_cells, main, netlist_stage, report, settings)
+                          main, netlist_stage, report, settings)
 from tocsin.kit import CELLS, cell_netlist_lines, rewrite_for_osdi
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,31 +66,6 @@ def test_settings_name_every_missing_variable():
 def test_settings_not_a_number(tmp_path, name, value):
     with pytest.raises(BenchError, match=f"{value!r}.* is not a number"):
         settings(environment(tmp_path, **{name: value}))
-
-
-# LIBRARY CELLS
-def test_library_cells_committed():
-    assert library_cells(ROOT / "lib" / "tt") == [DFF]
-
-
-def test_library_cells_no_liberty(tmp_path):
-    (tmp_path / "notes.txt").write_text("cell (NOT_A_LIBERTY_FILE) {}\n")
-    with pytest.raises(BenchError, match="no Liberty file, so no cell to bench"):
-        library_cells(tmp_path)
-
-
-def test_library_cells_missing_folder(tmp_path):
-    with pytest.raises(BenchError, match="no Liberty file"):
-        library_cells(tmp_path / "absent")
-
-
-@pytest.mark.parametrize("good", [False, True], ids=["alone", "beside_a_good_one"])
-def test_library_cells_no_cell_group(tmp_path, good):
-    shutil.copy(CASES / "bench_no_cell.lib", tmp_path / "bench_no_cell.lib")
-    if good:
-        shutil.copy(ROOT / "lib" / "tt" / f"{DFF}.lib", tmp_path / f"{DFF}.lib")
-    with pytest.raises(BenchError, match="bench_no_cell.lib: no cell group"):
-        library_cells(tmp_path)
 
 
 # NETLIST STAGE
@@ -239,63 +213,92 @@ def test_checked_stage_every_kit_cell(kit, tmp_path, cell):
 
 # FITTED WAVEFORM
 def test_fitted_waveform_committed():
-    model = json.loads(MODEL.read_text())["waveform"]
-    fitted = fitted_waveform(MODEL)
+    model = json.loads(MODEL.read_text())
+    fitted = fitted_waveform(MODEL, model, list(waveform.EDGES))
     assert sorted(fitted) == sorted(waveform.EDGES)
     for edge, values in fitted.items():
-        assert values == {"rout_ohm": model[edge]["rout_ohm"],
-                          "cout_F": model[edge]["cout_fF"] * 1e-15,
-                          "cgd_F": model[edge]["cgd_fF"] * 1e-15}
-        assert all(value > 0 for value in values.values())
+        entry = model["waveform"][edge]
+        assert values == {"r_ohm": entry["r_ohm"], "cx_F": entry["cx_fF"] * 1e-15,
+                          "cgd_F": entry["cgd_fF"] * 1e-15}
+        assert values["r_ohm"] > 0 and values["cgd_F"] > 0
 
 
-def model_with(tmp_path, change):
+def test_fitted_waveform_reads_only_its_edges():
+    model = json.loads(MODEL.read_text())
+    del model["waveform"]["fall"]
+    assert list(fitted_waveform(MODEL, model, ["rise"])) == ["rise"]
+
+
+def changed_model(change):
     model = json.loads(MODEL.read_text())
     change(model)
-    path = tmp_path / MODEL.name
-    path.write_text(json.dumps(model))
-    return path
+    return model
 
 
 @pytest.mark.parametrize("change", [
     lambda model: model.pop("waveform"),
     lambda model: model["waveform"].pop("rise"),
     lambda model: model["waveform"]["fall"].pop("cgd_fF"),
-    lambda model: model["waveform"]["rise"].update(rout_ohm=None),
+    lambda model: model["waveform"]["rise"].pop("cx_fF"),
+    lambda model: model["waveform"]["rise"].update(r_ohm=None),
     lambda model: model.update(waveform=[1, 2]),
-], ids=["no_waveform", "no_edge", "no_value", "null_value", "not_a_group"])
-def test_fitted_waveform_missing_entry(tmp_path, change):
+], ids=["no_waveform", "no_edge", "no_cgd", "no_cx", "null_r", "not_a_group"])
+def test_fitted_waveform_missing_entry(change):
     with pytest.raises(BenchError, match="the model has no waveform entry"):
-        fitted_waveform(model_with(tmp_path, change))
+        fitted_waveform(MODEL, changed_model(change), list(waveform.EDGES))
 
 
-@pytest.mark.parametrize("text", ["{not json", "", '{"waveform": {"fall": {"rout_ohm": "fast"'])
-def test_fitted_waveform_garbled(tmp_path, text):
+def test_fitted_waveform_value_not_a_number():
+    model = changed_model(lambda model: model["waveform"]["rise"].update(cx_fF="fast"))
+    with pytest.raises(BenchError, match="a waveform entry is not a number"):
+        fitted_waveform(MODEL, model, list(waveform.EDGES))
+
+
+@pytest.mark.parametrize("edge, key, value, message", [
+    ("rise", "r_ohm", 0, "R or Cgd that is not positive"),
+    ("fall", "cgd_fF", -0.1, "R or Cgd that is not positive"),
+    ("rise", "cgd_fF", float("nan"), "not finite"),
+    ("fall", "cx_fF", float("inf"), "not finite"),
+    ("fall", "r_ohm", float("inf"), "not finite"),
+])
+def test_fitted_waveform_bad_value(edge, key, value, message):
+    model = changed_model(lambda model: model["waveform"][edge].update({key: value}))
+    with pytest.raises(BenchError, match=f"{edge} waveform entry holds .*{message}"):
+        fitted_waveform(MODEL, model, list(waveform.EDGES))
+
+
+def test_fitted_waveform_takes_a_negative_cx():
+    model = changed_model(lambda model: model["waveform"]["rise"].update(cx_fF=-0.08))
+    assert fitted_waveform(MODEL, model, ["rise"])["rise"]["cx_F"] == pytest.approx(-0.08e-15)
+
+
+@pytest.mark.parametrize("text", ["{not json", "", "[1, 2]"])
+def test_read_model_garbled(tmp_path, text):
     path = tmp_path / MODEL.name
     path.write_text(text)
+    with pytest.raises(BenchError, match=f"^{path}: (cannot read the model|not a model)"):
+        bench.read_model(path)
+
+
+def test_read_model_missing_file(tmp_path):
     with pytest.raises(BenchError, match="cannot read the model"):
-        fitted_waveform(path)
+        bench.read_model(tmp_path / "absent.json")
 
 
-def test_fitted_waveform_missing_file(tmp_path):
-    with pytest.raises(BenchError, match="cannot read the model"):
-        fitted_waveform(tmp_path / "absent.json")
+def test_model_cells():
+    assert bench.model_cells(ROOT / "models" / "tt") == list(CELLS)
 
 
-def test_fitted_waveform_value_not_a_number(tmp_path):
-    path = model_with(tmp_path, lambda model: model["waveform"]["rise"].update(cout_fF="fast"))
-    with pytest.raises(BenchError, match="cannot read the model"):
-        fitted_waveform(path)
+def test_model_cells_in_the_kit_order(tmp_path):
+    for cell in reversed(CELLS[:3]):
+        (tmp_path / f"{cell}.json").write_text("{}")
+    (tmp_path / "alpha.json").write_text("{}")
+    assert bench.model_cells(tmp_path) == list(CELLS[:3])
 
 
-@pytest.mark.parametrize("edge, key, value", [("rise", "rout_ohm", 0), ("fall", "cout_fF", -0.3),
-                                              ("rise", "cgd_fF", float("nan")),
-                                              ("fall", "rout_ohm", float("inf"))])
-def test_fitted_waveform_not_positive(tmp_path, edge, key, value):
-    path = model_with(tmp_path, lambda model: model["waveform"][edge].update({key: value}))
-    with pytest.raises(BenchError,
-                       match=f"{edge} waveform entry holds a value that is not positive"):
-        fitted_waveform(path)
+def test_model_cells_none(tmp_path):
+    with pytest.raises(BenchError, match="no cell model, so no stage to bench"):
+        bench.model_cells(tmp_path)
 
 
 # REPORT
@@ -385,9 +388,27 @@ def test_launcher_outside_signoff(tmp_path):
 def signoff_environment(kit, tmp_path):
     """The folder, netlist and header signoff gives a command bench, at tt."""
     (tmp_path / "dir").mkdir()
-    signoff_netlist(kit, DFF, tmp_path / "cells.spice")
+    lines = []
+    for cell in CELLS:
+        lines += rewrite_for_osdi(join_continuations(cell_netlist_lines(kit.spice_netlist, cell)))
+    (tmp_path / "cells.spice").write_text("* The cells of bench buffer\n" + "\n".join(lines)
+                                          + "\n")
     (tmp_path / "header.spice").write_text(HEADER)
     return environment(tmp_path)
+
+
+def models_root(tmp_path, cells, failing=()):
+    """A root with the committed models of cells, the overshoot verdicts of failing (cell,
+    edge) pairs set to miss."""
+    folder = tmp_path / "root" / "models" / "tt"
+    folder.mkdir(parents=True)
+    for cell in cells:
+        model = json.loads((ROOT / "models" / "tt" / f"{cell}.json").read_text())
+        for edge in waveform.EDGES:
+            if (cell, edge) in failing:
+                model["verdicts"]["overshoot"][edge]["passes"] = False
+        (folder / f"{cell}.json").write_text(json.dumps(model))
+    return tmp_path / "root"
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -411,41 +432,56 @@ def test_bench_netlist_unlike_the_schematic(signoff_environment, tmp_path):
     assert list(Path(signoff_environment["SIGNOFF_DIR"]).iterdir()) == []
 
 
+def test_bench_with_no_passing_edge(signoff_environment, tmp_path):
+    root = models_root(tmp_path, [DFF], failing=[(DFF, "rise"), (DFF, "fall")])
+    with pytest.raises(BenchError, match="no overshoot model edge passes, so none is benched"):
+        buffer_bench(signoff_environment, root=root)
+    assert list(Path(signoff_environment["SIGNOFF_DIR"]).iterdir()) == []
+
+
+@pytest.mark.spice
+def test_bench_leaves_out_a_failing_edge(signoff_environment, tmp_path):
+    other = "DFFHQNx3_ASAP7_75t_R"
+    root = models_root(tmp_path, [DFF, other], failing=[(other, "fall")])
+    rows, transients = buffer_bench(signoff_environment, root=root)
+    assert transients == 4 * len(waveform.HELD_OUT_LOADS_FF)
+    assert sorted({(one["cell"], one["edge"]) for one in rows}) == [
+        (DFF, "fall"), (DFF, "rise"), (other, "rise")]
+
+
 @pytest.mark.spice
 def test_bench_buffer(signoff_environment):
     rows, transients = buffer_bench(signoff_environment, root=ROOT)
-    committed = json.loads(MODEL.read_text())["waveform"]
-
-    assert transients == 2 * len(waveform.HELD_OUT_LOADS_FF) == 14
+    assert transients == len(CELLS) * 2 * len(waveform.HELD_OUT_LOADS_FF)
     assert [(one["cell"], one["edge"], one["load_fF"]) for one in rows] == [
-        (DFF, edge, load) for edge in waveform.EDGES for load in waveform.HELD_OUT_LOADS_FF]
-    for edge in waveform.EDGES:
-        simulated = [one["simulated_pct_vdd"] for one in rows if one["edge"] == edge]
-        assert all(value > 0 for value in simulated), edge
-        assert all(a > b for a, b in zip(simulated, simulated[1:])), edge
-        # the run's step deck gave the committed figures, kept to six significant digits
-        for one, kept in zip([one for one in rows if one["edge"] == edge],
-                             committed[edge]["held_out"]):
-            assert one["load_fF"] == kept["load_fF"]
-            assert one["simulated_pct_vdd"] == pytest.approx(kept["simulated_pct_vdd"], rel=5e-6, abs=0)
-            assert one["simulated_time_ps"] == pytest.approx(kept["simulated_time_ps"], rel=5e-6, abs=0)
-
-    worst = waveform.worst(rows, "error_pct_vdd")
-    held_out = committed["held_out_worst"]
-    assert (worst["edge"], worst["load_fF"]) == (held_out["edge"], held_out["load_fF"])
-    # the run's errors are those of the values its model file keeps, so the bench finds them again
-    # to the six digits the file keeps of the figure itself
-    assert worst["error_pct_vdd"] == pytest.approx(held_out["error_pct_vdd"], abs=5e-6)
+        (cell, edge, load) for cell in CELLS for edge in waveform.EDGES
+        for load in waveform.HELD_OUT_LOADS_FF]
+    for cell in CELLS:
+        committed = json.loads((ROOT / "models" / "tt" / f"{cell}.json").read_text())["waveform"]
+        for edge in waveform.EDGES:
+            mine = [one for one in rows if (one["cell"], one["edge"]) == (cell, edge)]
+            simulated = [one["simulated_pct_vdd"] for one in mine]
+            assert all(value > 0 for value in simulated), (cell, edge)
+            assert all(a > b for a, b in zip(simulated, simulated[1:])), (cell, edge)
+            # the run's step deck gave the committed figures, kept to six significant digits,
+            # and its errors are those of the values the model file keeps
+            for one, kept in zip(mine, committed[edge]["held_out"]):
+                assert one["load_fF"] == kept["load_fF"]
+                for key in ("simulated_pct_vdd", "simulated_time_ps"):
+                    assert one[key] == pytest.approx(kept[key], rel=5e-6, abs=1e-9), (cell, key)
+                assert one["error_pct_vdd"] == pytest.approx(kept["error_pct_vdd"], abs=5e-5)
 
     lines = report(rows, transients)
     figure = float(next(line for line in lines if line.startswith("overshoot_err_pct_vdd = "))
                    .split(" = ")[1])
-    assert figure == pytest.approx(abs(held_out["error_pct_vdd"]), abs=5e-6)
+    assert figure == pytest.approx(abs(waveform.worst(rows, "error_pct_vdd")["error_pct_vdd"]),
+                                   abs=5e-6)
     assert figure <= waveform.OVERSHOOT_LIMIT_PCT_VDD
     folder = Path(signoff_environment["SIGNOFF_DIR"])
     deck = (folder / f"{DFF}.buffer_step.sp").read_text()
     assert f'.include "{signoff_environment["SIGNOFF_HEADER"]}"' in deck
-    assert sorted(path.name for path in folder.iterdir()) == [f"{DFF}.buffer_step.sp", "runs"]
+    assert sorted(path.name for path in folder.iterdir()) == sorted(
+        [f"{cell}.buffer_step.sp" for cell in CELLS] + ["runs"])
     assert list((folder / "runs").iterdir()) == []
 
 
@@ -458,13 +494,15 @@ def test_main_prints_the_figures(monkeypatch, capsys, signoff_environment):
     captured = capsys.readouterr()
     assert captured.err == ""
     lines = captured.out.splitlines()
-    assert len(lines) == 2 * len(waveform.HELD_OUT_LOADS_FF) + 4
+    count = len(CELLS) * 2 * len(waveform.HELD_OUT_LOADS_FF)
+    assert len(lines) == count + 4
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert sorted(figures) == ["overshoot_err_pct_vdd", "overshoot_time_err_ps", "transients"]
-    held_out = json.loads(MODEL.read_text())["waveform"]["held_out_worst"]
-    assert float(figures["overshoot_err_pct_vdd"]) == pytest.approx(
-        abs(held_out["error_pct_vdd"]), abs=1e-3)
-    assert figures["transients"] == "14"
+    worst = max(abs(row["error_pct_vdd"]) for cell in CELLS for edge in waveform.EDGES
+                for row in json.loads((ROOT / "models" / "tt" / f"{cell}.json").read_text())
+                ["waveform"][edge]["held_out"])
+    assert float(figures["overshoot_err_pct_vdd"]) == pytest.approx(worst, abs=1e-3)
+    assert figures["transients"] == str(count)
 
 
 def test_main_interrupted(monkeypatch, capsys):
@@ -475,10 +513,3 @@ def test_main_interrupted(monkeypatch, capsys):
     assert bench.main(["buffer"]) == 130
     captured = capsys.readouterr()
     assert (captured.out, captured.err) == ("", "bench buffer: interrupted\n")
-
-
-def test_library_cells_garbled(tmp_path):
-    text = (ROOT / "lib" / "tt" / f"{DFF}.lib").read_text()
-    (tmp_path / f"{DFF}.lib").write_text(text.replace("cell (", "cell {", 1))
-    with pytest.raises(BenchError, match=f"{DFF}.lib: does not parse as Liberty"):
-        library_cells(tmp_path)

@@ -12,7 +12,7 @@ from tocsin import cli
 from tocsin.cli import BUILT, check_writable, main, place_outputs, run_plan, values_text
 from tocsin.kit import CELLS, CORNER_NAMES
 from tocsin.spice import Interrupted
-from tocsin.timing import CharacterisationError
+from tocsin.timing import FLOPS, CharacterisationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF1 = "DFFHQNx1_ASAP7_75t_R"
@@ -78,9 +78,10 @@ def test_run_help_names_corners_cells_and_variables(capsys):
     assert caught.value.code == 0
     text = capsys.readouterr().out
     for word in ["tt_0p50 (not built yet)", "tt (built)", *CELLS, "PDK_ROOT", "FLOW_HOME",
-                 f"Liberty and Verilog are written for {DFF1}, {DFF3},\neach unless its overshoot "
-                 "model misses a held-out load by more than 3% of VDD."]:
+                 f"Liberty and Verilog are written for {DFF1}, {DFF3},\neach once its arcs are "
+                 "built.", "take only those whose verdict in the\nmodel file passes."]:
         assert word in text
+    assert "unless" not in text
 
 
 def test_plain_tocsin_names_the_commands(capsys):
@@ -492,6 +493,48 @@ def test_second_run_with_equal_values(monkeypatch, capsys, tmp_path):
     assert main(argv) == 0
     after = stamps(paths)
     assert after[paths[0]] != before[paths[0]] and after[paths[1]] == before[paths[1]]
+
+
+# VERDICTS
+def verdict(passes, ratio, figures):
+    return {"passes": passes, "ratio": ratio, "figures": figures, "at": "planted"}
+
+
+def planted_model(run):
+    pushes = {"xtalk_delay": 0.18, "pushout_sign": 8.2, "speedup_sign": 7.9}
+    verdicts = {
+        "overshoot": {"rise": verdict(False, 11.37 / 3, {"overshoot_peak": -11.37}),
+                      "fall": verdict(True, 0.5, {"overshoot_peak": 1.5})},
+        "glitch": {"low": verdict(True, 0.2, {"glitch_peak": -0.4, "glitch_width": 0.2}),
+                   "high": verdict(True, 0.2, {"glitch_peak": 0.4, "glitch_width": 0.2})},
+        "switching": {"rise": verdict(True, 0.65, {"xtalk_delta": 0.65, **pushes}),
+                      "fall": verdict(False, 1.22, {"xtalk_delta": 1.22, **pushes})}}
+    return json.dumps({"cell": DFF3, "corner": {"name": "tt"}, "verdicts": verdicts,
+                       "run_id": run}) + "\n"
+
+
+def test_run_prints_each_miss(monkeypatch, capsys, tmp_path):
+    def planted_outputs(runner, kit, header, corner, cells, out, build, run):
+        return {**outputs_of(out, run), out / "models" / "tt" / f"{DFF3}.json": planted_model(run)}
+
+    monkeypatch.setattr(cli, "corner_outputs", planted_outputs)
+    monkeypatch.setattr(cli, "run_id", lambda kit, cache: "run-1")
+    assert main(["run", "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"),
+                 "--quiet"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if line.startswith(f"{DFF3} at tt")] == [
+        f"{DFF3} at tt: its rising overshoot model misses its held-out loads at ratio 3.79 "
+        "(overshoot_peak -11.37% of VDD, bound 3%)",
+        f"{DFF3} at tt: its falling switching model misses its held-out list at ratio 1.22 "
+        "(xtalk_delta, bound 1)"]
+    assert (tmp_path / "out" / "lib" / "tt" / "CELL.lib").is_file()
+
+
+# Every flop's views are written once its arcs are built, whatever its model verdicts
+@pytest.mark.parametrize("flop", [cell for cell in CELLS if cell in FLOPS])
+def test_committed_views_of_every_flop(flop):
+    assert (ROOT / "lib" / "tt" / f"{flop}.lib").is_file()
+    assert (ROOT / "verilog" / "tt" / f"{flop}.v").is_file()
 
 
 # INTERRUPTS AND FAILURES

@@ -452,6 +452,11 @@ def test_reference_on_one_pair(kit, tt_corner, tmp_path, root):
 
 # SWITCHING ROWS
 SWITCH_SAMPLE = ROOT / "tests" / "cases" / "pairs_switching.csv"
+# the sample with its falling row on DHLx2, whose falling switching model passes at tt
+PASSING_SAMPLE = ROOT / "tests" / "cases" / "pairs_switching_passing.csv"
+MISSED_SAMPLE = ROOT / "tests" / "cases" / "pairs_switching_missed.csv"
+DFF3 = "DFFHQNx3_ASAP7_75t_R"
+LATCH = "DHLx2_ASAP7_75t_R"
 SWITCHING_CELLS = ", ".join(xtalk_delay.SWITCHING)
 WITH_HELD = "given with held; a row gives held (glitch) or edge and aggressor (switching)"
 
@@ -461,6 +466,9 @@ STAGES = {"rise": {"input_start_ps": 15.0, "input_length_ps": 45.0, "input_ohm":
           "fall": {"input_start_ps": 10.0, "input_length_ps": 65.0, "input_ohm": 8000.0,
                    "gate_fF": 0.33}}
 DEVICE_OHM = {"nmos": 3000.0, "pmos": 4000.0}
+# made up, above the Cgd of DHLx2's 6/6 fin stage (0.23 fF)
+LATCH_COUT_HOLD = {"low_fF": 0.5, "high_fF": 0.9}
+COUT_HOLDS = {DFF: COUT_HOLD, LATCH: LATCH_COUT_HOLD}
 
 
 def made_up_tables(vdd):
@@ -479,15 +487,23 @@ def made_up_tables(vdd):
 
 @pytest.fixture
 def switching_root(root, tt_corner):
-    """The root's model given made-up device tables and stage inputs."""
+    """The root's model given made-up device tables and stage inputs, and beside it the
+    committed DHLx2 model given the same and a made-up cout_hold."""
     entry = {"tables": made_up_tables(tt_corner.vdd)}
     entry.update({edge: dict(stage) for edge, stage in STAGES.items()})
     edit_model(root, setting(entry, "switching"))
+    latch = json.loads((ROOT / "models" / "tt" / f"{LATCH}.json").read_text())
+    latch.update(switching=entry, cout_hold=dict(LATCH_COUT_HOLD))
+    (root / "models" / "tt" / f"{LATCH}.json").write_text(json.dumps(latch))
     return root
 
 
 def switch_lines():
     return SWITCH_SAMPLE.read_text().splitlines()
+
+
+def passing_lines():
+    return PASSING_SAMPLE.read_text().splitlines()
 
 
 def switch_edited(line, **values):
@@ -632,6 +648,11 @@ SWITCH_MODEL_FAULTS = {
     "null row": (setting(None, "switching", "tables", "nmos", "id_A", 3),
                  BAD_TABLE.format("nmos", "vgs_V", "vds_V", "id_A")),
     "no rise cgd": (drop("waveform", "rise", "cgd_fF"), "no key waveform.rise.cgd_fF"),
+    "no printed rise rout": (drop("waveform", "rise", "printed", "rout_ohm"),
+                             "no key waveform.rise.printed.rout_ohm"),
+    "zero printed rise cout": (setting(0, "waveform", "rise", "printed", "cout_fF"),
+                               "waveform.rise.printed.cout_fF is 0, not a positive number"),
+    "no rise verdict": (drop("verdicts", "switching", "rise"), "no key verdicts.switching.rise"),
     "negative high cout_hold": (setting(-1, "cout_hold", "high_fF"),
                                 "cout_hold.high_fF is -1, not a positive number"),
 }
@@ -666,7 +687,7 @@ def test_switching_prediction_fails_on_its_row(kit, capsys, tmp_path, switching_
 
 def test_switching_predicted_delay(kit, tt_corner, tmp_path, switching_root):
     lines = switch_lines()
-    rows = [lines[2], switch_edited(lines[2], edge="fall", form="pi", layer="M3")]
+    rows = [lines[2], switch_edited(lines[2], cell=LATCH, edge="fall", form="pi", layer="M3")]
     path = write_pairs(tmp_path / "pairs.csv", [lines[0], *rows])
     out = tmp_path / "predicted.csv"
 
@@ -678,13 +699,13 @@ def test_switching_predicted_delay(kit, tt_corner, tmp_path, switching_root):
     assert [row["edge"] for row in found] == ["rise", "fall"]
 
     # the stage, Cgd, cout_hold and window of each edge read from the model here
-    model = json.loads((switching_root / "models" / "tt" / f"{DFF}.json").read_text())
     layers = nets.read_layers(kit.setrc_file, read_header(kit.header_file))
     far = far_load_f(switching_root / "lib" / "tt" / f"{DFF}.lib")
     tables = made_up_tables(tt_corner.vdd)
     delays = []
     for row in found:
         edge = row["edge"]
+        model = json.loads((switching_root / "models" / "tt" / f"{row['cell']}.json").read_text())
         point = nets.Point(row["form"], row["layer"], float(row["length_um"]),
                            float(row["share"]), float(row["slew_ps"]), float(row["driver_ohm"]))
         given = STAGES[edge]
@@ -696,7 +717,7 @@ def test_switching_predicted_delay(kit, tt_corner, tmp_path, switching_root):
         stop = (xtalk.window(point, layers, far, ron) + xtalk_delay.CLOCK_LEAD_S
                 + xtalk_delay.CLOCK_TO_OUTPUT_S)
         _, arrival = xtalk_switch.predicted_arrivals(
-            point, layers, far, COUT_HOLD[f"{level}_fF"] * 1e-15,
+            point, layers, far, COUT_HOLDS[row["cell"]][f"{level}_fF"] * 1e-15,
             model["waveform"][edge]["cgd_fF"] * 1e-15, tables, stage, edge, "quiet", None,
             tt_corner.vdd, stop)
         delays.append((arrival - xtalk_delay.CLOCK_HALF_S) * 1e12)
@@ -766,7 +787,7 @@ class SwitchingRunner:
 
 def test_switching_search_columns(kit, monkeypatch, tmp_path, switching_root):
     monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
-    lines = switch_lines()
+    lines = passing_lines()
     path = write_pairs(tmp_path / "pairs.csv", lines)
     out = tmp_path / "predicted.csv"
     assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit,
@@ -804,7 +825,7 @@ def test_switching_reference_columns(kit, monkeypatch, tmp_path, switching_root)
     monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
     monkeypatch.setattr(pairs, "Runner", SwitchingRunner)
     SwitchingRunner.cases = []
-    lines = switch_lines()
+    lines = passing_lines()
     # the last row shares the quiet run of the against row before it
     rows = lines[1:] + [switch_edited(lines[3], aggressor="quiet")]
     path = write_pairs(tmp_path / "pairs.csv", [lines[0], *rows])
@@ -852,12 +873,12 @@ def test_switching_reference_fails_on_its_row(kit, capsys, monkeypatch, tmp_path
     monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
     monkeypatch.setattr(pairs, "Runner", SwitchingRunner)
     monkeypatch.setitem(SIMULATED_CHANGE, "against", (60.0, 1000.0))
-    lines = switch_lines()
+    lines = passing_lines()
     path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[2], lines[3]])
     out = tmp_path / "predicted.csv"
     assert main_xtalk(path, out, True, tmp_path / "build", 1, kit=kit,
                       root=switching_root) == 1
-    assert re.fullmatch(rf"tocsin: {re.escape(str(path))}: row 2 \(line 3\): {DFF} fall, "
+    assert re.fullmatch(rf"tocsin: {re.escape(str(path))}: row 2 \(line 3\): {LATCH} fall, "
                         r"pi M3 100 um, .*: push-out: the far end still moves .*",
                         error_line(capsys))
     assert not out.exists()
@@ -919,6 +940,140 @@ def test_switching_row_end_to_end(kit, tt_corner, tmp_path, root):
     assert float(found["delay_error_ps"]) == pytest.approx(predicted - reference, abs=1e-3)
     assert abs(predicted - reference) <= max(0.05 * reference, 2.0)
     assert found["reference_change_ps"] == found["change_error_ps"] == ""
+
+
+# VERDICTS
+def reported_miss(cell, edge):
+    """The worst held-out ratio of a cell's table model on an output edge in the committed
+    report, as printed, and the spec row it falls on."""
+    text = (ROOT / "reports" / "xtalk.tt.md").read_text()
+    found = re.search(rf"^\| {cell} \| {edge} \| held-out \| table \| [^|]+ \| ([\d.]+) \| "
+                      r"([\d.]+) \| ([\d.]+) \|", text, re.MULTILINE)
+    assert found, (cell, edge)
+    delay, pushout, speedup = (float(value) for value in found.groups())
+    return max(found.groups(), key=float), ("xtalk_delay" if delay > max(pushout, speedup)
+                                            else "xtalk_delta")
+
+
+def nothing_runs(monkeypatch):
+    def refused(*args, **kwargs):
+        raise AssertionError("a prediction or deck ran before the rows were refused")
+
+    monkeypatch.setattr(pairs, "Runner", refused)
+    monkeypatch.setattr(xtalk_switch, "far_arrival", refused)
+    monkeypatch.setattr(xtalk, "predicted_glitch", refused)
+
+
+def committed_miss(cell, edge):
+    """The phrase of a committed switching verdict that misses, its ratio held to the
+    report's."""
+    found = json.loads((ROOT / "models" / "tt" / f"{cell}.json").read_text())
+    verdict = found["verdicts"]["switching"][edge]
+    ratio, row = reported_miss(cell, edge)
+    assert float(ratio) > 1
+    assert verdict["passes"] is False
+    assert f"{verdict['ratio']:.2f}" == ratio
+    name = {"rise": "rising", "fall": "falling"}[edge]
+    return (f"{cell} at tt: its {name} switching model misses its held-out list at ratio "
+            f"{ratio} ({row}, bound 1)")
+
+
+@pytest.mark.parametrize("reference", [False, True])
+def test_committed_misses_refused(kit, capsys, monkeypatch, tmp_path, reference):
+    # DFFHQNx1 misses on the speed-up of rc M2 20 um at share 0.6 falling, and DFFHQNx3 on
+    # 20 um at share 0.75 both ways; its second row, rising, passes
+    nothing_runs(monkeypatch)
+    out = tmp_path / "predicted.csv"
+    assert main_xtalk(MISSED_SAMPLE, out, reference, tmp_path / "build", 1, kit=kit,
+                      root=ROOT) == 1
+    assert error_line(capsys) == (
+        f"tocsin: {MISSED_SAMPLE}: rows 1, 5 (lines 2, 6): {committed_miss(DFF, 'fall')}; "
+        f"row 3 (line 4): {committed_miss(DFF3, 'rise')}; "
+        f"row 4 (line 5): {committed_miss(DFF3, 'fall')}")
+    assert sorted(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("reference", [False, True])
+def test_switching_sample_refused(kit, capsys, monkeypatch, tmp_path, switching_root, reference):
+    nothing_runs(monkeypatch)
+    out = tmp_path / "predicted.csv"
+    assert main_xtalk(SWITCH_SAMPLE, out, reference, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 1
+    assert error_line(capsys) == (f"tocsin: {SWITCH_SAMPLE}: row 3 (line 4): "
+                                  f"{committed_miss(DFF, 'fall')}")
+    assert sorted(tmp_path.iterdir()) == [switching_root]
+
+
+def made_verdicts():
+    """Made-up verdicts on which every model edge of DFFHQNx1 passes."""
+    passed = {"passes": True, "ratio": 0.5, "at": "made up"}
+    return {
+        "overshoot": {edge: dict(passed, figures={"overshoot_peak": 1.5})
+                      for edge in ("rise", "fall")},
+        "glitch": {held: dict(passed, figures={"glitch_peak": -0.5, "glitch_width": 0.5})
+                   for held in xtalk.HELD},
+        "switching": {edge: dict(passed, figures={"xtalk_delay": 0.2, "xtalk_delta": 0.5,
+                                                  "pushout_sign": 8.0, "speedup_sign": 7.0})
+                      for edge in ("rise", "fall")}}
+
+
+def test_refused_rows_in_one_error(kit, capsys, monkeypatch, tmp_path, switching_root):
+    found = made_verdicts()
+    found["glitch"]["high"].update(passes=False, ratio=1.3,
+                                   figures={"glitch_peak": -3.9, "glitch_width": 0.4})
+    found["switching"]["fall"]["passes"] = False
+    found["switching"]["fall"]["figures"]["pushout_sign"] = -0.5
+    edit_model(switching_root, setting(found, "verdicts"))
+    lines = switch_lines()
+    path = write_pairs(tmp_path / "pairs.csv", [
+        lines[0], lines[1], switch_edited(lines[1], held="high"), lines[2], lines[3],
+        switch_edited(lines[1], held="high", length_um="40")])
+    out = tmp_path / "predicted.csv"
+
+    with monkeypatch.context() as patch:
+        nothing_runs(patch)
+        assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit,
+                          root=switching_root) == 1
+    assert error_line(capsys) == (
+        f"tocsin: {path}: rows 2, 5 (lines 3, 6): {DFF} at tt: its held-high glitch model "
+        "misses its held-out list at ratio 1.30 (glitch_peak -3.90% of VDD, bound 3%); "
+        f"row 4 (line 5): {DFF} at tt: its falling switching model misses its held-out list "
+        "on pushout_sign, the least push-out -0.50 ps (bound 0)")
+    assert not out.exists()
+
+    # the same rows, every verdict passing
+    edit_model(switching_root, setting(made_verdicts(), "verdicts"))
+    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit,
+                      root=switching_root) == 0
+    assert [row["held"] or row["edge"] for row in read_output(out)] == [
+        "low", "high", "rise", "fall", "high"]
+
+
+BAD_VERDICTS = {
+    "no verdicts": (drop("verdicts"), "no key verdicts"),
+    "no high verdict": (drop("verdicts", "glitch", "high"), "no key verdicts.glitch.high"),
+    "passes as text": (setting("yes", "verdicts", "glitch", "low", "passes"),
+                       "verdicts.glitch.low.passes is 'yes', not true or false"),
+    "ratio not finite": (setting(math.nan, "verdicts", "glitch", "high", "ratio"),
+                         "verdicts.glitch.high.ratio is nan, not a finite number"),
+    "passes over its bound": (setting(1.5, "verdicts", "glitch", "low", "ratio"),
+                              "verdicts.glitch.low passes, but its figures miss their bounds"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_VERDICTS)
+def test_bad_verdicts(kit, capsys, monkeypatch, tmp_path, root, case):
+    change, message = BAD_VERDICTS[case]
+    edit_model(root, setting(made_verdicts(), "verdicts"))
+    model = edit_model(root, change)
+    nothing_runs(monkeypatch)
+    path = write_pairs(tmp_path / "pairs.csv", sample_lines()[:3])
+    out = tmp_path / "predicted.csv"
+
+    assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit, root=root) == 1
+    assert error_line(capsys) == f"tocsin: {model}: {message}"
+    assert not out.exists()
 
 
 # PLANTED BUGS

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -171,10 +172,13 @@ def test_section_iv_rows_come_from_each_model(tmp_path):
         model = json.loads(path.read_text())
         model["cgd"]["low"]["intercept_fF"] = 0.1 + index / 100
         model["cgd"]["high"]["ac_fF"] = 0.2 + index / 100
-        for row in model["waveform"]["rise"]["held_out"]:
-            if row["load_fF"] == 0.72:
-                row["model_pct_vdd"] = 5.0 + index
-        model["waveform"]["held_out_worst"]["error_pct_vdd"] = -3.5 + index
+        model["waveform"]["fall"]["cx_fF"] = -0.05 + index / 100
+        for form, offset in ((model["waveform"]["rise"], 5.0), (model["waveform"]["rise"]["printed"], 9.0)):
+            for row in form["held_out"]:
+                if row["load_fF"] == 0.72:
+                    row["model_pct_vdd"] = offset + index
+        model["waveform"]["rise"]["held_out_worst"]["error_pct_vdd"] = -3.5 + index
+        model["waveform"]["fall"]["printed"]["held_out_worst"]["error_pct_vdd"] = 4.5 - index
         path.write_text(json.dumps(model))
     text = paper_tables.write_report(folder, tmp_path / "report.md")
     table = text.split("## Section IV")[1]
@@ -183,9 +187,20 @@ def test_section_iv_rows_come_from_each_model(tmp_path):
         f"{0.1 + index / 100:.4f}" for index in range(count)) + " |" in table
     assert "| Cgd by .ac, drain at VDD (fF) | " + " | ".join(
         f"{0.2 + index / 100:.4f}" for index in range(count)) + " |" in table
-    assert "| peak of (21) or (22) at 0.72 fF, rise (% of VDD) | " + " | ".join(
+    assert "| Cx, fall (fF) | " + " | ".join(
+        f"{-0.05 + index / 100:+.4f}" for index in range(count)) + " |" in table
+    assert "| derived peak at 0.72 fF, rise (% of VDD) | " + " | ".join(
         f"{5.0 + index:.2f}" for index in range(count)) + " |" in table
-    assert "| worst held-out peak error (% of VDD) | -3.50 at 0.72 fF | -2.50 at 0.72 fF" in table
+    assert "| peak of (19) as printed at 0.72 fF, rise (% of VDD) | " + " | ".join(
+        f"{9.0 + index:.2f}" for index in range(count)) + " |" in table
+    run = json.loads((folder / f"{CELLS[0]}.json").read_text())["run_id"]
+    for index, cell in enumerate(CELLS):
+        short = cell.removesuffix(paper_tables.SUFFIX)
+        derived = re.search(rf"^\| {short} \| rise \| derived \|.*$", table, re.MULTILINE).group(0)
+        printed = re.search(rf"^\| {short} \| fall \| \(19\) as printed \|.*$", table,
+                            re.MULTILINE).group(0)
+        assert f"| {-3.5 + index:+.2f} at " in derived and derived.endswith(f"| {run} |")
+        assert f"| {4.5 - index:+.2f} at " in printed and printed.endswith(f"| {run} |")
 
 
 def test_section_iv_needs_the_smallest_held_out_load(tmp_path):

@@ -92,6 +92,130 @@ def test_output_edge_unknown():
         waveform.model_excursion(*HAND_RATES, "up")
 
 
+# DERIVED FORM
+# Cgd 0.1 fF into Cx 0.05 fF and CL 0.85 fF: 1 fF in all, so the step jumps by k = 0.1 and
+# relaxes at b = 1 / (5 kohm x 1 fF) = 2e11/s. Cx of -0.05 fF gives k = 0.1 / 0.9.
+DERIVED_POINT = (5e3, 0.05e-15, 0.1e-15, 0.85e-15)
+DERIVED_NEGATIVE = (5e3, -0.05e-15, 0.1e-15, 0.85e-15)
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_derived_peak_hand_calculation(edge):
+    a, b, k = waveform.derived_coefficients(*DERIVED_POINT)
+    assert math.isinf(a)
+    assert b == pytest.approx(2e11, rel=1e-12, abs=0)
+    assert k == pytest.approx(0.1, rel=1e-12, abs=0)
+    assert waveform.model_excursion(a, b, k, edge) == (pytest.approx(0.1, rel=1e-12, abs=0), 0.0)
+    _, _, k = waveform.derived_coefficients(*DERIVED_NEGATIVE)
+    assert waveform.model_excursion(math.inf, b, k, edge)[0] == pytest.approx(1 / 9, rel=1e-12,
+                                                                               abs=0)
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_derived_extremum_against_dense_samples(edge):
+    """(20) to (22) with a at its limit against (17) and (18) sampled every 2.5 as."""
+    a, b, k = waveform.derived_coefficients(*DERIVED_POINT)
+    excursion, when, level = dense_extremum(a, b, k, edge, 5e-12)
+    step = 5e-12 / (SAMPLES - 1)
+    assert when == pytest.approx(step, rel=1e-9, abs=0)
+    assert waveform.extremum_time(a, b, k) == pytest.approx(when, rel=0, abs=step)
+    formula = waveform.overshoot_level if edge == "rise" else waveform.undershoot_level
+    assert formula(a, b, k) == pytest.approx(level, abs=LEVEL_VDD)
+    assert waveform.model_excursion(a, b, k, edge)[0] == pytest.approx(excursion, abs=LEVEL_VDD)
+
+
+@pytest.mark.parametrize("edge", list(EDGES))
+def test_finite_rates_approach_the_derived_peak(edge):
+    """A finite a leaves the peak short of k: at a/b = 100 it is 8.44% of VDD where k is
+    12.21%, so no finite a is a neutral choice."""
+    k = 0.1221
+    peaks = [waveform.model_excursion(ratio * 1e11, 1e11, k, edge)[0]
+             for ratio in (1e2, 1e4, 1e6)]
+    assert peaks[0] == pytest.approx(0.08441, abs=1e-5)
+    assert peaks[0] < peaks[1] < peaks[2] < k
+    assert peaks[2] == pytest.approx(k, rel=1e-3, abs=0)
+    assert waveform.model_excursion(math.inf, 1e11, k, edge) == (pytest.approx(k, rel=1e-12), 0.0)
+
+
+def test_derived_output_at_the_step():
+    a, b, k = waveform.derived_coefficients(*DERIVED_POINT)
+    time = np.array([0.0, 1e-18, 5e-12])
+    rising = waveform.output(time, a, b, k, "rise")
+    falling = waveform.output(time, a, b, k, "fall")
+    assert rising[0] == 0.0 and falling[0] == 1.0
+    assert rising[1] == pytest.approx(-k, abs=1e-6) and falling[1] == pytest.approx(1 + k, abs=1e-6)
+    assert rising[2] == pytest.approx(1 - (k + 1) * math.exp(-1), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e3, math.nan, math.inf, "5k", None],
+                         ids=["zero", "negative", "nan", "infinite", "text", "none"])
+@pytest.mark.parametrize("position, name", [(0, "R"), (2, "Cgd"), (3, "CL")])
+def test_derived_coefficients_bad_input(position, name, value):
+    arguments = list(DERIVED_POINT)
+    arguments[position] = value
+    with pytest.raises(WaveformError, match=rf"^the derived form needs a positive {name}, not"):
+        waveform.derived_coefficients(*arguments)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, "0.1f", None])
+def test_derived_coefficients_cx_not_finite(value):
+    with pytest.raises(WaveformError, match="^the derived form needs a finite Cx, not"):
+        waveform.derived_coefficients(5e3, value, 0.1e-15, 0.85e-15)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.0, True), (1 + 1e-9, True), (1 - 1e-9, False)],
+                         ids=["zero_sum", "past", "inside"])
+def test_derived_coefficients_sum_not_positive(scale, fails):
+    cx = -(0.1e-15 + 0.85e-15) * scale
+    if fails:
+        with pytest.raises(WaveformError, match=r"^Cgd \+ Cx \+ CL is .* not positive$"):
+            waveform.derived_coefficients(5e3, cx, 0.1e-15, 0.85e-15)
+    else:
+        assert waveform.derived_coefficients(5e3, cx, 0.1e-15, 0.85e-15)[2] > 1
+
+
+# HALF-SWING RESISTANCE
+TABLE_VOLTS = np.linspace(-0.35, 0.7, 1501)
+
+
+def device_tables(nmos_current, pmos_current):
+    return {"nmos": {"vds_V": TABLE_VOLTS.tolist(), "id_A": nmos_current(TABLE_VOLTS).tolist()},
+            "pmos": {"vsd_V": TABLE_VOLTS.tolist(), "isd_A": pmos_current(TABLE_VOLTS).tolist()}}
+
+
+def test_half_swing_resistance_hand_calculation():
+    """A 4 kohm NMOS resistor gives R = 4 kohm, since its exponential is exact. A PMOS of
+    constant 60 uA reaches VDD/2 after C x 0.35 V / 60 uA, so R = 0.35 / 60u / ln 2 = 8.416
+    kohm."""
+    holding = device_tables(lambda volts: volts / 4e3, lambda volts: np.full_like(volts, 60e-6))
+    assert waveform.half_swing_resistance(holding, "fall", VDD) == pytest.approx(4e3, rel=1e-5,
+                                                                                 abs=0)
+    assert waveform.half_swing_resistance(holding, "rise", VDD) == pytest.approx(
+        0.35 / 60e-6 / math.log(2), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda holding: holding.pop("nmos"), "no nmos holding table"),
+    (lambda holding: holding["nmos"].pop("id_A"), "no nmos holding table"),
+    (lambda holding: holding["nmos"]["id_A"].pop(), "not a rising vds_V with one id_A"),
+    (lambda holding: holding["nmos"]["vds_V"].reverse(), "not a rising vds_V"),
+    (lambda holding: holding["nmos"]["id_A"].__setitem__(7, "fast"), "no nmos holding table"),
+    (lambda holding: holding["nmos"]["id_A"].__setitem__(7, math.nan), "not a rising vds_V"),
+    (lambda holding: holding["nmos"].update(vds_V=holding["nmos"]["vds_V"][:500],
+                                            id_A=holding["nmos"]["id_A"][:500]),
+     "spans -0.35 V to .* not VDD/2 to VDD"),
+    (lambda holding: holding["nmos"]["id_A"].__setitem__(1300, 0.0), "draws no current"),
+], ids=["no_device", "no_current", "ragged", "falling", "text", "nan", "short", "no_current_point"])
+def test_half_swing_resistance_bad_table(change, message):
+    holding = device_tables(lambda volts: volts / 4e3, lambda volts: volts / 5e3)
+    change(holding)
+    with pytest.raises(WaveformError, match=message):
+        waveform.half_swing_resistance(holding, "fall", VDD)
+    # the other device's table is not read
+    assert waveform.half_swing_resistance(holding, "rise", VDD) == pytest.approx(5e3, rel=1e-5,
+                                                                                 abs=0)
+
+
 # PLANTED FAULT
 EXTREMUM_TESTS = {f"tests/test_waveform.py::{name}[{edge}]" for edge in EDGES
                   for name in ("test_extremum_against_dense_samples",
@@ -107,7 +231,22 @@ def test_swapped_rates_fault_caught(tmp_path):
     raised = re.findall(r"^\S+\.py:\d+: (\w+)$", output, re.MULTILINE)
     assert raised == ["AssertionError"] * len(EXTREMUM_TESTS), output[-3000:]
     # the cases without an extremum do not reach (20) to (22) and still pass
-    assert re.search(r"\b4 failed, 4 passed\b", output), output[-3000:]
+    assert re.search(r"\b4 failed, 6 passed\b", output), output[-3000:]
+
+
+DERIVED_TESTS = {f"tests/test_waveform.py::test_derived_peak_hand_calculation[{edge}]"
+                 for edge in EDGES}
+
+
+def test_printed_k_fault_caught(tmp_path):
+    """k of the printed (19), the fitted capacitance above the line, fails the hand calculation
+    on a value."""
+    failed, output = run_with_fault("derived_k_printed.patch",
+                                    ["-m", "not spice", "-k", "derived_peak_hand",
+                                     "tests/test_waveform.py"], tmp_path)
+    assert failed == DERIVED_TESTS, output[-3000:]
+    raised = re.findall(r"^\S+\.py:\d+: (\w+)$", output, re.MULTILINE)
+    assert raised == ["AssertionError"] * len(DERIVED_TESTS), output[-3000:]
 
 
 # (19)
@@ -216,15 +355,18 @@ SINGLE_RAMP_OFF = 0.1
 CGD_RANGE_F = (0.08e-15, 0.16e-15)
 
 # The output is held at its starting rail through 1 Mohm and kicked through Cg by the input
-# edge. R (Cg + CL) is 1.5 ns or more against the 0.1 ps edge, so the kick is VDD Cg / (Cg + CL).
+# edge. R (Cg + Cx + CL) is 1.7 ns or more against the 0.1 ps edge, so the kick is
+# VDD Cg / (Cg + Cx + CL): 0.5 / 1.7 = 0.2941 at 1 fF and 0.5 / 4.7 = 0.1064 at 4 fF.
 SHARE_CG_F = 0.5e-15
+SHARE_CX_F = 0.2e-15
 SHARE_LOADS_FF = (1.0, 4.0)
+SHARE_HAND = {1.0: 0.29412, 4.0: 0.10638}
 SHARE_FRACTION = 0.01
 SHARE_RAILS = {"fall": "vdd", "rise": "0"}
 
 
 def share_lines(rail):
-    return f"cg in out {SHARE_CG_F:g}\nrh out {rail} 1meg"
+    return f"cg in out {SHARE_CG_F:g}\ncx out 0 {SHARE_CX_F:g}\nrh out {rail} 1meg"
 
 
 def renamed(deck, suffix):
@@ -291,10 +433,14 @@ def test_step_kick_through_a_coupling_capacitor(spice_runs, edge):
     for load in SHARE_LOADS_FF:
         time, vin, vout, where = steps[edge, load]
         kick, when = waveform.measured_excursion(time, vin, vout, edge, VDD, where)
-        hand = SHARE_CG_F / (SHARE_CG_F + load * 1e-15)
-        print(f"{edge} {load:g} fF: kick {kick:.5f} VDD at {when * 1e12:.3f} ps, hand {hand:.5f}")
+        hand = SHARE_HAND[load]
+        derived, derived_time = waveform.model_excursion(
+            *waveform.derived_coefficients(1e6, SHARE_CX_F, SHARE_CG_F, load * 1e-15), edge)
+        print(f"{edge} {load:g} fF: kick {kick:.5f} VDD at {when * 1e12:.3f} ps, derived "
+              f"{derived:.5f}, hand {hand:.5f}")
         assert kick == pytest.approx(hand, rel=SHARE_FRACTION, abs=0)
-        assert -EDGE_S / 2 <= when <= EDGE_S
+        assert derived == pytest.approx(hand, rel=1e-4, abs=0)
+        assert abs(when - derived_time) <= waveform.STEP_STEP_S
 
 
 # STEP READERS
@@ -303,10 +449,10 @@ BUMP_VDD = 0.05
 
 
 def synthetic_step(edge, bump=BUMP_VDD):
-    """Input edge over the middle 0.1 ps and an output that leaves its rail by bump VDD, peaking
-    at 1 ps."""
+    """Input edge over the 0.1 ps before the model's zero and an output that leaves its rail by
+    bump VDD, peaking at 1 ps."""
     edge_in, start, _ = EDGES[edge]
-    rising = np.clip(STEP_TIME / EDGE_S + 0.5, 0.0, 1.0)
+    rising = np.clip(STEP_TIME / EDGE_S + 1, 0.0, 1.0)
     vin = (rising if edge_in == "rise" else 1 - rising) * VDD
     shape = np.where(STEP_TIME > 0, STEP_TIME / 1e-12 * np.exp(1 - STEP_TIME / 1e-12), 0.0)
     beyond = 1 if start else -1
@@ -356,7 +502,7 @@ def test_measured_excursion_input_short_of_its_level(edge):
 
 def test_measured_excursion_without_samples_before_the_edge():
     time, vin, vout = synthetic_step("fall")
-    later = time >= -EDGE_S / 2
+    later = time >= -EDGE_S
     with pytest.raises(WaveformError, match="no sample before the input edge"):
         waveform.measured_excursion(time[later], vin[later], vout[later], "fall", VDD, "synthetic")
 
@@ -457,6 +603,23 @@ def test_fit_rout_recovers_rout(edge):
                                                                           rel=FIT_FRACTION, abs=0)
 
 
+@pytest.mark.parametrize("edge", list(EDGES))
+@pytest.mark.parametrize("cx", [0.04e-15, -0.08e-15], ids=["positive", "negative"])
+def test_fit_cx_recovers_cx(edge, cx):
+    peaks = {load * 1e-15: waveform.model_excursion(
+        *waveform.derived_coefficients(5e3, cx, CGD_F, load * 1e-15), edge)[0]
+        for load in waveform.TRAINING_LOADS_FF}
+    assert waveform.fit_cx(peaks, CGD_F, edge) == pytest.approx(cx, rel=0, abs=1e-4 * CGD_F)
+
+
+def test_fit_cx_needs_loads_and_an_inner_least():
+    with pytest.raises(WaveformError, match="Cx of the derived form needs at least two loads"):
+        waveform.fit_cx({1e-15: 0.1}, CGD_F, "fall")
+    # peaks this small want a Cx beyond the largest searched
+    with pytest.raises(WaveformError, match="Cx of the derived form fits best at its search bound"):
+        waveform.fit_cx({1e-15: 1e-4, 2e-15: 1e-4}, CGD_F, "fall")
+
+
 def test_fits_need_loads():
     with pytest.raises(WaveformError, match="at least two loads"):
         waveform.fit_cout({1e-15: 0.1}, CGD_F, "fall")
@@ -493,18 +656,6 @@ def test_worst(values, index):
 def test_worst_bad_rows(values):
     with pytest.raises(WaveformError):
         waveform.worst([{"error": value} for value in values], "error")
-
-
-def limit_model(error):
-    return {"waveform": {"held_out_worst": {"error_pct_vdd": error}}}
-
-
-@pytest.mark.parametrize("sign", [1, -1], ids=["over", "under"])
-def test_meets_limit(sign):
-    limit = waveform.OVERSHOOT_LIMIT_PCT_VDD
-    assert waveform.meets_limit(limit_model(sign * limit))
-    assert waveform.meets_limit(limit_model(sign * limit * (1 - 1e-9)))
-    assert not waveform.meets_limit(limit_model(sign * limit * (1 + 1e-9)))
 
 
 def test_limit_matches_the_spec_row():
@@ -547,18 +698,42 @@ def test_committed_model(cell):
     assert model["cell"] == cell
     assert {"cgd", "waveform"} <= set(model)
     assert set(waveform.CGD_CLAMPS) <= set(model["cgd"])
-    assert set(EDGES) <= set(model["waveform"])
-    worst = model["waveform"]["held_out_worst"]
-    assert worst["limit_pct_vdd"] == waveform.OVERSHOOT_LIMIT_PCT_VDD
-    if cell in LIBRARY_CELLS:
-        assert waveform.meets_limit(model)
-    else:
-        assert waveform.meets_limit(model) == (abs(worst["error_pct_vdd"])
-                                               <= worst["limit_pct_vdd"])
+    entry = model["waveform"]
+    assert entry["limit_pct_vdd"] == waveform.OVERSHOOT_LIMIT_PCT_VDD
+    for edge in EDGES:
+        assert {"cgd_fF", "cx_fF", "r_ohm", "k", "b_per_ps", "held_out", "printed"} <= set(entry[edge])
+        assert [row["load_fF"] for row in entry[edge]["held_out"]] == list(HELD_OUT_LOADS)
+        assert {"rout_ohm", "cout_fF", "held_out"} <= set(entry[edge]["printed"])
+    # the stored k and b at the reference load follow from the stored Cgd, Cx and R
+    for edge in EDGES:
+        fitted = entry[edge]
+        _, b, k = waveform.derived_coefficients(fitted["r_ohm"], fitted["cx_fF"] * 1e-15,
+                                                fitted["cgd_fF"] * 1e-15,
+                                                entry["reference_load_fF"] * 1e-15)
+        assert (fitted["b_per_ps"], fitted["k"]) == (pytest.approx(b * 1e-12, rel=1e-9, abs=0),
+                                                     pytest.approx(k, rel=1e-9, abs=0))
 
 
-def test_library_holds_exactly_the_flops_that_meet_the_limit():
+HELD_OUT_LOADS = waveform.HELD_OUT_LOADS_FF
+
+
+def test_every_flop_keeps_its_views():
+    """Liberty and Verilog are written for every flop whose arcs are built, whatever its
+    overshoot, glitch or switching model does."""
     for flop in FLOPS:
-        model = json.loads((MODELS / f"{flop}.json").read_text())
-        assert (ROOT / "lib" / "tt" / f"{flop}.lib").is_file() == waveform.meets_limit(model), flop
-        assert (ROOT / "verilog" / "tt" / f"{flop}.v").is_file() == waveform.meets_limit(model), flop
+        assert (ROOT / "lib" / "tt" / f"{flop}.lib").is_file(), flop
+        assert (ROOT / "verilog" / "tt" / f"{flop}.v").is_file(), flop
+
+
+# One line of release:waveform names every stage whose printed (19) misses, with its error
+def test_printed_misses_are_listed():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    rows = [line for line in pending.splitlines() if line.startswith("release:waveform ")]
+    assert len(rows) == 1
+    for cell in CELL_MODELS:
+        model = json.loads((MODELS / f"{cell}.json").read_text())
+        for edge in EDGES:
+            worst = model["waveform"][edge]["printed"]["held_out_worst"]
+            if abs(worst["error_pct_vdd"]) > waveform.OVERSHOOT_LIMIT_PCT_VDD:
+                short = cell.split("_")[0]
+                assert f"{short} {edge} {worst['error_pct_vdd']:+.2f}%" in rows[0], (cell, edge)

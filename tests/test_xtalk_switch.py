@@ -167,8 +167,8 @@ def test_bad_stage(cgd, stage, message):
 
 # MADE-UP CELL
 MODEL = {"cout_hold": {"high_fF": 0.31, "low_fF": 0.29},
-         "waveform": {"rise": {"cgd_fF": 0.11, "rout_ohm": 9600.0, "cout_fF": 0.32},
-                      "fall": {"cgd_fF": 0.09, "rout_ohm": 7400.0, "cout_fF": 0.27}},
+         "waveform": {"rise": {"cgd_fF": 0.11, "printed": {"rout_ohm": 9600.0, "cout_fF": 0.32}},
+                      "fall": {"cgd_fF": 0.09, "printed": {"rout_ohm": 7400.0, "cout_fF": 0.27}}},
          "ron": {"simulated": {"ron_n_ohm": 2100.0, "ron_p_ohm": 2660.0}},
          "cin": {"gate_charge_rise_fF": 0.5, "gate_charge_fall_fF": 0.45}}
 OTHER = Point("rc", "M3", 40, 0.3, 10, 200)
@@ -212,8 +212,9 @@ def without(model, *keys):
     ("fall", ("cout_hold", "low_fF")),
     ("fall", ("waveform", "fall")),
     ("rise", ("waveform", "rise", "cgd_fF")),
-    ("rise", ("waveform", "rise", "rout_ohm")),
-    ("fall", ("waveform", "fall", "cout_fF")),
+    ("rise", ("waveform", "rise", "printed", "rout_ohm")),
+    ("fall", ("waveform", "fall", "printed", "cout_fF")),
+    ("fall", ("waveform", "fall", "printed")),
     ("rise", ("ron", "simulated", "ron_p_ohm")),
     ("fall", ("ron", "simulated", "ron_n_ohm")),
     ("fall", ("ron",)),

@@ -5,10 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-from liberty.parser import LibertyParserError
-
-from tocsin import liberty, nets, waveform, xtalk, xtalk_delay, xtalk_switch
-from tocsin.kit import Kit, KitError, joined_lines, read_header, trace_output_stage
+from tocsin import liberty, nets, verdicts, waveform, xtalk, xtalk_delay, xtalk_switch
+from tocsin.kit import CELLS, Kit, KitError, joined_lines, read_header, trace_output_stage
 from tocsin.spice import Runner, SpiceError, run_job
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER",
@@ -33,23 +31,6 @@ def settings(environ):
     return {"corner": environ["SIGNOFF_CORNER"], "folder": Path(environ["SIGNOFF_DIR"]),
             "netlist": Path(environ["SIGNOFF_NETLIST"]), "header": Path(environ["SIGNOFF_HEADER"]),
             "vdd": vdd, "temp": temp}
-
-
-def library_cells(folder):
-    """Cells of every Liberty file in a corner's folder, in file order."""
-    files = sorted(Path(folder).glob("*.lib"))
-    if not files:
-        raise BenchError(f"{folder}: no Liberty file, so no cell to bench")
-    cells = []
-    for path in files:
-        try:
-            found = [str(group.args[0]) for group in liberty.read_library(path).get_groups("cell")]
-        except LibertyParserError as error:
-            raise BenchError(f"{path}: does not parse as Liberty ({error})") from None
-        if not found:
-            raise BenchError(f"{path}: no cell group")
-        cells += found
-    return cells
 
 
 def netlist_stage(path, cell, output):
@@ -107,24 +88,43 @@ def checked_stage(kit, netlist, cell):
     return stage
 
 
-def fitted_waveform(path):
-    """Rout, Cout and Cgd of (19) by output edge, from a committed model file."""
+def read_model(path):
     try:
         model = json.loads(Path(path).read_text())
-        fitted = {}
-        for edge in waveform.EDGES:
-            entry = model["waveform"][edge]
-            fitted[edge] = {"rout_ohm": float(entry["rout_ohm"]),
-                            "cout_F": float(entry["cout_fF"]) * 1e-15,
-                            "cgd_F": float(entry["cgd_fF"]) * 1e-15}
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: cannot read the model ({error})") from None
+    if not isinstance(model, dict):
+        raise BenchError(f"{path}: not a model")
+    return model
+
+
+def fitted_waveform(path, model, edges):
+    """R, Cx and Cgd of the derived form for each of edges, from a committed model file."""
+    fitted = {}
+    try:
+        for edge in edges:
+            entry = model["waveform"][edge]
+            fitted[edge] = {"r_ohm": float(entry["r_ohm"]), "cx_F": float(entry["cx_fF"]) * 1e-15,
+                            "cgd_F": float(entry["cgd_fF"]) * 1e-15}
+    except ValueError as error:
+        raise BenchError(f"{path}: a waveform entry is not a number ({error})") from None
     except (KeyError, TypeError) as error:
         raise BenchError(f"{path}: the model has no waveform entry {error}") from None
     for edge, values in fitted.items():
-        if not all(math.isfinite(value) and value > 0 for value in values.values()):
-            raise BenchError(f"{path}: {edge} waveform entry holds a value that is not positive")
+        if not all(math.isfinite(value) for value in values.values()):
+            raise BenchError(f"{path}: {edge} waveform entry holds a value that is not finite")
+        if not (values["r_ohm"] > 0 and values["cgd_F"] > 0):
+            raise BenchError(f"{path}: {edge} waveform entry holds an R or Cgd that is not "
+                             "positive")
     return fitted
+
+
+def model_cells(folder):
+    """The cells of a corner's folder of models, in the kit's order."""
+    cells = [cell for cell in CELLS if (Path(folder) / f"{cell}.json").is_file()]
+    if not cells:
+        raise BenchError(f"{folder}: no cell model, so no stage to bench")
+    return cells
 
 
 # BENCH
@@ -141,16 +141,21 @@ def checked_corner(kit, found):
 
 
 def buffer_bench(environ, root="."):
-    """Every library cell's stage at the held-out loads against its model; figures by name."""
+    """Every stage whose overshoot model passes, at the held-out loads, against that model."""
     found = settings(environ)
     kit = Kit()
     corner = checked_corner(kit, found)
-    root = Path(root)
+    folder = Path(root) / "models" / corner.name
     rows = []
     transients = 0
-    for cell in library_cells(root / "lib" / corner.name):
+    for cell in model_cells(folder):
+        path = folder / f"{cell}.json"
+        model = read_model(path)
+        edges = verdicts.passing(model, "overshoot", path)
+        if not edges:
+            continue
         stage = checked_stage(kit, found["netlist"], cell)
-        fitted = fitted_waveform(root / "models" / corner.name / f"{cell}.json")
+        fitted = fitted_waveform(path, model, edges)
         deck = waveform.step_deck(corner, stage, waveform.HELD_OUT_LOADS_FF,
                                   models=found["header"])
         deck.path = found["folder"] / f"{cell}.buffer_step.sp"
@@ -158,24 +163,41 @@ def buffer_bench(environ, root="."):
         result = run_job(deck.as_job(), found["folder"] / "runs", kit.osdi)
         transients += deck.transients
         steps = waveform.read_step(result, deck.path, waveform.HELD_OUT_LOADS_FF)
-        for edge in waveform.EDGES:
-            for row in waveform.load_errors(fitted[edge], steps, edge, waveform.HELD_OUT_LOADS_FF,
+        for edge in edges:
+            rates = waveform.derived_rates(fitted[edge])
+            for row in waveform.load_errors(rates, steps, edge, waveform.HELD_OUT_LOADS_FF,
                                             corner.vdd):
                 rows.append({"cell": cell, "edge": edge, **row})
+    if not rows:
+        raise BenchError(f"{folder}: no overshoot model edge passes, so none is benched")
     return rows, transients
 
 
 XTALK_CELL = "DFFHQNx1_ASAP7_75t_R"
 # The switching bench simulates the quiet delay on every held-out point and searches push-out
 # and speed-up on three of them, to stay inside its count: the strongest coupling on the
-# shortest route, the cliff of 200 um of M2, and a pi route. The falling output's speed-up
-# misses on the held-out list in tocsin run (release:victim_rc), so that edge
-# is left out of the searches.
+# shortest route, the cliff of 200 um of M2, and a pi route.
 SEARCHED = (nets.Point("rc", "M2", 20, 0.75, 10, 200), nets.Point("rc", "M2", 200, 0.6, 10, 200),
             nets.Point("pi", "M3", 130, 0.4, 10, 600))
-SEARCHED_EDGES = ("rise",)
 CELL_RUNS = 400                    # transients on the cell, glitch and switching
 NETWORK_RUNS = 400                 # predicted networks of the switching victim
+
+
+def benched_keys(model, path):
+    """The held levels whose glitch verdict passes and the output edges whose switching
+    verdict passes, from the model file; the bench judges these alone."""
+    try:
+        helds = verdicts.passing(model, "glitch", path)
+        edges = verdicts.passing(model, "switching", path)
+    except verdicts.VerdictError as error:
+        raise BenchError(str(error)) from None
+    if not helds:
+        raise BenchError(f"{path}: no held level of the glitch model passes, so the glitch has "
+                         "nothing to bench")
+    if not edges:
+        raise BenchError(f"{path}: no output edge of the switching model passes, so the "
+                         "switching victim has nothing to bench")
+    return helds, edges
 
 
 def xtalk_bench(environ, root="."):
@@ -193,6 +215,7 @@ def xtalk_bench(environ, root="."):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{model_path}: no holding tables, cout_hold or device tables "
                          f"({error})") from None
+    helds, edges = benched_keys(model, model_path)
     header = read_header(kit.header_file)
     layers = nets.read_layers(kit.setrc_file, header)
     try:
@@ -203,7 +226,7 @@ def xtalk_bench(environ, root="."):
         raise BenchError(str(error)) from None
 
     decks = []
-    for held in xtalk.HELD:
+    for held in helds:
         for form in nets.FORMS:
             deck, points = xtalk.glitch_deck(kit, corner, XTALK_CELL, found["netlist"], held, form,
                                              nets.HELD_OUT, layers, load,
@@ -226,7 +249,7 @@ def xtalk_bench(environ, root="."):
                        for point in points]
         rows += xtalk.compare(points, references, predictions, held)
     switching, networks = switching_bench(runner, kit, corner, found, model, tables, layers,
-                                          load)
+                                          load, edges)
     return {"glitch": rows, "switching": switching, "networks": networks}, runner.transients
 
 
@@ -246,18 +269,16 @@ class Counted:
         return self.runner.run(decks, label=label)
 
 
-def switching_bench(runner, kit, corner, found, model, tables, layers, load):
-    """Quiet delay on every held-out point, both edges, and push-out and speed-up on SEARCHED,
-    SEARCHED_EDGES, from signoff's netlist against the model file's prediction; and the
+def switching_bench(runner, kit, corner, found, model, tables, layers, load, edges):
+    """Quiet delay on every held-out point and push-out and speed-up on SEARCHED, each output
+    edge of edges, from signoff's netlist against the model file's prediction; and the
     networks solved."""
     missing = [point.label for point in SEARCHED if point not in nets.HELD_OUT]
     if missing:
         raise BenchError(f"searched point {missing[0]} is not on the held-out list")
     # each edge's points run quiet alone, and those searched
-    lists = {}
-    for edge in xtalk_switch.EDGES:
-        searched = SEARCHED if edge in SEARCHED_EDGES else ()
-        lists[edge] = ([point for point in nets.HELD_OUT if point not in searched], searched)
+    lists = {edge: ([point for point in nets.HELD_OUT if point not in SEARCHED], SEARCHED)
+             for edge in edges}
 
     references = {}
     for edge, (quiet_only, searched) in lists.items():
@@ -367,8 +388,8 @@ def main(argv=None):
     try:
         rows, transients = run(os.environ)
         print("\n".join(write(rows, transients)))
-    except (BenchError, KitError, SpiceError, waveform.WaveformError, xtalk.XtalkError,
-            nets.NetError) as error:
+    except (BenchError, KitError, SpiceError, verdicts.VerdictError, waveform.WaveformError,
+            xtalk.XtalkError, nets.NetError) as error:
         print(f"bench {name}: {error}", file=sys.stderr)
         return 1
     except OSError as error:

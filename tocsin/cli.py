@@ -7,8 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import (buffer, device, device_table, liberty, nets, pairs, sizing, verilog, views,
-                    waveform, xtalk, xtalk_delay, xtalk_switch)
+from tocsin import (buffer, device, device_table, liberty, nets, pairs, sizing, verdicts, verilog,
+                    views, waveform, xtalk, xtalk_delay, xtalk_switch)
 from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header,
                         write_cell_netlist)
 from tocsin.spice import (Interrupted, Runner, SpiceError, interrupts_ignored, ngspice_version,
@@ -136,8 +136,8 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
         cgd_deck, step_deck = waves[cell]
         cgd = waveform.read_cgd(results[cgd_deck.name], cgd_deck.path, corner.vdd)
         steps = waveform.read_step(results[step_deck.name], step_deck.path)
-        stage_model["cgd"], stage_model["waveform"] = waveform.waveform_model(cgd, steps,
-                                                                              corner.vdd)
+        stage_model["cgd"], stage_model["waveform"] = waveform.waveform_model(
+            cgd, steps, stage_model["holding"], corner.vdd)
         stage_models[cell] = stage_model
 
     # second batch: the clock-to-Q rows, and the quiet victim of every cell on both lists
@@ -152,14 +152,11 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     label = f"{name} {counted(cells, 'cells')}, clock-to-Q and crosstalk"
     results.update(zip((deck.name for deck in batch), runner.run(batch, label=label)))
 
-    missed = []
     figures = {}
     for cell in cells:
         stage_model = stage_models[cell]
         stage_model["cout_hold"], figures[cell] = xtalk_figures(crosstalk[cell], results,
                                                                 stage_model, corner.vdd)
-        if not waveform.meets_limit(stage_model):
-            missed.append(cell)
 
     # third part: the switching victim, simulated by offset searches and predicted
     device_tables = {cell: device_table.read_tables(results[deck.name], deck.path, corner.vdd)
@@ -167,17 +164,15 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     rows = switching_figures(runner, kit, corner, header, build, stage_models, device_tables,
                              load)
     for cell in cells:
+        edges = {edge: rows[(cell, edge)] for edge in xtalk_switch.EDGES if (cell, edge) in rows}
+        stage_models[cell]["verdicts"] = verdicts.model_verdicts(
+            stage_models[cell], figures[cell]["rows"]["table"], edges)
         outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_models[cell])
     outputs[out / "reports" / f"xtalk.{name}.md"] = (xtalk.report_text(corner, figures, run)
                                                        + xtalk_switch.report_text(cells, rows))
 
-    # A flop whose overshoot model misses its held-out loads is left out of the library, and
-    # views an earlier run wrote for it are removed
+    # Liberty and Verilog of every flop
     for cell in flops:
-        if cell in missed:
-            outputs[out / "lib" / name / f"{cell}.lib"] = None
-            outputs[out / "verilog" / name / f"{cell}.v"] = None
-            continue
         arcs = arc_tables(cell, header, grids[cell], [results[d.name] for d in grids[cell]],
                           corner.vdd)
         pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
@@ -430,11 +425,12 @@ def characterise(args, plan):
         print(f"{path}: {state}")
     for path, text in outputs.items():
         model = json.loads(text) if path.suffix == ".json" and text is not None else {}
-        if "waveform" in model and not waveform.meets_limit(model):
-            worst = model["waveform"]["held_out_worst"]
-            print(f"{model['cell']} at {model['corner']['name']}: overshoot model misses by "
-                  f"{worst['error_pct_vdd']:+.2f}% of VDD at {worst['load_fF']:g} fF "
-                  f"({worst['edge']} output), where {worst['limit_pct_vdd']:g}% is the limit")
+        for kind in model.get("verdicts", {}):
+            passed = verdicts.passing(model, kind, path)
+            for key in model["verdicts"][kind]:
+                if key not in passed:
+                    print(f"{model['cell']} at {model['corner']['name']}: "
+                          f"{verdicts.miss(model, kind, path, key)}")
     print(f"decks run {runner.ran}, cache hits {runner.hits}, transients {runner.transients}, "
           f"ngspice CPU {runner.seconds:.1f} s, ngspice started {runner.ran + version_probes()} times")
 
@@ -465,8 +461,10 @@ def run_epilog():
             "Every cell gets its output-stage buffer model, and the kit's inverters INVxp33 to\n"
             "INVx13 give the sizing laws in models/<corner>/sizing.json.\n"
             f"Liberty and Verilog are written for {views},\n"
-            "each unless its overshoot model misses a held-out load by more than "
-            f"{waveform.OVERSHOOT_LIMIT_PCT_VDD:g}% of VDD.\n\n"
+            "each once its arcs are built. Each output edge or held level of the overshoot,\n"
+            "glitch and switching models is judged by its own spec rows on the held-out loads\n"
+            "or list, and the benches and tocsin xtalk take only those whose verdict in the\n"
+            "model file passes.\n\n"
             "The kit is found through two environment variables: PDK_ROOT, the folder that holds\n"
             "asap7/, and FLOW_HOME, the folder that holds platforms/asap7/.")
 
@@ -543,7 +541,7 @@ def main(argv=None):
     except (KitError, SpiceError, CharacterisationError, device.DeviceFitError,
             buffer.BufferError, sizing.SizingError, liberty.LibertyError,
             views.ViewError, waveform.WaveformError, xtalk.XtalkError, nets.NetError,
-            device_table.DeviceTableError) as error:
+            device_table.DeviceTableError, verdicts.VerdictError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1
     except OSError as error:

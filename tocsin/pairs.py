@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tocsin import liberty, nets, xtalk, xtalk_delay, xtalk_switch
+from tocsin import liberty, nets, verdicts, xtalk, xtalk_delay, xtalk_switch
 from tocsin.kit import (CORNER_NAMES, Kit, KitError, read_header, write_cell_netlist,
                         write_through_scratch)
 from tocsin.spice import Interrupted, Runner, SpiceError
@@ -342,6 +342,26 @@ def switching_stage(model, path, edge):
     return stage
 
 
+def refuse_misses(pairs, inputs):
+    """Refuse every glitch row on a held level and every switching row on an output edge whose
+    verdict in the model file misses, all in one error."""
+    misses = {}
+    for pair in pairs:
+        kind, key = ("glitch", pair.held) if pair.held else ("switching", pair.edge)
+        path, model = inputs.model(pair)
+        try:
+            if verdicts.passing(model, kind, path, [key]):
+                continue
+            phrase = verdicts.miss(model, kind, path, key)
+        except verdicts.VerdictError as error:
+            raise PairsError(str(error)) from None
+        misses.setdefault((pair.cell, pair.corner, phrase), []).append(pair)
+    if misses:
+        raise PairsError(f"{pairs[0].path}: " + "; ".join(
+            f"{rows_named(refused)}: {cell} at {corner}: {phrase}"
+            for (cell, corner, phrase), refused in misses.items()))
+
+
 def switchings(pairs, inputs, layers):
     """Device tables, stage input and victim for each cell, corner and output edge used."""
     found = {}
@@ -360,8 +380,9 @@ def switchings(pairs, inputs, layers):
         held = SWITCHED_TO[pair.edge]
         cout_hold(model, path, held)
         window_resistance(model, path, held)
-        for name in ("cgd_fF", "rout_ohm", "cout_fF"):
-            positive_entry(model, path, "waveform", pair.edge, name)
+        positive_entry(model, path, "waveform", pair.edge, "cgd_fF")
+        for name in ("rout_ohm", "cout_fF"):
+            positive_entry(model, path, "waveform", pair.edge, "printed", name)
         victim = xtalk_switch.edge_victim(model, tables, pair.edge, layers, load, corner.vdd)
         found[key] = Switching(corner, victim, stage)
     return found
@@ -446,11 +467,15 @@ def references(pairs, found, layers, kit, build, runner):
     return [figures[(pair.cell, pair.corner, pair.held, pair.point)] for pair in pairs]
 
 
-def rows_where(pairs):
+def rows_named(pairs):
     if len(pairs) == 1:
-        return pairs[0].where
-    return (f"{pairs[0].path}: rows {', '.join(str(pair.row) for pair in pairs)} "
+        return f"row {pairs[0].row} (line {pairs[0].line})"
+    return (f"rows {', '.join(str(pair.row) for pair in pairs)} "
             f"(lines {', '.join(str(pair.line) for pair in pairs)})")
+
+
+def rows_where(pairs):
+    return f"{pairs[0].path}: {rows_named(pairs)}"
 
 
 def switching_references(pairs, found, layers, kit, build, runner):
@@ -567,6 +592,7 @@ def xtalk_pairs(pairs_path, out_path, reference, build, jobs, kit=None, root="."
     kit = kit or Kit()
     layers = nets.read_layers(kit.setrc_file, read_header(kit.header_file))
     inputs = Inputs(kit.corners(), root)
+    refuse_misses(pairs, inputs)
     glitches = [pair for pair in pairs if pair.held]
     switches = [pair for pair in pairs if pair.edge]
     found = holdings(glitches, inputs)

@@ -254,40 +254,80 @@ def overshoot_lines(models):
              f"at VDD with the gate rising, for the falling one. The .ac figure is the mean of Im(I)/ω at {cgd['ac_points']} gate "
              f"biases over the swing, at {cgd['ac_frequency_Hz'] / 1e9:g} GHz.", "",
              f"The stage is driven by a {wave['edge_ps']:g} ps input edge, and (17) and (18) count "
-             "from the middle of the edge. a, b and k are (19) as printed, with Cgd as measured. "
-             "Cout of (19) is fitted to the simulated peaks and Rout to the simulated outputs, "
-             "both at the training loads (" + ", ".join(f"{v:g}" for v in wave["training_loads_fF"])
-             + " fF) only. The held-out loads are the Liberty grid's ("
-             + ", ".join(f"{v:g}" for v in wave["held_out_loads_fF"]) + " fF). The peak error "
-             "is (model − simulated) in % of VDD, and its bound is "
-             f"{wave['held_out_worst']['limit_pct_vdd']:g}%.", ""]
+             "from the end of the edge. Here we depart from (19) as printed. Its "
+             "k = Cout/(Cout + CL + Cgd) makes the output's jump follow a fitted Cout, and no "
+             "single Cout follows the simulated peaks from the training loads to the smallest "
+             "held-out load once Cgd is large. The input edge shares its charge between Cgd and "
+             "the whole output node before either device moves it, so we take (17) and (18) with "
+             "k = Cgd/(Cgd + Cx + CL), b = 1/(R (Cgd + Cx + CL)) and a at its limit above b. The "
+             "peak of (21) and (22) is then k·VDD, and (20) places it at the end of the edge. The "
+             "paper takes a, b and k by intuition and curve fitting, and (17), (18) and (20) to "
+             "(22) are used as printed.", "",
+             "R is the driving device's resistance over the half swing at full gate, the integral "
+             "of dV/Id from VDD/2 to VDD over ln 2, read from its holding table (the NMOS for the "
+             "falling output, the PMOS for the rising one). It sets b alone and moves no peak. Cx "
+             "is the one fitted figure of each edge, fitted to the simulated peaks at the training "
+             "loads (" + ", ".join(f"{v:g}" for v in wave["training_loads_fF"]) + " fF) only, and "
+             "is given as it comes out. It stands for whatever else the step's charge meets at "
+             "the output: the drain junctions, which add to it, and any gate-drain charge that the "
+             "fast edge couples beyond the Cgd of the ramps, which takes from it. A negative Cx "
+             "says that the second outweighs the first.", "",
+             "Rout and Cout of (19) as printed are fitted as before, Cout to the simulated peaks "
+             "and Rout to the simulated outputs at the training loads, and are reported beside "
+             "the derived form. The held-out loads are the Liberty grid's ("
+             + ", ".join(f"{v:g}" for v in wave["held_out_loads_fF"]) + " fF). A peak error is "
+             "(model − simulated) in % of VDD, and its bound is "
+             f"{wave['limit_pct_vdd']:g}%.", ""]
     rows = [("Cgd, drain at 0 V (fF)", lambda m: _ff(m["cgd"]["low"]["intercept_fF"])),
             ("Cgd by .ac, drain at 0 V (fF)", lambda m: _ff(m["cgd"]["low"]["ac_fF"])),
             ("Cgd, drain at VDD (fF)", lambda m: _ff(m["cgd"]["high"]["intercept_fF"])),
             ("Cgd by .ac, drain at VDD (fF)", lambda m: _ff(m["cgd"]["high"]["ac_fF"]))]
     for edge in ("fall", "rise"):
         rows += [
-            (f"Rout of (19), {edge} (kohm)", lambda m, e=edge: _kohm(m["waveform"][e]["rout_ohm"])),
-            (f"Cout of (19), {edge} (fF)", lambda m, e=edge: _ff(m["waveform"][e]["cout_fF"])),
-            (f"a at {reference:g} fF, {edge} (1/ps)",
-             lambda m, e=edge: f"{m['waveform'][e]['a_per_ps']:.3f}"),
+            (f"Cx, {edge} (fF)", lambda m, e=edge: f"{m['waveform'][e]['cx_fF']:+.4f}"),
+            (f"R, {edge} (kohm)", lambda m, e=edge: _kohm(m["waveform"][e]["r_ohm"])),
+            (f"k at {reference:g} fF, {edge}", lambda m, e=edge: f"{m['waveform'][e]['k']:.4f}"),
             (f"b at {reference:g} fF, {edge} (1/ps)",
              lambda m, e=edge: f"{m['waveform'][e]['b_per_ps']:.4f}"),
-            (f"k at {reference:g} fF, {edge}", lambda m, e=edge: f"{m['waveform'][e]['k']:.4f}"),
+            (f"Rout of (19) as printed, {edge} (kohm)",
+             lambda m, e=edge: _kohm(m["waveform"][e]["printed"]["rout_ohm"])),
+            (f"Cout of (19) as printed, {edge} (fF)",
+             lambda m, e=edge: _ff(m["waveform"][e]["printed"]["cout_fF"])),
+            (f"a, b and k of (19) as printed at {reference:g} fF, {edge} (1/ps)",
+             lambda m, e=edge: "{a_per_ps:.3f}, {b_per_ps:.4f}, {k:.4f}".format(
+                 **m["waveform"][e]["printed"])),
             (f"simulated peak at {smallest:g} fF, {edge} (% of VDD)",
              lambda m, e=edge: f"{_held_out(m, e, smallest)['simulated_pct_vdd']:.2f}"),
-            (f"peak of (21) or (22) at {smallest:g} fF, {edge} (% of VDD)",
-             lambda m, e=edge: f"{_held_out(m, e, smallest)['model_pct_vdd']:.2f}")]
-    rows += [("worst held-out peak error (% of VDD)",
-              lambda m: f"{m['waveform']['held_out_worst']['error_pct_vdd']:+.2f} at "
-                        f"{m['waveform']['held_out_worst']['load_fF']:g} fF"),
-             ("worst held-out time error (ps)",
-              lambda m: f"{m['waveform']['held_out_worst']['time_error_ps']:+.3f}")]
-    return lines + _table(models, rows)
+            (f"derived peak at {smallest:g} fF, {edge} (% of VDD)",
+             lambda m, e=edge: f"{_held_out(m, e, smallest)['model_pct_vdd']:.2f}"),
+            (f"peak of (19) as printed at {smallest:g} fF, {edge} (% of VDD)",
+             lambda m, e=edge: f"{_held_out(m, e, smallest, 'printed')['model_pct_vdd']:.2f}")]
+    lines += _table(models, rows)
+
+    loads = wave["held_out_loads_fF"]
+    lines += ["", "### Held-out peak errors", "",
+              "Every error in % of VDD, by cell, output edge and form, with the run whose step "
+              "simulation and fit it compares. The time error is that of (20), in ps.", "",
+              "| cell | edge | form | " + " | ".join(f"{load:g} fF" for load in loads)
+              + " | worst | time error | run |",
+              "|---|---|---|" + "---:|" * (len(loads) + 2) + "---|"]
+    for cell in CELLS:
+        model = models[cell]
+        for edge in ("fall", "rise"):
+            for form, entry in (("derived", model["waveform"][edge]),
+                                ("(19) as printed", model["waveform"][edge]["printed"])):
+                errors = {row["load_fF"]: row["error_pct_vdd"] for row in entry["held_out"]}
+                worst = entry["held_out_worst"]
+                lines.append(f"| {cell.removesuffix(SUFFIX)} | {edge} | {form} | "
+                             + " | ".join(f"{errors[load]:+.2f}" for load in loads)
+                             + f" | {worst['error_pct_vdd']:+.2f} at {worst['load_fF']:g} fF | "
+                             f"{worst['time_error_ps']:+.3f} | {model['run_id']} |")
+    return lines
 
 
-def _held_out(model, edge, load):
-    for row in model["waveform"][edge]["held_out"]:
+def _held_out(model, edge, load, form=None):
+    entry = model["waveform"][edge]
+    for row in (entry[form] if form else entry)["held_out"]:
         if row["load_fF"] == load:
             return row
     raise ReportError(f"{model['cell']}: no held-out row at {load:g} fF")

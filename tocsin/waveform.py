@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from tocsin import buffer
+from tocsin import buffer, triode
 from tocsin.spice import Deck, render, spice_number
 
 # CGD DECK
@@ -25,8 +25,8 @@ STEP_STEP_S = 0.02e-12
 RAIL_FRACTION = 0.01                        # of VDD, the output's start and the input's end
 
 # LOAD LISTS
-# Rout and Cout of (19) are fitted at the training loads only. The held-out loads are the
-# Liberty grid's, which lie between and beyond them and which no fit sees.
+# Cx of the derived form and Rout and Cout of (19) are fitted at the training loads only. The
+# held-out loads are the Liberty grid's, which lie between and beyond them and which no fit sees.
 TRAINING_LOADS_FF = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
 HELD_OUT_LOADS_FF = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 REFERENCE_LOAD_FF = 2.88
@@ -36,11 +36,15 @@ OVERSHOOT_LIMIT_PCT_VDD = 3.0
 
 # by output edge: the input edge, the rail the output starts from and the clamp whose Cgd it sees
 EDGES = {"fall": ("rise", 1.0, "high"), "rise": ("fall", 0.0, "low")}
+PULLS = {"fall": "nmos", "rise": "pmos"}    # the device that drives each output edge
+HALF_SWING_TOLERANCE = 1e-6                 # of VDD, the holding table's last point below VDD
 
 # FIT SEARCH
 COUT_RANGE_F = (1e-18, 1e-13)
 ROUT_RANGE_OHM = (10.0, 1e7)
 GRID_POINTS = 241
+CX_HIGH_F = 10e-15
+CX_MARGIN = 1e-3                            # of Cgd + CL, kept above zero at the least Cx
 
 
 class WaveformError(RuntimeError):
@@ -208,8 +212,8 @@ def read_step(result, deck_path, loads_ff=None):
 
 
 def model_zero():
-    """The time (17) and (18) count from: the middle of the input edge."""
-    return STEP_DELAY_S + EDGE_S / 2
+    """The time (17) and (18) count from: the end of the input edge, where the step is whole."""
+    return STEP_DELAY_S + EDGE_S
 
 
 def measured_excursion(time, vin, vout, edge, vdd, where):
@@ -219,7 +223,7 @@ def measured_excursion(time, vin, vout, edge, vdd, where):
     the input must end within 1% of VDD of its own.
     """
     edge_in, start, _ = EDGES[edge]
-    before = time < -EDGE_S / 2
+    before = time < -EDGE_S
     if not np.any(before):
         raise WaveformError(f"{where}: no sample before the input edge")
     if np.max(np.abs(vout[before] - start * vdd)) > RAIL_FRACTION * vdd:
@@ -233,7 +237,7 @@ def measured_excursion(time, vin, vout, edge, vdd, where):
     return float(beyond[where_most] / vdd), float(time[after][where_most])
 
 
-# (19) TO (22)
+# (17) TO (22)
 def coefficients(rout, cout, cgd, load):
     """a, b and k of (19), as printed."""
     for name, value in (("Rout", rout), ("Cout", cout), ("Cgd", cgd), ("CL", load)):
@@ -245,13 +249,38 @@ def coefficients(rout, cout, cgd, load):
     return a, b, k
 
 
+def derived_coefficients(resistance, cx, cgd, load):
+    """a, b and k of a step through Cgd into the output's Cgd + Cx + CL, a at its limit.
+
+    The edge shares its charge between Cgd and the whole output node, so the output jumps by
+    k = Cgd / (Cgd + Cx + CL) before either device moves it, and then relaxes through the stage
+    at b = 1 / (R (Cgd + Cx + CL)). Cx may come out negative, but the sum may not.
+    """
+    for name, value in (("R", resistance), ("Cgd", cgd), ("CL", load)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise WaveformError(f"the derived form needs a positive {name}, not {value!r}")
+    if not (isinstance(cx, (int, float)) and math.isfinite(cx)):
+        raise WaveformError(f"the derived form needs a finite Cx, not {cx!r}")
+    total = cgd + cx + load
+    if not total > 0:
+        raise WaveformError(f"Cgd + Cx + CL is {total:.4g} F, not positive")
+    return math.inf, 1 / (resistance * total), cgd / total
+
+
+def zero_term(time, a):
+    """exp(-a t); with a at its limit, 1 at t = 0 and 0 after."""
+    if math.isinf(a):
+        return np.where(time > 0, 0.0, 1.0)
+    return np.exp(-a * time)
+
+
 def output(time, a, b, k, edge):
     """(17) for the rising output and (18) for the falling one, in VDD, from t = 0."""
     time = np.clip(np.asarray(time, dtype=float), 0, None)
     if edge == "rise":
-        return 1 + k * np.exp(-a * time) - (k + 1) * np.exp(-b * time)
+        return 1 + k * zero_term(time, a) - (k + 1) * np.exp(-b * time)
     if edge == "fall":
-        return -k * np.exp(-a * time) + (k + 1) * np.exp(-b * time)
+        return -k * zero_term(time, a) + (k + 1) * np.exp(-b * time)
     raise WaveformError(f"no output edge {edge!r}")
 
 
@@ -261,54 +290,94 @@ def has_extremum(a, b, k):
 
 
 def extremum_time(a, b, k):
-    """(20); 0 where the output moves straight to its final rail."""
-    if not has_extremum(a, b, k):
+    """(20); 0 where the output moves straight to its final rail, or where a is at its limit."""
+    if not has_extremum(a, b, k) or math.isinf(a):
         return 0.0
     return math.log(a * k / (b * (k + 1))) / (a - b)
 
 
 def overshoot_level(a, b, k):
     """(21): the extremum of the rising output (17), in VDD."""
+    if math.isinf(a):
+        return -k
     ratio = math.log(a * k / (b * (k + 1)))
     return 1 + k * math.exp(a / (b - a) * ratio) - (k + 1) * math.exp(b / (b - a) * ratio)
 
 
 def undershoot_level(a, b, k):
     """(22): the extremum of the falling output (18), in VDD."""
+    if math.isinf(a):
+        return 1 + k
     ratio = math.log(a * k / (b * (k + 1)))
     return -k * math.exp(a / (b - a) * ratio) + (k + 1) * math.exp(b / (b - a) * ratio)
 
 
 def model_excursion(a, b, k, edge):
     """Excursion beyond the starting rail in VDD by (21) or (22), and its time by (20)."""
+    if edge not in EDGES:
+        raise WaveformError(f"no output edge {edge!r}")
     if not has_extremum(a, b, k):
         return 0.0, 0.0
     if edge == "rise":
         return -overshoot_level(a, b, k), extremum_time(a, b, k)
-    if edge == "fall":
-        return undershoot_level(a, b, k) - 1, extremum_time(a, b, k)
-    raise WaveformError(f"no output edge {edge!r}")
+    return undershoot_level(a, b, k) - 1, extremum_time(a, b, k)
+
+
+# HALF-SWING RESISTANCE
+def half_swing_resistance(holding, edge, vdd):
+    """R of the derived form: the resistance whose exponential from the starting rail crosses
+    VDD/2 when the driving device's own discharge of a fixed capacitance does.
+
+    That time is C times the integral of dV/Id from VDD/2 to VDD, read from the device's
+    holding table at full gate, so R is that integral over ln 2.
+    """
+    device = PULLS[edge]
+    _, across_key, current_key = triode.DEVICES[device]
+    try:
+        across = np.asarray(holding[device][across_key], dtype=float)
+        current = np.asarray(holding[device][current_key], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise WaveformError(f"no {device} holding table to take R from ({error!r})") from None
+    if (across.ndim != 1 or across.shape != current.shape or len(across) < 2
+            or not np.all(np.isfinite(across)) or not np.all(np.isfinite(current))
+            or not np.all(np.diff(across) > 0)):
+        raise WaveformError(f"the {device} holding table is not a rising {across_key} with one "
+                            f"{current_key} for each")
+    if across[0] > vdd / 2 or across[-1] < vdd * (1 - HALF_SWING_TOLERANCE):
+        raise WaveformError(f"the {device} holding table spans {across[0]:g} V to "
+                            f"{across[-1]:g} V, not VDD/2 to VDD")
+    inside = (across > vdd / 2) & (across < vdd)
+    volts = np.concatenate([[vdd / 2], across[inside], [vdd]])
+    amps = np.interp(volts, across, current)
+    if not np.all(amps > 0):
+        raise WaveformError(f"the {device} holding table draws no current somewhere between "
+                            "VDD/2 and VDD")
+    return float(np.trapezoid(1 / amps, volts)) / math.log(2)
 
 
 # FIT
-def _grid_search(cost, low, high, name):
-    """Least cost over a log grid, refined by a bounded search between its neighbours.
+def _grid_search(cost, low, high, name, log=True):
+    """Least cost over a grid, refined by a bounded search between its neighbours.
 
-    A least cost at either end of the grid is an error, because the true one may lie beyond it.
+    The grid is logarithmic unless log is false. A least cost at either end of the grid is an
+    error, because the true one may lie beyond it.
     """
-    grid = np.linspace(math.log(low), math.log(high), GRID_POINTS)
+    grid = np.linspace(math.log(low), math.log(high), GRID_POINTS) if log \
+        else np.linspace(low, high, GRID_POINTS)
+    value_of = math.exp if log else float
     costs = [cost(value) for value in grid]
     if not all(math.isfinite(value) for value in costs):
-        raise WaveformError(f"{name} of (19): the fit's cost is not finite")
+        raise WaveformError(f"{name}: the fit's cost is not finite")
     best = int(np.argmin(costs))
     if best in (0, len(grid) - 1):
-        raise WaveformError(f"{name} of (19) fits best at its search bound, "
-                            f"{math.exp(grid[best]):.4g}")
+        raise WaveformError(f"{name} fits best at its search bound, {value_of(grid[best]):.4g}")
     left, right = grid[best - 1], grid[best + 1]
-    found = minimize_scalar(cost, bounds=(left, right), method="bounded", options={"xatol": 1e-6})
+    tolerance = 1e-6 if log else 1e-6 * (high - low) / GRID_POINTS
+    found = minimize_scalar(cost, bounds=(left, right), method="bounded",
+                            options={"xatol": tolerance})
     if found.fun <= costs[best]:
-        return math.exp(found.x)
-    return math.exp(grid[best])
+        return value_of(found.x)
+    return value_of(grid[best])
 
 
 def fit_cout(peaks, cgd, edge):
@@ -325,7 +394,7 @@ def fit_cout(peaks, cgd, edge):
         return sum((model_excursion(*coefficients(1.0, cout, cgd, load), edge)[0] - peak) ** 2
                    for load, peak in peaks.items())
 
-    return _grid_search(cost, *COUT_RANGE_F, "Cout")
+    return _grid_search(cost, *COUT_RANGE_F, "Cout of (19)")
 
 
 def fit_rout(waves, cout, cgd, edge):
@@ -345,23 +414,46 @@ def fit_rout(waves, cout, cgd, edge):
             total += float(np.sum((model - level[after]) ** 2))
         return total
 
-    return _grid_search(cost, *ROUT_RANGE_OHM, "Rout")
+    return _grid_search(cost, *ROUT_RANGE_OHM, "Rout of (19)")
+
+
+def fit_cx(peaks, cgd, edge):
+    """Cx whose derived peak best meets the simulated excursions, by least squares.
+
+    peaks maps CL in F to the simulated excursion in VDD. The least Cx searched keeps
+    Cgd + Cx + CL positive at the smallest load given. R does not move the peak.
+    """
+    if len(peaks) < 2:
+        raise WaveformError("Cx of the derived form needs at least two loads")
+
+    def cost(cx):
+        return sum((model_excursion(*derived_coefficients(1.0, cx, cgd, load), edge)[0]
+                    - peak) ** 2 for load, peak in peaks.items())
+
+    low = -(cgd + min(peaks)) * (1 - CX_MARGIN)
+    return _grid_search(cost, low, CX_HIGH_F, "Cx of the derived form", log=False)
 
 
 def edge_cgd(cgd, edge):
     return cgd[EDGES[edge][2]]["intercept_F"]
 
 
+def training_peaks(steps, edge, vdd):
+    """Simulated excursions in VDD by CL in F, and the outputs in VDD, at the training loads."""
+    peaks = {}
+    waves = {}
+    for load in TRAINING_LOADS_FF:
+        time, vin, vout, where = steps[edge, load]
+        peaks[load * 1e-15], _ = measured_excursion(time, vin, vout, edge, vdd, where)
+        waves[load * 1e-15] = (time, vout / vdd)
+    return peaks, waves
+
+
 def fit_waveform(steps, cgd, vdd):
-    """Rout and Cout of (19) for each output edge, from the training loads alone."""
+    """Rout and Cout of (19) as printed for each output edge, from the training loads alone."""
     fitted = {}
     for edge in EDGES:
-        peaks = {}
-        waves = {}
-        for load in TRAINING_LOADS_FF:
-            time, vin, vout, where = steps[edge, load]
-            peaks[load * 1e-15], _ = measured_excursion(time, vin, vout, edge, vdd, where)
-            waves[load * 1e-15] = (time, vout / vdd)
+        peaks, waves = training_peaks(steps, edge, vdd)
         coupling = edge_cgd(cgd, edge)
         cout = fit_cout(peaks, coupling, edge)
         fitted[edge] = {"cout_F": cout, "rout_ohm": fit_rout(waves, cout, coupling, edge),
@@ -369,15 +461,39 @@ def fit_waveform(steps, cgd, vdd):
     return fitted
 
 
-def load_errors(fitted, steps, edge, loads_ff, vdd):
-    """Model against simulation at each load: excursions in % of VDD and times in ps."""
+def fit_derived(steps, cgd, holding, vdd):
+    """Cx of the derived form for each output edge from the training loads alone, with R from
+    the holding table."""
+    fitted = {}
+    for edge in EDGES:
+        peaks, _ = training_peaks(steps, edge, vdd)
+        coupling = edge_cgd(cgd, edge)
+        fitted[edge] = {"cx_F": fit_cx(peaks, coupling, edge), "cgd_F": coupling,
+                        "r_ohm": half_swing_resistance(holding, edge, vdd)}
+    return fitted
+
+
+def printed_rates(fitted):
+    """a, b and k of (19) as printed at a load in F, from a stored edge."""
+    return lambda load: coefficients(fitted["rout_ohm"], fitted["cout_F"], fitted["cgd_F"], load)
+
+
+def derived_rates(fitted):
+    """a, b and k of the derived form at a load in F, from a stored edge."""
+    return lambda load: derived_coefficients(fitted["r_ohm"], fitted["cx_F"], fitted["cgd_F"],
+                                             load)
+
+
+def load_errors(rates, steps, edge, loads_ff, vdd):
+    """Model against simulation at each load: excursions in % of VDD and times in ps.
+
+    rates gives a, b and k at a load in F.
+    """
     rows = []
     for load in loads_ff:
         time, vin, vout, where = steps[edge, load]
         simulated, simulated_time = measured_excursion(time, vin, vout, edge, vdd, where)
-        a, b, k = coefficients(fitted["rout_ohm"], fitted["cout_F"], fitted["cgd_F"],
-                               load * 1e-15)
-        model, model_time = model_excursion(a, b, k, edge)
+        model, model_time = model_excursion(*rates(load * 1e-15), edge)
         rows.append({"load_fF": load, "simulated_pct_vdd": simulated * 100,
                      "model_pct_vdd": model * 100, "error_pct_vdd": (model - simulated) * 100,
                      "simulated_time_ps": simulated_time * 1e12, "model_time_ps": model_time * 1e12,
@@ -395,39 +511,61 @@ def worst(rows, key):
     return rows[int(np.argmax(sizes))]
 
 
+def worst_entry(rows):
+    """Load, peak error and time error of the worst rows, each picked by its own size."""
+    peak = worst(rows, "error_pct_vdd")
+    return {"load_fF": peak["load_fF"], "error_pct_vdd": peak["error_pct_vdd"],
+            "time_error_ps": worst(rows, "time_error_ps")["time_error_ps"]}
+
+
+def stored(value):
+    return float(f"{value:.6g}")
+
+
 def as_stored(fitted):
-    """Rout, Cout and Cgd of one edge as a model file keeps them: six digits, in ohm and fF."""
-    return {"rout_ohm": float(f"{fitted['rout_ohm']:.6g}"),
-            "cout_F": float(f"{fitted['cout_F'] * 1e15:.6g}") * 1e-15,
-            "cgd_F": float(f"{fitted['cgd_F'] * 1e15:.6g}") * 1e-15}
+    """An edge's figures as a model file keeps them: six digits, in ohm and fF."""
+    kept = {}
+    for name, value in fitted.items():
+        kept[name] = stored(value * 1e15) * 1e-15 if name.endswith("_F") else stored(value)
+    return kept
 
 
-def waveform_model(cgd, steps, vdd):
-    """The model file's cgd and waveform entries from the Cgd and step decks.
+def waveform_model(cgd, steps, holding, vdd):
+    """The model file's cgd and waveform entries from the Cgd and step decks and the holding
+    tables.
 
-    The errors are those of the values the file keeps, so that a bench reading the file finds
-    the same figures.
+    Each edge holds the derived form and, under printed, (19) as printed. The errors are those
+    of the values the file keeps, so that a bench reading the file finds the same figures.
     """
-    fitted = {edge: as_stored(values) for edge, values in fit_waveform(steps, cgd, vdd).items()}
+    derived = {edge: as_stored(values)
+               for edge, values in fit_derived(steps, cgd, holding, vdd).items()}
+    printed = {edge: as_stored(values) for edge, values in fit_waveform(steps, cgd, vdd).items()}
     femto = 1e15
+    reference = REFERENCE_LOAD_FF * 1e-15
     entry = {"edge_ps": EDGE_S * 1e12, "training_loads_fF": list(TRAINING_LOADS_FF),
-             "held_out_loads_fF": list(HELD_OUT_LOADS_FF), "reference_load_fF": REFERENCE_LOAD_FF}
+             "held_out_loads_fF": list(HELD_OUT_LOADS_FF), "reference_load_fF": REFERENCE_LOAD_FF,
+             "limit_pct_vdd": OVERSHOOT_LIMIT_PCT_VDD}
     held_out = []
     for edge in EDGES:
-        values = fitted[edge]
-        a, b, k = coefficients(values["rout_ohm"], values["cout_F"], values["cgd_F"],
-                               REFERENCE_LOAD_FF * 1e-15)
-        training = load_errors(values, steps, edge, TRAINING_LOADS_FF, vdd)
-        checked = load_errors(values, steps, edge, HELD_OUT_LOADS_FF, vdd)
+        ours, paper = derived[edge], printed[edge]
+        _, b, k = derived_rates(ours)(reference)
+        checked = load_errors(derived_rates(ours), steps, edge, HELD_OUT_LOADS_FF, vdd)
         held_out += [{"edge": edge, **row} for row in checked]
-        entry[edge] = {"rout_ohm": values["rout_ohm"], "cout_fF": values["cout_F"] * femto,
-                       "cgd_fF": values["cgd_F"] * femto, "a_per_ps": a * 1e-12,
-                       "b_per_ps": b * 1e-12, "k": k, "training": training, "held_out": checked}
+        a_printed, b_printed, k_printed = printed_rates(paper)(reference)
+        paper_checked = load_errors(printed_rates(paper), steps, edge, HELD_OUT_LOADS_FF, vdd)
+        entry[edge] = {
+            "cgd_fF": ours["cgd_F"] * femto, "cx_fF": ours["cx_F"] * femto,
+            "r_ohm": ours["r_ohm"], "b_per_ps": b * 1e-12, "k": k,
+            "training": load_errors(derived_rates(ours), steps, edge, TRAINING_LOADS_FF, vdd),
+            "held_out": checked, "held_out_worst": worst_entry(checked),
+            "printed": {"rout_ohm": paper["rout_ohm"], "cout_fF": paper["cout_F"] * femto,
+                        "a_per_ps": a_printed * 1e-12, "b_per_ps": b_printed * 1e-12,
+                        "k": k_printed,
+                        "training": load_errors(printed_rates(paper), steps, edge,
+                                                TRAINING_LOADS_FF, vdd),
+                        "held_out": paper_checked, "held_out_worst": worst_entry(paper_checked)}}
     largest = worst(held_out, "error_pct_vdd")
-    entry["held_out_worst"] = {"edge": largest["edge"], "load_fF": largest["load_fF"],
-                               "error_pct_vdd": largest["error_pct_vdd"],
-                               "time_error_ps": worst(held_out, "time_error_ps")["time_error_ps"],
-                               "limit_pct_vdd": OVERSHOOT_LIMIT_PCT_VDD}
+    entry["held_out_worst"] = {"edge": largest["edge"], **worst_entry(held_out)}
     cgd_entry = {"ramps_ps": list(CGD_RAMPS_PS), "ac_frequency_Hz": CGD_AC_FREQUENCY_HZ,
                  "ac_points": CGD_AC_POINTS}
     for clamp, values in cgd.items():
@@ -435,8 +573,3 @@ def waveform_model(cgd, steps, vdd):
                             "ac_fF": values["ac_F"] * femto,
                             "charges_fC": [charge * femto for charge in values["charges_C"]]}
     return cgd_entry, entry
-
-
-def meets_limit(model):
-    """Whether a cell's waveform model meets the overshoot limit at every held-out load."""
-    return abs(model["waveform"]["held_out_worst"]["error_pct_vdd"]) <= OVERSHOOT_LIMIT_PCT_VDD

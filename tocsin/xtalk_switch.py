@@ -229,7 +229,8 @@ def edge_victim(model, tables, edge, layers, far_load_f, vdd, linear=False):
         cout_hold_f = model["cout_hold"][f"{held}_fF"] * 1e-15
         fitted = model["waveform"][edge]
         cgd_f = fitted["cgd_fF"] * 1e-15
-        macromodel = {"rout_ohm": fitted["rout_ohm"], "cout_f": fitted["cout_fF"] * 1e-15}
+        macromodel = {"rout_ohm": fitted["printed"]["rout_ohm"],
+                      "cout_f": fitted["printed"]["cout_fF"] * 1e-15}
         window_ohm = xtalk.window_resistance(model, held)
     except (KeyError, TypeError) as error:
         raise SwitchError(f"the cell's model lacks {error}") from None

@@ -71,11 +71,11 @@ comment of each library (the generator and the run) is written by tocsin.
 | path | contents |
 |---|---|
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
-| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, Rout and Cout of (19) for each output edge with a, b and k at 2.88 fF and the peak errors at every training and held-out load, `cout_hold`, the ramps and loads used, and the run; for DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 also `switching`, the Id(Vgs, Vds) tables of both devices (131 by 131 points, one line a gate voltage) and each edge's fitted stage input |
+| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, for each output edge Cx and R of the derived overshoot form and Rout and Cout of (19) as printed, each with b and k at 2.88 fF and its peak errors at every training and held-out load, `cout_hold`, `verdicts` (each overshoot, glitch and switching model edge with its verdict and worst held-out ratio), the ramps and loads used, and the run; for DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 also `switching`, the Id(Vgs, Vds) tables of both devices (131 by 131 points, one line a gate voltage) and each edge's fitted stage input |
 | `models/<corner>/sizing.json` | Rout of the kit's inverters INVxp33 to INVx13 and the laws (10), (12), (13) and (14) fitted to them |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
-| `benches/buffer.py` | signoff's bench `buffer`: for every cell of `lib/<corner>/`, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed model; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
+| `benches/buffer.py` | signoff's bench `buffer`: for every cell model of `models/<corner>/` and each output edge whose overshoot verdict passes, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed derived form; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
 | `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
 | `reports/xtalk.tt.md` | the quiet-victim glitch of every cell on both lists, the table model beside the linear RON, and the switching victim's quiet delay, push-out and speed-up of DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 on both lists, the device tables beside the linear macromodel, written by `tocsin run` |
 | `benches/xtalk.py` | signoff's bench `xtalk`: DFFHQNx1 held low and high on the held-out list, and switching with the quiet delay on every held-out point and push-out and speed-up searched on three, simulated from the netlist signoff gives against the prediction from the committed model; it prints `glitch_err_pct_vdd`, `glitch_width_err_ratio`, `delay_err_ratio`, `delta_err_ratio`, `pushout_least_ps`, `speedup_least_ps` and its transient and network counts |
@@ -175,17 +175,41 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   `.ac` run at 21 gate biases, whose mean over the swing is the second figure.
 - The overshoot is simulated by `decks/buffer_step.sp`: the bare stage, a 0.1 ps input edge (the
   step of (8) and (9)) and a load from the lists below, both output edges. (17) and (18) count
-  from the middle of the input edge. The peak is the largest excursion beyond the rail the output
+  from the end of the input edge. The peak is the largest excursion beyond the rail the output
   starts from, and the output must sit within 1% of VDD of that rail before the edge.
-- (19) is used as printed: a = (1 + Cout/Cgd)/(Rout·Cgd), b = 1/((Rout/2)(Cout + CL)) and
-  k = Cout/(Cout + CL + Cgd), with Cgd as measured and the Cgd of the drain's starting level.
-  The ramp-averaged Rout is 5 to 7 times the resistance the step delays imply, and Cout of (8)
-  is too small by as much (see Output-stage buffer), so Rout and Cout of (19) are fitted for each output edge, as the paper fits a, b and k. The
-  peak of (21) and (22) does not depend on Rout, so Cout is fitted to the simulated peaks and
-  then Rout to the simulated outputs, each by least squares at the training loads 1, 2, 4, 8, 16
-  and 32 fF only. The held-out loads are the Liberty grid's, 0.72 fF to 46.08 fF.
-- A flop whose overshoot peak misses the held-out loads by more than 3% of VDD is left out of
-  `lib/` and `verilog/`, and a run removes the views an earlier run wrote for it.
+- The overshoot model departs from (19) as printed. The input edge shares its charge between
+  Cgd and the whole output node before either device moves it, so the output jumps by
+  VDD·Cgd/(Cgd + Cx + CL) and then relaxes through the stage. We take (17) and (18) with
+
+  | coefficient | derived form | (19) as printed |
+  |---|---|---|
+  | a | taken to its limit above b | (1 + Cout/Cgd)/(Rout·Cgd) |
+  | b | 1/(R·(Cgd + Cx + CL)) | 1/((Rout/2)(Cout + CL)) |
+  | k | Cgd/(Cgd + Cx + CL) | Cout/(Cout + CL + Cgd) |
+
+  so the peak of (21) and (22) is k·VDD and (20) places it at the end of the edge. The printed k
+  lets the jump follow a fitted Cout, and fitted on the training loads it misses the smallest
+  held-out load by up to 15% of VDD (see Overshoot). A finite a is no neutral choice, because it
+  lowers the peak (a/b = 100 gives 8.4% of VDD where k·VDD is 12.2%). The paper takes a, b and k
+  by intuition and curve fitting, and (17), (18) and (20) to (22) are used as printed.
+- Cgd is that of the drain's starting level. R is the driving device's resistance over the half
+  swing, the integral of dV/Id from VDD/2 to VDD over ln 2, read from its holding table at full
+  gate (the NMOS for the falling output, the PMOS for the rising one). It sets b alone. Cx is the
+  one fitted figure of each stage and edge, by least squares on the simulated peaks at the
+  training loads 1, 2, 4, 8, 16 and 32 fF only, and it is kept as it comes out, negative or not.
+  It stands for the rest of what the step's charge meets at the output: the drain junctions add
+  to it, and any gate-drain charge that the 0.1 ps edge couples beyond the Cgd of the 10 ps and
+  20 ps ramps takes from it. The held-out loads are the Liberty grid's, 0.72 fF to 46.08 fF.
+- (19) as printed is fitted beside it for the paper's tables. The ramp-averaged Rout is 5 to 7
+  times the resistance the step delays imply, and Cout of (8) is too small by as much (see
+  Output-stage buffer), so Rout and Cout of (19) are fitted for each output edge. Cout is fitted
+  to the simulated peaks and then Rout to the simulated outputs, at the training loads. The
+  linear macromodel of the switching victim takes these two.
+- A cell's Liberty and Verilog are written once its arcs are built. Its overshoot, glitch and
+  switching models are each judged by their own bounds, per output edge or held level, and the
+  run writes each verdict with its worst held-out ratio into the cell's model file under
+  `verdicts`. The benches read that entry and leave out a model edge that misses, and
+  `tocsin xtalk` refuses a row on one, naming the miss and its ratio. The timing views stay.
 - The kit's model cards carry `version`, `coremod`, `capmod` and `nseg`, which the OSDI model
   ignores with a warning in every log.
 - Crosstalk routes are parallel victim and aggressor lines of one length on M2 or M3 of
