@@ -366,9 +366,9 @@ simulation, and a reading of the view rule and ``tocsin xtalk`` found V3.
        Cx fitted on the training loads and R the half-swing resistance from the holding table.
        The printed (19) stays beside it in ``reports/paper-tables.tt.md`` and its misses in
        ``release:waveform``.
-     - Run ``RUNID`` gives a worst held-out error of WORSTDERIVED % of VDD over the six
-       stages. Spec row ``overshoot_peak`` judges every written overshoot model edge through
-       bench ``buffer``. ``tests/test_waveform.py::test_derived_peak_hand_calculation`` holds
+     - Run ``20261220T204951Z-ab70f0d9-669df49a`` gives a worst held-out error of −0.38 % of
+       VDD over the six stages. Spec row ``overshoot_peak`` judges every overshoot model edge
+       whose verdict passes, all twelve at tt, through bench ``buffer`` (0.378 % of VDD). ``tests/test_waveform.py::test_derived_peak_hand_calculation`` holds
        the peak to a charge-sharing calculation on both edges,
        ``test_step_kick_through_a_coupling_capacitor`` to ngspice on known capacitors, and
        ``test_printed_k_fault_caught`` fails the printed k on a value.
@@ -382,8 +382,8 @@ simulation, and a reading of the view rule and ``tocsin xtalk`` found V3.
        ``test_derived_extremum_against_dense_samples``. The fault ``no_cgd_zero`` took Cgd out
        of the zero's rate a of the printed (19). With a at its limit that change moves no peak,
        so the patch now takes Cgd out of the sum that k shares the step's charge with, where the
-       derived form carries it. It still fails ``spec:overshoot_peak`` on a value (run
-       ``RUNID``, FAULTFIGURE % of VDD).
+       derived form carries it. It still fails ``spec:overshoot_peak`` on a value, at 32.42 % of VDD in signoff's faults
+       check with the models of run ``20261220T204951Z-ab70f0d9-669df49a``.
    * - V3
      - ``tocsin xtalk`` accepted a row on DFFHQNx1's falling switching model, which misses its
        held-out list at ratio 1.22 (rc M2 20 um, share 0.6), while bench ``xtalk`` searched the

@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import subprocess
 import sys
@@ -423,12 +422,12 @@ def test_bench_corner_unlike_the_kit(signoff_environment, changes, message):
     assert list(Path(signoff_environment["SIGNOFF_DIR"]).iterdir()) == []
 
 
-def test_bench_netlist_unlike_the_schematic(signoff_environment, tmp_path):
-    netlist = Path(signoff_environment["SIGNOFF_NETLIST"])
+def test_bench_netlist_unlike_the_schematic(kit, signoff_environment, tmp_path):
+    netlist = signoff_netlist(kit, DFF, tmp_path / "dff.spice")
     replaced(tmp_path, "nfin=3 $X=0.989 $Y=0.027", "nfin=2 $X=0.989 $Y=0.027", source=netlist,
-             name=netlist.name)
+             name=Path(signoff_environment["SIGNOFF_NETLIST"]).name)
     with pytest.raises(BenchError, match="has 2/3 fins, the schematic's 3/3"):
-        buffer_bench(signoff_environment, root=ROOT)
+        buffer_bench(signoff_environment, root=models_root(tmp_path, [DFF]))
     assert list(Path(signoff_environment["SIGNOFF_DIR"]).iterdir()) == []
 
 

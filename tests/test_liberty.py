@@ -232,7 +232,7 @@ COMMITTED = sorted((ROOT / "lib" / "tt").glob("*.lib"))
 
 
 def test_committed_libraries_present():
-    assert [path.stem for path in COMMITTED] == ["DFFHQNx1_ASAP7_75t_R"]
+    assert [path.stem for path in COMMITTED] == ["DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R"]
 
 
 @pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.stem)

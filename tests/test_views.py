@@ -25,8 +25,9 @@ def bare_path(tmp_path, monkeypatch):
 
 
 def test_committed_views_present():
-    assert [path.stem for path in LIBS] == [DFF]
-    assert [path.stem for path in MODELS] == [DFF]
+    flops = [DFF, "DFFHQNx3_ASAP7_75t_R"]
+    assert [path.stem for path in LIBS] == flops
+    assert [path.stem for path in MODELS] == flops
 
 
 # OPENSTA

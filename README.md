@@ -9,10 +9,9 @@ value of a shipped library is read.
 
 The design is described in `doc/` and in the project's architecture notes. This release builds the
 kit reader, the deck runner with its cache, the device fit of equation (1), the clock-to-output
-timing of DFFHQNx1 at the nominal corner, and Rout, Cout, Cin, RON, the holding tables, Cgd and
-the overshoot waveform of (17) to (22) of the output stage of all six cells at that corner, with
-the sizing laws of the paper fitted on the kit's inverters. DFFHQNx3 is characterised too, but
-its Liberty and Verilog are left out because its overshoot model misses (see Overshoot). The
+timing of DFFHQNx1 and DFFHQNx3 at the nominal corner, and Rout, Cout, Cin, RON, the holding
+tables, Cgd and the overshoot waveform of (17) to (22) of the output stage of all six cells at
+that corner, with the sizing laws of the paper fitted on the kit's inverters. The
 crosstalk predictor gives the glitch on a quiet victim for every cell, and the delay, push-out
 and speed-up of a switching victim for DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2, on parallel M2
 and M3 routes.
@@ -290,17 +289,18 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
 
 ## Results at tt
 
-Figures from the Liberty of DFFHQNx1 of run `20261220T001324Z-8c13eb1e` (`tocsin run`), judged
-by `signoff run signoff/tocsin.toml` (signoff 1.6c) in the workspace at commit 431d21b. The
-Liberty rebuilt by run `20261220T054527Z-99b8b357-735acd92` gave the same figures to the digits
-shown.
+Figures from the Liberty of DFFHQNx1 of run `20261220T001324Z-8c13eb1e` and of DFFHQNx3 of run
+`20261220T204951Z-ab70f0d9-669df49a` (both `tocsin run`), judged by
+`signoff run signoff/tocsin.toml` (signoff 1.6c) in the workspace, with the models of run
+`20261220T204951Z-ab70f0d9-669df49a`. Runs `20261220T054527Z-99b8b357-735acd92` and
+`20261220T204951Z-ab70f0d9-669df49a` rebuilt the Liberty of DFFHQNx1 with the same values.
 
 | figure | value |
 |---|---|
-| signoff arcs (5% or 2 ps against ngspice) | 10 of 10 items pass, the largest error 1.6 ps (0.4%) and the largest share 1.8% |
-| signoff reference, median error against the kit's tables (at most 10%) | 3.97% over 196 entries |
-| signoff logic | 2 of 2 items pass |
-| signoff spec `overshoot_peak` (at most 3% of VDD) | 2.75% of VDD, and fault `no_cgd_zero` is caught at 13.96% |
+| signoff arcs (5% or 2 ps against ngspice) | 20 of 20 items pass on DFFHQNx1 and DFFHQNx3, the largest error 1.6 ps (0.4%, DFFHQNx1 rise slew at 80 ps and 46.08 fF) and the largest share 1.4% (DFFHQNx1 fall slew between grid points) |
+| signoff reference, median error against the kit's tables (at most 10%) | 3.99% over 364 entries, DFFHQNx3 furthest at 4.02% |
+| signoff logic | 4 of 4 items pass |
+| signoff spec `overshoot_peak` (at most 3% of VDD) | 0.378% of VDD over the six stages and both edges, and fault `no_cgd_zero` is caught at 32.42% |
 | signoff pin capacitance (within a factor of 1.35 of its own charge figure) | D 0.5119 fF against 0.469 to 0.513 fF, CLK 0.4003 fF against 0.469 fF (DFFHQNx1) |
 | pin capacitance against a constant-current drive of the same pin | within 2.0% on both pins and edges (`tests/test_pin_cap.py`) |
 | a grid point (5 ps, 0.72 fF) against its own waveform, read with numpy | within 0.1 ps on delay and slew (`tests/test_grid_point.py`) |
@@ -341,25 +341,37 @@ output of DFFHQNx1), so Cin comes out near zero. Both misses stand in `signoff/p
 
 ### Overshoot
 
-Figures of run `20261220T043835Z-f292c1b2` (`tocsin run`), from `reports/paper-tables.tt.md`. The
-peak error is judged by spec row `overshoot_peak` of signoff on the cells in the library.
+Figures of run `20261220T204951Z-ab70f0d9-669df49a` (`tocsin run`), from
+`reports/paper-tables.tt.md`, which lists every held-out error with its run. Spec row
+`overshoot_peak` of signoff judges the derived form on every stage and edge whose verdict passes,
+through bench `buffer` (84 transients).
 
 | figure | value |
 |---|---|
 | Cgd, intercept against the `.ac` mean, every stage and drain level | within 0.05% (0.1141 fF against 0.1141 fF on 3/3 fins) |
 | simulated peak at 0.72 fF and 46.08 fF, 3/3 fins | 13.9% to 14.0% and 0.24% of VDD |
 | simulated peak at 0.72 fF, 6/6, 9/9 and 12/12 fins | 25.4% to 25.5%, 35.0% to 35.2% and 42.8% to 43.3% of VDD |
-| worst held-out peak error of (21) and (22), 3/3 fins (DFFHQNx1, ICGx1) | −2.75% of VDD at 0.72 fF |
+| fitted Cx, 3/3, 6/6, 9/9 and 12/12 fins (falling and rising output) | +0.0001 and −0.0060, −0.0372 and −0.0440, −0.0737 and −0.0812, −0.1080 and −0.1172 fF |
+| R from the holding tables, 3/3 fins, falling and rising output | 4.91 kohm and 5.83 kohm, where the step delays into 2.88 fF imply 5.0 and 6.0 kohm |
+| worst held-out peak error of the derived form, every stage and edge | −0.38% of VDD (DFFHQNx3 falling output at 0.72 fF), 0.21% to 0.38% by stage |
+| the same for bench `buffer` under signoff | 0.378% of VDD |
+| worst held-out peak error of (19) as printed, 3/3 fins (DFFHQNx1, ICGx1) | −2.75% of VDD at 0.72 fF |
 | the same, 6/6 (DHLx2, SDFHx2), 9/9 (DFFHQNx3) and 12/12 (DFFLQx4) | −7.13%, −11.37% and −15.03% of VDD at 0.72 fF |
-| worst held-out time error of (20) | +0.36 ps to +0.43 ps |
+| held-out time error of (20), derived form and (19) as printed | 0.000 ps (the simulated peak sits at the end of the edge), +0.35 ps to +0.48 ps |
 
 The 0.1 ps edge couples the input through Cgd before either device conducts, so the simulated
 peak sits at the end of the edge and follows the charge shared between Cgd and the load. The
 stage's other output capacitance is small beside Cgd, and on 3/3 fins VDD·Cgd/(Cgd + CL) is
 13.7% at 0.72 fF against the simulated 13.9%. As printed, (19) reaches such a peak only through
 the Cout above the line of k, and no single fitted Cout follows the peak from the training loads
-to 0.72 fF once Cgd is large. Every miss is at 0.72 fF, below the training list, where the model
-comes out low.
+to 0.72 fF once Cgd is large. Its worst miss on every stage is at 0.72 fF, below the training
+list, where it comes out low, and on 9/9 and 12/12 fins it also misses between 2.88 fF and 11.52 fF by
++3.5% to +5.2% of VDD. These misses stand in `signoff/pending` under `release:waveform`.
+
+The derived form takes the charge sharing as it is, so its only fitted figure, Cx, stays small
+beside Cgd and CL. Cx comes out negative on every stage but the 3/3-fin falling output, so the
+fast edge couples a little more than the Cgd of the ramps (13.9% simulated against 13.7% from
+Cgd alone at 0.72 fF on 3/3 fins).
 
 ### Quiet-victim crosstalk
 
@@ -401,7 +413,7 @@ A ratio of 1 is the bound.
 | DFFLQx4 rising and falling output, held-out quiet delay, push-out and speed-up ratios | 0.13, 0.44, 0.43 and 0.12, 0.37, 0.52 |
 | DHLx2 rising and falling output, the same | 0.18, 0.49, 0.31 and 0.26, 0.42, 0.45 |
 | the linear macromodel of (17) to (19) on the same stage input, DFFHQNx1 held-out | quiet delay ratios 8.76 and 8.52, push-out up to 124 and 68 (rising, falling) |
-| bench `xtalk`, DFFHQNx1, quiet delay on 10 held-out points both edges, push-out and speed-up on 3 points rising (193 cell transients with the glitch, 172 predicted networks) | `xtalk_delay` 0.178, `xtalk_delta` 0.653, least push-out 39.41 ps and speed-up 36.79 ps |
+| bench `xtalk`, DFFHQNx1 rising output (the edge whose verdict passes), quiet delay on 10 held-out points, push-out and speed-up on 3 (183 cell transients with the glitch, 162 predicted networks) | `xtalk_delay` 0.110, `xtalk_delta` 0.653, least push-out 39.41 ps and speed-up 36.79 ps |
 | fault `aggressor_swapped` (the aggressor reversed in the prediction alone) | caught by `xtalk_delta` at 20.0, the predicted push-out 0.000001 ps and speed-up −0.0013 ps |
 | second simulation, `decks/xtalk_switch_network.sp` against scipy, DFFHQNx1 rc M2 70 um push-out | far end within 0.006 ps rising and 0.004 ps falling (`tests/test_xtalk_switch_network.py`) |
 
@@ -413,8 +425,9 @@ behind its resistance starts earlier and rises more slowly, so the kick lands on
 part of the stage's switching. A ramp through the 10% and 50% crossings of the input, and a
 ground capacitance at the input node less twice Cgd, were both tried in workspace runs and
 missed by more. The misses stand in `signoff/pending` under `release:victim_rc` and
-`release:victim_pi`, and bench `xtalk` searches push-out and speed-up on DFFHQNx1's rising
-output alone while its falling output misses.
+`release:victim_pi`. Each missed switching model edge carries a failed verdict in its model
+file, so bench `xtalk` judges DFFHQNx1's rising output alone and `tocsin xtalk` refuses rows on
+DFFHQNx1's falling output and on both edges of DFFHQNx3, naming the ratio.
 
 The linear macromodel misses by far more, because a constant Rout cannot follow a saturated
 device (finding R3). On 200 um of M2 at share 0.6 its push-out still moved DFFHQNx1's far end
@@ -422,11 +435,13 @@ by +687 ps rising and +641 ps falling 20 offsets past the list, and DHLx2's by +
 that point has no linear figures there. A predicted search whose kept offset is an end of its sweep keeps it as a value, so
 that a prediction whose change never peaks is compared, where the reference's search fails.
 
-The bench figures are from `signoff run signoff/tocsin.toml` in the workspace and on the clean
-clones of commits 0c5c2e1, a16fdd5 and 33ed834 (see CI), with DFFHQNx1's stage input of run
-`20261220T141347Z-76cbdb4d-fb830167`. Run `20261220T151633Z-ce694ac2-d048afb4` gave the same
-stage input, and adds the grid's 1.25 kohm and 2.5 kohm to the errors it lists. DFFLQx4 and
-DHLx2 pass every bound on the held-out list, and neither is benched.
+The bench figures are from `signoff run signoff/tocsin.toml` in the workspace, with the model
+files of run `20261220T204951Z-ab70f0d9-669df49a`, whose stage inputs and table-model figures
+are those of run `20261220T151633Z-ce694ac2-d048afb4`. Until that run the bench also judged the
+quiet delay of the falling output, and read `xtalk_delay` 0.178 on the clean clone of 33ed834.
+The linear macromodel's figures moved by up to 4% with the refit of (19) as printed, whose time
+now counts from the end of the input edge. DFFLQx4 and DHLx2 pass every bound on the held-out
+list, and neither is benched.
 
 ### Sizing laws and holding resistance
 
@@ -522,7 +537,10 @@ of row, and a file of glitch rows needs neither column. A row that fills `held` 
 `edge` or `aggressor`, or gives only one of the two, is refused with a line naming the row and
 the column. Switching rows take the cells in `SWITCHING` of `tocsin/xtalk_delay.py` (DFFHQNx1
 DFFHQNx3, DFFLQx4 and DHLx2), whose model file holds the `switching` entry that `tocsin run`
-writes.
+writes. A glitch row on a held level, or a switching row on an output edge, whose verdict in the
+model file misses is refused before anything runs. Every such row is named in one message with
+the model edge and its worst held-out ratio, for example DFFHQNx1's falling switching model at
+ratio 1.22.
 
 | column | holds |
 |---|---|
@@ -578,8 +596,7 @@ where the other cells take 1 s to 9 s a deck.
 The 67 decks are the two device sweeps, for each flop the window deck (two transients), seven grid
 rows and the pin capacitance deck, for each of the six cells the four buffer decks (ramp, tpd-self, chain and the
 DC holding sweeps), the Cgd deck (4 transients and 42 `.ac` points) and the step deck (26
-transients), and one ramp deck for each of the eleven inverters. DFFHQNx3's timing decks still
-run, because its overshoot check needs the step deck of the same run. On a warm cache the
+transients), and one ramp deck for each of the eleven inverters. On a warm cache the
 ngspice release is read from the cache by the digest of the binary, so no ngspice process starts.
 A run whose values are unchanged leaves every file as it was. The earlier cold run
 `20261220T010916Z-c72fd7fd`, without the holding and inverter decks, took 789.3 s of ngspice CPU
@@ -623,8 +640,8 @@ ran 18 decks and 156 transients in 26.7 s.
 `build/sample/`, compares the device fit, the buffer model and the sizing model with the
 committed ones within 1%, and runs `signoff run` on every configuration in `signoff/`. The
 `[[rebuilt]]` entry holds the committed Liberty to the sample. signoff's spec check runs the
-bench `buffer` (14 transients) and the bench `xtalk` (193 transients and 172 predicted
-networks), and its faults check runs each again on a copy with a patch applied:
+bench `buffer` (84 transients, the six stages at the held-out loads) and the bench `xtalk` (183
+transients and 162 predicted networks), and its faults check runs each again on a copy with a patch applied:
 `tests/faults/no_cgd_zero.patch` must fail `overshoot_peak`, `tests/faults/pmos_ron_low.patch`
 must fail `glitch_peak`, and `tests/faults/aggressor_swapped.patch` must fail `xtalk_delta`.
 OpenSTA then reads every Liberty with no warning, Yosys maps the shift register with each
@@ -646,7 +663,7 @@ stand on the pending list. Its rows stay in `signoff/pending` until the corner i
 ## Not built yet
 
 Everything not yet built or not yet met stands in `signoff/pending`, a row each: the Liberty of
-DFFHQNx3, left out while its overshoot model misses, and of the other four cells, the 0.50 V
+DFFLQx4, DHLx2, SDFHx2 and ICGx1, the misses of (19) as printed, the 0.50 V
 corner (with its sizing laws, RON, Cgd, the overshoot waveform and the crosstalk gates), setup
 and hold, the switching victim on SDFHx2 and ICGx1 (and the quiet victim held
 high on SDFHx2 and ICGx1), the speed-up misses of DFFHQNx1's falling output and of DFFHQNx3, the

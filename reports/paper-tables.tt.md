@@ -1,6 +1,6 @@
 # Buffer tables of the paper at tt
 
-Written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T151633Z-ce694ac2-d048afb4, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T044926Z-b34fb27b).
+Written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T204951Z-ab70f0d9-669df49a, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T204951Z-ab70f0d9-669df49a).
 
 We apply Sections II and III of *New Approach to VLSI Buffer Modeling, Considering Overshooting Effect* to the output stage of each cell, an inverter of the kit's nmos_rvt and pmos_rvt (L = 20 nm) with the stage's fin counts, at 0.70 V and 25 C. Every figure is from those runs. The tables are reported, never pass marks.
 
@@ -141,7 +141,11 @@ The error is (analytic − simulated) / simulated, as in the paper. Vds/Id at 5%
 
 Cgd is the zero-ramp intercept of the charge that the clamped drain draws over gate ramps of 10 and 20 ps, over the swing. The drain is held at 0 V with the gate falling, for the rising output, and at VDD with the gate rising, for the falling one. The .ac figure is the mean of Im(I)/ω at 21 gate biases over the swing, at 1 GHz.
 
-The stage is driven by a 0.1 ps input edge, and (17) and (18) count from the middle of the edge. a, b and k are (19) as printed, with Cgd as measured. Cout of (19) is fitted to the simulated peaks and Rout to the simulated outputs, both at the training loads (1, 2, 4, 8, 16, 32 fF) only. The held-out loads are the Liberty grid's (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 fF). The peak error is (model − simulated) in % of VDD, and its bound is 3%.
+The stage is driven by a 0.1 ps input edge, and (17) and (18) count from the end of the edge. Here we depart from (19) as printed. Its k = Cout/(Cout + CL + Cgd) makes the output's jump follow a fitted Cout, and no single Cout follows the simulated peaks from the training loads to the smallest held-out load once Cgd is large. The input edge shares its charge between Cgd and the whole output node before either device moves it, so we take (17) and (18) with k = Cgd/(Cgd + Cx + CL), b = 1/(R (Cgd + Cx + CL)) and a at its limit above b. The peak of (21) and (22) is then k·VDD, and (20) places it at the end of the edge. The paper takes a, b and k by intuition and curve fitting, and (17), (18) and (20) to (22) are used as printed.
+
+R is the driving device's resistance over the half swing at full gate, the integral of dV/Id from VDD/2 to VDD over ln 2, read from its holding table (the NMOS for the falling output, the PMOS for the rising one). It sets b alone and moves no peak. Cx is the one fitted figure of each edge, fitted to the simulated peaks at the training loads (1, 2, 4, 8, 16, 32 fF) only, and is given as it comes out. It stands for whatever else the step's charge meets at the output: the drain junctions, which add to it, and any gate-drain charge that the fast edge couples beyond the Cgd of the ramps, which takes from it. A negative Cx says that the second outweighs the first.
+
+Rout and Cout of (19) as printed are fitted as before, Cout to the simulated peaks and Rout to the simulated outputs at the training loads, and are reported beside the derived form. The held-out loads are the Liberty grid's (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 fF). A peak error is (model − simulated) in % of VDD, and its bound is 3%.
 
 |  | DFFHQNx1 | DFFHQNx3 | DFFLQx4 | DHLx2 | SDFHx2 | ICGx1 |
 |---|---:|---:|---:|---:|---:|---:|
@@ -149,19 +153,54 @@ The stage is driven by a 0.1 ps input edge, and (17) and (18) count from the mid
 | Cgd by .ac, drain at 0 V (fF) | 0.1141 | 0.3423 | 0.4565 | 0.2282 | 0.2282 | 0.1141 |
 | Cgd, drain at VDD (fF) | 0.1140 | 0.3420 | 0.4560 | 0.2280 | 0.2280 | 0.1140 |
 | Cgd by .ac, drain at VDD (fF) | 0.1140 | 0.3421 | 0.4562 | 0.2281 | 0.2281 | 0.1140 |
-| Rout of (19), fall (kohm) | 8.12 | 2.38 | 1.69 | 3.79 | 3.79 | 8.12 |
-| Cout of (19), fall (fF) | 0.3221 | 1.1871 | 1.6966 | 0.7247 | 0.7247 | 0.3221 |
-| a at 2.88 fF, fall (1/ps) | 4.135 | 5.489 | 6.122 | 4.840 | 4.840 | 4.135 |
-| b at 2.88 fF, fall (1/ps) | 0.0770 | 0.2064 | 0.2584 | 0.1465 | 0.1465 | 0.0770 |
-| k at 2.88 fF, fall | 0.0971 | 0.2692 | 0.3371 | 0.1891 | 0.1891 | 0.0971 |
+| Cx, fall (fF) | +0.0001 | -0.0737 | -0.1080 | -0.0372 | -0.0372 | +0.0001 |
+| R, fall (kohm) | 4.91 | 1.64 | 1.23 | 2.45 | 2.45 | 4.91 |
+| k at 2.88 fF, fall | 0.0381 | 0.1086 | 0.1413 | 0.0742 | 0.0742 | 0.0381 |
+| b at 2.88 fF, fall (1/ps) | 0.0681 | 0.1942 | 0.2525 | 0.1327 | 0.1327 | 0.0681 |
+| Rout of (19) as printed, fall (kohm) | 8.08 | 2.37 | 1.68 | 3.77 | 3.77 | 8.08 |
+| Cout of (19) as printed, fall (fF) | 0.3221 | 1.1871 | 1.6966 | 0.7247 | 0.7247 | 0.3221 |
+| a, b and k of (19) as printed at 2.88 fF, fall (1/ps) | 4.154, 0.0773, 0.0971 | 5.524, 0.2077, 0.2692 | 6.166, 0.2603, 0.3371 | 4.867, 0.1473, 0.1891 | 4.867, 0.1473, 0.1891 | 4.154, 0.0773, 0.0971 |
 | simulated peak at 0.72 fF, fall (% of VDD) | 13.88 | 34.98 | 42.77 | 25.39 | 25.39 | 13.88 |
-| peak of (21) or (22) at 0.72 fF, fall (% of VDD) | 11.15 | 23.73 | 28.07 | 18.31 | 18.31 | 11.15 |
-| Rout of (19), rise (kohm) | 9.61 | 2.80 | 1.99 | 4.46 | 4.46 | 9.61 |
-| Cout of (19), rise (fF) | 0.3231 | 1.1919 | 1.7044 | 0.7273 | 0.7273 | 0.3231 |
-| a at 2.88 fF, rise (1/ps) | 3.497 | 4.673 | 5.211 | 4.113 | 4.113 | 3.497 |
-| b at 2.88 fF, rise (1/ps) | 0.0650 | 0.1752 | 0.2191 | 0.1242 | 0.1242 | 0.0650 |
-| k at 2.88 fF, rise | 0.0974 | 0.2700 | 0.3381 | 0.1896 | 0.1896 | 0.0974 |
+| derived peak at 0.72 fF, fall (% of VDD) | 13.67 | 34.60 | 42.70 | 25.03 | 25.03 | 13.67 |
+| peak of (19) as printed at 0.72 fF, fall (% of VDD) | 11.15 | 23.73 | 28.07 | 18.31 | 18.31 | 11.15 |
+| Cx, rise (fF) | -0.0060 | -0.0812 | -0.1172 | -0.0440 | -0.0440 | -0.0060 |
+| R, rise (kohm) | 5.83 | 1.94 | 1.46 | 2.91 | 2.91 | 5.83 |
+| k at 2.88 fF, rise | 0.0382 | 0.1090 | 0.1417 | 0.0745 | 0.0745 | 0.0382 |
+| b at 2.88 fF, rise (1/ps) | 0.0574 | 0.1639 | 0.2133 | 0.1120 | 0.1120 | 0.0574 |
+| Rout of (19) as printed, rise (kohm) | 9.57 | 2.79 | 1.98 | 4.44 | 4.44 | 9.57 |
+| Cout of (19) as printed, rise (fF) | 0.3231 | 1.1919 | 1.7044 | 0.7273 | 0.7273 | 0.3231 |
+| a, b and k of (19) as printed at 2.88 fF, rise (1/ps) | 3.512, 0.0653, 0.0974 | 4.700, 0.1763, 0.2700 | 5.245, 0.2205, 0.3381 | 4.135, 0.1249, 0.1896 | 4.135, 0.1249, 0.1896 | 3.512, 0.0653, 0.0974 |
 | simulated peak at 0.72 fF, rise (% of VDD) | 13.96 | 35.23 | 43.27 | 25.54 | 25.54 | 13.96 |
-| peak of (21) or (22) at 0.72 fF, rise (% of VDD) | 11.22 | 23.86 | 28.24 | 18.41 | 18.41 | 11.22 |
-| worst held-out peak error (% of VDD) | -2.75 at 0.72 fF | -11.37 at 0.72 fF | -15.03 at 0.72 fF | -7.13 at 0.72 fF | -7.13 at 0.72 fF | -2.75 at 0.72 fF |
-| worst held-out time error (ps) | +0.432 | +0.384 | +0.361 | +0.408 | +0.408 | +0.432 |
+| derived peak at 0.72 fF, rise (% of VDD) | 13.78 | 34.88 | 43.08 | 25.23 | 25.23 | 13.78 |
+| peak of (19) as printed at 0.72 fF, rise (% of VDD) | 11.22 | 23.86 | 28.24 | 18.41 | 18.41 | 11.22 |
+
+### Held-out peak errors
+
+Every error in % of VDD, by cell, output edge and form, with the run whose step simulation and fit it compares. The time error is that of (20), in ps.
+
+| cell | edge | form | 0.72 fF | 1.44 fF | 2.88 fF | 5.76 fF | 11.52 fF | 23.04 fF | 46.08 fF | worst | time error | run |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| DFFHQNx1 | fall | derived | -0.21 | +0.06 | +0.08 | +0.05 | +0.03 | +0.02 | +0.01 | -0.21 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx1 | fall | (19) as printed | -2.73 | +0.26 | +0.80 | +0.62 | +0.38 | +0.21 | +0.11 | -2.73 at 0.72 fF | +0.404 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx1 | rise | derived | -0.18 | +0.05 | +0.07 | +0.05 | +0.03 | +0.01 | +0.01 | -0.18 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx1 | rise | (19) as printed | -2.75 | +0.27 | +0.81 | +0.63 | +0.38 | +0.21 | +0.11 | -2.75 at 0.72 fF | +0.480 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx3 | fall | derived | -0.38 | +0.13 | +0.21 | +0.15 | +0.09 | +0.05 | +0.02 | -0.38 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx3 | fall | (19) as printed | -11.26 | -0.41 | +3.51 | +3.56 | +2.46 | +1.44 | +0.78 | -11.26 at 0.72 fF | +0.366 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx3 | rise | derived | -0.35 | +0.11 | +0.18 | +0.13 | +0.07 | +0.04 | +0.02 | -0.35 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx3 | rise | (19) as printed | -11.37 | -0.41 | +3.53 | +3.58 | +2.47 | +1.45 | +0.79 | -11.37 at 0.72 fF | +0.432 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFLQx4 | fall | derived | -0.07 | +0.11 | +0.25 | +0.19 | +0.11 | +0.06 | +0.03 | +0.25 at 2.88 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFLQx4 | fall | (19) as printed | -14.70 | -1.41 | +4.49 | +5.13 | +3.76 | +2.29 | +1.26 | -14.70 at 0.72 fF | +0.347 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFLQx4 | rise | derived | -0.19 | +0.11 | +0.21 | +0.16 | +0.10 | +0.05 | +0.03 | +0.21 at 2.88 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFLQx4 | rise | (19) as printed | -15.03 | -1.41 | +4.52 | +5.17 | +3.79 | +2.30 | +1.27 | -15.03 at 0.72 fF | +0.409 | 20261220T204951Z-ab70f0d9-669df49a |
+| DHLx2 | fall | derived | -0.36 | +0.10 | +0.15 | +0.10 | +0.06 | +0.03 | +0.02 | -0.36 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DHLx2 | fall | (19) as printed | -7.08 | +0.20 | +2.21 | +1.98 | +1.28 | +0.72 | +0.39 | -7.08 at 0.72 fF | +0.386 | 20261220T204951Z-ab70f0d9-669df49a |
+| DHLx2 | rise | derived | -0.31 | +0.09 | +0.13 | +0.09 | +0.05 | +0.03 | +0.01 | -0.31 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| DHLx2 | rise | (19) as printed | -7.13 | +0.20 | +2.23 | +1.99 | +1.29 | +0.73 | +0.39 | -7.13 at 0.72 fF | +0.455 | 20261220T204951Z-ab70f0d9-669df49a |
+| SDFHx2 | fall | derived | -0.36 | +0.10 | +0.15 | +0.10 | +0.06 | +0.03 | +0.02 | -0.36 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| SDFHx2 | fall | (19) as printed | -7.08 | +0.20 | +2.21 | +1.98 | +1.28 | +0.72 | +0.39 | -7.08 at 0.72 fF | +0.386 | 20261220T204951Z-ab70f0d9-669df49a |
+| SDFHx2 | rise | derived | -0.31 | +0.09 | +0.13 | +0.09 | +0.05 | +0.03 | +0.01 | -0.31 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| SDFHx2 | rise | (19) as printed | -7.13 | +0.20 | +2.23 | +1.99 | +1.29 | +0.73 | +0.39 | -7.13 at 0.72 fF | +0.455 | 20261220T204951Z-ab70f0d9-669df49a |
+| ICGx1 | fall | derived | -0.21 | +0.06 | +0.08 | +0.05 | +0.03 | +0.02 | +0.01 | -0.21 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| ICGx1 | fall | (19) as printed | -2.73 | +0.26 | +0.80 | +0.62 | +0.38 | +0.21 | +0.11 | -2.73 at 0.72 fF | +0.404 | 20261220T204951Z-ab70f0d9-669df49a |
+| ICGx1 | rise | derived | -0.18 | +0.05 | +0.07 | +0.05 | +0.03 | +0.01 | +0.01 | -0.18 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
+| ICGx1 | rise | (19) as printed | -2.75 | +0.27 | +0.81 | +0.63 | +0.38 | +0.21 | +0.11 | -2.75 at 0.72 fF | +0.480 | 20261220T204951Z-ab70f0d9-669df49a |

@@ -1,6 +1,6 @@
 # Crosstalk at tt
 
-Written by `tocsin run` (tocsin/cli.py), run `20261220T151633Z-ce694ac2-d048afb4`.
+Written by `tocsin run` (tocsin/cli.py), run `20261220T204951Z-ab70f0d9-669df49a`.
 
 ## Quiet victim
 
@@ -45,37 +45,37 @@ The cell's output switches from a settled route while the aggressor is quiet, sw
 | cell | edge | list | model | points | quiet delay ratio | push-out ratio | speed-up ratio | least push-out | least speed-up | passes |
 |---|---|---|---|---|---|---|---|---|---|---|
 | DFFHQNx1_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.01 | 0.08 | 0.21 | +19.86 ps | +18.44 ps |  |
-| DFFHQNx1_ASAP7_75t_R | rise | training | linear | 6 of 6 | 8.10 | 36.12 | 18.22 | +46.99 ps | +31.11 ps |  |
+| DFFHQNx1_ASAP7_75t_R | rise | training | linear | 6 of 6 | 8.03 | 35.86 | 18.07 | +46.77 ps | +30.98 ps |  |
 | DFFHQNx1_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.11 | 0.43 | 0.65 | +8.61 ps | +7.40 ps | yes |
-| DFFHQNx1_ASAP7_75t_R | rise | held-out | linear | 9 of 10 | 8.76 | 124.13 | 18.57 | +15.64 ps | +12.38 ps |  |
+| DFFHQNx1_ASAP7_75t_R | rise | held-out | linear | 9 of 10 | 8.68 | 119.47 | 18.43 | +15.55 ps | +12.32 ps |  |
 | DFFHQNx1_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.02 | 0.27 | 0.33 | +16.28 ps | +16.65 ps |  |
-| DFFHQNx1_ASAP7_75t_R | fall | training | linear | 6 of 6 | 7.69 | 41.48 | 18.88 | +40.04 ps | +28.12 ps |  |
+| DFFHQNx1_ASAP7_75t_R | fall | training | linear | 6 of 6 | 7.62 | 41.19 | 18.73 | +39.85 ps | +28.01 ps |  |
 | DFFHQNx1_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.18 | 0.32 | 1.22 | +8.22 ps | +7.93 ps | no |
-| DFFHQNx1_ASAP7_75t_R | fall | held-out | linear | 9 of 10 | 8.52 | 67.51 | 18.79 | +13.67 ps | +11.75 ps |  |
+| DFFHQNx1_ASAP7_75t_R | fall | held-out | linear | 9 of 10 | 8.45 | 66.61 | 18.64 | +13.59 ps | +11.70 ps |  |
 | DFFHQNx3_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.11 | 0.40 | 0.29 | +9.05 ps | +9.91 ps |  |
-| DFFHQNx3_ASAP7_75t_R | rise | training | linear | 6 of 6 | 1.87 | 20.43 | 10.47 | +18.11 ps | +17.02 ps |  |
+| DFFHQNx3_ASAP7_75t_R | rise | training | linear | 6 of 6 | 1.83 | 20.24 | 10.36 | +18.01 ps | +16.95 ps |  |
 | DFFHQNx3_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.26 | 0.59 | 1.38 | +3.90 ps | +3.99 ps | no |
-| DFFHQNx3_ASAP7_75t_R | rise | held-out | linear | 10 of 10 | 2.67 | 24.59 | 10.11 | +6.08 ps | +6.22 ps |  |
+| DFFHQNx3_ASAP7_75t_R | rise | held-out | linear | 10 of 10 | 2.63 | 24.38 | 10.03 | +6.05 ps | +6.19 ps |  |
 | DFFHQNx3_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.10 | 0.43 | 0.55 | +9.08 ps | +10.66 ps |  |
-| DFFHQNx3_ASAP7_75t_R | fall | training | linear | 6 of 6 | 2.56 | 22.16 | 12.55 | +20.62 ps | +21.33 ps |  |
+| DFFHQNx3_ASAP7_75t_R | fall | training | linear | 6 of 6 | 2.58 | 21.99 | 12.47 | +20.54 ps | +21.25 ps |  |
 | DFFHQNx3_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.25 | 0.62 | 2.39 | +4.70 ps | +5.11 ps | no |
-| DFFHQNx3_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 3.01 | 26.52 | 14.43 | +7.70 ps | +7.83 ps |  |
+| DFFHQNx3_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 3.03 | 26.31 | 14.34 | +7.66 ps | +7.79 ps |  |
 | DFFLQx4_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.08 | 0.49 | 0.14 | +4.12 ps | +3.62 ps |  |
-| DFFLQx4_ASAP7_75t_R | rise | training | linear | 6 of 6 | 2.18 | 14.03 | 6.85 | +7.60 ps | +6.27 ps |  |
+| DFFLQx4_ASAP7_75t_R | rise | training | linear | 6 of 6 | 2.15 | 13.87 | 6.77 | +7.54 ps | +6.22 ps |  |
 | DFFLQx4_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.13 | 0.44 | 0.43 | +1.03 ps | +1.04 ps | yes |
-| DFFLQx4_ASAP7_75t_R | rise | held-out | linear | 10 of 10 | 2.58 | 14.39 | 7.19 | +1.74 ps | +1.78 ps |  |
+| DFFLQx4_ASAP7_75t_R | rise | held-out | linear | 10 of 10 | 2.54 | 14.23 | 7.11 | +1.73 ps | +1.77 ps |  |
 | DFFLQx4_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.09 | 0.52 | 0.16 | +3.59 ps | +3.30 ps |  |
-| DFFLQx4_ASAP7_75t_R | fall | training | linear | 6 of 6 | 2.25 | 14.10 | 6.02 | +6.40 ps | +5.44 ps |  |
+| DFFLQx4_ASAP7_75t_R | fall | training | linear | 6 of 6 | 2.22 | 13.93 | 5.94 | +6.35 ps | +5.40 ps |  |
 | DFFLQx4_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.12 | 0.37 | 0.52 | +0.94 ps | +0.94 ps | yes |
-| DFFLQx4_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 2.60 | 12.79 | 6.47 | +1.45 ps | +1.47 ps |  |
+| DFFLQx4_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 2.57 | 12.63 | 6.39 | +1.44 ps | +1.46 ps |  |
 | DHLx2_ASAP7_75t_R | rise | training | table | 6 of 6 | 0.09 | 0.42 | 0.15 | +9.51 ps | +8.16 ps |  |
-| DHLx2_ASAP7_75t_R | rise | training | linear | 6 of 6 | 5.87 | 26.55 | 15.45 | +20.01 ps | +14.27 ps |  |
+| DHLx2_ASAP7_75t_R | rise | training | linear | 6 of 6 | 5.81 | 26.32 | 15.30 | +19.90 ps | +14.21 ps |  |
 | DHLx2_ASAP7_75t_R | rise | held-out | table | 10 of 10 | 0.18 | 0.49 | 0.31 | +2.61 ps | +2.35 ps | yes |
-| DHLx2_ASAP7_75t_R | rise | held-out | linear | 9 of 10 | 5.92 | 35.30 | 13.64 | +4.92 ps | +4.28 ps |  |
+| DHLx2_ASAP7_75t_R | rise | held-out | linear | 9 of 10 | 5.87 | 34.97 | 13.52 | +4.88 ps | +4.25 ps |  |
 | DHLx2_ASAP7_75t_R | fall | training | table | 6 of 6 | 0.10 | 0.44 | 0.10 | +7.92 ps | +8.09 ps |  |
-| DHLx2_ASAP7_75t_R | fall | training | linear | 6 of 6 | 5.56 | 30.05 | 14.52 | +17.20 ps | +12.92 ps |  |
+| DHLx2_ASAP7_75t_R | fall | training | linear | 6 of 6 | 5.50 | 29.79 | 14.37 | +17.11 ps | +12.86 ps |  |
 | DHLx2_ASAP7_75t_R | fall | held-out | table | 10 of 10 | 0.26 | 0.42 | 0.45 | +2.66 ps | +2.55 ps | yes |
-| DHLx2_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 6.34 | 36.81 | 12.97 | +4.26 ps | +3.93 ps |  |
+| DHLx2_ASAP7_75t_R | fall | held-out | linear | 10 of 10 | 6.28 | 36.47 | 12.85 | +4.23 ps | +3.90 ps |  |
 
 Held-out points where the table model misses its bound:
 
@@ -87,9 +87,9 @@ Held-out points where the table model misses its bound:
 
 These points have no figures, for the reason given:
 
-- DFFHQNx1_ASAP7_75t_R rise, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +686.8 ps at offset +360 ps, 20 offsets past the list
-- DFFHQNx1_ASAP7_75t_R fall, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +641 ps at offset +360 ps, 20 offsets past the list
-- DHLx2_ASAP7_75t_R rise, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +494.6 ps at offset +360 ps, 20 offsets past the list
+- DFFHQNx1_ASAP7_75t_R rise, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +685.6 ps at offset +360 ps, 20 offsets past the list
+- DFFHQNx1_ASAP7_75t_R fall, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +639.9 ps at offset +360 ps, 20 offsets past the list
+- DHLx2_ASAP7_75t_R rise, linear model, rc M2 200 um, share 0.6, 10 ps, 200 ohm: rc M2 200 um, share 0.6, 10 ps, 200 ohm: push-out: the far end still moves +491.7 ps at offset +360 ps, 20 offsets past the list
 
 The switching victim is not simulated for these cells, whose clock and data set-up for an output edge is not written yet:
 
