@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from test_xtalk_switch import without
 from tocsin import buffer, nets, xtalk, xtalk_delay
 from tocsin.bench import BenchError, benched_keys
 from tocsin.kit import CELLS
@@ -238,12 +239,7 @@ def test_passing_leaves_out_a_miss():
 
 
 def dropped(*keys):
-    model = {"cell": DFF, "verdicts": verdicts_entry()}
-    entry = model
-    for key in keys[:-1]:
-        entry = entry[key]
-    del entry[keys[-1]]
-    return model
+    return without({"cell": DFF, "verdicts": verdicts_entry()}, *keys)
 
 
 @pytest.mark.parametrize("model, kind, message", [

@@ -193,6 +193,22 @@ def test_half_swing_resistance_hand_calculation():
         0.35 / 60e-6 / math.log(2), rel=1e-9, abs=0)
 
 
+# Points at 0, 0.3, 0.5 and 0.7 V with 10, 40, 60 and 70 uA: VDD/2 lies off the grid, at 45 uA,
+# and the last interval is used. The trapezoid of 1/Id over 0.35, 0.5 and 0.7 V is
+# 0.15 (1/45u + 1/60u) / 2 + 0.2 (1/60u + 1/70u) / 2 = 6011.9 V/A, so R = 8673.3 ohm.
+COARSE_VOLTS = [0.0, 0.3, 0.5, 0.7]
+COARSE_AMPS = [10e-6, 40e-6, 60e-6, 70e-6]
+
+
+@pytest.mark.parametrize("edge, device, keys", [("fall", "nmos", ("vds_V", "id_A")),
+                                                ("rise", "pmos", ("vsd_V", "isd_A"))])
+def test_half_swing_resistance_off_the_grid(edge, device, keys):
+    holding = device_tables(lambda volts: volts / 4e3, lambda volts: volts / 4e3)
+    holding[device] = dict(zip(keys, (COARSE_VOLTS, COARSE_AMPS)))
+    assert waveform.half_swing_resistance(holding, edge, VDD) == pytest.approx(8673.3, rel=1e-5,
+                                                                               abs=0)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda holding: holding.pop("nmos"), "no nmos holding table"),
     (lambda holding: holding["nmos"].pop("id_A"), "no nmos holding table"),
