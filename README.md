@@ -647,14 +647,18 @@ must fail `glitch_peak`, and `tests/faults/aggressor_swapped.patch` must fail `x
 OpenSTA then reads every Liberty with no warning, Yosys maps the shift register with each
 library, and Icarus compiles each model.
 
-On a clean clone of commit 33ed834 with an empty HOME, `taskset -c 0,1 bash .ci/run` took 36 min
-48 s. The 1896 tests took 431 s. The sample (run `20261220T163847Z-414c2ac5-dc191392`) ran 489
-decks and 1914 transients in 2013.8 s of ngspice CPU on the two cores, nearly all of them the
-switching victim's offset searches, and then fitted and predicted the switching victim; it took
-about 25 minutes in all. signoff's spec check took 206 s and its faults check 56 s. Commits after
-33ed834 change only the README. The budget is 60 minutes, so the sample's switching victim
-leaves about 20 minutes for the 0.50 V configuration. In a clone outside this workspace signoff
-finds no lock to compare and reports its lock check as not applicable.
+On a clean clone of commit 39a99af with an empty HOME, `taskset -c 0,1 bash .ci/run` took 44 min
+26 s (2666 s). The 2054 tests took 522 s. The sample (run `20261220T212639Z-87e3f4e3-db5e657d`)
+ran 489 decks and 1914 transients in 2409.4 s of ngspice CPU on the two cores, nearly all of them
+the switching victim's offset searches, and then fitted and predicted the switching victim. By
+difference from the other parts it took about 28 minutes. signoff's spec check took 218 s and its
+faults check 78 s, with bench `buffer` now judging six stages. OpenSTA read the three libraries
+with no warning, Yosys mapped the shift register with each, and Icarus compiled the three models.
+The commit after 39a99af changes only this README and the reasons of two `release:` rows in
+`signoff/pending`. The earlier clean clone of 33ed834 took 36 min 48 s. The budget is 60 minutes,
+so about 15 minutes are left for the 0.50 V configuration, less than its planned 20. In a clone
+outside this workspace signoff finds no lock to compare and reports its lock check as not
+applicable.
 
 The 0.50 V configuration is not written yet. With no Liberty at that corner, signoff stops its
 logic, arcs and reference checks with "no [[corner]] has a lib", and those accuracy checks may not
