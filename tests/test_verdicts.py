@@ -225,7 +225,7 @@ def with_verdict(kind, key, **changes):
 
 def test_passing_every_key():
     model = {"cell": DFF, "verdicts": verdicts_entry()}
-    assert passing(model, "overshoot", PATH) == ["rise", "fall"]
+    assert passing(model, "overshoot", PATH) == ["fall", "rise"]
     assert passing(model, "glitch", PATH) == ["low", "high"]
     assert passing(model, "switching", PATH) == ["rise", "fall"]
     assert passing(model, "switching", PATH, ["fall"]) == ["fall"]

@@ -163,7 +163,7 @@ def buffer_bench(environ, root="."):
         result = run_job(deck.as_job(), found["folder"] / "runs", kit.osdi)
         transients += deck.transients
         steps = waveform.read_step(result, deck.path, waveform.HELD_OUT_LOADS_FF)
-        for edge in [edge for edge in waveform.EDGES if edge in edges]:
+        for edge in edges:
             rates = waveform.derived_rates(fitted[edge])
             for row in waveform.load_errors(rates, steps, edge, waveform.HELD_OUT_LOADS_FF,
                                             corner.vdd):

@@ -6,9 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from tocsin import liberty, nets, verdicts, xtalk, xtalk_delay, xtalk_switch
+from tocsin import liberty, nets, triode, verdicts, xtalk, xtalk_delay, xtalk_switch
 from tocsin.kit import (CORNER_NAMES, Kit, KitError, read_header, write_cell_netlist,
                         write_through_scratch)
 from tocsin.spice import Interrupted, Runner, SpiceError
@@ -235,15 +233,9 @@ def check_holding_table(model, path, held):
     across = model_entry(model, path, "holding", device, across_key)
     current = model_entry(model, path, "holding", device, current_key)
     try:
-        across = np.asarray(across, dtype=float)
-        current = np.asarray(current, dtype=float)
-    except (TypeError, ValueError):
-        across = current = np.array([])
-    if (across.ndim != 1 or across.shape != current.shape or len(across) < 2
-            or not np.all(np.isfinite(across)) or not np.all(np.isfinite(current))
-            or not np.all(np.diff(across) > 0)):
-        raise PairsError(f"{path}: holding.{device} is not a rising list {across_key} with "
-                         f"one {current_key} for each")
+        triode.stored_holding(across, current, across_key, current_key)
+    except triode.TriodeError as error:
+        raise PairsError(f"{path}: holding.{device} is {error}") from None
 
 
 def window_resistance(model, path, held):

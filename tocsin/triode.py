@@ -82,6 +82,21 @@ def holding_table(rows, vdd, where):
     return voltage, current
 
 
+def stored_holding(across, current, across_key, current_key):
+    """A holding table as a model file keeps it, as arrays; one that np.interp would read
+    wrongly (ragged, unsorted, not numbers or not finite) is refused."""
+    try:
+        across = np.asarray(across, dtype=float)
+        current = np.asarray(current, dtype=float)
+    except (TypeError, ValueError):
+        across = current = np.array([])
+    if (across.ndim != 1 or across.shape != current.shape or len(across) < 2
+            or not np.all(np.isfinite(across)) or not np.all(np.isfinite(current))
+            or not np.all(np.diff(across) > 0)):
+        raise TriodeError(f"not a rising list {across_key} with one {current_key} for each")
+    return across, current
+
+
 def ron_at_origin(voltage, current):
     """dV/dI at 0 V from the points either side, exact for a resistor."""
     zeros = np.flatnonzero(np.asarray(voltage) == 0.0)

@@ -3,7 +3,6 @@ import math
 from tocsin import nets, waveform, xtalk, xtalk_delay, xtalk_switch
 
 KINDS = ("overshoot", "glitch", "switching")
-EDGES = ("rise", "fall")
 # spec rows of each kind, and the bound of those judged as a figure over a bound
 ROWS = {"overshoot": ("overshoot_peak",), "glitch": ("glitch_peak", "glitch_width"),
         "switching": ("xtalk_delay", "xtalk_delta", "pushout_sign", "speedup_sign")}
@@ -88,7 +87,7 @@ def model_verdicts(model, glitch_rows, switching_rows=None):
     """
     cell = model["cell"]
     found = {"overshoot": {edge: overshoot_verdict(model["waveform"][edge]["held_out"])
-                           for edge in EDGES}}
+                           for edge in waveform.EDGES}}
     found["glitch"] = {held: glitch_verdict([row for row in glitch_rows if row["held"] == held
                                              and row["point"] in nets.HELD_OUT])
                        for held in xtalk.HELD if held in xtalk.HOLD_PINS[cell]}
@@ -146,8 +145,10 @@ def verdict(model, kind, path, key):
 
 
 def expected_keys(model, kind, path):
-    if kind != "glitch":
-        return EDGES
+    if kind == "overshoot":
+        return tuple(waveform.EDGES)
+    if kind == "switching":
+        return xtalk_switch.EDGES
     cell = model.get("cell") if isinstance(model, dict) else None
     if cell not in xtalk.HOLD_PINS:
         raise VerdictError(f"{path}: cell {cell!r} has no held level to judge a glitch model on")

@@ -334,15 +334,13 @@ def half_swing_resistance(holding, edge, vdd):
     device = PULLS[edge]
     _, across_key, current_key = triode.DEVICES[device]
     try:
-        across = np.asarray(holding[device][across_key], dtype=float)
-        current = np.asarray(holding[device][current_key], dtype=float)
-    except (KeyError, TypeError, ValueError) as error:
+        across, current = triode.stored_holding(holding[device][across_key],
+                                                holding[device][current_key], across_key,
+                                                current_key)
+    except (KeyError, TypeError) as error:
         raise WaveformError(f"no {device} holding table to take R from ({error!r})") from None
-    if (across.ndim != 1 or across.shape != current.shape or len(across) < 2
-            or not np.all(np.isfinite(across)) or not np.all(np.isfinite(current))
-            or not np.all(np.diff(across) > 0)):
-        raise WaveformError(f"the {device} holding table is not a rising {across_key} with one "
-                            f"{current_key} for each")
+    except triode.TriodeError as error:
+        raise WaveformError(f"the {device} holding table is {error}") from None
     if across[0] > vdd / 2 or across[-1] < vdd * (1 - HALF_SWING_TOLERANCE):
         raise WaveformError(f"the {device} holding table spans {across[0]:g} V to "
                             f"{across[-1]:g} V, not VDD/2 to VDD")
