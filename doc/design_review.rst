@@ -157,7 +157,7 @@ First reading
        320 ps and 46.08 fF).
      - high
      - The window is sized for each corner from its slowest grid point.
-     - ``tocsin.timing.size_window`` runs the slowest point of each cell with a long window and
+     - ``tocsin.cell.timing.size_window`` runs the slowest point of each cell with a long window and
        sizes the phases from it, and ``tests/test_timing.py`` holds the phase to that rule.
        Signoff arcs at ``tt_0p50`` come with that corner.
    * - B5

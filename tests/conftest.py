@@ -1,5 +1,6 @@
 import pytest
 
+from tocsin.corners import kit_corners
 from tocsin.kit import Kit
 
 
@@ -10,4 +11,4 @@ def kit():
 
 @pytest.fixture(scope="session")
 def tt_corner(kit):
-    return kit.corners()["tt"]
+    return kit_corners(kit)["tt"]

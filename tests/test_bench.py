@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from tocsin import bench, waveform
+from tocsin import bench
 from tocsin.bench import (ENVIRONMENT, BenchError, buffer_bench, checked_stage, fitted_waveform,
                           main, netlist_stage, report, settings)
 from tocsin.kit import CELLS, cell_netlist_lines, rewrite_for_osdi
+from tocsin.stage import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"

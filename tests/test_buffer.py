@@ -10,11 +10,12 @@ import pytest
 from scipy.integrate import quad
 
 from test_grid_point import run_with_fault
-from tocsin import buffer
-from tocsin.buffer import (CHARGE_TOLERANCE, DELAY_TOLERANCE, EPSILON_FRACTION, RAMP_DELAY_S,
-                           BufferError)
-from tocsin.kit import CELLS, Corner, OutputStage
+from tocsin.corners import Corner
+from tocsin.kit import CELLS, OutputStage
 from tocsin.spice import Deck, Runner
+from tocsin.stage import buffer
+from tocsin.stage.buffer import (CHARGE_TOLERANCE, DELAY_TOLERANCE, EPSILON_FRACTION, RAMP_DELAY_S,
+                                 BufferError)
 
 ROOT = Path(__file__).resolve().parent.parent
 ALPHA_MODEL = ROOT / "models" / "tt" / "alpha.json"
@@ -749,7 +750,7 @@ def test_window_fault_caught(tmp_path):
 
 # MODEL TEXT
 def test_model_text_keeps_number_lists_on_one_line():
-    from tocsin.buffer import model_text
+    from tocsin.stage.buffer import model_text
 
     model = {"table": {"id_A": [[1.5e-05, -2.25e-12, 0.0], [3, 4, -5e+20]], "vgs_V": [-0.56, 1.26]},
              "names": ["a", "b"], "value": 0.125}

@@ -9,10 +9,11 @@ import pytest
 
 from test_spice import default_interrupt, interrupt_when, running_ngspice
 from tocsin import cli
-from tocsin.cli import BUILT, check_writable, main, place_outputs, run_plan, values_text
-from tocsin.kit import CELLS, CORNER_NAMES
+from tocsin.cell.timing import FLOPS, CharacterisationError
+from tocsin.cli import check_writable, main, place_outputs, run_plan, values_text
+from tocsin.corners import BUILT, CORNER_NAMES
+from tocsin.kit import CELLS
 from tocsin.spice import Interrupted
-from tocsin.timing import FLOPS, CharacterisationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF1 = "DFFHQNx1_ASAP7_75t_R"

@@ -2,9 +2,9 @@ import re
 
 import pytest
 
-from tocsin.cost import CostError, deck_from_file, point_decks, report
+from tocsin.cell.cost import CostError, deck_from_file, point_decks, report
+from tocsin.cell.timing import Window, clock_to_q_row
 from tocsin.kit import write_cell_netlist
-from tocsin.timing import Window, clock_to_q_row
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 LOADS_F = [0.72e-15, 5.76e-15, 46.08e-15]

@@ -3,11 +3,11 @@ from pathlib import Path
 
 import pytest
 
+from tocsin.cell.pin_cap import PIN_CAP_SLEW_S, pin_cap_deck
+from tocsin.cell.timing import DATA_SLEW_S, Window, check_thresholds, clock_to_q_row
 from tocsin.kit import read_header, trace_output_stage, write_cell_netlist
 from tocsin.spice import DECKS
-from tocsin.pin_cap import PIN_CAP_SLEW_S, pin_cap_deck
-from tocsin.timing import DATA_SLEW_S, Window, check_thresholds, clock_to_q_row
-from tocsin.triode import sweep, triode_deck
+from tocsin.stage.triode import sweep, triode_deck
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 TEMPLATES = sorted(DECKS.glob("*.sp"))

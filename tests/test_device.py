@@ -6,12 +6,12 @@ import lmfit
 import numpy as np
 import pytest
 
-from tocsin.device import (FAMILIES, KEYS, MIN_LINEAR_POINTS, MIN_SATURATION_POINTS, MIN_STEPS,
-                           STEP_V, DeviceFitError, _check_result, _errors, alpha_current,
-                           alpha_text, fit_corner, fit_device, fit_points, iv_decks, read_sweeps,
-                           sweep_plan)
-from tocsin import device
 from tocsin.spice import Runner
+from tocsin.stage import device
+from tocsin.stage.device import (FAMILIES, KEYS, MIN_LINEAR_POINTS, MIN_SATURATION_POINTS,
+                                 MIN_STEPS, STEP_V, DeviceFitError, _check_result, _errors,
+                                 alpha_current, alpha_text, fit_corner, fit_device, fit_points,
+                                 iv_decks, read_sweeps, sweep_plan)
 
 VDD = 0.7
 

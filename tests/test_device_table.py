@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 
 from test_grid_point import run_with_fault
-from tocsin import device_table
-from tocsin.device_table import DeviceTableError, lookup, read_tables
 from tocsin.kit import trace_output_stage
 from tocsin.spice import Deck, Runner
+from tocsin.stage import device_table
+from tocsin.stage.device_table import DeviceTableError, lookup, read_tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF = "DFFHQNx1_ASAP7_75t_R"

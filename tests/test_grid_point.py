@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tocsin import timing
+from tocsin.cell import timing
+from tocsin.cell.timing import Window, clock_to_q_row, read_row
 from tocsin.kit import read_header, write_cell_netlist
 from tocsin.spice import Runner, max_step
-from tocsin.timing import Window, clock_to_q_row, read_row
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = Path(__file__).resolve().parent / "faults"
@@ -193,9 +193,9 @@ def run_with_fault(patch, tests, tmp_path):
     assert applied.returncode == 0, f"{patch} does not apply: {applied.stdout}{applied.stderr}"
 
     # the copy is imported ahead of the editable install because it is the working folder
-    origin = subprocess.run([sys.executable, "-c", "import tocsin.timing as t; print(t.__file__)"],
+    origin = subprocess.run([sys.executable, "-c", "import tocsin.cell.timing as t; print(t.__file__)"],
                             cwd=copy, capture_output=True, text=True)
-    assert Path(origin.stdout.strip()) == copy / "tocsin" / "timing.py", origin.stderr
+    assert Path(origin.stdout.strip()) == copy / "tocsin" / "cell" / "timing.py", origin.stderr
 
     run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                           "--basetemp", str(tmp_path / "basetemp"), *tests],

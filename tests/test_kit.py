@@ -7,10 +7,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from tocsin.kit import (CORNER_NAMES, HEADER_ATTRIBUTES, Kit, KitError, cell_area,
-                        cell_netlist_lines, read_cdl_devices, read_header, rewrite_for_osdi,
-                        stage_gate_nets, subckt_ports, trace_output_stage, write_cell_netlist,
-                        write_probed_netlist)
+from tocsin.corners import CORNER_NAMES, kit_corners
+from tocsin.kit import (HEADER_ATTRIBUTES, Kit, KitError, cell_area, cell_netlist_lines,
+                        read_cdl_devices, read_header, rewrite_for_osdi, stage_gate_nets,
+                        subckt_ports, trace_output_stage, write_cell_netlist, write_probed_netlist)
 from tocsin.spice import Deck, Runner, render
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -133,7 +133,7 @@ def test_kit_with_missing_files(tmp_path):
         assert str(caught.value).endswith(" not found")
 
     with pytest.raises(KitError, match="SEQ_RVT_TT"):
-        empty.corners()
+        kit_corners(empty)
     with pytest.raises(KitError) as caught:
         empty.model_file("tt")
     model = tmp_path / "pdk" / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
@@ -141,7 +141,7 @@ def test_kit_with_missing_files(tmp_path):
 
 
 def test_corners(kit):
-    corners = kit.corners()
+    corners = kit_corners(kit)
 
     assert (corners["tt"].vdd, corners["tt"].temp) == (0.7, 25.0)
     assert (corners["tt_0p50"].vdd, corners["tt_0p50"].temp) == (0.5, 25.0)
@@ -290,7 +290,7 @@ def test_netlist_rewrite(kit, tmp_path, monkeypatch):
 @pytest.mark.spice
 def test_netlist_operating_point(kit, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    corner = kit.corners()["tt"]
+    corner = kit_corners(kit)["tt"]
     netlist = write_cell_netlist(kit, DFF, Path("build") / "netlist")
     ports = " ".join(port.lower() for port in subckt_ports(netlist, DFF))
     text = render(CASES / "dffhqnx1_op.sp", models=corner.models, netlist=netlist,
@@ -311,7 +311,7 @@ def test_relative_kit_paths_become_absolute(monkeypatch, tmp_path):
     monkeypatch.chdir(root.parent)
     kit = Kit(pdk_root=root.name)
     assert kit.model_file("tt").is_absolute()
-    assert kit.corners()["tt"].models.is_absolute()
+    assert kit_corners(kit)["tt"].models.is_absolute()
 
 
 # PROBED NETLIST

@@ -3,12 +3,13 @@ import re
 
 import pytest
 
+from tocsin.cell.kit_compare import (COLUMNS, STUDY_CELL, STUDY_LOAD_F, CompareError, Entry,
+                                     _clock_slew, _interpolate_load, driven_deck, library_run,
+                                     read_median, read_reference, slew_trend, study_lines,
+                                     summarise)
+from tocsin.cell.timing import Window, check_thresholds, clock_to_q_row, read_row
 from tocsin.kit import read_header, write_cell_netlist
-from tocsin.kit_compare import (COLUMNS, STUDY_CELL, STUDY_LOAD_F, CompareError, Entry,
-                                _clock_slew, _interpolate_load, driven_deck, library_run,
-                                read_median, read_reference, slew_trend, study_lines, summarise)
 from tocsin.spice import Deck, Runner
-from tocsin.timing import Window, check_thresholds, clock_to_q_row, read_row
 
 HEADER = ",".join(COLUMNS)
 CELL = "DFFHQNx1_ASAP7_75t_R"

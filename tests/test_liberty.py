@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tocsin.kit import Corner, read_header
-from tocsin.liberty import (TABLES, THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, LibertyError,
-                            flop_cell_group, library_group, library_text, read_library,
-                            table_entry, timing_group)
-from tocsin.timing import ArcTables
+from tocsin.cell.liberty import (TABLES, THRESHOLD_ATTRIBUTES, UNIT_ATTRIBUTES, LibertyError,
+                                 flop_cell_group, library_group, library_text, read_library,
+                                 table_entry, timing_group)
+from tocsin.cell.timing import ArcTables
+from tocsin.corners import Corner
+from tocsin.kit import read_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"

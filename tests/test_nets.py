@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from tocsin.kit import Header, KitError, read_header
-from tocsin.nets import (HELD_OUT, TRAINING, Layer, NetError, Point, check_point, read_layers,
-                         route, unit_value)
+from tocsin.xtalk.nets import (HELD_OUT, TRAINING, Layer, NetError, Point, check_point,
+                               read_layers, route, unit_value)
 
 CASES = Path(__file__).resolve().parent / "cases"
 

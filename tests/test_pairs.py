@@ -9,10 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from tocsin import device_table, nets, pairs, xtalk, xtalk_delay, xtalk_switch
 from tocsin.kit import CELLS, read_header, trace_output_stage, write_cell_netlist
-from tocsin.pairs import main_xtalk, read_pairs
 from tocsin.spice import Runner
+from tocsin.stage import device_table
+from tocsin.xtalk import delay, glitch, nets, pairs, switch
+from tocsin.xtalk.pairs import main_xtalk, read_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "tests" / "cases" / "pairs.csv"
@@ -94,7 +95,7 @@ BAD_FILES = {
     "empty": (lambda lines: [], "no header row"),
     "header only": (lambda lines: lines[:1], "no pairs after the header"),
     "unknown cell": (bad_row(cell="NOCELL"),
-                     f"row 2 (line 3), cell: 'NOCELL' is not one of {', '.join(xtalk.HOLD_PINS)}"),
+                     f"row 2 (line 3), cell: 'NOCELL' is not one of {', '.join(glitch.HOLD_PINS)}"),
     "unknown corner": (bad_row(corner="ff"),
                        "row 2 (line 3), corner: no corner named 'ff'; corners: tt, tt_0p50"),
     "corner not built": (bad_row(corner="tt_0p50"),
@@ -353,9 +354,9 @@ def test_predicted_columns(kit, tt_corner, tmp_path, root):
         held = row["held"]
         point = nets.Point(row["form"], row["layer"], float(row["length_um"]),
                            float(row["share"]), float(row["slew_ps"]), float(row["driver_ohm"]))
-        hold = xtalk.holding_current(model, held, vdd)
-        stop = xtalk.window(point, layers, far, xtalk.window_resistance(model, held))
-        expected = xtalk.predicted_glitch(point, layers, far, COUT_HOLD[f"{held}_fF"] * 1e-15,
+        hold = glitch.holding_current(model, held, vdd)
+        stop = glitch.window(point, layers, far, glitch.window_resistance(model, held))
+        expected = glitch.predicted_glitch(point, layers, far, COUT_HOLD[f"{held}_fF"] * 1e-15,
                                           hold, held, vdd, stop)
         for name in ("peak_pct_vdd", "width_ps"):
             written = row[f"predicted_{name}"]
@@ -428,9 +429,9 @@ def test_reference_on_one_pair(kit, tt_corner, tmp_path, root):
     # cout_hold from our own ngspice run in place of the made-up one
     netlist = write_cell_netlist(kit, DFF, tmp_path / "netlist")
     runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
-    decks = [xtalk.cout_hold_deck(kit, tt_corner, DFF, netlist, held) for held in xtalk.HELD]
-    couts = {f"{held}_fF": xtalk.read_cout_hold(result, deck.path) * 1e15
-             for held, deck, result in zip(xtalk.HELD, decks, runner.run(decks))}
+    decks = [glitch.cout_hold_deck(kit, tt_corner, DFF, netlist, held) for held in glitch.HELD]
+    couts = {f"{held}_fF": glitch.read_cout_hold(result, deck.path) * 1e15
+             for held, deck, result in zip(glitch.HELD, decks, runner.run(decks))}
     edit_model(root, setting(couts, "cout_hold"))
 
     lines = sample_lines()
@@ -457,7 +458,7 @@ PASSING_SAMPLE = ROOT / "tests" / "cases" / "pairs_switching_passing.csv"
 MISSED_SAMPLE = ROOT / "tests" / "cases" / "pairs_switching_missed.csv"
 DFF3 = "DFFHQNx3_ASAP7_75t_R"
 LATCH = "DHLx2_ASAP7_75t_R"
-SWITCHING_CELLS = ", ".join(xtalk_delay.SWITCHING)
+SWITCHING_CELLS = ", ".join(delay.SWITCHING)
 WITH_HELD = "given with held; a row gives held (glitch) or edge and aggressor (switching)"
 
 # Made up, and unlike for the two edges, so a row given the other edge's stage moves its delay
@@ -709,18 +710,18 @@ def test_switching_predicted_delay(kit, tt_corner, tmp_path, switching_root):
         point = nets.Point(row["form"], row["layer"], float(row["length_um"]),
                            float(row["share"]), float(row["slew_ps"]), float(row["driver_ohm"]))
         given = STAGES[edge]
-        stage = {"start_s": xtalk_delay.CLOCK_HALF_S + given["input_start_ps"] * 1e-12,
+        stage = {"start_s": delay.CLOCK_HALF_S + given["input_start_ps"] * 1e-12,
                  "length_s": given["input_length_ps"] * 1e-12, "ohm": given["input_ohm"],
                  "gate_f": given["gate_fF"] * 1e-15}
         level, device = ("high", "p") if edge == "rise" else ("low", "n")
         ron = model["ron"]["simulated"][f"ron_{device}_ohm"]
-        stop = (xtalk.window(point, layers, far, ron) + xtalk_delay.CLOCK_LEAD_S
-                + xtalk_delay.CLOCK_TO_OUTPUT_S)
-        _, arrival = xtalk_switch.predicted_arrivals(
+        stop = (glitch.window(point, layers, far, ron) + delay.CLOCK_LEAD_S
+                + delay.CLOCK_TO_OUTPUT_S)
+        _, arrival = switch.predicted_arrivals(
             point, layers, far, COUT_HOLDS[row["cell"]][f"{level}_fF"] * 1e-15,
             model["waveform"][edge]["cgd_fF"] * 1e-15, tables, stage, edge, "quiet", None,
             tt_corner.vdd, stop)
-        delays.append((arrival - xtalk_delay.CLOCK_HALF_S) * 1e12)
+        delays.append((arrival - delay.CLOCK_HALF_S) * 1e12)
         assert float(row["predicted_delay_ps"]) == pytest.approx(delays[-1], rel=1e-5, abs=0)
         assert row["predicted_change_ps"] == row["predicted_offset_ps"] == ""
     assert abs(delays[0] - delays[1]) > 1
@@ -771,14 +772,14 @@ class SwitchingRunner:
                   for name in ("tr", "afrom", "ato", "astart")}
         measures = {}
         for index, (slew, low, high, ramp) in enumerate(zip(*values.values())):
-            quiet = xtalk_delay.CLOCK_HALF_S + 50e-12 + 2 * slew
+            quiet = delay.CLOCK_HALF_S + 50e-12 + 2 * slew
             if low == high:
                 aggressor, far = "quiet", quiet
             else:
                 aggressor = "against" if high == start else "with"
                 far = quiet + bump_s(ramp + slew / 2, quiet, SIMULATED_CHANGE[aggressor])
             SwitchingRunner.cases.append((deck.name.rsplit("/", 1)[1], slew, aggressor))
-            measures.update({f"far0_{index}": start, f"clk_{index}": xtalk_delay.CLOCK_HALF_S,
+            measures.update({f"far0_{index}": start, f"clk_{index}": delay.CLOCK_HALF_S,
                              f"pin_{index}": far - 1e-12, f"far_{index}": far,
                              f"end_{index}": end, f"inhi_{index}": far - 20e-12,
                              f"inlo_{index}": far - 10e-12})
@@ -786,7 +787,7 @@ class SwitchingRunner:
 
 
 def test_switching_search_columns(kit, monkeypatch, tmp_path, switching_root):
-    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(switch, "far_arrival", made_up_arrival)
     lines = passing_lines()
     path = write_pairs(tmp_path / "pairs.csv", lines)
     out = tmp_path / "predicted.csv"
@@ -822,7 +823,7 @@ def test_switching_search_columns(kit, monkeypatch, tmp_path, switching_root):
 
 
 def test_switching_reference_columns(kit, monkeypatch, tmp_path, switching_root):
-    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(switch, "far_arrival", made_up_arrival)
     monkeypatch.setattr(pairs, "Runner", SwitchingRunner)
     SwitchingRunner.cases = []
     lines = passing_lines()
@@ -870,7 +871,7 @@ def test_switching_reference_columns(kit, monkeypatch, tmp_path, switching_root)
 def test_switching_reference_fails_on_its_row(kit, capsys, monkeypatch, tmp_path,
                                               switching_root):
     # the made-up runner's far end never returns after a late aggressor against
-    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(switch, "far_arrival", made_up_arrival)
     monkeypatch.setattr(pairs, "Runner", SwitchingRunner)
     monkeypatch.setitem(SIMULATED_CHANGE, "against", (60.0, 1000.0))
     lines = passing_lines()
@@ -898,7 +899,7 @@ class OffRailRunner(SwitchingRunner):
 def test_switching_reference_fails_on_its_rows(kit, capsys, monkeypatch, tmp_path,
                                                switching_root):
     # both quiet rise rows share one set of runs, so the quiet deck's failure names both
-    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(switch, "far_arrival", made_up_arrival)
     monkeypatch.setattr(pairs, "Runner", OffRailRunner)
     lines = switch_lines()
     path = write_pairs(tmp_path / "pairs.csv", [lines[0], lines[2],
@@ -917,11 +918,11 @@ def test_switching_row_end_to_end(kit, tt_corner, tmp_path, root):
     runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
     deck = device_table.table_deck(tt_corner, trace_output_stage(kit.cdl_netlist, DFF))
     (result,) = runner.run([deck])
-    tables = xtalk_switch.stored_tables(device_table.read_tables(result, deck.path,
+    tables = switch.stored_tables(device_table.read_tables(result, deck.path,
                                                                  tt_corner.vdd))
     committed = json.loads((ROOT / "models" / "tt" / f"{DFF}.json").read_text())
     edit_model(root, setting(committed["cout_hold"], "cout_hold"))
-    # Test input: the rise stage input that a run of xtalk_switch.edge_figures fitted on the
+    # Test input: the rise stage input that a run of switch.edge_figures fitted on the
     # training list with these tables and the committed model (RMS change error 0.26 ps), rounded
     rise = {"input_start_ps": 5.023, "input_length_ps": 45.30, "input_ohm": 25557.0,
             "gate_fF": 0.324037}
@@ -960,8 +961,8 @@ def nothing_runs(monkeypatch):
         raise AssertionError("a prediction or deck ran before the rows were refused")
 
     monkeypatch.setattr(pairs, "Runner", refused)
-    monkeypatch.setattr(xtalk_switch, "far_arrival", refused)
-    monkeypatch.setattr(xtalk, "predicted_glitch", refused)
+    monkeypatch.setattr(switch, "far_arrival", refused)
+    monkeypatch.setattr(glitch, "predicted_glitch", refused)
 
 
 def committed_miss(cell, edge):
@@ -1011,7 +1012,7 @@ def made_verdicts():
         "overshoot": {edge: dict(passed, figures={"overshoot_peak": 1.5})
                       for edge in ("rise", "fall")},
         "glitch": {held: dict(passed, figures={"glitch_peak": -0.5, "glitch_width": 0.5})
-                   for held in xtalk.HELD},
+                   for held in glitch.HELD},
         "switching": {edge: dict(passed, figures={"xtalk_delay": 0.2, "xtalk_delta": 0.5,
                                                   "pushout_sign": 8.0, "speedup_sign": 7.0})
                       for edge in ("rise", "fall")}}
@@ -1043,7 +1044,7 @@ def test_refused_rows_in_one_error(kit, capsys, monkeypatch, tmp_path, switching
 
     # the same rows, every verdict passing
     edit_model(switching_root, setting(made_verdicts(), "verdicts"))
-    monkeypatch.setattr(xtalk_switch, "far_arrival", made_up_arrival)
+    monkeypatch.setattr(switch, "far_arrival", made_up_arrival)
     assert main_xtalk(path, out, False, tmp_path / "build", 1, kit=kit,
                       root=switching_root) == 0
     assert [row["held"] or row["edge"] for row in read_output(out)] == [
@@ -1089,13 +1090,13 @@ FAULTS = {
         {"tests/test_pairs.py::test_reference_columns"}),
     "figures_reversed": (
         "the simulated figures of a deck go to its points in reverse order",
-        "for point, glitch in zip(points, ", "for point, glitch in zip(points[::-1], ",
+        "for point, figure in zip(points, ", "for point, figure in zip(points[::-1], ",
         {"tests/test_pairs.py::test_reference_columns"}),
     "far_load_fall": (
         "the far-end load is the D pin's fall_capacitance",
         'float(pins[0]["capacitance"])', 'float(pins[0]["fall_capacitance"])',
         {"tests/test_pairs.py::test_predicted_columns",
-         "tests/test_pairs.py::test_switching_predicted_delay"}, "tocsin/liberty.py"),
+         "tests/test_pairs.py::test_switching_predicted_delay"}, "tocsin/cell/liberty.py"),
     "switching_change_error_sign": (
         "the change error is taken as reference minus prediction",
         'number(guess["change_ps"] - reference["change_ps"])',
@@ -1109,13 +1110,13 @@ FAULTS = {
          "tests/test_pairs.py::test_switching_reference_columns"}),
     "switching_delay_from_t0": (
         "the predicted delay is taken from t = 0, not from the clock's 50% point",
-        '"delay_ps": (arrival - xtalk_delay.CLOCK_HALF_S) * 1e12', '"delay_ps": arrival * 1e12',
+        '"delay_ps": (arrival - delay.CLOCK_HALF_S) * 1e12', '"delay_ps": arrival * 1e12',
         {"tests/test_pairs.py::test_switching_predicted_delay",
          "tests/test_pairs.py::test_switching_search_columns",
          "tests/test_pairs.py::test_switching_reference_columns"}),
     "switching_every_search": (
         "the reference runs both searches on every switching route",
-        "kinds=searched)", "kinds=tuple(xtalk_delay.KINDS))",
+        "kinds=searched)", "kinds=tuple(delay.KINDS))",
         {"tests/test_pairs.py::test_switching_reference_columns"}),
 }
 
@@ -1127,15 +1128,15 @@ def test_planted_bug(tmp_path, fault):
     for folder in ("tocsin", "decks", "tests", "models", "lib"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "pyproject.toml", copy)
-    source = copy / (planted[0] if planted else "tocsin/pairs.py")
+    source = copy / (planted[0] if planted else "tocsin/xtalk/pairs.py")
     text = source.read_text()
     assert text.count(old) == 1, old
     source.write_text(f"# Deliberate test bug: {reason}.\n" + text.replace(old, new))
 
     # the copy is imported ahead of the editable install because it is the working folder
-    origin = subprocess.run([sys.executable, "-c", "import tocsin.pairs as p; print(p.__file__)"],
+    origin = subprocess.run([sys.executable, "-c", "import tocsin.xtalk.pairs as p; print(p.__file__)"],
                             cwd=copy, capture_output=True, text=True)
-    assert Path(origin.stdout.strip()) == copy / "tocsin" / "pairs.py", origin.stderr
+    assert Path(origin.stdout.strip()) == copy / "tocsin" / "xtalk" / "pairs.py", origin.stderr
 
     tests = ["tests/test_pairs.py::test_predicted_columns",
              "tests/test_pairs.py::test_reference_columns",

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from tocsin import paper_tables
 from tocsin.kit import CELLS
+from tocsin.stage import paper_tables
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "models" / "tt"
@@ -100,11 +100,11 @@ def test_bad_model_fails(tmp_path, damage):
 
 
 def test_command_line_error_is_one_line(tmp_path):
-    run = subprocess.run([sys.executable, "-m", "tocsin.paper_tables", str(tmp_path / "none"),
+    run = subprocess.run([sys.executable, "-m", "tocsin.stage.paper_tables", str(tmp_path / "none"),
                           str(tmp_path / "report.md")], capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stderr.count("\n") == 1
-    assert run.stderr.startswith(f"tocsin.paper_tables: {tmp_path / 'none' / 'alpha.json'}: ")
+    assert run.stderr.startswith(f"tocsin.stage.paper_tables: {tmp_path / 'none' / 'alpha.json'}: ")
 
 
 @pytest.mark.parametrize("table", [[[3e3, 1e3], [2e3, 4e3]], [[4e3, 2e3], [1e3, 3e3]]])

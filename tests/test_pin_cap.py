@@ -8,11 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from tocsin import pin_cap
+from tocsin.cell import pin_cap
+from tocsin.cell.pin_cap import pin_cap_deck, pin_charges, read_pin_caps
+from tocsin.cell.timing import FLOPS, RAMP_PER_SLEW, CharacterisationError
 from tocsin.kit import subckt_ports, write_cell_netlist
-from tocsin.pin_cap import pin_cap_deck, pin_charges, read_pin_caps
 from tocsin.spice import Deck, Runner, max_step, render, spice_number
-from tocsin.timing import FLOPS, RAMP_PER_SLEW, CharacterisationError
 
 TESTS = Path(__file__).resolve().parent
 CASES = TESTS / "cases"
@@ -443,9 +443,9 @@ def test_pin_cap_faults_present():
 
 
 def patched_module(patch, folder):
-    """tocsin/pin_cap.py with a fault patch applied, loaded from a copy in folder."""
+    """tocsin/cell/pin_cap.py with a fault patch applied, loaded from a copy in folder."""
     copy = folder / "pin_cap.py"
-    shutil.copy(TESTS.parent / "tocsin" / "pin_cap.py", copy)
+    shutil.copy(TESTS.parent / "tocsin" / "cell" / "pin_cap.py", copy)
     subprocess.run(["patch", "--quiet", str(copy), str(patch)], check=True, capture_output=True)
     spec = importlib.util.spec_from_file_location(f"pin_cap_{patch.stem}", copy)
     module = importlib.util.module_from_spec(spec)

@@ -9,11 +9,12 @@ import pytest
 
 from test_buffer import alpha_model, renamed
 from test_grid_point import run_with_fault
-from tocsin import buffer, sizing
-from tocsin.buffer import BufferError
-from tocsin.kit import Corner, OutputStage, trace_output_stage, write_probed_netlist
-from tocsin.sizing import LAWS, SizingError
+from tocsin.corners import Corner
+from tocsin.kit import OutputStage, trace_output_stage, write_probed_netlist
 from tocsin.spice import Deck, Runner
+from tocsin.stage import buffer, sizing
+from tocsin.stage.buffer import BufferError
+from tocsin.stage.sizing import LAWS, SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 ALPHA_MODEL = ROOT / "models" / "tt" / "alpha.json"

@@ -17,9 +17,10 @@ from types import SimpleNamespace
 import pytest
 
 from tocsin import spice
+from tocsin.cell.timing import Window, clock_to_q_row
+from tocsin.corners import kit_corners
 from tocsin.kit import Kit, write_cell_netlist
 from tocsin.spice import Deck, Runner, SpiceError, deck_cost, deck_key, max_step, render, run_id
-from tocsin.timing import Window, clock_to_q_row
 
 CASES = Path(__file__).resolve().parent / "cases"
 VALUES = CASES / "divider_values.inc"
@@ -218,7 +219,7 @@ def test_runner_submits_the_longest_deck_first(kit, tmp_path, monkeypatch, order
 
 
 def test_clock_to_q_deck_for_tt(kit, tmp_path):
-    corner = kit.corners()["tt"]
+    corner = kit_corners(kit)["tt"]
     cell = "DFFHQNx1_ASAP7_75t_R"
     netlist = write_cell_netlist(kit, cell, tmp_path / "netlist")
     deck = clock_to_q_row(kit, corner, cell, netlist, 5e-12, [0.72e-15, 1.44e-15],
@@ -488,7 +489,7 @@ def test_progress_bar_names_the_finished_deck(kit, tmp_path, capsys):
 
 
 def test_cell_deck_key_ignores_the_build_folder(kit, tmp_path):
-    corner = kit.corners()["tt"]
+    corner = kit_corners(kit)["tt"]
     cell = "DFFHQNx1_ASAP7_75t_R"
     decks = []
     for build in ("one", "two"):
@@ -726,9 +727,10 @@ def test_every_failed_deck_is_named(kit, tmp_path):
 INTERRUPTED_RUN = """
 import sys
 from pathlib import Path
+from tocsin.cell.timing import Window, clock_to_q_row
+from tocsin.corners import kit_corners
 from tocsin.kit import Kit, write_cell_netlist
 from tocsin.spice import Deck, Interrupted, Runner, deck_cost, render
-from tocsin.timing import Window, clock_to_q_row
 
 cases, build = Path(sys.argv[1]), Path(sys.argv[2])
 kit = Kit()
@@ -739,7 +741,7 @@ decks = [Deck(f"fast_{copy}", render(cases / "divider.sp", values=values,
               includes=(values,), measures=("vout",)) for copy in range(2)]
 netlist = write_cell_netlist(kit, cell, build.parent / "netlist")
 for copy in range(4):
-    slow = clock_to_q_row(kit, kit.corners()["tt"], cell, netlist, 5e-12, [0.72e-15],
+    slow = clock_to_q_row(kit, kit_corners(kit)["tt"], cell, netlist, 5e-12, [0.72e-15],
                           Window(margin_s=20e-9))
     slow.name = f"slow_{copy}"
 

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
+from tocsin.cell.timing import (DATA_SLEW_S, FLOPS, CharacterisationError, Flop, Levels, Window,
+                                check_thresholds, clock_to_q_row, flop_times, flop_waves, read_row,
+                                setup_allowance, size_window, stored_state, window_deck,
+                                window_from)
 from tocsin.kit import KitError, read_header, write_cell_netlist
 from tocsin.spice import Runner, SpiceError
-from tocsin.timing import (DATA_SLEW_S, FLOPS, CharacterisationError, Flop, Levels, Window,
-                           check_thresholds, clock_to_q_row, flop_times, flop_waves, read_row,
-                           setup_allowance, size_window, stored_state, window_deck, window_from)
 
 CASES = Path(__file__).resolve().parent / "cases"
 DFF = "DFFHQNx1_ASAP7_75t_R"

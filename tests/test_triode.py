@@ -9,10 +9,10 @@ import numpy as np
 import pytest
 
 from test_grid_point import run_with_fault
-from tocsin import buffer, triode
 from tocsin.kit import OutputStage
 from tocsin.spice import Deck, Runner, render
-from tocsin.triode import VOLTAGE_TOLERANCE_V, ZERO_FRACTION, TriodeError
+from tocsin.stage import buffer, triode
+from tocsin.stage.triode import VOLTAGE_TOLERANCE_V, ZERO_FRACTION, TriodeError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"

@@ -5,11 +5,12 @@ from pathlib import Path
 import pytest
 
 from test_xtalk_switch import without
-from tocsin import buffer, nets, xtalk, xtalk_delay
 from tocsin.bench import BenchError, benched_keys
 from tocsin.kit import CELLS
-from tocsin.verdicts import (VerdictError, glitch_verdict, miss, model_verdicts,
-                             overshoot_verdict, passing, switching_verdict)
+from tocsin.stage import buffer
+from tocsin.stage.verdicts import (VerdictError, glitch_verdict, miss, model_verdicts,
+                                   overshoot_verdict, passing, switching_verdict)
+from tocsin.xtalk import delay, glitch, nets
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF = "DFFHQNx1_ASAP7_75t_R"
@@ -159,7 +160,7 @@ def hand_model(cell):
     model = {"cell": cell,
              "waveform": {"rise": {"held_out": overshoot_rows(-1.0, 0.5)},
                           "fall": {"held_out": overshoot_rows(0.2, 3.5)}}}
-    if cell in xtalk_delay.SWITCHING:
+    if cell in delay.SWITCHING:
         model["switching"] = {"rise": dict(FITTED), "fall": {"error": "fit stopped"}}
     return model
 
@@ -213,7 +214,7 @@ def passed(kind):
 
 def verdicts_entry():
     return {"overshoot": {edge: passed("overshoot") for edge in ("rise", "fall")},
-            "glitch": {held: passed("glitch") for held in xtalk.HELD},
+            "glitch": {held: passed("glitch") for held in glitch.HELD},
             "switching": {edge: passed("switching") for edge in ("rise", "fall")}}
 
 
@@ -410,7 +411,7 @@ def test_bench_keys_of_the_committed_model():
 @pytest.mark.parametrize("cell", CELLS)
 def test_committed_verdicts(cell):
     path, model = committed(cell)
-    kinds = {"overshoot", "glitch"} | ({"switching"} if cell in xtalk_delay.SWITCHING else set())
+    kinds = {"overshoot", "glitch"} | ({"switching"} if cell in delay.SWITCHING else set())
     assert set(model["verdicts"]) == kinds
     for kind in kinds:
         passing(model, kind, path)

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from tocsin.kit import Corner, read_header
-from tocsin.liberty import (LibertyError, flop_cell_group, library_group, library_text,
-                            parse_library, read_library, table_entry, timing_group)
-from tocsin.timing import FLOPS, ArcTables, Flop
-from tocsin.verilog import SPECIFY_LOAD_FF, SPECIFY_SLEW_PS, flop_model
+from tocsin.cell.liberty import (LibertyError, flop_cell_group, library_group, library_text,
+                                 parse_library, read_library, table_entry, timing_group)
+from tocsin.cell.timing import FLOPS, ArcTables, Flop
+from tocsin.cell.verilog import SPECIFY_LOAD_FF, SPECIFY_SLEW_PS, flop_model
+from tocsin.corners import Corner
+from tocsin.kit import read_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"

@@ -9,10 +9,10 @@ import numpy as np
 import pytest
 
 from test_grid_point import run_with_fault
-from tocsin import waveform
 from tocsin.kit import CELLS, OutputStage, read_header
 from tocsin.spice import Runner
-from tocsin.waveform import EDGE_S, EDGES, RAIL_FRACTION, WaveformError
+from tocsin.stage import waveform
+from tocsin.stage.waveform import EDGE_S, EDGES, RAIL_FRACTION, WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7

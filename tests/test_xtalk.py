@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from tocsin import xtalk
 from tocsin.kit import read_header, write_cell_netlist
-from tocsin.nets import HELD_OUT, Layer, Point, read_layers
 from tocsin.spice import Runner
-from tocsin.xtalk import XtalkError
+from tocsin.xtalk import glitch
+from tocsin.xtalk.glitch import XtalkError
+from tocsin.xtalk.nets import HELD_OUT, Layer, Point, read_layers
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF = "DFFHQNx1_ASAP7_75t_R"
@@ -49,8 +49,8 @@ def stored_levels(line):
 
 
 def test_hold_pins():
-    assert xtalk.hold_pins(DFF, "low") == {"CLK": 0, "D": 0}
-    assert xtalk.hold_pins("ICGx1_ASAP7_75t_R", "low") == {"CLK": 0, "ENA": 0, "SE": 0}
+    assert glitch.hold_pins(DFF, "low") == {"CLK": 0, "D": 0}
+    assert glitch.hold_pins("ICGx1_ASAP7_75t_R", "low") == {"CLK": 0, "ENA": 0, "SE": 0}
 
 
 @pytest.mark.parametrize("cell, held, message", [
@@ -60,12 +60,12 @@ def test_hold_pins():
 ])
 def test_hold_pins_unknown(cell, held, message):
     with pytest.raises(XtalkError, match=message):
-        xtalk.hold_pins(cell, held)
+        glitch.hold_pins(cell, held)
 
 
 @pytest.mark.parametrize("held, level", [("low", "0.7"), ("high", "0")])
 def test_held_cell_dffhqn(kit, netlists, held, level):
-    pins, ports, output, stored = xtalk.held_cell(kit, netlists[DFF], DFF, held, VDD)
+    pins, ports, output, stored = glitch.held_cell(kit, netlists[DFF], DFF, held, VDD)
 
     assert pins.splitlines() == ["vclk clk 0 0", "vd d 0 0"]
     assert ports == "vss vdd clk d qn"
@@ -78,7 +78,7 @@ def test_held_cell_dffhqn(kit, netlists, held, level):
 @pytest.mark.parametrize("held, level", [("low", "0"), ("high", "0.7")])
 def test_held_cell_dfflq(kit, netlists, held, level):
     cell = "DFFLQx4_ASAP7_75t_R"
-    pins, ports, output, stored = xtalk.held_cell(kit, netlists[cell], cell, held, VDD)
+    pins, ports, output, stored = glitch.held_cell(kit, netlists[cell], cell, held, VDD)
 
     assert pins.splitlines() == ["vclk clk 0 0.7", "vd d 0 0"]
     assert output == "q"
@@ -89,7 +89,7 @@ def test_held_cell_dfflq(kit, netlists, held, level):
 
 def test_held_cell_no_state(kit, netlists):
     with pytest.raises(XtalkError, match="no input state"):
-        xtalk.held_cell(kit, netlists[DFF], "ICGx1_ASAP7_75t_R", "high", VDD)
+        glitch.held_cell(kit, netlists[DFF], "ICGx1_ASAP7_75t_R", "high", VDD)
 
 
 # GLITCH READER
@@ -109,7 +109,7 @@ def glitch_values(held):
 def read(held, **changes):
     values = glitch_values(held)
     values.update(changes)
-    return xtalk.read_glitches({"measures": values}, "deck.sp", POINTS, held, VDD)
+    return glitch.read_glitches({"measures": values}, "deck.sp", POINTS, held, VDD)
 
 
 @pytest.mark.parametrize("held, sign", [("low", 1), ("high", -1)])
@@ -157,7 +157,7 @@ def test_read_glitches_missing(held, name):
     values = glitch_values(held)
     del values[name]
     with pytest.raises(XtalkError, match=f"no value of {name}$"):
-        xtalk.read_glitches({"measures": values}, "deck.sp", POINTS, held, VDD)
+        glitch.read_glitches({"measures": values}, "deck.sp", POINTS, held, VDD)
     with pytest.raises(XtalkError, match=f"no value of {name}$"):
         read(held, **{name: math.nan})
 
@@ -188,44 +188,44 @@ def cout_values(**changes):
 
 
 def test_cout_hold_constants():
-    assert xtalk.AC_AMPLITUDE_V == 5e-3
-    assert xtalk.AC_CYCLES == 2
+    assert glitch.AC_AMPLITUDE_V == 5e-3
+    assert glitch.AC_CYCLES == 2
 
 
 def test_read_cout_hold():
-    assert xtalk.read_cout_hold(cout_values(), "deck.sp") == close(0.3e-15)
+    assert glitch.read_cout_hold(cout_values(), "deck.sp") == close(0.3e-15)
     assert CHARGE_C == close(9.424778e-18, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", ["idc_0", "idc_1"])
 @pytest.mark.parametrize("current", [0.99e-6, -0.99e-6])
 def test_read_cout_hold_idle_inside(name, current):
-    xtalk.read_cout_hold(cout_values(**{name: current}), "deck.sp")
+    glitch.read_cout_hold(cout_values(**{name: current}), "deck.sp")
 
 
 @pytest.mark.parametrize("name", ["idc_0", "idc_1"])
 @pytest.mark.parametrize("current", [1.01e-6, -1.01e-6])
 def test_read_cout_hold_idle_current(name, current):
     with pytest.raises(XtalkError, match="does not hold that level"):
-        xtalk.read_cout_hold(cout_values(**{name: current}), "deck.sp")
+        glitch.read_cout_hold(cout_values(**{name: current}), "deck.sp")
 
 
 @pytest.mark.parametrize("ratio", [1.0199, 0.9801])
 def test_read_cout_hold_frequencies_agree(ratio):
-    found = xtalk.read_cout_hold(cout_values(charge_1=CHARGE_C * ratio), "deck.sp")
+    found = glitch.read_cout_hold(cout_values(charge_1=CHARGE_C * ratio), "deck.sp")
     assert found == close(0.3e-15)
 
 
 @pytest.mark.parametrize("ratio", [1.0201, 0.9799])
 def test_read_cout_hold_frequencies_disagree(ratio):
     with pytest.raises(XtalkError, match="capacitance .* at 1e\\+08 Hz and .* at 1e\\+09 Hz"):
-        xtalk.read_cout_hold(cout_values(charge_1=CHARGE_C * ratio), "deck.sp")
+        glitch.read_cout_hold(cout_values(charge_1=CHARGE_C * ratio), "deck.sp")
 
 
 @pytest.mark.parametrize("charge", [0.0, -CHARGE_C])
 def test_read_cout_hold_not_positive(charge):
     with pytest.raises(XtalkError, match="capacitance"):
-        xtalk.read_cout_hold(cout_values(charge_0=charge, charge_1=charge), "deck.sp")
+        glitch.read_cout_hold(cout_values(charge_0=charge, charge_1=charge), "deck.sp")
 
 
 @pytest.mark.parametrize("name", ["charge_0", "idc_0", "charge_1", "idc_1"])
@@ -233,9 +233,9 @@ def test_read_cout_hold_missing(name):
     values = cout_values()
     del values["measures"][name]
     with pytest.raises(XtalkError, match=f"no value of {name}$"):
-        xtalk.read_cout_hold(values, "deck.sp")
+        glitch.read_cout_hold(values, "deck.sp")
     with pytest.raises(XtalkError, match=f"no value of {name}$"):
-        xtalk.read_cout_hold(cout_values(**{name: math.nan}), "deck.sp")
+        glitch.read_cout_hold(cout_values(**{name: math.nan}), "deck.sp")
 
 
 # HOLDING TABLE
@@ -254,7 +254,7 @@ TABLES = {"holding": {
     (0.5, -49e-6),
 ])
 def test_holding_current_low(victim, current):
-    hold = xtalk.holding_current(TABLES, "low", TABLE_VDD)
+    hold = glitch.holding_current(TABLES, "low", TABLE_VDD)
     assert hold(victim) == close(current)
 
 
@@ -266,12 +266,12 @@ def test_holding_current_low(victim, current):
     (0.125, 43e-6),
 ])
 def test_holding_current_high(victim, current):
-    hold = xtalk.holding_current(TABLES, "high", TABLE_VDD)
+    hold = glitch.holding_current(TABLES, "high", TABLE_VDD)
     assert hold(victim) == close(current)
 
 
 def test_holding_current_other_device():
-    hold = xtalk.holding_current(TABLES, "low", TABLE_VDD, device="pmos")
+    hold = glitch.holding_current(TABLES, "low", TABLE_VDD, device="pmos")
     assert hold(0.1) == close(-10e-6)
 
 
@@ -282,7 +282,7 @@ def test_holding_current_other_device():
     ("high", 0.8751, "pmos", "-0.1251"),
 ])
 def test_holding_current_outside(held, victim, device, across):
-    hold = xtalk.holding_current(TABLES, held, TABLE_VDD)
+    hold = glitch.holding_current(TABLES, held, TABLE_VDD)
     with pytest.raises(XtalkError, match=f"{device} holding table .* needs {across} V"):
         hold(victim)
 
@@ -295,13 +295,13 @@ def test_holding_current_outside(held, victim, device, across):
     ("high", 0.3, -21e-6 / 0.375),
 ])
 def test_holding_slope(held, victim, slope):
-    hold = xtalk.holding_current(TABLES, held, TABLE_VDD)
+    hold = glitch.holding_current(TABLES, held, TABLE_VDD)
     assert hold.slope(victim) == close(slope)
 
 
 def test_linear_current():
-    low = xtalk.linear_current(2000.0, "low", VDD)
-    high = xtalk.linear_current(2000.0, "high", VDD)
+    low = glitch.linear_current(2000.0, "low", VDD)
+    high = glitch.linear_current(2000.0, "high", VDD)
     assert low(0.1) == close(-50e-6)
     assert high(0.6) == close(50e-6)
     assert low.slope(0.1) == high.slope(0.6) == close(-5e-4)
@@ -323,7 +323,7 @@ def sampled(first_s=0.0, last_s=200e-12):
 
 def figures(time, excursion, held):
     far = excursion if held == "low" else VDD - excursion
-    return xtalk.glitch_figures(time, far, held, VDD, "pulse")
+    return glitch.glitch_figures(time, far, held, VDD, "pulse")
 
 
 @pytest.mark.parametrize("held, sign", [("low", 1), ("high", -1)])
@@ -421,7 +421,7 @@ HAND_CONDUCTANCE = np.array([
 
 
 def test_network_pi():
-    net = xtalk.network(PI_POINT, LAYERS, LOAD_F, COUT_F)
+    net = glitch.network(PI_POINT, LAYERS, LOAD_F, COUT_F)
 
     assert net.count == 2
     assert np.allclose(net.capacitance, HAND_CAPACITANCE, rtol=1e-12, atol=1e-30)
@@ -463,8 +463,8 @@ def exact_far(times, held):
 
 @pytest.mark.parametrize("held", ["low", "high"])
 def test_predict_linear_pi(held):
-    hold = xtalk.linear_current(HOLD_OHM, held, VDD)
-    time, far = xtalk.predict(PI_POINT, LAYERS, LOAD_F, COUT_F, hold, held, VDD, 300e-12)
+    hold = glitch.linear_current(HOLD_OHM, held, VDD)
+    time, far = glitch.predict(PI_POINT, LAYERS, LOAD_F, COUT_F, hold, held, VDD, 300e-12)
 
     chosen = np.linspace(0, len(time) - 1, 61).astype(int)
     exact = exact_far(time[chosen], held)
@@ -479,7 +479,7 @@ def test_predict_linear_pi(held):
 @pytest.mark.parametrize("reference_ps, bound_ps", [(39.0, 2.0), (40.0, 2.0), (41.0, 2.05),
                                                     (100.0, 5.0)])
 def test_width_bound(reference_ps, bound_ps):
-    assert xtalk.width_bound_ps(reference_ps) == close(bound_ps)
+    assert glitch.width_bound_ps(reference_ps) == close(bound_ps)
 
 
 def test_compare():
@@ -487,7 +487,7 @@ def test_compare():
                   {"peak_pct_vdd": 5.9, "width_ps": 60.0}]
     predictions = [{"peak_pct_vdd": 12.4, "width_ps": 26.5},
                    {"peak_pct_vdd": 5.0, "width_ps": 63.3}]
-    first, second = xtalk.compare(POINTS, references, predictions, "low")
+    first, second = glitch.compare(POINTS, references, predictions, "low")
 
     # width bounds 2 ps and 3 ps
     assert first["point"] == POINTS[0] and second["point"] == POINTS[1]
@@ -503,12 +503,12 @@ def test_compare():
 @pytest.mark.parametrize("values", [(0.4, -0.9, 0.2), (-0.9, 0.4, 0.2), (0.2, 0.4, -0.9)])
 def test_worst_takes_largest_magnitude(values):
     rows = [{"name": index, "error": value} for index, value in enumerate(values)]
-    assert xtalk.worst(rows, "error")["error"] == -0.9
+    assert glitch.worst(rows, "error")["error"] == -0.9
 
 
 def test_worst_of_nothing():
     with pytest.raises(XtalkError, match="no point to take the worst error of"):
-        xtalk.worst([], "error")
+        glitch.worst([], "error")
 
 
 # FINDING T4
@@ -519,12 +519,12 @@ def test_nmos_and_pmos_tables_part(kit):
     model = json.loads((ROOT / "models" / "tt" / f"{DFF}.json").read_text())
     point = Point("rc", "M2", 20, 0.75, 10, 200)
     assert point in HELD_OUT
-    stop = xtalk.window(point, layers, FAR_F, xtalk.window_resistance(model, "low"))
+    stop = glitch.window(point, layers, FAR_F, glitch.window_resistance(model, "low"))
 
     found = {}
     for device in ("nmos", "pmos"):
-        hold = xtalk.holding_current(model, "low", VDD, device=device)
-        found[device] = xtalk.predicted_glitch(point, layers, FAR_F, COUT_LOW_F, hold, "low",
+        hold = glitch.holding_current(model, "low", VDD, device=device)
+        found[device] = glitch.predicted_glitch(point, layers, FAR_F, COUT_LOW_F, hold, "low",
                                                VDD, stop)
         print(f"{device} table: peak {found[device]['peak_pct_vdd']:+.2f}% of VDD, width "
               f"{found[device]['width_ps']:.2f} ps")
@@ -543,19 +543,19 @@ def reference(kit, tt_corner, tmp_path_factory):
     netlist = write_cell_netlist(kit, DFF, scratch / "netlist")
     layers = read_layers(kit.setrc_file, read_header(kit.header_file))
     model = json.loads((ROOT / "models" / "tt" / f"{DFF}.json").read_text())
-    resistance = xtalk.window_resistance(model, "low")
+    resistance = glitch.window_resistance(model, "low")
 
-    def glitch():
-        return xtalk.glitch_deck(kit, tt_corner, DFF, netlist, "low", "rc", REFERENCE_POINTS,
+    def reference_deck():
+        return glitch.glitch_deck(kit, tt_corner, DFF, netlist, "low", "rc", REFERENCE_POINTS,
                                  layers, FAR_F, resistance)
 
-    cout = xtalk.cout_hold_deck(kit, tt_corner, DFF, netlist, "low")
-    stored, points = glitch()
+    cout = glitch.cout_hold_deck(kit, tt_corner, DFF, netlist, "low")
+    stored, points = reference_deck()
     assert points == REFERENCE_POINTS
 
     # Without .ic the half-peak measures of the untouched deck fail in ngspice, so this copy
     # keeps only the far end at t = 0 and the peak.
-    loose, _ = glitch()
+    loose, _ = reference_deck()
     text, count = re.subn(r"^\.ic ", "* .ic ", loose.text, flags=re.MULTILINE)
     assert count == 1
     lines = text.splitlines()
@@ -576,7 +576,7 @@ def reference(kit, tt_corner, tmp_path_factory):
 @pytest.mark.spice
 def test_cout_hold_low(reference):
     deck, result = reference["cout"]
-    found = xtalk.read_cout_hold(result, deck.path)
+    found = glitch.read_cout_hold(result, deck.path)
     print(f"cout_hold held low: {found * 1e15:.4f} fF")
     assert 0.25e-15 < found < 0.35e-15
 
@@ -584,15 +584,15 @@ def test_cout_hold_low(reference):
 @pytest.mark.spice
 def test_reference_against_prediction(reference, tt_corner):
     deck, result = reference["cout"]
-    cout = xtalk.read_cout_hold(result, deck.path)
+    cout = glitch.read_cout_hold(result, deck.path)
     deck, result = reference["stored"]
-    found = xtalk.read_glitches(result, deck.path, REFERENCE_POINTS, "low", tt_corner.vdd)
-    hold = xtalk.holding_current(reference["model"], "low", tt_corner.vdd)
+    found = glitch.read_glitches(result, deck.path, REFERENCE_POINTS, "low", tt_corner.vdd)
+    hold = glitch.holding_current(reference["model"], "low", tt_corner.vdd)
 
     misses = []
     for point, simulated in zip(REFERENCE_POINTS, found):
-        stop = xtalk.window(point, reference["layers"], FAR_F, reference["resistance"])
-        predicted = xtalk.predicted_glitch(point, reference["layers"], FAR_F, cout, hold, "low",
+        stop = glitch.window(point, reference["layers"], FAR_F, reference["resistance"])
+        predicted = glitch.predicted_glitch(point, reference["layers"], FAR_F, cout, hold, "low",
                                            tt_corner.vdd, stop)
         width_bound = max(0.05 * simulated["width_ps"], 2.0)
         print(f"{point.label}: ngspice {simulated['peak_pct_vdd']:+.2f}% "

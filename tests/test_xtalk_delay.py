@@ -6,12 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tocsin import xtalk, xtalk_delay
+from tocsin.cell.liberty import read_library, table_entry
 from tocsin.kit import read_header, write_cell_netlist
-from tocsin.liberty import read_library, table_entry
-from tocsin.nets import Point, read_layers, route
 from tocsin.spice import Runner
-from tocsin.xtalk import XtalkError
+from tocsin.xtalk import delay, glitch
+from tocsin.xtalk.glitch import XtalkError
+from tocsin.xtalk.nets import Point, read_layers, route
 
 ROOT = Path(__file__).resolve().parent.parent
 DFF = "DFFHQNx1_ASAP7_75t_R"
@@ -43,7 +43,7 @@ def close(value, rel=1e-9):
 ])
 def test_pick(kind, arrivals, kept):
     offsets = [index * 15e-12 for index in range(len(arrivals))]
-    assert xtalk_delay.pick(kind, offsets, [arrival * 1e-12 for arrival in arrivals]) == kept
+    assert delay.pick(kind, offsets, [arrival * 1e-12 for arrival in arrivals]) == kept
 
 
 @pytest.mark.parametrize("kind, offsets, arrivals, message", [
@@ -54,7 +54,7 @@ def test_pick(kind, arrivals, kept):
 ])
 def test_pick_bad_input(kind, offsets, arrivals, message):
     with pytest.raises(XtalkError, match=message):
-        xtalk_delay.pick(kind, offsets, arrivals)
+        delay.pick(kind, offsets, arrivals)
 
 
 # SEARCH
@@ -69,7 +69,7 @@ def synthetic(change_ps, calls=None):
 
 
 def search(kind, change_ps, calls=None, **options):
-    return xtalk_delay.search(kind, QUIET_S, synthetic(change_ps, calls), offsets_ps=LIST_PS,
+    return delay.search(kind, QUIET_S, synthetic(change_ps, calls), offsets_ps=LIST_PS,
                               **options)
 
 
@@ -150,7 +150,7 @@ def test_search_extends_to_a_late_cliff(kind, sign):
 @pytest.mark.parametrize("kind, sign", [("against", 1), ("with", -1)])
 def test_search_still_moving_past_the_limit(kind, sign):
     moved = re.escape(f"{sign * 84:+g}")
-    with pytest.raises(XtalkError, match=rf"^case: {xtalk_delay.KINDS[kind]}: the far end still "
+    with pytest.raises(XtalkError, match=rf"^case: {delay.KINDS[kind]}: the far end still "
                                          rf"moves {moved} ps at offset \+90 ps, 2 offsets"):
         search(kind, late_cliff(sign), limit=2, where="case")
 
@@ -185,7 +185,7 @@ def opposite_with_late_tail(sign):
 @pytest.mark.parametrize("change, end, where", [(falling_from_first, "first", "-420 ps"),
                                                 (opposite_with_late_tail, "last", "\\+60 ps")])
 def test_search_kept_at_an_end(kind, sign, change, end, where):
-    with pytest.raises(XtalkError, match=f"^case: {xtalk_delay.KINDS[kind]}: the kept offset "
+    with pytest.raises(XtalkError, match=f"^case: {delay.KINDS[kind]}: the kept offset "
                                          f"{where} is the {end} of the sweep"):
         search(kind, change(sign), where="case")
 
@@ -222,18 +222,18 @@ def test_search_grows_at_its_early_end(kind, sign):
 ])
 def test_search_bad_simulate(simulate, message):
     with pytest.raises(XtalkError, match=message):
-        xtalk_delay.search("against", QUIET_S, simulate, offsets_ps=LIST_PS)
+        delay.search("against", QUIET_S, simulate, offsets_ps=LIST_PS)
 
 
 @pytest.mark.parametrize("kind, offsets_ps, message", [
-    ("quiet", xtalk_delay.OFFSETS_PS, "kind 'quiet'"),
+    ("quiet", delay.OFFSETS_PS, "kind 'quiet'"),
     ("against", (0, 15), "not three or more, rising"),
     ("with", (0, 15, 15), "not three or more, rising"),
     ("with", (30, 15, 45), "not three or more, rising"),
 ])
 def test_search_bad_list(kind, offsets_ps, message):
     with pytest.raises(XtalkError, match=message):
-        xtalk_delay.search(kind, QUIET_S, synthetic(cliff_at(1, 7.0)), offsets_ps=offsets_ps)
+        delay.search(kind, QUIET_S, synthetic(cliff_at(1, 7.0)), offsets_ps=offsets_ps)
 
 
 # SEARCHES SIDE BY SIDE
@@ -261,7 +261,7 @@ def test_drive_in_lockstep():
     calls = []
     searches = {"a": asking([[1.0, 2.0], [3.0]]), "b": asking([[10.0], [20.0, 30.0]]),
                 "c": asking([])}
-    found = xtalk_delay.drive(searches, doubling(calls))
+    found = delay.drive(searches, doubling(calls))
 
     assert calls == [{"a": [1.0, 2.0], "b": [10.0]}, {"a": [3.0], "b": [20.0, 30.0]}]
     assert found == {"a": {"answers": [[2.0, 4.0], [6.0]]},
@@ -270,16 +270,16 @@ def test_drive_in_lockstep():
 
 def test_drive_with_nothing_to_ask():
     calls = []
-    assert xtalk_delay.drive({"c": asking([])}, doubling(calls)) == {"c": {"answers": []}}
+    assert delay.drive({"c": asking([])}, doubling(calls)) == {"c": {"answers": []}}
     assert calls == []
 
 
 def test_guarded_error_ends_its_own_search():
     calls = []
-    searches = {"a": xtalk_delay.guarded(asking([[1.0], [2.0], [3.0]])),
-                "b": xtalk_delay.guarded(asking([[10.0], [20.0]]))}
+    searches = {"a": delay.guarded(asking([[1.0], [2.0], [3.0]])),
+                "b": delay.guarded(asking([[10.0], [20.0]]))}
     failing = ("b", XtalkError("deck_b.sp: no value of far_0"))
-    found = xtalk_delay.drive(searches, doubling(calls, failing))
+    found = delay.drive(searches, doubling(calls, failing))
 
     assert calls == [{"a": [1.0], "b": [10.0]}, {"a": [2.0]}, {"a": [3.0]}]
     assert found == {"a": {"answers": [[2.0], [4.0], [6.0]]},
@@ -289,7 +289,7 @@ def test_guarded_error_ends_its_own_search():
 def test_unguarded_error_stops_the_drive():
     failing = ("b", XtalkError("deck_b.sp: no value of far_0"))
     with pytest.raises(XtalkError, match="^deck_b.sp: no value of far_0$"):
-        xtalk_delay.drive({"a": asking([[1.0], [2.0]]), "b": asking([[10.0], [20.0]])},
+        delay.drive({"a": asking([[1.0], [2.0]]), "b": asking([[10.0], [20.0]])},
                           doubling([], failing))
 
 
@@ -297,22 +297,22 @@ def test_guarded_passes_other_exceptions():
     # only XtalkError is a case's own failure, anything else is a fault of the run
     failing = ("a", ValueError("garbled"))
     with pytest.raises(ValueError, match="garbled"):
-        xtalk_delay.drive({"a": xtalk_delay.guarded(asking([[1.0], [2.0]]))},
+        delay.drive({"a": delay.guarded(asking([[1.0], [2.0]]))},
                           doubling([], failing))
 
 
 # Two offset searches of different cases that take the same rounds share every call
 def test_drive_two_offset_searches():
     calls = []
-    searches = {kind: xtalk_delay.search_steps(kind, QUIET_S, LIST_PS, refine=2)
-                for kind in xtalk_delay.KINDS}
+    searches = {kind: delay.search_steps(kind, QUIET_S, LIST_PS, refine=2)
+                for kind in delay.KINDS}
     changes = {"against": cliff_at(1, 7.0), "with": cliff_at(-1, 7.0)}
 
     def simulate_all(requests):
         calls.append({key: len(offsets) for key, offsets in requests.items()})
         return {key: synthetic(changes[key])(offsets) for key, offsets in requests.items()}
 
-    found = xtalk_delay.drive(searches, simulate_all)
+    found = delay.drive(searches, simulate_all)
     assert calls == [{"against": 13, "with": 13}] + [{"against": 2, "with": 2}] * 2
     for kind, sign in (("against", 1), ("with", -1)):
         assert relative_ps(found[kind]) == close((3.75, sign * 44.75), rel=1e-6)
@@ -335,7 +335,7 @@ def delay_values(edge, **changes):
 
 
 def read(edge, **changes):
-    return xtalk_delay.read_delays(delay_values(edge, **changes), "deck.sp", CASES, VDD, edge)
+    return delay.read_delays(delay_values(edge, **changes), "deck.sp", CASES, VDD, edge)
 
 
 @pytest.mark.parametrize("edge", EDGES)
@@ -361,7 +361,7 @@ def test_read_far_end_at_start_inside(edge, offset):
 @pytest.mark.parametrize("offset", [0.00701, -0.00701])
 def test_read_far_end_at_start_off_rail(edge, offset):
     start = 0.0 if edge == "rise" else VDD
-    label = re.escape(xtalk_delay.case_label(*CASES[1]))
+    label = re.escape(delay.case_label(*CASES[1]))
     with pytest.raises(XtalkError, match=f"^deck.sp: {label}: far end at .* at t = 0, off its"):
         read(edge, far0_1=start + offset)
 
@@ -377,19 +377,19 @@ def test_read_settled_inside(edge, offset):
 @pytest.mark.parametrize("offset", [0.0701, -0.0701])
 def test_read_not_settled(edge, offset):
     end = VDD if edge == "rise" else 0.0
-    label = re.escape(xtalk_delay.case_label(*CASES[1]))
+    label = re.escape(delay.case_label(*CASES[1]))
     with pytest.raises(XtalkError, match=f"{label}: far end at .* end of the window, not settled"):
         read(edge, end_1=end + offset)
 
 
 @pytest.mark.parametrize("edge", EDGES)
-@pytest.mark.parametrize("name", [f"{name}_{index}" for name in xtalk_delay.MEASURES
+@pytest.mark.parametrize("name", [f"{name}_{index}" for name in delay.MEASURES
                                   for index in (0, 1)])
 def test_read_missing(edge, name):
     values = delay_values(edge)
     del values["measures"][name]
     with pytest.raises(XtalkError, match=f"no value of {name}$"):
-        xtalk_delay.read_delays(values, "deck.sp", CASES, VDD, edge)
+        delay.read_delays(values, "deck.sp", CASES, VDD, edge)
     with pytest.raises(XtalkError, match=f"no value of {name}$"):
         read(edge, **{name: math.nan})
 
@@ -403,7 +403,7 @@ def test_read_arrival_at_the_clock(name):
 
 def test_read_unknown_edge():
     with pytest.raises(XtalkError, match="edge 'middle'"):
-        xtalk_delay.read_delays(delay_values("rise"), "deck.sp", CASES, VDD, "middle")
+        delay.read_delays(delay_values("rise"), "deck.sp", CASES, VDD, "middle")
 
 
 @pytest.mark.parametrize("edge", EDGES)
@@ -425,7 +425,7 @@ def test_read_clock_inside(edge, shift_ps):
 @pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("shift_ps, found", [(0.0101, "212.5101"), (-0.0101, "212.4899")])
 def test_read_clock_off(edge, shift_ps, found):
-    label = re.escape(xtalk_delay.case_label(*CASES[1]))
+    label = re.escape(delay.case_label(*CASES[1]))
     with pytest.raises(XtalkError, match=f"^deck.sp: {label}: the clock crosses 50% at {found} "
                                          r"ps, not at 212.5000 ps$"):
         read(edge, clk_1=(212.5 + shift_ps) * 1e-12)
@@ -438,7 +438,7 @@ def built(kit, tt_corner, tmp_path_factory):
     layers = read_layers(kit.setrc_file, read_header(kit.header_file))
 
     def deck(edge, cases, form="rc", cell=DFF):
-        return xtalk_delay.delay_deck(kit, tt_corner, cell, netlist, edge, form, cases, layers,
+        return delay.delay_deck(kit, tt_corner, cell, netlist, edge, form, cases, layers,
                                       FAR_F, WINDOW_OHM)
     return {"deck": deck, "layers": layers}
 
@@ -517,7 +517,7 @@ def test_deck_window(built):
     cases = [(POINT, "quiet", None), (POINT, "against", 150e-12), (POINT, "against", 250e-12)]
     deck, _ = built["deck"]("rise", cases)
     stops = [float(lines[1].split()[2]) for _, lines in transient_blocks(deck.text)]
-    quiet = xtalk.window(POINT, built["layers"], FAR_F, WINDOW_OHM)
+    quiet = glitch.window(POINT, built["layers"], FAR_F, WINDOW_OHM)
 
     assert stops[0] == close(quiet + 400e-12, rel=1e-5)
     assert stops[1] == close(quiet + 400e-12, rel=1e-5)
@@ -544,7 +544,7 @@ def test_deck_bad_case(built, edge, cases, kwargs, message):
 
 
 # REFERENCE
-MID_PS = xtalk_delay.OFFSETS_PS[len(xtalk_delay.OFFSETS_PS) // 2]
+MID_PS = delay.OFFSETS_PS[len(delay.OFFSETS_PS) // 2]
 # An aggressor against a rising victim 15 ps after its quiet far-end arrival pushes the far end
 # back under 50% once it has crossed, so the waveform crosses three times
 LATE_PS = 15
@@ -562,8 +562,8 @@ def bench(kit, tt_corner, tmp_path_factory):
 
     def deck(edge, cases, name):
         # the window is sized by the device that drives the new level
-        resistance = xtalk.window_resistance(model, "high" if edge == "rise" else "low")
-        made, kept = xtalk_delay.delay_deck(kit, tt_corner, DFF, netlist, edge, "rc", cases,
+        resistance = glitch.window_resistance(model, "high" if edge == "rise" else "low")
+        made, kept = delay.delay_deck(kit, tt_corner, DFF, netlist, edge, "rc", cases,
                                             layers, FAR_F, resistance)
         made.name += f"_{name}"
         return made, kept
@@ -572,7 +572,7 @@ def bench(kit, tt_corner, tmp_path_factory):
         results = runner.run([made for made, _ in decks], label=label)
         found = []
         for (made, kept), result in zip(decks, results):
-            figures = xtalk_delay.read_delays(result, made.path, kept, tt_corner.vdd,
+            figures = delay.read_delays(result, made.path, kept, tt_corner.vdd,
                                               "rise" if "/rise_" in made.name else "fall")
             print(f"{made.name}: {made.transients} transients, {result['seconds']:.2f} s of "
                   f"ngspice CPU, {result['seconds'] / made.transients:.2f} s each")
@@ -724,7 +724,7 @@ def test_arrivals_agree_with_the_waveform(mid):
 # FULL SEARCH
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", EDGES)
-@pytest.mark.parametrize("kind", list(xtalk_delay.KINDS))
+@pytest.mark.parametrize("kind", list(delay.KINDS))
 def test_search_on_the_reference(bench, quiet, edge, kind):
     figures_at = {}
     seconds = []
@@ -743,7 +743,7 @@ def test_search_on_the_reference(bench, quiet, edge, kind):
         return arrivals
 
     quiet_far = quiet[edge]["far_s_abs"]
-    found = xtalk_delay.search(kind, quiet_far, simulate, where=f"{POINT.label}, {edge}")
+    found = delay.search(kind, quiet_far, simulate, where=f"{POINT.label}, {edge}")
     for offset, arrival in zip(found["offsets_s"], found["arrivals_s"]):
         print(f"{edge} {kind} at {(offset - quiet_far) * 1e12:+9.4f} ps: change "
               f"{(arrival - quiet_far) * 1e12:+8.3f} ps")

@@ -6,12 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tocsin import xtalk
 from tocsin.kit import read_header
-from tocsin.nets import HELD_OUT, Point, read_layers
 from tocsin.spice import Runner, max_step
-from tocsin.xtalk import XtalkError
-from tocsin.xtalk_network import holding_table, network_deck, read_network
+from tocsin.xtalk import glitch
+from tocsin.xtalk.glitch import XtalkError
+from tocsin.xtalk.nets import HELD_OUT, Point, read_layers
+from tocsin.xtalk.network import holding_table, network_deck, read_network
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "models" / "tt" / "DFFHQNx1_ASAP7_75t_R.json"
@@ -44,7 +44,7 @@ def layers(kit):
 
 
 def stop_of(model, layers, held):
-    return xtalk.window(POINT, layers, FAR_LOAD_F, xtalk.window_resistance(model, held))
+    return glitch.window(POINT, layers, FAR_LOAD_F, glitch.window_resistance(model, held))
 
 
 def deck_of(model, layers, tt_corner, held, point=POINT, **changes):
@@ -56,8 +56,8 @@ def deck_of(model, layers, tt_corner, held, point=POINT, **changes):
 
 
 def predicted(model, layers, tt_corner, held):
-    hold = xtalk.holding_current(model, held, tt_corner.vdd)
-    return xtalk.predicted_glitch(POINT, layers, FAR_LOAD_F, COUT_HOLD_F[held], hold, held,
+    hold = glitch.holding_current(model, held, tt_corner.vdd)
+    return glitch.predicted_glitch(POINT, layers, FAR_LOAD_F, COUT_HOLD_F[held], hold, held,
                                   tt_corner.vdd, stop_of(model, layers, held))
 
 
@@ -111,7 +111,7 @@ def test_holder_restores_the_rail(model, layers, tt_corner, held):
     assert above < 0 < below
 
     # the same current the prediction puts into the near end
-    hold = xtalk.holding_current(model, held, vdd)
+    hold = glitch.holding_current(model, held, vdd)
     for victim in np.linspace(rail - 0.3, rail + 0.3, 13).tolist():
         assert current_into_near(holder, victim, vdd) == pytest.approx(hold(victim), rel=1e-9,
                                                                        abs=1e-15)
@@ -160,17 +160,17 @@ def stamp(circuit, parameters, index, size):
 @pytest.mark.parametrize("held", ["low", "high"])
 def test_deck_is_the_network(model, layers, tt_corner, point, held):
     text = deck_of(model, layers, tt_corner, held, point=point).text
-    net = xtalk.network(point, layers, FAR_LOAD_F, COUT_HOLD_F[held])
+    net = glitch.network(point, layers, FAR_LOAD_F, COUT_HOLD_F[held])
     capacitance, conductance, parameters = stamped(text, net.count)
     assert capacitance == pytest.approx(net.capacitance, rel=1e-5, abs=1e-21)
     assert conductance == pytest.approx(net.conductance, rel=1e-5, abs=1e-9)
 
     ramp = AGGRESSOR.search(text)
     start, end = (0.0, tt_corner.vdd) if held == "low" else (tt_corner.vdd, 0.0)
-    assert [float(word) for word in ramp.group(1, 2, 3, 4, 6)] == [0, start, xtalk.LEAD_S, start,
+    assert [float(word) for word in ramp.group(1, 2, 3, 4, 6)] == [0, start, glitch.LEAD_S, start,
                                                                     end]
     assert float(ramp.group(5)) + parameters["tr"] == pytest.approx(
-        xtalk.LEAD_S + point.slew_ps * 1e-12, rel=1e-6, abs=0)
+        glitch.LEAD_S + point.slew_ps * 1e-12, rel=1e-6, abs=0)
 
 
 # INPUTS
@@ -201,7 +201,7 @@ def test_unknown_held(model):
 
 def test_window_limit(model, layers, tt_corner):
     step = max_step(POINT.slew_ps * 1e-12)
-    ramp_end = xtalk.LEAD_S + POINT.slew_ps * 1e-12
+    ramp_end = glitch.LEAD_S + POINT.slew_ps * 1e-12
     with pytest.raises(XtalkError):
         deck_of(model, layers, tt_corner, "low", stop_s=ramp_end + 2 * step - 0.01e-12)
     deck_of(model, layers, tt_corner, "low", stop_s=ramp_end + 2 * step + 0.01e-12)

@@ -5,13 +5,13 @@ import numpy as np
 import pytest
 from scipy import linalg
 
-from tocsin import xtalk, xtalk_delay
-from tocsin.nets import TRAINING, Layer, Point
-from tocsin.xtalk_switch import (FIT_GRID_OHM, SwitchError, Victim, arrivals, bound_ps,
-                                 checked_tables, compare_cases, edge_figures, edge_victim, far_arrival, figures,
-                                 fit_input, input_line, last_crossing, levels, mean_input_line,
-                                 model_stage, predict_switch, predicted_cases, prediction_pool,
-                                 ramp, stored_tables, worst_row)
+from tocsin.xtalk import delay, glitch
+from tocsin.xtalk.nets import TRAINING, Layer, Point
+from tocsin.xtalk.switch import (FIT_GRID_OHM, SwitchError, Victim, arrivals, bound_ps,
+                                 checked_tables, compare_cases, edge_figures, edge_victim,
+                                 far_arrival, figures, fit_input, input_line, last_crossing,
+                                 levels, mean_input_line, model_stage, predict_switch,
+                                 predicted_cases, prediction_pool, ramp, stored_tables, worst_row)
 
 VDD = 0.7
 LAYERS = {"M2": Layer("M2", 46.2311, 0.184542e-15), "M3": Layer("M3", 36.3251, 0.153955e-15)}
@@ -114,7 +114,7 @@ def test_linear_stage_against_expm():
     time, pin, far = predict_switch(POINT, LAYERS, 0.5e-15, cout, cgd, linear_tables(), stage,
                                     "fall", "quiet", None, VDD, stop)
 
-    net = xtalk.network(POINT, LAYERS, 0.5e-15, cout - cgd)
+    net = glitch.network(POINT, LAYERS, 0.5e-15, cout - cgd)
     size = 2 * net.count + 1
     capacitance = np.zeros((size, size))
     conductance = np.zeros((size, size))
@@ -314,7 +314,7 @@ def fit_references(ohm):
     stage = dict(STAGE, start_s=FIT_START_S, ohm=ohm)
     quiet = far_arrival((victim, stage, POINT, "quiet", None))
     reference = {"quiet": {"far_s_abs": quiet}}
-    for kind in xtalk_delay.KINDS:
+    for kind in delay.KINDS:
         offset = quiet - 10e-12
         reference[kind] = {"offset_s": offset,
                            "far_s": far_arrival((victim, stage, POINT, kind, offset))}
@@ -588,7 +588,7 @@ def test_edge_figures_without_training():
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_opposing_kick_stays_inside_the_tables(edge):
     from pathlib import Path
-    from tocsin.xtalk_switch import edge_victim, far_arrival, model_stage, predict_switch
+    from tocsin.xtalk.switch import edge_victim, far_arrival, model_stage, predict_switch
 
     root = Path(__file__).resolve().parent.parent
     model = json.loads((root / "models" / "tt" / "DFFHQNx1_ASAP7_75t_R.json").read_text())
@@ -598,7 +598,7 @@ def test_opposing_kick_stays_inside_the_tables(edge):
     quiet = far_arrival((victim, stage, point, "quiet", None))
     assert not isinstance(quiet, Exception), quiet
     offset = quiet - 30e-12
-    stop = xtalk_delay.case_stop(point, LAYERS, 0.5119e-15, victim.window_ohm,
+    stop = delay.case_stop(point, LAYERS, 0.5119e-15, victim.window_ohm,
                                  offset - point.slew_ps * 0.5e-12)
     _, pin, _ = predict_switch(point, LAYERS, 0.5119e-15, victim.cout_hold_f, victim.cgd_f,
                                victim.tables, stage, edge, "against", offset, VDD, stop)

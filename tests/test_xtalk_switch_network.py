@@ -7,13 +7,14 @@ import pytest
 from scipy.interpolate import RegularGridInterpolator
 
 from test_xtalk_network import stamp
-from tocsin import device_table, xtalk
 from tocsin.kit import read_header, trace_output_stage
-from tocsin.nets import Point, read_layers
 from tocsin.spice import Deck, Runner, deck_key, digests
-from tocsin.xtalk import XtalkError
-from tocsin.xtalk_switch import predicted_arrivals
-from tocsin.xtalk_switch_network import MEASURES, network_deck, read_network, table_text
+from tocsin.stage import device_table
+from tocsin.xtalk import glitch
+from tocsin.xtalk.glitch import XtalkError
+from tocsin.xtalk.nets import Point, read_layers
+from tocsin.xtalk.switch import predicted_arrivals
+from tocsin.xtalk.switch_network import MEASURES, network_deck, read_network, table_text
 
 DFF = "DFFHQNx1_ASAP7_75t_R"
 POINT = Point("rc", "M2", 70, 0.4, 30, 600)
@@ -210,7 +211,7 @@ def stamped(text, count):
 @pytest.mark.parametrize("point", [POINT, Point("pi", "M2", 70, 0.6, 30, 200)], ids=["rc", "pi"])
 def test_deck_is_the_network(layers, tt_corner, tmp_path, point):
     text = deck_of(layers, tt_corner, tmp_path, point=point).text
-    net = xtalk.network(point, layers, FAR_LOAD_F, COUT_HOLD_F - CGD_F)
+    net = glitch.network(point, layers, FAR_LOAD_F, COUT_HOLD_F - CGD_F)
     count = net.count
     capacitance = np.zeros((2 * count + 1, 2 * count + 1))
     conductance = np.zeros_like(capacitance)
@@ -258,7 +259,7 @@ def test_sources(layers, tt_corner, tmp_path, edge, aggressor):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_measures(layers, tt_corner, tmp_path, edge):
     deck = deck_of(layers, tt_corner, tmp_path, edge=edge)
-    count = xtalk.network(POINT, layers, FAR_LOAD_F, COUT_HOLD_F).count
+    count = glitch.network(POINT, layers, FAR_LOAD_F, COUT_HOLD_F).count
     found = dict(MEASURE.findall(deck.text))
     assert found == {"pin": f"when v(out)=0.35 {edge}=last",
                      "far": f"when v(vic{count - 1})=0.35 {edge}=last",

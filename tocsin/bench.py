@@ -5,9 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import liberty, nets, verdicts, waveform, xtalk, xtalk_delay, xtalk_switch
+from tocsin.cell import liberty
+from tocsin.corners import kit_corners
 from tocsin.kit import CELLS, Kit, KitError, joined_lines, read_header, trace_output_stage
 from tocsin.spice import Runner, SpiceError, run_job
+from tocsin.stage import verdicts, waveform
+from tocsin.xtalk import delay, glitch, nets, switch
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER",
                "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -130,7 +133,7 @@ def model_cells(folder):
 # BENCH
 def checked_corner(kit, found):
     """tocsin's corner of signoff's name, at signoff's supply and temperature."""
-    corners = kit.corners()
+    corners = kit_corners(kit)
     if found["corner"] not in corners:
         raise BenchError(f"corner {found['corner']} is not one of {', '.join(corners)}")
     corner = corners[found["corner"]]
@@ -210,7 +213,7 @@ def xtalk_bench(environ, root="."):
     model_path = root / "models" / corner.name / f"{XTALK_CELL}.json"
     try:
         model = json.loads(model_path.read_text())
-        couts = {held: model["cout_hold"][f"{held}_fF"] * 1e-15 for held in xtalk.HELD}
+        couts = {held: model["cout_hold"][f"{held}_fF"] * 1e-15 for held in glitch.HELD}
         tables = model["switching"]["tables"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BenchError(f"{model_path}: no holding tables, cout_hold or device tables "
@@ -220,17 +223,17 @@ def xtalk_bench(environ, root="."):
     layers = nets.read_layers(kit.setrc_file, header)
     try:
         load = liberty.read_pin_capacitance_f(root / "lib" / corner.name /
-                                              f"{xtalk.FAR_CELL}.lib", xtalk.FAR_CELL,
-                                              xtalk.FAR_PIN)
+                                              f"{glitch.FAR_CELL}.lib", glitch.FAR_CELL,
+                                              glitch.FAR_PIN)
     except liberty.LibertyError as error:
         raise BenchError(str(error)) from None
 
     decks = []
     for held in helds:
         for form in nets.FORMS:
-            deck, points = xtalk.glitch_deck(kit, corner, XTALK_CELL, found["netlist"], held, form,
+            deck, points = glitch.glitch_deck(kit, corner, XTALK_CELL, found["netlist"], held, form,
                                              nets.HELD_OUT, layers, load,
-                                             xtalk.window_resistance(model, held),
+                                             glitch.window_resistance(model, held),
                                              models=found["header"])
             decks.append((held, deck, points))
     cache = environ.get("TOCSIN_CACHE") or root / "build" / "cache"
@@ -240,14 +243,14 @@ def xtalk_bench(environ, root="."):
 
     rows = []
     for (held, deck, points), result in zip(decks, results):
-        references = xtalk.read_glitches(result, deck.path, points, held, corner.vdd)
-        hold = xtalk.holding_current(model, held, corner.vdd)
-        resistance = xtalk.window_resistance(model, held)
-        predictions = [xtalk.predicted_glitch(point, layers, load, couts[held], hold, held,
+        references = glitch.read_glitches(result, deck.path, points, held, corner.vdd)
+        hold = glitch.holding_current(model, held, corner.vdd)
+        resistance = glitch.window_resistance(model, held)
+        predictions = [glitch.predicted_glitch(point, layers, load, couts[held], hold, held,
                                               corner.vdd,
-                                              xtalk.window(point, layers, load, resistance))
+                                              glitch.window(point, layers, load, resistance))
                        for point in points]
-        rows += xtalk.compare(points, references, predictions, held)
+        rows += glitch.compare(points, references, predictions, held)
     switching, networks = switching_bench(runner, kit, corner, found, model, tables, layers,
                                           load, edges)
     return {"glitch": rows, "switching": switching, "networks": networks}, runner.transients
@@ -283,10 +286,10 @@ def switching_bench(runner, kit, corner, found, model, tables, layers, load, edg
     references = {}
     for edge, (quiet_only, searched) in lists.items():
         held = "high" if edge == "rise" else "low"
-        plan = (found["netlist"], xtalk.window_resistance(model, held))
-        for kinds, points in (((), quiet_only), (tuple(xtalk_delay.KINDS), searched)):
+        plan = (found["netlist"], glitch.window_resistance(model, held))
+        for kinds, points in (((), quiet_only), (tuple(delay.KINDS), searched)):
             if points:
-                references.update(xtalk_delay.simulated_cases(
+                references.update(delay.simulated_cases(
                     runner, kit, corner, {(XTALK_CELL, edge): plan + (points,)}, layers, load,
                     models=found["header"], label="switching", kinds=kinds))
 
@@ -298,15 +301,15 @@ def switching_bench(runner, kit, corner, found, model, tables, layers, load, edg
         return mapper(function, tasks)
 
     rows = []
-    with xtalk_switch.prediction_pool(len(os.sched_getaffinity(0))) as mapper:
+    with switch.prediction_pool(len(os.sched_getaffinity(0))) as mapper:
         for edge, (quiet_only, searched) in lists.items():
-            victim = xtalk_switch.edge_victim(model, tables, edge, layers, load, corner.vdd)
-            stage = xtalk_switch.model_stage(model, edge)
-            predicted = xtalk_switch.predicted_cases(victim, stage, quiet_only, counted, kinds=())
+            victim = switch.edge_victim(model, tables, edge, layers, load, corner.vdd)
+            stage = switch.model_stage(model, edge)
+            predicted = switch.predicted_cases(victim, stage, quiet_only, counted, kinds=())
             if searched:
-                predicted.update(xtalk_switch.predicted_cases(victim, stage, searched, counted))
+                predicted.update(switch.predicted_cases(victim, stage, searched, counted))
             simulated = {point: references[(XTALK_CELL, edge, point)] for point in nets.HELD_OUT}
-            rows += xtalk_switch.compare_cases(nets.HELD_OUT, edge, simulated, predicted)
+            rows += switch.compare_cases(nets.HELD_OUT, edge, simulated, predicted)
     return rows, sum(solved)
 
 
@@ -316,8 +319,8 @@ def xtalk_report(found, transients):
              f"{row['reference']['peak_pct_vdd']:+.3f}% of VDD over {row['reference']['width_ps']:.2f} "
              f"ps, predicted {row['predicted']['peak_pct_vdd']:+.3f}% over "
              f"{row['predicted']['width_ps']:.2f} ps" for row in rows]
-    peak = xtalk.worst(rows, "peak_error_pct_vdd")
-    width = xtalk.worst(rows, "width_ratio")
+    peak = glitch.worst(rows, "peak_error_pct_vdd")
+    width = glitch.worst(rows, "width_ratio")
     lines += [f"worst peak error {peak['peak_error_pct_vdd']:+.3f}% of VDD: held {peak['held']}, "
               f"{peak['point'].label}",
               f"worst width error {width['width_error_ps']:+.3f} ps: held {width['held']}, "
@@ -331,7 +334,7 @@ def xtalk_report(found, transients):
             continue
         text = (f"{where}: quiet delay simulated {row['delay_simulated_ps']:.2f} ps, predicted "
                 f"{row['delay_predicted_ps']:.2f} ps")
-        for kind, name in xtalk_delay.KINDS.items():
+        for kind, name in delay.KINDS.items():
             if kind in row:
                 change = row[kind]
                 text += (f"; {name} simulated {change['simulated_ps']:+.2f} ps at "
@@ -339,12 +342,12 @@ def xtalk_report(found, transients):
                          f"{change['predicted_ps']:+.2f} ps at "
                          f"{change['predicted_offset_ps']:+.2f} ps")
         lines.append(text)
-    figures = xtalk_switch.figures(switching)
-    delay = xtalk_switch.worst_row(switching)
-    lines.append(f"worst quiet delay error {delay['delay_error_ps']:+.3f} ps: {delay['edge']} "
-                 f"output, {delay['point'].label}")
-    for kind, name in xtalk_delay.KINDS.items():
-        row = xtalk_switch.worst_row(switching, kind)
+    figures = switch.figures(switching)
+    slowest = switch.worst_row(switching)
+    lines.append(f"worst quiet delay error {slowest['delay_error_ps']:+.3f} ps: "
+                 f"{slowest['edge']} output, {slowest['point'].label}")
+    for kind, name in delay.KINDS.items():
+        row = switch.worst_row(switching, kind)
         lines.append(f"worst {name} error {row[kind]['error_ps']:+.3f} ps: {row['edge']} output, "
                      f"{row['point'].label}")
     if transients > CELL_RUNS or found["networks"] > NETWORK_RUNS:
@@ -389,7 +392,7 @@ def main(argv=None):
         rows, transients = run(os.environ)
         print("\n".join(write(rows, transients)))
     except (BenchError, KitError, SpiceError, verdicts.VerdictError, waveform.WaveformError,
-            xtalk.XtalkError, nets.NetError) as error:
+            glitch.XtalkError, nets.NetError) as error:
         print(f"bench {name}: {error}", file=sys.stderr)
         return 1
     except OSError as error:

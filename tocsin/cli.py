@@ -7,18 +7,17 @@ import re
 import sys
 from pathlib import Path
 
-from tocsin import (buffer, device, device_table, liberty, nets, pairs, sizing, verdicts, verilog,
-                    views, waveform, xtalk, xtalk_delay, xtalk_switch)
-from tocsin.kit import (CELLS, CORNER_NAMES, Kit, KitError, cell_area, read_header,
-                        write_cell_netlist)
+from tocsin import views
+from tocsin.cell import liberty, verilog
+from tocsin.cell.pin_cap import pin_cap_deck, read_pin_caps
+from tocsin.cell.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
+                                clock_to_q_decks, window_deck, window_from)
+from tocsin.corners import BUILT, CORNER_NAMES, kit_corners
+from tocsin.kit import CELLS, Kit, KitError, cell_area, read_header, write_cell_netlist
 from tocsin.spice import (Interrupted, Runner, SpiceError, interrupts_ignored, ngspice_version,
                           run_id, version_probes)
-from tocsin.pin_cap import pin_cap_deck, read_pin_caps
-from tocsin.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
-                           clock_to_q_decks, window_deck, window_from)
-
-# every cell gets its output-stage buffer model; Liberty and Verilog are written for the flops
-BUILT = {"tt": list(CELLS)}
+from tocsin.stage import buffer, device, device_table, sizing, verdicts, waveform
+from tocsin.xtalk import delay, glitch, nets, pairs, switch
 
 # the comment block that names the run, at the top of a Liberty or Verilog file
 RUN_BANNER = {
@@ -112,7 +111,7 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     waves = {cell: (waveform.cgd_deck(corner, buffers[cell][0]),
                     waveform.step_deck(corner, buffers[cell][0])) for cell in cells}
     inverters = sizing.sizing_decks(kit, corner, build / "netlist")
-    switching = [cell for cell in cells if cell in xtalk_delay.SWITCHING]
+    switching = [cell for cell in cells if cell in delay.SWITCHING]
     tables = {cell: device_table.table_deck(corner, buffers[cell][0]) for cell in switching}
 
     # The window decks lead the first batch, since the clock-to-Q rows of the second wait on them
@@ -164,12 +163,12 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     rows = switching_figures(runner, kit, corner, header, build, stage_models, device_tables,
                              load)
     for cell in cells:
-        edges = {edge: rows[(cell, edge)] for edge in xtalk_switch.EDGES if (cell, edge) in rows}
+        edges = {edge: rows[(cell, edge)] for edge in switch.EDGES if (cell, edge) in rows}
         stage_models[cell]["verdicts"] = verdicts.model_verdicts(
             stage_models[cell], figures[cell]["rows"]["table"], edges)
         outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_models[cell])
-    outputs[out / "reports" / f"xtalk.{name}.md"] = (xtalk.report_text(corner, figures, run)
-                                                       + xtalk_switch.report_text(cells, rows))
+    outputs[out / "reports" / f"xtalk.{name}.md"] = (glitch.report_text(corner, figures, run)
+                                                       + switch.report_text(cells, rows))
 
     # Liberty and Verilog of every flop
     for cell in flops:
@@ -192,12 +191,12 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
 def far_load(results, caps, corner, out):
     """The D pin capacitance of our DFFHQNx1 Liberty in F, at each far end: from this run's
     pin capacitance deck, or else from the Liberty in out."""
-    cell = xtalk.FAR_CELL
+    cell = glitch.FAR_CELL
     if cell in caps:
         pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
-        return liberty.pin_capacitance(pins[xtalk.FAR_PIN]) * 1e-15
+        return liberty.pin_capacitance(pins[glitch.FAR_PIN]) * 1e-15
     path = out / "lib" / corner.name / f"{cell}.lib"
-    return liberty.read_pin_capacitance_f(path, cell, xtalk.FAR_PIN)
+    return liberty.read_pin_capacitance_f(path, cell, glitch.FAR_PIN)
 
 
 def xtalk_decks(kit, corner, cells, header, build, stage_models, load):
@@ -207,13 +206,13 @@ def xtalk_decks(kit, corner, cells, header, build, stage_models, load):
     plans = {}
     for cell in cells:
         netlist = write_cell_netlist(kit, cell, build / "netlist")
-        helds = [held for held in xtalk.HELD if held in xtalk.HOLD_PINS[cell]]
+        helds = [held for held in glitch.HELD if held in glitch.HOLD_PINS[cell]]
         plan = {"layers": layers, "load": load, "helds": helds, "couts": {}, "glitches": []}
         for held in helds:
-            plan["couts"][held] = xtalk.cout_hold_deck(kit, corner, cell, netlist, held)
-            resistance = xtalk.window_resistance(stage_models[cell], held)
+            plan["couts"][held] = glitch.cout_hold_deck(kit, corner, cell, netlist, held)
+            resistance = glitch.window_resistance(stage_models[cell], held)
             for form in nets.FORMS:
-                deck, listed = xtalk.glitch_deck(kit, corner, cell, netlist, held, form, points,
+                deck, listed = glitch.glitch_deck(kit, corner, cell, netlist, held, form, points,
                                                  layers, load, resistance)
                 plan["glitches"].append((held, deck, listed))
         plan["decks"] = list(plan["couts"].values()) + [deck for _, deck, _ in plan["glitches"]]
@@ -223,21 +222,21 @@ def xtalk_decks(kit, corner, cells, header, build, stage_models, load):
 
 def xtalk_figures(plan, results, stage_model, vdd):
     """cout_hold of the model, and the table and linear RON predictions against the reference."""
-    couts = {held: xtalk.read_cout_hold(results[deck.name], deck.path)
+    couts = {held: glitch.read_cout_hold(results[deck.name], deck.path)
              for held, deck in plan["couts"].items()}
     rows = {"table": [], "linear": []}
     for held, deck, points in plan["glitches"]:
-        references = xtalk.read_glitches(results[deck.name], deck.path, points, held, vdd)
-        resistance = xtalk.window_resistance(stage_model, held)
-        holds = {"table": xtalk.holding_current(stage_model, held, vdd),
-                 "linear": xtalk.linear_current(resistance, held, vdd)}
+        references = glitch.read_glitches(results[deck.name], deck.path, points, held, vdd)
+        resistance = glitch.window_resistance(stage_model, held)
+        holds = {"table": glitch.holding_current(stage_model, held, vdd),
+                 "linear": glitch.linear_current(resistance, held, vdd)}
         for kind, hold in holds.items():
-            predictions = [xtalk.predicted_glitch(point, plan["layers"], plan["load"],
+            predictions = [glitch.predicted_glitch(point, plan["layers"], plan["load"],
                                                   couts[held], hold, held, vdd,
-                                                  xtalk.window(point, plan["layers"],
+                                                  glitch.window(point, plan["layers"],
                                                                plan["load"], resistance))
                            for point in points]
-            rows[kind] += xtalk.compare(points, references, predictions, held)
+            rows[kind] += glitch.compare(points, references, predictions, held)
     cout_hold = {f"{held}_fF": couts[held] * 1e15 for held in couts}
     return cout_hold, {"rows": rows, "helds": plan["helds"]}
 
@@ -250,20 +249,20 @@ def switching_figures(runner, kit, corner, header, build, stage_models, tables, 
     plans = {}
     for cell in tables:
         netlist = write_cell_netlist(kit, cell, build / "netlist")
-        for edge in xtalk_switch.EDGES:
+        for edge in switch.EDGES:
             held = "high" if edge == "rise" else "low"
-            plans[(cell, edge)] = (netlist, xtalk.window_resistance(stage_models[cell], held),
+            plans[(cell, edge)] = (netlist, glitch.window_resistance(stage_models[cell], held),
                                    points)
-    references = xtalk_delay.simulated_cases(runner, kit, corner, plans, layers, load,
+    references = delay.simulated_cases(runner, kit, corner, plans, layers, load,
                                              label=f"{corner.name} switching victim")
     rows = {}
-    with xtalk_switch.prediction_pool(runner.jobs) as mapper:
+    with switch.prediction_pool(runner.jobs) as mapper:
         for cell, cell_tables in tables.items():
             model = stage_models[cell]
-            entry = {"tables": xtalk_switch.stored_tables(cell_tables)}
-            for edge in xtalk_switch.EDGES:
+            entry = {"tables": switch.stored_tables(cell_tables)}
+            for edge in switch.EDGES:
                 found = {point: references[(cell, edge, point)] for point in points}
-                entry[edge], rows[(cell, edge)] = xtalk_switch.edge_figures(
+                entry[edge], rows[(cell, edge)] = switch.edge_figures(
                     model, cell_tables, edge, layers, load, corner.vdd, found, mapper)
             model["switching"] = entry
     return rows
@@ -401,7 +400,7 @@ def characterise(args, plan):
     kit = Kit()
     header = read_header(kit.header_file)
     check_thresholds(header)
-    corners = kit.corners()
+    corners = kit_corners(kit)
     runner = Runner(build, kit.osdi, jobs=args.jobs, progress=not args.quiet, cache=cache)
     run = run_id(kit, runner.cache)
     print(f"tocsin run {run}")
@@ -540,7 +539,7 @@ def main(argv=None):
         return 2
     except (KitError, SpiceError, CharacterisationError, device.DeviceFitError,
             buffer.BufferError, sizing.SizingError, liberty.LibertyError,
-            views.ViewError, waveform.WaveformError, xtalk.XtalkError, nets.NetError,
+            views.ViewError, waveform.WaveformError, glitch.XtalkError, nets.NetError,
             device_table.DeviceTableError, verdicts.VerdictError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1

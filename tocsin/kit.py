@@ -42,7 +42,6 @@ UNITS = {"time_unit": "1ps", "voltage_unit": "1V", "capacitive_load_unit": "1ff"
 
 RAILS = {"VDD", "VSS"}
 
-CORNER_NAMES = ("tt", "tt_0p50")          # the keys of Kit.corners(), known without the kit
 
 
 class KitError(RuntimeError):
@@ -77,19 +76,6 @@ class Header:
 
     def threshold(self, name):
         return float(self.attributes[name]) / 100.0
-
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    models: Path
-
-    @property
-    def label(self):
-        return f"{self.name} ({self.vdd:.2f} V, {self.temp:g} C)"
 
 
 @dataclass
@@ -188,20 +174,6 @@ class Kit:
         if not path.is_file():
             raise KitError(path, f"{item} not found")
         return path
-
-    # CORNERS
-    def corners(self):
-        header = read_header(self.header_file)
-        nominal = header.nom_voltage
-        reduced = 0.50
-        if not reduced < nominal:
-            raise KitError(self.header_file, f"nom_voltage {nominal} V is not above the reduced "
-                                             f"supply {reduced} V")
-        models = self.model_file("tt")
-        return {
-            "tt": Corner("tt", "tt", nominal, header.nom_temperature, models),
-            "tt_0p50": Corner("tt_0p50", "tt", reduced, header.nom_temperature, models),
-        }
 
 
 # SHIPPED HEADER

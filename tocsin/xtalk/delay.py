@@ -1,12 +1,11 @@
 import math
 
-from tocsin.kit import (KitError, stage_gate_nets, stored_nets, subckt_ports,
-                        trace_output_stage)
-from tocsin.nets import route
+from tocsin.cell.timing import FLOPS, RAMP_PER_SLEW, Flop
+from tocsin.kit import KitError, stage_gate_nets, stored_nets, subckt_ports, trace_output_stage
 from tocsin.spice import Deck, max_step, render, spice_number
-from tocsin.timing import FLOPS, RAMP_PER_SLEW, Flop
-from tocsin.xtalk import (RAIL_FRACTION, measured, XtalkError, route_lines, segment_values,
-                          window)
+from tocsin.xtalk.glitch import (RAIL_FRACTION, measured, XtalkError, route_lines, segment_values,
+                                 window)
+from tocsin.xtalk.nets import route
 
 EDGES = ("rise", "fall")           # of the victim's output
 AGGRESSORS = ("quiet", "against", "with")

@@ -2,11 +2,11 @@ import json
 import sys
 from pathlib import Path
 
-from tocsin.buffer import LN2
 from tocsin.kit import CELLS
-from tocsin.triode import DEVICES
+from tocsin.stage.buffer import LN2
+from tocsin.stage.triode import DEVICES
 
-COMMAND = "python -m tocsin.paper_tables"
+COMMAND = "python -m tocsin.stage.paper_tables"
 SUFFIX = "_ASAP7_75t_R"
 
 
@@ -379,4 +379,4 @@ if __name__ == "__main__":
     try:
         write_report(sys.argv[1], sys.argv[2])
     except (ReportError, OSError) as error:
-        sys.exit(f"tocsin.paper_tables: {error}")
+        sys.exit(f"tocsin.stage.paper_tables: {error}")

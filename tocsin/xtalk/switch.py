@@ -9,8 +9,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import integrate, optimize
 
-from tocsin import device_table, nets, xtalk, xtalk_delay
 from tocsin.spice import die_with_parent, max_step
+from tocsin.stage import device_table
+from tocsin.xtalk import delay, glitch, nets
 
 EDGES = ("rise", "fall")
 AGGRESSORS = ("quiet", "against", "with")
@@ -21,7 +22,7 @@ ATOL_V = 1e-6
 SAMPLES_PER_PS = 20
 
 
-class SwitchError(xtalk.XtalkError):
+class SwitchError(glitch.XtalkError):
     """A switching-victim case that cannot be predicted."""
 
 
@@ -82,7 +83,7 @@ def predict_switch(point, layers, far_load_f, cout_hold_f, cgd_f, tables, stage,
     if linear is not None and not (linear["rout_ohm"] > 0 and linear["cout_f"] > 0):
         raise SwitchError(f"linear stage {linear} needs a positive Rout and Cout")
     ground_f = cout_hold_f - cgd_f if linear is None else linear["cout_f"]
-    net = xtalk.network(point, layers, far_load_f, ground_f)
+    net = glitch.network(point, layers, far_load_f, ground_f)
     count = net.count
     size = 2 * count + 1
     node = size - 1                                  # the stage's input
@@ -194,7 +195,7 @@ def predicted_arrivals(point, layers, far_load_f, cout_hold_f, cgd_f, tables, st
 def input_line(high_s, low_s, edge):
     """Start and 0 to 100% length of the straight line through the input's crossings of the
     reference's INPUT_LEVELS; the input falls when the output rises."""
-    high_share, low_share = xtalk_delay.INPUT_LEVELS
+    high_share, low_share = delay.INPUT_LEVELS
     first, second = (high_s, low_s) if edge == "rise" else (low_s, high_s)
     if not second > first:
         raise SwitchError(f"input crossings out of order: {first:.4g} s then {second:.4g} s")
@@ -231,7 +232,7 @@ def edge_victim(model, tables, edge, layers, far_load_f, vdd, linear=False):
         cgd_f = fitted["cgd_fF"] * 1e-15
         macromodel = {"rout_ohm": fitted["printed"]["rout_ohm"],
                       "cout_f": fitted["printed"]["cout_fF"] * 1e-15}
-        window_ohm = xtalk.window_resistance(model, held)
+        window_ohm = glitch.window_resistance(model, held)
     except (KeyError, TypeError) as error:
         raise SwitchError(f"the cell's model lacks {error}") from None
     checked_tables(tables)
@@ -263,14 +264,14 @@ def far_arrival(task):
     offset_s), or the SwitchError that stopped it."""
     victim, stage, point, aggressor, offset_s = task
     ramp_start = (offset_s if offset_s is not None else 0.0) - point.slew_ps * 0.5e-12
-    stop = xtalk_delay.case_stop(point, victim.layers, victim.far_load_f, victim.window_ohm,
+    stop = delay.case_stop(point, victim.layers, victim.far_load_f, victim.window_ohm,
                                  ramp_start)
     try:
         return predicted_arrivals(point, victim.layers, victim.far_load_f, victim.cout_hold_f,
                                   victim.cgd_f, victim.tables, stage, victim.edge, aggressor,
                                   offset_s, victim.vdd, stop, victim.linear)[1]
-    except (SwitchError, xtalk.XtalkError) as error:
-        return SwitchError(f"{xtalk_delay.case_label(point, aggressor, offset_s)}: {error}")
+    except (SwitchError, glitch.XtalkError) as error:
+        return SwitchError(f"{delay.case_label(point, aggressor, offset_s)}: {error}")
 
 
 def arrivals(tasks, mapper=map):
@@ -338,7 +339,7 @@ def change_errors(victim, stage, references, mapper=map):
     tasks, wanted = [], []
     for point, own in zip(points, quiet):
         reference = references[point]
-        for kind in xtalk_delay.KINDS:
+        for kind in delay.KINDS:
             kept = reference[kind]
             offset = own + kept["offset_s"] - reference["quiet"]["far_s_abs"]
             tasks.append((victim, stage, point, kind, offset))
@@ -387,7 +388,7 @@ def fit_input(victim, line, gate_f, references, mapper=map):
 
 
 # PREDICTED CASES
-def predicted_cases(victim, stage, points, mapper=map, kinds=tuple(xtalk_delay.KINDS),
+def predicted_cases(victim, stage, points, mapper=map, kinds=tuple(delay.KINDS),
                     strict=False):
     """Quiet arrival and the kept push-out and speed-up (those of kinds) of each point by the
     reference's own search rule, or the error that stopped the point.
@@ -404,8 +405,8 @@ def predicted_cases(victim, stage, points, mapper=map, kinds=tuple(xtalk_delay.K
             continue
         cases[point] = {"quiet": {"far_s_abs": arrival}}
         for kind in kinds:
-            steps = xtalk_delay.search_steps(kind, arrival, where=point.label, strict=strict)
-            searches[(point, kind)] = xtalk_delay.guarded(steps)
+            steps = delay.search_steps(kind, arrival, where=point.label, strict=strict)
+            searches[(point, kind)] = delay.guarded(steps)
 
     def simulate_all(requests):
         keys = list(requests)
@@ -418,7 +419,7 @@ def predicted_cases(victim, stage, points, mapper=map, kinds=tuple(xtalk_delay.K
             answers[key] = errors[0] if errors else part
         return answers
 
-    for (point, kind), found in xtalk_delay.drive(searches, simulate_all).items():
+    for (point, kind), found in delay.drive(searches, simulate_all).items():
         if "error" in found:
             cases[point] = {"error": found["error"]}
         elif "error" not in cases[point]:
@@ -453,11 +454,11 @@ def compare_cases(points, edge, references, predictions):
             rows.append(dict(row, error="; ".join(errors)))
             continue
         simulated = reference["quiet"]["far_ps"]
-        modelled = (predicted["quiet"]["far_s_abs"] - xtalk_delay.CLOCK_HALF_S) * 1e12
+        modelled = (predicted["quiet"]["far_s_abs"] - delay.CLOCK_HALF_S) * 1e12
         row.update(delay_simulated_ps=simulated, delay_predicted_ps=modelled,
                    delay_error_ps=modelled - simulated,
                    delay_ratio=abs(modelled - simulated) / bound_ps(simulated))
-        for kind in xtalk_delay.KINDS:
+        for kind in delay.KINDS:
             if kind not in reference or kind not in predicted:
                 continue
             sides = {}
@@ -505,7 +506,7 @@ def worst_row(rows, kind=None):
         return max(rows, key=lambda row: row["delay_ratio"])
     rows = [row for row in rows if kind in row]
     if not rows:
-        raise SwitchError(f"no {xtalk_delay.KINDS[kind]} row to take the worst of")
+        raise SwitchError(f"no {delay.KINDS[kind]} row to take the worst of")
     return max(rows, key=lambda row: row[kind]["ratio"])
 
 
@@ -556,7 +557,7 @@ def edge_figures(model, tables, edge, layers, far_load_f, vdd, references, mappe
     rows = compare_cases(points, edge, references, table_cases)
     for row, linear in zip(rows, compare_cases(points, edge, references, linear_cases)):
         row["linear"] = linear
-    entry = {"input_start_ps": (stage["start_s"] - xtalk_delay.CLOCK_HALF_S) * 1e12,
+    entry = {"input_start_ps": (stage["start_s"] - delay.CLOCK_HALF_S) * 1e12,
              "input_length_ps": stage["length_s"] * 1e12, "input_ohm": stage["ohm"],
              "gate_fF": gate_f * 1e15,
              "fit_rms_ps": {f"{ohm:.6g}": error * 1e12 for ohm, error in sorted(tried.items())}}
@@ -567,7 +568,7 @@ def model_stage(model, edge):
     """The stage input of a model file's edge, in s from t = 0 of the switching decks."""
     try:
         entry = model["switching"][edge]
-        return {"start_s": xtalk_delay.CLOCK_HALF_S + entry["input_start_ps"] * 1e-12,
+        return {"start_s": delay.CLOCK_HALF_S + entry["input_start_ps"] * 1e-12,
                 "length_s": entry["input_length_ps"] * 1e-12, "ohm": entry["input_ohm"],
                 "gate_f": entry["gate_fF"] * 1e-15}
     except (KeyError, TypeError) as error:
@@ -618,7 +619,7 @@ def report_text(cells, rows):
                              f"{found_figures['speedup_least_ps']:+.2f} ps | {passes} |")
     misses = [(cell, edge, row, kind) for (cell, edge), found in rows.items() for row in found
               if row["point"] in nets.HELD_OUT and "error" not in row
-              for kind in xtalk_delay.KINDS if kind in row and row[kind]["ratio"] > 1]
+              for kind in delay.KINDS if kind in row and row[kind]["ratio"] > 1]
     misses += [(cell, edge, row, None) for (cell, edge), found in rows.items() for row in found
                if row["point"] in nets.HELD_OUT and "error" not in row and row["delay_ratio"] > 1]
     if misses:
@@ -630,7 +631,7 @@ def report_text(cells, rows):
                              f"{row['delay_predicted_ps']:.2f} ps, ratio {row['delay_ratio']:.2f}")
                 continue
             change = row[kind]
-            lines.append(f"- {cell} {edge}, {row['point'].label}: {xtalk_delay.KINDS[kind]} "
+            lines.append(f"- {cell} {edge}, {row['point'].label}: {delay.KINDS[kind]} "
                          f"simulated {change['simulated_ps']:+.2f} ps at "
                          f"{change['simulated_offset_ps']:+.1f} ps, predicted "
                          f"{change['predicted_ps']:+.2f} ps at "

@@ -6,10 +6,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tocsin import liberty, nets, triode, verdicts, xtalk, xtalk_delay, xtalk_switch
-from tocsin.kit import (CORNER_NAMES, Kit, KitError, read_header, write_cell_netlist,
-                        write_through_scratch)
+from tocsin.cell import liberty
+from tocsin.corners import BUILT, CORNER_NAMES, kit_corners
+from tocsin.kit import Kit, KitError, read_header, write_cell_netlist, write_through_scratch
 from tocsin.spice import Interrupted, Runner, SpiceError
+from tocsin.stage import triode, verdicts
+from tocsin.xtalk import delay, glitch, nets, switch
 
 ROUTE = ("cell", "corner", "form", "layer", "length_um", "share", "slew_ps", "driver_ohm")
 # a glitch row gives held, a switching row edge and aggressor
@@ -70,17 +72,11 @@ class Holding:
 class Switching:
     """What the prediction of one cell, corner and output edge needs."""
     corner: object
-    victim: xtalk_switch.Victim
+    victim: switch.Victim
     stage: dict
 
 
 # INPUT
-def built_corners():
-    # imported at call time, because tocsin.cli is to import this module for its command
-    from tocsin.cli import BUILT
-    return BUILT
-
-
 def read_pairs(path, built):
     """The header and every pair of a pairs file, each checked."""
     path = Path(path)
@@ -152,11 +148,11 @@ def parse_row(path, row, line, header, values, built):
     if aggressor and not edge:
         fail("edge", "no value, which a row with aggressor needs")
 
-    if held and cell not in xtalk.HOLD_PINS:
-        fail("cell", f"{cell!r} is not one of {', '.join(xtalk.HOLD_PINS)}")
-    if edge and cell not in xtalk_delay.SWITCHING:
+    if held and cell not in glitch.HOLD_PINS:
+        fail("cell", f"{cell!r} is not one of {', '.join(glitch.HOLD_PINS)}")
+    if edge and cell not in delay.SWITCHING:
         fail("cell", f"{cell!r} has no switching set-up; cells with one: "
-                     f"{', '.join(xtalk_delay.SWITCHING)}")
+                     f"{', '.join(delay.SWITCHING)}")
     if corner not in CORNER_NAMES:
         fail("corner", f"no corner named {corner!r}; corners: {', '.join(CORNER_NAMES)}")
     if corner not in built:
@@ -185,17 +181,17 @@ def parse_row(path, row, line, header, values, built):
             fail(name, f"{text[name]} is not above 0")
 
     if held:
-        if held not in xtalk.HELD:
+        if held not in glitch.HELD:
             fail("held", f"{held!r} is not low or high")
         try:
-            xtalk.hold_pins(cell, held)
-        except xtalk.XtalkError as error:
+            glitch.hold_pins(cell, held)
+        except glitch.XtalkError as error:
             fail("held", str(error))
     else:
-        if edge not in xtalk_switch.EDGES:
+        if edge not in switch.EDGES:
             fail("edge", f"{edge!r} is not rise or fall")
-        if aggressor not in xtalk_delay.AGGRESSORS:
-            fail("aggressor", f"{aggressor!r} is not one of {', '.join(xtalk_delay.AGGRESSORS)}")
+        if aggressor not in delay.AGGRESSORS:
+            fail("aggressor", f"{aggressor!r} is not one of {', '.join(delay.AGGRESSORS)}")
 
     point = nets.Point(form, layer, numbers["length_um"], numbers["share"], numbers["slew_ps"],
                        numbers["driver_ohm"])
@@ -228,8 +224,8 @@ def model_entry(model, path, *keys):
 
 def check_holding_table(model, path, held):
     """Refuse a table np.interp would read wrongly: a ragged, unsorted or non-numeric one."""
-    device = xtalk.HOLDERS[held]
-    across_key, current_key = xtalk.TABLE_KEYS[device]
+    device = glitch.HOLDERS[held]
+    across_key, current_key = glitch.TABLE_KEYS[device]
     across = model_entry(model, path, "holding", device, across_key)
     current = model_entry(model, path, "holding", device, current_key)
     try:
@@ -241,12 +237,12 @@ def check_holding_table(model, path, held):
 def window_resistance(model, path, held):
     model_entry(model, path, "ron", "simulated")
     try:
-        value = xtalk.window_resistance(model, held)
+        value = glitch.window_resistance(model, held)
     except KeyError as error:
         raise PairsError(f"{path}: no key ron.simulated.{error.args[0]}") from None
     if isinstance(value, bool) or not isinstance(value, (int, float)) \
             or not math.isfinite(value) or not value > 0:
-        raise PairsError(f"{path}: RON of the {xtalk.HOLDERS[held]} is {value!r}, not a "
+        raise PairsError(f"{path}: RON of the {glitch.HOLDERS[held]} is {value!r}, not a "
                          "positive number")
     return value
 
@@ -265,8 +261,8 @@ def cout_hold(model, path, held):
 
 def far_load(root, corner):
     """D pin capacitance of our DFFHQNx1 Liberty at a corner, in F."""
-    path = Path(root) / "lib" / corner / f"{xtalk.FAR_CELL}.lib"
-    return liberty.read_pin_capacitance_f(path, xtalk.FAR_CELL, xtalk.FAR_PIN)
+    path = Path(root) / "lib" / corner / f"{glitch.FAR_CELL}.lib"
+    return liberty.read_pin_capacitance_f(path, glitch.FAR_CELL, glitch.FAR_PIN)
 
 
 class Inputs:
@@ -301,7 +297,7 @@ def holdings(pairs, inputs):
         load = inputs.load(pair.corner)
         path, model = inputs.model(pair)
         check_holding_table(model, path, pair.held)
-        found[key] = Holding(corner, xtalk.holding_current(model, pair.held, corner.vdd),
+        found[key] = Holding(corner, glitch.holding_current(model, pair.held, corner.vdd),
                              window_resistance(model, path, pair.held),
                              cout_hold(model, path, pair.held), load)
     return found
@@ -311,8 +307,8 @@ def check_device_tables(model, path):
     """The model's device tables, refused where the lookup would misread them."""
     tables = model_entry(model, path, "switching", "tables")
     try:
-        xtalk_switch.checked_tables(tables)
-    except xtalk_switch.SwitchError as error:
+        switch.checked_tables(tables)
+    except switch.SwitchError as error:
         raise PairsError(f"{path}: switching.tables: {error}") from None
     return tables
 
@@ -323,8 +319,8 @@ def switching_stage(model, path, edge):
         raise PairsError(f"{path}: switching.{edge} holds no stage input, its fit stopped: "
                          f"{entry['error']}")
     try:
-        stage = xtalk_switch.model_stage(model, edge)
-    except xtalk_switch.SwitchError as error:
+        stage = switch.model_stage(model, edge)
+    except switch.SwitchError as error:
         raise PairsError(f"{path}: switching.{edge}: {error}") from None
     values = [stage[name] for name in ("start_s", "length_s", "ohm", "gate_f")]
     if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
@@ -375,7 +371,7 @@ def switchings(pairs, inputs, layers):
         positive_entry(model, path, "waveform", pair.edge, "cgd_fF")
         for name in ("rout_ohm", "cout_fF"):
             positive_entry(model, path, "waveform", pair.edge, "printed", name)
-        victim = xtalk_switch.edge_victim(model, tables, pair.edge, layers, load, corner.vdd)
+        victim = switch.edge_victim(model, tables, pair.edge, layers, load, corner.vdd)
         found[key] = Switching(corner, victim, stage)
     return found
 
@@ -384,10 +380,10 @@ def switchings(pairs, inputs, layers):
 def predicted(pair, holding, layers):
     vdd = holding.corner.vdd
     try:
-        stop = xtalk.window(pair.point, layers, holding.far_load_f, holding.resistance)
-        return xtalk.predicted_glitch(pair.point, layers, holding.far_load_f,
+        stop = glitch.window(pair.point, layers, holding.far_load_f, holding.resistance)
+        return glitch.predicted_glitch(pair.point, layers, holding.far_load_f,
                                       holding.cout_hold_f, holding.hold, pair.held, vdd, stop)
-    except (xtalk.XtalkError, nets.NetError) as error:
+    except (glitch.XtalkError, nets.NetError) as error:
         raise PairsError(f"{pair.where}: {error}") from None
 
 
@@ -401,7 +397,7 @@ def search_groups(pairs):
             kinds.add(pair.aggressor)
     groups = {}
     for case, kinds in wanted.items():
-        searched = tuple(kind for kind in xtalk_delay.KINDS if kind in kinds)
+        searched = tuple(kind for kind in delay.KINDS if kind in kinds)
         groups.setdefault(case[:3] + (searched,), []).append(case[3])
     return groups
 
@@ -412,7 +408,7 @@ def predicted_switching(pairs, found, mapper=map):
     cases = {}
     for (cell, corner, edge, searched), points in search_groups(pairs).items():
         switching = found[(cell, corner, edge)]
-        predicted = xtalk_switch.predicted_cases(switching.victim, switching.stage, points,
+        predicted = switch.predicted_cases(switching.victim, switching.stage, points,
                                                  mapper, kinds=searched, strict=True)
         for point in points:
             cases[(cell, corner, edge, point)] = predicted[point]
@@ -423,7 +419,7 @@ def predicted_switching(pairs, found, mapper=map):
         if "error" in case:
             raise PairsError(f"{pair.where}: {case['error']}")
         arrival = case["quiet"]["far_s_abs"]
-        guess = {"delay_ps": (arrival - xtalk_delay.CLOCK_HALF_S) * 1e12}
+        guess = {"delay_ps": (arrival - delay.CLOCK_HALF_S) * 1e12}
         if pair.aggressor != "quiet":
             kept = case[pair.aggressor]
             guess["change_ps"] = (kept["far_s"] - arrival) * 1e12
@@ -444,7 +440,7 @@ def references(pairs, found, layers, kit, build, runner):
             netlists[cell] = write_cell_netlist(kit, cell, Path(build) / "netlist")
         holding = found[(cell, corner, held)]
         points = list(dict.fromkeys(pair.point for pair in members))
-        deck, points = xtalk.glitch_deck(kit, holding.corner, cell, netlists[cell], held, form,
+        deck, points = glitch.glitch_deck(kit, holding.corner, cell, netlists[cell], held, form,
                                          points, layers, holding.far_load_f,
                                          holding.resistance)
         decks.append(((cell, corner, held), deck, points))
@@ -453,9 +449,9 @@ def references(pairs, found, layers, kit, build, runner):
     figures = {}
     for (key, deck, points), result in zip(decks, results):
         vdd = found[key].corner.vdd
-        for point, glitch in zip(points, xtalk.read_glitches(result, deck.path, points, key[2],
+        for point, figure in zip(points, glitch.read_glitches(result, deck.path, points, key[2],
                                                              vdd)):
-            figures[key + (point,)] = glitch
+            figures[key + (point,)] = figure
     return [figures[(pair.cell, pair.corner, pair.held, pair.point)] for pair in pairs]
 
 
@@ -481,10 +477,10 @@ def switching_references(pairs, found, layers, kit, build, runner):
         switching = found[(cell, corner, edge)]
         plans = {(cell, edge): (netlists[cell], switching.victim.window_ohm, points)}
         try:
-            simulated = xtalk_delay.simulated_cases(
+            simulated = delay.simulated_cases(
                 runner, kit, switching.corner, plans, layers, switching.victim.far_load_f,
                 label=f"xtalk pairs, {cell} {edge}", kinds=searched)
-        except xtalk.XtalkError as error:
+        except glitch.XtalkError as error:
             served = [pair for pair in pairs
                       if pair.case[:3] == (cell, corner, edge) and pair.point in points]
             raise PairsError(f"{rows_where(served)}: {error}") from None
@@ -579,11 +575,11 @@ def check_target(path):
 
 # COMMAND
 def xtalk_pairs(pairs_path, out_path, reference, build, jobs, kit=None, root="."):
-    header, pairs = read_pairs(pairs_path, built_corners())
+    header, pairs = read_pairs(pairs_path, BUILT)
     check_target(out_path)
     kit = kit or Kit()
     layers = nets.read_layers(kit.setrc_file, read_header(kit.header_file))
-    inputs = Inputs(kit.corners(), root)
+    inputs = Inputs(kit_corners(kit), root)
     refuse_misses(pairs, inputs)
     glitches = [pair for pair in pairs if pair.held]
     switches = [pair for pair in pairs if pair.edge]
@@ -593,7 +589,7 @@ def xtalk_pairs(pairs_path, out_path, reference, build, jobs, kit=None, root="."
     predictions = {pair.row: predicted(pair, found[(pair.cell, pair.corner, pair.held)], layers)
                    for pair in glitches}
     if switches:
-        with xtalk_switch.prediction_pool(jobs) as mapper:
+        with switch.prediction_pool(jobs) as mapper:
             guesses = predicted_switching(switches, switched, mapper)
         predictions.update(zip((pair.row for pair in switches), guesses))
 
@@ -621,7 +617,7 @@ def main_xtalk(pairs_path, out_path, reference, build, jobs, kit=None, root=".")
     """tocsin xtalk PAIRS.csv --out PREDICTED.csv [--reference]; returns the exit code."""
     try:
         xtalk_pairs(pairs_path, out_path, reference, build, jobs, kit, root)
-    except (PairsError, KitError, SpiceError, xtalk.XtalkError, nets.NetError,
+    except (PairsError, KitError, SpiceError, glitch.XtalkError, nets.NetError,
             liberty.LibertyError) as error:
         print(f"tocsin: {error}", file=sys.stderr)
         return 1

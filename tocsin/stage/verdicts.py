@@ -1,13 +1,14 @@
 import math
 
-from tocsin import nets, waveform, xtalk, xtalk_delay, xtalk_switch
+from tocsin.stage import waveform
+from tocsin.xtalk import delay, glitch, nets, switch
 
 KINDS = ("overshoot", "glitch", "switching")
 # spec rows of each kind, and the bound of those judged as a figure over a bound
 ROWS = {"overshoot": ("overshoot_peak",), "glitch": ("glitch_peak", "glitch_width"),
         "switching": ("xtalk_delay", "xtalk_delta", "pushout_sign", "speedup_sign")}
 BOUNDS = {"overshoot_peak": waveform.OVERSHOOT_LIMIT_PCT_VDD,
-          "glitch_peak": xtalk.PEAK_LIMIT_PCT_VDD, "glitch_width": 1.0, "xtalk_delay": 1.0,
+          "glitch_peak": glitch.PEAK_LIMIT_PCT_VDD, "glitch_width": 1.0, "xtalk_delay": 1.0,
           "xtalk_delta": 1.0}
 SIGNS = {"pushout_sign": "the least push-out", "speedup_sign": "the least speed-up"}
 LISTS = {"overshoot": "loads", "glitch": "list", "switching": "list"}
@@ -38,14 +39,14 @@ def overshoot_verdict(rows):
 def glitch_verdict(rows):
     """glitch_peak and glitch_width of the table model's held-out rows of one held level."""
     try:
-        peak = xtalk.worst(rows, "peak_error_pct_vdd")
-        width = xtalk.worst(rows, "width_ratio")
-    except xtalk.XtalkError as error:
+        peak = glitch.worst(rows, "peak_error_pct_vdd")
+        width = glitch.worst(rows, "width_ratio")
+    except glitch.XtalkError as error:
         return failed(error)
     error = peak["peak_error_pct_vdd"]
-    ratios = [(abs(error) / xtalk.PEAK_LIMIT_PCT_VDD, peak), (width["width_ratio"], width)]
+    ratios = [(abs(error) / glitch.PEAK_LIMIT_PCT_VDD, peak), (width["width_ratio"], width)]
     ratio, row = max(ratios, key=lambda pair: pair[0])
-    return {"passes": abs(error) <= xtalk.PEAK_LIMIT_PCT_VDD and width["width_ratio"] <= 1,
+    return {"passes": abs(error) <= glitch.PEAK_LIMIT_PCT_VDD and width["width_ratio"] <= 1,
             "ratio": ratio, "figures": {"glitch_peak": error, "glitch_width": width["width_ratio"]},
             "at": row["point"].label}
 
@@ -60,16 +61,16 @@ def switching_verdict(entry, rows):
     if missing:
         return failed(f"{missing[0]['point'].label}: {missing[0]['error']}")
     try:
-        found = xtalk_switch.figures(rows)
-        delay = xtalk_switch.worst_row(rows)
-        worst = [(delay["delay_ratio"], delay, "quiet delay")]
-        for kind, name in xtalk_delay.KINDS.items():
-            row = xtalk_switch.worst_row(rows, kind)
+        found = switch.figures(rows)
+        slowest = switch.worst_row(rows)
+        worst = [(slowest["delay_ratio"], slowest, "quiet delay")]
+        for kind, name in delay.KINDS.items():
+            row = switch.worst_row(rows, kind)
             worst.append((row[kind]["ratio"], row, name))
-    except xtalk_switch.SwitchError as error:
+    except switch.SwitchError as error:
         return failed(error)
     ratio, row, name = max(worst, key=lambda item: item[0])
-    return {"passes": xtalk_switch.passes_gates(found), "ratio": ratio,
+    return {"passes": switch.passes_gates(found), "ratio": ratio,
             "figures": {"xtalk_delay": found["delay_err_ratio"],
                         "xtalk_delta": found["delta_err_ratio"],
                         "pushout_sign": found["pushout_least_ps"],
@@ -90,11 +91,11 @@ def model_verdicts(model, glitch_rows, switching_rows=None):
                            for edge in waveform.EDGES}}
     found["glitch"] = {held: glitch_verdict([row for row in glitch_rows if row["held"] == held
                                              and row["point"] in nets.HELD_OUT])
-                       for held in xtalk.HELD if held in xtalk.HOLD_PINS[cell]}
-    if cell in xtalk_delay.SWITCHING:
+                       for held in glitch.HELD if held in glitch.HOLD_PINS[cell]}
+    if cell in delay.SWITCHING:
         found["switching"] = {edge: switching_verdict(model["switching"][edge],
                                                       switching_rows[edge])
-                              for edge in xtalk_switch.EDGES}
+                              for edge in switch.EDGES}
     return found
 
 
@@ -148,11 +149,11 @@ def expected_keys(model, kind, path):
     if kind == "overshoot":
         return tuple(waveform.EDGES)
     if kind == "switching":
-        return xtalk_switch.EDGES
+        return switch.EDGES
     cell = model.get("cell") if isinstance(model, dict) else None
-    if cell not in xtalk.HOLD_PINS:
+    if cell not in glitch.HOLD_PINS:
         raise VerdictError(f"{path}: cell {cell!r} has no held level to judge a glitch model on")
-    return tuple(held for held in xtalk.HELD if held in xtalk.HOLD_PINS[cell])
+    return tuple(held for held in glitch.HELD if held in glitch.HOLD_PINS[cell])
 
 
 def passing(model, kind, path, keys=None):

@@ -4,8 +4,8 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from tocsin.nets import NetError, unit_value
-from tocsin.timing import FLOPS
+from tocsin.cell.timing import FLOPS
+from tocsin.xtalk.nets import NetError, unit_value
 
 UNIT_ATTRIBUTES = ["time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
                    "leakage_power_unit"]

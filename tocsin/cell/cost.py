@@ -4,10 +4,11 @@ import sys
 import tempfile
 from pathlib import Path
 
+from tocsin.cell.timing import (FLOPS, CharacterisationError, check_thresholds, clock_to_q_decks,
+                                size_window)
+from tocsin.corners import kit_corners
 from tocsin.kit import Kit, KitError, read_header, write_cell_netlist
 from tocsin.spice import Deck, Runner, SpiceError, run_id
-from tocsin.timing import (FLOPS, CharacterisationError, check_thresholds, clock_to_q_decks,
-                           size_window)
 
 PARAM_LINE = re.compile(r"^\.param (.*)$", re.MULTILINE)
 CONTROL = re.compile(r"^\.control\n(.*?)^\.endc$", re.MULTILINE | re.DOTALL)
@@ -67,7 +68,7 @@ def deck_from_file(path, name):
 
 # RUN
 def compare(kit, cell, before, jobs, build):
-    corner = kit.corners()["tt"]
+    corner = kit_corners(kit)["tt"]
     header = read_header(kit.header_file)
     levels = check_thresholds(header)
     slews_ps, loads_ff = header.indices["delay_template_7x7"]
@@ -129,7 +130,7 @@ def report(cell, jobs, run, figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tocsin.cost")
+    parser = argparse.ArgumentParser(prog="python -m tocsin.cell.cost")
     parser.add_argument("--cell", default="DFFHQNx1_ASAP7_75t_R", choices=sorted(FLOPS))
     parser.add_argument("--before", default=None,
                         help="folder of row decks rendered by an earlier commit, "
@@ -142,14 +143,14 @@ def main(argv=None):
         build.mkdir(parents=True, exist_ok=True)
         run, figures = compare(Kit(), args.cell, args.before, args.jobs, build)
     except (CostError, KitError, SpiceError, CharacterisationError) as error:
-        print(f"tocsin.cost: {error}", file=sys.stderr)
+        print(f"tocsin.cell.cost: {error}", file=sys.stderr)
         return 1
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
-        print(f"tocsin.cost: {where}{error.strerror or error}", file=sys.stderr)
+        print(f"tocsin.cell.cost: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
-        print("tocsin.cost: interrupted", file=sys.stderr)
+        print("tocsin.cell.cost: interrupted", file=sys.stderr)
         return 130
     print("\n".join(report(args.cell, args.jobs, run, figures)))
     return 0

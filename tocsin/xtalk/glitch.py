@@ -5,9 +5,9 @@ import numpy as np
 from scipy import integrate
 
 from tocsin.kit import stored_nets, subckt_ports, trace_output_stage
-from tocsin import nets
-from tocsin.nets import route
 from tocsin.spice import Deck, max_step, render, spice_number
+from tocsin.xtalk import nets
+from tocsin.xtalk.nets import route
 
 HELD = ("low", "high")
 HOLDERS = {"low": "nmos", "high": "pmos"}          # the device that holds each level

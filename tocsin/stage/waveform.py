@@ -3,8 +3,8 @@ import math
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from tocsin import buffer, triode
 from tocsin.spice import Deck, render, spice_number
+from tocsin.stage import buffer, triode
 
 # CGD DECK
 CGD_RAMPS_PS = (10, 20)                     # two gate ramp lengths for the zero-ramp intercept

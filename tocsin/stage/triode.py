@@ -1,7 +1,7 @@
 import numpy as np
 
-from tocsin import device
 from tocsin.spice import Deck, render, spice_number
+from tocsin.stage import device
 
 # of VDD; below -VDD/2 the 3-fin NMOS current falls as |Vds| grows, so the table stops there
 LOW_FRACTION = -0.5

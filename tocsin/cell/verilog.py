@@ -1,5 +1,5 @@
-from tocsin.liberty import clock_timing_type, table_entry
-from tocsin.timing import FLOPS
+from tocsin.cell.liberty import clock_timing_type, table_entry
+from tocsin.cell.timing import FLOPS
 
 SPECIFY_SLEW_PS = 20.0
 SPECIFY_LOAD_FF = 2.88

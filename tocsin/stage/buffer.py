@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tocsin import device, triode
+from tocsin.cell.timing import pwl
 from tocsin.kit import trace_output_stage
 from tocsin.spice import Deck, max_step, render, spice_number
-from tocsin.timing import pwl
+from tocsin.stage import device, triode
 
 # (8) and (9) are written with Ln(2), which the paper rounds to 0.69
 LN2 = math.log(2)
@@ -501,11 +501,11 @@ if __name__ == "__main__":
     import sys
 
     if len(sys.argv) != 4 or sys.argv[1] != "compare":
-        sys.exit("usage: python -m tocsin.buffer compare COMMITTED BUILT")
+        sys.exit("usage: python -m tocsin.stage.buffer compare COMMITTED BUILT")
     try:
         found = compare_models(sys.argv[2], sys.argv[3])
     except BufferError as error:
-        sys.exit(f"tocsin.buffer: {error}")
+        sys.exit(f"tocsin.stage.buffer: {error}")
     if found:
         sys.exit("rebuilt buffer model differs by more than 1%:\n  " + "\n  ".join(found))
     print(f"{sys.argv[3]} holds every figure within 1% of {sys.argv[2]}")

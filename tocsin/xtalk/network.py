@@ -1,9 +1,9 @@
 import math
 
-from tocsin.nets import route
 from tocsin.spice import Deck, max_step, render, spice_number
-from tocsin.xtalk import (HELD, HOLDERS, LEAD_S, TABLE_KEYS, XtalkError, read_glitches,
-                          route_lines, segment_values)
+from tocsin.xtalk.glitch import (HELD, HOLDERS, LEAD_S, TABLE_KEYS, XtalkError, read_glitches,
+                                 route_lines, segment_values)
+from tocsin.xtalk.nets import route
 
 NEAR = "vic0"
 PAIRS_PER_LINE = 4

@@ -351,11 +351,11 @@ if __name__ == "__main__":
     import sys
 
     if len(sys.argv) != 4 or sys.argv[1] != "compare":
-        sys.exit("usage: python -m tocsin.device compare COMMITTED BUILT")
+        sys.exit("usage: python -m tocsin.stage.device compare COMMITTED BUILT")
     try:
         found = compare_alpha(sys.argv[2], sys.argv[3])
     except DeviceFitError as error:
-        sys.exit(f"tocsin.device: {error}")
+        sys.exit(f"tocsin.stage.device: {error}")
     if found:
         sys.exit("rebuilt device fit differs by more than 1%:\n  " + "\n  ".join(found))
     print(f"{sys.argv[3]} holds every parameter within 1% of {sys.argv[2]}")

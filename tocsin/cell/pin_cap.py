@@ -1,7 +1,7 @@
+from tocsin.cell.timing import (FLOPS, LEVEL_TOLERANCE, RAMP_PER_SLEW, CharacterisationError,
+                                finite_measures, pwl, stored_state)
 from tocsin.kit import subckt_ports
 from tocsin.spice import Deck, max_step, render, spice_number
-from tocsin.timing import (FLOPS, LEVEL_TOLERANCE, RAMP_PER_SLEW, CharacterisationError,
-                           finite_measures, pwl, stored_state)
 
 PIN_CAP_SLEW_S = 20e-12
 PIN_CAP_LOAD_F = 2.88e-15

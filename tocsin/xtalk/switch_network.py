@@ -2,12 +2,12 @@ import hashlib
 import math
 from pathlib import Path
 
-from tocsin.device_table import DEVICES
 from tocsin.kit import write_if_changed
-from tocsin.nets import route
 from tocsin.spice import Deck, max_step, render, spice_number
-from tocsin.xtalk import XtalkError, route_lines, segment_values
-from tocsin.xtalk_switch import SwitchError, levels
+from tocsin.stage.device_table import DEVICES
+from tocsin.xtalk.glitch import XtalkError, route_lines, segment_values
+from tocsin.xtalk.nets import route
+from tocsin.xtalk.switch import SwitchError, levels
 
 OUTPUT = "out"
 MEASURES = ("pin", "far", "in_low", "in_high", "out_low", "out_high")

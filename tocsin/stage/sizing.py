@@ -3,8 +3,8 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-from tocsin import buffer
 from tocsin.kit import trace_output_stage, write_probed_netlist
+from tocsin.stage import buffer
 
 # the kit's inverters, 1 to 39 fins; each is simulated with the .sp parasitics
 INVERTERS = tuple(f"INV{size}_ASAP7_75t_R" for size in

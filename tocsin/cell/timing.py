@@ -1,8 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from tocsin.kit import (KitError, read_header, stage_gate_nets, subckt_ports,
-                        trace_output_stage)
+from tocsin.kit import KitError, read_header, stage_gate_nets, subckt_ports, trace_output_stage
 from tocsin.spice import Deck, max_step, render, spice_number
 
 RAMP_PER_SLEW = 1.0 / 0.8          # a straight ramp's 0-100% time over its 10-90% time

@@ -3,8 +3,8 @@ import math
 
 import numpy as np
 
-from tocsin.device import LENGTH_M
 from tocsin.spice import Deck, render, spice_number
+from tocsin.stage.device import LENGTH_M
 
 # grid of both axes in steps of VDD / 50, from -0.8 VDD to 1.8 VDD
 STEPS_PER_VDD = 50

@@ -75,7 +75,7 @@ comment of each library (the generator and the run) is written by tocsin.
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
 | `benches/buffer.py` | signoff's bench `buffer`: for every cell model of `models/<corner>/` and each output edge whose overshoot verdict passes, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed derived form; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
-| `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` |
+| `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.stage.paper_tables models/tt reports/paper-tables.tt.md` |
 | `reports/xtalk.tt.md` | the quiet-victim glitch of every cell on both lists, the table model beside the linear RON, and the switching victim's quiet delay, push-out and speed-up of DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 on both lists, the device tables beside the linear macromodel, written by `tocsin run` |
 | `benches/xtalk.py` | signoff's bench `xtalk`: DFFHQNx1 held low and high on the held-out list, and switching with the quiet delay on every held-out point and push-out and speed-up searched on three, simulated from the netlist signoff gives against the prediction from the committed model; it prints `glitch_err_pct_vdd`, `glitch_width_err_ratio`, `delay_err_ratio`, `delta_err_ratio`, `pushout_least_ps`, `speedup_least_ps` and its transient and network counts |
 | `reports/kit-compare.tt.md` | our tables against the kit's, from signoff's reference table, and the driven-clock study |
@@ -220,7 +220,7 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
 - The aggressor is a straight ramp of the listed slew, 0 to 100%, behind the listed driver
   resistance. The quiet victim is held low (the NMOS holds, the aggressor rises) or high (the
   PMOS holds, the aggressor falls). The inputs of each cell are set to a state that keeps its
-  output (`HOLD_PINS` in `tocsin/xtalk.py`), and `.ic` sets the gate nets of the node that
+  output (`HOLD_PINS` in `tocsin/xtalk/glitch.py`), and `.ic` sets the gate nets of the node that
   stores it, the output stage's input or, on DFFLQx4, the node one inverter before it.
 - `decks/xtalk_glitch.sp` runs every point of one route form in one deck, each transient from
   the operating point. The far end must lie within 1% of VDD of its rail at t = 0 and within 10%
@@ -247,7 +247,7 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   above 20% of VDD and the 20 um, share 0.75, 10 ps point where the NMOS and PMOS tables part
   most.
 - The switching victim is built for the cells whose clock and data pins are known
-  (`SWITCHING` in `tocsin/xtalk_delay.py`: DFFHQNx1, DFFHQNx3, DFFLQx4, which captures on the
+  (`SWITCHING` in `tocsin/xtalk/delay.py`: DFFHQNx1, DFFHQNx3, DFFLQx4, which captures on the
   falling clock, and the latch DHLx2, clocked into transparency). `decks/xtalk_delay.sp` starts
   the cell from its operating point with the old output level stored by `.ic`, D at the new
   level and the clock idle, and clocks it 200 ps after t = 0, so that an aggressor can switch
@@ -474,7 +474,7 @@ is why the crosstalk predictor will hold the victim with the holding table (find
 
 ### Kit comparison
 
-`reports/kit-compare.tt.md` is written by `python -m tocsin.kit_compare build/signoff/tocsin lib/tt
+`reports/kit-compare.tt.md` is written by `python -m tocsin.cell.kit_compare build/signoff/tocsin lib/tt
 reports/kit-compare.tt.md` after a signoff run, for the libraries of run
 `20261220T054527Z-99b8b357-735acd92`. Every one of the 196 entries of DFFHQNx1 lies above the
 kit's, and the largest errors (+11.0% on `cell_fall`) stand at 320 ps and the smallest load.
@@ -535,7 +535,7 @@ A row can instead ask for the delay of a switching victim. It leaves `held` empt
 `edge`, the cell output's edge, and `aggressor`, the aggressor's move. A file may mix both kinds
 of row, and a file of glitch rows needs neither column. A row that fills `held` together with
 `edge` or `aggressor`, or gives only one of the two, is refused with a line naming the row and
-the column. Switching rows take the cells in `SWITCHING` of `tocsin/xtalk_delay.py` (DFFHQNx1
+the column. Switching rows take the cells in `SWITCHING` of `tocsin/xtalk/delay.py` (DFFHQNx1
 DFFHQNx3, DFFLQx4 and DHLx2), whose model file holds the `switching` entry that `tocsin run`
 writes. A glitch row on a held level, or a switching row on an output edge, whose verdict in the
 model file misses is refused before anything runs. Every such row is named in one message with
@@ -604,7 +604,7 @@ for 38 decks, so the CPU time of a run depends on the load on the machine as wel
 
 ### Clock-to-Q decks
 
-`python -m tocsin.cost --before DIR --jobs 2` runs three sets of DFFHQNx1's clock-to-Q decks at tt
+`python -m tocsin.cell.cost --before DIR --jobs 2` runs three sets of DFFHQNx1's clock-to-Q decks at tt
 in one pool with a cache of its own, so every deck runs on the same cores at the same time: the
 row decks of an earlier commit (DIR holds the decks its `tocsin run` rendered), today's row decks,
 and one deck per point cut from today's rows, with the load and phase set by `.param` and no

@@ -1,6 +1,6 @@
 # Buffer tables of the paper at tt
 
-Written by `python -m tocsin.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T204951Z-ab70f0d9-669df49a, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T204951Z-ab70f0d9-669df49a).
+Written by `python -m tocsin.stage.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T204951Z-ab70f0d9-669df49a, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T204951Z-ab70f0d9-669df49a).
 
 We apply Sections II and III of *New Approach to VLSI Buffer Modeling, Considering Overshooting Effect* to the output stage of each cell, an inverter of the kit's nmos_rvt and pmos_rvt (L = 20 nm) with the stage's fin counts, at 0.70 V and 25 C. Every figure is from those runs. The tables are reported, never pass marks.
 
