@@ -404,7 +404,7 @@ def test_full_disk_names_the_output_and_leaves_no_folder(monkeypatch, tmp_path):
 
 
 def test_full_disk_message_from_main(monkeypatch, capsys, tmp_path):
-    def planted_outputs(runner, kit, header, corner, cells, out, build, run):
+    def planted_outputs(runner, kit, header, corner, cells, out, build, run, sample):
         return outputs_of(out, run)
 
     def full_disk(path, text, *args, **kwargs):
@@ -476,7 +476,7 @@ def test_second_run_with_equal_values(monkeypatch, capsys, tmp_path):
     values = {"value": 1.5}
     runs = iter(range(1, 4))
 
-    def planted_outputs(runner, kit, header, corner, cells, out, build, run):
+    def planted_outputs(runner, kit, header, corner, cells, out, build, run, sample):
         return outputs_of(out, run, value=values["value"])
 
     monkeypatch.setattr(cli, "corner_outputs", planted_outputs)
@@ -515,7 +515,7 @@ def planted_model(run):
 
 
 def test_run_prints_each_miss(monkeypatch, capsys, tmp_path):
-    def planted_outputs(runner, kit, header, corner, cells, out, build, run):
+    def planted_outputs(runner, kit, header, corner, cells, out, build, run, sample):
         return {**outputs_of(out, run), out / "models" / "tt" / f"{DFF3}.json": planted_model(run)}
 
     monkeypatch.setattr(cli, "corner_outputs", planted_outputs)

@@ -187,6 +187,24 @@ def test_model_verdicts_of_a_cell_held_low_only():
     assert list(found["glitch"]) == ["low"]
 
 
+def test_training_model_judges_its_overshoot_alone():
+    # a model of the training lists carries no verdict the held-out lists give, so no bench or
+    # tocsin xtalk can serve its glitch or switching model
+    model = hand_model(DFF)
+    model["verdicts"] = model_verdicts(model, kinds=("overshoot",))
+    assert list(model["verdicts"]) == ["overshoot"]
+    written = json.loads(buffer.model_text(model))
+    assert passing(written, "overshoot", PATH) == ["rise"]
+    for kind in ("glitch", "switching"):
+        with pytest.raises(VerdictError, match=f"no key verdicts.{kind}"):
+            passing(written, kind, PATH)
+
+
+def test_unknown_model_kind_refused():
+    with pytest.raises(VerdictError, match="no model kind 'crosstalk'"):
+        model_verdicts(hand_model(DFF), kinds=("overshoot", "crosstalk"))
+
+
 def test_model_file_entry_read_back():
     # the model file keeps six digits, and the readers take the entry as written
     model = hand_model(DFF)

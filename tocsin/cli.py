@@ -11,7 +11,7 @@ from tocsin import views
 from tocsin.cell import liberty, verilog
 from tocsin.cell.pin_cap import pin_cap_deck, read_pin_caps
 from tocsin.cell.timing import (FLOPS, CharacterisationError, arc_tables, check_thresholds,
-                                clock_to_q_decks, window_deck, window_from)
+                                grid_parts, window_deck, window_from)
 from tocsin.corners import BUILT, CORNER_NAMES, kit_corners
 from tocsin.kit import CELLS, Kit, KitError, cell_area, read_header, write_cell_netlist
 from tocsin.spice import (Interrupted, Runner, SpiceError, interrupts_ignored, ngspice_version,
@@ -93,9 +93,15 @@ def counted(cells, kind):
     return cells[0] if len(cells) == 1 else f"{len(cells)} {kind}"
 
 
-def corner_outputs(runner, kit, header, corner, cells, out, build, run):
-    """Texts of the corner's model, libraries and Verilog models, keyed by where they go."""
+def corner_outputs(runner, kit, header, corner, cells, out, build, run, sample=False):
+    """Texts of the corner's model, libraries and Verilog models, keyed by where they go.
+
+    The CI sample writes the models from the training lists alone and each flop's Liberty on
+    the sub-grid, with no Verilog and no report. A full run writes those sub-grid libraries
+    too, from the same decks.
+    """
     name = corner.name
+    points = nets.TRAINING if sample else nets.TRAINING + nets.HELD_OUT
     model = device.fit_corner(runner, kit, corner, run_id=run)
     outputs = {out / "models" / name / "alpha.json": device.alpha_text(model)}
 
@@ -139,14 +145,15 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
             cgd, steps, stage_model["holding"], corner.vdd)
         stage_models[cell] = stage_model
 
-    # second batch: the clock-to-Q rows, and the quiet victim of every cell on both lists
-    grids = {cell: clock_to_q_decks(kit, corner, cell, netlists[cell], header,
-                                    window_from(results[probes[cell].name], probes[cell],
-                                                corner.vdd, [c * 1e-15 for c in loads_ff]))
+    # second batch: the clock-to-Q rows, cout_hold and the quiet victim of every cell
+    grids = {cell: grid_parts(kit, corner, cell, netlists[cell], header,
+                              window_from(results[probes[cell].name], probes[cell], corner.vdd,
+                                          [c * 1e-15 for c in loads_ff]), sample)
              for cell in flops}
     load = far_load(results, caps, corner, out)
-    crosstalk = xtalk_decks(kit, corner, cells, header, build, stage_models, load)
-    batch = [deck for cell in flops for deck in grids[cell]]
+    crosstalk = xtalk_decks(kit, corner, cells, header, build, stage_models, load,
+                            () if sample else points)
+    batch = [part.deck for cell in flops for part in grids[cell]]
     batch += [deck for plan in crosstalk.values() for deck in plan["decks"]]
     label = f"{name} {counted(cells, 'cells')}, clock-to-Q and crosstalk"
     results.update(zip((deck.name for deck in batch), runner.run(batch, label=label)))
@@ -161,29 +168,41 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run):
     device_tables = {cell: device_table.read_tables(results[deck.name], deck.path, corner.vdd)
                      for cell, deck in tables.items()}
     rows = switching_figures(runner, kit, corner, header, build, stage_models, device_tables,
-                             load)
+                             load, points, predict=not sample)
     for cell in cells:
-        edges = {edge: rows[(cell, edge)] for edge in switch.EDGES if (cell, edge) in rows}
-        stage_models[cell]["verdicts"] = verdicts.model_verdicts(
-            stage_models[cell], figures[cell]["rows"]["table"], edges)
-        outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_models[cell])
-    outputs[out / "reports" / f"xtalk.{name}.md"] = (glitch.report_text(corner, figures, run)
-                                                       + switch.report_text(cells, rows))
+        stage_model = stage_models[cell]
+        stage_model["lists"] = ["training"] if sample else ["training", "held-out"]
+        if sample:
+            stage_model["verdicts"] = verdicts.model_verdicts(stage_model, kinds=("overshoot",))
+        else:
+            edges = {edge: rows[(cell, edge)] for edge in switch.EDGES if (cell, edge) in rows}
+            stage_model["verdicts"] = verdicts.model_verdicts(
+                stage_model, figures[cell]["rows"]["table"], edges)
+        outputs[out / "models" / name / f"{cell}.json"] = buffer.model_text(stage_model)
+    if not sample:
+        outputs[out / "reports" / f"xtalk.{name}.md"] = (
+            glitch.report_text(corner, figures, run) + switch.report_text(cells, rows))
 
-    # Liberty and Verilog of every flop
+    # Liberty and Verilog of every flop, and its sub-grid Liberty
     for cell in flops:
-        arcs = arc_tables(cell, header, grids[cell], [results[d.name] for d in grids[cell]],
-                          corner.vdd)
         pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
-        library = liberty.library_group(cell, corner, header)
-        library.groups.append(liberty.flop_cell_group(cell, cell_area(kit.lef_file, cell),
-                                                      pins, arcs))
-        lib_text = liberty.library_text(library, banner("Liberty", cell, corner, run,
-                                                         runner.cache))
-        text, _ = verilog.flop_model(liberty.parse_library(lib_text), cell,
-                                     banner("Verilog model", cell, corner, run, runner.cache))
-        outputs[out / "lib" / name / f"{cell}.lib"] = lib_text
-        outputs[out / "verilog" / name / f"{cell}.v"] = text
+        area = cell_area(kit.lef_file, cell)
+        chosen = [grids[cell], [results[part.deck.name] for part in grids[cell]]]
+        for grid in ((True,) if sample else (False, True)):
+            arcs = arc_tables(cell, header, *chosen, corner.vdd, sample=grid)
+            library = liberty.library_group(cell, corner, header)
+            library.groups.append(liberty.flop_cell_group(cell, area, pins, arcs))
+            kind = "Liberty (CI sample, first, middle and last index of each axis)" if grid \
+                else "Liberty"
+            lib_text = liberty.library_text(library, banner(kind, cell, corner, run,
+                                                             runner.cache))
+            if grid:
+                outputs[out / "lib" / "sample" / name / f"{cell}.lib"] = lib_text
+                continue
+            text, _ = verilog.flop_model(liberty.parse_library(lib_text), cell,
+                                         banner("Verilog model", cell, corner, run, runner.cache))
+            outputs[out / "lib" / name / f"{cell}.lib"] = lib_text
+            outputs[out / "verilog" / name / f"{cell}.v"] = text
     return outputs
 
 
@@ -199,10 +218,10 @@ def far_load(results, caps, corner, out):
     return liberty.read_pin_capacitance_f(path, cell, glitch.FAR_PIN)
 
 
-def xtalk_decks(kit, corner, cells, header, build, stage_models, load):
-    """The cout_hold and glitch decks of each cell, each held level it can hold, both lists."""
+def xtalk_decks(kit, corner, cells, header, build, stage_models, load, points):
+    """The cout_hold decks of each cell at each level it can hold, and the glitch decks of
+    points, if any."""
     layers = nets.read_layers(kit.setrc_file, header)
-    points = nets.TRAINING + nets.HELD_OUT
     plans = {}
     for cell in cells:
         netlist = write_cell_netlist(kit, cell, build / "netlist")
@@ -211,7 +230,7 @@ def xtalk_decks(kit, corner, cells, header, build, stage_models, load):
         for held in helds:
             plan["couts"][held] = glitch.cout_hold_deck(kit, corner, cell, netlist, held)
             resistance = glitch.window_resistance(stage_models[cell], held)
-            for form in nets.FORMS:
+            for form in sorted({point.form for point in points}):
                 deck, listed = glitch.glitch_deck(kit, corner, cell, netlist, held, form, points,
                                                  layers, load, resistance)
                 plan["glitches"].append((held, deck, listed))
@@ -241,11 +260,12 @@ def xtalk_figures(plan, results, stage_model, vdd):
     return cout_hold, {"rows": rows, "helds": plan["helds"]}
 
 
-def switching_figures(runner, kit, corner, header, build, stage_models, tables, load):
+def switching_figures(runner, kit, corner, header, build, stage_models, tables, load, points,
+                      predict=True):
     """The stage input of each switching cell and edge, fitted on the training list, and the
-    rows of both lists, with the table model and the linear macromodel beside it."""
+    rows of points, with the table model and the linear macromodel beside it, unless predict
+    is false."""
     layers = nets.read_layers(kit.setrc_file, header)
-    points = nets.TRAINING + nets.HELD_OUT
     plans = {}
     for cell in tables:
         netlist = write_cell_netlist(kit, cell, build / "netlist")
@@ -263,7 +283,7 @@ def switching_figures(runner, kit, corner, header, build, stage_models, tables, 
             for edge in switch.EDGES:
                 found = {point: references[(cell, edge, point)] for point in points}
                 entry[edge], rows[(cell, edge)] = switch.edge_figures(
-                    model, cell_tables, edge, layers, load, corner.vdd, found, mapper)
+                    model, cell_tables, edge, layers, load, corner.vdd, found, mapper, predict)
             model["switching"] = entry
     return rows
 
@@ -392,7 +412,9 @@ def characterise(args, plan):
     out = Path(args.out)
     build = Path(args.build)
     cache = cache_folder(args)
-    for folder in [out / kind / corner for kind in ("models", "lib", "verilog") for corner in plan]:
+    kinds = ("models", "lib/sample") if args.sample else ("models", "lib", "lib/sample",
+                                                          "verilog")
+    for folder in [out / kind / corner for kind in kinds for corner in plan]:
         check_writable(folder, "output folder")
     check_writable(build, "build folder")
     check_writable(cache, "cache folder")
@@ -409,7 +431,7 @@ def characterise(args, plan):
         outputs = {}
         for name, cells in plan.items():
             outputs.update(corner_outputs(runner, kit, header, corners[name], cells, out, build,
-                                          run))
+                                          run, args.sample))
         written = place_outputs(outputs)
     except Interrupted:
         raise
@@ -489,6 +511,10 @@ def parser():
                      help="folder of deck values, which runs naming the same folder share "
                           "(default: $TOCSIN_CACHE, else <build>/cache)")
     run.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: nproc)")
+    run.add_argument("--sample", action="store_true",
+                     help="the CI sample: the models from the training lists alone and each "
+                          "flop's Liberty on the first, middle and last index of each axis, in "
+                          "lib/sample/; no Verilog and no report")
     run.add_argument("--quiet", action="store_true", help="no progress bars")
     pairs = commands.add_parser("xtalk", help="predict the glitch or the switching delay on your "
                                               "own victim and aggressor pairs")

@@ -335,11 +335,73 @@ def clock_to_q_decks(kit, corner, cell, netlist, header, window):
             for slew in slews_ps]
 
 
-def arc_tables(cell, header, decks, results, vdd):
+# CI SAMPLE SUB-GRID
+@dataclass(frozen=True)
+class GridPart:
+    """A clock-to-Q deck and the grid indices of its slew and of each of its loads."""
+    deck: Deck
+    slew_index: int
+    load_indices: tuple
+
+
+def sample_indices(count):
+    """First, middle and last index of an axis of count values."""
+    if count < 3:
+        raise CharacterisationError(f"an axis of {count} values has no first, middle and last")
+    return (0, count // 2, count - 1)
+
+
+def grid_parts(kit, corner, cell, netlist, header, window, sample=False):
+    """The clock-to-Q decks of the grid, or of the sample's sub-grid alone.
+
+    The sub-grid's points have decks of their own, so that the sample and the full run
+    simulate them in the very same decks and write the same values.
+    """
+    levels = check_thresholds(header)
     slews_ps, loads_ff = header.indices["delay_template_7x7"]
-    tables = ArcTables(cell, list(slews_ps), list(loads_ff))
-    for deck, result in zip(decks, results):
-        row = read_row(result, vdd, len(loads_ff), deck.path)
+    kept_slews, kept_loads = sample_indices(len(slews_ps)), sample_indices(len(loads_ff))
+    other_loads = tuple(index for index in range(len(loads_ff)) if index not in kept_loads)
+    parts = []
+    for slew_index, slew in enumerate(slews_ps):
+        if slew_index in kept_slews:
+            groups = [("_sample", kept_loads)] + ([] if sample else [("_rest", other_loads)])
+        elif sample:
+            continue
+        else:
+            groups = [("", tuple(range(len(loads_ff))))]
+        for suffix, indices in groups:
+            deck = clock_to_q_row(kit, corner, cell, netlist, slew * 1e-12,
+                                  [loads_ff[index] * 1e-15 for index in indices], window, levels)
+            deck.name += suffix
+            parts.append(GridPart(deck, slew_index, indices))
+    return parts
+
+
+def arc_tables(cell, header, parts, results, vdd, sample=False):
+    """Delay and slew tables of the grid, or of the sample's sub-grid, from grid_parts."""
+    slews_ps, loads_ff = header.indices["delay_template_7x7"]
+    slew_indices = sample_indices(len(slews_ps)) if sample else tuple(range(len(slews_ps)))
+    load_indices = sample_indices(len(loads_ff)) if sample else tuple(range(len(loads_ff)))
+    found = {}
+    for part, result in zip(parts, results, strict=True):
+        row = read_row(result, vdd, len(part.load_indices), part.deck.path)
         for name, values in row.items():
-            getattr(tables, name).append(values)
+            for load_index, value in zip(part.load_indices, values, strict=True):
+                key = (name, part.slew_index, load_index)
+                if key in found:
+                    raise CharacterisationError(f"{part.deck.path}: {name} at slew index "
+                                                f"{part.slew_index}, load index {load_index} "
+                                                "is given twice")
+                found[key] = value
+
+    tables = ArcTables(cell, [slews_ps[index] for index in slew_indices],
+                       [loads_ff[index] for index in load_indices])
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for slew_index in slew_indices:
+            missing = [index for index in load_indices if (name, slew_index, index) not in found]
+            if missing:
+                raise CharacterisationError(f"{cell}: no {name} at slew index {slew_index}, "
+                                            f"load indices {missing}")
+            getattr(tables, name).append([found[(name, slew_index, index)]
+                                          for index in load_indices])
     return tables

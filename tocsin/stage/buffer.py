@@ -468,9 +468,18 @@ def _leaves(value, prefix=""):
         yield prefix, value
 
 
+# A model built from the training lists alone has no verdicts of these kinds, which are judged
+# on the held-out lists
+HELD_OUT_ONLY = ("verdicts.glitch", "verdicts.switching")
+
+
 def compare_models(committed, built, fraction=REBUILT_FRACTION, ignore=("run_id",)):
-    """Figures of a rebuilt buffer model more than a fraction from the committed ones."""
-    leaves = []
+    """Figures of a rebuilt buffer model more than a fraction from the committed ones.
+
+    A model built from the training lists alone is held to every figure of a full model but
+    the verdicts judged on the held-out lists.
+    """
+    models = []
     for path in (committed, built):
         path = Path(path)
         try:
@@ -479,7 +488,18 @@ def compare_models(committed, built, fraction=REBUILT_FRACTION, ignore=("run_id"
             raise BufferError(f"{path}: cannot read the model ({error})") from error
         if not isinstance(model, dict):
             raise BufferError(f"{path}: not a model")
-        leaves.append({key: value for key, value in _leaves(model) if key not in ignore})
+        models.append(model)
+    lists = [model.get("lists") for model in models]
+    skipped = tuple(ignore)
+    if lists == [["training", "held-out"], ["training"]]:
+        skipped += ("lists",) + HELD_OUT_ONLY
+    elif lists[0] != lists[1]:
+        raise BufferError(f"{committed} is built from the lists {lists[0]} and {built} from "
+                          f"{lists[1]}")
+    leaves = [{key: value for key, value in _leaves(model)
+               if not any(key == skip or key.startswith((skip + ".", skip + "["))
+                          for skip in skipped)}
+              for model in models]
     old, new = leaves
     if set(old) != set(new):
         only = sorted(set(old) ^ set(new))

@@ -78,21 +78,28 @@ def switching_verdict(entry, rows):
             "at": f"{row['point'].label}, {name}"}
 
 
-def model_verdicts(model, glitch_rows, switching_rows=None):
-    """The model file's verdicts entry: each model edge judged by its own spec rows.
+def model_verdicts(model, glitch_rows=None, switching_rows=None, kinds=KINDS):
+    """The model file's verdicts entry: each model edge of kinds judged by its own spec rows.
 
     glitch_rows are the table model's rows of the quiet victim and switching_rows maps each
     output edge to the table model's switching rows, both lists given whole. Only the held
     levels the cell's decks hold are judged, and the switching victim only on a cell that has
     one.
     """
+    unknown = [kind for kind in kinds if kind not in KINDS]
+    if unknown:
+        raise VerdictError(f"no model kind {unknown[0]!r}; kinds: {', '.join(KINDS)}")
     cell = model["cell"]
-    found = {"overshoot": {edge: overshoot_verdict(model["waveform"][edge]["held_out"])
-                           for edge in waveform.EDGES}}
-    found["glitch"] = {held: glitch_verdict([row for row in glitch_rows if row["held"] == held
-                                             and row["point"] in nets.HELD_OUT])
-                       for held in glitch.HELD if held in glitch.HOLD_PINS[cell]}
-    if cell in delay.SWITCHING:
+    found = {}
+    if "overshoot" in kinds:
+        found["overshoot"] = {edge: overshoot_verdict(model["waveform"][edge]["held_out"])
+                              for edge in waveform.EDGES}
+    if "glitch" in kinds:
+        found["glitch"] = {held: glitch_verdict([row for row in glitch_rows
+                                                 if row["held"] == held
+                                                 and row["point"] in nets.HELD_OUT])
+                           for held in glitch.HELD if held in glitch.HOLD_PINS[cell]}
+    if "switching" in kinds and cell in delay.SWITCHING:
         found["switching"] = {edge: switching_verdict(model["switching"][edge],
                                                       switching_rows[edge])
                               for edge in switch.EDGES}

@@ -526,14 +526,19 @@ def stored_tables(tables):
     return stored
 
 
-def edge_figures(model, tables, edge, layers, far_load_f, vdd, references, mapper=map):
-    """The stage input of one edge fitted on the training list, and the rows of both lists.
+def edge_figures(model, tables, edge, layers, far_load_f, vdd, references, mapper=map,
+                 predict=True):
+    """The stage input of one edge fitted on the training list, and the rows of every point of
+    references.
 
-    references maps every point of both lists to its simulated case. Returns the model's entry
-    for the edge and the rows, each with the table model's figures and the linear macromodel's
-    beside them.
+    references maps each point to its simulated case, and must hold the whole training list.
+    Returns the model's entry for the edge and the rows, each with the table model's figures
+    and the linear macromodel's beside them; with predict false the rows are left empty.
     """
     victim = edge_victim(model, tables, edge, layers, far_load_f, vdd)
+    missing = [point.label for point in nets.TRAINING if point not in references]
+    if missing:
+        raise SwitchError(f"no simulated case of training point {missing[0]}")
     training = {point: references[point] for point in nets.TRAINING}
     failed = [f"{point.label}: {case['error']}" for point, case in training.items()
               if "error" in case]
@@ -551,16 +556,19 @@ def edge_figures(model, tables, edge, layers, far_load_f, vdd, references, mappe
         return {"error": error}, [{"point": point, "edge": edge, "error": error}
                                   for point in points]
 
+    entry = {"input_start_ps": (stage["start_s"] - delay.CLOCK_HALF_S) * 1e12,
+             "input_length_ps": stage["length_s"] * 1e12, "input_ohm": stage["ohm"],
+             "gate_fF": gate_f * 1e15,
+             "fit_rms_ps": {f"{ohm:.6g}": error * 1e12 for ohm, error in sorted(tried.items())}}
+    if not predict:
+        return entry, []
+
     table_cases = predicted_cases(victim, stage, points, mapper)
     linear_victim = edge_victim(model, tables, edge, layers, far_load_f, vdd, linear=True)
     linear_cases = predicted_cases(linear_victim, stage, points, mapper)
     rows = compare_cases(points, edge, references, table_cases)
     for row, linear in zip(rows, compare_cases(points, edge, references, linear_cases)):
         row["linear"] = linear
-    entry = {"input_start_ps": (stage["start_s"] - delay.CLOCK_HALF_S) * 1e12,
-             "input_length_ps": stage["length_s"] * 1e12, "input_ohm": stage["ohm"],
-             "gate_fF": gate_f * 1e15,
-             "fit_rms_ps": {f"{ohm:.6g}": error * 1e12 for ohm, error in sorted(tried.items())}}
     return entry, rows
 
 
