@@ -485,7 +485,9 @@ def run_epilog():
             "each once its arcs are built. Each output edge or held level of the overshoot,\n"
             "glitch and switching models is judged by its own spec rows on the held-out loads\n"
             "or list, and the benches and tocsin xtalk take only those whose verdict in the\n"
-            "model file passes.\n\n"
+            "model file passes.\n"
+            "A full run also writes lib/sample/<corner>/, each flop's Liberty on the first,\n"
+            "middle and last index of each axis, from the same decks that --sample runs.\n\n"
             "The kit is found through two environment variables: PDK_ROOT, the folder that holds\n"
             "asap7/, and FLOW_HOME, the folder that holds platforms/asap7/.")
 

@@ -70,9 +70,10 @@ comment of each library (the generator and the run) is written by tocsin.
 | path | contents |
 |---|---|
 | `models/<corner>/alpha.json` | equation (1) fitted to each device, with residuals and the run |
-| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, for each output edge Cx and R of the derived overshoot form and Rout and Cout of (19) as printed, each with b and k at 2.88 fF and its peak errors at every training and held-out load, `cout_hold`, `verdicts` (each overshoot, glitch and switching model edge with its verdict and worst held-out ratio), the ramps and loads used, and the run; for DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 also `switching`, the Id(Vgs, Vds) tables of both devices (131 by 131 points, one line a gate voltage) and each edge's fitted stage input |
+| `models/<corner>/<cell>.json` | the output-stage buffer: Rout simulated and by (4) to (7), Cout, Cin, RON simulated and by (15) and (16), the holding tables Id(Vds) of both devices, each sizing law at the stage's k and the one closest to it, Cgd, for each output edge Cx and R of the derived overshoot form and Rout and Cout of (19) as printed, each with b and k at 2.88 fF and its peak errors at every training and held-out load, `cout_hold`, `verdicts` (each overshoot, glitch and switching model edge with its verdict and worst held-out ratio), `lists` (the crosstalk lists the model was built from), the ramps and loads used, and the run; for DFFHQNx1, DFFHQNx3, DFFLQx4 and DHLx2 also `switching`, the Id(Vgs, Vds) tables of both devices (131 by 131 points, one line a gate voltage) and each edge's fitted stage input |
 | `models/<corner>/sizing.json` | Rout of the kit's inverters INVxp33 to INVx13 and the laws (10), (12), (13) and (14) fitted to them |
 | `lib/<corner>/<cell>.lib` | Liberty, one library per cell and corner |
+| `lib/sample/<corner>/<cell>.lib` | the same Liberty on the first, middle and last index of each axis, from the decks that the CI sample runs |
 | `verilog/<corner>/<cell>.v` | behavioural model with a `specify` block |
 | `benches/buffer.py` | signoff's bench `buffer`: for every cell model of `models/<corner>/` and each output edge whose overshoot verdict passes, the stage traced from the CDL and held to the fins of the netlist signoff gives, simulated by `decks/buffer_step.sp` at the held-out loads against the committed derived form; it prints `overshoot_err_pct_vdd`, `overshoot_time_err_ps` and its transient count |
 | `reports/paper-tables.tt.md` | the paper's Tables II to VI recomputed for the six output stages and the kit's inverters, written by `python -m tocsin.stage.paper_tables models/tt reports/paper-tables.tt.md` |
@@ -89,6 +90,18 @@ A run writes its outputs at its end, all or none. A file whose values are unchan
 is, so its banner names the run that made its values. On an interrupt (Ctrl-C) the running ngspice
 processes are ended, every deck that finished stays in the cache, nothing is written, and the run
 exits with 130. A pool worker and its ngspice end with the run, even when the run is killed.
+
+## Package
+
+| folder | contents |
+|---|---|
+| `tocsin/` | the kit reader, the corners and the cells built at each (`corners`), the deck runner and its cache (`spice`), the command line, the benches, the view checks and the pending list |
+| `tocsin/stage/` | the paper's output-stage model: device fit, buffer, Cgd and the overshoot waveform, sizing laws, RON and holding tables, device tables, the paper's tables and each model edge's verdict |
+| `tocsin/cell/` | the timing views: clock-to-Q, pin capacitance, Liberty, Verilog, the kit comparison and the deck cost study |
+| `tocsin/xtalk/` | crosstalk: the nets and lists, the glitch, the switching reference (`delay`) and prediction (`switch`), the second-simulation networks and the users' pairs |
+
+No module of the three wings imports the command line or the benches, and
+`tests/test_layout.py` holds the package free of import circles.
 
 ## Cache
 
