@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 import re
 import shutil
@@ -128,6 +129,108 @@ def test_fit_value_not_positive(law, which, value):
     (ks if which == "k" else routs)[2] = value
     with pytest.raises(SizingError, match="must be a positive number"):
         sizing.fit_law(law, ks, routs)
+
+
+# ORDER AND LAST BITS
+# Rbuffer of the kit's inverters at tt in ohm, from models/tt/sizing.json of run
+# 20261220T204951Z-ab70f0d9-669df49a
+KIT_RBUFFER_OHM = (111362.0, 55002.2, 36389.2, 17986.2, 11982.8, 9045.86, 7335.18, 6224.94,
+                   4928.94, 4085.73, 4031.62)
+SHUFFLE = (5, 0, 9, 2, 7, 10, 1, 4, 8, 3, 6)
+ULP_SHIFT = 1e-13                             # largest error change for a one-ulp Rout
+
+
+def kit_points():
+    assert sorted(SHUFFLE) == list(range(len(KIT_KS))) and len(KIT_RBUFFER_OHM) == len(KIT_KS)
+    return np.array(KIT_KS), np.array(KIT_RBUFFER_OHM)
+
+
+@pytest.mark.parametrize("law", list(LAWS))
+@pytest.mark.parametrize("order", ["reversed", "shuffled"])
+def test_fit_ignores_point_order(law, order):
+    ks, routs = kit_points()
+    moved = np.arange(len(ks))[::-1] if order == "reversed" else np.array(SHUFFLE)
+    assert sizing.fit_law(law, ks[moved], routs[moved]) == sizing.fit_law(law, ks, routs)
+
+
+@pytest.mark.parametrize("law", ["12", "13", "14"])
+def test_fit_follows_one_ulp(law):
+    ks, routs = kit_points()
+    fit = sizing.fit_law(law, ks, routs)
+    base = np.array(sizing.errors(law, fit, ks, routs))
+    shifts = []
+    for index in range(len(routs)):
+        for direction in (math.inf, -math.inf):
+            moved = routs.copy()
+            moved[index] = np.nextafter(moved[index], direction)
+            found = np.array(sizing.errors(law, sizing.fit_law(law, ks, moved), ks, moved))
+            shifts.append(float(np.max(np.abs(found - base))))
+    assert max(shifts) <= ULP_SHIFT, f"law ({law}): errors moved by up to {max(shifts):.3g}"
+
+
+@pytest.mark.parametrize("law", ["12", "13", "14"])
+def test_fit_is_the_least_cost(law):
+    """Moving a by 1e-7 either way with Rout0 at its best raises the cost."""
+    ks, routs = kit_points()
+    fit = sizing.fit_law(law, ks, routs)
+
+    def cost(a):
+        rout0, _ = sizing.profile(law, ks, routs, a)
+        return float(np.sum((sizing.law_value(law, ks, rout0, a) / routs - 1) ** 2))
+
+    assert fit["rout0_ohm"] == sizing.profile(law, ks, routs, fit["a"])[0]
+    least = cost(fit["a"])
+    for step in (1e-7, -1e-7):
+        assert cost(fit["a"] + step) > least
+
+
+# (12) at the kit's k is defined above a = -0.577, and its relative errors grow without bound
+# toward that floor, so its least cost lies above it
+def test_fit_near_the_floor():
+    routs = sizing.law_value("12", KIT_KS, ROUT0_OHM, -0.57)
+    assert sizing.fit_law("12", KIT_KS, routs)["a"] == pytest.approx(-0.57, rel=FIT_FRACTION,
+                                                                       abs=0)
+
+
+def shift_start(monkeypatch, fraction):
+    """least_squares hands on an a moved by a fraction of the bracket's half width."""
+    least_squares = sizing.least_squares
+
+    def shifted(*args, **kwargs):
+        result = least_squares(*args, **kwargs)
+        a = result.x[1]
+        result.x = np.array([result.x[0], a + fraction * sizing.BRACKET_FRACTION * (1 + abs(a))])
+        return result
+
+    monkeypatch.setattr(sizing, "least_squares", shifted)
+
+
+@pytest.mark.parametrize("law", ["12", "13", "14"])
+@pytest.mark.parametrize("fraction", [0.9, -0.9])
+def test_fit_start_inside_bracket(monkeypatch, law, fraction):
+    ks, routs = kit_points()
+    fit = sizing.fit_law(law, ks, routs)
+    shift_start(monkeypatch, fraction)
+    moved = sizing.fit_law(law, ks, routs)
+    assert moved["a"] == pytest.approx(fit["a"], rel=1e-13, abs=0)
+    assert moved["rout0_ohm"] == pytest.approx(fit["rout0_ohm"], rel=1e-13, abs=0)
+
+
+@pytest.mark.parametrize("law", ["12", "13", "14"])
+@pytest.mark.parametrize("fraction", [1.1, -1.1])
+def test_fit_start_past_bracket(monkeypatch, law, fraction):
+    ks, routs = kit_points()
+    shift_start(monkeypatch, fraction)
+    with pytest.raises(SizingError, match=rf"law \({law}\) has no least cost within"):
+        sizing.fit_law(law, ks, routs)
+
+
+def test_fit_root_iterations(monkeypatch):
+    ks, routs = kit_points()
+    assert sizing.fit_law("12", ks, routs)["a"] > 0
+    monkeypatch.setattr(sizing, "ROOT_ITERATIONS", 1)
+    with pytest.raises(SizingError, match=r"law \(12\) least cost not found in 1 steps"):
+        sizing.fit_law("12", ks, routs)
 
 
 # ERROR SUMMARY
@@ -322,6 +425,38 @@ def test_sizing_model_hand_calculation():
             misses += hand_misses(row[key], hand / row["k"], f"k {row['k']:g} {key}")
     misses += hand_misses(model["laws"]["10"]["rout0_ohm"], HAND_ROUT0_OHM, "(10) rout0_ohm")
     assert not misses, "; ".join(misses)
+
+
+# Both orders of the same results give the same bytes; the ramps carry the kit's curvature of
+# k Rbuffer, so (12) to (14) each fit a nonzero a
+def kit_shaped_result(k, scale):
+    vectors = {}
+    for edge, which in (("rise", "rnmos"), ("fall", "rpmos")):
+        for tr_ps in buffer.RAMP_TIMES_PS:
+            for factor in LOAD_FACTORS:
+                rows = synthetic_rows(edge, tr_ps * 1e-12, R0_OHM[which] * factor * scale / k)
+                vectors[f"ramp_{len(vectors)}"] = rows.tolist()
+    return {"vectors": vectors, "version": "synthetic"}
+
+
+@pytest.mark.parametrize("order", ["reversed", "shuffled"])
+def test_sizing_model_ignores_result_order(order):
+    ks, routs = kit_points()
+    scales = ks * routs / np.mean(ks * routs)
+    runs = []
+    for cell, k, scale in zip(sizing.INVERTERS, ks, scales):
+        nfin = round(3 * k)
+        stage = OutputStage(cell=cell, output="Y", driver="", nfin_n=nfin, nfin_p=nfin)
+        runs.append(((stage, synthetic_deck(stage)), kit_shaped_result(stage.k, scale)))
+    moved = runs[::-1] if order == "reversed" else [runs[index] for index in SHUFFLE]
+    texts = [buffer.model_text(sizing.sizing_model(SYNTHETIC_CORNER, SYNTHETIC_ALPHA,
+                                                   [deck for deck, _ in chosen],
+                                                   [result for _, result in chosen], "test"))
+             for chosen in (runs, moved)]
+    model = json.loads(texts[0])
+    assert [row["cell"] for row in model["inverters"]] == list(sizing.INVERTERS)
+    assert all(abs(model["laws"][law]["a"]) > 1e-3 for law in ("12", "13", "14"))
+    assert texts[1] == texts[0]
 
 
 # PROBED DECKS

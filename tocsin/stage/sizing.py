@@ -1,7 +1,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from tocsin.kit import trace_output_stage, write_probed_netlist
 from tocsin.stage import buffer
@@ -18,6 +18,9 @@ LAWS = {
 }
 FIT_TOLERANCE = 1e-12
 MIN_POINTS = 3
+BRACKET_FRACTION = 1e-4                      # of 1 + |a|, each side of the least-squares a
+ROOT_TOLERANCE = 1e-15                       # on a
+ROOT_ITERATIONS = 200
 
 
 class SizingError(RuntimeError):
@@ -45,6 +48,29 @@ def a_floor(law, ks):
     return {"12": -math.sqrt(smallest), "13": -smallest}.get(law, -np.inf)
 
 
+def law_slope(law, k, a):
+    """d/da of the law at Rout0 = 1."""
+    k = np.asarray(k, dtype=float)
+    value = law_value(law, k, 1.0, a)
+    if law == "12":
+        return -np.sqrt(k) * value ** 2
+    if law == "13":
+        return -k / 2 * value ** 3
+    if law == "14":
+        return k * value
+    raise SizingError(f"law ({law}) has no a")
+
+
+def profile(law, ks, routs, a):
+    """Least-squares Rout0 at a, and a sum with the sign of the cost's slope in a there.
+
+    With Rout0 at its best for each a, that slope is Rout0 times the sum.
+    """
+    shape = law_value(law, ks, 1.0, a) / routs
+    rout0 = np.sum(shape) / np.sum(shape ** 2)
+    return rout0, np.sum((rout0 * shape - 1) * law_slope(law, ks, a) / routs)
+
+
 def fit_law(law, ks, routs):
     """Rout0 and a of one law, least squares on the relative error at each k."""
     ks = np.asarray(ks, dtype=float)
@@ -55,6 +81,10 @@ def fit_law(law, ks, routs):
     if not (np.all(np.isfinite(ks)) and np.all(np.isfinite(routs))
             and np.all(ks > 0) and np.all(routs > 0)):
         raise SizingError(f"law ({law}): every k and Rout must be a positive number")
+
+    # sorted, so that every sum over the points runs in one order whatever order they came in
+    order = np.lexsort((routs, ks))
+    ks, routs = ks[order], routs[order]
     start = float(np.median(routs * ks))
     if law == "10":
         # the least-squares Rout0 of a relative residual has a closed form
@@ -70,7 +100,27 @@ def fit_law(law, ks, routs):
                            xtol=FIT_TOLERANCE, ftol=FIT_TOLERANCE, gtol=FIT_TOLERANCE)
     if not result.success:
         raise SizingError(f"law ({law}) fit did not converge: {result.message}")
-    return {"rout0_ohm": float(result.x[0] * start), "a": float(result.x[1])}
+
+    # least_squares stops where its cost no longer falls measurably. On the kit's inverters
+    # that place moved the errors by up to 5e-9 for one Rout changed by one ulp, or for the
+    # points in another order, so the a where the cost's slope changes sign is found to
+    # ROOT_TOLERANCE from its answer.
+    a = float(result.x[1])
+    width = BRACKET_FRACTION * (1 + abs(a))
+    low, high = max(a - width, (a + floor) / 2), a + width
+
+    def slope(value):
+        return profile(law, ks, routs, value)[1]
+
+    if not slope(low) < 0 < slope(high):
+        raise SizingError(f"law ({law}) has no least cost within {width:.3g} of a = {a:.6g} "
+                          f"(least a {floor:.6g})")
+    a, found = brentq(slope, low, high, xtol=ROOT_TOLERANCE, rtol=4 * np.finfo(float).eps,
+                      maxiter=ROOT_ITERATIONS, full_output=True, disp=False)
+    if not found.converged:
+        raise SizingError(f"law ({law}) least cost not found in {ROOT_ITERATIONS} steps: "
+                          f"{found.flag}")
+    return {"rout0_ohm": float(profile(law, ks, routs, a)[0]), "a": float(a)}
 
 
 def errors(law, fit, ks, routs):
@@ -137,11 +187,14 @@ def inverter_rout(stage, corner, alpha_model, deck, result):
 
 
 def sizing_model(corner, alpha_model, decks, results, run_id):
-    """Rout of every inverter and the four laws fitted to it."""
+    """Rout of every inverter and the four laws fitted to it, the inverters by k."""
     if len(decks) != len(results):
         raise SizingError(f"{len(results)} results for {len(decks)} inverter decks")
+    runs = sorted(((stage, deck, result) for (stage, deck), result in zip(decks, results)),
+                  key=lambda run: run[0].k)
+    decks = [(stage, deck) for stage, deck, _ in runs]
     inverters = [inverter_rout(stage, corner, alpha_model, deck, result)
-                 for (stage, deck), result in zip(decks, results)]
+                 for stage, deck, result in runs]
     ks = [row["k"] for row in inverters]
     if len(set(ks)) != len(ks):
         raise SizingError(f"inverters share a k: {ks}")
