@@ -204,7 +204,7 @@ def test_sample_comparison_bites(change):
     path = SAMPLE_LIBS[0]
     text = path.read_text()
     if change == "value":
-        first = re.search(r"values \(\"([0-9.]+)", text)
+        first = re.search(r'values \(\s*\\?\s*"([0-9.]+)', text)
         planted = text[:first.start(1)] + f"{float(first.group(1)) + 0.001:.3f}" \
             + text[first.end(1):]
     else:
