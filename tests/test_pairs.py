@@ -783,6 +783,8 @@ class SwitchingRunner:
                              f"pin_{index}": far - 1e-12, f"far_{index}": far,
                              f"end_{index}": end, f"inhi_{index}": far - 20e-12,
                              f"inlo_{index}": far - 10e-12})
+            if aggressor == "quiet":
+                measures.update({f"settle_{index}": far + 300e-12, f"peak_{index}": end})
         return {"measures": measures}
 
 

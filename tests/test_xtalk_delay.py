@@ -236,6 +236,36 @@ def test_search_bad_list(kind, offsets_ps, message):
         delay.search(kind, QUIET_S, synthetic(cliff_at(1, 7.0)), offsets_ps=offsets_ps)
 
 
+# STOP
+# The clock's 50% point is at 212.5 ps, so a quiet settle time of 600 ps is a response of
+# 387.5 ps, added to the later of the settle time and the ramp's end
+@pytest.mark.parametrize("stop_ps, settle_ps, ramp_end_ps, found_ps", [
+    (2000, 600, 500, 987.5),
+    (2000, 600, 600.001, 987.501),
+    (2000, 600, 800, 1187.5),
+    (2000, 800, 600, 1387.5),
+    (987.6, 600, 500, 987.5),
+    (987.4, 600, 500, 987.4),
+    (1187.4, 600, 800, 1187.4),
+    (2000, 212.501, 100, 212.502),
+])
+def test_offset_stop(stop_ps, settle_ps, ramp_end_ps, found_ps):
+    found = delay.offset_stop(stop_ps * 1e-12, settle_ps * 1e-12, ramp_end_ps * 1e-12)
+    assert found == close(found_ps * 1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("stop_s, settle_s, ramp_end_s, message", [
+    (2e-9, 212.5e-12, 100e-12, "settles at 212.5000 ps, not after the clock's 50% point"),
+    (2e-9, 100e-12, 100e-12, "settles at 100.0000 ps"),
+    (2e-9, math.nan, 100e-12, "not a number"),
+    (2e-9, 600e-12, math.inf, "not a number"),
+    (math.nan, 600e-12, 100e-12, "not a number"),
+])
+def test_offset_stop_bad_input(stop_s, settle_s, ramp_end_s, message):
+    with pytest.raises(XtalkError, match=message):
+        delay.offset_stop(stop_s, settle_s, ramp_end_s)
+
+
 # SEARCHES SIDE BY SIDE
 def asking(rounds):
     """A search that asks for each list of offsets in turn and returns what it was sent."""
@@ -323,13 +353,16 @@ CASES = ((POINT, "quiet", None), (POINT, "against", 120e-12))
 
 
 def delay_values(edge, **changes):
-    # pin 98.1 ps and 135.9 ps, far end 121.4 ps and 167.8 ps after the clock at 212.5 ps
+    # pin 98.1 ps and 135.9 ps, far end 121.4 ps and 167.8 ps after the clock at 212.5 ps, and
+    # the quiet far end settled 402.4 ps after it
     start, end = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    outward = 1 if edge == "rise" else -1
     values = {"far0": (start + 0.001, start - 0.002), "clk": (212.5e-12, 212.5e-12),
               "pin": (310.6e-12, 348.4e-12), "far": (333.9e-12, 380.3e-12),
               "end": (end - 0.001, end + 0.004 if edge == "fall" else end - 0.004),
               "inhi": (251.3e-12, 252.7e-12), "inlo": (281.9e-12, 283.1e-12)}
     found = {f"{name}_{index}": pair[index] for name, pair in values.items() for index in (0, 1)}
+    found.update({"settle_0": 614.9e-12, "peak_0": end + outward * 0.0002})
     found.update(changes)
     return {"measures": found}
 
@@ -347,6 +380,8 @@ def test_read_delays(edge):
     assert against["pin_ps"] == close(135.9)
     assert against["far_ps"] == close(167.8)
     assert against["far_s_abs"] == close(380.3e-12)
+    assert quiet["settle_s"] == close(614.9e-12)
+    assert "settle_s" not in against
 
 
 # 1% of 0.7 V is 7 mV at t = 0, 10% is 70 mV at the end of the window
@@ -382,9 +417,57 @@ def test_read_not_settled(edge, offset):
         read(edge, end_1=end + offset)
 
 
+# the settle band is 2% of 0.7 V, 14 mV, and only the quiet case is held to it
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("offset", [0.01399, -0.01399])
+def test_read_quiet_end_inside_the_band(edge, offset):
+    end = VDD if edge == "rise" else 0.0
+    quiet, _ = read(edge, end_0=end + offset)
+    assert quiet["settle_s"] == close(614.9e-12)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("offset", [0.01401, -0.01401])
+def test_read_quiet_end_outside_the_band(edge, offset):
+    end = VDD if edge == "rise" else 0.0
+    label = re.escape(delay.case_label(*CASES[0]))
+    with pytest.raises(XtalkError, match=f"^deck.sp: {label}: far end at .* end of the window, "
+                                         "outside the 0.02 VDD band"):
+        read(edge, end_0=end + offset)
+
+
+# The far end's peak past its new rail, upward for rise and downward for fall
+@pytest.mark.parametrize("edge, peak, fails", [
+    ("rise", VDD + 0.01399, False), ("rise", VDD + 0.01401, True),
+    ("fall", -0.01399, False), ("fall", -0.01401, True),
+])
+def test_read_quiet_peak(edge, peak, fails):
+    if not fails:
+        read(edge, peak_0=peak)
+        return
+    label = re.escape(delay.case_label(*CASES[0]))
+    with pytest.raises(XtalkError, match=f"^deck.sp: {label}: far end reaches .*, past the 0.02 "
+                                         "VDD band"):
+        read(edge, peak_0=peak)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_read_settle_after_the_arrival(edge):
+    read(edge, settle_0=333.901e-12)
+    with pytest.raises(XtalkError, match=r"settles at 333.9000 ps, not after its arrival"):
+        read(edge, settle_0=333.9e-12)
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_read_switching_case_needs_no_settle(edge):
+    _, against = read(edge, settle_1=math.nan, peak_1=math.nan)
+    assert "settle_s" not in against
+
+
 @pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("name", [f"{name}_{index}" for name in delay.MEASURES
-                                  for index in (0, 1)])
+                                  for index in (0, 1)]
+                         + [f"{name}_0" for name in delay.QUIET_MEASURES])
 def test_read_missing(edge, name):
     values = delay_values(edge)
     del values["measures"][name]
@@ -437,9 +520,9 @@ def built(kit, tt_corner, tmp_path_factory):
     netlist = write_cell_netlist(kit, DFF, tmp_path_factory.mktemp("xtalk_delay_netlist"))
     layers = read_layers(kit.setrc_file, read_header(kit.header_file))
 
-    def deck(edge, cases, form="rc", cell=DFF):
+    def deck(edge, cases, form="rc", cell=DFF, settles=None):
         return delay.delay_deck(kit, tt_corner, cell, netlist, edge, form, cases, layers,
-                                      FAR_F, WINDOW_OHM)
+                                      FAR_F, WINDOW_OHM, settles=settles)
     return {"deck": deck, "layers": layers}
 
 
@@ -478,13 +561,22 @@ def test_deck_aggressor_levels(built, edge, levels):
 
 
 # The stage input is probed on the NMOS gate of the output stage (N11 in the extracted
-# netlist), at 0.8 and 0.2 of VDD, and it falls while QN rises
-@pytest.mark.parametrize("edge, input_edge", [("rise", "fall"), ("fall", "rise")])
-def test_deck_measures(built, edge, input_edge):
+# netlist), at 0.8 and 0.2 of VDD, and it falls while QN rises. Only the quiet case measures
+# the far end's last entry into 2% of VDD around its new rail (0.686 V rising, 0.014 V
+# falling) and its peak toward that rail.
+@pytest.mark.parametrize("edge, input_edge, settle, peak", [
+    ("rise", "fall", "0.686 rise", "max"),
+    ("fall", "rise", "0.014 fall", "min"),
+])
+def test_deck_measures(built, edge, input_edge, settle, peak):
     deck, _ = built["deck"](edge, [(POINT, "quiet", None), (POINT, "with", 150e-12)])
-    for index, (_, lines) in enumerate(transient_blocks(deck.text)):
+    blocks = transient_blocks(deck.text)
+    assert len(blocks) == 2
+    for index, (_, lines) in enumerate(blocks):
         stop = float(lines[1].split()[2])
         assert lines[1] == f"tran 9.99e-13 {lines[1].split()[2]} 0 9.99e-13"
+        quiet = [f"meas tran settle_{index} when v(vic10)={settle}=last",
+                 f"meas tran peak_{index} {peak} v(vic10)"] if index == 0 else []
         assert lines[2:] == [
             f"meas tran far0_{index} find v(vic10) at=0",
             f"meas tran clk_{index} when v(clk)=0.35 rise=1",
@@ -493,7 +585,21 @@ def test_deck_measures(built, edge, input_edge):
             f"meas tran end_{index} find v(vic10) at={stop - 2 * 9.99e-13:.6g}",
             f"meas tran inhi_{index} when v(xdut.n_m11_g)=0.56 {input_edge}=last",
             f"meas tran inlo_{index} when v(xdut.n_m11_g)=0.14 {input_edge}=last",
-            "destroy all"]
+            *quiet, "destroy all"]
+    names = delay.MEASURES + delay.QUIET_MEASURES
+    assert deck.measures == (tuple(f"{name}_0" for name in names)
+                             + tuple(f"{name}_1" for name in delay.MEASURES))
+
+
+@pytest.mark.parametrize("edge, level, sense", [("rise", 0.686, "rise"), ("fall", 0.014, "fall")])
+def test_settle_level(edge, level, sense):
+    found = delay.settle_level(edge, VDD)
+    assert found == (close(level), sense)
+
+
+def test_settle_level_unknown_edge():
+    with pytest.raises(XtalkError, match="edge 'middle'"):
+        delay.settle_level("middle", VDD)
 
 
 # rise stores QN low, which the four gate nets hold at VDD
@@ -522,6 +628,42 @@ def test_deck_window(built):
     assert stops[0] == close(quiet + 400e-12, rel=1e-5)
     assert stops[1] == close(quiet + 400e-12, rel=1e-5)
     assert stops[2] - stops[1] == close(35e-12, rel=1e-4)
+
+
+# Today's window on this point ends at 835.9 ps. With a quiet settle time of 500 ps the quiet
+# case keeps it, an aggressor whose ramp ends at 150 ps runs to 500 + (500 - 212.5) ps, and one
+# whose ramp ends at 690 ps runs 190 ps longer.
+def test_deck_window_from_the_settle_time(built):
+    cases = [(POINT, "quiet", None), (POINT, "against", 150e-12), (POINT, "with", 675e-12)]
+    today, _ = built["deck"]("rise", cases)
+    deck, _ = built["deck"]("rise", cases, settles={POINT: 500e-12})
+    stops = [float(lines[1].split()[2]) for _, lines in transient_blocks(deck.text)]
+    before = [float(lines[1].split()[2]) for _, lines in transient_blocks(today.text)]
+
+    assert before[:2] == [close(835.9e-12, rel=1e-4)] * 2
+    assert stops[0] == before[0]
+    assert stops[1:] == [close(787.5e-12, rel=1e-6), close(977.5e-12, rel=1e-6)]
+    ends = [float(lines[6].split("=")[1]) for _, lines in transient_blocks(deck.text)]
+    assert ends[1] == close(787.5e-12 - 2 * 9.99e-13, rel=1e-5)
+
+
+def test_deck_window_never_longer(built):
+    cases = [(POINT, "against", 150e-12)]
+    today, _ = built["deck"]("rise", cases)
+    limit = float(transient_blocks(today.text)[0][1][1].split()[2])
+    deck, _ = built["deck"]("rise", cases, settles={POINT: limit})
+    assert float(transient_blocks(deck.text)[0][1][1].split()[2]) == limit
+
+
+@pytest.mark.parametrize("settles, message", [
+    ({}, "against aggressor at 150 ps: no quiet settle time"),
+    ({POINT: 212.5e-12}, "against aggressor at 150 ps: the quiet far end settles at 212.5000 ps"),
+    ({POINT: math.nan}, "against aggressor at 150 ps: .* is not a number"),
+])
+def test_deck_window_bad_settle(built, settles, message):
+    with pytest.raises(XtalkError, match=message):
+        built["deck"]("rise", [(POINT, "quiet", None), (POINT, "against", 150e-12)],
+                      settles=settles)
 
 
 def test_deck_ramp_after_start(built):
@@ -560,11 +702,11 @@ def bench(kit, tt_corner, tmp_path_factory):
     model = json.loads((ROOT / "models" / "tt" / f"{DFF}.json").read_text())
     runner = Runner(scratch / "build", kit.osdi, jobs=4, progress=False)
 
-    def deck(edge, cases, name):
+    def deck(edge, cases, name, settles=None):
         # the window is sized by the device that drives the new level
         resistance = glitch.window_resistance(model, "high" if edge == "rise" else "low")
         made, kept = delay.delay_deck(kit, tt_corner, DFF, netlist, edge, "rc", cases,
-                                            layers, FAR_F, resistance)
+                                            layers, FAR_F, resistance, settles=settles)
         made.name += f"_{name}"
         return made, kept
 
@@ -583,10 +725,17 @@ def bench(kit, tt_corner, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def quiet(bench):
-    decks = [bench["deck"](edge, [(POINT, "quiet", None)], "quiet") for edge in EDGES]
-    return {edge: figures[0] for edge, (_, _, _, figures)
-            in zip(EDGES, bench["run"](decks, "xtalk delay quiet"))}
+def quiet_runs(bench):
+    decks = []
+    for edge in EDGES:
+        made, kept = bench["deck"](edge, [(POINT, "quiet", None)], "quiet")
+        decks.append((with_waveform(made, "vic10"), kept))
+    return dict(zip(EDGES, bench["run"](decks, "xtalk delay quiet")))
+
+
+@pytest.fixture(scope="module")
+def quiet(quiet_runs):
+    return {edge: figures[0] for edge, (_, _, _, figures) in quiet_runs.items()}
 
 
 def reversed_aggressor(text):
@@ -719,6 +868,79 @@ def test_arrivals_agree_with_the_waveform(mid):
     assert not misses, "; ".join(misses)
     # the last crossing must differ from the first for the comparison to test it
     assert counts["far"] >= 3
+
+
+# The quiet far end's last entry into 2% of VDD around its new rail, from its own waveform:
+# rising through 0.686 V after a rise, falling through 0.014 V after a fall
+@pytest.mark.spice
+@pytest.mark.parametrize("edge, level, entering", [("rise", 0.686, 1), ("fall", 0.014, -1)])
+def test_settle_agrees_with_the_waveform(quiet_runs, edge, level, entering):
+    _, _, result, (figures,) = quiet_runs[edge]
+    time, _, _, far = np.array(result["vectors"]["xtalk_delay"]).T
+    rail = VDD if edge == "rise" else 0.0
+
+    found = crossings(time, far, level)
+    index = np.searchsorted(time, found) - 1
+    sense = np.sign(far[index + 1] - far[index])
+    entries = found[sense == entering]
+    assert len(entries) >= 1
+    # past the last entry the far end stays inside the band
+    assert np.all(np.abs(far[time > entries[-1]] - rail) <= 0.014)
+    print(f"{edge}: settle {figures['settle_s'] * 1e12:.4f} ps by the deck, "
+          f"{entries[-1] * 1e12:.4f} ps on the waveform, far end arrival "
+          f"{figures['far_s_abs'] * 1e12:.4f} ps")
+    assert abs(figures["settle_s"] - entries[-1]) <= AGREEMENT_PS * 1e-12
+    extreme = far.max() if edge == "rise" else far.min()
+    assert result["measures"]["peak_0"] == close(extreme, rel=1e-5)
+
+
+# The same switching cases to today's window and to the one the quiet settle time gives: two at
+# the middle offset, whose ramps end before the settle time, and one against whose ramp ends
+# 60 ps after it. Every arrival must agree to 1e-15 s.
+SAME_S = 1e-15
+
+
+@pytest.fixture(scope="module")
+def shortened(bench, quiet):
+    decks = {}
+    for edge in EDGES:
+        settle = quiet[edge]["settle_s"]
+        offset = quiet[edge]["far_s_abs"] + MID_PS * 1e-12
+        late = settle + 60e-12 - POINT.slew_ps * 0.5e-12
+        cases = [(POINT, "against", offset), (POINT, "with", offset), (POINT, "against", late)]
+        decks[edge, "today"] = bench["deck"](edge, cases, "today")
+        decks[edge, "short"] = bench["deck"](edge, cases, "short", settles={POINT: settle})
+    found = bench["run"](list(decks.values()), "xtalk delay shortened windows")
+    return dict(zip(decks, found))
+
+
+def stops(made):
+    return [float(lines[1].split()[2]) for _, lines in transient_blocks(made.text)]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", EDGES)
+def test_shortened_window_same_arrivals(quiet, shortened, edge):
+    today, _, today_result, before = shortened[edge, "today"]
+    short, _, short_result, after = shortened[edge, "short"]
+    settle = quiet[edge]["settle_s"]
+    response = settle - delay.CLOCK_HALF_S
+
+    # the middle cases stop one response after the settle time, the late one after its ramp
+    assert stops(short) == [close(settle + response, rel=1e-5)] * 2 + [
+        close(settle + 60e-12 + response, rel=1e-5)]
+    assert all(new < old for new, old in zip(stops(short), stops(today)))
+    print(f"{edge}: {today_result['seconds']:.2f} s of ngspice CPU to {stops(today)}, "
+          f"{short_result['seconds']:.2f} s to {stops(short)}")
+
+    misses = []
+    for index, (old, new) in enumerate(zip(before, after)):
+        for name in ("far_s_abs", "input_high_s", "input_low_s"):
+            if not abs(new[name] - old[name]) <= SAME_S:
+                misses.append(f"case {index} {name}: {old[name]!r} to {new[name]!r}")
+        if not abs(new["pin_ps"] - old["pin_ps"]) * 1e-12 <= SAME_S:
+            misses.append(f"case {index} pin_ps: {old['pin_ps']!r} to {new['pin_ps']!r}")
+    assert not misses, "; ".join(misses)
 
 
 # FULL SEARCH

@@ -20,6 +20,7 @@ CLOCK_TOLERANCE_S = 0.01e-12
 CLOCK_TO_OUTPUT_S = 200e-12
 HALF = 0.5                         # of VDD: every arrival
 SETTLED_FRACTION = 0.1             # of VDD: the far end at its new rail at the end of the window
+SETTLE_BAND = 0.02                 # of VDD: around the new rail, the quiet far end's settle time
 # The earliest offset puts a 30 ps aggressor's ramp just after t = 0 on 70 um of M2, so a
 # slower aggressor or a shorter route needs a later list
 OFFSETS_PS = tuple(range(-120, 61, 15))   # from the quiet far-end arrival
@@ -27,6 +28,7 @@ EXTEND_LIMIT = 20
 REFINE_ROUNDS = 4                  # two offsets each
 RETURN_S = 0.1e-12                 # a change under this has returned to zero
 MEASURES = ("far0", "clk", "pin", "far", "end", "inhi", "inlo")
+QUIET_MEASURES = ("settle", "peak")
 # of VDD: the stage input's last crossings, through which its straight line is drawn
 INPUT_LEVELS = (0.8, 0.2)
 
@@ -118,13 +120,42 @@ def case_stop(point, layers, far_load_f, resistance, ramp_start):
     return base + CLOCK_LEAD_S + CLOCK_TO_OUTPUT_S + max(0.0, ramp_start - CLOCK_LEAD_S)
 
 
+def offset_stop(stop_s, settle_s, ramp_end_s):
+    """Stop of a switching case, in s from t = 0, given its case_stop and the point's quiet
+    settle time.
+
+    The quiet far end takes settle_s - CLOCK_HALF_S from the clock edge to within SETTLE_BAND
+    of its rail, and the case gives that whole response after the later of the quiet settle
+    time and the end of the aggressor's ramp, never more than case_stop.
+    """
+    if not all(math.isfinite(value) for value in (stop_s, settle_s, ramp_end_s)):
+        raise XtalkError(f"stop {stop_s}, settle time {settle_s} or ramp end {ramp_end_s} is not "
+                         "a number")
+    if not settle_s > CLOCK_HALF_S:
+        raise XtalkError(f"the quiet far end settles at {settle_s * 1e12:.4f} ps, not after the "
+                         f"clock's 50% point at {CLOCK_HALF_S * 1e12:.4f} ps")
+    response = settle_s - CLOCK_HALF_S
+    return min(stop_s, max(settle_s, ramp_end_s) + response)
+
+
+def settle_level(edge, vdd):
+    """Level and sense of the far end's last entry into SETTLE_BAND around its new rail."""
+    if edge not in EDGES:
+        raise XtalkError(f"edge {edge!r} is not rise or fall")
+    if edge == "rise":
+        return (1 - SETTLE_BAND) * vdd, "rise"
+    return SETTLE_BAND * vdd, "fall"
+
+
 # REFERENCE
 def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f, resistance,
-               models=None):
+               models=None, settles=None):
     """One deck for every case of one route form, the cell's output switching to edge.
 
     A case is (point, aggressor, offset_s), with offset_s the time of the aggressor's 50%
-    point from t = 0, or None when it is quiet. resistance sizes the window only.
+    point from t = 0, or None when it is quiet. resistance sizes the window only. settles maps
+    a point to its quiet settle time in s from t = 0, which shortens the window of its
+    switching cases by offset_stop; a quiet case keeps case_stop and measures its settle time.
     """
     cases = [case for case in cases if case[0].form == form]
     if not cases:
@@ -139,6 +170,8 @@ def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f
     probe = cell_lines["input"]
     high, low = (spice_number(level * vdd) for level in INPUT_LEVELS)
     input_edge = "fall" if edge == "rise" else "rise"
+    level, sense = settle_level(edge, vdd)
+    extreme = "max" if edge == "rise" else "min"
 
     control = []
     measures = []
@@ -149,6 +182,14 @@ def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f
                                                                           offset_s, edge, vdd)
         parameters.append(values)
         stop = case_stop(point, layers, far_load_f, resistance, values["astart"])
+        if aggressor != "quiet" and settles is not None:
+            if point not in settles:
+                raise XtalkError(f"{case_label(point, aggressor, offset_s)}: no quiet settle "
+                                 "time")
+            try:
+                stop = offset_stop(stop, settles[point], values["astart"] + values["tr"])
+            except XtalkError as error:
+                raise XtalkError(f"{case_label(point, aggressor, offset_s)}: {error}") from None
         step = spice_number(max_step(min(point.slew_ps * 1e-12, CLOCK_SLEW_S)))
         last = spice_number(stop - 2 * float(step))
         control += [f"alterparam {name}={spice_number(value)}" for name, value in values.items()]
@@ -159,9 +200,15 @@ def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f
                     f"meas tran far_{index} when v({far})={half} {edge}=last",
                     f"meas tran end_{index} find v({far}) at={last}",
                     f"meas tran inhi_{index} when v({probe})={high} {input_edge}=last",
-                    f"meas tran inlo_{index} when v({probe})={low} {input_edge}=last",
-                    "destroy all"]
-        measures += [f"{name}_{index}" for name in MEASURES]
+                    f"meas tran inlo_{index} when v({probe})={low} {input_edge}=last"]
+        names = MEASURES
+        if aggressor == "quiet":
+            control += [f"meas tran settle_{index} when v({far})={spice_number(level)} "
+                        f"{sense}=last",
+                        f"meas tran peak_{index} {extreme} v({far})"]
+            names += QUIET_MEASURES
+        control.append("destroy all")
+        measures += [f"{name}_{index}" for name in names]
 
     text = render("xtalk_delay.sp", cell=cell, edge=edge, form=form, corner=corner.name,
                   models=models or corner.models, netlist=netlist, temp=f"{corner.temp:g}",
@@ -178,16 +225,17 @@ def delay_deck(kit, corner, cell, netlist, edge, form, cases, layers, far_load_f
 def read_delays(result, deck_path, cases, vdd, edge):
     """Pin and far-end arrivals in ps from the clock's 50% crossing, and the far end's
     arrival and the stage input's last crossings of INPUT_LEVELS in s from t = 0, one set per
-    case."""
+    case; a quiet case adds the far end's settle time in s from t = 0."""
     if edge not in EDGES:
         raise XtalkError(f"edge {edge!r} is not rise or fall")
     values = result["measures"]
     start, end_rail = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    outward = 1 if edge == "rise" else -1
     found = []
     for index, (point, aggressor, offset_s) in enumerate(cases):
         label = case_label(point, aggressor, offset_s)
-        far0, clock, pin, far, end, high, low = measured(values, MEASURES, index,
-                                                         f"{deck_path}: {label}")
+        where = f"{deck_path}: {label}"
+        far0, clock, pin, far, end, high, low = measured(values, MEASURES, index, where)
         if abs(far0 - start) > RAIL_FRACTION * vdd:
             raise XtalkError(f"{deck_path}: {label}: far end at {far0:.4f} V at t = 0, off its "
                              f"{start:g} V rail")
@@ -199,8 +247,25 @@ def read_delays(result, deck_path, cases, vdd, edge):
                              f"{clock * 1e12:.4f} ps, not at {CLOCK_HALF_S * 1e12:.4f} ps")
         if not (pin > clock and far > clock):
             raise XtalkError(f"{deck_path}: {label}: an arrival before the clock edge")
-        found.append({"pin_ps": (pin - clock) * 1e12, "far_ps": (far - clock) * 1e12,
-                      "far_s_abs": far, "input_high_s": high, "input_low_s": low})
+        row = {"pin_ps": (pin - clock) * 1e12, "far_ps": (far - clock) * 1e12,
+               "far_s_abs": far, "input_high_s": high, "input_low_s": low}
+
+        # The band's inner edge is crossed last at settle, so the far end must stay inside the
+        # outer edge throughout and be inside the band at the end of the window
+        if aggressor == "quiet":
+            settle, peak = measured(values, QUIET_MEASURES, index, where)
+            band = SETTLE_BAND * vdd
+            if outward * (peak - end_rail) > band:
+                raise XtalkError(f"{where}: far end reaches {peak:.4f} V, past the "
+                                 f"{SETTLE_BAND:g} VDD band around {end_rail:g} V")
+            if abs(end - end_rail) > band:
+                raise XtalkError(f"{where}: far end at {end:.4f} V at the end of the window, "
+                                 f"outside the {SETTLE_BAND:g} VDD band around {end_rail:g} V")
+            if not settle > far:
+                raise XtalkError(f"{where}: the far end settles at {settle * 1e12:.4f} ps, not "
+                                 f"after its arrival at {far * 1e12:.4f} ps")
+            row["settle_s"] = settle
+        found.append(row)
     return found
 
 
@@ -356,7 +421,8 @@ def simulated_cases(runner, kit, corner, plans, layers, far_load_f, models=None,
 
     plans maps (cell, edge) to (netlist, window resistance, points). Returns, keyed by (cell,
     edge, point), the quiet run's row with the two kept searches, or the error that stopped
-    the point. The searches of every point run side by side, one batch of decks a round.
+    the point. The searches of every point run side by side, one batch of decks a round, and
+    each offset case runs to offset_stop from its point's quiet settle time.
     """
     vdd = corner.vdd
     quiet_decks = []
@@ -384,8 +450,9 @@ def simulated_cases(runner, kit, corner, plans, layers, far_load_f, models=None,
         for cell, edge, point, kind in keys:
             netlist, resistance, _ = plans[(cell, edge)]
             cases = [(point, kind, offset) for offset in requests[(cell, edge, point, kind)]]
+            settles = {point: found[(cell, edge, point)]["quiet"]["settle_s"]}
             decks.append(delay_deck(kit, corner, cell, netlist, edge, point.form, cases, layers,
-                                    far_load_f, resistance, models))
+                                    far_load_f, resistance, models, settles))
         results = runner.run([deck for deck, _ in decks], label=f"{label}, offsets")
         answers = {}
         for key, (deck, cases), result in zip(keys, decks, results):
