@@ -753,18 +753,21 @@ def made_up_arrival(task):
 
 class SwitchingRunner:
     """Stands in for ngspice on switching decks as SIMULATED_CHANGE says, and on glitch decks
-    as MadeUpRunner does; cases lists (deck, aggressor) of every switching transient."""
+    as MadeUpRunner does; cases lists (deck, aggressor) of every switching transient, and
+    batches the deck names of each run."""
     cases = []
+    batches = []
 
     def __init__(self, build, osdi, jobs=None, progress=True):
         pass
 
     def run(self, decks, label="decks"):
+        SwitchingRunner.batches.append([deck.name for deck in decks])
         return [self.switching(deck) if "/xtalk_delay/" in deck.name
                 else MadeUpRunner(None, None).run([deck])[0] for deck in decks]
 
     def switching(self, deck):
-        edge = deck.name.rsplit("/", 1)[1].split("_")[0]
+        edge, form = deck.name.rsplit("/", 1)[1].split("_")[:2]
         vdd = 0.7
         start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         values = {name: [float(value) for value in
@@ -778,7 +781,7 @@ class SwitchingRunner:
             else:
                 aggressor = "against" if high == start else "with"
                 far = quiet + bump_s(ramp + slew / 2, quiet, SIMULATED_CHANGE[aggressor])
-            SwitchingRunner.cases.append((deck.name.rsplit("/", 1)[1], slew, aggressor))
+            SwitchingRunner.cases.append((f"{edge}_{form}", slew, aggressor))
             measures.update({f"far0_{index}": start, f"clk_{index}": delay.CLOCK_HALF_S,
                              f"pin_{index}": far - 1e-12, f"far_{index}": far,
                              f"end_{index}": end, f"inhi_{index}": far - 20e-12,
@@ -828,6 +831,7 @@ def test_switching_reference_columns(kit, monkeypatch, tmp_path, switching_root)
     monkeypatch.setattr(switch, "far_arrival", made_up_arrival)
     monkeypatch.setattr(pairs, "Runner", SwitchingRunner)
     SwitchingRunner.cases = []
+    SwitchingRunner.batches = []
     lines = passing_lines()
     # the last row shares the quiet run of the against row before it
     rows = lines[1:] + [switch_edited(lines[3], aggressor="quiet")]
@@ -850,6 +854,13 @@ def test_switching_reference_columns(kit, monkeypatch, tmp_path, switching_root)
                              ("rise_rc", 30e-12, "quiet")]
     assert {case for case in SwitchingRunner.cases if case[2] != "quiet"} == {
         ("fall_pi", 20e-12, "against"), ("rise_rc", 30e-12, "with")}
+
+    # each deck of a batch has a name of its own, the offset decks by kind, point and round
+    offsets = [name for batch in SwitchingRunner.batches for name in batch
+               if "/xtalk_delay/" in name and "_round" in name]
+    assert offsets and all(len(set(batch)) == len(batch) for batch in SwitchingRunner.batches)
+    assert {re.sub(r"_\d+_round\d+$", "", name.rsplit("/", 1)[1]) for name in offsets} == {
+        "fall_pi_against", "rise_rc_with"}
 
     for row, kind in zip(switching, ("quiet", "against", "with", "quiet")):
         assert [row[name] for name in pairs.PREDICTED + pairs.REFERENCE] == [""] * 6

@@ -444,15 +444,22 @@ def simulated_cases(runner, kit, corner, plans, layers, far_load_f, models=None,
                                      where=f"{cell} {edge}, {point.label}")
                 searches[(cell, edge, point, kind)] = guarded(steps)
 
+    rounds = []
+
+    # Each offset deck of a round gets a name of its own, which its rendered deck and any
+    # failed run folder take
     def simulate_all(requests):
+        rounds.append(len(rounds) + 1)
         keys = list(requests)
         decks = []
         for cell, edge, point, kind in keys:
-            netlist, resistance, _ = plans[(cell, edge)]
+            netlist, resistance, points = plans[(cell, edge)]
             cases = [(point, kind, offset) for offset in requests[(cell, edge, point, kind)]]
             settles = {point: found[(cell, edge, point)]["quiet"]["settle_s"]}
-            decks.append(delay_deck(kit, corner, cell, netlist, edge, point.form, cases, layers,
-                                    far_load_f, resistance, models, settles))
+            deck, cases = delay_deck(kit, corner, cell, netlist, edge, point.form, cases, layers,
+                                     far_load_f, resistance, models, settles)
+            deck.name += f"_{kind}_{points.index(point)}_round{rounds[-1]}"
+            decks.append((deck, cases))
         results = runner.run([deck for deck, _ in decks], label=f"{label}, offsets")
         answers = {}
         for key, (deck, cases), result in zip(keys, decks, results):
