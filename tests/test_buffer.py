@@ -572,7 +572,7 @@ def renamed(deck, suffix):
 
 
 @pytest.fixture(scope="module")
-def buffer_runs(kit, tt_corner, tmp_path_factory):
+def buffer_runs(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     build = tmp_path_factory.mktemp("buffer")
     cells = {cell: buffer.buffer_decks(kit, tt_corner, cell) for cell in CELLS}
     assert all(len(cell_decks) == DECKS_PER_CELL for _, cell_decks in cells.values())
@@ -581,7 +581,8 @@ def buffer_runs(kit, tt_corner, tmp_path_factory):
             "self": renamed(buffer.self_deck(tt_corner, stage, LINEAR_LINES), "_linear"),
             "chain": renamed(buffer.chain_deck(tt_corner, stage, LINEAR_LINES), "_linear")}
     decks = [deck for _, cell_decks in cells.values() for deck in cell_decks] + list(hand.values())
-    results = Runner(build, kit.osdi, jobs=4, progress=False).run(decks, label="buffer")
+    runner = Runner(build, kit.osdi, jobs=min(4, spice_share), progress=False, cache=deck_cache)
+    results = runner.run(decks, label="buffer")
 
     alpha = alpha_model()
     models = {}
@@ -594,6 +595,7 @@ def buffer_runs(kit, tt_corner, tmp_path_factory):
                                        for name, deck in hand.items()}}
 
 
+@pytest.mark.xdist_group("buffer_runs")
 @pytest.mark.spice
 def test_ramp_deck_resistors(buffer_runs, tt_corner):
     deck, result = buffer_runs["hand"]["ramp"]
@@ -610,7 +612,8 @@ STEP_SHIFT = 0.002
 
 
 @pytest.mark.spice
-def test_ramp_step_converged(kit, tt_corner, tmp_path_factory, monkeypatch):
+def test_ramp_step_converged(kit, tt_corner, tmp_path_factory, monkeypatch, deck_cache,
+                             spice_share):
     """Every point of the 3-fin stage moves by at most 0.2% when the step is cut to tr/800."""
     stage = buffer.buffer_decks(kit, tt_corner, CELLS[0])[0]
     devices = alpha_model()["devices"]
@@ -619,7 +622,8 @@ def test_ramp_step_converged(kit, tt_corner, tmp_path_factory, monkeypatch):
     monkeypatch.setattr(buffer, "RAMP_SAMPLES", FINE_SAMPLES)
     decks.append(renamed(buffer.ramp_deck(tt_corner, stage), "_fine"))
     assert decks[0].text != decks[1].text
-    runner = Runner(tmp_path_factory.mktemp("step"), kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path_factory.mktemp("step"), kit.osdi, jobs=min(2, spice_share),
+                    progress=False, cache=deck_cache)
     usual, fine = (buffer.read_ramp(result, deck.path, tt_corner.vdd, vth)
                    for deck, result in zip(decks, runner.run(decks, label="steps")))
     for which in ("rnmos", "rpmos"):
@@ -632,6 +636,7 @@ def hand_delays(extra_f):
     return math.log(2) * LINEAR_OHM * (LINEAR_C1_F + extra_f)
 
 
+@pytest.mark.xdist_group("buffer_runs")
 @pytest.mark.spice
 def test_self_deck_linear_stage(buffer_runs, tt_corner):
     deck, result = buffer_runs["hand"]["self"]
@@ -649,6 +654,7 @@ def test_self_deck_linear_stage(buffer_runs, tt_corner):
         assert abs(check[edge]["error"]) <= HAND_FRACTION, edge
 
 
+@pytest.mark.xdist_group("buffer_runs")
 @pytest.mark.spice
 def test_chain_deck_linear_stage(buffer_runs, tt_corner):
     """(9) as printed counts 2 Cout where the chain holds one C1, so it returns Cg - C1."""
@@ -707,6 +713,7 @@ def check_figure(kind, cell, edge, error, tolerance, listed):
             f"listed miss {kind} {cell} {edge} moved: {error:+.3f} against {miss:+.3f}"
 
 
+@pytest.mark.xdist_group("buffer_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", buffer.OUTPUT_EDGES)
 @pytest.mark.parametrize("cell", CELLS)
@@ -717,6 +724,7 @@ def test_delay_check(buffer_runs, cell, edge):
     check_figure("delay", cell, edge, check["error"], DELAY_TOLERANCE, LISTED_DELAY_MISSES)
 
 
+@pytest.mark.xdist_group("buffer_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", buffer.OUTPUT_EDGES)
 @pytest.mark.parametrize("cell", CELLS)

@@ -360,8 +360,8 @@ def test_alpha_text():
 
 # SIMULATED DEVICES
 @pytest.mark.spice
-def test_fit_against_simulation(kit, tt_corner, tmp_path):
-    runner = Runner(build=tmp_path, osdi=kit.osdi, jobs=3, progress=False)
+def test_fit_against_simulation(kit, tt_corner, tmp_path, spice_share):
+    runner = Runner(build=tmp_path, osdi=kit.osdi, jobs=min(3, spice_share), progress=False)
     decks = iv_decks(kit, tt_corner)
     results = runner.run(decks)
     assert runner.ran == len(decks)

@@ -468,17 +468,19 @@ def op_deck(corner, stage):
 
 
 @pytest.fixture(scope="module")
-def table_runs(kit, tt_corner, tmp_path_factory):
+def table_runs(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     stage = trace_output_stage(kit.cdl_netlist, DFF)
     table = device_table.table_deck(tt_corner, stage)
     point = op_deck(tt_corner, stage)
-    runner = Runner(tmp_path_factory.mktemp("device_table"), kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path_factory.mktemp("device_table"), kit.osdi, jobs=min(2, spice_share),
+                    progress=False, cache=deck_cache)
     table_result, point_result = runner.run([table, point], label="device table")
     print(f"{table.name}: {table_result['seconds']:.2f} s ngspice CPU")
     tables = read_tables(table_result, table.path, tt_corner.vdd)
     return {"stage": stage, "tables": tables, "op": point_result["measures"]}
 
 
+@pytest.mark.xdist_group("dff_device_table")
 @pytest.mark.spice
 @pytest.mark.parametrize("device, gate, drain, current",
                          [("nmos", "vgs_V", "vds_V", "id_A"), ("pmos", "vsg_V", "vsd_V", "isd_A")])
@@ -511,6 +513,7 @@ def test_on_row_against_holding_table(table_runs, tt_corner, device, gate, drain
     assert worst <= HOLDING_FRACTION * on_current
 
 
+@pytest.mark.xdist_group("dff_device_table")
 @pytest.mark.spice
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 @pytest.mark.parametrize("index", [0, 1])
@@ -542,6 +545,7 @@ CAUGHT = ({f"{HERE}::test_lookup_off_grid[{point_id(point)}]" for point in OFF_G
              for device in ("nmos", "pmos")})
 
 
+@pytest.mark.xdist_group("dff_device_table")
 @pytest.mark.spice
 def test_gate_weight_fault_caught(tmp_path):
     patch = "device_table_gate_weight.patch"

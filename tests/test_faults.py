@@ -15,6 +15,8 @@ SIZING_TESTS = {f"tests/test_sizing.py::{name}" for name in (
     "test_inverter_rout_hand_calculation", "test_sizing_model_hand_calculation",
     "test_probes_against_independent_reading")}
 BUFFER_TESTS = {"tests/test_buffer.py::test_buffer_model_hand_calculation"}
+# the sizing runs read the decks of test_sizing.py's probe_runs from the session's cache
+SIZING_MARKS = [pytest.mark.spice, pytest.mark.xdist_group("probe_runs")]
 
 # Misses each patch must give. The synthetic figures follow from the hand calculations in
 # test_sizing.py and test_buffer.py with the bug worked in:
@@ -26,11 +28,10 @@ BUFFER_TESTS = {"tests/test_buffer.py::test_buffer_model_hand_calculation"}
 FAULTS = [
     pytest.param("sizing_polarity_pair.patch", SIZING_SELECTION, SIZING_TESTS,
                  ["rpmos_ohm: 7470, hand calculation 13450", "(10) rout0_ohm: 14940, hand calculation 20920"],
-                 ["rpmos_ohm", "rbuffer_ohm"], marks=pytest.mark.spice, id="polarity_pair"),
+                 ["rpmos_ohm", "rbuffer_ohm"], marks=SIZING_MARKS, id="polarity_pair"),
     pytest.param("sizing_nmos_vth.patch", SIZING_SELECTION, SIZING_TESTS,
                  ["rnmos_ohm: 8070, hand calculation 7470", "vth_n_V: 0.21, hand calculation 0.35"],
-                 ["rnmos_ohm", "rbuffer_ohm", "rnmos table"], marks=pytest.mark.spice,
-                 id="nmos_vth"),
+                 ["rnmos_ohm", "rbuffer_ohm", "rnmos table"], marks=SIZING_MARKS, id="nmos_vth"),
     pytest.param("buffer_cin_difference.patch", BUFFER_SELECTION, BUFFER_TESTS,
                  ["cin.buffer_fF: -0.00412199, hand calculation 0.0535858"], None, id="cin_difference"),
     pytest.param("buffer_tpd_chain_scale.patch", BUFFER_SELECTION, BUFFER_TESTS,

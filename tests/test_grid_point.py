@@ -54,7 +54,7 @@ def with_step(deck, step_s):
 
 
 @pytest.fixture(scope="module")
-def runs(kit, tt_corner, tmp_path_factory):
+def runs(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     scratch = tmp_path_factory.mktemp("grid_point")
     netlist = write_cell_netlist(kit, DFF, scratch / "netlist")
 
@@ -64,7 +64,8 @@ def runs(kit, tt_corner, tmp_path_factory):
     decks = {"max_step": with_waveform(row()), "fine": with_step(row(), FINE_STEP_S)}
     for name, deck in decks.items():
         deck.name = f"tt/grid_point/{name}"
-    runner = Runner(scratch / "build", kit.osdi, jobs=2, progress=False)
+    runner = Runner(scratch / "build", kit.osdi, jobs=min(2, spice_share), progress=False,
+                    cache=deck_cache)
     results = runner.run(list(decks.values()), label="grid point")
     return {name: (deck, result) for (name, deck), result in zip(decks.items(), results)}
 
@@ -87,6 +88,7 @@ def first_after(time, wave, level, sense, after):
     return later[0]
 
 
+@pytest.mark.xdist_group("grid_point_runs")
 @pytest.mark.spice
 def test_measures_agree_with_the_waveform(kit, tt_corner, runs):
     header = read_header(kit.header_file)
@@ -122,6 +124,7 @@ def test_measures_agree_with_the_waveform(kit, tt_corner, runs):
 
 
 # STEP RULE
+@pytest.mark.xdist_group("grid_point_runs")
 @pytest.mark.spice
 def test_step_rule_at_smallest_point(tt_corner, runs):
     steps = {name: [float(word) for word in TRAN.search(deck.text).group(1, 3)]
@@ -147,7 +150,7 @@ def second_edge_start(deck):
 
 
 @pytest.mark.spice
-def test_setup_allowance_relaxed(kit, tt_corner, tmp_path, monkeypatch):
+def test_setup_allowance_relaxed(kit, tt_corner, tmp_path, monkeypatch, deck_cache, spice_share):
     netlist = write_cell_netlist(kit, DFF, tmp_path / "netlist")
     allowance = timing.setup_allowance(tt_corner.vdd)
     assert allowance < RELAXED_SETUP_S
@@ -162,7 +165,8 @@ def test_setup_allowance_relaxed(kit, tt_corner, tmp_path, monkeypatch):
 
     for name, deck in decks.items():
         deck.name = f"tt/setup_allowance/{name}"
-    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path / "build", kit.osdi, jobs=min(2, spice_share), progress=False,
+                    cache=deck_cache)
     results = runner.run(list(decks.values()), label="setup allowance")
     rows = {name: read_row(result, tt_corner.vdd, len(SETUP_LOADS_F), deck.path)
             for (name, deck), result in zip(decks.items(), results)}

@@ -232,9 +232,9 @@ def test_study_lines_without_kit_entry():
 
 
 @pytest.mark.spice
-def test_driven_clock_against_ramp(kit, tt_corner, tmp_path):
+def test_driven_clock_against_ramp(kit, tt_corner, tmp_path, spice_share):
     """A driven clock at 5 ps and the ramp see nearly the same delay; a second drive of one point."""
-    runner = Runner(tmp_path, kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path, kit.osdi, jobs=min(2, spice_share), progress=False)
     levels = check_thresholds(read_header(kit.header_file))
     netlist = write_cell_netlist(kit, STUDY_CELL, tmp_path / "netlist")
     inverter = write_cell_netlist(kit, "INVx4_ASAP7_75t_R", tmp_path / "netlist")

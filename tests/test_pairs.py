@@ -424,11 +424,13 @@ def test_reference_columns(kit, tt_corner, monkeypatch, tmp_path, root):
     assert rows[0] == rows[4]
 
 
+@pytest.mark.xdist_group("xtalk_reference")
 @pytest.mark.spice
-def test_reference_on_one_pair(kit, tt_corner, tmp_path, root):
+def test_reference_on_one_pair(kit, tt_corner, tmp_path, root, deck_cache, spice_share):
     # cout_hold from our own ngspice run in place of the made-up one
     netlist = write_cell_netlist(kit, DFF, tmp_path / "netlist")
-    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path / "build", kit.osdi, jobs=min(2, spice_share), progress=False,
+                    cache=deck_cache)
     decks = [glitch.cout_hold_deck(kit, tt_corner, DFF, netlist, held) for held in glitch.HELD]
     couts = {f"{held}_fF": glitch.read_cout_hold(result, deck.path) * 1e15
              for held, deck, result in zip(glitch.HELD, decks, runner.run(decks))}
@@ -925,10 +927,11 @@ def test_switching_reference_fails_on_its_rows(kit, capsys, monkeypatch, tmp_pat
     assert not (tmp_path / "out.csv").exists()
 
 
+@pytest.mark.xdist_group("dff_device_table")
 @pytest.mark.spice
-def test_switching_row_end_to_end(kit, tt_corner, tmp_path, root):
+def test_switching_row_end_to_end(kit, tt_corner, tmp_path, root, deck_cache):
     # the device tables from our own ngspice run, and the committed model's cout_hold
-    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False, cache=deck_cache)
     deck = device_table.table_deck(tt_corner, trace_output_stage(kit.cdl_netlist, DFF))
     (result,) = runner.run([deck])
     tables = switch.stored_tables(device_table.read_tables(result, deck.path,

@@ -316,14 +316,14 @@ def cell_deck(kit, corner, netlist):
 
 
 @pytest.fixture(scope="module")
-def pin_cap_runs(kit, tt_corner, tmp_path_factory):
+def pin_cap_runs(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     build = tmp_path_factory.mktemp("pin_cap")
     netlist = write_cell_netlist(kit, DFF, build / "netlist")
     decks = (batch(kit, tt_corner, netlist, "", cell_deck)
              + batch(kit, tt_corner, CASES / "pin_cap_linear.sp", "_linear", stand_in_deck))
     glitch = stand_in_deck(kit, tt_corner, CASES / "pin_cap_glitch.sp")
     glitch.name += "_glitch"
-    runner = Runner(build, kit.osdi, jobs=4, progress=False)
+    runner = Runner(build, kit.osdi, jobs=min(4, spice_share), progress=False, cache=deck_cache)
     results = runner.run(decks + [glitch], label="pin cap")
     runs = {"glitch": (results[6], glitch.path)}
     for kind, (rc, current, charge), deck in (("cell", results[:3], decks[2]),
@@ -376,6 +376,7 @@ def check_estimate(method, name, estimate, reference):
             f"listed miss {method} {name} moved: {error:+.3f} against {listed:+.3f}"
 
 
+@pytest.mark.xdist_group("pin_cap_runs")
 @pytest.mark.spice
 def test_pin_cap_output_quiet(pin_cap_runs, tt_corner):
     for kind in ("cell", "linear"):
@@ -386,6 +387,7 @@ def test_pin_cap_output_quiet(pin_cap_runs, tt_corner):
                     f"{kind} {deck} {name}"
 
 
+@pytest.mark.xdist_group("pin_cap_runs")
 @pytest.mark.spice
 def test_pin_cap_glitch_that_recovered(pin_cap_runs, tt_corner):
     """The stand-in's QN drops while D is high and is back at VDD when the deck ends."""
@@ -395,6 +397,7 @@ def test_pin_cap_glitch_that_recovered(pin_cap_runs, tt_corner):
         read_pin_caps(result, DFF, tt_corner.vdd, path)
 
 
+@pytest.mark.xdist_group("pin_cap_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("name", ORDER)
 def test_pin_cap_linear_stand_in(pin_cap_runs, tt_corner, name):
@@ -415,6 +418,7 @@ def test_pin_cap_linear_stand_in(pin_cap_runs, tt_corner, name):
         assert value == pytest.approx(farads * 1e15, rel=0.01, abs=0), method
 
 
+@pytest.mark.xdist_group("pin_cap_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("name", ORDER)
 @pytest.mark.parametrize("method", list(TOLERANCES))
@@ -424,6 +428,7 @@ def test_pin_cap_estimate(pin_cap_runs, tt_corner, method, name):
     check_estimate(method, name, estimate, runs["charge"][f"q_{name}"])
 
 
+@pytest.mark.xdist_group("pin_cap_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("sense", ["rise", "fall"])
 def test_pin_cap_written_figures(pin_cap_runs, sense):
@@ -453,6 +458,7 @@ def patched_module(patch, folder):
     return module
 
 
+@pytest.mark.xdist_group("pin_cap_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("fault", FAULT_NAMES)
 def test_pin_cap_fault_caught(pin_cap_runs, kit, tt_corner, tmp_path, fault):

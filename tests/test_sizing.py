@@ -493,7 +493,7 @@ PROBE_FRACTION = 0.05
 
 
 @pytest.fixture(scope="module")
-def probe_runs(kit, tt_corner, tmp_path_factory):
+def probe_runs(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     scratch = tmp_path_factory.mktemp("probes")
     netlist = write_probed_netlist(kit, INVERTER, scratch / "netlist")
     swapped = dataclasses.replace(netlist, probes_n=netlist.probes_p, probes_p=netlist.probes_n)
@@ -502,7 +502,8 @@ def probe_runs(kit, tt_corner, tmp_path_factory):
              "bare": buffer.ramp_deck(tt_corner, stages[BARE]),
              "swapped": renamed(buffer.ramp_deck(tt_corner, stages[INVERTER], netlist=swapped),
                                 "_swapped")}
-    runner = Runner(scratch / "build", kit.osdi, jobs=3, progress=False)
+    runner = Runner(scratch / "build", kit.osdi, jobs=min(3, spice_share), progress=False,
+                    cache=deck_cache)
     results = runner.run(list(decks.values()), label="probes")
     cells = {"probed": INVERTER, "bare": BARE, "swapped": INVERTER}
     return {name: (stages[cells[name]], deck, result)
@@ -516,6 +517,7 @@ def stage_rout(runs, name, corner):
 
 # Measured on INVx2 through its drain probes: RNMOS 12875 ohm, RPMOS 23097 ohm. The bare 6/6
 # stage of DHLx2 gives 12726 and 22827 ohm, so the .sp parasitics add 1.2% to each.
+@pytest.mark.xdist_group("probe_runs")
 @pytest.mark.spice
 def test_probes_against_bare_stage(probe_runs, tt_corner):
     probed, bare = (stage_rout(probe_runs, name, tt_corner) for name in ("probed", "bare"))
@@ -560,6 +562,7 @@ def independent_reading(deck, result, vdd, alpha):
     return found
 
 
+@pytest.mark.xdist_group("probe_runs")
 @pytest.mark.spice
 def test_probes_against_independent_reading(probe_runs, tt_corner):
     stage, deck, result = probe_runs["probed"]
@@ -585,6 +588,7 @@ def test_probes_against_independent_reading(probe_runs, tt_corner):
     assert not misses, "; ".join(misses)
 
 
+@pytest.mark.xdist_group("probe_runs")
 @pytest.mark.spice
 def test_swapped_probes_fail(probe_runs, tt_corner):
     """With the sums exchanged, the rising input reads the PMOS current, which leaves its drain."""
@@ -600,6 +604,7 @@ NETLIST_TEST = "tests/test_kit.py::test_probed_netlist"
 DECKS_TEST = "tests/test_sizing.py::test_sizing_decks_reach_every_finger"
 
 
+@pytest.mark.xdist_group("probe_runs")
 @pytest.mark.spice
 def test_probe_fault_caught(tmp_path):
     # the copy holds no models folder, so the alpha-power fit is put in ahead of it

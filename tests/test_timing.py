@@ -582,7 +582,7 @@ def test_size_window_stored_level(kit, tt_corner, dff_netlist, name, message):
 # Without .ic the operating point sets a state of its own, and the row must fail in a measure
 # or in read_row rather than give numbers
 @pytest.mark.spice
-def test_window_deck_stored_by_ic(kit, tt_corner, dff_netlist, tmp_path):
+def test_window_deck_stored_by_ic(kit, tt_corner, dff_netlist, tmp_path, spice_share):
     vdd = tt_corner.vdd
     loads = [load * 1e-15 for load in LOADS_FF]
     deck = window_deck(kit, tt_corner, DFF, dff_netlist, [slew * 1e-12 for slew in SLEWS_PS],
@@ -591,7 +591,7 @@ def test_window_deck_stored_by_ic(kit, tt_corner, dff_netlist, tmp_path):
     assert count == 1
     bare = dataclasses.replace(deck, name=f"{deck.name}_bare", text=text)
 
-    runner = Runner(tmp_path / "build", kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path / "build", kit.osdi, jobs=min(2, spice_share), progress=False)
     with pytest.raises((SpiceError, CharacterisationError)) as caught:
         results = runner.run([deck, bare], label="window")
         read_row(results[1], vdd, 2, bare.path)

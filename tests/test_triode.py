@@ -341,19 +341,21 @@ def small_signal_deck(corner, stage, held):
 
 
 @pytest.fixture(scope="module")
-def triode_runs(kit, tt_corner, tmp_path_factory):
+def triode_runs(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     stage, decks = buffer.buffer_decks(kit, tt_corner, DFF)
     held = decks[3]
     assert held.name == f"tt/device_triode/{DFF}"
     resistors = triode.triode_deck(tt_corner, stage, RESISTOR_LINES)
     resistors.name += "_resistors"
     small = small_signal_deck(tt_corner, stage, held)
-    runner = Runner(tmp_path_factory.mktemp("triode"), kit.osdi, jobs=3, progress=False)
+    runner = Runner(tmp_path_factory.mktemp("triode"), kit.osdi, jobs=min(3, spice_share),
+                    progress=False, cache=deck_cache)
     results = runner.run([held, resistors, small], label="triode")
     return {"stage": stage, "held": (held, results[0]), "resistors": (resistors, results[1]),
             "small_signal": (small, results[2])}
 
 
+@pytest.mark.xdist_group("triode_runs")
 @pytest.mark.spice
 def test_triode_deck_resistors(triode_runs, tt_corner):
     deck, result = triode_runs["resistors"]
@@ -370,6 +372,7 @@ def test_triode_deck_resistors(triode_runs, tt_corner):
                                                       abs=1e-12), which
 
 
+@pytest.mark.xdist_group("triode_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("which", ["nmos", "pmos"])
 def test_ron_against_small_signal(triode_runs, tt_corner, which):
@@ -382,6 +385,7 @@ def test_ron_against_small_signal(triode_runs, tt_corner, which):
     assert abs(error) <= SMALL_SIGNAL_FRACTION, f"RON {which} {error:+.4f} from .tf"
 
 
+@pytest.mark.xdist_group("triode_runs")
 @pytest.mark.spice
 def test_real_holding_tables(triode_runs, tt_corner):
     stage = triode_runs["stage"]
@@ -406,6 +410,7 @@ def without_zero_row(rows):
     return [row for row in rows if abs(row[1]) > VOLTAGE_TOLERANCE_V]
 
 
+@pytest.mark.xdist_group("triode_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("name", ["holding_n", "holding_p"])
 @pytest.mark.parametrize("garble, message", [
@@ -427,6 +432,7 @@ SMALL_SIGNAL = "tests/test_triode.py::test_ron_against_small_signal"
 CAUGHT = {QUADRATIC, f"{SMALL_SIGNAL}[nmos]", f"{SMALL_SIGNAL}[pmos]"}
 
 
+@pytest.mark.xdist_group("triode_runs")
 @pytest.mark.spice
 def test_one_sided_ron_fault_caught(tmp_path):
     failed, output = run_with_fault("ron_one_sided.patch", [QUADRATIC, SMALL_SIGNAL], tmp_path)

@@ -389,14 +389,15 @@ def renamed(deck, suffix):
 
 
 @pytest.fixture(scope="module")
-def spice_runs(kit, tt_corner, tmp_path_factory):
+def spice_runs(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     decks = {"capacitor": renamed(waveform.cgd_deck(tt_corner, STAGE_3_FINS, CAP_LINES), "_cap"),
              "leaky": renamed(waveform.cgd_deck(tt_corner, STAGE_3_FINS, LEAKY_LINES), "_leaky"),
              "stage": waveform.cgd_deck(tt_corner, STAGE_3_FINS)}
     for edge, rail in SHARE_RAILS.items():
         decks[edge] = renamed(waveform.step_deck(tt_corner, STAGE_3_FINS, SHARE_LOADS_FF,
                                                  lines=share_lines(rail)), f"_share_{edge}")
-    runner = Runner(tmp_path_factory.mktemp("waveform"), kit.osdi, jobs=2, progress=False)
+    runner = Runner(tmp_path_factory.mktemp("waveform"), kit.osdi, jobs=min(2, spice_share),
+                    progress=False, cache=deck_cache)
     results = runner.run(list(decks.values()), label="waveform")
     return {name: (deck, result) for (name, deck), result in zip(decks.items(), results)}
 
@@ -406,6 +407,7 @@ def spice_cgd(spice_runs, name):
     return waveform.read_cgd(result, deck.path, VDD)
 
 
+@pytest.mark.xdist_group("waveform_spice_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("name", ["capacitor", "leaky"])
 def test_cgd_deck_known_capacitor(spice_runs, name):
@@ -417,6 +419,7 @@ def test_cgd_deck_known_capacitor(spice_runs, name):
         assert values["ac_F"] == pytest.approx(CAP_F, rel=CGD_FRACTION, abs=0), clamp
 
 
+@pytest.mark.xdist_group("waveform_spice_runs")
 @pytest.mark.spice
 def test_cgd_intercept_removes_conduction(spice_runs):
     """The resistor's charge grows with the ramp: one ramp's charge over VDD misses Cgd."""
@@ -430,6 +433,7 @@ def test_cgd_intercept_removes_conduction(spice_runs):
                 assert abs(single / CAP_F - 1) > SINGLE_RAMP_OFF, clamp
 
 
+@pytest.mark.xdist_group("waveform_spice_runs")
 @pytest.mark.spice
 def test_cgd_of_the_3_fin_stage(spice_runs):
     for clamp, values in spice_cgd(spice_runs, "stage").items():
@@ -439,6 +443,7 @@ def test_cgd_of_the_3_fin_stage(spice_runs):
         assert CGD_RANGE_F[0] <= values["intercept_F"] <= CGD_RANGE_F[1], clamp
 
 
+@pytest.mark.xdist_group("waveform_spice_runs")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", list(EDGES))
 def test_step_kick_through_a_coupling_capacitor(spice_runs, edge):

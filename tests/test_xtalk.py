@@ -538,7 +538,7 @@ AFTER_IC = re.compile(r"^(let half_|meas tran (up|down|end)_)")
 
 
 @pytest.fixture(scope="module")
-def reference(kit, tt_corner, tmp_path_factory):
+def reference(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     scratch = tmp_path_factory.mktemp("xtalk_reference")
     netlist = write_cell_netlist(kit, DFF, scratch / "netlist")
     layers = read_layers(kit.setrc_file, read_header(kit.header_file))
@@ -565,7 +565,8 @@ def reference(kit, tt_corner, tmp_path_factory):
     loose.measures = tuple(name for name in loose.measures if name.startswith(("far0", "peak")))
     loose.name += "_no_ic"
 
-    runner = Runner(scratch / "build", kit.osdi, jobs=3, progress=False)
+    runner = Runner(scratch / "build", kit.osdi, jobs=min(3, spice_share), progress=False,
+                    cache=deck_cache)
     decks = [cout, stored, loose]
     results = runner.run(decks, label="xtalk reference")
     return {"layers": layers, "model": model, "resistance": resistance,
@@ -573,6 +574,7 @@ def reference(kit, tt_corner, tmp_path_factory):
                in zip(("cout", "stored", "loose"), decks, results)}}
 
 
+@pytest.mark.xdist_group("xtalk_reference")
 @pytest.mark.spice
 def test_cout_hold_low(reference):
     deck, result = reference["cout"]
@@ -581,6 +583,7 @@ def test_cout_hold_low(reference):
     assert 0.25e-15 < found < 0.35e-15
 
 
+@pytest.mark.xdist_group("xtalk_reference")
 @pytest.mark.spice
 def test_reference_against_prediction(reference, tt_corner):
     deck, result = reference["cout"]
@@ -608,6 +611,7 @@ def test_reference_against_prediction(reference, tt_corner):
     assert not misses
 
 
+@pytest.mark.xdist_group("xtalk_reference")
 @pytest.mark.spice
 def test_stored_state_comes_from_ic(reference, tt_corner):
     vdd = tt_corner.vdd

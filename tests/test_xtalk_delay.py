@@ -695,12 +695,13 @@ CHUNK = 4
 
 
 @pytest.fixture(scope="module")
-def bench(kit, tt_corner, tmp_path_factory):
+def bench(kit, tt_corner, tmp_path_factory, deck_cache, spice_share):
     scratch = tmp_path_factory.mktemp("xtalk_delay")
     netlist = write_cell_netlist(kit, DFF, scratch / "netlist")
     layers = read_layers(kit.setrc_file, read_header(kit.header_file))
     model = json.loads((ROOT / "models" / "tt" / f"{DFF}.json").read_text())
-    runner = Runner(scratch / "build", kit.osdi, jobs=4, progress=False)
+    runner = Runner(scratch / "build", kit.osdi, jobs=min(4, spice_share), progress=False,
+                    cache=deck_cache)
 
     def deck(edge, cases, name, settles=None):
         # the window is sized by the device that drives the new level
@@ -787,6 +788,7 @@ def lumped_liberty_ps(table, load_ff):
 
 # The route's resistance shields the pin from part of its capacitance, and the far end lags
 # the pin by the line's own delay, so the lumped Liberty figure lies between the two
+@pytest.mark.xdist_group("xtalk_delay_quiet")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", EDGES)
 def test_quiet_delay(bench, quiet, edge):
@@ -806,6 +808,7 @@ def test_quiet_delay(bench, quiet, edge):
     assert 0 < first < second < figures["pin_ps"]
 
 
+@pytest.mark.xdist_group("xtalk_delay_quiet")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", EDGES)
 def test_mid_offset_changes(quiet, mid, edge):
@@ -822,6 +825,7 @@ def test_mid_offset_changes(quiet, mid, edge):
 
 # A reversed push-out aggressor switches with the victim, so its change must flip sign and
 # match the speed-up of the forward deck
+@pytest.mark.xdist_group("xtalk_delay_quiet")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", EDGES)
 def test_reversed_aggressor_flips_sign(mid, edge):
@@ -845,6 +849,7 @@ def crossings(time, wave, level):
                           / (wave[index + 1] - wave[index]))
 
 
+@pytest.mark.xdist_group("xtalk_delay_quiet")
 @pytest.mark.spice
 def test_arrivals_agree_with_the_waveform(mid):
     _, _, result, (figures,) = mid["rise", "waveform"]
@@ -944,6 +949,7 @@ def test_shortened_window_same_arrivals(quiet, shortened, edge):
 
 
 # FULL SEARCH
+@pytest.mark.xdist_group("xtalk_delay_quiet")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("kind", list(delay.KINDS))

@@ -263,10 +263,10 @@ def misses(network, prediction):
 
 
 @pytest.fixture(scope="module")
-def network_runs(kit, tt_corner, model, layers, tmp_path_factory):
+def network_runs(kit, tt_corner, model, layers, tmp_path_factory, deck_cache, spice_share):
     decks = {held: deck_of(model, layers, tt_corner, held) for held in ("low", "high")}
-    runner = Runner(tmp_path_factory.mktemp("xtalk_network") / "build", kit.osdi, jobs=2,
-                    progress=False)
+    runner = Runner(tmp_path_factory.mktemp("xtalk_network") / "build", kit.osdi,
+                    jobs=min(2, spice_share), progress=False, cache=deck_cache)
     results = runner.run(list(decks.values()), label="network")
     return {held: read_network(result, deck.path, POINT, model, held, tt_corner.vdd)
             for (held, deck), result in zip(decks.items(), results)}

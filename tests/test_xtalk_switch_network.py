@@ -511,9 +511,10 @@ PLANTS = {"reversed_aggressor": reversed_aggressor, "swapped_tables": swapped_ta
 
 
 @pytest.fixture(scope="module")
-def network_runs(kit, tt_corner, layers, tmp_path_factory):
+def network_runs(kit, tt_corner, layers, tmp_path_factory, deck_cache, spice_share):
     build = tmp_path_factory.mktemp("xtalk_switch_network")
-    runner = Runner(build / "build", kit.osdi, jobs=2, progress=False)
+    runner = Runner(build / "build", kit.osdi, jobs=min(2, spice_share), progress=False,
+                    cache=deck_cache)
     stage = trace_output_stage(kit.cdl_netlist, DFF)
     table = device_table.table_deck(tt_corner, stage)
     table_result, = runner.run([table], label="device table")
@@ -535,6 +536,7 @@ def network_runs(kit, tt_corner, layers, tmp_path_factory):
     return found, predictions
 
 
+@pytest.mark.xdist_group("dff_device_table")
 @pytest.mark.spice
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_network_agrees_with_prediction(network_runs, edge):
@@ -547,6 +549,7 @@ def test_network_agrees_with_prediction(network_runs, edge):
     assert all(abs(miss) <= AGREEMENT_PS for miss in misses)
 
 
+@pytest.mark.xdist_group("dff_device_table")
 @pytest.mark.spice
 @pytest.mark.parametrize("plant", list(PLANTS))
 def test_planted_change_disagrees(network_runs, plant):
