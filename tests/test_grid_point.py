@@ -196,9 +196,11 @@ def run_with_fault(patch, tests, tmp_path):
                              cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, f"{patch} does not apply: {applied.stdout}{applied.stderr}"
 
-    # the copy is imported ahead of the editable install because it is the working folder
-    origin = subprocess.run([sys.executable, "-c", "import tocsin.cell.timing as t; print(t.__file__)"],
-                            cwd=copy, capture_output=True, text=True)
+    # The copy is imported ahead of the editable install because it is the working folder.
+    # find_spec resolves the module as import does, without the seconds of loading scipy.
+    where = "import importlib.util as u; print(u.find_spec('tocsin.cell.timing').origin)"
+    origin = subprocess.run([sys.executable, "-c", where], cwd=copy, capture_output=True,
+                            text=True)
     assert Path(origin.stdout.strip()) == copy / "tocsin" / "cell" / "timing.py", origin.stderr
 
     run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",

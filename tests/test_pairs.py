@@ -1149,9 +1149,11 @@ def test_planted_bug(tmp_path, fault):
     assert text.count(old) == 1, old
     source.write_text(f"# Deliberate test bug: {reason}.\n" + text.replace(old, new))
 
-    # the copy is imported ahead of the editable install because it is the working folder
-    origin = subprocess.run([sys.executable, "-c", "import tocsin.xtalk.pairs as p; print(p.__file__)"],
-                            cwd=copy, capture_output=True, text=True)
+    # The copy is imported ahead of the editable install because it is the working folder.
+    # find_spec resolves the module as import does, without the seconds of loading scipy.
+    where = "import importlib.util as u; print(u.find_spec('tocsin.xtalk.pairs').origin)"
+    origin = subprocess.run([sys.executable, "-c", where], cwd=copy, capture_output=True,
+                            text=True)
     assert Path(origin.stdout.strip()) == copy / "tocsin" / "xtalk" / "pairs.py", origin.stderr
 
     tests = ["tests/test_pairs.py::test_predicted_columns",
