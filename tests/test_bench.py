@@ -384,15 +384,19 @@ def test_launcher_outside_signoff(tmp_path):
 
 
 # BENCH
-@pytest.fixture
-def signoff_environment(kit, tmp_path):
-    """The folder, netlist and header signoff gives a command bench, at tt."""
-    (tmp_path / "dir").mkdir()
+@pytest.fixture(scope="module")
+def signoff_cells(kit):
     lines = []
     for cell in CELLS:
         lines += rewrite_for_osdi(join_continuations(cell_netlist_lines(kit.spice_netlist, cell)))
-    (tmp_path / "cells.spice").write_text("* The cells of bench buffer\n" + "\n".join(lines)
-                                          + "\n")
+    return "* The cells of bench buffer\n" + "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def signoff_environment(signoff_cells, tmp_path):
+    """The folder, netlist and header signoff gives a command bench, at tt."""
+    (tmp_path / "dir").mkdir()
+    (tmp_path / "cells.spice").write_text(signoff_cells)
     (tmp_path / "header.spice").write_text(HEADER)
     return environment(tmp_path)
 
