@@ -611,6 +611,7 @@ FINE_SAMPLES = 800
 STEP_SHIFT = 0.002
 
 
+@pytest.mark.xdist_group("buffer_runs")
 @pytest.mark.spice
 def test_ramp_step_converged(kit, tt_corner, tmp_path_factory, monkeypatch, deck_cache,
                              spice_share):
