@@ -25,7 +25,7 @@ Two commands cover normal use. Both create a virtual environment in `build/venv`
 | command | what it does |
 |---|---|
 | `make run` | installs tocsin and runs `tocsin run` on every cell and corner built so far, and rewrites the files in `models/`, `lib/` and `verilog/` whose values changed |
-| `make test` | installs tocsin with pytest and runs the test suite; `.ci/run` calls it |
+| `make test` | installs tocsin with pytest and pytest-xdist and runs the test suite, one worker for each core it may use; `.ci/run` calls it |
 
 The kit is found through two environment variables, which must both be set.
 
@@ -50,7 +50,7 @@ configuration in `signoff/`, the view checks and the pending list.
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, scipy, lmfit, matplotlib, tqdm, liberty-parser, pytest | the package and its tests |
+| Python 3.11 with numpy, scipy, lmfit, matplotlib, tqdm, liberty-parser, pytest, pytest-xdist | the package and its tests |
 | ngspice 45 with KLU and the kit's `bsimcmg.osdi` | every simulation |
 | OpenSTA (`sta`) | reads every Liberty written, with no warning allowed |
 | Yosys | maps `designs/shift4/shift4.v` onto each library and the kit's gates |
@@ -659,6 +659,23 @@ transients and 162 predicted networks), and its faults check runs each again on 
 must fail `glitch_peak`, and `tests/faults/aggressor_swapped.patch` must fail `xtalk_delta`.
 OpenSTA then reads every Liberty with no warning, Yosys maps the shift register with each
 library, and Icarus compiles each model.
+
+`make test` starts one pytest-xdist worker for each core that `nproc` counts, so it follows
+`taskset`, and hands out tests with `--dist loadgroup`. We keep the suite safe to split in these
+ways:
+
+- Tests that read the same decks, those of one module fixture or of a planted-fault run that
+  repeats them, carry one `xdist_group` mark, so one worker simulates the decks once.
+- Fixtures and tests that need values, not a fresh run, take the session's `deck_cache`. It is
+  one folder under pytest's base temporary folder, shared by the workers and, through
+  `TOCSIN_TEST_CACHE`, by the test runs that a planted fault starts in a copy of the package.
+  A test of the runner, the cache or an interrupt keeps its own build folder and cache.
+- A fixture runs at most `spice_share` ngspice jobs, the worker's share of the cores.
+- A test that counts ngspice processes counts only those working under its own build folder.
+
+Under `taskset -c 6,7` with an empty HOME, three runs of `make test` (2061 tests, two workers)
+took 228 s, 282 s and 248 s while other work loaded the remaining cores. The suite before the
+split, run one test at a time on the same two cores, took 608 s and 488 s.
 
 On a clean clone of commit 39a99af with an empty HOME, `taskset -c 0,1 bash .ci/run` took 44 min
 26 s (2666 s). The 2054 tests took 522 s. The sample (run `20261220T212639Z-87e3f4e3-db5e657d`)
