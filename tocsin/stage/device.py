@@ -2,7 +2,6 @@ import json
 import math
 from pathlib import Path
 
-import lmfit
 import numpy as np
 
 from tocsin.spice import Deck, render, spice_number
@@ -171,8 +170,16 @@ def _check_result(result, what):
                                      f"{bound:g}")
 
 
+def _lmfit():
+    # lmfit takes about 2.5 s to import, so it is loaded by the fit alone and not by every
+    # command and bench that reads this module
+    import lmfit
+
+    return lmfit
+
+
 def _minimize(residual, params, what):
-    fitter = lmfit.Minimizer(residual, params)
+    fitter = _lmfit().Minimizer(residual, params)
     try:
         result = fitter.minimize(method="leastsq")
     except ValueError as error:
@@ -187,7 +194,7 @@ def _minimize(residual, params, what):
 
 
 def _fit_saturation(vgs, vds, current, vdd):
-    params = lmfit.Parameters()
+    params = _lmfit().Parameters()
     params.add("vth", value=VTH_START_V, min=0.0, max=vdd)
     params.add("alpha", value=ALPHA_START, min=ALPHA_BOUNDS[0], max=ALPHA_BOUNDS[1])
     top = np.argmax(current)
@@ -206,7 +213,7 @@ def _fit_saturation(vgs, vds, current, vdd):
 
 def _fit_linear(vgs, vds, current, vth, alpha):
     slope = (vgs - vth) ** (alpha / 2) * vds
-    params = lmfit.Parameters()
+    params = _lmfit().Parameters()
     params.add("kl", value=float(np.median(current / slope)), min=0.0)
 
     def residual(params):
