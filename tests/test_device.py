@@ -314,7 +314,7 @@ def _minimizer(parameter, limit=None, infinite_after=None, infinite_after_abort=
 # so limits of 10 and 2 stop each before it converges.
 @pytest.mark.parametrize("what, parameter, limit", [("saturation", "vth", 10), ("linear", "kl", 2)])
 def test_fit_at_evaluation_limit(monkeypatch, what, parameter, limit):
-    monkeypatch.setattr(device.lmfit, "Minimizer", _minimizer(parameter, limit=limit))
+    monkeypatch.setattr(lmfit, "Minimizer", _minimizer(parameter, limit=limit))
     with pytest.raises(DeviceFitError, match=f"^{what} fit did not converge: stopped at its "
                                              "function evaluation limit$"):
         fit_device(synthetic_sweeps(NMOS_LIKE, VDD), VDD, "n")
@@ -324,7 +324,7 @@ def test_fit_at_evaluation_limit(monkeypatch, what, parameter, limit):
 # lmfit raises ValueError in place of returning its result.
 @pytest.mark.parametrize("what, parameter, limit", [("saturation", "vth", 10), ("linear", "kl", 2)])
 def test_fit_at_evaluation_limit_then_infinite(monkeypatch, what, parameter, limit):
-    monkeypatch.setattr(device.lmfit, "Minimizer",
+    monkeypatch.setattr(lmfit, "Minimizer",
                         _minimizer(parameter, limit=limit, infinite_after_abort=True))
     with pytest.raises(DeviceFitError, match=f"^{what} fit did not converge: stopped at its "
                                              "function evaluation limit$") as error:
@@ -334,7 +334,7 @@ def test_fit_at_evaluation_limit_then_infinite(monkeypatch, what, parameter, lim
 
 @pytest.mark.parametrize("what, parameter", [("saturation", "vth"), ("linear", "kl")])
 def test_fit_with_infinite_residual(monkeypatch, what, parameter):
-    monkeypatch.setattr(device.lmfit, "Minimizer", _minimizer(parameter, infinite_after=3))
+    monkeypatch.setattr(lmfit, "Minimizer", _minimizer(parameter, infinite_after=3))
     with pytest.raises(DeviceFitError, match=f"^{what} fit gave a residual that is not finite$") \
             as error:
         fit_device(synthetic_sweeps(NMOS_LIKE, VDD), VDD, "n")
@@ -343,7 +343,7 @@ def test_fit_with_infinite_residual(monkeypatch, what, parameter):
 
 @pytest.mark.parametrize("what, parameter", [("saturation", "vth"), ("linear", "kl")])
 def test_fit_reported_unsuccessful(monkeypatch, what, parameter):
-    monkeypatch.setattr(device.lmfit, "Minimizer",
+    monkeypatch.setattr(lmfit, "Minimizer",
                         _minimizer(parameter, planted_message="planted message"))
     with pytest.raises(DeviceFitError, match=f"^{what} fit did not converge: planted message$"):
         fit_device(synthetic_sweeps(NMOS_LIKE, VDD), VDD, "n")
