@@ -6,7 +6,7 @@ operation), L1 to L8 (limits and errors) and B1 to B5 (budgets), each with a sho
 the kit. A reading of the crosstalk plan gave T1 to T5, and a review of the revised crosstalk
 sections X1 to X5. The second reading, from the plan and the specification only, gave cases R1
 to R4. A study of the printed (19) against the step simulation and a reading of the view rule and
-the users' pairs gave V1 to V3. This
+the users' pairs gave V1 to V3, and a reading of the CI budget gave V5. This
 table holds each of them with the part of tocsin that carries the fix and the test or run that
 covers it. A row whose part is not built yet names that part, and ``release:design_review`` stays
 in ``signoff/pending`` until every row has its test.
@@ -67,8 +67,8 @@ First reading
      - medium
      - Fit (12) to (14) on the kit's INV cells from the ``.sp``.
      - Table V of ``reports/paper-tables.tt.md`` (``models/tt/sizing.json``, run
-       ``20261220T015553Z-66eaf778``, rewritten with the same figures by run
-       ``20261220T044926Z-b34fb27b``). With the extraction's parasitics and one load list in fF,
+       ``20261220T015553Z-66eaf778``, rewritten with the same figures to four digits by runs
+       ``20261220T044926Z-b34fb27b`` and ``20261221T021252Z-5a980017-7f4f7ed3``). With the extraction's parasitics and one load list in fF,
        k·Rbuffer runs from 35.95 kohm to 52.41 kohm, and the four laws differ (average error
        4.57 % to 7.30 %). ``tests/test_sizing.py`` holds the probed INVx2 to the bare 6/6 stage
        within 5 % and plants a lost finger.
@@ -396,3 +396,37 @@ simulation, and a reading of the view rule and ``tocsin xtalk`` found V3.
      - ``tests/test_pairs.py`` holds the refusal of DFFHQNx1's falling output at 1.22 and of
        DFFHQNx3's at 1.38 and 2.39. DFFHQNx3's Liberty and Verilog at tt are judged by signoff's
        ``arcs``, ``reference`` and ``logic``.
+
+CI budget
+---------
+
+The plan's budget for CI was read against the two corners, the four more cells and the
+constraints that the next releases add.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V5
+     - The CI budget does not close with two corners, four more cells and constraints. Install
+       0.4 min, tests 5, tt 20, 0.50 V 20, DFFHQNx1 setup and hold on the whole grid 8 to 16,
+       eleven new cell-corners in signoff 3.3 to 13: 57 to 75 min on 2 cores, where a busy
+       machine adds 31%.
+     - high
+     - ``tocsin run --sample`` builds DFFHQNx1 on the 3×3 sub-grid (first, middle and last
+       index of each axis), held by ``[[rebuilt]]`` to ``lib/sample/tt/``, which a full run
+       writes from the same decks. Its crosstalk models come from the training lists alone, and
+       the held-out lists are the benches'. The switching victim's offset decks stop one quiet
+       response after the later of the quiet settle time and the aggressor's ramp end, and the
+       tests run on both cores with pytest-xdist. The constraint tables join the sample's
+       sub-grid with setup and hold.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` on a clean clone of ca7bf56: the tt part (the
+       sample, its compares and ``signoff run signoff/tocsin.toml``) took 792 s against its
+       15 minutes, and ``make test`` 282 s against its 5. The README's CI section gives each
+       part. The 0.50 V part and the constraints are not built yet, so the whole budget is not
+       shown closed.

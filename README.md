@@ -267,6 +267,13 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   well before the victim. An arrival is the far end's last 50% crossing, from CLK 50%. The far
   end must lie within 1% of VDD of its old rail at t = 0 and within 10% of VDD of its new one at
   the end of the window.
+- The quiet case also gives the far end's settle time, its last entry into 2% of VDD around the
+  new rail, with its peak and its end held inside that band. A push-out or speed-up case then
+  runs one quiet response (settle time less CLK 50%) past the later of the settle time and the
+  aggressor's ramp end, and never longer than the quiet window. DFFHQNx1's 450 offset decks of
+  both lists, each run with both stops side by side, printed the same arrivals to every digit,
+  every kept offset of its 64 searches stayed where it was, and the offset decks took 2055 s of
+  ngspice CPU against 2326 s.
 - The aggressor's offset is its 50% point from the case's quiet far-end arrival. The sweep runs
   from −120 ps to +60 ps in 15 ps steps and grows at its late end until the change is under
   0.1 ps, and at its early end while the kept offset is the first, up to 20 offsets each way.
@@ -307,6 +314,11 @@ Figures from the Liberty of DFFHQNx1 of run `20261220T001324Z-8c13eb1e` and of D
 `signoff run signoff/tocsin.toml` (signoff 1.6c) in the workspace, with the models of run
 `20261220T204951Z-ab70f0d9-669df49a`. Runs `20261220T054527Z-99b8b357-735acd92` and
 `20261220T204951Z-ab70f0d9-669df49a` rebuilt the Liberty of DFFHQNx1 with the same values.
+Run `20261221T005909Z-dcc7696f-b6d70112` rewrote every model file with its `lists` added and
+every figure the same, and wrote `lib/sample/tt/` from the split clock-to-Q decks, which left
+`lib/tt/` as it was. Run `20261221T021252Z-5a980017-7f4f7ed3` simulated every switching deck
+again with the shorter offset windows (1566 decks, 5764 transients, 6064.8 s of ngspice CPU on
+4 cores) and left every model, library and report as it was but `sizing.json`.
 
 | figure | value |
 |---|---|
@@ -460,9 +472,15 @@ list, and neither is benched.
 
 Figures of the buffer models of run `20261220T015009Z-52f35cf8` and of `models/tt/sizing.json`
 from run `20261220T015553Z-66eaf778` (both `tocsin run`), from `reports/paper-tables.tt.md`. Run
-`20261220T044926Z-b34fb27b` rewrote `sizing.json` with the same figures to four digits (one
-error of (12) moved from 0.0014345 to 0.00143449, and every run since gives the latter). They
-are reported against the paper's method and are not judged by signoff.
+`20261220T044926Z-b34fb27b` rewrote `sizing.json` with the same figures to four digits, one
+error of (12) at 0.00143449 where other runs of the same decks gave 0.0014345. The fit of (12)
+to (14) stopped where its cost no longer fell measurably, which moved that error by up to
+5e-9 with the order of the inverters or one Rout changed by one ulp. Each law's a is now taken
+where the cost's slope in a changes sign, to 1e-15, over the inverters sorted by k, and run
+`20261221T021252Z-5a980017-7f4f7ed3` wrote `sizing.json` so: (12) at k = 8 reads 0.0014345, and
+two errors moved in their sixth digit (0.240516 to 0.240515 at k = 13 for (12), 0.000507268 to
+0.000507266 at k = 2 for (14)). They are reported against the paper's method and are not
+judged by signoff.
 
 | figure | value |
 |---|---|
@@ -648,17 +666,22 @@ ran 18 decks and 156 transients in 26.7 s.
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make test`, builds the CI sample (DFFHQNx1 at tt, its
-`alpha.json`, buffer model with the switching victim's fit, sizing model and Liberty) into
-`build/sample/`, compares the device fit, the buffer model and the sizing model with the
-committed ones within 1%, and runs `signoff run` on every configuration in `signoff/`. The
-`[[rebuilt]]` entry holds the committed Liberty to the sample. signoff's spec check runs the
-bench `buffer` (84 transients, the six stages at the held-out loads) and the bench `xtalk` (183
-transients and 162 predicted networks), and its faults check runs each again on a copy with a patch applied:
-`tests/faults/no_cgd_zero.patch` must fail `overshoot_peak`, `tests/faults/pmos_ron_low.patch`
-must fail `glitch_peak`, and `tests/faults/aggressor_swapped.patch` must fail `xtalk_delta`.
-OpenSTA then reads every Liberty with no warning, Yosys maps the shift register with each
-library, and Icarus compiles each model.
+`.ci/run` installs what it uses and runs `make test`. It then builds the CI sample with
+`tocsin run --sample` into `build/sample/`: DFFHQNx1 at tt, its device fit, sizing model and
+buffer model, the switching victim's fit from the training lists alone, and its Liberty on the
+first, middle and last index of each axis. The device fit, the buffer model and the sizing model
+are compared with the committed ones within 1%, all but the held-out verdicts, which the sample
+does not build. `signoff run` then judges every configuration in `signoff/`. The `[[rebuilt]]`
+entry holds `lib/sample/tt/DFFHQNx1_ASAP7_75t_R.lib`, which a full run writes from the same
+decks, to the sample's, and `tests/test_sample.py` holds each committed sample library to the
+full library at the shared indices. The held-out lists are the benches' alone. signoff's spec
+check runs bench `buffer` (84 transients, the six stages at the held-out loads) and bench `xtalk`
+(183 transients and 162 predicted networks), and its faults check runs each again on a copy with
+a patch applied: `tests/faults/no_cgd_zero.patch` must fail `overshoot_peak`,
+`tests/faults/pmos_ron_low.patch` must fail `glitch_peak`, and
+`tests/faults/aggressor_swapped.patch` must fail `xtalk_delta`. OpenSTA then reads every Liberty
+with no warning, Yosys maps the shift register with each library, and Icarus compiles each model.
+Each part prints its time.
 
 `make test` starts one pytest-xdist worker for each core that `nproc` counts, so it follows
 `taskset`, and hands out tests with `--dist loadgroup`. We keep the suite safe to split in these
@@ -677,18 +700,25 @@ Under `taskset -c 6,7` with an empty HOME, three runs of `make test` (2061 tests
 took 228 s, 282 s and 248 s while other work loaded the remaining cores. The suite before the
 split, run one test at a time on the same two cores, took 608 s and 488 s.
 
-On a clean clone of commit 39a99af with an empty HOME, `taskset -c 0,1 bash .ci/run` took 44 min
-26 s (2666 s). The 2054 tests took 522 s. The sample (run `20261220T212639Z-87e3f4e3-db5e657d`)
-ran 489 decks and 1914 transients in 2409.4 s of ngspice CPU on the two cores, nearly all of them
-the switching victim's offset searches, and then fitted and predicted the switching victim. By
-difference from the other parts it took about 28 minutes. signoff's spec check took 218 s and its
-faults check 78 s, with bench `buffer` now judging six stages. OpenSTA read the three libraries
-with no warning, Yosys mapped the shift register with each, and Icarus compiled the three models.
-The commit after 39a99af changes only this README and the reasons of two `release:` rows in
-`signoff/pending`. The earlier clean clone of 33ed834 took 36 min 48 s. The budget is 60 minutes,
-so about 15 minutes are left for the 0.50 V configuration, less than its planned 20. In a clone
-outside this workspace signoff finds no lock to compare and reports its lock check as not
-applicable.
+The budget is 60 minutes on two cores for both configurations, of which the tests may take
+5 minutes and the tt part (the sample, its compares and `signoff run signoff/tocsin.toml`) 15.
+On a clean clone of commit ca7bf56 with an empty HOME, under `taskset -c 0,1`, the parts took:
+
+| part | time |
+|---|---|
+| `make test` (2165 tests) | 282 s, with the virtual environment made beforehand |
+| the tt sample (run `20261221T023410Z-5a980017-9001c41a`: 176 decks, 877 transients, 730.9 s of ngspice CPU) | 501 s |
+| its three compares | 11 s |
+| `signoff run signoff/tocsin.toml` (spec 210 s and faults 67 s, partly side by side) | 280 s |
+| the view checks (five libraries, two models) | 5 s |
+| the tt part | 792 s (13 min 12 s) |
+
+Two of those tests failed on that commit, because `reports/paper-tables.tt.md` still named the
+model files' earlier run, and `.ci/run` stopped there. The parts after the tests were timed by
+running the rest of `.ci/run` in the same clone, with the other cores busy with a full run. The
+sample ran from the training lists alone, where the last sample of the whole lists ran 1914
+transients in 2409.4 s of ngspice CPU and took about 28 minutes. In a clone outside this
+workspace signoff finds no lock to compare and reports its lock check as not applicable.
 
 The 0.50 V configuration is not written yet. With no Liberty at that corner, signoff stops its
 logic, arcs and reference checks with "no [[corner]] has a lib", and those accuracy checks may not

@@ -1,6 +1,6 @@
 # Buffer tables of the paper at tt
 
-Written by `python -m tocsin.stage.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261220T204951Z-ab70f0d9-669df49a, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261220T204951Z-ab70f0d9-669df49a).
+Written by `python -m tocsin.stage.paper_tables models/tt reports/paper-tables.tt.md` from the buffer models of run 20261221T005909Z-dcc7696f-b6d70112, whose device fit is `models/tt/alpha.json` (run 20261219T215321Z-a365bcb9). The sizing laws are `models/tt/sizing.json` (run 20261221T021252Z-5a980017-7f4f7ed3).
 
 We apply Sections II and III of *New Approach to VLSI Buffer Modeling, Considering Overshooting Effect* to the output stage of each cell, an inverter of the kit's nmos_rvt and pmos_rvt (L = 20 nm) with the stage's fin counts, at 0.70 V and 25 C. Every figure is from those runs. The tables are reported, never pass marks.
 
@@ -180,27 +180,27 @@ Every error in % of VDD, by cell, output edge and form, with the run whose step 
 
 | cell | edge | form | 0.72 fF | 1.44 fF | 2.88 fF | 5.76 fF | 11.52 fF | 23.04 fF | 46.08 fF | worst | time error | run |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| DFFHQNx1 | fall | derived | -0.21 | +0.06 | +0.08 | +0.05 | +0.03 | +0.02 | +0.01 | -0.21 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFHQNx1 | fall | (19) as printed | -2.73 | +0.26 | +0.80 | +0.62 | +0.38 | +0.21 | +0.11 | -2.73 at 0.72 fF | +0.404 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFHQNx1 | rise | derived | -0.18 | +0.05 | +0.07 | +0.05 | +0.03 | +0.01 | +0.01 | -0.18 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFHQNx1 | rise | (19) as printed | -2.75 | +0.27 | +0.81 | +0.63 | +0.38 | +0.21 | +0.11 | -2.75 at 0.72 fF | +0.480 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFHQNx3 | fall | derived | -0.38 | +0.13 | +0.21 | +0.15 | +0.09 | +0.05 | +0.02 | -0.38 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFHQNx3 | fall | (19) as printed | -11.26 | -0.41 | +3.51 | +3.56 | +2.46 | +1.44 | +0.78 | -11.26 at 0.72 fF | +0.366 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFHQNx3 | rise | derived | -0.35 | +0.11 | +0.18 | +0.13 | +0.07 | +0.04 | +0.02 | -0.35 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFHQNx3 | rise | (19) as printed | -11.37 | -0.41 | +3.53 | +3.58 | +2.47 | +1.45 | +0.79 | -11.37 at 0.72 fF | +0.432 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFLQx4 | fall | derived | -0.07 | +0.11 | +0.25 | +0.19 | +0.11 | +0.06 | +0.03 | +0.25 at 2.88 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFLQx4 | fall | (19) as printed | -14.70 | -1.41 | +4.49 | +5.13 | +3.76 | +2.29 | +1.26 | -14.70 at 0.72 fF | +0.347 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFLQx4 | rise | derived | -0.19 | +0.11 | +0.21 | +0.16 | +0.10 | +0.05 | +0.03 | +0.21 at 2.88 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DFFLQx4 | rise | (19) as printed | -15.03 | -1.41 | +4.52 | +5.17 | +3.79 | +2.30 | +1.27 | -15.03 at 0.72 fF | +0.409 | 20261220T204951Z-ab70f0d9-669df49a |
-| DHLx2 | fall | derived | -0.36 | +0.10 | +0.15 | +0.10 | +0.06 | +0.03 | +0.02 | -0.36 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DHLx2 | fall | (19) as printed | -7.08 | +0.20 | +2.21 | +1.98 | +1.28 | +0.72 | +0.39 | -7.08 at 0.72 fF | +0.386 | 20261220T204951Z-ab70f0d9-669df49a |
-| DHLx2 | rise | derived | -0.31 | +0.09 | +0.13 | +0.09 | +0.05 | +0.03 | +0.01 | -0.31 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| DHLx2 | rise | (19) as printed | -7.13 | +0.20 | +2.23 | +1.99 | +1.29 | +0.73 | +0.39 | -7.13 at 0.72 fF | +0.455 | 20261220T204951Z-ab70f0d9-669df49a |
-| SDFHx2 | fall | derived | -0.36 | +0.10 | +0.15 | +0.10 | +0.06 | +0.03 | +0.02 | -0.36 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| SDFHx2 | fall | (19) as printed | -7.08 | +0.20 | +2.21 | +1.98 | +1.28 | +0.72 | +0.39 | -7.08 at 0.72 fF | +0.386 | 20261220T204951Z-ab70f0d9-669df49a |
-| SDFHx2 | rise | derived | -0.31 | +0.09 | +0.13 | +0.09 | +0.05 | +0.03 | +0.01 | -0.31 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| SDFHx2 | rise | (19) as printed | -7.13 | +0.20 | +2.23 | +1.99 | +1.29 | +0.73 | +0.39 | -7.13 at 0.72 fF | +0.455 | 20261220T204951Z-ab70f0d9-669df49a |
-| ICGx1 | fall | derived | -0.21 | +0.06 | +0.08 | +0.05 | +0.03 | +0.02 | +0.01 | -0.21 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| ICGx1 | fall | (19) as printed | -2.73 | +0.26 | +0.80 | +0.62 | +0.38 | +0.21 | +0.11 | -2.73 at 0.72 fF | +0.404 | 20261220T204951Z-ab70f0d9-669df49a |
-| ICGx1 | rise | derived | -0.18 | +0.05 | +0.07 | +0.05 | +0.03 | +0.01 | +0.01 | -0.18 at 0.72 fF | +0.000 | 20261220T204951Z-ab70f0d9-669df49a |
-| ICGx1 | rise | (19) as printed | -2.75 | +0.27 | +0.81 | +0.63 | +0.38 | +0.21 | +0.11 | -2.75 at 0.72 fF | +0.480 | 20261220T204951Z-ab70f0d9-669df49a |
+| DFFHQNx1 | fall | derived | -0.21 | +0.06 | +0.08 | +0.05 | +0.03 | +0.02 | +0.01 | -0.21 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFHQNx1 | fall | (19) as printed | -2.73 | +0.26 | +0.80 | +0.62 | +0.38 | +0.21 | +0.11 | -2.73 at 0.72 fF | +0.404 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFHQNx1 | rise | derived | -0.18 | +0.05 | +0.07 | +0.05 | +0.03 | +0.01 | +0.01 | -0.18 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFHQNx1 | rise | (19) as printed | -2.75 | +0.27 | +0.81 | +0.63 | +0.38 | +0.21 | +0.11 | -2.75 at 0.72 fF | +0.480 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFHQNx3 | fall | derived | -0.38 | +0.13 | +0.21 | +0.15 | +0.09 | +0.05 | +0.02 | -0.38 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFHQNx3 | fall | (19) as printed | -11.26 | -0.41 | +3.51 | +3.56 | +2.46 | +1.44 | +0.78 | -11.26 at 0.72 fF | +0.366 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFHQNx3 | rise | derived | -0.35 | +0.11 | +0.18 | +0.13 | +0.07 | +0.04 | +0.02 | -0.35 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFHQNx3 | rise | (19) as printed | -11.37 | -0.41 | +3.53 | +3.58 | +2.47 | +1.45 | +0.79 | -11.37 at 0.72 fF | +0.432 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFLQx4 | fall | derived | -0.07 | +0.11 | +0.25 | +0.19 | +0.11 | +0.06 | +0.03 | +0.25 at 2.88 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFLQx4 | fall | (19) as printed | -14.70 | -1.41 | +4.49 | +5.13 | +3.76 | +2.29 | +1.26 | -14.70 at 0.72 fF | +0.347 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFLQx4 | rise | derived | -0.19 | +0.11 | +0.21 | +0.16 | +0.10 | +0.05 | +0.03 | +0.21 at 2.88 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DFFLQx4 | rise | (19) as printed | -15.03 | -1.41 | +4.52 | +5.17 | +3.79 | +2.30 | +1.27 | -15.03 at 0.72 fF | +0.409 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DHLx2 | fall | derived | -0.36 | +0.10 | +0.15 | +0.10 | +0.06 | +0.03 | +0.02 | -0.36 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DHLx2 | fall | (19) as printed | -7.08 | +0.20 | +2.21 | +1.98 | +1.28 | +0.72 | +0.39 | -7.08 at 0.72 fF | +0.386 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DHLx2 | rise | derived | -0.31 | +0.09 | +0.13 | +0.09 | +0.05 | +0.03 | +0.01 | -0.31 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| DHLx2 | rise | (19) as printed | -7.13 | +0.20 | +2.23 | +1.99 | +1.29 | +0.73 | +0.39 | -7.13 at 0.72 fF | +0.455 | 20261221T005909Z-dcc7696f-b6d70112 |
+| SDFHx2 | fall | derived | -0.36 | +0.10 | +0.15 | +0.10 | +0.06 | +0.03 | +0.02 | -0.36 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| SDFHx2 | fall | (19) as printed | -7.08 | +0.20 | +2.21 | +1.98 | +1.28 | +0.72 | +0.39 | -7.08 at 0.72 fF | +0.386 | 20261221T005909Z-dcc7696f-b6d70112 |
+| SDFHx2 | rise | derived | -0.31 | +0.09 | +0.13 | +0.09 | +0.05 | +0.03 | +0.01 | -0.31 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| SDFHx2 | rise | (19) as printed | -7.13 | +0.20 | +2.23 | +1.99 | +1.29 | +0.73 | +0.39 | -7.13 at 0.72 fF | +0.455 | 20261221T005909Z-dcc7696f-b6d70112 |
+| ICGx1 | fall | derived | -0.21 | +0.06 | +0.08 | +0.05 | +0.03 | +0.02 | +0.01 | -0.21 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| ICGx1 | fall | (19) as printed | -2.73 | +0.26 | +0.80 | +0.62 | +0.38 | +0.21 | +0.11 | -2.73 at 0.72 fF | +0.404 | 20261221T005909Z-dcc7696f-b6d70112 |
+| ICGx1 | rise | derived | -0.18 | +0.05 | +0.07 | +0.05 | +0.03 | +0.01 | +0.01 | -0.18 at 0.72 fF | +0.000 | 20261221T005909Z-dcc7696f-b6d70112 |
+| ICGx1 | rise | (19) as printed | -2.75 | +0.27 | +0.81 | +0.63 | +0.38 | +0.21 | +0.11 | -2.75 at 0.72 fF | +0.480 | 20261221T005909Z-dcc7696f-b6d70112 |
