@@ -19,6 +19,8 @@ from tocsin.spice import (Interrupted, Runner, SpiceError, interrupts_ignored, n
 from tocsin.stage import buffer, device, device_table, sizing, verdicts, waveform
 from tocsin.xtalk import delay, glitch, nets, pairs, switch
 
+SAMPLE_LIBERTY = "Liberty (CI sample, first, middle and last index of each axis)"
+
 # the comment block that names the run, at the top of a Liberty or Verilog file
 RUN_BANNER = {
     ".lib": re.compile(r"\A/\*.*?\*/\n", re.DOTALL),
@@ -183,27 +185,32 @@ def corner_outputs(runner, kit, header, corner, cells, out, build, run, sample=F
         outputs[out / "reports" / f"xtalk.{name}.md"] = (
             glitch.report_text(corner, figures, run) + switch.report_text(cells, rows))
 
-    # Liberty and Verilog of every flop, and its sub-grid Liberty
+    # Liberty of every flop on the sub-grid, and on the whole grid with its Verilog
     for cell in flops:
         pins = read_pin_caps(results[caps[cell].name], cell, corner.vdd, caps[cell].path)
         area = cell_area(kit.lef_file, cell)
-        chosen = [grids[cell], [results[part.deck.name] for part in grids[cell]]]
-        for grid in ((True,) if sample else (False, True)):
-            arcs = arc_tables(cell, header, *chosen, corner.vdd, sample=grid)
-            library = liberty.library_group(cell, corner, header)
-            library.groups.append(liberty.flop_cell_group(cell, area, pins, arcs))
-            kind = "Liberty (CI sample, first, middle and last index of each axis)" if grid \
-                else "Liberty"
-            lib_text = liberty.library_text(library, banner(kind, cell, corner, run,
-                                                             runner.cache))
-            if grid:
-                outputs[out / "lib" / "sample" / name / f"{cell}.lib"] = lib_text
-                continue
-            text, _ = verilog.flop_model(liberty.parse_library(lib_text), cell,
-                                         banner("Verilog model", cell, corner, run, runner.cache))
-            outputs[out / "lib" / name / f"{cell}.lib"] = lib_text
-            outputs[out / "verilog" / name / f"{cell}.v"] = text
+        parts = grids[cell]
+        found = [results[part.deck.name] for part in parts]
+        sub_grid = arc_tables(cell, header, parts, found, corner.vdd, sample=True)
+        outputs[out / "lib" / "sample" / name / f"{cell}.lib"] = flop_library(
+            cell, corner, header, area, pins, sub_grid,
+            banner(SAMPLE_LIBERTY, cell, corner, run, runner.cache))
+        if sample:
+            continue
+        arcs = arc_tables(cell, header, parts, found, corner.vdd)
+        lib_text = flop_library(cell, corner, header, area, pins, arcs,
+                                banner("Liberty", cell, corner, run, runner.cache))
+        text, _ = verilog.flop_model(liberty.parse_library(lib_text), cell,
+                                     banner("Verilog model", cell, corner, run, runner.cache))
+        outputs[out / "lib" / name / f"{cell}.lib"] = lib_text
+        outputs[out / "verilog" / name / f"{cell}.v"] = text
     return outputs
+
+
+def flop_library(cell, corner, header, area, pins, arcs, banner_lines):
+    library = liberty.library_group(cell, corner, header)
+    library.groups.append(liberty.flop_cell_group(cell, area, pins, arcs))
+    return liberty.library_text(library, banner_lines)
 
 
 # CROSSTALK
