@@ -425,8 +425,8 @@ constraints that the next releases add.
        response after the later of the quiet settle time and the aggressor's ramp end, and the
        tests run on both cores with pytest-xdist. The constraint tables join the sample's
        sub-grid with setup and hold.
-     - ``.ci/run`` timed under ``taskset -c 0,1`` on a clean clone of ca7bf56: the tt part (the
-       sample, its compares and ``signoff run signoff/tocsin.toml``) took 792 s against its
-       15 minutes, and ``make test`` 282 s against its 5. The README's CI section gives each
-       part. The 0.50 V part and the constraints are not built yet, so the whole budget is not
-       shown closed.
+     - ``.ci/run`` on a clean clone of 956fb42 under ``taskset -c 0,1``, green in 1117 s: the tt
+       part (the sample, its compares and ``signoff run signoff/tocsin.toml``) took 748 s
+       against its 15 minutes, and the 2165 tests 288 s against their 5. The README's CI
+       section gives each part. The 0.50 V part and the constraints are not built yet, so the
+       whole budget is not shown closed.

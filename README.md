@@ -702,22 +702,23 @@ split, run one test at a time on the same two cores, took 608 s and 488 s.
 
 The budget is 60 minutes on two cores for both configurations, of which the tests may take
 5 minutes and the tt part (the sample, its compares and `signoff run signoff/tocsin.toml`) 15.
-On a clean clone of commit ca7bf56 with an empty HOME, under `taskset -c 0,1`, the parts took:
+On a clean clone of commit 956fb42 with an empty HOME, `taskset -c 0,1 bash .ci/run` was green
+in 1117 s (18 min 37 s), while a `tocsin run` of DFFHQNx1 loaded four other cores for part of it.
+Its parts:
 
 | part | time |
 |---|---|
-| `make test` (2165 tests) | 282 s, with the virtual environment made beforehand |
-| the tt sample (run `20261221T023410Z-5a980017-9001c41a`: 176 decks, 877 transients, 730.9 s of ngspice CPU) | 501 s |
-| its three compares | 11 s |
-| `signoff run signoff/tocsin.toml` (spec 210 s and faults 67 s, partly side by side) | 280 s |
+| `make test`: the virtual environment, then 2165 tests in 288 s | 363 s |
+| the tt sample (run `20261221T030431Z-5a980017-d31d91b4`, 176 decks, 877 transients, 738.0 s of ngspice CPU) | 488 s |
+| its three compares | 5 s |
+| `signoff run signoff/tocsin.toml` (spec 199 s and faults 55 s, partly side by side) | 255 s |
 | the view checks (five libraries, two models) | 5 s |
-| the tt part | 792 s (13 min 12 s) |
+| the tt part | 748 s (12 min 28 s) |
 
-Two of those tests failed on that commit, because `reports/paper-tables.tt.md` still named the
-model files' earlier run, and `.ci/run` stopped there. The parts after the tests were timed by
-running the rest of `.ci/run` in the same clone, with the other cores busy with a full run. The
-sample ran from the training lists alone, where the last sample of the whole lists ran 1914
-transients in 2409.4 s of ngspice CPU and took about 28 minutes. In a clone outside this
+The sample runs the training lists alone. The last sample of both lists ran 1914 transients in
+2409.4 s of ngspice CPU and took about 28 minutes, and the whole CI took 44 min 26 s on a clean
+clone of 39a99af. About 40 minutes of the 60 are left for the 0.50 V configuration, the four
+more cells in signoff and the constraints. In a clone outside this
 workspace signoff finds no lock to compare and reports its lock check as not applicable.
 
 The 0.50 V configuration is not written yet. With no Liberty at that corner, signoff stops its
