@@ -263,10 +263,10 @@ entries are shared. Netlists, rendered decks and failed run folders stay in each
   (`SWITCHING` in `tocsin/xtalk/delay.py`: DFFHQNx1, DFFHQNx3, DFFLQx4, which captures on the
   falling clock, and the latch DHLx2, clocked into transparency). `decks/xtalk_delay.sp` starts
   the cell from its operating point with the old output level stored by `.ic`, D at the new
-  level and the clock idle, and clocks it 200 ps after t = 0, so that an aggressor can switch
-  well before the victim. An arrival is the far end's last 50% crossing, from CLK 50%. The far
-  end must lie within 1% of VDD of its old rail at t = 0 and within 10% of VDD of its new one at
-  the end of the window.
+  level and the clock idle, and clocks it 200 ps after t = 0 by a straight 20 ps ramp
+  (10%–90%) on its clock pin, so that an aggressor can switch well before the victim. An
+  arrival is the far end's last 50% crossing, from CLK 50%. The far end must lie within 1% of
+  VDD of its old rail at t = 0 and within 10% of VDD of its new one at the end of the window.
 - The quiet case also gives the far end's settle time, its last entry into 2% of VDD around the
   new rail, with its peak and its end held inside that band. A push-out or speed-up case then
   runs one quiet response (settle time less CLK 50%) past the later of the settle time and the
@@ -420,12 +420,13 @@ the table model's worst on any cell is −0.61% of VDD.
 
 ### Switching-victim crosstalk
 
-Figures of run `20261220T151633Z-ce694ac2-d048afb4` (`tocsin run`), from `reports/xtalk.tt.md`, and of bench `xtalk` under
-`signoff run signoff/tocsin.toml`, which judges DFFHQNx1 with spec rows `xtalk_delay` (the
-quiet far-end delay error over max(5%, 2 ps), at most 1), `xtalk_delta` (the push-out and
-speed-up error over max(5%, 2 ps) of the simulated change, at most 1), `pushout_sign` and
-`speedup_sign` (the least predicted push-out and speed-up, each positive when its sign is right).
-A ratio of 1 is the bound.
+Figures of run `20261220T151633Z-ce694ac2-d048afb4` (`tocsin run`), from `reports/xtalk.tt.md`,
+and of bench `xtalk` under `signoff run signoff/tocsin.toml`, every one for a straight 20 ps
+clock ramp (10%–90%) at the cell's clock pin. The bench judges DFFHQNx1 with spec rows
+`xtalk_delay` (the quiet far-end delay error over max(5%, 2 ps), at most 1), `xtalk_delta` (the
+push-out and speed-up error over max(5%, 2 ps) of the simulated change, at most 1),
+`pushout_sign` and `speedup_sign` (the least predicted push-out and speed-up, each positive when
+its sign is right). A ratio of 1 is the bound.
 
 | figure | value |
 |---|---|
@@ -579,13 +580,15 @@ ratio 1.22.
 | `aggressor` | `quiet`, `against` (push-out) or `with` (speed-up) |
 
 For a switching row the output adds `predicted_delay_ps`, the far end's last 50% crossing from
-CLK 50% with a quiet aggressor. For `against` and `with` it also adds `predicted_change_ps` and
-`predicted_offset_ps`, the kept arrival less the quiet one and the kept aggressor's 50% time
-from the quiet arrival, searched as in the reference. With `--reference` the cell is simulated
-with the same searches, and the output adds `reference_delay_ps`, `reference_change_ps`,
-`reference_offset_ps`, `delay_error_ps` and `change_error_ps` (prediction less reference). A
-column that does not apply to a row's kind is left empty, and a file of glitch rows gets the
-same columns as before.
+CLK 50% with a quiet aggressor. It holds for a straight 20 ps ramp (10%–90%) at the clock pin,
+the clock edge of the reference decks. The model has no clock input, and with 80 ps and 160 ps
+clock edges the predicted delay misses max(5%, 2 ps). For `against` and `with` it also adds
+`predicted_change_ps` and `predicted_offset_ps`, the kept arrival less the quiet one and the
+kept aggressor's 50% time from the quiet arrival, searched as in the reference. With
+`--reference` the cell is simulated with the same searches, and the output adds
+`reference_delay_ps`, `reference_change_ps`, `reference_offset_ps`, `delay_error_ps` and
+`change_error_ps` (prediction less reference). A column that does not apply to a row's kind is
+left empty, and a file of glitch rows gets the same columns as before.
 
 ## Benchmark
 
